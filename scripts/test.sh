@@ -1,0 +1,14 @@
+#!/usr/bin/env bash
+# Unit tests, then the tests of the written files (which need build/lib from a characterisation).
+# scripts/test.sh unit runs only the first group, scripts/test.sh output only the second.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+group=${1:-all}
+[ -x build/cmake/unit_tests ] || bash scripts/setup.sh
+cmake --build build/cmake -j "$(nproc)"
+if [ "$group" = all ] || [ "$group" = unit ]; then
+    ctest --test-dir build/cmake -L unit --output-on-failure -j 2
+fi
+if [ "$group" = all ] || [ "$group" = output ]; then
+    ctest --test-dir build/cmake -L output --output-on-failure --no-tests=error
+fi

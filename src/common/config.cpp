@@ -1,0 +1,211 @@
+#include "common/config.h"
+
+#include <cstdlib>
+#include <filesystem>
+#include <stdexcept>
+
+#include <toml++/toml.hpp>
+
+namespace fs = std::filesystem;
+
+namespace otsh {
+
+namespace {
+
+[[noreturn]] void fail(const std::string& file, const std::string& what) {
+    throw std::runtime_error(file + ": " + what);
+}
+
+template <typename T, typename View>
+T required(const View& node, const std::string& file, const std::string& key) {
+    auto value = node.template value<T>();
+    if (!value) fail(file, "'" + key + "' is missing or has the wrong type");
+    return *value;
+}
+
+template <typename View>
+std::vector<double> numbers(const View& node, const std::string& file,
+                            const std::string& key) {
+    const toml::array* array = node.as_array();
+    if (!array || array->empty()) fail(file, "'" + key + "' must be a non-empty list of numbers");
+    std::vector<double> values;
+    for (const auto& item : *array) {
+        auto v = item.value<double>();
+        if (!v) fail(file, "'" + key + "' holds a non-number");
+        values.push_back(*v);
+    }
+    for (size_t k = 1; k < values.size(); ++k)
+        if (!(values[k] > values[k - 1])) fail(file, "'" + key + "' must increase");
+    return values;
+}
+
+template <typename View>
+std::vector<std::string> strings(const View& node, const std::string& file,
+                                 const std::string& key) {
+    std::vector<std::string> values;
+    const toml::array* array = node.as_array();
+    if (!array) fail(file, "'" + key + "' must be a list of strings");
+    for (const auto& item : *array) {
+        auto v = item.value<std::string>();
+        if (!v) fail(file, "'" + key + "' holds a non-string");
+        values.push_back(*v);
+    }
+    return values;
+}
+
+toml::table parse(const std::string& path) {
+    if (!fs::exists(path)) throw std::runtime_error(path + ": file not found");
+    try {
+        return toml::parse_file(path);
+    } catch (const toml::parse_error& e) {
+        throw std::runtime_error(path + ":" + std::to_string(e.source().begin.line) + ": " +
+                                 std::string(e.description()));
+    }
+}
+
+}  // namespace
+
+std::string expand(const std::string& text) {
+    std::string out;
+    for (size_t i = 0; i < text.size();) {
+        if (text[i] == '$') {
+            size_t start = i + 1, end;
+            std::string name;
+            if (start < text.size() && text[start] == '{') {
+                end = text.find('}', start);
+                if (end == std::string::npos) throw std::runtime_error("unclosed ${ in '" + text + "'");
+                name = text.substr(start + 1, end - start - 1);
+                i = end + 1;
+            } else {
+                end = start;
+                while (end < text.size() && (std::isalnum((unsigned char)text[end]) || text[end] == '_')) ++end;
+                name = text.substr(start, end - start);
+                i = end;
+            }
+            const char* value = std::getenv(name.c_str());
+            if (!value || !*value) throw std::runtime_error("environment variable " + name + " is not set (in '" + text + "')");
+            out += value;
+        } else {
+            out += text[i++];
+        }
+    }
+    return out;
+}
+
+const Corner& Config::corner(const std::string& name) const {
+    for (const auto& c : corners)
+        if (c.name == name) return c;
+    throw std::runtime_error(path + ": no corner named '" + name + "'");
+}
+
+const CellConfig& Config::cell(const std::string& name) const {
+    for (const auto& c : cells)
+        if (c.name == name || c.name == "sky130_fd_sc_hd__" + name) return c;
+    throw std::runtime_error(path + ": no cell named '" + name + "'");
+}
+
+const Grid& Config::grid(const std::string& corner_name) const {
+    auto it = grids.find(corner_name);
+    if (it == grids.end()) throw std::runtime_error(path + ": no grid for corner '" + corner_name + "'");
+    return it->second;
+}
+
+Config load_config(const std::string& path) {
+    Config config;
+    config.path = path;
+    toml::table main = parse(path);
+    fs::path folder = fs::path(path).parent_path();
+    auto local = [&](const std::string& name) { return (folder / name).string(); };
+
+    config.kit_lib_dir = expand(required<std::string>(main["kit"]["lib_dir"], path, "kit.lib_dir"));
+    config.lef = expand(required<std::string>(main["kit"]["lef"], path, "kit.lef"));
+    config.models = expand(required<std::string>(main["kit"]["models"], path, "kit.models"));
+    config.netlists = required<std::string>(main["files"]["netlists"], path, "files.netlists");
+    config.build = main["files"]["build"].value_or(std::string("build"));
+    config.workers = (int)main["run"]["workers"].value_or(int64_t(2));
+    if (config.workers < 1) fail(path, "'run.workers' must be at least 1");
+    config.sample = strings(main["run"]["sample"], path, "run.sample");
+
+    auto criteria = main["criteria"];
+    config.criteria.pushout = required<double>(criteria["pushout"], path, "criteria.pushout");
+    config.criteria.glitch = required<double>(criteria["glitch"], path, "criteria.glitch");
+    config.criteria.contour_points = (int)required<int64_t>(criteria["contour_points"], path, "criteria.contour_points");
+    config.criteria.resolution = required<double>(criteria["resolution_ps"], path, "criteria.resolution_ps") * 1e-12;
+    config.criteria.max_doublings = (int)required<int64_t>(criteria["max_doublings"], path, "criteria.max_doublings");
+    if (!(config.criteria.pushout > 0 && config.criteria.pushout < 1)) fail(path, "criteria.pushout must lie between 0 and 1");
+    if (!(config.criteria.glitch > 0 && config.criteria.glitch < 0.5)) fail(path, "criteria.glitch must lie between 0 and 0.5");
+    if (config.criteria.contour_points < 0) fail(path, "criteria.contour_points must not be negative");
+    if (!(config.criteria.resolution > 0)) fail(path, "criteria.resolution_ps must be positive");
+
+    auto verify = main["verify"];
+    config.verify.kit_corners = strings(verify["kit_corners"], path, "verify.kit_corners");
+    config.verify.kit_delay_slew_pct = required<double>(verify["kit_delay_slew_pct"], path, "verify.kit_delay_slew_pct");
+    config.verify.kit_constraint_pct = required<double>(verify["kit_constraint_pct"], path, "verify.kit_constraint_pct");
+    config.verify.offgrid_ps = required<double>(verify["offgrid_ps"], path, "verify.offgrid_ps");
+    config.verify.offgrid_pct = required<double>(verify["offgrid_pct"], path, "verify.offgrid_pct");
+    config.verify.offgrid_floor_ps = required<double>(verify["offgrid_floor_ps"], path, "verify.offgrid_floor_ps");
+    config.verify.replay_share = required<double>(verify["replay_share"], path, "verify.replay_share");
+
+    const toml::array* corners = main["corner"].as_array();
+    if (!corners || corners->empty()) fail(path, "no [[corner]]");
+    for (const auto& node : *corners) {
+        const toml::table* t = node.as_table();
+        if (!t) fail(path, "[[corner]] must be a table");
+        Corner c;
+        toml::node_view<const toml::node> view(t);
+        c.name = required<std::string>(view["name"], path, "corner.name");
+        c.process = required<std::string>(view["process"], path, "corner.process");
+        if (c.process != "tt" && c.process != "ff" && c.process != "ss")
+            fail(path, "corner " + c.name + ": process '" + c.process + "' is not one of tt, ff, ss");
+        c.vdd = required<double>(view["vdd"], path, "corner.vdd");
+        c.temp = required<double>(view["temp"], path, "corner.temp");
+        c.extrapolated = c.temp < -40 || c.temp > 125;
+        c.kit_lib = view["kit_lib"].value_or(std::string());
+        if (c.kit_lib.empty()) c.kit_lib = config.kit_lib_dir + "/sky130_fd_sc_hd__" + c.name + ".lib";
+        config.corners.push_back(c);
+    }
+
+    // cells
+    std::string cells_path = local(required<std::string>(main["files"]["cells"], path, "files.cells"));
+    toml::table cells = parse(cells_path);
+    const toml::array* list = cells["cell"].as_array();
+    if (!list || list->empty()) fail(cells_path, "no [[cell]]");
+    for (const auto& node : *list) {
+        toml::node_view<const toml::node> view(node.as_table());
+        CellConfig c;
+        c.name = required<std::string>(view["name"], cells_path, "cell.name");
+        c.storage = required<std::string>(view["storage"], cells_path, "cell.storage");
+        if (c.storage != "ff" && c.storage != "latch")
+            fail(cells_path, c.name + ": storage must be ff or latch");
+        c.clocked_on = required<std::string>(view["clocked_on"], cells_path, "cell.clocked_on");
+        c.clock = c.clocked_on;
+        if (!c.clock.empty() && c.clock[0] == '!') c.clock = c.clock.substr(1);
+        c.next_state = required<std::string>(view["next_state"], cells_path, "cell.next_state");
+        c.constrained = strings(view["constrained"], cells_path, "cell.constrained");
+        if (const toml::table* f = view["functions"].as_table())
+            for (const auto& [pin, fn] : *f) c.functions[std::string(pin.str())] = fn.value_or(std::string());
+        if (c.functions.empty()) fail(cells_path, c.name + ": no output functions");
+        if (const toml::table* s = view["state_nodes"].as_table())
+            for (const auto& [node_name, value] : *s) c.state_nodes[std::string(node_name.str())] = value.value_or(std::string());
+        if (c.state_nodes.empty()) fail(cells_path, c.name + ": no state_nodes");
+        config.cells.push_back(c);
+    }
+
+    // grids
+    std::string grids_path = local(required<std::string>(main["files"]["grids"], path, "files.grids"));
+    toml::table grids = parse(grids_path);
+    for (const auto& c : config.corners) {
+        auto view = grids[c.name];
+        if (!view) fail(grids_path, "no table [" + c.name + "]");
+        Grid g;
+        g.clock_slews = numbers(view["clock_slews"], grids_path, c.name + ".clock_slews");
+        g.data_slews = numbers(view["data_slews"], grids_path, c.name + ".data_slews");
+        g.delay_slews = numbers(view["delay_slews"], grids_path, c.name + ".delay_slews");
+        g.delay_loads = numbers(view["delay_loads"], grids_path, c.name + ".delay_loads");
+        g.run = view["run"].value_or(std::string());
+        config.grids[c.name] = g;
+    }
+    return config;
+}
+
+}  // namespace otsh

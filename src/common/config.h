@@ -1,0 +1,84 @@
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+namespace otsh {
+
+struct Corner {
+    std::string name;       // tt_025C_1v80
+    std::string process;    // models section: tt, ff, ss
+    double vdd = 0.0;       // V
+    double temp = 0.0;      // C
+    std::string kit_lib;    // kit Liberty of the corner, for the header and the reference
+    bool extrapolated = false;  // outside the models' -40 to 125 C
+};
+
+struct Criteria {
+    double pushout = 0.10;      // share of t_ref
+    double glitch = 0.10;       // share of the swing
+    int contour_points = 2;     // a branch
+    double resolution = 0.25e-12;  // s, bisection stops here
+    int max_doublings = 8;
+    double settle = 0.0;        // s, extra time after the later event; 0 means t_ref
+};
+
+struct Grid {
+    std::vector<double> clock_slews;  // ns, related_pin_transition
+    std::vector<double> data_slews;   // ns, constrained_pin_transition
+    std::vector<double> delay_slews;  // ns, input_net_transition of delay tables
+    std::vector<double> delay_loads;  // pF, total_output_net_capacitance
+    std::string run;                  // run that chose the axes
+};
+
+struct CellConfig {
+    std::string name;          // full kit name
+    std::string clock;         // clocked_on or enable pin
+    std::string storage;       // "ff" or "latch"
+    std::string next_state;    // ff next_state or latch data_in
+    std::string clocked_on;    // ff clocked_on or latch enable
+    std::string iq = "IQ", iqn = "IQ_N";
+    std::map<std::string, std::string> functions;      // output pin -> function
+    std::vector<std::string> constrained;              // constrained pins
+    std::map<std::string, std::string> state_nodes;    // netlist node -> "IQ" or "!IQ"
+    std::vector<std::string> ports;                    // subcircuit port order, read from the netlist
+};
+
+struct VerifyLimits {
+    std::vector<std::string> kit_corners;  // corners whose kit comparison is ours (unlike_kit in the lock)
+    double kit_delay_slew_pct = 0;         // median bound of delays and slews there
+    double kit_constraint_pct = 0;         // median bound of constraints there
+    double offgrid_ps = 0;                 // min(offgrid_ps, max(offgrid_pct, offgrid_floor_ps))
+    double offgrid_pct = 0;
+    double offgrid_floor_ps = 0;
+    double replay_share = 0;               // push-out within this share of t_ref of the criterion
+};
+
+struct Config {
+    std::string path;             // file that was read
+    std::string root;             // folder paths are taken from
+    std::string kit_lib_dir;
+    std::string lef;
+    std::string models;           // combined/sky130.lib.spice
+    std::string netlists;         // folder of CELL.spice
+    std::string build = "build";
+    int workers = 2;
+    std::vector<std::string> sample;  // cells of the default run
+    std::vector<Corner> corners;
+    std::map<std::string, Grid> grids;  // by corner
+    std::vector<CellConfig> cells;
+    Criteria criteria;
+    VerifyLimits verify;
+
+    const Corner& corner(const std::string& name) const;
+    const CellConfig& cell(const std::string& name) const;
+    const Grid& grid(const std::string& corner) const;
+};
+
+// read the main file and the cells, grids and criteria files it names; throws with file and key
+Config load_config(const std::string& path);
+
+// $PDK_ROOT and ${NAME} expansion; throws when the variable is unset
+std::string expand(const std::string& text);
+
+}  // namespace otsh

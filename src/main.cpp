@@ -1,0 +1,64 @@
+#include <iostream>
+#include <stdexcept>
+
+#include <CLI/CLI.hpp>
+
+#include "characterize/flow.h"
+#include "common/config.h"
+#include "liberty/cli.h"
+#include "verify/pending.h"
+#include "verify/verify.h"
+
+int main(int argc, char** argv) {
+    CLI::App app{"ot-setuphold: setup and hold of sky130_fd_sc_hd sequential cells, measured with ngspice"};
+    app.require_subcommand(1);
+
+    std::string config_path = "config/sky130_fd_sc_hd.toml";
+    otsh::Selection selection;
+    auto add_selection = [&](CLI::App* command) {
+        command->add_option("-c,--config", config_path, "main configuration file")->check(CLI::ExistingFile);
+        command->add_option("--cells", selection.cells, "cells (default: the configuration's sample; 'all' for every cell)");
+        command->add_option("--corners", selection.corners, "corners (default: all)");
+        command->add_option("-j,--workers", selection.workers, "ngspice workers (default: the configuration's)");
+    };
+
+    auto* characterize = app.add_subcommand("characterize", "simulate and write build/lib/CORNER.lib");
+    add_selection(characterize);
+    characterize->add_option("--only", selection.only, "CELL/CORNER/PART[/EDGE][/i,j]: re-run one part, take the rest from the results");
+
+    auto* verify = app.add_subcommand("verify", "the project's own accuracy checks");
+    verify->require_subcommand(1);
+    auto* offgrid = verify->add_subcommand("offgrid", "re-run the method at fixed off-grid slews against interpolation");
+    auto* replay = verify->add_subcommand("replay", "simulate the written pair at one point a table and measure the push-out");
+    auto* kit = verify->add_subcommand("kit", "median error against the kit's tables at the unlike_kit corners");
+    for (auto* command : {offgrid, replay, kit}) add_selection(command);
+
+    auto* lib = app.add_subcommand("lib", "Liberty operations");
+    lib->require_subcommand(1);
+    auto* roundtrip = lib->add_subcommand("roundtrip", "parse and write a Liberty file");
+    std::string in_path, out_path;
+    roundtrip->add_option("input", in_path)->required();
+    roundtrip->add_option("output", out_path)->required();
+
+    auto* pending = app.add_subcommand("pending", "the pending list");
+    pending->require_subcommand(1);
+    auto* check = pending->add_subcommand("check", "fail when an accuracy check stands on the list");
+    std::string pending_path = "signoff/pending";
+    check->add_option("file", pending_path);
+
+    CLI11_PARSE(app, argc, argv);
+
+    try {
+        if (roundtrip->parsed()) return liberty::liberty_roundtrip_main(in_path, out_path);
+        if (check->parsed()) return otsh::pending_check(pending_path, std::cout);
+        otsh::Config config = otsh::load_config(config_path);
+        if (characterize->parsed()) return otsh::characterize(config, selection);
+        if (offgrid->parsed()) return otsh::verify_offgrid(config, selection);
+        if (replay->parsed()) return otsh::verify_replay(config, selection);
+        if (kit->parsed()) return otsh::verify_kit(config, selection);
+    } catch (const std::exception& e) {
+        std::cerr << "ot-setuphold: " << e.what() << "\n";
+        return 2;
+    }
+    return 0;
+}

@@ -1,0 +1,321 @@
+#include "spice/runner.h"
+
+#include <openssl/evp.h>
+#include <sys/wait.h>
+
+#include <atomic>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <mutex>
+#include <regex>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <thread>
+
+#include <nlohmann/json.hpp>
+
+namespace fs = std::filesystem;
+
+namespace spice {
+
+double RunOutcome::get(const std::string& name) const {
+    for (const auto& r : results)
+        if (r.name == name) return r.value;
+    throw std::runtime_error("result '" + name + "' missing from run");
+}
+
+bool RunOutcome::has(const std::string& name) const {
+    for (const auto& r : results)
+        if (r.name == name) return true;
+    return false;
+}
+
+std::vector<double> RunOutcome::all(const std::string& name) const {
+    std::vector<double> values;
+    for (const auto& r : results)
+        if (r.name == name) values.push_back(r.value);
+    return values;
+}
+
+std::string render(const std::string& template_text, const std::map<std::string, std::string>& fields) {
+    std::string out;
+    std::set<std::string> used;
+    size_t i = 0;
+    while (i < template_text.size()) {
+        char c = template_text[i];
+        if (c == '{' && i + 1 < template_text.size() && template_text[i + 1] == '{') {
+            out += '{';
+            i += 2;
+            continue;
+        }
+        if (c == '}' && i + 1 < template_text.size() && template_text[i + 1] == '}') {
+            out += '}';
+            i += 2;
+            continue;
+        }
+        if (c == '{') {
+            size_t end = template_text.find('}', i);
+            std::string name = end == std::string::npos ? "" : template_text.substr(i + 1, end - i - 1);
+            bool identifier = !name.empty() && (std::isalpha((unsigned char)name[0]) || name[0] == '_');
+            for (char n : name)
+                if (!std::isalnum((unsigned char)n) && n != '_') identifier = false;
+            if (identifier) {
+                auto it = fields.find(name);
+                if (it == fields.end()) throw std::runtime_error("template field {" + name + "} has no value");
+                out += it->second;
+                used.insert(name);
+                i = end + 1;
+                continue;
+            }
+        }
+        out += c;
+        ++i;
+    }
+    for (const auto& [name, value] : fields)
+        if (!used.count(name)) throw std::runtime_error("template has no field {" + name + "}");
+    return out;
+}
+
+// hashing
+
+namespace {
+
+std::string sha256_hex(const std::string& data) {
+    unsigned char digest[EVP_MAX_MD_SIZE];
+    unsigned int length = 0;
+    EVP_Digest(data.data(), data.size(), digest, &length, EVP_sha256(), nullptr);
+    static const char* hex = "0123456789abcdef";
+    std::string text;
+    for (unsigned int k = 0; k < length; ++k) {
+        text += hex[digest[k] >> 4];
+        text += hex[digest[k] & 15];
+    }
+    return text;
+}
+
+std::string read_text(const fs::path& path) {
+    std::ifstream in(path, std::ios::binary);
+    if (!in) throw std::runtime_error("cannot read " + path.string());
+    std::ostringstream ss;
+    ss << in.rdbuf();
+    return ss.str();
+}
+
+// .include, .inc and .lib lines with a file name
+std::vector<std::string> included_files(const std::string& text) {
+    static const std::regex line(R"re(^\s*\.(include|inc|lib)\s+("([^"]+)"|'([^']+)'|(\S+)))re",
+                                 std::regex::icase | std::regex::multiline);
+    std::vector<std::string> names;
+    std::istringstream in(text);
+    std::string row;
+    while (std::getline(in, row)) {
+        std::smatch m;
+        if (std::regex_search(row, m, line)) {
+            std::string name = m[3].matched ? m[3].str() : m[4].matched ? m[4].str() : m[5].str();
+            // a .lib line inside a library file names a section, not a file
+            if (std::tolower((unsigned char)m[1].str()[0]) == 'l' && !m[3].matched && !m[4].matched &&
+                row.find(' ', row.find(name) + name.size()) == std::string::npos)
+                continue;
+            names.push_back(name);
+        }
+    }
+    return names;
+}
+
+std::mutex hash_mutex;
+std::map<std::string, std::string> file_hashes;
+
+void hash_includes(const std::string& text, const fs::path& folder, std::set<std::string>& seen,
+                   std::string& accumulated) {
+    for (const auto& name : included_files(text)) {
+        fs::path path = fs::path(name).is_absolute() ? fs::path(name) : folder / name;
+        std::error_code ec;
+        fs::path canonical = fs::weakly_canonical(path, ec);
+        std::string key = canonical.string();
+        if (seen.count(key)) continue;
+        seen.insert(key);
+        if (!fs::exists(canonical)) throw std::runtime_error("included file missing: " + key);
+        std::string content = read_text(canonical);
+        // a file's digest is kept while its size and time stay
+        std::string stamp = key + "|" + std::to_string(fs::file_size(canonical)) + "|" +
+                            std::to_string(fs::last_write_time(canonical).time_since_epoch().count());
+        std::string digest;
+        {
+            std::lock_guard<std::mutex> lock(hash_mutex);
+            auto it = file_hashes.find(stamp);
+            if (it != file_hashes.end()) digest = it->second;
+        }
+        if (digest.empty()) {
+            digest = sha256_hex(content);
+            std::lock_guard<std::mutex> lock(hash_mutex);
+            file_hashes[stamp] = digest;
+        }
+        accumulated += key + " " + digest + "\n";
+        hash_includes(content, canonical.parent_path(), seen, accumulated);
+    }
+}
+
+}  // namespace
+
+std::string cache_key(const std::string& deck_text, const std::string& ngspice_version) {
+    std::set<std::string> seen;
+    std::string accumulated = "deck " + sha256_hex(deck_text) + "\n";
+    hash_includes(deck_text, fs::current_path(), seen, accumulated);
+    accumulated += "ngspice " + ngspice_version + "\n";
+    return sha256_hex(accumulated);
+}
+
+std::string ngspice_version(const std::string& ngspice) {
+    std::string command = ngspice + " --version 2>&1";
+    FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe) throw std::runtime_error("cannot run " + ngspice);
+    std::string text;
+    char buffer[256];
+    while (fgets(buffer, sizeof buffer, pipe)) text += buffer;
+    int status = pclose(pipe);
+    std::smatch m;
+    static const std::regex version(R"(ngspice-(\S+))");
+    if (status != 0 || !std::regex_search(text, m, version))
+        throw std::runtime_error("cannot read the ngspice version from '" + command + "'");
+    return m[1].str();
+}
+
+// output parsing
+
+std::string parse_output(const std::string& stdout_text, const std::string& log_text,
+                         std::vector<Result>& results) {
+    static const std::regex echo_line(R"(^\s*([A-Za-z_][A-Za-z0-9_@.,]*)\s*=\s*(\S+)\s*$)");
+    std::istringstream in(stdout_text);
+    std::string row;
+    while (std::getline(in, row)) {
+        std::smatch m;
+        if (!std::regex_match(row, m, echo_line)) continue;
+        std::string text = m[2].str();
+        char* end = nullptr;
+        double value = std::strtod(text.c_str(), &end);
+        if (end == text.c_str() || *end != '\0' || !std::isfinite(value))
+            return "non-numeric value in line '" + row + "'";
+        results.push_back({m[1].str(), value});
+    }
+    std::istringstream log(log_text);
+    while (std::getline(log, row)) {
+        std::string lower;
+        for (char c : row) lower += (char)std::tolower((unsigned char)c);
+        if (lower.find("error") != std::string::npos) return "ngspice error: " + row;
+        if (lower.find("warning") != std::string::npos) return "ngspice warning: " + row;
+        if (lower.find("timestep too small") != std::string::npos) return "ngspice: " + row;
+    }
+    return "";
+}
+
+// pool
+
+namespace {
+
+nlohmann::json to_json(const RunOutcome& outcome) {
+    nlohmann::json record;
+    record["results"] = nlohmann::json::array();
+    for (const auto& r : outcome.results) record["results"].push_back({r.name, r.value});
+    return record;
+}
+
+bool from_cache(const fs::path& file, RunOutcome& outcome) {
+    if (!fs::exists(file)) return false;
+    auto record = nlohmann::json::parse(read_text(file));
+    outcome.results.clear();
+    for (const auto& item : record.at("results"))
+        outcome.results.push_back({item.at(0).get<std::string>(), item.at(1).get<double>()});
+    outcome.ok = true;
+    outcome.from_cache = true;
+    return true;
+}
+
+RunOutcome run_one(const Deck& deck, const RunOptions& options, const std::string& version,
+                   const fs::path& folder) {
+    RunOutcome outcome;
+    std::string key;
+    try {
+        key = cache_key(deck.text, version);
+    } catch (const std::exception& e) {
+        outcome.error = deck.label + ": " + e.what();
+        return outcome;
+    }
+    fs::path cache_dir = fs::path(options.build_dir) / "cache";
+    fs::path cached = cache_dir / (key + ".json");
+    if (options.use_cache && from_cache(cached, outcome)) return outcome;
+
+    fs::create_directories(folder);
+    fs::path deck_path = folder / "deck.sp";
+    fs::path out_path = folder / "ngspice.out";
+    {
+        std::ofstream out(deck_path);
+        out << deck.text;
+    }
+    std::string command = "cd '" + folder.string() + "' && " + options.ngspice +
+                          " -b deck.sp > ngspice.out 2>&1 < /dev/null";
+    int status = std::system(command.c_str());
+    outcome.log_path = out_path.string();
+    std::string output = fs::exists(out_path) ? read_text(out_path) : "";
+    if (status != 0 || !WIFEXITED(status) || WEXITSTATUS(status) != 0) {
+        outcome.error = deck.label + ": ngspice exited with status " +
+                        std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : -1) + " (" +
+                        out_path.string() + ")";
+        return outcome;
+    }
+    std::string problem = parse_output(output, output, outcome.results);
+    if (problem.empty())
+        for (const auto& name : options.required)
+            if (!outcome.has(name)) problem = "line '" + name + "' missing";
+    if (!problem.empty()) {
+        outcome.error = deck.label + ": " + problem + " (" + out_path.string() + ")";
+        outcome.results.clear();
+        return outcome;
+    }
+    outcome.ok = true;
+    if (options.use_cache) {
+        fs::create_directories(cache_dir);
+        fs::path temporary = cache_dir / (key + ".json.tmp-" + folder.filename().string());
+        {
+            std::ofstream out(temporary);
+            out << to_json(outcome).dump();
+        }
+        fs::rename(temporary, cached);
+    }
+    return outcome;
+}
+
+}  // namespace
+
+std::vector<RunOutcome> run_decks(const std::vector<Deck>& decks, const RunOptions& options,
+                                  const std::function<void(int, int, int)>& progress) {
+    std::vector<RunOutcome> outcomes(decks.size());
+    if (decks.empty()) return outcomes;
+    std::string version = ngspice_version(options.ngspice);
+    std::atomic<size_t> next{0};
+    std::atomic<int> done{0}, cached{0};
+    std::mutex report;
+    int workers = std::max(1, std::min<int>(options.workers, (int)decks.size()));
+    auto work = [&](int worker) {
+        fs::path folder = fs::path(options.build_dir) / "runs" / ("worker-" + std::to_string(worker));
+        for (size_t k = next++; k < decks.size(); k = next++) {
+            outcomes[k] = run_one(decks[k], options, version, folder);
+            int finished = ++done;
+            int from = outcomes[k].from_cache ? ++cached : cached.load();
+            if (progress) {
+                std::lock_guard<std::mutex> lock(report);
+                progress(finished, (int)decks.size(), from);
+            }
+        }
+    };
+    std::vector<std::thread> threads;
+    for (int w = 0; w < workers; ++w) threads.emplace_back(work, w);
+    for (auto& t : threads) t.join();
+    return outcomes;
+}
+
+}  // namespace spice

@@ -1,0 +1,59 @@
+#pragma once
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace spice {
+
+// one echoed result line: "name = value"
+struct Result {
+    std::string name;
+    double value = 0.0;
+};
+
+struct Deck {
+    std::string label;  // CELL/CORNER/PIN/EDGE, for progress and errors
+    std::string text;   // rendered deck
+};
+
+struct RunOutcome {
+    bool ok = false;
+    bool from_cache = false;
+    std::string error;             // why the run failed
+    std::vector<Result> results;   // in printed order
+    std::string log_path;          // ngspice log of the run, when it ran
+
+    // first value of a name; throws when it is missing
+    double get(const std::string& name) const;
+    bool has(const std::string& name) const;
+    std::vector<double> all(const std::string& name) const;
+};
+
+struct RunOptions {
+    std::string build_dir = "build";   // holds runs/worker-N and cache/
+    int workers = 2;
+    std::string ngspice = "ngspice";
+    bool use_cache = true;
+    std::vector<std::string> required;  // names that every successful run must print
+};
+
+// Run decks with a pool of workers, each in its own run folder, through the cache.
+// A missing required line, a non-numeric value, a non-zero exit, or an error or source
+// warning in the log fails the run. progress(done, total, from_cache) is called after each deck.
+std::vector<RunOutcome> run_decks(const std::vector<Deck>& decks, const RunOptions& options,
+                                  const std::function<void(int, int, int)>& progress = {});
+
+// Parse ngspice output into results; returns an error message or "" when clean.
+std::string parse_output(const std::string& stdout_text, const std::string& log_text,
+                         std::vector<Result>& results);
+
+// Fill {name} fields of a template; an unknown or unused field is an error.
+std::string render(const std::string& template_text, const std::map<std::string, std::string>& fields);
+
+// SHA-256 of the deck text, every file it includes (recursively) and the ngspice version.
+std::string cache_key(const std::string& deck_text, const std::string& ngspice_version);
+
+std::string ngspice_version(const std::string& ngspice);
+
+}  // namespace spice
