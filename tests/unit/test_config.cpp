@@ -1,0 +1,43 @@
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+
+#include "common/config.h"
+
+namespace {
+std::string cases(const std::string& name) { return std::string(OTSH_SOURCE_DIR) + "/tests/cases/config/" + name; }
+
+void expect_failure(const std::string& name, const std::string& words) {
+    try {
+        otsh::load_config(cases(name));
+        FAIL() << name << " was read";
+    } catch (const std::runtime_error& e) {
+        EXPECT_NE(std::string(e.what()).find(words), std::string::npos) << e.what();
+    }
+}
+}  // namespace
+
+TEST(Config, ReadsTheCorners) {
+    otsh::Config config = otsh::load_config(cases("good.toml"));
+    ASSERT_EQ(config.corners.size(), 3u);
+    EXPECT_EQ(config.corner("ss_100C_1v60").process, "ss");
+    EXPECT_DOUBLE_EQ(config.corner("ff_n40C_1v95").vdd, 1.95);
+    EXPECT_DOUBLE_EQ(config.criteria.pushout, 0.10);
+    EXPECT_DOUBLE_EQ(config.criteria.resolution, 0.25e-12);
+    EXPECT_EQ(config.grid("tt_025C_1v80").clock_slews.size(), 8u);
+    EXPECT_EQ(config.cell("dfxtp_4").state_nodes.at("a_891_413"), "IQ");
+    EXPECT_THROW(config.cell("nokit_cell"), std::runtime_error);
+}
+
+TEST(Config, WrongKitProcessFails) { expect_failure("nokit.toml", "nokit"); }
+TEST(Config, NonNumericCriterionFails) { expect_failure("bad_pushout.toml", "criteria.pushout"); }
+TEST(Config, GarbledFileFails) { expect_failure("garbled.toml", "garbled.toml:"); }
+TEST(Config, MissingFileFails) { expect_failure("absent.toml", "not found"); }
+TEST(Config, AxisOutOfOrderFails) { expect_failure("bad_grid.toml", "must increase"); }
+
+TEST(Config, UnsetVariableFails) {
+    ::unsetenv("OTSH_NOT_SET");
+    EXPECT_THROW(otsh::expand("$OTSH_NOT_SET/x"), std::runtime_error);
+    ::setenv("OTSH_SET", "/a", 1);
+    EXPECT_EQ(otsh::expand("${OTSH_SET}/x"), "/a/x");
+}
