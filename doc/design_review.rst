@@ -106,3 +106,47 @@ First review
      - ff and ss are ``unlike_kit`` in the lock; ``verify kit`` holds them to 20% for delays and
        slews and 25% for constraints.
      - ``verify kit`` at ff and ss in CI, signoff ``reference`` at tt.
+
+Second review
+-------------
+
+The second review's cases were read against the plan and, where a part exists, checked with the
+shortest run that shows them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 48
+
+   * - #
+     - case
+     - outcome
+     - what covers it
+   * - 1
+     - A race's hold was filed under its leading edge, so the rise and fall holds were exchanged.
+     - fixed
+     - A race's hold is written under its return edge: the D-rising race fills setup
+       ``rise_constraint`` and hold ``fall_constraint``, the D-falling race the reverse. Unit test
+       ``SetupHoldTables.HoldIsFiledUnderTheReturnEdge`` (four unequal values) and
+       ``Offgrid.HoldIsNamedByItsReturnEdge``.
+   * - 2
+     - CI never ran the kit comparison at ff and ss.
+     - fixed
+     - ``.ci/run`` runs ``verify kit`` after characterisation and fails when a median misses its
+       bound or can't be computed (unit tests ``VerifyKit.*``).
+   * - 3
+     - No check would notice a wrong pin capacitance.
+     - fixed
+     - The timed-path test (``tests/output/timed_path.sh``) simulates a kit buffer driving our
+       CLK pins in ngspice and compares the path delay with OpenSTA's; the pin-capacitance
+       bench is compared with a second, small-signal simulation in a unit test.
+   * - 4
+     - The sign-off configuration can't cover the cells that CI does not characterise.
+     - not built yet
+     - ``signoff/setuphold.toml`` names only the cells that CI builds. A full-library sign-off
+       configuration run by the main job stands on the pending list
+       (``ot-setuphold:use:full_library_signoff``).
+   * - 5
+     - ctest checked the written files before CI had written them.
+     - fixed
+     - ctest is split by label: ``unit`` runs before characterisation and ``output`` after it,
+       reading ``build/lib/`` and failing when a file is missing. ``scripts/test.sh`` runs both.

@@ -47,6 +47,7 @@ int main(int argc, char** argv) {
     check->add_option("file", pending_path);
 
     CLI11_PARSE(app, argc, argv);
+    std::cout << std::unitbuf;
 
     try {
         if (roundtrip->parsed()) return liberty::liberty_roundtrip_main(in_path, out_path);

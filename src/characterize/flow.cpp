@@ -1,8 +1,22 @@
 #include "characterize/flow.h"
 
 #include <algorithm>
+#include <cstdio>
 #include <filesystem>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <memory>
+#include <set>
+#include <sstream>
 #include <stdexcept>
+
+#include "characterize/library.h"
+#include "characterize/parts.h"
+#include "characterize/store.h"
+#include "liberty/header.h"
+#include "liberty/reader.h"
+#include "liberty/writer.h"
 
 namespace fs = std::filesystem;
 
@@ -30,13 +44,142 @@ std::vector<const Corner*> selected_corners(const Config& config, const Selectio
 }
 
 std::string netlist_path(const Config& config, const std::string& cell) {
-    return (fs::path(config.netlists) / (cell + ".spice")).string();
+    // absolute, because ngspice runs in a worker's folder
+    return fs::absolute(fs::path(config.netlists) / (cell + ".spice")).lexically_normal().string();
 }
 
 std::string library_path(const Config& config, const std::string& corner) {
     return (fs::path(config.build) / "lib" / (corner + ".lib")).string();
 }
 
-int characterize(const Config&, const Selection&) { return 1; }
+OnlySpec parse_only(const std::string& text) {
+    OnlySpec only;
+    if (text.empty()) return only;
+    std::vector<std::string> parts;
+    std::stringstream in(text);
+    std::string item;
+    while (std::getline(in, item, '/')) parts.push_back(item);
+    if (parts.size() < 3 || parts.size() > 5)
+        throw std::runtime_error("--only " + text + ": expected CELL/CORNER/PIN[/EDGE][/i,j]");
+    only.active = true;
+    only.cell = parts[0];
+    only.corner = parts[1];
+    only.pin = parts[2];
+    if (parts.size() >= 4) {
+        if (parts[3] != "rise" && parts[3] != "fall")
+            throw std::runtime_error("--only " + text + ": edge '" + parts[3] + "' is neither rise nor fall");
+        only.edge = parts[3];
+    }
+    if (parts.size() == 5) {
+        only.point = parse_point(parts[4]);
+        only.has_point = true;
+    }
+    for (const auto& p : parts)
+        if (p.empty()) throw std::runtime_error("--only " + text + ": an empty part");
+    return only;
+}
+
+namespace {
+
+std::string full_name(const std::string& cell) {
+    return cell.rfind("sky130_fd_sc_hd__", 0) == 0 ? cell : "sky130_fd_sc_hd__" + cell;
+}
+
+void write_library(const Config& config, const Corner& corner, const liberty::Group& kit,
+                   const std::vector<CellModel>& cells) {
+    liberty::Group library = build_library(kit, "ot_setuphold__" + corner.name, cells);
+    std::string path = library_path(config, corner.name);
+    fs::create_directories(fs::path(path).parent_path());
+    std::string temporary = path + ".tmp";
+    liberty::write_file(library, temporary);
+
+    // every written file must read back to the tree that was written
+    liberty::Group again = liberty::parse_file(temporary);
+    std::string difference = liberty::first_difference(library, again);
+    if (!difference.empty())
+        throw std::runtime_error(path + " does not read back unchanged: " + difference);
+    fs::rename(temporary, path);
+    std::cout << "characterize: wrote " << path << " (" << cells.size() << " cells), read back unchanged\n";
+}
+
+}  // namespace
+
+int characterize(const Config& config, const Selection& selection) {
+    OnlySpec only = parse_only(selection.only);
+    std::vector<const CellConfig*> cells = selected_cells(config, selection);
+    std::vector<const Corner*> corners = selected_corners(config, selection);
+    if (only.active) {
+        cells = {&config.cell(only.cell)};
+        corners = {&config.corner(only.corner)};
+    }
+
+    // kit headers, one parse per corner
+    std::map<std::string, std::shared_ptr<liberty::Group>> kits;
+    for (const Corner* corner : corners) {
+        std::cout << "characterize: reading the header of " << corner->kit_lib << "\n";
+        kits[corner->name] = std::make_shared<liberty::Group>(liberty::parse_file(corner->kit_lib));
+    }
+
+    std::vector<Job> jobs;
+    for (const CellConfig* cell : cells) {
+        std::string netlist = netlist_path(config, cell->name);
+        if (!fs::exists(netlist))
+            throw std::runtime_error(netlist + " is missing: run 'signoff extract signoff/setuphold.toml' first");
+        for (const Corner* corner : corners) {
+            liberty::Header header = liberty::read_header(*kits[corner->name]);
+            PartContext context{config, *cell, *corner, header, netlist};
+            for (auto& job : make_jobs(context, only)) jobs.push_back(std::move(job));
+        }
+    }
+    if (jobs.empty()) throw std::runtime_error("nothing selected to characterize");
+
+    // long decks first, so that two workers end together
+    std::stable_sort(jobs.begin(), jobs.end(), [](const Job& a, const Job& b) { return a.weight > b.weight; });
+    std::vector<spice::Deck> decks;
+    for (const auto& job : jobs) decks.push_back(job.deck);
+    spice::RunOptions options;
+    options.build_dir = config.build;
+    options.workers = selection.workers > 0 ? selection.workers : config.workers;
+    std::cout << "characterize: " << decks.size() << " decks on " << options.workers << " workers\n";
+    auto outcomes = spice::run_decks(decks, options, [&](int done, int total, int cached) {
+        std::printf("characterize: %d of %d decks done, %d from cache\n", done, total, cached);
+        std::fflush(stdout);
+    });
+
+    int failures = 0;
+    for (size_t k = 0; k < jobs.size(); ++k) {
+        try {
+            if (!outcomes[k].ok) throw std::runtime_error(outcomes[k].error);
+            std::string summary = jobs[k].store(outcomes[k]);
+            std::cout << "characterize: " << jobs[k].deck.label << ": " << summary << "\n";
+        } catch (const std::exception& e) {
+            std::cout << "characterize: FAILED " << jobs[k].deck.label << ": " << e.what() << "\n";
+            ++failures;
+        }
+    }
+
+    // libraries from the stored results of every configured cell
+    for (const Corner* corner : corners) {
+        std::vector<CellModel> models;
+        liberty::Header header = liberty::read_header(*kits[corner->name]);
+        for (const auto& cell : config.cells) {
+            std::string netlist = netlist_path(config, cell.name);
+            PartContext context{config, cell, *corner, header, netlist};
+            try {
+                models.push_back(assemble_cell(context));
+            } catch (const std::exception& e) {
+                std::cout << "characterize: " << cell.name << " left out of " << corner->name << ": " << e.what() << "\n";
+            }
+        }
+        if (models.empty()) {
+            std::cout << "characterize: FAILED " << corner->name << ": no cell has all its parts\n";
+            ++failures;
+            continue;
+        }
+        write_library(config, *corner, *kits[corner->name], models);
+    }
+    if (failures) std::cout << "characterize: " << failures << " failures\n";
+    return failures ? 1 : 0;
+}
 
 }  // namespace otsh

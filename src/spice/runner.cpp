@@ -1,7 +1,10 @@
 #include "spice/runner.h"
 
 #include <openssl/evp.h>
+#include <fcntl.h>
+#include <sys/file.h>
 #include <sys/wait.h>
+#include <unistd.h>
 
 #include <atomic>
 #include <cctype>
@@ -202,13 +205,17 @@ std::string parse_output(const std::string& stdout_text, const std::string& log_
             return "non-numeric value in line '" + row + "'";
         results.push_back({m[1].str(), value});
     }
+    // BSIM4's parameter check prints this at the ff and ss corners for every new bias; it is
+    // about the model card, not the circuit, and it is the only warning let through
+    static const std::regex model_check(R"(^Warning: Eta0 = -?[0-9.eE+-]+ is negative\.\s*$)");
     std::istringstream log(log_text);
     while (std::getline(log, row)) {
         std::string lower;
         for (char c : row) lower += (char)std::tolower((unsigned char)c);
         if (lower.find("error") != std::string::npos) return "ngspice error: " + row;
-        if (lower.find("warning") != std::string::npos) return "ngspice warning: " + row;
         if (lower.find("timestep too small") != std::string::npos) return "ngspice: " + row;
+        if (lower.find("warning") != std::string::npos && !std::regex_match(row, model_check))
+            return "ngspice warning: " + row;
     }
     return "";
 }
@@ -295,6 +302,19 @@ std::vector<RunOutcome> run_decks(const std::vector<Deck>& decks, const RunOptio
                                   const std::function<void(int, int, int)>& progress) {
     std::vector<RunOutcome> outcomes(decks.size());
     if (decks.empty()) return outcomes;
+
+    // the worker folders belong to one process at a time
+    fs::create_directories(fs::path(options.build_dir) / "runs");
+    std::string lock_path = (fs::path(options.build_dir) / "runs" / "lock").string();
+    int lock = ::open(lock_path.c_str(), O_CREAT | O_RDWR, 0644);
+    if (lock < 0 || ::flock(lock, LOCK_EX | LOCK_NB) != 0) {
+        if (lock >= 0) ::close(lock);
+        throw std::runtime_error("another ot-setuphold run is using " + (fs::path(options.build_dir) / "runs").string());
+    }
+    struct Unlock {
+        int fd;
+        ~Unlock() { ::flock(fd, LOCK_UN); ::close(fd); }
+    } unlock{lock};
     std::string version = ngspice_version(options.ngspice);
     std::atomic<size_t> next{0};
     std::atomic<int> done{0}, cached{0};

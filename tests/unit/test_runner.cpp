@@ -3,6 +3,10 @@
 #include <filesystem>
 #include <fstream>
 
+#include <fcntl.h>
+#include <sys/file.h>
+#include <unistd.h>
+
 #include "spice/runner.h"
 
 namespace fs = std::filesystem;
@@ -125,5 +129,27 @@ TEST(Runner, NgspiceErrorFailsTheRun) {
     std::string deck = "* bad\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nmeas op x find v(nonexistent)\necho x = 1\n.endc\n.end\n";
     auto outcome = spice::run_decks({{"bad", deck}}, options);
     EXPECT_FALSE(outcome[0].ok);
+    fs::remove_all(dir);
+}
+
+TEST(ParseOutput, OnlyTheEtaModelCheckWarningPasses) {
+    std::vector<spice::Result> results;
+    EXPECT_EQ(spice::parse_output("", "Warning: Eta0 = -0.0286127 is negative.\n", results), "");
+    EXPECT_NE(spice::parse_output("", "Warning: Eta0 = -0.0286127 is negative. and more\n", results), "");
+    EXPECT_NE(spice::parse_output("", "Warning: Vth0 = -0.1 is negative.\n", results), "");
+}
+
+TEST(Runner, SecondProcessOnTheSameRunFoldersFails) {
+    fs::path dir = scratch("lock");
+    fs::create_directories(dir / "build" / "runs");
+    int held = ::open((dir / "build" / "runs" / "lock").c_str(), O_CREAT | O_RDWR, 0644);
+    ASSERT_GE(held, 0);
+    ASSERT_EQ(::flock(held, LOCK_EX | LOCK_NB), 0);
+    spice::RunOptions options;
+    options.build_dir = (dir / "build").string();
+    fs::path include = dir / "extra.sp";
+    write(include, "* nothing\n");
+    EXPECT_THROW(spice::run_decks({{"a", divider_deck(include, "1k")}}, options), std::runtime_error);
+    ::close(held);
     fs::remove_all(dir);
 }

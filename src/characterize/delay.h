@@ -1,0 +1,144 @@
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterize/race.h"
+#include "characterize/table.h"
+#include "common/config.h"
+#include "spice/runner.h"
+
+namespace liberty {
+struct Header;
+}
+
+namespace otsh {
+
+// Liberty's trip points, in percent of the swing
+struct DelayThresholds {
+    double input_rise = 50, input_fall = 50;
+    double output_rise = 50, output_fall = 50;
+    double slew_lower_rise = 20, slew_upper_rise = 80;
+    double slew_lower_fall = 20, slew_upper_fall = 80;
+    double slew_derate = 1.0;
+};
+
+DelayThresholds delay_thresholds(const liberty::Header& header);
+
+// One input edge to one output edge. Every other input is held at a level and the
+// storage starts at iq_before.
+struct DelayArc {
+    std::string input;  // related_pin
+    Edge input_edge = Edge::rise;
+    std::string output;
+    Edge output_edge = Edge::rise;
+    std::map<std::string, bool> holds;  // other inputs, true for high
+    bool iq_before = false;
+    std::string label() const;  // CLK/Q/rise
+};
+
+// The storing (flop) or opening (latch) edge to every output, rising and falling.
+// next_state must be one pin, which is held at the new value. side_levels gives the
+// level of every other input that is neither the clock nor that pin.
+std::vector<DelayArc> clock_arcs(const CellConfig& cell, const std::map<std::string, bool>& side_levels = {});
+
+// subcircuit ports in order, split into inputs and outputs (outputs are the function keys)
+struct CellPorts {
+    std::vector<std::string> order, inputs, outputs;
+};
+
+// reads the .subckt line of the netlist when cell.ports is empty; throws when the cell is missing
+CellPorts cell_ports(const CellConfig& cell, const std::string& netlist);
+
+// the files and the corner a deck simulates
+struct CellBench {
+    std::string models;   // combined/sky130.lib.spice
+    std::string netlist;  // the cell's extracted subcircuit
+    Corner corner;
+};
+
+struct DelaySettings {
+    double start = 50e-12;          // s, where the input ramp begins
+    int steps_per_transition = 25;  // tmax is the predicted output transition over this
+    double internal_ratio = 4;      // tmax at most this many first-point transitions over the steps
+    double first_window = 2e-9;     // s after the input's midpoint, first point only
+    int retries = 8;                // runs a point may take
+    double settle_band = 0.05;      // share of vdd the output must be within at the window's end
+};
+
+// One deck over the whole slew (ns) by load (pF) grid of one arc. It echoes
+// status@I_J, delay@I_J and transition@I_J in seconds (I over slews, J over loads).
+spice::Deck delay_deck(const std::string& template_text, const CellConfig& cell, const CellBench& bench,
+                       const DelayArc& arc, const std::vector<double>& slews,
+                       const std::vector<double>& loads, const DelayThresholds& thresholds,
+                       const DelaySettings& settings = {});
+
+struct DelayTables {
+    Table delay;       // cell_rise or cell_fall, ns
+    Table transition;  // rise_transition or fall_transition, ns
+};
+
+// Throws naming the deck and the point when the run failed, a status is not 0 or a line is missing.
+DelayTables parse_delay(const spice::RunOutcome& outcome, const std::string& label,
+                        const std::vector<double>& slews, const std::vector<double>& loads,
+                        const DelayThresholds& thresholds);
+
+// OpenSTA's lookup: linear in each axis inside the grid, and from the end interval outside it
+double interpolate(const Table& table, double x1, double x2);
+
+// refinement study
+
+enum class Midpoint { geometric, arithmetic };
+std::string midpoint_name(Midpoint kind);
+
+// the axis with the midpoint of every interval inserted
+std::vector<double> with_midpoints(const std::vector<double>& axis, Midpoint kind);
+
+struct StudyPoint {
+    size_t i = 0, j = 0;  // on the axes with midpoints
+    double slew = 0, load = 0, simulated = 0, interpolated = 0;
+    double error_ps() const { return (interpolated - simulated) * 1e3; }
+    double error_percent() const { return (interpolated - simulated) / simulated * 100; }
+};
+
+struct StudyTable {
+    std::string name;  // output pin and table: Q cell_rise, Q rise_transition, ...
+    Midpoint kind = Midpoint::geometric;
+    std::vector<StudyPoint> points;  // every point off the grid
+    const StudyPoint& worst_percent() const;
+    const StudyPoint& worst_ps() const;
+};
+
+// A table on the axes with midpoints compared with bilinear interpolation of its own
+// grid points (the even indexes).
+StudyTable compare_midpoints(const std::string& name, Midpoint kind, const Table& with_mid);
+
+// A point misses when its error exceeds both limits. A miss between grid slews only
+// adds that slew interval's midpoint, between loads only the load interval's, and one
+// between both adds the axis whose neighbouring one-axis errors are larger.
+struct AxisProposal {
+    std::vector<double> slews, loads;
+    std::vector<std::string> reasons;
+};
+AxisProposal propose_axes(const std::vector<StudyTable>& tables, const std::vector<double>& slews,
+                          const std::vector<double>& loads, double percent_limit, double ps_limit);
+
+// one deck per arc and midpoint kind, run through the worker pool
+std::vector<StudyTable> run_delay_study(const std::string& template_text, const CellConfig& cell,
+                                        const CellBench& bench, const std::vector<DelayArc>& arcs,
+                                        const std::vector<double>& slews, const std::vector<double>& loads,
+                                        const DelayThresholds& thresholds, const DelaySettings& settings,
+                                        const spice::RunOptions& options);
+
+// shared with the pin capacitance bench
+
+// the pin of clocked_on (or a latch's enable) and whether it is active high: "!GATE_N" is GATE_N, low
+std::pair<std::string, bool> clock_pin(const std::string& expression);
+std::string spice_number(double value);
+std::string instance_connections(const CellPorts& ports);
+std::string hold_sources(const CellPorts& ports, const std::map<std::string, bool>& holds,
+                         const std::vector<std::string>& driven, double vdd);
+std::string state_values(const CellConfig& cell, bool iq, double vdd);  // v(xdut.NODE)=V ...
+std::string read_text_file(const std::string& path);
+
+}  // namespace otsh

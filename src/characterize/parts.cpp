@@ -1,0 +1,127 @@
+#include "characterize/parts.h"
+
+#include <cstdio>
+#include <filesystem>
+#include <stdexcept>
+
+#include "characterize/race.h"
+#include "characterize/store.h"
+
+namespace fs = std::filesystem;
+
+namespace otsh {
+
+BenchOptions bench_options(const PartContext& context) {
+    BenchOptions options;
+    options.models = context.config.models;
+    options.netlist = context.netlist;
+    options.thresholds = thresholds_of(context.header);
+    options.criteria = context.config.criteria;
+    return options;
+}
+
+namespace {
+
+std::string search_part(const Race& race) { return "setuphold." + race.label(); }
+
+bool selected(const OnlySpec& only, const std::string& pin, const std::string& edge) {
+    if (!only.active) return true;
+    if (only.pin != pin) return false;
+    return only.edge.empty() || only.edge == edge;
+}
+
+std::string summary_of(const std::vector<PointResult>& results) {
+    int trials = 0, failed = 0;
+    for (const auto& r : results) {
+        trials += r.trials;
+        if (!r.ok) ++failed;
+    }
+    char text[160];
+    std::snprintf(text, sizeof text, "%zu points, %d trials (%.1f a point), %d failed", results.size(), trials,
+                  results.empty() ? 0.0 : (double)trials / (double)results.size(), failed);
+    return text;
+}
+
+}  // namespace
+
+std::vector<Job> make_jobs(const PartContext& context, const OnlySpec& only) {
+    std::vector<Job> jobs;
+    const Grid& grid = context.config.grid(context.corner.name);
+    BenchOptions options = bench_options(context);
+    std::string cell = context.cell.name;
+    std::string corner = context.corner.name;
+    std::string build = context.config.build;
+    int contour_points = context.config.criteria.contour_points;
+
+    for (const Race& race : races_of(context.cell)) {
+        if (!selected(only, race.pin, edge_name(race.data_edge))) continue;
+        std::vector<Point> points;
+        if (only.has_point) points.push_back(only.point);
+        Job job;
+        job.deck = search_deck(race, context.corner, grid, options, points);
+        job.deck.label = corner + "/" + race.label();
+        job.weight = 100.0 * (points.empty() ? grid.clock_slews.size() * grid.data_slews.size() : points.size());
+        std::string path = result_path(build, cell, corner, search_part(race));
+        Grid grid_copy = grid;
+        job.store = [path, grid_copy, points, contour_points](const spice::RunOutcome& outcome) {
+            std::vector<PointResult> results = read_search(outcome, grid_copy, points, contour_points);
+            std::string summary = summary_of(results);
+            if (!points.empty()) {
+                // one point replaces its stored value, the rest stay
+                std::vector<PointResult> stored = load_search(path, grid_copy);
+                for (const auto& fresh : results)
+                    for (auto& old : stored)
+                        if (old.point.row == fresh.point.row && old.point.col == fresh.point.col) old = fresh;
+                results = stored;
+            }
+            save_search(path, grid_copy, results);
+            return summary;
+        };
+        jobs.push_back(job);
+    }
+    for (auto& job : delay_jobs(context, only)) jobs.push_back(std::move(job));
+    if (only.active && jobs.empty())
+        throw std::runtime_error("--only names no part of " + cell + " at " + corner + ": pin '" + only.pin + "'");
+    return jobs;
+}
+
+CellModel assemble_cell(const PartContext& context) {
+    const CellConfig& cell = context.cell;
+    const Grid& grid = context.config.grid(context.corner.name);
+    CellModel model;
+    model.name = cell.name;
+    model.area = lef_area(context.config.lef, cell.name);
+    model.storage = cell.storage;
+    model.iq = cell.iq;
+    model.iqn = cell.iqn;
+    model.clocked_on = cell.clocked_on;
+    model.next_state = cell.next_state;
+
+    // pins in port order: inputs, then outputs, with their arcs
+    add_delay_parts(context, model);
+
+    std::vector<Race> races = races_of(cell);
+    for (const auto& pin_name : cell.constrained) {
+        const Race* rising = nullptr;
+        const Race* falling = nullptr;
+        for (const auto& race : races)
+            if (race.pin == pin_name) (race.data_edge == Edge::rise ? rising : falling) = &race;
+        if (!rising || !falling) throw std::runtime_error(pin_name + ": a race edge is missing");
+        auto rising_results = load_search(result_path(context.config.build, cell.name, context.corner.name, search_part(*rising)), grid);
+        auto falling_results = load_search(result_path(context.config.build, cell.name, context.corner.name, search_part(*falling)), grid);
+        require_all(rising_results, rising->label());
+        require_all(falling_results, falling->label());
+        RaceTables rise_tables = race_tables(rising_results, grid, Library::conventional);
+        RaceTables fall_tables = race_tables(falling_results, grid, Library::conventional);
+        bool found = false;
+        for (auto& pin : model.pins)
+            if (pin.name == pin_name) {
+                for (auto& arc : constraint_arcs(*rising, rise_tables, *falling, fall_tables, grid)) pin.timing.push_back(arc);
+                found = true;
+            }
+        if (!found) throw std::runtime_error("constrained pin " + pin_name + " has no pin model");
+    }
+    return model;
+}
+
+}  // namespace otsh

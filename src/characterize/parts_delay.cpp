@@ -1,0 +1,135 @@
+#include <cstdio>
+#include <stdexcept>
+
+#include "characterize/delay.h"
+#include "characterize/parts.h"
+#include "characterize/pincap.h"
+#include "characterize/store.h"
+
+namespace otsh {
+
+namespace {
+
+CellBench bench_of(const PartContext& context) {
+    return CellBench{context.config.models, context.netlist, context.corner};
+}
+
+std::string delay_part(const DelayArc& arc, const char* table) {
+    return "delay." + arc.input + "." + arc.output + "." + edge_name(arc.output_edge) + "." + table;
+}
+
+std::string pincap_part(const std::string& pin) { return "pincap." + pin; }
+
+LutTable lut(const Table& table) {
+    LutTable t;
+    t.variable_1 = "input_net_transition";
+    t.variable_2 = "total_output_net_capacitance";
+    t.index_1 = table.index_1;
+    t.index_2 = table.index_2;
+    t.values = table.values;
+    return t;
+}
+
+}  // namespace
+
+std::vector<Job> delay_jobs(const PartContext& context, const OnlySpec& only) {
+    std::vector<Job> jobs;
+    const Grid& grid = context.config.grid(context.corner.name);
+    DelayThresholds thresholds = delay_thresholds(context.header);
+    CellBench bench = bench_of(context);
+    std::string build = context.config.build;
+    std::string cell = context.cell.name, corner = context.corner.name;
+
+    std::string delay_template = read_text_file("templates/delay.sp");
+    for (const DelayArc& arc : clock_arcs(context.cell)) {
+        if (only.active && (only.pin != arc.output || (!only.edge.empty() && only.edge != edge_name(arc.output_edge))))
+            continue;
+        if (only.has_point) throw std::runtime_error("--only takes a point only for a setup and hold race");
+        Job job;
+        job.deck = delay_deck(delay_template, context.cell, bench, arc, grid.delay_slews, grid.delay_loads, thresholds);
+        job.deck.label = cell + "/" + corner + "/" + arc.label();
+        job.weight = 0.5 * grid.delay_slews.size() * grid.delay_loads.size();
+        std::string delay_path = result_path(build, cell, corner, delay_part(arc, "delay"));
+        std::string transition_path = result_path(build, cell, corner, delay_part(arc, "transition"));
+        std::string label = job.deck.label;
+        Grid g = grid;
+        job.store = [=](const spice::RunOutcome& outcome) {
+            DelayTables tables = parse_delay(outcome, label, g.delay_slews, g.delay_loads, thresholds);
+            save_table(delay_path, lut(tables.delay));
+            save_table(transition_path, lut(tables.transition));
+            char text[160];
+            std::snprintf(text, sizeof text, "%zu by %zu, delay at the first point %.2f ps", g.delay_slews.size(),
+                          g.delay_loads.size(), tables.delay.values[0][0] * 1e3);
+            return std::string(text);
+        };
+        jobs.push_back(job);
+    }
+
+    std::string pincap_template = read_text_file("templates/pincap.sp");
+    CellPorts ports = cell_ports(context.cell, context.netlist);
+    for (const auto& pin : ports.inputs) {
+        if (only.active && only.pin != pin) continue;
+        Job job;
+        PincapState state = pincap_state(context.cell, ports, pin);
+        job.deck = pincap_deck(pincap_template, context.cell, bench, pin, state);
+        job.deck.label = cell + "/" + corner + "/" + pin + "/capacitance";
+        job.weight = 1;
+        std::string path = result_path(build, cell, corner, pincap_part(pin));
+        std::string label = job.deck.label;
+        job.store = [=](const spice::RunOutcome& outcome) {
+            PinCapacitance c = parse_pincap(outcome, label);
+            save_values(path, {{"capacitance", c.capacitance}, {"rise_capacitance", c.rise_capacitance},
+                               {"fall_capacitance", c.fall_capacitance}});
+            char text[120];
+            std::snprintf(text, sizeof text, "capacitance %.4f fF", c.capacitance * 1e3);
+            return std::string(text);
+        };
+        jobs.push_back(job);
+    }
+    return jobs;
+}
+
+void add_delay_parts(const PartContext& context, CellModel& model) {
+    const Grid& grid = context.config.grid(context.corner.name);
+    std::string build = context.config.build;
+    std::string cell = context.cell.name, corner = context.corner.name;
+    CellPorts ports = cell_ports(context.cell, context.netlist);
+    std::string clock = clock_pin(context.cell.clocked_on).first;
+
+    for (const auto& name : ports.inputs) {
+        PinModel pin;
+        pin.name = name;
+        pin.direction = "input";
+        pin.clock = name == clock;
+        std::string path = result_path(build, cell, corner, pincap_part(name));
+        pin.capacitance = load_value(path, "capacitance");
+        pin.rise_capacitance = load_value(path, "rise_capacitance");
+        pin.fall_capacitance = load_value(path, "fall_capacitance");
+        pin.max_transition = pin.clock ? grid.clock_slews.back() : grid.data_slews.back();
+        model.pins.push_back(pin);
+    }
+    std::vector<DelayArc> arcs = clock_arcs(context.cell);
+    for (const auto& name : ports.outputs) {
+        PinModel pin;
+        pin.name = name;
+        pin.direction = "output";
+        pin.function = context.cell.functions.at(name);
+        ArcModel arc;
+        arc.related_pin = clock;
+        arc.timing_type = "rising_edge";
+        arc.timing_sense = "non_unate";
+        for (const auto& a : arcs) {
+            if (a.output != name) continue;
+            arc.timing_type = a.input_edge == Edge::rise ? "rising_edge" : "falling_edge";
+            bool rise = a.output_edge == Edge::rise;
+            arc.tables[rise ? "cell_rise" : "cell_fall"] = load_table(result_path(build, cell, corner, delay_part(a, "delay")));
+            arc.tables[rise ? "rise_transition" : "fall_transition"] =
+                load_table(result_path(build, cell, corner, delay_part(a, "transition")));
+        }
+        if (arc.tables.size() != 4) throw std::runtime_error(name + ": the clock arc lacks a table");
+        pin.timing.push_back(arc);
+        model.pins.push_back(pin);
+    }
+}
+
+}  // namespace otsh

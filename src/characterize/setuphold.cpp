@@ -1,0 +1,592 @@
+#include "characterize/setuphold.h"
+
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include "liberty/header.h"
+
+namespace otsh {
+
+namespace {
+
+std::string number(double x) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.9g", x);
+    return text;
+}
+
+// Values of a compose list. compose reads "0 -1e-09" as one difference, so a negative value is
+// put in parentheses, and ngspice cannot index a vector of length one, so a single value is
+// written twice.
+std::string join(const std::vector<double>& values) {
+    auto item = [](double x) { return x < 0 ? "(" + number(x) + ")" : number(x); };
+    std::string text;
+    for (size_t k = 0; k < values.size(); ++k) text += (k ? " " : "") + item(values[k]);
+    if (values.size() == 1) text += " " + item(values[0]);
+    return text;
+}
+
+// written twice when single, as above
+std::string join(const std::vector<int>& values) {
+    std::string text;
+    for (size_t k = 0; k < values.size(); ++k) text += (k ? " " : "") + std::to_string(values[k]);
+    if (values.size() == 1) text += " " + std::to_string(values[0]);
+    return text;
+}
+
+std::string read_text(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot read " + path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+std::string lower(std::string text) {
+    for (char& c : text) c = (char)std::tolower((unsigned char)c);
+    return text;
+}
+
+// port order of .subckt CELL, continuation lines included
+std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& cell) {
+    std::istringstream in(read_text(netlist));
+    std::string line;
+    std::vector<std::string> ports;
+    bool inside = false;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string first;
+        words >> first;
+        if (inside) {
+            if (first != "+") break;
+        } else {
+            std::string name;
+            if (lower(first) != ".subckt" || !(words >> name) || lower(name) != lower(cell)) continue;
+            inside = true;
+        }
+        std::string word;
+        while (words >> word) {
+            if (word.find('=') != std::string::npos) return ports;
+            ports.push_back(word);
+        }
+    }
+    if (!inside) throw std::runtime_error(netlist + ": no .subckt " + cell);
+    return ports;
+}
+
+double ramp_scale(const Thresholds& t, Edge edge) {
+    double lower_pct = edge == Edge::rise ? t.slew_lower_rise : t.slew_lower_fall;
+    double upper_pct = edge == Edge::rise ? t.slew_upper_rise : t.slew_upper_fall;
+    if (!(upper_pct > lower_pct) || lower_pct < 0 || upper_pct > 100)
+        throw std::runtime_error("slew thresholds " + number(lower_pct) + " and " + number(upper_pct) +
+                                 " % do not define a ramp");
+    return 100.0 / (upper_pct - lower_pct);
+}
+
+// share of a full ramp at which an input edge crosses its threshold
+double input_fraction(const Thresholds& t, Edge edge) {
+    double pct = edge == Edge::rise ? t.input_rise : t.input_fall;
+    if (!(pct > 0 && pct < 100)) throw std::runtime_error("input threshold " + number(pct) + " % is out of range");
+    return edge == Edge::rise ? pct / 100 : 1 - pct / 100;
+}
+
+double output_threshold(const Thresholds& t, Edge edge) {
+    double pct = edge == Edge::rise ? t.output_rise : t.output_fall;
+    if (!(pct > 0 && pct < 100)) throw std::runtime_error("output threshold " + number(pct) + " % is out of range");
+    return pct / 100;
+}
+
+std::string indented(const std::vector<std::string>& lines, const std::string& indent) {
+    std::string text;
+    for (const auto& line : lines) text += indent + line + "\n";
+    return text;
+}
+
+// shared by both switching rules; reference names the vector the delay is taken from
+std::string judge_switches(const std::string& title, const std::string& reference, double vdd, int old_level,
+                           const Thresholds& thresholds, double glitch, const std::string& indent) {
+    if (!(glitch > 0 && glitch < 0.5)) throw std::runtime_error("glitch share " + number(glitch) + " is out of range");
+    Edge edge = old_level == 0 ? Edge::rise : Edge::fall;
+    double threshold = output_threshold(thresholds, edge) * vdd;
+    std::string crossing = edge == Edge::rise ? "rise" : "fall";
+    std::string before = edge == Edge::rise ? " < " : " > ";
+    std::string after = edge == Edge::rise ? " > " : " < ";
+    // The output must end within glitch of the swing from its new rail, not merely past the
+    // threshold. The window runs at least 1.9 t_ref past an accepted crossing, far longer than
+    // the output's own transition, so an output still short of that band has not resolved.
+    double settled = edge == Edge::rise ? vdd * (1 - glitch) : vdd * glitch;
+    return indented({
+                        "* " + title,
+                        "let pass = 0",
+                        "let delay = 0",
+                        "let judge_start = v(output)[0]",
+                        "let judge_end = v(output)[length(v(output)) - 1]",
+                        "if judge_start" + before + number(threshold) + " and judge_end" + after + number(settled),
+                        "  meas tran judge_first when v(output)=" + number(threshold) + " " + crossing +
+                            "=1 > /dev/null",
+                        "  meas tran judge_last when v(output)=" + number(threshold) + " " + crossing +
+                            "=last > /dev/null",
+                        "  let delay = judge_first - " + reference,
+                        "  if judge_last = judge_first and delay <= delay_limit",
+                        "    let pass = 1",
+                        "  end",
+                        "end",
+                    },
+                    indent);
+}
+
+}  // namespace
+
+Thresholds thresholds_of(const liberty::Header& header) {
+    Thresholds t;
+    t.input_rise = header.input_threshold_pct_rise;
+    t.input_fall = header.input_threshold_pct_fall;
+    t.output_rise = header.output_threshold_pct_rise;
+    t.output_fall = header.output_threshold_pct_fall;
+    t.slew_lower_rise = header.slew_lower_threshold_pct_rise;
+    t.slew_upper_rise = header.slew_upper_threshold_pct_rise;
+    t.slew_lower_fall = header.slew_lower_threshold_pct_fall;
+    t.slew_upper_fall = header.slew_upper_threshold_pct_fall;
+    return t;
+}
+
+Point parse_point(const std::string& text) {
+    Point point;
+    char extra = 0;
+    if (std::sscanf(text.c_str(), "%d,%d%c", &point.row, &point.col, &extra) != 2 || point.row < 0 || point.col < 0)
+        throw std::runtime_error("table point \"" + text + "\" is not i,j");
+    return point;
+}
+
+std::string status_text(int status) {
+    static const std::map<int, std::string> searches = {
+        {1, "t_ref"},        {2, "setup_end"},
+        {3, "hold_end"},     {4, "knee"},
+        {5, "contour with hold fixed"}, {6, "contour with setup fixed"},
+        {7, "replay"},
+    };
+    if (status == 0) return "all found";
+    auto search = searches.find(status / 10);
+    if (search == searches.end()) return "unknown status " + std::to_string(status);
+    switch (status % 10) {
+        case 1:
+            if (status == 11) return "t_ref: the output did not switch and settle with both skews ample";
+            if (status == 71) return "replay: the output did not switch and settle";
+            return search->second + ": no bracket within the allowed doublings";
+        case 2:
+            return search->second + ": the low end passes and the high end fails";
+        default:
+            return "unknown status " + std::to_string(status);
+    }
+}
+
+std::string judge_flop_switches(double vdd, int old_level, const Thresholds& thresholds, double glitch,
+                                const std::string& indent) {
+    return judge_switches("output switches (flop)", "t_clock", vdd, old_level, thresholds, glitch, indent);
+}
+
+std::string judge_latch_switches(double vdd, int old_level, const Thresholds& thresholds, double glitch,
+                                 const std::string& indent) {
+    return judge_switches("output switches (latch)", "t_lead", vdd, old_level, thresholds, glitch, indent);
+}
+
+std::string judge_output_holds(double vdd, int old_level, const Thresholds& thresholds, double glitch,
+                               const std::string& indent) {
+    if (!(glitch > 0 && glitch < 1)) throw std::runtime_error("glitch share " + number(glitch) + " is out of range");
+    double old_volts = old_level ? vdd : 0;
+    // The final level is checked apart, because a glitch share of a half or more would pass
+    // an output that ends on the wrong side on its excursion alone.
+    double threshold = output_threshold(thresholds, old_level ? Edge::fall : Edge::rise) * vdd;
+    std::string right_side = old_level ? " > " : " < ";
+    return indented({
+                        "* output holds",
+                        "let pass = 0",
+                        "let delay = 0",
+                        "let judge_excursion = vecmax(abs(v(output) - " + number(old_volts) + "))",
+                        "let judge_end = v(output)[length(v(output)) - 1]",
+                        "if judge_excursion <= " + number(glitch * vdd) + " and judge_end" + right_side +
+                            number(threshold),
+                        "  let pass = 1",
+                        "end",
+                    },
+                    indent);
+}
+
+std::string judge_of(const Race& race, double vdd, const Thresholds& thresholds, double glitch,
+                     const std::string& indent) {
+    switch (race.outcome) {
+        case Outcome::flop_switches:
+            return judge_flop_switches(vdd, race.output_old, thresholds, glitch, indent);
+        case Outcome::latch_switches:
+            return judge_latch_switches(vdd, race.output_old, thresholds, glitch, indent);
+        case Outcome::output_holds:
+            return judge_output_holds(vdd, race.output_old, thresholds, glitch, indent);
+    }
+    throw std::logic_error("unknown outcome");
+}
+
+namespace {
+
+struct Plan {
+    std::vector<int> search, k;
+};
+
+Plan search_plan(int contour_points) {
+    Plan plan;
+    for (int s : {1, 2, 3, 4}) {
+        plan.search.push_back(s);
+        plan.k.push_back(0);
+    }
+    for (int s : {5, 6})
+        for (int k = 1; k <= contour_points; ++k) {
+            plan.search.push_back(s);
+            plan.k.push_back(k);
+        }
+    return plan;
+}
+
+std::map<std::string, std::string> deck_fields(const Race& race, const Corner& corner, const BenchOptions& options,
+                                               const std::vector<double>& clock_slews,
+                                               const std::vector<double>& data_slews,
+                                               const std::vector<Point>& points, const Plan& plan,
+                                               const std::string& title) {
+    double vdd = corner.vdd;
+    if (!(vdd > 0)) throw std::runtime_error(corner.name + ": supply " + number(vdd) + " V");
+    const Criteria& criteria = options.criteria;
+    if (criteria.max_doublings < 0 || !(criteria.resolution > 0) || !(criteria.pushout > 0))
+        throw std::runtime_error("criteria out of range (resolution, pushout, max_doublings)");
+
+    std::vector<std::string> ports = options.ports.empty() ? subckt_ports(options.netlist, race.cell) : options.ports;
+    std::set<std::string> outputs(race.outputs.begin(), race.outputs.end());
+    std::string instance = "xdut";
+    std::string side_sources, loads;
+    std::set<std::string> connected;
+    for (const auto& port : ports) {
+        std::string node;
+        if (port == "VPWR" || port == "VPB")
+            node = "vpwr";
+        else if (port == "VGND" || port == "VNB")
+            node = "vgnd";
+        else if (port == race.clock)
+            node = "clock";
+        else if (port == race.pin)
+            node = "data";
+        else if (port == race.output)
+            node = "output";
+        else if (outputs.count(port))
+            node = "load_" + lower(port);
+        else if (race.side.count(port)) {
+            node = "side_" + lower(port);
+            side_sources += "vside_" + lower(port) + " " + node + " 0 " + number(race.side.at(port) ? vdd : 0) + "\n";
+        } else
+            throw std::runtime_error(race.cell + ": port " + port + " is neither a supply, the clock, " + race.pin +
+                                     ", an output nor a side pin with a level");
+        connected.insert(port);
+        instance += " " + node;
+    }
+    instance += " " + race.cell;
+    for (const auto& name : {race.clock, race.pin, race.output})
+        if (!connected.count(name)) throw std::runtime_error(race.cell + ": no port " + name + " in the netlist");
+    loads += "cload output 0 " + number(options.load) + "\n";
+    for (const auto& out : race.outputs)
+        if (out != race.output) loads += "cload_" + lower(out) + " load_" + lower(out) + " 0 " + number(options.load) + "\n";
+    for (const auto& [pin, level] : race.side)
+        if (!connected.count(pin)) throw std::runtime_error(race.cell + ": side pin " + pin + " is not a port");
+
+    std::string initial = "* no storage nodes";
+    if (!race.state_nodes.empty()) {
+        initial = ".ic";
+        for (const auto& [node, level] : race.state_nodes)
+            initial += " v(xdut." + lower(node) + ")=" + number(level ? vdd : 0);
+    }
+
+    std::vector<int> rows, cols;
+    for (const auto& point : points) {
+        if (point.row < 0 || point.row >= (int)clock_slews.size() || point.col < 0 ||
+            point.col >= (int)data_slews.size())
+            throw std::runtime_error("table point " + std::to_string(point.row) + "," + std::to_string(point.col) +
+                                     " is outside the grid");
+        rows.push_back(point.row);
+        cols.push_back(point.col);
+    }
+    std::vector<double> clock_seconds, data_seconds;
+    for (double s : clock_slews) clock_seconds.push_back(s * 1e-9);
+    for (double s : data_slews) data_seconds.push_back(s * 1e-9);
+
+    Edge clock_edge = race.clock_edge;
+    Edge lead_edge = race.data_edge;
+    Edge return_edge = opposite(race.data_edge);
+    const Thresholds& t = options.thresholds;
+
+    // default brackets by search: t_ref, setup_end, hold_end, knee, two contour branches, replay
+    std::vector<double> low = {0,
+                               options.setup_default.low,
+                               options.hold_default.low,
+                               options.knee_default.low,
+                               options.contour_default.low,
+                               options.contour_default.low,
+                               0};
+    std::vector<double> high = {0,
+                                options.setup_default.high,
+                                options.hold_default.high,
+                                options.knee_default.high,
+                                options.contour_default.high,
+                                options.contour_default.high,
+                                0};
+    for (size_t s = 1; s < 6; ++s)
+        if (!(high[s] > low[s])) throw std::runtime_error("a default bracket is empty");
+
+    std::map<std::string, std::string> fields;
+    fields["title"] = title;
+    fields["library"] = options.models.empty()
+                            ? "* no model library"
+                            : ".lib \"" + options.models + "\" " + corner.process;
+    fields["netlist"] = options.netlist;
+    fields["temp"] = number(corner.temp);
+    fields["vdd"] = number(vdd);
+    fields["instance"] = instance;
+    fields["side_sources"] = side_sources.empty() ? "* no side pins" : side_sources.substr(0, side_sources.size() - 1);
+    fields["loads"] = loads.substr(0, loads.size() - 1);
+    fields["initial_condition"] = initial;
+    fields["clock_old"] = number(clock_edge == Edge::rise ? 0 : vdd);
+    fields["clock_new"] = number(clock_edge == Edge::rise ? vdd : 0);
+    fields["data_old"] = number(lead_edge == Edge::rise ? 0 : vdd);
+    fields["data_new"] = number(lead_edge == Edge::rise ? vdd : 0);
+    fields["clock_count"] = std::to_string(clock_seconds.size());
+    fields["data_count"] = std::to_string(data_seconds.size());
+    fields["point_count"] = std::to_string(rows.size());
+    fields["plan_count"] = std::to_string(plan.search.size());
+    fields["clock_slews"] = join(clock_seconds);
+    fields["data_slews"] = join(data_seconds);
+    fields["point_rows"] = join(rows);
+    fields["point_cols"] = join(cols);
+    fields["plan_search"] = join(plan.search);
+    fields["plan_k"] = join(plan.k);
+    fields["default_low"] = join(low);
+    fields["default_high"] = join(high);
+    fields["clock_scale"] = number(ramp_scale(t, clock_edge));
+    fields["lead_scale"] = number(ramp_scale(t, lead_edge));
+    fields["return_scale"] = number(ramp_scale(t, return_edge));
+    fields["clock_fraction"] = number(input_fraction(t, clock_edge));
+    fields["lead_fraction"] = number(input_fraction(t, lead_edge));
+    fields["return_fraction"] = number(input_fraction(t, return_edge));
+    fields["pushout"] = number(criteria.pushout);
+    fields["settle"] = number(criteria.settle);
+    fields["reference_window"] = number(options.reference_window);
+    fields["start_margin"] = number(options.start_margin);
+    fields["tran_step"] = number(options.tran_step);
+    fields["tran_max"] = number(options.tran_max);
+    fields["resolution"] = number(criteria.resolution);
+    fields["max_doublings"] = std::to_string(criteria.max_doublings);
+    fields["seed_half"] = number(options.seed_half);
+    fields["judge"] = judge_of(race, vdd, t, criteria.glitch, "        ");
+    fields["replay_setup"] = "0";
+    fields["replay_hold"] = "0";
+    fields["replay_setup_ample"] = "0";
+    fields["replay_hold_ample"] = "0";
+    return fields;
+}
+
+std::string template_text(const BenchOptions& options) {
+    return read_text(options.templates + "/setuphold.sp");
+}
+
+std::string point_name(const Point& point) { return std::to_string(point.row) + "_" + std::to_string(point.col); }
+
+bool integral(double value) { return std::isfinite(value) && std::floor(value) == value; }
+
+}  // namespace
+
+spice::Deck search_deck(const Race& race, const Corner& corner, const Grid& grid, const BenchOptions& options,
+                        const std::vector<Point>& points) {
+    if (grid.clock_slews.empty() || grid.data_slews.empty()) throw std::runtime_error(corner.name + ": empty grid");
+    std::vector<Point> chosen = points;
+    if (chosen.empty())
+        for (int row = 0; row < (int)grid.clock_slews.size(); ++row)
+            for (int col = 0; col < (int)grid.data_slews.size(); ++col) chosen.push_back({row, col});
+    if (options.criteria.contour_points < 0) throw std::runtime_error("contour_points is negative");
+    Plan plan = search_plan(options.criteria.contour_points);
+    std::string title = "* setup and hold search: " + race.cell + " at " + corner.name + ", " + race.pin + " " +
+                        edge_name(race.data_edge) + (race.when.empty() ? "" : " when " + race.when);
+    auto fields = deck_fields(race, corner, options, grid.clock_slews, grid.data_slews, chosen, plan, title);
+    spice::Deck deck;
+    deck.label = race.cell + "/" + corner.name + "/" + race.pin + "/" + edge_name(race.data_edge);
+    if (!race.when.empty()) deck.label += "/" + race.when;
+    deck.text = spice::render(template_text(options), fields);
+    return deck;
+}
+
+spice::Deck replay_deck(const Race& race, const Corner& corner, const Replay& replay, const BenchOptions& options) {
+    Plan plan;
+    plan.search = {1, 7};
+    plan.k = {0, 0};
+    std::string title = "* setup and hold replay: " + race.cell + " at " + corner.name + ", " + race.pin + " " +
+                        edge_name(race.data_edge) + (race.when.empty() ? "" : " when " + race.when);
+    auto fields = deck_fields(race, corner, options, {replay.clock_slew}, {replay.data_slew}, {{0, 0}}, plan, title);
+    fields["replay_setup"] = number(replay.setup);
+    fields["replay_hold"] = number(replay.hold);
+    fields["replay_setup_ample"] = replay.setup_ample ? "1" : "0";
+    fields["replay_hold_ample"] = replay.hold_ample ? "1" : "0";
+    spice::Deck deck;
+    deck.label = race.cell + "/" + corner.name + "/" + race.pin + "/" + edge_name(race.data_edge) + "/replay";
+    deck.text = spice::render(template_text(options), fields);
+    return deck;
+}
+
+std::vector<PointResult> read_search(const spice::RunOutcome& outcome, const Grid& grid,
+                                     const std::vector<Point>& points, int contour_points) {
+    if (!outcome.ok) throw std::runtime_error("setup and hold run failed: " + outcome.error);
+    std::vector<Point> chosen = points;
+    if (chosen.empty())
+        for (int row = 0; row < (int)grid.clock_slews.size(); ++row)
+            for (int col = 0; col < (int)grid.data_slews.size(); ++col) chosen.push_back({row, col});
+
+    std::vector<PointResult> results;
+    for (const auto& point : chosen) {
+        PointResult result;
+        result.point = point;
+        std::string at = "@" + point_name(point);
+        auto value = [&](const std::string& name, double& into) {
+            if (!outcome.has(name + at)) {
+                if (result.problem.empty()) result.problem = "line " + name + at + " missing";
+                return false;
+            }
+            into = outcome.get(name + at);
+            return true;
+        };
+        double status = -1, trials = -1;
+        if (value("status", status) && !integral(status))
+            result.problem = "status" + at + " is not an integer";
+        if (value("trials", trials) && !integral(trials) && result.problem.empty())
+            result.problem = "trials" + at + " is not an integer";
+        result.status = integral(status) ? (int)status : -1;
+        result.trials = integral(trials) ? (int)trials : 0;
+        if (result.problem.empty() && result.status != 0)
+            result.problem = "status " + std::to_string(result.status) + ": " + status_text(result.status);
+        if (result.problem.empty()) {
+            value("tref", result.t_ref);
+            value("setup_end", result.setup_end);
+            value("hold_end", result.hold_end);
+            value("knee_setup", result.knee_setup);
+            value("knee_hold", result.knee_hold);
+            for (int k = 1; k <= 2 * contour_points; ++k) {
+                ContourPoint c;
+                std::string suffix = "_" + std::to_string(k);
+                std::string setup_name = "contour_setup" + at + suffix, hold_name = "contour_hold" + at + suffix;
+                if (!outcome.has(setup_name) || !outcome.has(hold_name)) {
+                    if (result.problem.empty()) result.problem = "line " + setup_name + " or " + hold_name + " missing";
+                    continue;
+                }
+                c.setup = outcome.get(setup_name);
+                c.hold = outcome.get(hold_name);
+                result.contour.push_back(c);
+            }
+        }
+        result.ok = result.problem.empty();
+        results.push_back(result);
+    }
+    return results;
+}
+
+void require_all(const std::vector<PointResult>& results, const std::string& label) {
+    std::string failed;
+    for (const auto& r : results)
+        if (!r.ok) failed += "\n  point " + std::to_string(r.point.row) + "," + std::to_string(r.point.col) + ": " + r.problem;
+    if (!failed.empty()) throw std::runtime_error(label + ": setup and hold points failed:" + failed);
+}
+
+ReplayResult read_replay(const spice::RunOutcome& outcome) {
+    ReplayResult result;
+    if (!outcome.ok) {
+        result.problem = "replay run failed: " + outcome.error;
+        return result;
+    }
+    std::string at = "@0_0";
+    for (const auto& name : {"status", "trials"})
+        if (!outcome.has(name + at)) {
+            result.problem = std::string("line ") + name + at + " missing";
+            return result;
+        }
+    double status = outcome.get("status" + at);
+    result.trials = (int)outcome.get("trials" + at);
+    if (!integral(status) || status != 0) {
+        result.problem = integral(status) ? "status " + std::to_string((int)status) + ": " + status_text((int)status)
+                                          : "status" + at + " is not an integer";
+        return result;
+    }
+    for (const auto& name : {"tref", "tcq", "pushout"})
+        if (!outcome.has(name + at)) {
+            result.problem = std::string("line ") + name + at + " missing";
+            return result;
+        }
+    result.t_ref = outcome.get("tref" + at);
+    result.tcq = outcome.get("tcq" + at);
+    result.pushout = outcome.get("pushout" + at);
+    result.ok = true;
+    return result;
+}
+
+RaceTables race_tables(const std::vector<PointResult>& results, const Grid& grid, Library library) {
+    size_t rows = grid.clock_slews.size(), cols = grid.data_slews.size();
+    RaceTables tables;
+    tables.setup.assign(rows, std::vector<double>(cols, 0));
+    tables.hold.assign(rows, std::vector<double>(cols, 0));
+    std::vector<std::vector<bool>> seen(rows, std::vector<bool>(cols, false));
+    for (const auto& r : results) {
+        if (!r.ok)
+            throw std::runtime_error("point " + std::to_string(r.point.row) + "," + std::to_string(r.point.col) +
+                                     " failed: " + r.problem);
+        if (r.point.row < 0 || r.point.row >= (int)rows || r.point.col < 0 || r.point.col >= (int)cols)
+            throw std::runtime_error("a result lies outside the grid");
+        double setup = library == Library::conventional ? r.setup_end : r.knee_setup;
+        double hold = library == Library::conventional ? r.hold_end : r.knee_hold;
+        tables.setup[r.point.row][r.point.col] = setup * 1e9;
+        tables.hold[r.point.row][r.point.col] = hold * 1e9;
+        seen[r.point.row][r.point.col] = true;
+    }
+    for (size_t i = 0; i < rows; ++i)
+        for (size_t j = 0; j < cols; ++j)
+            if (!seen[i][j])
+                throw std::runtime_error("no result at point " + std::to_string(i) + "," + std::to_string(j));
+    return tables;
+}
+
+std::vector<ArcModel> constraint_arcs(const Race& rising, const RaceTables& rising_tables, const Race& falling,
+                                      const RaceTables& falling_tables, const Grid& grid) {
+    if (rising.data_edge != Edge::rise || falling.data_edge != Edge::fall)
+        throw std::runtime_error(rising.label() + ", " + falling.label() + ": expected a rising and a falling race");
+    if (rising.cell != falling.cell || rising.pin != falling.pin || rising.clock != falling.clock ||
+        rising.clock_edge != falling.clock_edge || rising.when != falling.when)
+        throw std::runtime_error(rising.label() + ", " + falling.label() + ": the races differ in more than the edge");
+    auto table = [&](const std::vector<std::vector<double>>& values) {
+        LutTable t;
+        t.variable_1 = "related_pin_transition";
+        t.variable_2 = "constrained_pin_transition";
+        t.index_1 = grid.clock_slews;
+        t.index_2 = grid.data_slews;
+        t.values = values;
+        return t;
+    };
+    std::string edge = rising.clock_edge == Edge::rise ? "rising" : "falling";
+    ArcModel setup, hold;
+    for (ArcModel* arc : {&setup, &hold}) {
+        arc->related_pin = rising.clock;
+        arc->when = rising.when;
+        arc->sdf_cond = rising.sdf_cond;
+    }
+    setup.timing_type = "setup_" + edge;
+    hold.timing_type = "hold_" + edge;
+    setup.tables["rise_constraint"] = table(rising_tables.setup);
+    setup.tables["fall_constraint"] = table(falling_tables.setup);
+    hold.tables["fall_constraint"] = table(rising_tables.hold);
+    hold.tables["rise_constraint"] = table(falling_tables.hold);
+    return {setup, hold};
+}
+
+}  // namespace otsh

@@ -1,0 +1,138 @@
+#pragma once
+#include <string>
+#include <vector>
+
+#include "characterize/model.h"
+#include "characterize/race.h"
+#include "common/config.h"
+#include "spice/runner.h"
+
+namespace liberty {
+struct Header;
+}
+
+namespace otsh {
+
+// A setup and hold deck runs the whole search of one race at one corner inside ngspice's
+// .control block: t_ref, both ends of the contour, the knee and the contour points of every
+// table point. This file renders that deck from templates/setuphold.sp, reads its echoed
+// results, and turns the results into the Liberty constraint tables.
+
+// thresholds in percent of the swing, from the corner's Liberty header
+struct Thresholds {
+    double input_rise = 0, input_fall = 0;
+    double output_rise = 0, output_fall = 0;
+    double slew_lower_rise = 0, slew_upper_rise = 0;
+    double slew_lower_fall = 0, slew_upper_fall = 0;
+};
+
+Thresholds thresholds_of(const liberty::Header& header);
+
+struct Bracket {
+    double low = 0, high = 0;  // s
+};
+
+struct BenchOptions {
+    std::string templates = "templates";  // folder of the deck templates
+    std::string models;                   // .lib file; empty for a stand-in that needs none
+    std::string netlist;                  // file holding the cell's subcircuit
+    std::vector<std::string> ports;       // subcircuit port order; empty: read from the netlist
+    Thresholds thresholds;
+    Criteria criteria;
+    double load = 5e-15;              // F, on every output
+    double tran_step = 5e-12;         // s
+    double tran_max = 5e-12;          // s
+    double start_margin = 10e-12;     // s, before the first ramp
+    double reference_window = 2e-9;   // s, after the later ramp in the t_ref trial
+    double seed_half = 2e-12;         // s, half width of a bracket seeded from a neighbour
+    // brackets of a point with no finished neighbour; knee and contour are offsets from the ends
+    Bracket setup_default{-1e-9, 1e-9};
+    Bracket hold_default{-1e-9, 1e-9};
+    Bracket knee_default{0, 0.2e-9};
+    Bracket contour_default{0, 0.2e-9};
+};
+
+struct Point {
+    int row = 0;  // clock slew index
+    int col = 0;  // data slew index
+};
+
+// "i,j" as written after the last slash of --only
+Point parse_point(const std::string& text);
+
+struct ContourPoint {
+    double setup = 0, hold = 0;  // s
+};
+
+struct PointResult {
+    Point point;
+    bool ok = false;
+    std::string problem;  // why the point failed
+    int status = -1;
+    int trials = 0;
+    double t_ref = 0, setup_end = 0, hold_end = 0, knee_setup = 0, knee_hold = 0;  // s
+    std::vector<ContourPoint> contour;  // hold-fixed branch k = 1..n, then setup-fixed branch
+};
+
+// What each status code of a deck means.
+std::string status_text(int status);
+
+// Control-language code that judges the trial just simulated. It reads the vectors t_clock
+// (storing edge at its input threshold), t_lead (data leading edge at its threshold) and
+// delay_limit, and the saved node voltage v(output). It sets pass to 1 or 0 and delay to the
+// clock-to-Q (flop) or D-to-Q (latch) of the output's first crossing, 0 when it did not cross.
+std::string judge_flop_switches(double vdd, int old_level, const Thresholds& thresholds, double glitch,
+                                const std::string& indent = "");
+std::string judge_latch_switches(double vdd, int old_level, const Thresholds& thresholds, double glitch,
+                                 const std::string& indent = "");
+std::string judge_output_holds(double vdd, int old_level, const Thresholds& thresholds, double glitch,
+                               const std::string& indent = "");
+std::string judge_of(const Race& race, double vdd, const Thresholds& thresholds, double glitch,
+                     const std::string& indent = "");
+
+// The search deck of one race at one corner over the grid, or over some of its points.
+spice::Deck search_deck(const Race& race, const Corner& corner, const Grid& grid, const BenchOptions& options,
+                        const std::vector<Point>& points = {});
+
+// Read a search deck's results. A failed run throws; a point whose status is not 0, or whose
+// line is missing, comes back with ok false and the reason.
+std::vector<PointResult> read_search(const spice::RunOutcome& outcome, const Grid& grid,
+                                     const std::vector<Point>& points, int contour_points);
+
+// Throws naming every point that failed.
+void require_all(const std::vector<PointResult>& results, const std::string& label);
+
+// One (setup, hold) pair at one pair of slews, simulated after its own t_ref trial.
+struct Replay {
+    double clock_slew = 0, data_slew = 0;  // ns
+    double setup = 0, hold = 0;            // s
+    bool setup_ample = false, hold_ample = false;
+};
+
+struct ReplayResult {
+    bool ok = false;
+    std::string problem;
+    int trials = 0;
+    double t_ref = 0, tcq = 0, pushout = 0;  // s, s, share of t_ref
+};
+
+spice::Deck replay_deck(const Race& race, const Corner& corner, const Replay& replay, const BenchOptions& options);
+ReplayResult read_replay(const spice::RunOutcome& outcome);
+
+// The conventional library writes the contour's ends, the jointly safe one the knee.
+enum class Library { conventional, knee };
+
+// Constraint values of one race over the grid, in ns: [row][col] with rows over clock slews.
+struct RaceTables {
+    std::vector<std::vector<double>> setup, hold;
+};
+
+RaceTables race_tables(const std::vector<PointResult>& results, const Grid& grid, Library library);
+
+// setup and hold arcs of one constrained pin from its two races. The data-rising race fills
+// setup rise_constraint and hold fall_constraint, the data-falling race setup fall_constraint
+// and hold rise_constraint, because hold is written under the edge of the pulse's return.
+std::vector<ArcModel> constraint_arcs(const Race& rising, const RaceTables& rising_tables, const Race& falling,
+                                      const RaceTables& falling_tables, const Grid& grid);
+
+}  // namespace otsh

@@ -1,0 +1,92 @@
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <iostream>
+
+#include "characterize/parts.h"
+#include "characterize/setuphold.h"
+#include "liberty/reader.h"
+#include "liberty/table.h"
+#include "verify/offgrid.h"
+#include "verify/replay.h"
+#include "verify/verify.h"
+
+namespace otsh {
+
+Point replay_point(const Grid& grid) {
+    Point point;
+    point.row = (int)grid.clock_slews.size() / 2;
+    point.col = (int)grid.data_slews.size() / 2;
+    return point;
+}
+
+bool replay_within(double pushout, double criterion, double share) {
+    return std::fabs(pushout - criterion) <= share;
+}
+
+int verify_replay(const Config& config, const Selection& selection) {
+    int failures = 0, compared = 0;
+    for (const Corner* corner : selected_corners(config, selection)) {
+        std::string lib_path = library_path(config, corner->name);
+        if (!std::filesystem::exists(lib_path)) {
+            std::cout << corner->name << ": FAIL, " << lib_path << " is missing\n";
+            ++failures;
+            continue;
+        }
+        liberty::Group ours = liberty::parse_file(lib_path);
+        liberty::Group kit = liberty::parse_file(corner->kit_lib);
+        liberty::Header header = liberty::read_header(kit);
+        const Grid& grid = config.grid(corner->name);
+        Point at = replay_point(grid);
+        double clock_slew = grid.clock_slews[at.row], data_slew = grid.data_slews[at.col];
+
+        for (const CellConfig* cell : selected_cells(config, selection)) {
+            PartContext context{config, *cell, *corner, header, netlist_path(config, cell->name)};
+            BenchOptions options = bench_options(context);
+            std::vector<Race> races = races_of(*cell);
+            std::vector<spice::Deck> decks;
+            std::vector<std::string> labels;
+            for (const auto& race : races) {
+                ConstraintNames names = constraint_names(race);
+                // the written values, read back from the file
+                double setup = liberty::lookup_table(ours, cell->name, race.pin, race.clock, names.setup_type, names.setup_table)
+                                   .values[at.row][at.col] * 1e-9;
+                double hold = liberty::lookup_table(ours, cell->name, race.pin, race.clock, names.hold_type, names.hold_table)
+                                  .values[at.row][at.col] * 1e-9;
+                Replay setup_side{clock_slew, data_slew, setup, 0, false, true};
+                Replay hold_side{clock_slew, data_slew, 0, hold, true, false};
+                decks.push_back(replay_deck(race, *corner, setup_side, options));
+                labels.push_back(race.label() + " setup " + std::to_string(setup * 1e12) + " ps with hold ample");
+                decks.push_back(replay_deck(race, *corner, hold_side, options));
+                labels.push_back(race.label() + " hold " + std::to_string(hold * 1e12) + " ps with setup ample");
+            }
+            spice::RunOptions run;
+            run.build_dir = config.build;
+            run.workers = selection.workers > 0 ? selection.workers : config.workers;
+            auto outcomes = spice::run_decks(decks, run);
+            for (size_t k = 0; k < decks.size(); ++k) {
+                ReplayResult result = read_replay(outcomes[k]);
+                if (!result.ok) {
+                    std::cout << corner->name << " " << cell->name << " " << labels[k] << ": FAIL, " << result.problem << "\n";
+                    ++failures;
+                    continue;
+                }
+                bool pass = replay_within(result.pushout, config.criteria.pushout, config.verify.replay_share);
+                ++compared;
+                std::printf("%s %s %s at (%g, %g) ns: t_ref %.2f ps, clock-to-output %.2f ps, push-out %.4f, criterion %.4f +- %.4f: %s\n",
+                            corner->name.c_str(), cell->name.c_str(), labels[k].c_str(), clock_slew, data_slew,
+                            result.t_ref * 1e12, result.tcq * 1e12, result.pushout, config.criteria.pushout,
+                            config.verify.replay_share, pass ? "pass" : "FAIL");
+                if (!pass) ++failures;
+            }
+        }
+    }
+    if (compared == 0 && failures == 0) {
+        std::cout << "verify replay: FAIL, nothing was compared\n";
+        return 1;
+    }
+    std::cout << "verify replay: " << compared << " pairs replayed: " << (failures ? "FAIL" : "PASS") << "\n";
+    return failures ? 1 : 0;
+}
+
+}  // namespace otsh

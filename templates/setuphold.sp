@@ -1,0 +1,476 @@
+{title}
+{library}
+.include "{netlist}"
+.temp {temp}
+
+* supplies
+vpwr vpwr 0 {vdd}
+vgnd vgnd 0 0
+
+* cell under test
+{instance}
+{side_sources}
+{loads}
+
+* clock ramp, and the data pulse as a leading ramp in series with a return ramp
+vclock clock 0 pwl(0 {clock_old} 1p {clock_old} 2p {clock_old})
+vlead data data_mid pwl(0 {data_old} 1p {data_old} 2p {data_old})
+vreturn data_mid 0 pwl(0 0 1p 0 2p 0)
+
+* stored value before the race
+{initial_condition}
+
+.control
+set num_threads=1
+option noinit
+* echo names join numbers with $us, because $&row_ would name a vector row_
+set us = _
+save clock data output
+
+* Every vector below is made in the const plot before the first tran, so it survives
+* the trials. A vector first made after a tran lives in that trial's plot, which the next
+* trial destroys.
+
+* table axes (s) and the points to run; a list of one is written twice, because ngspice
+* cannot index a vector of length one, and the counts are given
+compose clock_slews values {clock_slews}
+compose data_slews values {data_slews}
+compose point_rows values {point_rows}
+compose point_cols values {point_cols}
+
+* searches in order: 1 t_ref, 2 setup_end, 3 hold_end, 4 knee, 5 contour with hold fixed,
+* 6 contour with setup fixed, 7 replay of one pair
+compose plan_search values {plan_search}
+compose plan_k values {plan_k}
+compose default_low values {default_low}
+compose default_high values {default_high}
+
+* replay pair (s) and whether each side is ample
+let replay_setup = {replay_setup}
+let replay_hold = {replay_hold}
+let replay_setup_ample = {replay_setup_ample}
+let replay_hold_ample = {replay_hold_ample}
+
+* ramps: full ramp = slew * scale, reference crossing at fraction * ramp
+let clock_scale = {clock_scale}
+let lead_scale = {lead_scale}
+let return_scale = {return_scale}
+let clock_fraction = {clock_fraction}
+let lead_fraction = {lead_fraction}
+let return_fraction = {return_fraction}
+
+* levels (V)
+let clock_old = {clock_old}
+let clock_new = {clock_new}
+let data_old = {data_old}
+let data_new = {data_new}
+let data_return = data_old - data_new
+
+* criteria and limits
+let pushout = {pushout}
+let settle_time = {settle}
+let reference_window = {reference_window}
+let start_margin = {start_margin}
+let tran_step = {tran_step}
+let tran_max = {tran_max}
+let resolution = {resolution}
+let max_doublings = {max_doublings}
+let seed_half = {seed_half}
+
+* sizes
+let row_count = {clock_count}
+let col_count = {data_count}
+let cell_count = row_count * col_count
+let point_count = {point_count}
+let plan_count = {plan_count}
+
+* results of every search at every point, for the neighbours' seeds (one spare entry)
+let result_x = vector(plan_count * cell_count + 1) * 0
+let result_ok = vector(plan_count * cell_count + 1) * 0
+
+* loop state
+let p = 0
+let row = 0
+let col = 0
+let clock_slew = 0
+let data_slew = 0
+let clock_ramp = 0
+let lead_ramp = 0
+let return_ramp = 0
+let step_size = 0
+let trials = 0
+let status = 0
+let slot = 0
+let search = 0
+let k = 0
+let phase = 0
+let doublings = 0
+let bracket_width = 0
+let lo = 0
+let hi = 0
+let lo_pass = 0
+let x = 0
+let seed = 0
+let seed_known = 0
+let base = 0
+let near = 0
+let far = 0
+let index = 0
+let t_ref = 0
+let setup_end = 0
+let hold_end = 0
+let setup_ample = 0
+let hold_ample = 0
+let setup = 0
+let hold = 0
+let skip = 0
+let t_clock = 0
+let t_lead = 0
+let t_return = 0
+let clock_start = 0
+let lead_start = 0
+let lead_end = 0
+let clock_end = 0
+let return_end = 0
+let return_settle = 0
+let return_start = 0
+let later_end = 0
+let t_stop = 0
+let delay_limit = 0
+let pass = 0
+let delay = 0
+let value = 0
+let value_setup = 0
+let value_hold = 0
+let contour_index = 0
+let have_older = 0
+
+while p < point_count
+  let row = point_rows[p]
+  let col = point_cols[p]
+  let clock_slew = clock_slews[row]
+  let data_slew = data_slews[col]
+  let clock_ramp = clock_slew * clock_scale
+  let lead_ramp = data_slew * lead_scale
+  let return_ramp = data_slew * return_scale
+  let trials = 0
+  let status = 0
+  let slot = 0
+
+  while slot < plan_count and status = 0
+    let search = plan_search[slot]
+    let k = plan_k[slot]
+    let doublings = 0
+
+    * bracket: one trial for t_ref and replay, else seeded from a neighbour
+    if search = 1 or search = 7
+      let phase = 6
+    else
+      let phase = 1
+      * seed: the parallelogram of the three finished neighbours, else a straight line
+      * through the two before this point in its row or column, else the one before it
+      let seed_known = 0
+      let base = slot * cell_count + row * col_count + col
+      if row >= 1 and col >= 1
+        if result_ok[base - col_count] = 1 and result_ok[base - 1] = 1 and result_ok[base - col_count - 1] = 1
+          let seed_known = 1
+          let seed = result_x[base - col_count] + result_x[base - 1] - result_x[base - col_count - 1]
+        end
+      end
+      if seed_known = 0 and col >= 1
+        let near = base - 1
+        if result_ok[near] = 1
+          let seed_known = 1
+          let seed = result_x[near]
+          if col >= 2
+            let far = near - 1
+            if result_ok[far] = 1
+              let seed = result_x[near] + (result_x[near] - result_x[far]) * (data_slews[col] - data_slews[col - 1]) / (data_slews[col - 1] - data_slews[col - 2])
+            end
+          end
+        end
+      end
+      if seed_known = 0 and row >= 1
+        let near = base - col_count
+        if result_ok[near] = 1
+          let seed_known = 1
+          let seed = result_x[near]
+          if row >= 2
+            let far = near - col_count
+            if result_ok[far] = 1
+              let seed = result_x[near] + (result_x[near] - result_x[far]) * (clock_slews[row] - clock_slews[row - 1]) / (clock_slews[row - 1] - clock_slews[row - 2])
+            end
+          end
+        end
+      end
+      if seed_known = 1
+        let lo = seed - seed_half
+        let hi = seed + seed_half
+      else
+        let lo = default_low[search - 1]
+        let hi = default_high[search - 1]
+      end
+      let bracket_width = hi - lo
+    end
+
+    while phase > 0
+      * the value under test: 1 low end, 2 high end, 3 widened low end, 4 widened high end,
+      * 5 middle, 6 the single trial
+      if phase = 1 or phase = 3
+        let x = lo
+      end
+      if phase = 2 or phase = 4
+        let x = hi
+      end
+      if phase = 5
+        let x = (lo + hi) / 2
+      end
+
+      * skews of the trial
+      let setup_ample = 0
+      let hold_ample = 0
+      if search = 1
+        let setup_ample = 1
+        let hold_ample = 1
+      end
+      if search = 2
+        let setup = x
+        let hold_ample = 1
+      end
+      if search = 3
+        let hold = x
+        let setup_ample = 1
+      end
+      if search = 4
+        let setup = setup_end + x
+        let hold = hold_end + x
+      end
+      if search = 5
+        let setup = setup_end + x
+        let hold = hold_end + k * step_size
+      end
+      if search = 6
+        let setup = setup_end + k * step_size
+        let hold = hold_end + x
+      end
+      if search = 7
+        let setup = replay_setup
+        let hold = replay_hold
+        let setup_ample = replay_setup_ample
+        let hold_ample = replay_hold_ample
+      end
+
+      * A pulse of zero or negative width never reaches its new level, and the series
+      * sources would drive the pin past the rail, so it fails without a simulation.
+      let skip = 0
+      if setup_ample = 0 and hold_ample = 0
+        if setup + hold <= 0
+          let skip = 1
+        end
+      end
+
+      if skip = 1
+        let pass = 0
+      else
+        * times: no ramp starts before start_margin
+        let t_clock = start_margin + clock_fraction * clock_ramp
+        if setup_ample = 0
+          let t_clock = start_margin + (t_clock - start_margin + setup + lead_fraction * lead_ramp + abs(t_clock - start_margin - setup - lead_fraction * lead_ramp)) / 2
+        end
+        if hold_ample = 0
+          let t_clock = start_margin + (t_clock - start_margin + return_fraction * return_ramp - hold + abs(t_clock - start_margin - return_fraction * return_ramp + hold)) / 2
+        end
+        let clock_start = t_clock - clock_fraction * clock_ramp
+        let later_end = clock_start + clock_ramp
+        let return_settle = settle_time
+        if settle_time <= 0
+          let return_settle = t_ref
+        end
+
+        if setup_ample = 1
+          let t_lead = 0
+          alter @vlead[pwl] = [ 0 $&data_new 1e-12 $&data_new 2e-12 $&data_new ]
+        else
+          let t_lead = t_clock - setup
+          let lead_start = t_lead - lead_fraction * lead_ramp
+          let lead_end = lead_start + lead_ramp
+          alter @vlead[pwl] = [ 0 $&data_old $&lead_start $&data_old $&lead_end $&data_new ]
+          let later_end = (later_end + lead_end + abs(later_end - lead_end)) / 2
+        end
+
+        * window: the later of the clock and leading ramps plus 3 t_ref, and past the return
+        if search = 1
+          let t_stop = later_end + reference_window
+          let delay_limit = reference_window
+        else
+          let t_stop = later_end + 3 * t_ref
+          let delay_limit = t_ref * (1 + pushout)
+        end
+        if search = 7
+          let delay_limit = reference_window
+        end
+
+        if hold_ample = 1
+          alter @vreturn[pwl] = [ 0 0 1e-12 0 2e-12 0 ]
+        else
+          let t_return = t_clock + hold
+          let return_start = t_return - return_fraction * return_ramp
+          let return_end = return_start + return_ramp
+          alter @vreturn[pwl] = [ 0 0 $&return_start 0 $&return_end $&data_return ]
+          let t_stop = (t_stop + return_end + return_settle + abs(t_stop - return_end - return_settle)) / 2
+        end
+        let clock_end = clock_start + clock_ramp
+        alter @vclock[pwl] = [ 0 $&clock_old $&clock_start $&clock_old $&clock_end $&clock_new ]
+
+        tran $&tran_step $&t_stop 0 $&tran_max
+        let trials = trials + 1
+{judge}
+
+        * Only the previous trial's plot is destroyed: destroying the current one leaves
+        * XSPICE code models in a wrong state for the next tran.
+        if have_older = 1
+          destroy $older_plot
+        end
+        set older_plot = $curplot
+        let have_older = 1
+      end
+
+      * next step of the bisection
+      if phase = 6
+        let phase = 0
+      end
+      if phase = 5
+        if pass = 1
+          let hi = x
+        else
+          let lo = x
+        end
+        if hi - lo <= resolution
+          let phase = 0
+        end
+      end
+      if phase = 3 or phase = 4
+        if (phase = 3 and pass = 0) or (phase = 4 and pass = 1)
+          let phase = 5
+        end
+      end
+      if phase = 2
+        if lo_pass = 0 and pass = 1
+          let phase = 5
+        end
+        if lo_pass = 1 and pass = 0
+          let status = search * 10 + 2
+          let phase = 0
+        end
+        if lo_pass = 1 and pass = 1
+          let phase = 3
+        end
+        if lo_pass = 0 and pass = 0
+          let phase = 4
+        end
+      end
+      if phase = 1
+        let lo_pass = pass
+        let phase = 2
+      end
+
+      * widen by doubling the bracket away from the end that was just tried
+      if (phase = 3 and pass = 1) or (phase = 4 and pass = 0)
+        if doublings < max_doublings
+          let doublings = doublings + 1
+          let bracket_width = 2 * bracket_width
+          if phase = 3
+            let hi = lo
+            let lo = hi - bracket_width
+          else
+            let lo = hi
+            let hi = lo + bracket_width
+          end
+        else
+          let status = search * 10 + 1
+          let phase = 0
+        end
+      end
+      if phase = 5 and hi - lo <= resolution
+        let phase = 0
+      end
+    end
+
+    * results of the search
+    if status = 0
+      if search = 1
+        if pass = 1
+          let t_ref = delay
+          let step_size = (t_ref + (clock_slew + data_slew + abs(clock_slew - data_slew)) / 2) / 6
+        else
+          let status = 11
+        end
+      end
+      if search = 7
+        if pass = 1
+          echo tcq@$&row$us$&col = $&delay
+          let value = delay / t_ref - 1
+          echo pushout@$&row$us$&col = $&value
+        else
+          let status = 71
+        end
+      end
+      if search > 1 and search < 7
+        let index = slot * cell_count + row * col_count + col
+        let result_x[index] = hi
+        let result_ok[index] = 1
+      end
+      if search = 2
+        let setup_end = hi
+      end
+      if search = 3
+        let hold_end = hi
+      end
+    end
+    let slot = slot + 1
+  end
+
+  * results of the point
+  echo trials@$&row$us$&col = $&trials
+  if status = 0
+    echo tref@$&row$us$&col = $&t_ref
+    let slot = 0
+    let contour_index = 0
+    while slot < plan_count
+      let search = plan_search[slot]
+      let k = plan_k[slot]
+      let index = slot * cell_count + row * col_count + col
+      if search = 2
+        echo setup_end@$&row$us$&col = $&setup_end
+      end
+      if search = 3
+        echo hold_end@$&row$us$&col = $&hold_end
+      end
+      if search = 4
+        let value_setup = setup_end + result_x[index]
+        let value_hold = hold_end + result_x[index]
+        echo knee_setup@$&row$us$&col = $&value_setup
+        echo knee_hold@$&row$us$&col = $&value_hold
+      end
+      if search = 5
+        let contour_index = contour_index + 1
+        let value_setup = setup_end + result_x[index]
+        let value_hold = hold_end + k * step_size
+        echo contour_setup@$&row$us$&col$us$&contour_index = $&value_setup
+        echo contour_hold@$&row$us$&col$us$&contour_index = $&value_hold
+      end
+      if search = 6
+        let contour_index = contour_index + 1
+        let value_setup = setup_end + k * step_size
+        let value_hold = hold_end + result_x[index]
+        echo contour_setup@$&row$us$&col$us$&contour_index = $&value_setup
+        echo contour_hold@$&row$us$&col$us$&contour_index = $&value_hold
+      end
+      let slot = slot + 1
+    end
+  end
+  echo status@$&row$us$&col = $&status
+  let p = p + 1
+end
+.endc
+.end

@@ -1,0 +1,3 @@
+* empty model library for decks that hold no transistors
+.lib tt
+.endl tt

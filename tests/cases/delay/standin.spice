@@ -1,0 +1,22 @@
+* clock-to-output stand-in: Q follows a fixed rising wave when D is high and a falling
+* wave when D is low, whatever the clock does
+.subckt standin_ff CLK D VGND VNB VPB VPWR Q
+vrise rise_wave VGND pwl(0 0 200p 0 210p 0.36 240p 0.9 300p 1.44 400p 1.8)
+vfall fall_wave VGND pwl(0 1.8 200p 1.8 215p 1.44 260p 0.9 330p 0.36 450p 0)
+bq Q VGND v = v(D, VGND) > 0.9 ? v(rise_wave, VGND) : v(fall_wave, VGND)
+rstore store VGND 1k
+rstore_n store_n VGND 1k
+rclk CLK VGND 1meg
+.ends
+
+* pin capacitance stand-in: 2 fF to ground on D, and 0.5 fF to the supply behind 200 kohm,
+* whose 100 ps time constant leaves part of its charge for after the ramp
+.subckt standin_cap CLK D VGND VNB VPB VPWR Q
+cground D VGND 2f
+rslow D slow 200k
+csupply slow VPWR 0.5f
+cclock CLK VGND 1f
+rq Q VGND 1meg
+rstore store VGND 1k
+rstore_n store_n VGND 1k
+.ends

@@ -1,0 +1,632 @@
+#include <gtest/gtest.h>
+
+#include <unistd.h>
+
+#include <cmath>
+#include <filesystem>
+#include <sstream>
+
+#include "characterize/race.h"
+#include "characterize/setuphold.h"
+#include "spice/runner.h"
+
+namespace fs = std::filesystem;
+using namespace otsh;
+
+namespace {
+
+const std::string source = OTSH_SOURCE_DIR;
+
+fs::path scratch(const std::string& name) {
+    fs::path dir = fs::temp_directory_path() / ("otsh-setuphold-" + name + "-" + std::to_string(::getpid()));
+    fs::remove_all(dir);
+    fs::create_directories(dir);
+    return dir;
+}
+
+spice::RunOutcome run(const std::string& name, const std::string& text) {
+    spice::RunOptions options;
+    options.build_dir = scratch(name).string();
+    options.workers = 1;
+    options.use_cache = false;
+    auto outcomes = spice::run_decks({{name, text}}, options);
+    return outcomes.at(0);
+}
+
+Thresholds kit_like() {
+    Thresholds t;
+    t.input_rise = t.input_fall = t.output_rise = t.output_fall = 50;
+    t.slew_lower_rise = t.slew_lower_fall = 20;
+    t.slew_upper_rise = t.slew_upper_fall = 80;
+    return t;
+}
+
+CellConfig dfxtp() {
+    CellConfig cell;
+    cell.name = "sky130_fd_sc_hd__dfxtp_4";
+    cell.storage = "ff";
+    cell.clocked_on = "CLK";
+    cell.next_state = "D";
+    cell.constrained = {"D"};
+    cell.functions = {{"Q", "IQ"}};
+    cell.state_nodes = {{"a_891_413", "IQ"}, {"a_1062_300", "!IQ"}};
+    return cell;
+}
+
+// the behavioural flop of tests/cases/setuphold: setup 100 ps, hold -100 ps
+Race standin_race() {
+    CellConfig cell;
+    cell.name = "standin_dff";
+    cell.storage = "ff";
+    cell.clocked_on = "CLK";
+    cell.next_state = "D";
+    cell.constrained = {"D"};
+    cell.functions = {{"Q", "IQ"}};
+    return races_of(cell).at(0);
+}
+
+Corner standin_corner() {
+    Corner corner;
+    corner.name = "standin";
+    corner.process = "tt";
+    corner.vdd = 1.8;
+    corner.temp = 25;
+    return corner;
+}
+
+BenchOptions standin_options() {
+    BenchOptions options;
+    options.templates = source + "/templates";
+    options.netlist = source + "/tests/cases/setuphold/standin_dff.spice";
+    options.thresholds = kit_like();
+    options.criteria.contour_points = 1;
+    options.tran_step = 5e-12;
+    options.tran_max = 5e-12;
+    options.reference_window = 0.2e-9;
+    options.setup_default = {-0.3e-9, 0.3e-9};
+    options.hold_default = {-0.3e-9, 0.3e-9};
+    options.knee_default = {0, 50e-12};
+    options.contour_default = {0, 50e-12};
+    return options;
+}
+
+// The threshold bridge acts at the first time point past a crossing. Ramps of hundredths of a
+// picosecond end at a breakpoint right after their crossing, so the known answer holds to that.
+Grid standin_grid() {
+    Grid grid;
+    grid.clock_slews = {1e-5, 2e-5};
+    grid.data_slews = {1e-5, 3e-5};
+    return grid;
+}
+
+std::vector<PointResult> standin_search(const std::string& name, const BenchOptions& options) {
+    Grid grid = standin_grid();
+    auto deck = search_deck(standin_race(), standin_corner(), grid, options);
+    auto outcome = run(name, deck.text);
+    EXPECT_TRUE(outcome.ok) << outcome.error;
+    return read_search(outcome, grid, {}, options.criteria.contour_points);
+}
+
+// setup_end within one resolution step (0.25 ps) above 100 ps, hold_end above -100 ps
+void expect_known_ends(const std::vector<PointResult>& results) {
+    ASSERT_EQ(results.size(), 4u);
+    for (const auto& r : results) {
+        ASSERT_TRUE(r.ok) << r.problem;
+        EXPECT_NEAR(r.setup_end, 100.125e-12, 0.2e-12) << r.point.row << "," << r.point.col;
+        EXPECT_NEAR(r.hold_end, -99.875e-12, 0.2e-12) << r.point.row << "," << r.point.col;
+        EXPECT_GT(r.trials, 3);
+    }
+}
+
+}  // namespace
+
+// races
+
+TEST(Races, NextStateDGivesARisingAndAFallingRace) {
+    auto races = races_of(dfxtp());
+    ASSERT_EQ(races.size(), 2u);
+    const Race& rising = races[0];
+    const Race& falling = races[1];
+    EXPECT_EQ(rising.clock, "CLK");
+    EXPECT_EQ(rising.clock_edge, Edge::rise);
+    EXPECT_EQ(rising.pin, "D");
+    EXPECT_EQ(rising.output, "Q");
+    EXPECT_EQ(rising.outcome, Outcome::flop_switches);
+    EXPECT_EQ(rising.data_edge, Edge::rise);
+    EXPECT_EQ(rising.stored_old, 0);
+    EXPECT_EQ(rising.stored_new, 1);
+    EXPECT_EQ(rising.output_old, 0);
+    EXPECT_EQ(rising.state_nodes.at("a_891_413"), 0);
+    EXPECT_EQ(rising.state_nodes.at("a_1062_300"), 1);
+    EXPECT_EQ(falling.data_edge, Edge::fall);
+    EXPECT_EQ(falling.stored_old, 1);
+    EXPECT_EQ(falling.stored_new, 0);
+    EXPECT_EQ(falling.output_new, 0);
+    EXPECT_EQ(falling.state_nodes.at("a_891_413"), 1);
+    EXPECT_EQ(falling.state_nodes.at("a_1062_300"), 0);
+}
+
+TEST(Races, InvertedClockAndLatchEnableStoreOnTheirEdges) {
+    CellConfig cell = dfxtp();
+    cell.clocked_on = "!CLK";
+    EXPECT_EQ(races_of(cell).at(0).clock_edge, Edge::fall);
+    cell.storage = "latch";
+    cell.clocked_on = "!GATE_N";
+    auto races = races_of(cell);
+    EXPECT_EQ(races.at(0).clock, "GATE_N");
+    EXPECT_EQ(races.at(0).clock_edge, Edge::rise);
+    EXPECT_EQ(races.at(0).outcome, Outcome::latch_switches);
+}
+
+TEST(Races, FunctionWithoutARuleThrows) {
+    CellConfig cell = dfxtp();
+    cell.next_state = "(D&!SCE) | (SCD&SCE)";
+    EXPECT_THROW(races_of(cell), std::runtime_error);
+    cell = dfxtp();
+    cell.state_nodes["a_1"] = "IQX";
+    EXPECT_THROW(races_of(cell), std::runtime_error);
+    cell = dfxtp();
+    cell.functions = {{"Q", "D"}};
+    EXPECT_THROW(races_of(cell), std::runtime_error);
+}
+
+// rendering
+
+TEST(SearchDeck, RendersTheChosenPointsAndTheStateNodes) {
+    Race race = races_of(dfxtp()).at(1);
+    BenchOptions options;
+    options.templates = source + "/templates";
+    options.models = "/nokit/models.lib";
+    options.netlist = "/nokit/cell.spice";
+    options.ports = {"CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"};
+    options.thresholds = kit_like();
+    Grid grid;
+    grid.clock_slews = {0.01, 0.5};
+    grid.data_slews = {0.01, 0.5, 1.5};
+    Corner corner = standin_corner();
+    auto deck = search_deck(race, corner, grid, options, {{1, 2}});
+    EXPECT_EQ(deck.label, "sky130_fd_sc_hd__dfxtp_4/standin/D/fall");
+    EXPECT_EQ(deck.text.rfind("* setup and hold search", 0), 0u);
+    EXPECT_NE(deck.text.find(".lib \"/nokit/models.lib\" tt\n"), std::string::npos);
+    EXPECT_NE(deck.text.find("xdut clock data vgnd vgnd vpwr vpwr output sky130_fd_sc_hd__dfxtp_4\n"),
+              std::string::npos);
+    EXPECT_NE(deck.text.find(".ic v(xdut.a_1062_300)=0 v(xdut.a_891_413)=1.8\n"), std::string::npos);
+    EXPECT_NE(deck.text.find("compose point_rows values 1 1\n"), std::string::npos);
+    EXPECT_NE(deck.text.find("compose point_cols values 2 2\n"), std::string::npos);
+    EXPECT_NE(deck.text.find("compose data_slews values 1e-11 5e-10 1.5e-09\n"), std::string::npos);
+    EXPECT_NE(deck.text.find("set num_threads=1\n"), std::string::npos);
+    // D falling: old level vdd, the full ramp of a 20 to 80 % slew is slew / 0.6
+    EXPECT_NE(deck.text.find("let data_old = 1.8\n"), std::string::npos);
+    EXPECT_NE(deck.text.find("let lead_scale = 1.66666667\n"), std::string::npos);
+    EXPECT_NE(deck.text.find("compose default_low values 0 (-1e-09) (-1e-09) 0 0 0 0\n"), std::string::npos);
+
+    EXPECT_THROW(search_deck(race, corner, grid, options, {{2, 0}}), std::runtime_error);
+    options.ports = {"CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "SCE"};
+    EXPECT_THROW(search_deck(race, corner, grid, options), std::runtime_error);
+    options.ports = {"CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"};
+    options.thresholds.slew_upper_fall = 20;
+    EXPECT_THROW(search_deck(race, corner, grid, options), std::runtime_error);
+}
+
+TEST(SearchDeck, ParsePointReadsIAndJ) {
+    Point point = parse_point("3,7");
+    EXPECT_EQ(point.row, 3);
+    EXPECT_EQ(point.col, 7);
+    EXPECT_THROW(parse_point("3"), std::runtime_error);
+    EXPECT_THROW(parse_point("3,x"), std::runtime_error);
+    EXPECT_THROW(parse_point("3,7,1"), std::runtime_error);
+    EXPECT_THROW(parse_point("-1,2"), std::runtime_error);
+}
+
+// bisection on the behavioural flop
+
+TEST(StandIn, BracketBelowTheAnswerIsWidenedUp) {
+    BenchOptions options = standin_options();
+    options.setup_default = {-300e-12, -290e-12};
+    options.hold_default = {-300e-12, -290e-12};
+    expect_known_ends(standin_search("below", options));
+}
+
+TEST(StandIn, BracketAboveTheAnswerIsWidenedDown) {
+    BenchOptions options = standin_options();
+    options.setup_default = {150e-12, 160e-12};
+    options.hold_default = {-50e-12, -40e-12};
+    auto results = standin_search("above", options);
+    expect_known_ends(results);
+    // no interaction between the two skews: knee and contour sit on the ends
+    for (const auto& r : results) {
+        EXPECT_NEAR(r.knee_setup, 100.125e-12, 0.2e-12);
+        EXPECT_NEAR(r.knee_hold, -99.875e-12, 0.2e-12);
+        ASSERT_EQ(r.contour.size(), 2u);
+        EXPECT_NEAR(r.contour[0].setup, 100.125e-12, 0.2e-12);
+        EXPECT_GT(r.contour[0].hold, r.hold_end + 1e-12);
+        EXPECT_NEAR(r.contour[1].hold, -99.875e-12, 0.2e-12);
+        EXPECT_GT(r.contour[1].setup, r.setup_end + 1e-12);
+    }
+}
+
+TEST(StandIn, AnswerAtABracketEnd) {
+    BenchOptions options = standin_options();
+    options.setup_default = {100e-12, 120e-12};
+    options.hold_default = {-120e-12, -100e-12};
+    expect_known_ends(standin_search("at_end", options));
+}
+
+TEST(StandIn, BracketOutOfReachFailsThePoint) {
+    // 1 ps wide and 8 doublings reach 511 ps down, which stops short of 100 ps
+    BenchOptions options = standin_options();
+    options.setup_default = {800e-12, 801e-12};
+    Grid grid;
+    grid.clock_slews = {0.01};
+    grid.data_slews = {0.01};
+    auto deck = search_deck(standin_race(), standin_corner(), grid, options);
+    auto outcome = run("reach", deck.text);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    auto results = read_search(outcome, grid, {}, 1);
+    ASSERT_EQ(results.size(), 1u);
+    EXPECT_FALSE(results[0].ok);
+    EXPECT_EQ(results[0].status, 21);
+    EXPECT_NE(results[0].problem.find("setup_end"), std::string::npos) << results[0].problem;
+    EXPECT_FALSE(outcome.has("setup_end@0_0"));
+    EXPECT_EQ(outcome.get("trials@0_0"), 1 + 2 + 8);
+    EXPECT_THROW(require_all(results, "reach"), std::runtime_error);
+    EXPECT_THROW(race_tables(results, grid, Library::conventional), std::runtime_error);
+}
+
+TEST(StandIn, ReplayMeasuresClockToQAndPushout) {
+    BenchOptions options = standin_options();
+    Replay replay;
+    replay.clock_slew = 0.01;
+    replay.data_slew = 0.01;
+    replay.setup = 150e-12;
+    replay.hold_ample = true;
+    auto result = read_replay(run("replay", replay_deck(standin_race(), standin_corner(), replay, options).text));
+    ASSERT_TRUE(result.ok) << result.problem;
+    EXPECT_GT(result.t_ref, 20e-12);
+    EXPECT_NEAR(result.tcq, result.t_ref, 0.2e-12);
+    EXPECT_NEAR(result.pushout, 0, 0.01);
+
+    replay.setup = 90e-12;
+    result = read_replay(run("replay_short", replay_deck(standin_race(), standin_corner(), replay, options).text));
+    EXPECT_FALSE(result.ok);
+    EXPECT_NE(result.problem.find("status 71"), std::string::npos) << result.problem;
+}
+
+// data pulse shorter than one ramp
+
+TEST(DataPulse, ShortPulseIsTheSumOfTwoRampsBelowTheRail) {
+    BenchOptions options = standin_options();
+    Replay replay;
+    replay.clock_slew = 0.01;
+    replay.data_slew = 0.5;
+    replay.setup = 120e-12;
+    replay.hold = 100e-12;
+    std::string text = replay_deck(standin_race(), standin_corner(), replay, options).text;
+    std::string probes =
+        "        let probe_peak = vecmax(v(data))\n"
+        "        echo probe_peak@$&search = $&probe_peak\n"
+        "        echo probe_lead_start@$&search = $&lead_start\n"
+        "        echo probe_lead_end@$&search = $&lead_end\n"
+        "        echo probe_return_start@$&search = $&return_start\n"
+        "        echo probe_return_end@$&search = $&return_end\n";
+    size_t at = text.find("        if have_older = 1\n");
+    ASSERT_NE(at, std::string::npos);
+    text.insert(at, probes);
+    auto outcome = run("pulse", text);
+    // a PWL with its times out of order would have drawn a source warning and failed the run
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    double ramp = 0.5e-9 / 0.6;
+    double lead_start = outcome.get("probe_lead_start@7"), lead_end = outcome.get("probe_lead_end@7");
+    double return_start = outcome.get("probe_return_start@7"), return_end = outcome.get("probe_return_end@7");
+    EXPECT_GT(lead_start, 0);
+    EXPECT_LT(lead_start, return_start);
+    EXPECT_LT(return_start, lead_end);
+    EXPECT_LT(lead_end, return_end);
+    EXPECT_NEAR(lead_end - lead_start, ramp, 1e-15);
+    EXPECT_NEAR(return_start - lead_start, 220e-12, 1e-15);
+    double peak = outcome.get("probe_peak@7");
+    EXPECT_NEAR(peak, 1.8 * 220e-12 / ramp, 1e-3);
+    EXPECT_LT(peak, 0.5 * 1.8);
+}
+
+// trial judging
+
+namespace {
+
+// one trial a case: the output is a PWL source, so only the judging code runs
+struct JudgeCase {
+    std::string name;
+    std::string output_pwl;
+};
+
+spice::RunOutcome judge_run(const std::string& name, const std::string& judge, const std::vector<JudgeCase>& cases) {
+    std::ostringstream deck;
+    deck << "* judging cases\n"
+         << "vclock clock 0 pwl(0 0 100p 0 110p 1.8)\n"
+         << "vdata data 0 pwl(0 0 40p 0 60p 1.8)\n"
+         << "voutput output 0 pwl(0 0 1n 0)\n"
+         << ".control\n"
+         << "option noinit\n"
+         << "save clock data output\n"
+         << "let t_clock = 105e-12\n"
+         << "let t_lead = 50e-12\n"
+         << "let delay_limit = 330e-12\n"
+         << "let pass = 0\n"
+         << "let delay = 0\n";
+    for (const auto& c : cases) {
+        deck << "alter @voutput[pwl] = [ " << c.output_pwl << " ]\n"
+             << "tran 1p 1n 0 1p\n"
+             << judge << "echo " << c.name << " = $&pass\n";
+    }
+    deck << ".endc\n.end\n";
+    return run(name, deck.str());
+}
+
+// a 10 ps output ramp from one level to another, crossing mid-swing at time t
+std::string ramp_at(double t, double from, double to) {
+    std::ostringstream text;
+    text.precision(12);
+    text << "0 " << from << " " << t - 5e-12 << " " << from << " " << t + 5e-12 << " " << to << " 1e-9 " << to;
+    return text.str();
+}
+
+}  // namespace
+
+TEST(Judge, FlopPushoutJustInsideAndJustPastTheLimit) {
+    double limit = 330e-12;
+    std::string judge = judge_flop_switches(1.8, 0, kit_like(), 0.1);
+    auto outcome = judge_run("judge_flop", judge,
+                             {
+                                 {"inside", ramp_at(105e-12 + limit * 0.999, 0, 1.8)},
+                                 {"past", ramp_at(105e-12 + limit * 1.001, 0, 1.8)},
+                                 {"settled", "0 0 200e-12 0 210e-12 " + std::to_string(1.62 * 1.01) + " 1e-9 " +
+                                                 std::to_string(1.62 * 1.01)},
+                                 {"unsettled", "0 0 200e-12 0 210e-12 " + std::to_string(1.62 * 0.99) + " 1e-9 " +
+                                                   std::to_string(1.62 * 0.99)},
+                                 {"returns", "0 0 200e-12 0 210e-12 1.8 400e-12 1.8 410e-12 0 600e-12 0 610e-12 1.8 "
+                                             "1e-9 1.8"},
+                                 {"started_high", "0 1.8 1e-9 1.8"},
+                                 {"never", "0 0 1e-9 0"},
+                             });
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    EXPECT_EQ(outcome.get("inside"), 1);
+    EXPECT_EQ(outcome.get("past"), 0);
+    EXPECT_EQ(outcome.get("settled"), 1);
+    EXPECT_EQ(outcome.get("unsettled"), 0);
+    EXPECT_EQ(outcome.get("returns"), 0);
+    EXPECT_EQ(outcome.get("started_high"), 0);
+    EXPECT_EQ(outcome.get("never"), 0);
+}
+
+TEST(Judge, FallingOutputJustInsideAndJustPastTheLimit) {
+    double limit = 330e-12;
+    std::string judge = judge_flop_switches(1.8, 1, kit_like(), 0.1);
+    auto outcome = judge_run("judge_fall", judge,
+                             {
+                                 {"inside", ramp_at(105e-12 + limit * 0.999, 1.8, 0)},
+                                 {"past", ramp_at(105e-12 + limit * 1.001, 1.8, 0)},
+                                 {"stays", "0 1.8 1e-9 1.8"},
+                             });
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    EXPECT_EQ(outcome.get("inside"), 1);
+    EXPECT_EQ(outcome.get("past"), 0);
+    EXPECT_EQ(outcome.get("stays"), 0);
+}
+
+TEST(Judge, LatchDelayIsTakenFromTheDataEdge) {
+    double limit = 330e-12;
+    std::string judge = judge_latch_switches(1.8, 0, kit_like(), 0.1);
+    auto outcome = judge_run("judge_latch", judge,
+                             {
+                                 {"inside", ramp_at(50e-12 + limit * 0.999, 0, 1.8)},
+                                 {"past", ramp_at(50e-12 + limit * 1.001, 0, 1.8)},
+                                 {"returns", "0 0 200e-12 0 210e-12 1.8 500e-12 1.8 510e-12 0 1e-9 0"},
+                             });
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    EXPECT_EQ(outcome.get("inside"), 1);
+    EXPECT_EQ(outcome.get("past"), 0);
+    EXPECT_EQ(outcome.get("returns"), 0);
+}
+
+TEST(Judge, GlitchJustInsideAndJustPastTheLimit) {
+    // glitch 0.1 of 1.8 V: 0.18 V
+    auto glitch = [](double peak, double end) {
+        std::ostringstream text;
+        text.precision(12);
+        text << "0 0 300e-12 0 350e-12 " << peak << " 400e-12 " << end << " 1e-9 " << end;
+        return text.str();
+    };
+    auto outcome = judge_run("judge_holds", judge_output_holds(1.8, 0, kit_like(), 0.1),
+                             {
+                                 {"inside", glitch(0.18 * 0.99, 0)},
+                                 {"past", glitch(0.18 * 1.01, 0)},
+                                 {"switched", glitch(1.8, 1.8)},
+                             });
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    EXPECT_EQ(outcome.get("inside"), 1);
+    EXPECT_EQ(outcome.get("past"), 0);
+    EXPECT_EQ(outcome.get("switched"), 0);
+
+    // an output held high dips toward 0
+    auto high = [](double dip) {
+        std::ostringstream text;
+        text.precision(12);
+        text << "0 1.8 300e-12 1.8 350e-12 " << 1.8 - dip << " 400e-12 1.8 1e-9 1.8";
+        return text.str();
+    };
+    outcome = judge_run("judge_holds_high", judge_output_holds(1.8, 1, kit_like(), 0.1),
+                        {
+                            {"inside", high(0.18 * 0.99)},
+                            {"past", high(0.18 * 1.01)},
+                        });
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    EXPECT_EQ(outcome.get("inside"), 1);
+    EXPECT_EQ(outcome.get("past"), 0);
+
+    // with a share above a half the excursion passes, and the final level must not
+    outcome = judge_run("judge_holds_wide", judge_output_holds(1.8, 0, kit_like(), 0.6),
+                        {
+                            {"back_low", glitch(1.0, 0)},
+                            {"ends_high", glitch(1.0, 1.0)},
+                        });
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    EXPECT_EQ(outcome.get("back_low"), 1);
+    EXPECT_EQ(outcome.get("ends_high"), 0);
+}
+
+// reading results
+
+namespace {
+
+spice::RunOutcome outcome_of(const std::string& text) {
+    spice::RunOutcome outcome;
+    outcome.error = spice::parse_output(text, text, outcome.results);
+    outcome.ok = outcome.error.empty();
+    return outcome;
+}
+
+const char* complete_point =
+    "trials@0_0 = 41\n"
+    "tref@0_0 = 3.15E-10\n"
+    "setup_end@0_0 = 7.1E-11\n"
+    "hold_end@0_0 = -3.9E-11\n"
+    "knee_setup@0_0 = 1.07E-10\n"
+    "knee_hold@0_0 = -3.8E-12\n"
+    "contour_setup@0_0_1 = 7.9E-11\n"
+    "contour_hold@0_0_1 = 1.4E-11\n"
+    "contour_setup@0_0_2 = 1.26E-10\n"
+    "contour_hold@0_0_2 = -1.2E-11\n"
+    "status@0_0 = 0\n";
+
+Grid one_point() {
+    Grid grid;
+    grid.clock_slews = {0.01};
+    grid.data_slews = {0.01};
+    return grid;
+}
+
+std::string without(const std::string& text, const std::string& line_start) {
+    std::istringstream in(text);
+    std::string line, out;
+    while (std::getline(in, line))
+        if (line.rfind(line_start, 0) != 0) out += line + "\n";
+    return out;
+}
+
+}  // namespace
+
+TEST(ReadSearch, CompletePointIsRead) {
+    auto results = read_search(outcome_of(complete_point), one_point(), {}, 1);
+    ASSERT_EQ(results.size(), 1u);
+    ASSERT_TRUE(results[0].ok) << results[0].problem;
+    EXPECT_EQ(results[0].trials, 41);
+    EXPECT_DOUBLE_EQ(results[0].t_ref, 3.15e-10);
+    EXPECT_DOUBLE_EQ(results[0].setup_end, 7.1e-11);
+    EXPECT_DOUBLE_EQ(results[0].hold_end, -3.9e-11);
+    EXPECT_DOUBLE_EQ(results[0].knee_setup, 1.07e-10);
+    EXPECT_DOUBLE_EQ(results[0].knee_hold, -3.8e-12);
+    ASSERT_EQ(results[0].contour.size(), 2u);
+    EXPECT_DOUBLE_EQ(results[0].contour[1].setup, 1.26e-10);
+    EXPECT_NO_THROW(require_all(results, "one"));
+}
+
+TEST(ReadSearch, MissingLineFailsThePoint) {
+    for (const char* name : {"hold_end@", "knee_hold@", "contour_setup@0_0_2", "tref@", "trials@", "status@"}) {
+        auto results = read_search(outcome_of(without(complete_point, name)), one_point(), {}, 1);
+        ASSERT_EQ(results.size(), 1u);
+        EXPECT_FALSE(results[0].ok) << name;
+        EXPECT_NE(results[0].problem.find("missing"), std::string::npos) << results[0].problem;
+        EXPECT_THROW(require_all(results, "one"), std::runtime_error);
+    }
+}
+
+TEST(ReadSearch, NonNumericValueFailsTheRun) {
+    std::string text = without(complete_point, "setup_end@") + "setup_end@0_0 = 7.1E-11ps\n";
+    EXPECT_THROW(read_search(outcome_of(text), one_point(), {}, 1), std::runtime_error);
+    text = without(complete_point, "status@") + "status@0_0 = 0.5\n";
+    auto results = read_search(outcome_of(text), one_point(), {}, 1);
+    EXPECT_FALSE(results[0].ok);
+}
+
+TEST(ReadSearch, NonZeroStatusFailsThePoint) {
+    auto results = read_search(outcome_of("trials@0_0 = 12\nstatus@0_0 = 32\n"), one_point(), {}, 1);
+    ASSERT_EQ(results.size(), 1u);
+    EXPECT_FALSE(results[0].ok);
+    EXPECT_EQ(results[0].status, 32);
+    EXPECT_NE(results[0].problem.find("hold_end"), std::string::npos) << results[0].problem;
+    // values printed beside a failed status are not taken
+    results = read_search(outcome_of(without(complete_point, "status@") + "status@0_0 = 41\n"), one_point(), {}, 1);
+    EXPECT_FALSE(results[0].ok);
+    EXPECT_NE(results[0].problem.find("knee"), std::string::npos) << results[0].problem;
+}
+
+TEST(ReadSearch, SubsetReadsOnlyItsPoints) {
+    Grid grid;
+    grid.clock_slews = {0.01, 0.5};
+    grid.data_slews = {0.01, 0.5};
+    std::string moved = complete_point;
+    size_t at;
+    while ((at = moved.find("@0_0")) != std::string::npos) moved.replace(at, 4, "@1_0");
+    auto results = read_search(outcome_of(moved), grid, {{1, 0}}, 1);
+    ASSERT_EQ(results.size(), 1u);
+    EXPECT_TRUE(results[0].ok) << results[0].problem;
+    results = read_search(outcome_of(moved), grid, {}, 1);
+    EXPECT_EQ(results.size(), 4u);
+    EXPECT_FALSE(results[0].ok);
+    EXPECT_TRUE(results[2].ok);
+}
+
+// Liberty tables
+
+TEST(ConstraintArcs, EachRaceLandsUnderItsEdges) {
+    auto races = races_of(dfxtp());
+    Grid grid;
+    grid.clock_slews = {0.01, 0.5};
+    grid.data_slews = {0.01, 0.5, 1.5};
+    auto results_of = [&](double setup, double hold) {
+        std::vector<PointResult> results;
+        for (int row = 0; row < 2; ++row)
+            for (int col = 0; col < 3; ++col) {
+                PointResult r;
+                r.point = {row, col};
+                r.ok = true;
+                r.status = 0;
+                r.setup_end = (setup + row * 10 + col) * 1e-12;
+                r.hold_end = (hold + row * 10 + col) * 1e-12;
+                r.knee_setup = r.setup_end + 30e-12;
+                r.knee_hold = r.hold_end + 30e-12;
+                results.push_back(r);
+            }
+        return results;
+    };
+    auto rising = race_tables(results_of(100, -200), grid, Library::conventional);
+    auto falling = race_tables(results_of(300, -400), grid, Library::conventional);
+    auto arcs = constraint_arcs(races[0], rising, races[1], falling, grid);
+    ASSERT_EQ(arcs.size(), 2u);
+    const ArcModel& setup = arcs[0];
+    const ArcModel& hold = arcs[1];
+    EXPECT_EQ(setup.timing_type, "setup_rising");
+    EXPECT_EQ(hold.timing_type, "hold_rising");
+    EXPECT_EQ(setup.related_pin, "CLK");
+    const LutTable& setup_rise = setup.tables.at("rise_constraint");
+    EXPECT_EQ(setup_rise.variable_1, "related_pin_transition");
+    EXPECT_EQ(setup_rise.variable_2, "constrained_pin_transition");
+    EXPECT_EQ(setup_rise.index_1, grid.clock_slews);
+    EXPECT_EQ(setup_rise.index_2, grid.data_slews);
+    // ns, rows over clock slew, columns over data slew
+    EXPECT_DOUBLE_EQ(setup_rise.values[1][2], 0.112);
+    EXPECT_DOUBLE_EQ(setup.tables.at("fall_constraint").values[1][2], 0.312);
+    EXPECT_DOUBLE_EQ(hold.tables.at("fall_constraint").values[1][2], -0.188);
+    EXPECT_DOUBLE_EQ(hold.tables.at("rise_constraint").values[1][2], -0.388);
+    EXPECT_DOUBLE_EQ(hold.tables.at("rise_constraint").values[0][0], -0.4);
+
+    auto knee = race_tables(results_of(100, -200), grid, Library::knee);
+    EXPECT_DOUBLE_EQ(knee.setup[0][0], 0.13);
+    EXPECT_DOUBLE_EQ(knee.hold[0][0], -0.17);
+
+    // the races must come in the order rising, falling
+    EXPECT_THROW(constraint_arcs(races[1], falling, races[0], rising, grid), std::runtime_error);
+    auto missing = results_of(100, -200);
+    missing.pop_back();
+    EXPECT_THROW(race_tables(missing, grid, Library::conventional), std::runtime_error);
+}
