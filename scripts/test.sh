@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# Unit tests, then the tests of the written files (which need build/lib from a characterisation).
-# scripts/test.sh unit runs only the first group, scripts/test.sh output only the second.
+# Unit tests, then the simulation tests (which need build/extracted), then the tests of the
+# written files (which need build/lib from a characterisation). An argument runs one group:
+# unit, sim or output.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 group=${1:-all}
@@ -8,6 +9,9 @@ group=${1:-all}
 cmake --build build/cmake -j "$(nproc)"
 if [ "$group" = all ] || [ "$group" = unit ]; then
     ctest --test-dir build/cmake -L unit --output-on-failure -j 2
+fi
+if [ "$group" = all ] || [ "$group" = sim ]; then
+    ctest --test-dir build/cmake -L sim --output-on-failure --no-tests=error
 fi
 if [ "$group" = all ] || [ "$group" = output ]; then
     ctest --test-dir build/cmake -L output --output-on-failure --no-tests=error

@@ -84,9 +84,9 @@ let cell_count = row_count * col_count
 let point_count = {point_count}
 let plan_count = {plan_count}
 
-* results of every search at every point, for the neighbours' seeds (one spare entry)
-let result_x = vector(plan_count * cell_count + 1) * 0
-let result_ok = vector(plan_count * cell_count + 1) * 0
+* results of every search at every point, for the neighbours' seeds
+let result_x = vector(plan_count * cell_count) * 0
+let result_ok = vector(plan_count * cell_count) * 0
 
 * loop state
 let p = 0
@@ -335,7 +335,8 @@ while p < point_count
         let have_older = 1
       end
 
-      * next step of the bisection
+      * next step of the bisection; the phases are tested from the last to the first, so that
+      * one trial moves the search on by one phase
       if phase = 6
         let phase = 0
       end

@@ -74,7 +74,11 @@ struct PointResult {
     std::vector<ContourPoint> contour;  // hold-fixed branch k = 1..n, then setup-fixed branch
 };
 
-// What each status code of a deck means.
+// What a status code of a deck means. 0 is all found; otherwise it is ten times the search that
+// failed (1 t_ref, 2 setup_end, 3 hold_end, 4 knee, 5 contour with hold fixed, 6 contour with
+// setup fixed, 7 replay) plus the reason (1 no bracket within the doublings, or for t_ref and
+// replay an output that did not switch and settle; 2 a low end that passes with a high end that
+// fails).
 std::string status_text(int status);
 
 // Control-language code that judges the trial just simulated. It reads the vectors t_clock

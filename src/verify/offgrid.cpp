@@ -127,8 +127,8 @@ int verify_offgrid(const Config& config, const Selection& selection) {
                         bool pass = error <= bound;
                         worst_ratio = std::max(worst_ratio, error / bound);
                         ++compared;
-                        std::printf("%s %s/%s %s at (%.4g, %.4g) ns, %s: table %.2f ps, ngspice %.2f ps, error %.2f ps, bound %.2f ps: %s\n",
-                                    corner->name.c_str(), cell->name.c_str(), race.label().c_str(), side.name,
+                        std::printf("%s %s %s at (%.4g, %.4g) ns, %s: table %.2f ps, ngspice %.2f ps, error %.2f ps, bound %.2f ps: %s\n",
+                                    corner->name.c_str(), race.label().c_str(), side.name,
                                     held[k].clock_slew, held[k].data_slew, held[k].what.c_str(), table_ps, simulated_ps,
                                     error, bound, pass ? "pass" : "FAIL");
                         if (!pass) ++failures;

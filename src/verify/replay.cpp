@@ -67,14 +67,14 @@ int verify_replay(const Config& config, const Selection& selection) {
             for (size_t k = 0; k < decks.size(); ++k) {
                 ReplayResult result = read_replay(outcomes[k]);
                 if (!result.ok) {
-                    std::cout << corner->name << " " << cell->name << " " << labels[k] << ": FAIL, " << result.problem << "\n";
+                    std::cout << corner->name << " " << labels[k] << ": FAIL, " << result.problem << "\n";
                     ++failures;
                     continue;
                 }
                 bool pass = replay_within(result.pushout, config.criteria.pushout, config.verify.replay_share);
                 ++compared;
-                std::printf("%s %s %s at (%g, %g) ns: t_ref %.2f ps, clock-to-output %.2f ps, push-out %.4f, criterion %.4f +- %.4f: %s\n",
-                            corner->name.c_str(), cell->name.c_str(), labels[k].c_str(), clock_slew, data_slew,
+                std::printf("%s %s at (%g, %g) ns: t_ref %.2f ps, clock-to-output %.2f ps, push-out %.4f, criterion %.4f +- %.4f: %s\n",
+                            corner->name.c_str(), labels[k].c_str(), clock_slew, data_slew,
                             result.t_ref * 1e12, result.tcq * 1e12, result.pushout, config.criteria.pushout,
                             config.verify.replay_share, pass ? "pass" : "FAIL");
                 if (!pass) ++failures;

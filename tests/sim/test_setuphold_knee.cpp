@@ -33,7 +33,9 @@ spice::RunOutcome run(const std::string& name, const std::string& text) {
     options.build_dir = dir.string();
     options.workers = 1;
     options.use_cache = false;
-    return spice::run_decks({{name, text}}, options).at(0);
+    auto outcome = spice::run_decks({{name, text}}, options).at(0);
+    if (outcome.ok) fs::remove_all(dir);
+    return outcome;
 }
 
 }  // namespace

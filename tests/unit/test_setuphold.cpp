@@ -24,13 +24,16 @@ fs::path scratch(const std::string& name) {
     return dir;
 }
 
+// the run folder is kept when the run fails, for its log
 spice::RunOutcome run(const std::string& name, const std::string& text) {
     spice::RunOptions options;
-    options.build_dir = scratch(name).string();
+    fs::path dir = scratch(name);
+    options.build_dir = dir.string();
     options.workers = 1;
     options.use_cache = false;
-    auto outcomes = spice::run_decks({{name, text}}, options);
-    return outcomes.at(0);
+    auto outcome = spice::run_decks({{name, text}}, options).at(0);
+    if (outcome.ok) fs::remove_all(dir);
+    return outcome;
 }
 
 Thresholds kit_like() {
