@@ -73,8 +73,9 @@ First review
      - The kit's ss constraint axes reach 5 ns, and a table point there costs up to a minute.
      - high
      - Axes per corner in the configuration, 0.01 to 1.5 ns, with ``max_transition`` of 1.5 ns.
-     - ``verify kit`` at ss in CI, and the written ``max_transition``. The OpenSTA
-       max_transition check is not built yet.
+     - ``verify kit`` at ss in CI, and ``tests/output/max_transition.sh``: OpenSTA reads each
+       written library, meets a 1.4 ns input slew on D and CLK and flags 1.6 ns as a violation
+       against the written ``max_transition`` of 1.5 ns.
    * - 9
      - A contour bisection that inherits a 0.25 ps bracket gives zero steps, and a 1 ns bracket
        does not hold the kit's ss setups.

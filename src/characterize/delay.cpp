@@ -9,7 +9,7 @@
 #include <sstream>
 #include <stdexcept>
 
-#include "liberty/header.h"
+#include "characterize/subckt.h"
 
 namespace otsh {
 
@@ -75,20 +75,6 @@ std::string read_text_file(const std::string& path) {
     return text.str();
 }
 
-DelayThresholds delay_thresholds(const liberty::Header& header) {
-    DelayThresholds t;
-    t.input_rise = header.input_threshold_pct_rise;
-    t.input_fall = header.input_threshold_pct_fall;
-    t.output_rise = header.output_threshold_pct_rise;
-    t.output_fall = header.output_threshold_pct_fall;
-    t.slew_lower_rise = header.slew_lower_threshold_pct_rise;
-    t.slew_upper_rise = header.slew_upper_threshold_pct_rise;
-    t.slew_lower_fall = header.slew_lower_threshold_pct_fall;
-    t.slew_upper_fall = header.slew_upper_threshold_pct_fall;
-    t.slew_derate = header.slew_derate_from_library;
-    return t;
-}
-
 std::pair<std::string, bool> clock_pin(const std::string& expression) {
     std::string text = trim(expression);
     bool active_high = true;
@@ -132,31 +118,7 @@ std::vector<DelayArc> clock_arcs(const CellConfig& cell, const std::map<std::str
 
 CellPorts cell_ports(const CellConfig& cell, const std::string& netlist) {
     CellPorts ports;
-    ports.order = cell.ports;
-    if (ports.order.empty()) {
-        std::istringstream in(read_text_file(netlist));
-        std::string row;
-        bool inside = false;
-        while (std::getline(in, row)) {
-            std::istringstream words(row);
-            std::string first;
-            words >> first;
-            if (inside) {
-                if (first.empty() || first[0] != '+') break;
-                std::string word = first.substr(1);
-                if (!word.empty()) ports.order.push_back(word);
-                while (words >> word) ports.order.push_back(word);
-                continue;
-            }
-            std::string name;
-            if (lower(first) == ".subckt" && (words >> name) && name == cell.name) {
-                inside = true;
-                std::string word;
-                while (words >> word) ports.order.push_back(word);
-            }
-        }
-        if (!inside) throw std::runtime_error(netlist + ": no .subckt " + cell.name);
-    }
+    ports.order = cell.ports.empty() ? subckt_ports(netlist, cell.name) : cell.ports;
     for (const auto& port : ports.order) {
         if (is_power(port)) continue;
         if (cell.functions.count(port))
@@ -213,7 +175,7 @@ std::string state_values(const CellConfig& cell, bool iq, double vdd) {
 
 spice::Deck delay_deck(const std::string& template_text, const CellConfig& cell, const CellBench& bench,
                        const DelayArc& arc, const std::vector<double>& slews,
-                       const std::vector<double>& loads, const DelayThresholds& thresholds,
+                       const std::vector<double>& loads, const Thresholds& thresholds,
                        const DelaySettings& settings) {
     if (slews.empty() || loads.empty()) throw std::runtime_error("delay deck needs slews and loads");
     const Corner& corner = bench.corner;
@@ -289,7 +251,7 @@ spice::Deck delay_deck(const std::string& template_text, const CellConfig& cell,
 
 DelayTables parse_delay(const spice::RunOutcome& outcome, const std::string& label,
                         const std::vector<double>& slews, const std::vector<double>& loads,
-                        const DelayThresholds& thresholds) {
+                        const Thresholds& thresholds) {
     if (!outcome.ok) throw std::runtime_error(label + ": run failed: " + outcome.error);
     DelayTables tables;
     for (Table* table : {&tables.delay, &tables.transition}) {
@@ -459,7 +421,7 @@ AxisProposal propose_axes(const std::vector<StudyTable>& tables, const std::vect
 std::vector<StudyTable> run_delay_study(const std::string& template_text, const CellConfig& cell,
                                         const CellBench& bench, const std::vector<DelayArc>& arcs,
                                         const std::vector<double>& slews, const std::vector<double>& loads,
-                                        const DelayThresholds& thresholds, const DelaySettings& settings,
+                                        const Thresholds& thresholds, const DelaySettings& settings,
                                         const spice::RunOptions& options) {
     struct Job {
         const DelayArc* arc;

@@ -5,25 +5,11 @@
 
 #include "characterize/race.h"
 #include "characterize/table.h"
+#include "characterize/thresholds.h"
 #include "common/config.h"
 #include "spice/runner.h"
 
-namespace liberty {
-struct Header;
-}
-
 namespace otsh {
-
-// Liberty's trip points, in percent of the swing
-struct DelayThresholds {
-    double input_rise = 50, input_fall = 50;
-    double output_rise = 50, output_fall = 50;
-    double slew_lower_rise = 20, slew_upper_rise = 80;
-    double slew_lower_fall = 20, slew_upper_fall = 80;
-    double slew_derate = 1.0;
-};
-
-DelayThresholds delay_thresholds(const liberty::Header& header);
 
 // One input edge to one output edge. Every other input is held at a level and the
 // storage starts at iq_before.
@@ -70,7 +56,7 @@ struct DelaySettings {
 // status@I_J, delay@I_J and transition@I_J in seconds (I over slews, J over loads).
 spice::Deck delay_deck(const std::string& template_text, const CellConfig& cell, const CellBench& bench,
                        const DelayArc& arc, const std::vector<double>& slews,
-                       const std::vector<double>& loads, const DelayThresholds& thresholds,
+                       const std::vector<double>& loads, const Thresholds& thresholds,
                        const DelaySettings& settings = {});
 
 struct DelayTables {
@@ -81,7 +67,7 @@ struct DelayTables {
 // Throws naming the deck and the point when the run failed, a status is not 0 or a line is missing.
 DelayTables parse_delay(const spice::RunOutcome& outcome, const std::string& label,
                         const std::vector<double>& slews, const std::vector<double>& loads,
-                        const DelayThresholds& thresholds);
+                        const Thresholds& thresholds);
 
 // OpenSTA's lookup: linear in each axis inside the grid, and from the end interval outside it
 double interpolate(const Table& table, double x1, double x2);
@@ -127,7 +113,7 @@ AxisProposal propose_axes(const std::vector<StudyTable>& tables, const std::vect
 std::vector<StudyTable> run_delay_study(const std::string& template_text, const CellConfig& cell,
                                         const CellBench& bench, const std::vector<DelayArc>& arcs,
                                         const std::vector<double>& slews, const std::vector<double>& loads,
-                                        const DelayThresholds& thresholds, const DelaySettings& settings,
+                                        const Thresholds& thresholds, const DelaySettings& settings,
                                         const spice::RunOptions& options);
 
 // shared with the pin capacitance bench

@@ -119,6 +119,14 @@ liberty::Group build_library(const liberty::Group& kit_library, const std::strin
                              const std::vector<CellModel>& cells) {
     liberty::Group library = liberty::header_only(kit_library, name);
 
+    // say where the file comes from, after the defines
+    auto at = library.children.begin();
+    while (at != library.children.end() && at->kind == liberty::Kind::define) ++at;
+    library.children.insert(at, liberty::make_simple(
+        "comment", quoted("Written by ot-setuphold characterize. Cells, pins and tables come from ngspice runs of the "
+                          "C-only extraction of the kit layout with the combined device models; the header is the "
+                          "kit's Liberty of this corner.")));
+
     // our templates, one per table shape
     std::map<std::string, const LutTable*> shapes;
     for (const auto& cell : cells)

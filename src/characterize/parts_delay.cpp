@@ -35,7 +35,7 @@ LutTable lut(const Table& table) {
 std::vector<Job> delay_jobs(const PartContext& context, const OnlySpec& only) {
     std::vector<Job> jobs;
     const Grid& grid = context.config.grid(context.corner.name);
-    DelayThresholds thresholds = delay_thresholds(context.header);
+    Thresholds thresholds = thresholds_of(context.header);
     CellBench bench = bench_of(context);
     std::string build = context.config.build;
     std::string cell = context.cell.name, corner = context.corner.name;

@@ -9,7 +9,7 @@
 #include <sstream>
 #include <stdexcept>
 
-#include "liberty/header.h"
+#include "characterize/subckt.h"
 
 namespace otsh {
 
@@ -53,40 +53,15 @@ std::string lower(std::string text) {
     return text;
 }
 
-// port order of .subckt CELL, continuation lines included
-std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& cell) {
-    std::istringstream in(read_text(netlist));
-    std::string line;
-    std::vector<std::string> ports;
-    bool inside = false;
-    while (std::getline(in, line)) {
-        std::istringstream words(line);
-        std::string first;
-        words >> first;
-        if (inside) {
-            if (first != "+") break;
-        } else {
-            std::string name;
-            if (lower(first) != ".subckt" || !(words >> name) || lower(name) != lower(cell)) continue;
-            inside = true;
-        }
-        std::string word;
-        while (words >> word) {
-            if (word.find('=') != std::string::npos) return ports;
-            ports.push_back(word);
-        }
-    }
-    if (!inside) throw std::runtime_error(netlist + ": no .subckt " + cell);
-    return ports;
-}
-
 double ramp_scale(const Thresholds& t, Edge edge) {
     double lower_pct = edge == Edge::rise ? t.slew_lower_rise : t.slew_lower_fall;
     double upper_pct = edge == Edge::rise ? t.slew_upper_rise : t.slew_upper_fall;
     if (!(upper_pct > lower_pct) || lower_pct < 0 || upper_pct > 100)
         throw std::runtime_error("slew thresholds " + number(lower_pct) + " and " + number(upper_pct) +
                                  " % do not define a ramp");
-    return 100.0 / (upper_pct - lower_pct);
+    if (!(t.slew_derate > 0)) throw std::runtime_error("slew_derate_from_library " + number(t.slew_derate) + " is not positive");
+    // a table slew times the derate is the time between the slew thresholds
+    return t.slew_derate * 100.0 / (upper_pct - lower_pct);
 }
 
 // share of a full ramp at which an input edge crosses its threshold
@@ -142,19 +117,6 @@ std::string judge_switches(const std::string& title, const std::string& referenc
 }
 
 }  // namespace
-
-Thresholds thresholds_of(const liberty::Header& header) {
-    Thresholds t;
-    t.input_rise = header.input_threshold_pct_rise;
-    t.input_fall = header.input_threshold_pct_fall;
-    t.output_rise = header.output_threshold_pct_rise;
-    t.output_fall = header.output_threshold_pct_fall;
-    t.slew_lower_rise = header.slew_lower_threshold_pct_rise;
-    t.slew_upper_rise = header.slew_upper_threshold_pct_rise;
-    t.slew_lower_fall = header.slew_lower_threshold_pct_fall;
-    t.slew_upper_fall = header.slew_upper_threshold_pct_fall;
-    return t;
-}
 
 Point parse_point(const std::string& text) {
     Point point;

@@ -4,12 +4,9 @@
 
 #include "characterize/model.h"
 #include "characterize/race.h"
+#include "characterize/thresholds.h"
 #include "common/config.h"
 #include "spice/runner.h"
-
-namespace liberty {
-struct Header;
-}
 
 namespace otsh {
 
@@ -17,16 +14,6 @@ namespace otsh {
 // .control block: t_ref, both ends of the contour, the knee and the contour points of every
 // table point. This file renders that deck from templates/setuphold.sp, reads its echoed
 // results, and turns the results into the Liberty constraint tables.
-
-// thresholds in percent of the swing, from the corner's Liberty header
-struct Thresholds {
-    double input_rise = 0, input_fall = 0;
-    double output_rise = 0, output_fall = 0;
-    double slew_lower_rise = 0, slew_upper_rise = 0;
-    double slew_lower_fall = 0, slew_upper_fall = 0;
-};
-
-Thresholds thresholds_of(const liberty::Header& header);
 
 struct Bracket {
     double low = 0, high = 0;  // s

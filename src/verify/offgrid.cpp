@@ -3,14 +3,14 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <filesystem>
 #include <iostream>
+#include <optional>
 #include <stdexcept>
 
 #include "characterize/parts.h"
 #include "characterize/setuphold.h"
-#include "liberty/reader.h"
 #include "liberty/table.h"
+#include "verify/libraries.h"
 #include "verify/verify.h"
 
 namespace otsh {
@@ -47,15 +47,12 @@ int verify_offgrid(const Config& config, const Selection& selection) {
     int failures = 0, compared = 0;
     double worst_ratio = 0;
     for (const Corner* corner : selected_corners(config, selection)) {
-        std::string lib_path = library_path(config, corner->name);
-        if (!std::filesystem::exists(lib_path)) {
-            std::cout << corner->name << ": FAIL, " << lib_path << " is missing\n";
+        std::optional<CornerLibraries> libraries = open_libraries(config, *corner);
+        if (!libraries) {
             ++failures;
             continue;
         }
-        liberty::Group ours = liberty::parse_file(lib_path);
-        liberty::Group kit = liberty::parse_file(corner->kit_lib);
-        liberty::Header header = liberty::read_header(kit);
+        const liberty::Group& ours = libraries->ours;
         const Grid& grid = config.grid(corner->name);
         std::vector<OffgridPoint> held = offgrid_points(grid);
 
@@ -81,11 +78,11 @@ int verify_offgrid(const Config& config, const Selection& selection) {
 
         for (const CellConfig* cell : selected_cells(config, selection)) {
             if (!ours.find_group("cell", cell->name)) {
-                std::cout << corner->name << ": FAIL, " << cell->name << " is not in " << lib_path << "\n";
+                std::cout << corner->name << ": FAIL, " << cell->name << " is not in " << libraries->path << "\n";
                 ++failures;
                 continue;
             }
-            PartContext context{config, *cell, *corner, header, netlist_path(config, cell->name)};
+            PartContext context{config, *cell, *corner, libraries->header, netlist_path(config, cell->name)};
             BenchOptions options = bench_options(context);
             std::vector<Race> races = races_of(*cell);
             std::vector<spice::Deck> decks;

@@ -1,12 +1,12 @@
 #include <cmath>
 #include <cstdio>
-#include <filesystem>
 #include <iostream>
+#include <optional>
 
 #include "characterize/parts.h"
 #include "characterize/setuphold.h"
-#include "liberty/reader.h"
 #include "liberty/table.h"
+#include "verify/libraries.h"
 #include "verify/offgrid.h"
 #include "verify/replay.h"
 #include "verify/verify.h"
@@ -27,21 +27,18 @@ bool replay_within(double pushout, double criterion, double share) {
 int verify_replay(const Config& config, const Selection& selection) {
     int failures = 0, compared = 0;
     for (const Corner* corner : selected_corners(config, selection)) {
-        std::string lib_path = library_path(config, corner->name);
-        if (!std::filesystem::exists(lib_path)) {
-            std::cout << corner->name << ": FAIL, " << lib_path << " is missing\n";
+        std::optional<CornerLibraries> libraries = open_libraries(config, *corner);
+        if (!libraries) {
             ++failures;
             continue;
         }
-        liberty::Group ours = liberty::parse_file(lib_path);
-        liberty::Group kit = liberty::parse_file(corner->kit_lib);
-        liberty::Header header = liberty::read_header(kit);
+        const liberty::Group& ours = libraries->ours;
         const Grid& grid = config.grid(corner->name);
         Point at = replay_point(grid);
         double clock_slew = grid.clock_slews[at.row], data_slew = grid.data_slews[at.col];
 
         for (const CellConfig* cell : selected_cells(config, selection)) {
-            PartContext context{config, *cell, *corner, header, netlist_path(config, cell->name)};
+            PartContext context{config, *cell, *corner, libraries->header, netlist_path(config, cell->name)};
             BenchOptions options = bench_options(context);
             std::vector<Race> races = races_of(*cell);
             std::vector<spice::Deck> decks;

@@ -85,7 +85,7 @@ const std::vector<double> loads = {0.001, 0.01};
 // parsing
 
 TEST(DelayParse, ReadsEveryPointInNanoseconds) {
-    DelayThresholds t;
+    Thresholds t;
     DelayTables tables = parse_delay(outcome_of(two_by_two()), "deck", slews, loads, t);
     EXPECT_EQ(tables.delay.index_1, slews);
     EXPECT_EQ(tables.delay.index_2, loads);
@@ -139,7 +139,7 @@ TEST(DelayParse, ThresholdsFromHeader) {
     h.slew_lower_threshold_pct_fall = 12;
     h.slew_upper_threshold_pct_fall = 92;
     h.slew_derate_from_library = 0.7;
-    DelayThresholds t = delay_thresholds(h);
+    Thresholds t = thresholds_of(h);
     EXPECT_EQ(t.input_rise, 41);
     EXPECT_EQ(t.input_fall, 42);
     EXPECT_EQ(t.output_rise, 43);
@@ -182,7 +182,7 @@ TEST(DelayDeck, StandInFall) {
 TEST(DelayDeck, StandInOtherThresholds) {
     // clock at 40% with its slew between 10 and 90%; Q rising at 60% between 10 and 90%;
     // Q falling at 40% between 70 and 30%; derate 0.5
-    DelayThresholds t;
+    Thresholds t;
     t.input_rise = 40;
     t.output_rise = 60;
     t.slew_lower_rise = 10;

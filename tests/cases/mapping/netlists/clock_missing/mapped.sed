@@ -1,0 +1,1 @@
+/^  sky130_fd_sc_hd__dfxtp_4 _1_ ($/,/^  );$/ { /\.CLK(clk),/d }

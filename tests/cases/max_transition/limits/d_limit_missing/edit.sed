@@ -1,0 +1,1 @@
+/pin ("D")/,/timing/ { /max_transition/d }

@@ -1,0 +1,1 @@
+/timing_type : setup_rising;/,/^            }$/ { /rise_constraint/,/^                }$/d }

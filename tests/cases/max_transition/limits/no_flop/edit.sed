@@ -1,0 +1,1 @@
+s/cell ("sky130_fd_sc_hd__dfxtp_4")/cell ("sky130_fd_sc_hd__dfxtp_1")/

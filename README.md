@@ -26,7 +26,7 @@ layout, with the kit's `combined` device models.
 | ngspice 45 | every simulation |
 | OpenSTA (`sta`), Yosys | reading the written Liberty, timed-path checks |
 | sky130A in `$PDK_ROOT` | device models, the kit's Liberty headers and LEF |
-| Debian packages | g++, cmake, ninja-build, bison, flex, libeigen3-dev, libgtest-dev, libtomlplusplus-dev, libcli11-dev, nlohmann-json3-dev, libssl-dev, gnuplot-nox (installed by `scripts/setup.sh`) |
+| Debian packages | g++, cmake, ninja-build, bison, flex, libeigen3-dev, libgtest-dev, libtomlplusplus-dev, libcli11-dev, nlohmann-json3-dev, libssl-dev, pkg-config, gnuplot-nox (installed by `scripts/setup.sh`; every package the plan names is served by Debian 13 under these names) |
 
 Only the last line of `signoff run`, `SIGNOFF PASS`, is a sign-off. `SIGNOFF OPEN` means that
 everything that failed stands on the pending list (`signoff/pending`), and nothing on that list
@@ -46,12 +46,33 @@ is signed off.
 
 Long runs print progress: decks done, decks in all, and decks taken from the cache.
 
+## Checks
+
+| check | what it does | where |
+|---|---|---|
+| sign-off | OpenSTA and Yosys read every corner, fresh ngspice delays and slews within 5% or 2 ps, the tt kit medians, constraints roughly, and the planted faults | `signoff run signoff/setuphold.toml` |
+| off-grid constraints | the whole search re-run at fixed slews one third into an interval (each axis alone, both, and the last interval of both) against bilinear interpolation of the written table, within min(5 ps, max(5%, 2 ps)) | `ot-setuphold verify offgrid` |
+| push-out replay | the written setup and hold at the middle point of each table, simulated by a second deck; the measured push-out must equal the criterion within 1% of `t_ref` | `ot-setuphold verify replay` |
+| kit medians at ff and ss | median error against the kit's tables at our points, 20% for delays and slews, 25% for constraints | `ot-setuphold verify kit` |
+| timed path | a kit clock buffer driving eight dfxtp_4 CLK pins, ngspice against OpenSTA with our library, port to Q within max(5%, 2 ps) | `tests/output/timed_path.sh` |
+| written capacitance | each written input capacitance at tt against a small-signal simulation, within 2% | `tests/output/test_written_capacitance.cpp` |
+| mapping | Yosys maps a small design's registers onto our dfxtp_4 with each written library, and proves the result equal | `tests/output/yosys_mapping.sh` |
+| max_transition | OpenSTA meets an input slew just under the written `max_transition` and flags one just over it | `tests/output/max_transition.sh` |
+| read back | every written library is parsed again and must equal the tree that was written | `ot-setuphold characterize` |
+
+The figures of the last full run are in `doc/results.rst`, each with the command that made it.
+`doc/method.rst` describes the method, and `doc/design_review.rst` maps each row of the design
+review to its test or run. Parts of the plan that are not built yet stand on `signoff/pending`.
+
 ## Files
 
 | path | contents |
 |---|---|
 | `config/` | corners, cells and their functions, slew and load axes, criteria |
 | `templates/` | SPICE deck templates |
+| `sta/`, `synth/` | OpenSTA and Yosys scripts of the output checks |
+| `tests/unit/`, `tests/sim/`, `tests/output/` | unit tests, simulation tests that need the extracted netlists, and tests of written files |
+| `tests/cases/`, `tests/faults/` | inputs we write, and the planted faults with their build steps |
 | `src/` | the C++ sources (`liberty`, `spice`, `characterize`, `verify`) |
 | `signoff/` | `setuphold.toml`, the locked `setuphold.limits.toml`, `pending` |
 | `doc/` | method, results with the run that made each figure, `design_review.rst` |
