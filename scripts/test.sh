@@ -14,5 +14,5 @@ if [ "$group" = all ] || [ "$group" = sim ]; then
     ctest --test-dir build/cmake -L sim --output-on-failure --no-tests=error
 fi
 if [ "$group" = all ] || [ "$group" = output ]; then
-    ctest --test-dir build/cmake -L output --output-on-failure --no-tests=error
+    ctest --test-dir build/cmake -L output --verbose --no-tests=error
 fi

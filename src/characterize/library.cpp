@@ -1,5 +1,6 @@
 #include "characterize/library.h"
 
+#include <cstdio>
 #include <stdexcept>
 
 #include "liberty/header.h"
@@ -12,11 +13,21 @@ namespace {
 
 Value quoted(const std::string& text) { return Value(text, true); }
 Value bare(const std::string& text) { return Value(text, false); }
-Value number(double x) { return Value(liberty::format_number(x), false); }
+Value number(double x);
+
+// Six significant digits, as many as ngspice prints for each result; more would only show
+// the binary rounding of the unit conversion.
+std::string table_number(double x) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", x);
+    return text;
+}
+
+Value number(double x) { return Value(table_number(x), false); }
 
 std::string join(const std::vector<double>& values) {
     std::string text;
-    for (size_t k = 0; k < values.size(); ++k) text += (k ? ", " : "") + liberty::format_number(values[k]);
+    for (size_t k = 0; k < values.size(); ++k) text += (k ? ", " : "") + table_number(values[k]);
     return text;
 }
 

@@ -80,11 +80,17 @@ TEST(Library, TablesReadBackExactlyUnderTheirNames) {
     EXPECT_EQ(liberty::first_difference(library, again), "");
     auto rise = liberty::lookup_table(again, "sky130_fd_sc_hd__dfxtp_4", "D", "CLK", "setup_rising", "rise_constraint");
     auto fall = liberty::lookup_table(again, "sky130_fd_sc_hd__dfxtp_4", "D", "CLK", "setup_rising", "fall_constraint");
-    EXPECT_DOUBLE_EQ(rise.values[1][2], 0.0718 + 0.12);
+    EXPECT_NEAR(rise.values[1][2], 0.1918, 1e-12);
     EXPECT_DOUBLE_EQ(fall.values[0][0], 0.1038);
     EXPECT_EQ(rise.index_2, (std::vector<double>{0.01, 0.5, 1.5}));
     auto delay = liberty::lookup_table(again, "sky130_fd_sc_hd__dfxtp_4", "Q", "CLK", "rising_edge", "cell_rise");
     EXPECT_DOUBLE_EQ(delay.values[1][0], 0.40);
+    // six significant digits, as ngspice prints them
+    CellModel cell = flop();
+    cell.pins[2].timing[0].tables["cell_rise"].values[0][0] = 1.90982e-10 * 1e9;
+    auto rounded = liberty::lookup_table(build_library(kit(), "x", {cell}), "sky130_fd_sc_hd__dfxtp_4", "Q", "CLK",
+                                         "rising_edge", "cell_rise");
+    EXPECT_EQ(liberty::format_number(rounded.values[0][0]), "0.190982");
     // each table names a template of its own shape and variables
     EXPECT_NE(again.find_group("lu_table_template", "constraint_2_3"), nullptr);
     EXPECT_NE(again.find_group("lu_table_template", "delay_2_2"), nullptr);
