@@ -56,7 +56,7 @@ int verify_offgrid(const Config& config, const Selection& selection) {
         const Grid& grid = config.grid(corner->name);
         std::vector<OffgridPoint> held = offgrid_points(grid);
 
-        // a grid of the held-out slews and the points on it
+        // a grid of the off-grid slews and the points on it
         Grid offgrid;
         for (const auto& p : held) {
             offgrid.clock_slews.push_back(p.clock_slew);

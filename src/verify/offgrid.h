@@ -7,7 +7,7 @@
 
 namespace otsh {
 
-// a held-out pair of slews (ns) and what it tests
+// an off-grid pair of slews (ns), never used in a table, and what it tests
 struct OffgridPoint {
     double clock_slew = 0, data_slew = 0;
     std::string what;

@@ -2,6 +2,7 @@
 
 #include <unistd.h>
 
+#include <cstdio>
 #include <filesystem>
 
 #include "characterize/delay.h"
@@ -43,6 +44,8 @@ TEST(WrittenCapacitance, AgreesWithSmallSignalAtTt) {
             options.use_cache = false;
             double second = parse_pincap_ac(spice::run_decks({deck}, options).at(0), deck.label);
             double value = liberty::to_number(written->text);
+            std::printf("%s/%s: written %.6g pF, small-signal %.6g pF, %+.2f%%\n", cell.name.c_str(), pin.c_str(), value,
+                        second, 100 * (value - second) / second);
             EXPECT_NEAR(value, second, 0.02 * second) << cell.name << "/" << pin << ": written " << value
                                                       << " pF, small-signal " << second << " pF";
             ++compared;

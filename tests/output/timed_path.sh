@@ -109,7 +109,8 @@ done
 # ctest passes the ot-setuphold binary first, which the check does not use. A second
 # argument names the library in place of build/lib/tt_025C_1v80.lib.
 corner=tt_025C_1v80
-pdk_root=${PDK_ROOT:-/opt/pdk}
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
+pdk_root=$PDK_ROOT
 library=$(realpath -m "${2:-$root/build/lib/$corner.lib}")
 kit_liberty=$pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$corner.lib
 models=$pdk_root/sky130A/libs.tech/combined/sky130.lib.spice

@@ -12,7 +12,7 @@ liberty::Group read(const std::string& name) {
 TEST(VerifyKit, ErrorsAgainstInterpolatedKit) {
     auto comparison = otsh::compare_with_kit(read("ours.lib"), read("kit.lib"));
     EXPECT_TRUE(comparison.problems.empty());
-    // kit at (0.1,0.01)=1.0, (0.1,0.02)=1.5, (0.2,0.01)=2.0, (0.2,0.02)=2.75 by hand
+    // the kit table interpolated: (0.1,0.01)=1.0, (0.1,0.02)=1.5, (0.2,0.01)=2.0, (0.2,0.02)=2.75
     const auto& delay = comparison.errors["delay"];
     ASSERT_EQ(delay.size(), 4u);
     EXPECT_NEAR(delay[0], 0.10, 1e-12);
