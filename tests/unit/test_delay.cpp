@@ -7,6 +7,7 @@
 #include <fstream>
 
 #include "characterize/delay.h"
+#include "standin.h"
 #include "liberty/header.h"
 
 namespace fs = std::filesystem;
@@ -17,27 +18,9 @@ namespace {
 const std::string source = OTSH_SOURCE_DIR;
 const std::string cases = source + "/tests/cases/delay";
 
-CellConfig standin_cell() {
-    CellConfig cell;
-    cell.name = "standin_ff";
-    cell.storage = "ff";
-    cell.clocked_on = "CLK";
-    cell.next_state = "D";
-    cell.functions = {{"Q", "IQ"}};
-    cell.state_nodes = {{"store", "IQ"}, {"store_n", "!IQ"}};
-    return cell;
-}
+CellConfig standin_cell() { return standin::flop("standin_ff"); }
 
-CellBench standin_bench() {
-    CellBench bench;
-    bench.models = cases + "/models.lib";
-    bench.netlist = cases + "/standin.spice";
-    bench.corner.name = "tt_test";
-    bench.corner.process = "tt";
-    bench.corner.vdd = 1.8;
-    bench.corner.temp = 25;
-    return bench;
-}
+CellBench standin_bench() { return standin::bench(); }
 
 DelayArc arc_for(Edge output_edge) {
     for (const auto& arc : clock_arcs(standin_cell()))
@@ -45,23 +28,9 @@ DelayArc arc_for(Edge output_edge) {
     throw std::runtime_error("no arc");
 }
 
-spice::RunOutcome run(const spice::Deck& deck) {
-    spice::RunOptions options;
-    options.build_dir = (fs::temp_directory_path() / ("otsh-delay-" + std::to_string(::getpid()))).string();
-    options.workers = 1;
-    options.use_cache = false;
-    spice::RunOutcome outcome = spice::run_decks({deck}, options).at(0);
-    fs::remove_all(options.build_dir);
-    return outcome;
-}
+spice::RunOutcome run(const spice::Deck& deck) { return standin::run(deck, "delay"); }
 
-// what the runner makes of a deck's output
-spice::RunOutcome outcome_of(const std::string& text) {
-    spice::RunOutcome outcome;
-    outcome.error = spice::parse_output(text, text, outcome.results);
-    outcome.ok = outcome.error.empty();
-    return outcome;
-}
+spice::RunOutcome outcome_of(const std::string& text) { return standin::outcome_of(text); }
 
 std::string two_by_two(const std::string& replace_from = "", const std::string& replace_to = "") {
     std::string text =

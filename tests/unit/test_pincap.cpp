@@ -5,6 +5,7 @@
 #include <filesystem>
 
 #include "characterize/pincap.h"
+#include "standin.h"
 
 namespace fs = std::filesystem;
 using namespace otsh;
@@ -14,44 +15,13 @@ namespace {
 const std::string source = OTSH_SOURCE_DIR;
 const std::string cases = source + "/tests/cases/delay";
 
-CellConfig standin_cap() {
-    CellConfig cell;
-    cell.name = "standin_cap";
-    cell.storage = "ff";
-    cell.clocked_on = "CLK";
-    cell.next_state = "D";
-    cell.functions = {{"Q", "IQ"}};
-    cell.state_nodes = {{"store", "IQ"}, {"store_n", "!IQ"}};
-    return cell;
-}
+CellConfig standin_cap() { return standin::flop("standin_cap"); }
 
-CellBench standin_bench() {
-    CellBench bench;
-    bench.models = cases + "/models.lib";
-    bench.netlist = cases + "/standin.spice";
-    bench.corner.name = "tt_test";
-    bench.corner.process = "tt";
-    bench.corner.vdd = 1.8;
-    bench.corner.temp = 25;
-    return bench;
-}
+CellBench standin_bench() { return standin::bench(); }
 
-spice::RunOutcome run(const spice::Deck& deck) {
-    spice::RunOptions options;
-    options.build_dir = (fs::temp_directory_path() / ("otsh-pincap-" + std::to_string(::getpid()))).string();
-    options.workers = 1;
-    options.use_cache = false;
-    spice::RunOutcome outcome = spice::run_decks({deck}, options).at(0);
-    fs::remove_all(options.build_dir);
-    return outcome;
-}
+spice::RunOutcome run(const spice::Deck& deck) { return standin::run(deck, "pincap"); }
 
-spice::RunOutcome outcome_of(const std::string& text) {
-    spice::RunOutcome outcome;
-    outcome.error = spice::parse_output(text, text, outcome.results);
-    outcome.ok = outcome.error.empty();
-    return outcome;
-}
+spice::RunOutcome outcome_of(const std::string& text) { return standin::outcome_of(text); }
 
 }  // namespace
 
