@@ -81,10 +81,6 @@ OnlySpec parse_only(const std::string& text) {
 
 namespace {
 
-std::string full_name(const std::string& cell) {
-    return cell.rfind("sky130_fd_sc_hd__", 0) == 0 ? cell : "sky130_fd_sc_hd__" + cell;
-}
-
 void write_library(const Config& config, const Corner& corner, const liberty::Group& kit,
                    const std::vector<CellModel>& cells) {
     liberty::Group library = build_library(kit, "ot_setuphold__" + corner.name, cells);
@@ -109,8 +105,8 @@ int characterize(const Config& config, const Selection& selection) {
     std::vector<const CellConfig*> cells = selected_cells(config, selection);
     std::vector<const Corner*> corners = selected_corners(config, selection);
     if (only.active) {
-        cells = {&config.cell(only.cell)};
-        corners = {&config.corner(only.corner)};
+        cells.assign(1, &config.cell(only.cell));
+        corners.assign(1, &config.corner(only.corner));
     }
 
     // kit headers, one parse per corner
@@ -140,7 +136,17 @@ int characterize(const Config& config, const Selection& selection) {
     spice::RunOptions options;
     options.build_dir = config.build;
     options.workers = selection.workers > 0 ? selection.workers : config.workers;
-    std::cout << "characterize: " << decks.size() << " decks on " << options.workers << " workers\n";
+    int total_points = 0;
+    for (const auto& job : jobs) total_points += job.points;
+    std::cout << "characterize: " << decks.size() << " decks, " << total_points << " table points, on "
+              << options.workers << " workers\n";
+    int step = std::max(1, total_points / 50);
+    options.point_progress = [&](int points) {
+        if (points % step == 0 || points == total_points) {
+            std::printf("characterize: %d of %d table points done\n", points, total_points);
+            std::fflush(stdout);
+        }
+    };
     auto outcomes = spice::run_decks(decks, options, [&](int done, int total, int cached) {
         std::printf("characterize: %d of %d decks done, %d from cache\n", done, total, cached);
         std::fflush(stdout);

@@ -60,7 +60,8 @@ std::vector<Job> make_jobs(const PartContext& context, const OnlySpec& only) {
         Job job;
         job.deck = search_deck(race, context.corner, grid, options, points);
         job.deck.label = corner + "/" + race.label();
-        job.weight = 100.0 * (points.empty() ? grid.clock_slews.size() * grid.data_slews.size() : points.size());
+        job.points = (int)(points.empty() ? grid.clock_slews.size() * grid.data_slews.size() : points.size());
+        job.weight = 100.0 * job.points;
         std::string path = result_path(build, cell, corner, search_part(race));
         Grid grid_copy = grid;
         job.store = [path, grid_copy, points, contour_points](const spice::RunOutcome& outcome) {

@@ -33,6 +33,7 @@ struct PartContext {
 struct Job {
     spice::Deck deck;
     double weight = 1;  // rough cost, for ordering
+    int points = 0;     // table points the deck reports, for progress
     std::function<std::string(const spice::RunOutcome&)> store;  // saves the results, returns a summary
 };
 

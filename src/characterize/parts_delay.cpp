@@ -48,7 +48,8 @@ std::vector<Job> delay_jobs(const PartContext& context, const OnlySpec& only) {
         Job job;
         job.deck = delay_deck(delay_template, context.cell, bench, arc, grid.delay_slews, grid.delay_loads, thresholds);
         job.deck.label = cell + "/" + corner + "/" + arc.label();
-        job.weight = 0.5 * grid.delay_slews.size() * grid.delay_loads.size();
+        job.points = (int)(grid.delay_slews.size() * grid.delay_loads.size());
+        job.weight = 0.5 * job.points;
         std::string delay_path = result_path(build, cell, corner, delay_part(arc, "delay"));
         std::string transition_path = result_path(build, cell, corner, delay_part(arc, "transition"));
         std::string label = job.deck.label;
@@ -68,7 +69,7 @@ std::vector<Job> delay_jobs(const PartContext& context, const OnlySpec& only) {
     std::string pincap_template = read_text_file("templates/pincap.sp");
     CellPorts ports = cell_ports(context.cell, context.netlist);
     for (const auto& pin : ports.inputs) {
-        if (only.active && only.pin != pin) continue;
+        if (only.active && (only.pin != pin || only.has_point)) continue;
         Job job;
         PincapState state = pincap_state(context.cell, ports, pin);
         job.deck = pincap_deck(pincap_template, context.cell, bench, pin, state);

@@ -242,8 +242,33 @@ bool from_cache(const fs::path& file, RunOutcome& outcome) {
     return true;
 }
 
+// runs ngspice in folder, copies its output to ngspice.out line by line and counts the
+// point markers as they come; returns the exit status as std::system does
+int run_ngspice(const fs::path& folder, const RunOptions& options, const std::function<void()>& on_point) {
+    // line buffering, so that each point is seen when it is printed
+    static const bool stdbuf = std::system("command -v stdbuf > /dev/null 2>&1") == 0;
+    std::string command = "cd '" + folder.string() + "' && " + (stdbuf ? "stdbuf -oL " : "") + options.ngspice +
+                          " -b deck.sp 2>&1 < /dev/null";
+    FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe) return -1;
+    std::ofstream out(folder / "ngspice.out", std::ios::binary);
+    std::string line;
+    char buffer[4096];
+    while (fgets(buffer, sizeof buffer, pipe)) {
+        out << buffer;
+        line += buffer;
+        if (line.empty() || line.back() != '\n') continue;
+        if (!options.point_marker.empty() && line.compare(0, options.point_marker.size(), options.point_marker) == 0 &&
+            on_point)
+            on_point();
+        line.clear();
+    }
+    out.close();
+    return pclose(pipe);
+}
+
 RunOutcome run_one(const Deck& deck, const RunOptions& options, const std::string& version,
-                   const fs::path& folder) {
+                   const fs::path& folder, const std::function<void()>& on_point) {
     RunOutcome outcome;
     std::string key;
     try {
@@ -263,9 +288,7 @@ RunOutcome run_one(const Deck& deck, const RunOptions& options, const std::strin
         std::ofstream out(deck_path);
         out << deck.text;
     }
-    std::string command = "cd '" + folder.string() + "' && " + options.ngspice +
-                          " -b deck.sp > ngspice.out 2>&1 < /dev/null";
-    int status = std::system(command.c_str());
+    int status = run_ngspice(folder, options, on_point);
     outcome.log_path = out_path.string();
     std::string output = fs::exists(out_path) ? read_text(out_path) : "";
     if (status != 0 || !WIFEXITED(status) || WEXITSTATUS(status) != 0) {
@@ -317,13 +340,20 @@ std::vector<RunOutcome> run_decks(const std::vector<Deck>& decks, const RunOptio
     } unlock{lock};
     std::string version = ngspice_version(options.ngspice);
     std::atomic<size_t> next{0};
-    std::atomic<int> done{0}, cached{0};
+    std::atomic<int> done{0}, cached{0}, points{0};
     std::mutex report;
+    auto on_point = [&]() {
+        int count = ++points;
+        if (options.point_progress) {
+            std::lock_guard<std::mutex> lock(report);
+            options.point_progress(count);
+        }
+    };
     int workers = std::max(1, std::min<int>(options.workers, (int)decks.size()));
     auto work = [&](int worker) {
         fs::path folder = fs::path(options.build_dir) / "runs" / ("worker-" + std::to_string(worker));
         for (size_t k = next++; k < decks.size(); k = next++) {
-            outcomes[k] = run_one(decks[k], options, version, folder);
+            outcomes[k] = run_one(decks[k], options, version, folder, on_point);
             int finished = ++done;
             int from = outcomes[k].from_cache ? ++cached : cached.load();
             if (progress) {

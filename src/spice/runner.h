@@ -36,6 +36,10 @@ struct RunOptions {
     std::string ngspice = "ngspice";
     bool use_cache = true;
     std::vector<std::string> required;  // names that every successful run must print
+    // a printed line that starts with this marks one finished table point; point_progress is
+    // called with the number of such lines seen so far in this call, as they are printed
+    std::string point_marker = "status@";
+    std::function<void(int)> point_progress;
 };
 
 // Run decks with a pool of workers, each in its own run folder, through the cache.

@@ -153,3 +153,19 @@ TEST(Runner, SecondProcessOnTheSameRunFoldersFails) {
     ::close(held);
     fs::remove_all(dir);
 }
+
+TEST(Runner, PointProgressCountsMarkersAsTheyArePrinted) {
+    fs::path dir = scratch("points");
+    spice::RunOptions options;
+    options.build_dir = (dir / "build").string();
+    options.use_cache = false;
+    std::vector<int> seen;
+    options.point_progress = [&](int points) { seen.push_back(points); };
+    std::string deck = "* points\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho status@0_0 = 0\necho other = 1\n"
+                       "echo status@0_1 = 0\necho status@1_0 = 0\n.endc\n.end\n";
+    auto outcome = spice::run_decks({{"points", deck}}, options);
+    ASSERT_TRUE(outcome[0].ok) << outcome[0].error;
+    EXPECT_EQ(seen, (std::vector<int>{1, 2, 3}));
+    EXPECT_DOUBLE_EQ(outcome[0].get("other"), 1.0);
+    fs::remove_all(dir);
+}

@@ -44,7 +44,8 @@ is signed off.
 | `ot-setuphold lib roundtrip IN OUT` | parses and writes a Liberty file |
 | `ot-setuphold pending check signoff/pending` | fails when an accuracy check stands on the pending list |
 
-Long runs print progress: decks done, decks in all, and decks taken from the cache.
+Long runs print progress: table points done out of all, decks done, and decks taken from the
+cache.
 
 ## Checks
 
