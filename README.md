@@ -10,8 +10,9 @@ bash scripts/test.sh
 
 `scripts/run.sh` installs the Debian packages, builds, extracts the cell netlists with
 `signoff extract` and characterises the configuration's sample cells at all three corners into
-`build/lib/CORNER.lib`. `scripts/test.sh` runs the unit tests and then the tests of the written
-files, which fail when `build/lib/` has not been written.
+`build/lib/CORNER.lib`. `scripts/test.sh` runs the unit tests, then the simulation tests (which
+need the extracted netlists), then the tests of the written files, which fail when `build/lib/`
+has not been written. CI (`.ci/run`) runs the same steps, then the `verify` commands and signoff.
 
 ot-setuphold measures the interdependent setup and hold of the sky130_fd_sc_hd sequential cells
 with ngspice 45, from cold-fast to hot-slow, and writes Liberty that OpenSTA and Yosys read. Every
@@ -24,7 +25,7 @@ layout, with the kit's `combined` device models.
 |---|---|
 | `signoff` | the project's sign-off (`signoff run signoff/setuphold.toml`) and netlist extraction (`signoff extract`) |
 | ngspice 45 | every simulation |
-| OpenSTA (`sta`), Yosys | reading the written Liberty, timed-path checks |
+| OpenSTA (`sta`), Yosys | reading the written Liberty, the timed-path, max_transition and mapping checks |
 | sky130A in `$PDK_ROOT` | device models, the kit's Liberty headers and LEF |
 | Debian packages | g++, cmake, ninja-build, bison, flex, libeigen3-dev, libgtest-dev, libtomlplusplus-dev, libcli11-dev, nlohmann-json3-dev, libssl-dev, pkg-config, gnuplot-nox (installed by `scripts/setup.sh`; every package the plan names is served by Debian 13 under these names) |
 
@@ -37,7 +38,7 @@ is signed off.
 | command | what it does |
 |---|---|
 | `ot-setuphold characterize -c config/sky130_fd_sc_hd.toml` | simulates the sample cells (`--cells all` for every configured cell) at every corner and writes `build/lib/CORNER.lib` |
-| `ot-setuphold characterize --only CELL/CORNER/PART[/EDGE][/i,j]` | re-runs one part and takes the rest from the stored results |
+| `ot-setuphold characterize --only CELL/CORNER/PIN[/EDGE][/i,j]` | re-runs one part (a constrained pin's races or one point of them, an output's delay tables, an input's capacitance) and takes the rest from the stored results |
 | `ot-setuphold verify offgrid` | re-runs the method at fixed off-grid slews and compares with interpolation of the written tables |
 | `ot-setuphold verify replay` | simulates the written pair at one point a table and measures the push-out |
 | `ot-setuphold verify kit` | median error against the kit's tables at ff and ss |
