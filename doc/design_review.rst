@@ -33,7 +33,9 @@ First review
      - high
      - Two libraries from one contour: the conventional one writes the contour's ends and is held
        to the kit median; the jointly safe one writes the knee with ``models.differs``.
-     - Conventional library: signoff ``goals`` (tt constraint median) in CI. The knee library and
+     - Conventional library: signoff ``goals`` (tt constraint median) in CI. The knee is searched
+       at every point, and the simulation test ``KneeHandCheck.KneePassesAndOnePicosecondShortFails``
+       checks one knee at tt with a deck written apart from the template. The knee library and
        ``knee.toml`` are not built yet (pending row ``ot-setuphold:use:jointly_safe_library``).
    * - 3
      - A four-point PWL data pulse shorter than one ramp has its times out of order; ngspice only
@@ -41,15 +43,16 @@ First review
      - high
      - The pulse is two single-ramp sources in series; any ngspice warning about a source fails
        the run.
-     - Unit tests ``SetupHoldStimulus.*`` (rendered pulse below one ramp) and
-       ``ParseOutput.ErrorOrSourceWarningFails``.
+     - Unit tests ``DataPulse.ShortPulseIsTheSumOfTwoRampsBelowTheRail`` (rendered pulse below one ramp) and
+       ``ParseOutput.ErrorOrSourceWarningFails``, and the characterisation's point (0.5, 0.5) ns
+       at tt, whose knee search runs data pulses shorter than one ramp.
    * - 4
      - dlxtn_1's Q follows D while open, and edfxtp_1's DE-falling race must hold Q, so one
        push-out rule fails both.
      - high
      - Each race states its outcome: flop push-out, latch D-to-Q push-out, or output holds
        (glitch bound).
-     - The three judging rules are unit-tested on PWL stand-ins (``SetupHoldJudge.*``). The
+     - The three judging rules are unit-tested on PWL stand-ins (``Judge.*``). The
        dlxtn_1 and edfxtp_1 points are not built yet (pending cell rows).
    * - 5
      - A posedge GATE_N IOPATH is read by OpenSTA with no warning and left unannotated.
@@ -83,7 +86,7 @@ First review
      - medium
      - Every bisection simulates both bracket ends and widens by at most eight doublings; a
        bracket that can't be made fails the point.
-     - Unit tests ``SetupHoldBisection.*`` (bracket missing on each side, answer at a bracket end,
+     - Unit tests ``StandIn.*`` (bracket missing on each side, answer at a bracket end,
        bracket out of reach).
    * - 10
      - OpenSTA's default analysis puts the max slot of a SETUPHOLD hold triple on hold checks.
@@ -128,7 +131,7 @@ shortest run that shows them.
      - fixed
      - A race's hold is written under its return edge: the D-rising race fills setup
        ``rise_constraint`` and hold ``fall_constraint``, the D-falling race the reverse. Unit test
-       ``SetupHoldTables.HoldIsFiledUnderTheReturnEdge`` (four unequal values) and
+       ``ConstraintArcs.EachRaceLandsUnderItsEdges`` (four unequal values) and
        ``Offgrid.HoldIsNamedByItsReturnEdge``.
    * - 2
      - CI never ran the kit comparison at ff and ss.
