@@ -273,21 +273,11 @@ if [ "${1:-}" = "--cases" ]; then
 fi
 
 # inputs
-for tool in sta realpath timeout; do
-    command -v "$tool" > /dev/null || fail "$tool is not on PATH"
-done
+source "$root/tests/output/common/inputs.sh"
+require_tools sta realpath timeout
 cd "$root"
-for file in sta/max_transition.tcl "$cases/max_transition.v"; do
-    [ -f "$file" ] || fail "no file $file"
-done
-# ctest passes the ot-setuphold binary first, which the check does not use. Further
-# arguments name libraries in place of build/lib/CORNER.lib for the three corners.
-libraries=()
-if [ $# -gt 1 ]; then
-    for library in "${@:2}"; do libraries+=("$(realpath -m "$library")"); done
-else
-    for corner in $corners; do libraries+=("$root/build/lib/$corner.lib"); done
-fi
+require_files sta/max_transition.tcl "$cases/max_transition.v"
+written_libraries "$@"
 work=$root/build/max_transition
 rm -rf "$work"
 mkdir -p "$work"

@@ -4,6 +4,7 @@
 #include <functional>
 #include <string>
 
+#include "liberty_cases.h"
 #include "liberty/header.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
@@ -12,7 +13,7 @@ using liberty::Kind;
 
 namespace {
 
-const std::string cases = std::string(OTSH_SOURCE_DIR) + "/tests/cases/liberty/";
+using liberty_cases::cases;
 
 std::string kit_file(const std::string& corner) {
     const char* pdk_root = std::getenv("PDK_ROOT");
@@ -20,14 +21,7 @@ std::string kit_file(const std::string& corner) {
     return std::string(pdk_root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__" + corner + ".lib";
 }
 
-std::string error_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const liberty::ParseError& error) {
-        return error.what();
-    }
-    return "no error";
-}
+using liberty_cases::error_of;
 
 void expect_kit_constants(const liberty::Header& header) {
     EXPECT_EQ(header.time_unit.value, 1);

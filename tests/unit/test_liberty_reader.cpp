@@ -3,22 +3,16 @@
 #include <functional>
 #include <string>
 
+#include "liberty_cases.h"
 #include "liberty/reader.h"
 
 using liberty::Kind;
 
 namespace {
 
-const std::string cases = std::string(OTSH_SOURCE_DIR) + "/tests/cases/liberty/";
+using liberty_cases::cases;
 
-std::string error_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const liberty::ParseError& error) {
-        return error.what();
-    }
-    return "no error";
-}
+using liberty_cases::error_of;
 
 std::string parse_error(const std::string& text) {
     return error_of([&] { liberty::parse_string(text, "text.lib"); });

@@ -5,22 +5,16 @@
 #include <stdexcept>
 #include <string>
 
+#include "liberty_cases.h"
 #include "liberty/reader.h"
 #include "liberty/table.h"
 #include "liberty/writer.h"
 
 namespace {
 
-const std::string cases = std::string(OTSH_SOURCE_DIR) + "/tests/cases/liberty/";
+using liberty_cases::cases;
 
-std::string error_of(const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const liberty::ParseError& error) {
-        return error.what();
-    }
-    return "no error";
-}
+using liberty_cases::error_of;
 
 // corners 1, 4, 6 and 20 all differ, and no plane fits the grid
 liberty::Table2 uneven() {
