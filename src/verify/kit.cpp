@@ -2,16 +2,114 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdarg>
+#include <cstdio>
+#include <functional>
 #include <stdexcept>
+#include <tuple>
 
 #include "liberty/table.h"
 
 namespace otsh {
 
+namespace {
+
+// a table group of a timing group, with where it sits
+struct TableSite {
+    TableKey key;
+    std::string when;  // "" when the timing group has none
+    bool has_related_pin = true;
+    const liberty::Group* table = nullptr;
+};
+
+// every delay, slew and constraint table of a cell's timing groups
+void for_each_table(const liberty::Group& cell, const std::function<void(const TableSite&)>& visit) {
+    for (const auto* pin : cell.groups("pin"))
+        for (const auto* timing : pin->groups("timing")) {
+            const liberty::Value* related = timing->simple_value("related_pin");
+            const liberty::Value* type = timing->simple_value("timing_type");
+            const liberty::Value* when = timing->simple_value("when");
+            for (const auto& child : timing->children) {
+                if (!child.is_group() || table_class(child.keyword).empty()) continue;
+                TableSite site;
+                site.key = {cell.name(), pin->name(), related ? related->text : "",
+                            type ? type->text : "combinational", child.keyword};
+                site.when = when ? when->text : "";
+                site.has_related_pin = related != nullptr;
+                site.table = &child;
+                visit(site);
+            }
+        }
+}
+
+int dimensions(const liberty::Table2& table) {
+    return table.index_2.empty() ? (table.index_1.empty() ? 0 : 1) : 2;
+}
+
+// |ours - kit| / |kit| at each entry of ours, the kit's table interpolated at our point
+std::vector<double> table_errors(const liberty::Table2& mine, const liberty::Table2& reference) {
+    if (dimensions(mine) == 0) throw std::runtime_error("a scalar table yields no entries to compare");
+    if (dimensions(mine) != dimensions(reference))
+        throw std::runtime_error("ours is " + std::to_string(dimensions(mine)) + "-D and the kit's " +
+                                 std::to_string(dimensions(reference)) + "-D");
+
+    std::vector<double> errors;
+    auto add = [&](double value, double x1, double x2) {
+        double expected = liberty::bilinear(reference, x1, x2);
+        if (expected == 0.0) throw std::runtime_error("kit value of zero at an entry");
+        errors.push_back(std::fabs(value - expected) / std::fabs(expected));
+    };
+    // a 1-D table holds its entries in one row over index_1
+    if (mine.index_2.empty())
+        for (size_t i = 0; i < mine.index_1.size(); ++i) add(mine.values[0][i], mine.index_1[i], 0.0);
+    else
+        for (size_t i = 0; i < mine.index_1.size(); ++i)
+            for (size_t j = 0; j < mine.index_2.size(); ++j) add(mine.values[i][j], mine.index_1[i], mine.index_2[j]);
+    if (errors.empty()) throw std::runtime_error("the table yields no entries to compare");
+    return errors;
+}
+
+std::string format(const char* pattern, ...) {
+    char buffer[512];
+    va_list arguments;
+    va_start(arguments, pattern);
+    std::vsnprintf(buffer, sizeof buffer, pattern, arguments);
+    va_end(arguments);
+    return buffer;
+}
+
+}  // namespace
+
+std::string TableKey::text() const { return cell + "/" + pin + "/" + related_pin + "/" + timing_type + "/" + table; }
+
+bool TableKey::operator<(const TableKey& other) const {
+    return std::tie(cell, pin, related_pin, timing_type, table) <
+           std::tie(other.cell, other.pin, other.related_pin, other.timing_type, other.table);
+}
+
 std::string table_class(const std::string& table_type) {
     if (table_type == "cell_rise" || table_type == "cell_fall") return "delay";
     if (table_type == "rise_transition" || table_type == "fall_transition") return "slew";
     if (table_type == "rise_constraint" || table_type == "fall_constraint") return "constraint";
+    return "";
+}
+
+std::string arc_class(const std::string& timing_type, const std::string& table_type) {
+    std::string kind = table_class(table_type);
+    return kind == "constraint" ? timing_type : kind;
+}
+
+bool written_timing_type(const std::string& timing_type) {
+    static const std::set<std::string> written = {"setup_rising", "setup_falling", "hold_rising", "hold_falling",
+                                                  "rising_edge",  "falling_edge",  "combinational", "clear",
+                                                  "preset"};
+    return written.count(timing_type) > 0;
+}
+
+std::string next_release_key(const std::string& timing_type) {
+    if (timing_type == "min_pulse_width") return "ot-setuphold:arc:min_pulse_width";
+    if (timing_type == "recovery_rising" || timing_type == "recovery_falling") return "ot-setuphold:arc:recovery";
+    if (timing_type == "removal_rising" || timing_type == "removal_falling") return "ot-setuphold:arc:removal";
     return "";
 }
 
@@ -22,39 +120,129 @@ double median(std::vector<double> values) {
     return n % 2 ? values[n / 2] : 0.5 * (values[n / 2 - 1] + values[n / 2]);
 }
 
-KitComparison compare_with_kit(const liberty::Group& ours, const liberty::Group& kit) {
+KitComparison compare_with_kit(const liberty::Group& ours, const liberty::Group& kit,
+                               const std::vector<std::string>& cells) {
     KitComparison result;
-    for (const auto* cell : ours.groups("cell"))
-        for (const auto* pin : cell->groups("pin"))
-            for (const auto* timing : pin->groups("timing")) {
-                const liberty::Value* related = timing->simple_value("related_pin");
-                const liberty::Value* type = timing->simple_value("timing_type");
-                const liberty::Value* when = timing->simple_value("when");
-                for (const auto& child : timing->children) {
-                    if (!child.is_group() || table_class(child.keyword).empty()) continue;
-                    std::string key = cell->name() + "/" + pin->name() + "/" + (related ? related->text : "") + "/" +
-                                      (type ? type->text : "combinational") + "/" + child.keyword;
-                    try {
-                        if (!related || !type) throw std::runtime_error("timing group without related_pin or timing_type");
-                        liberty::Table2 mine = liberty::read_table(child);
-                        liberty::Table2 reference = liberty::lookup_table(
-                            kit, cell->name(), pin->name(), related->text, type->text, child.keyword,
-                            when ? std::optional<std::string>(when->text) : std::nullopt);
-                        for (size_t i = 0; i < mine.index_1.size(); ++i)
-                            for (size_t j = 0; j < std::max<size_t>(1, mine.index_2.size()); ++j) {
-                                double x2 = mine.index_2.empty() ? 0.0 : mine.index_2[j];
-                                double expected = liberty::bilinear(reference, mine.index_1[i], x2);
-                                if (expected == 0.0) throw std::runtime_error("kit value of zero at an entry");
-                                double error = std::fabs(mine.values[i][j] - expected) / std::fabs(expected);
-                                result.errors[table_class(child.keyword)].push_back(error);
-                                result.by_table[key].push_back(error);
-                            }
-                    } catch (const std::exception& e) {
-                        result.problems.push_back(key + ": " + e.what());
-                    }
+    result.errors["delay"];
+    result.errors["slew"];
+
+    for (const auto& cell_name : cells) {
+        const liberty::Group* our_cell = ours.find_group("cell", cell_name);
+        const liberty::Group* kit_cell = kit.find_group("cell", cell_name);
+        if (!our_cell) result.problems.push_back(cell_name + ": not in our library");
+        if (!kit_cell) result.problems.push_back(cell_name + ": not in the kit's library");
+        if (!our_cell || !kit_cell) continue;
+
+        // the kit's tables by key, each marked once a table of ours is compared with it
+        struct KitTable {
+            TableSite site;
+            bool matched = false;
+        };
+        std::map<TableKey, std::vector<KitTable>> kit_tables;
+        for_each_table(*kit_cell, [&](const TableSite& site) { kit_tables[site.key].push_back({site, false}); });
+
+        std::set<std::pair<std::string, std::string>> seen;  // our key text and when
+        for_each_table(*our_cell, [&](const TableSite& site) {
+            std::string name = site.key.text() + (site.when.empty() ? "" : " when " + site.when);
+            std::string arc = arc_class(site.key.timing_type, site.key.table);
+            result.errors[arc];
+            try {
+                if (!site.has_related_pin) throw std::runtime_error("timing group without related_pin");
+                if (!seen.insert({site.key.text(), site.when}).second)
+                    throw std::runtime_error("more than one such table in our library");
+
+                auto found = kit_tables.find(site.key);
+                if (found == kit_tables.end()) throw std::runtime_error("no such table in the kit's library");
+                std::vector<KitTable>& candidates = found->second;
+                KitTable* match = nullptr;
+                int same_when = 0;
+                for (auto& candidate : candidates)
+                    if (candidate.site.when == site.when && ++same_when == 1) match = &candidate;
+                if (same_when > 1) match = nullptr;
+                if (same_when == 0 && candidates.size() == 1) match = &candidates.front();
+                if (!match)
+                    throw std::runtime_error("the kit has " + std::to_string(candidates.size()) +
+                                             " such tables and not exactly one with this when");
+                match->matched = true;
+
+                std::vector<double> errors =
+                    table_errors(liberty::read_table(*site.table), liberty::read_table(*match->site.table));
+                result.errors[arc].insert(result.errors[arc].end(), errors.begin(), errors.end());
+                result.by_table[name] = errors;
+            } catch (const std::exception& e) {
+                result.problems.push_back(name + ": " + e.what());
+            }
+        });
+
+        // kit tables that nothing of ours was compared with
+        for (const auto& [key, tables] : kit_tables)
+            for (const auto& table : tables) {
+                if (table.matched) continue;
+                std::string name = key.text() + (table.site.when.empty() ? "" : " when " + table.site.when);
+                if (written_timing_type(key.timing_type)) {
+                    result.errors[arc_class(key.timing_type, key.table)];
+                    result.problems.push_back(name + ": kit table with no counterpart in our library");
+                } else if (!next_release_key(key.timing_type).empty()) {
+                    result.not_compared.push_back(name + " (the next release's, pending as " +
+                                                  next_release_key(key.timing_type) + ")");
+                } else {
+                    result.problems.push_back(name + ": kit table of timing type " + key.timing_type +
+                                              ", which this release neither writes nor leaves to the next");
                 }
             }
+    }
     return result;
+}
+
+int report_kit(const std::string& corner, bool gated, const KitComparison& comparison, const VerifyLimits& limits,
+               std::ostream& out) {
+    int failures = 0;
+    for (const auto& table : comparison.not_compared) out << corner << ": not compared: " << table << "\n";
+    for (const auto& problem : comparison.problems) {
+        out << corner << ": FAIL, " << problem << "\n";
+        ++failures;
+    }
+    for (const auto& [table, errors] : comparison.by_table)
+        out << format("%s: %-60s median %6.2f%% of %zu entries\n", corner.c_str(), table.c_str(),
+                      100 * median(errors), errors.size());
+
+    // delay and slew first, then each constraint timing_type, then the two totals
+    struct Class {
+        std::string name;
+        std::vector<double> errors;
+        double bound;
+    };
+    std::vector<Class> classes;
+    Class timing{"delays and slews", {}, limits.kit_delay_slew_pct};
+    Class constraints{"constraints", {}, limits.kit_constraint_pct};
+    for (const char* name : {"delay", "slew"}) {
+        auto found = comparison.errors.find(name);
+        std::vector<double> errors = found == comparison.errors.end() ? std::vector<double>() : found->second;
+        classes.push_back({name, errors, limits.kit_delay_slew_pct});
+        timing.errors.insert(timing.errors.end(), errors.begin(), errors.end());
+    }
+    for (const auto& [name, errors] : comparison.errors) {
+        if (name == "delay" || name == "slew") continue;
+        classes.push_back({name, errors, limits.kit_constraint_pct});
+        constraints.errors.insert(constraints.errors.end(), errors.begin(), errors.end());
+    }
+    classes.push_back(timing);
+    classes.push_back(constraints);
+
+    for (const Class& c : classes) {
+        if (c.errors.empty()) {
+            out << corner << ": FAIL, no " << c.name << " entries to compare\n";
+            ++failures;
+            continue;
+        }
+        double m = 100 * median(c.errors);
+        bool pass = m <= c.bound;
+        out << format("%s: %s median error %.2f%% of %zu entries, bound %g%%: %s\n", corner.c_str(),
+                      c.name.c_str(), m, c.errors.size(), c.bound,
+                      gated ? (pass ? "PASS" : "FAIL") : "not gated here (not in verify.kit_corners)");
+        if (gated && !pass) ++failures;
+    }
+    return failures;
 }
 
 }  // namespace otsh

@@ -1,26 +1,61 @@
 #pragma once
 #include <map>
+#include <ostream>
+#include <set>
 #include <string>
 #include <vector>
 
+#include "characterize/flow.h"
+#include "common/config.h"
 #include "liberty/tree.h"
 
 namespace otsh {
 
-// errors of our tables against the kit's, one class at a time
+// Where a table sits. Our table is compared with the kit's table of the same key. A `when` of ours
+// is not part of it: a conditioned table of ours is compared with the kit's table of the same pin,
+// timing_type and edge, or with the kit's table of the same `when` where the kit has several.
+struct TableKey {
+    std::string cell, pin, related_pin, timing_type, table;
+
+    std::string text() const;  // CELL/PIN/RELATED/TYPE/TABLE
+    bool operator<(const TableKey& other) const;
+};
+
+// errors of our tables against the kit's
 struct KitComparison {
-    std::map<std::string, std::vector<double>> errors;   // class -> |ours - kit| / |kit|, per entry
-    std::map<std::string, std::vector<double>> by_table; // "CELL/PIN/RELATED/TYPE/TABLE" -> errors
-    std::vector<std::string> problems;                   // tables that could not be compared
+    std::map<std::string, std::vector<double>> errors;    // arc class -> |ours - kit| / |kit|, per entry
+    std::map<std::string, std::vector<double>> by_table;  // TableKey::text() -> errors
+    std::vector<std::string> problems;                    // each fails the check
+    std::vector<std::string> not_compared;                // kit tables of the next release
 };
 
 // class of a table group: "delay" (cell_rise, cell_fall), "slew" (rise_transition, fall_transition),
 // "constraint" (rise_constraint, fall_constraint), or "" for a table we do not compare
 std::string table_class(const std::string& table_type);
 
-// each entry of every table of ours, against bilinear interpolation of the kit's table at our point
-KitComparison compare_with_kit(const liberty::Group& ours, const liberty::Group& kit);
+// arc class of a table: "delay", "slew", or the constraint's timing_type (setup_rising, hold_rising)
+std::string arc_class(const std::string& timing_type, const std::string& table_type);
+
+// timing types that this release writes, and the pending list's key of those it leaves to the next
+// release ("" for a type that is neither)
+bool written_timing_type(const std::string& timing_type);
+std::string next_release_key(const std::string& timing_type);
+
+// Each entry of every table of ours in these cells against bilinear interpolation of the kit's table
+// at our point, and each kit table of these cells that has no counterpart in ours.
+KitComparison compare_with_kit(const liberty::Group& ours, const liberty::Group& kit,
+                               const std::vector<std::string>& cells);
 
 double median(std::vector<double> values);  // throws on an empty list
+
+// Prints the corner's not-compared tables, problems, per-table medians and the medians of each arc
+// class (and of all delays and slews, and all constraints) with their bounds; returns the number of
+// failures. A class fails when it has no entries, or, at a gated corner, when its median is past
+// its bound.
+int report_kit(const std::string& corner, bool gated, const KitComparison& comparison,
+               const VerifyLimits& limits, std::ostream& out);
+
+// verify kit over the selected corners and cells, printed to out; 0 on a pass, else 1
+int verify_kit(const Config& config, const Selection& selection, std::ostream& out);
 
 }  // namespace otsh

@@ -1,4 +1,3 @@
-#include <cstdio>
 #include <filesystem>
 #include <iostream>
 
@@ -9,47 +8,50 @@
 
 namespace otsh {
 
-int verify_kit(const Config& config, const Selection& selection) {
+namespace {
+
+// The comparison needs no cell configuration, so a named cell need not be configured; without
+// names it is the configuration's sample, and "all" its every cell.
+std::vector<std::string> kit_cells(const Config& config, const Selection& selection) {
+    std::vector<std::string> names;
+    bool all = selection.cells.size() == 1 && selection.cells[0] == "all";
+    if (selection.cells.empty() || all) {
+        for (const CellConfig* cell : selected_cells(config, selection)) names.push_back(cell->name);
+        return names;
+    }
+    for (const auto& name : selection.cells)
+        names.push_back(name.find("__") == std::string::npos ? "sky130_fd_sc_hd__" + name : name);
+    return names;
+}
+
+}  // namespace
+
+int verify_kit(const Config& config, const Selection& selection, std::ostream& out) {
     int failures = 0;
+    std::vector<std::string> cells = kit_cells(config, selection);
     for (const Corner* corner : selected_corners(config, selection)) {
         bool gated = false;
         for (const auto& name : config.verify.kit_corners) gated |= name == corner->name;
         std::string ours_path = library_path(config, corner->name);
         if (!std::filesystem::exists(ours_path)) {
-            std::cout << corner->name << ": FAIL, " << ours_path << " is missing\n";
+            out << corner->name << ": FAIL, " << ours_path << " is missing\n";
             ++failures;
             continue;
         }
-        liberty::Group ours = liberty::parse_file(ours_path);
-        liberty::Group kit = liberty::parse_file(corner->kit_lib);
-        KitComparison comparison = compare_with_kit(ours, kit);
-        for (const auto& problem : comparison.problems) {
-            std::cout << corner->name << ": FAIL, not compared: " << problem << "\n";
+        try {
+            liberty::Group ours = liberty::parse_file(ours_path);
+            liberty::Group kit = liberty::parse_file(corner->kit_lib);
+            KitComparison comparison = compare_with_kit(ours, kit, cells);
+            failures += report_kit(corner->name, gated, comparison, config.verify, out);
+        } catch (const std::exception& e) {
+            out << corner->name << ": FAIL, " << e.what() << "\n";
             ++failures;
         }
-        for (const auto& [table, errors] : comparison.by_table)
-            std::printf("%s: %-60s median %6.2f%% of %zu entries\n", corner->name.c_str(), table.c_str(),
-                        100 * median(errors), errors.size());
-
-        std::vector<double> timing = comparison.errors["delay"];
-        timing.insert(timing.end(), comparison.errors["slew"].begin(), comparison.errors["slew"].end());
-        struct Class { const char* name; const std::vector<double>& errors; double bound; };
-        for (const Class& c : {Class{"delays and slews", timing, config.verify.kit_delay_slew_pct},
-                               Class{"constraints", comparison.errors["constraint"], config.verify.kit_constraint_pct}}) {
-            if (c.errors.empty()) {
-                std::cout << corner->name << ": FAIL, no " << c.name << " to compare\n";
-                ++failures;
-                continue;
-            }
-            double m = 100 * median(c.errors);
-            bool pass = m <= c.bound;
-            std::printf("%s: %s median error %.2f%% of %zu entries, bound %g%%: %s\n", corner->name.c_str(), c.name,
-                        m, c.errors.size(), c.bound, gated ? (pass ? "PASS" : "FAIL") : "not gated here (signoff judges this corner)");
-            if (gated && !pass) ++failures;
-        }
     }
-    std::cout << (failures ? "verify kit: FAIL" : "verify kit: PASS") << "\n";
+    out << (failures ? "verify kit: FAIL" : "verify kit: PASS") << "\n";
     return failures ? 1 : 0;
 }
+
+int verify_kit(const Config& config, const Selection& selection) { return verify_kit(config, selection, std::cout); }
 
 }  // namespace otsh

@@ -1,16 +1,88 @@
 #include <gtest/gtest.h>
 
+#include <unistd.h>
+
+#include <algorithm>
+#include <filesystem>
+#include <sstream>
+
 #include "liberty/reader.h"
 #include "verify/kit.h"
 
+namespace fs = std::filesystem;
+
 namespace {
-liberty::Group read(const std::string& name) {
-    return liberty::parse_file(std::string(OTSH_SOURCE_DIR) + "/tests/cases/kit/" + name);
+
+const std::string cases = std::string(OTSH_SOURCE_DIR) + "/tests/cases/kit/";
+
+liberty::Group read(const std::string& name) { return liberty::parse_file(cases + name); }
+
+otsh::KitComparison compare(const liberty::Group& ours, const liberty::Group& kit) {
+    return otsh::compare_with_kit(ours, kit, {"c"});
 }
+
+bool mentions(const std::vector<std::string>& lines, const std::string& text) {
+    return std::any_of(lines.begin(), lines.end(), [&](const std::string& line) { return line.find(text) != std::string::npos; });
+}
+
+// a pin of cell c, and its timing groups
+liberty::Group& pin_of(liberty::Group& library, const std::string& pin) {
+    return *library.find_group("cell", "c")->find_group("pin", pin);
+}
+
+std::vector<liberty::Group*> timings_of(liberty::Group& library, const std::string& pin) {
+    std::vector<liberty::Group*> timings;
+    for (auto& node : pin_of(library, pin).children)
+        if (node.is_group("timing")) timings.push_back(&node);
+    return timings;
+}
+
+template <class Match>
+void erase_children(liberty::Group& group, Match match) {
+    group.children.erase(std::remove_if(group.children.begin(), group.children.end(), match), group.children.end());
+}
+
+void drop_timing(liberty::Group& library, const std::string& pin, const std::string& timing_type) {
+    erase_children(pin_of(library, pin), [&](const liberty::Node& node) {
+        const liberty::Value* type = node.simple_value("timing_type");
+        return node.is_group("timing") && type && type->text == timing_type;
+    });
+}
+
+void set_timing_type(liberty::Group& library, const std::string& pin, const std::string& from, const std::string& to) {
+    for (auto* timing : timings_of(library, pin))
+        for (auto& attribute : timing->children)
+            if (attribute.kind == liberty::Kind::simple && attribute.keyword == "timing_type" &&
+                attribute.values.front().text == from)
+                attribute.values.front().text = to;
+}
+
+otsh::VerifyLimits limits() {
+    otsh::VerifyLimits l;
+    l.kit_delay_slew_pct = 20;
+    l.kit_constraint_pct = 25;
+    return l;
+}
+
+// every class at 1%, then one class at the given error
+otsh::KitComparison classes_with(const std::string& name, double error) {
+    otsh::KitComparison comparison;
+    for (const char* c : {"delay", "slew", "setup_rising", "hold_rising"}) comparison.errors[c] = {0.01};
+    comparison.errors[name] = {error};
+    return comparison;
+}
+
+int failures_of(const otsh::KitComparison& comparison, bool gated, std::string* printed = nullptr) {
+    std::ostringstream out;
+    int failures = otsh::report_kit("nokit_ff", gated, comparison, limits(), out);
+    if (printed) *printed = out.str();
+    return failures;
+}
+
 }  // namespace
 
 TEST(VerifyKit, ErrorsAgainstInterpolatedKit) {
-    auto comparison = otsh::compare_with_kit(read("ours.lib"), read("kit.lib"));
+    auto comparison = compare(read("ours.lib"), read("kit.lib"));
     EXPECT_TRUE(comparison.problems.empty());
     // the kit table interpolated: (0.1,0.01)=1.0, (0.1,0.02)=1.5, (0.2,0.01)=2.0, (0.2,0.02)=2.75
     const auto& delay = comparison.errors["delay"];
@@ -19,10 +91,64 @@ TEST(VerifyKit, ErrorsAgainstInterpolatedKit) {
     EXPECT_NEAR(delay[1], 0.0, 1e-12);
     EXPECT_NEAR(delay[2], 0.0, 1e-12);
     EXPECT_NEAR(delay[3], 0.25 / 2.75, 1e-12);
-    const auto& constraint = comparison.errors["constraint"];
+    const auto& constraint = comparison.errors["setup_rising"];
     ASSERT_EQ(constraint.size(), 2u);
     EXPECT_NEAR(constraint[0], 0.30, 1e-12);
     EXPECT_NEAR(constraint[1], 0.0, 1e-12);
+}
+
+TEST(VerifyKit, InterpolatesTheKitOffGridInItsLastIntervals) {
+    auto comparison = compare(read("ours_full.lib"), read("kit_full.lib"));
+    EXPECT_TRUE(comparison.problems.empty());
+    // The kit's 3 by 3 cell_rise has unequal corners in every cell. At (0.75, 0.05) ns, in the last
+    // interval of both axes, f1 = (0.75 - 0.3) / 0.6 = 0.75 and f2 = (0.05 - 0.03) / 0.06 = 1/3:
+    // 0.25 * 2/3 * 5 + 0.75 * 2/3 * 9 + 0.25 * 1/3 * 8 + 0.75 * 1/3 * 15 = 9.75, and ours is 10.725.
+    // The other points: (0.2, 0.02) gives 2.75 against 2.2, (0.2, 0.05) 13/3 against 4.0 (last
+    // interval of axis 2 only) and (0.75, 0.02) 6.625 against 5.3 (last interval of axis 1 only).
+    const auto& delay = comparison.by_table.at("c/Q/CLK/rising_edge/cell_rise");
+    ASSERT_EQ(delay.size(), 4u);
+    EXPECT_NEAR(delay[0], 0.2, 1e-12);
+    EXPECT_NEAR(delay[1], 1.0 / 13, 1e-12);
+    EXPECT_NEAR(delay[2], 0.2, 1e-12);
+    EXPECT_NEAR(delay[3], (10.725 - 9.75) / 9.75, 1e-12);
+    EXPECT_NEAR(otsh::median(comparison.errors["delay"]), 0.15, 1e-12);
+}
+
+TEST(VerifyKit, ClassesOfTheFullCase) {
+    auto comparison = compare(read("ours_full.lib"), read("kit_full.lib"));
+    EXPECT_TRUE(comparison.problems.empty());
+    std::vector<std::string> classes;
+    for (const auto& [name, errors] : comparison.errors) classes.push_back(name);
+    EXPECT_EQ(classes, (std::vector<std::string>{"delay", "hold_rising", "setup_rising", "slew"}));
+    EXPECT_NEAR(otsh::median(comparison.errors["setup_rising"]), 0.10, 1e-12);
+    EXPECT_NEAR(otsh::median(comparison.errors["hold_rising"]), 0.20, 1e-12);
+    EXPECT_NEAR(otsh::median(comparison.errors["slew"]), 0.0, 1e-12);
+    EXPECT_EQ(comparison.errors["setup_rising"].size(), 8u);
+}
+
+TEST(VerifyKit, OneDimensionalTableAgainstItself) {
+    auto comparison = compare(read("one_d.lib"), read("one_d.lib"));
+    EXPECT_TRUE(comparison.problems.empty());
+    const auto& errors = comparison.errors["setup_rising"];
+    ASSERT_EQ(errors.size(), 3u);
+    for (double error : errors) EXPECT_EQ(error, 0.0);
+}
+
+TEST(VerifyKit, OneDimensionalTableAgainstAnother) {
+    auto comparison = compare(read("one_d.lib"), read("one_d_other.lib"));
+    EXPECT_TRUE(comparison.problems.empty());
+    // kit (0.2, 0.4, 0.8) -> (0.3, 0.5, 0.6): at 0.1 it extrapolates to 0.2, at 0.3 it is 0.4 and at
+    // 0.6 (middle of the last interval) 0.55, against ours 0.10, 0.20 and 0.50
+    const auto& errors = comparison.errors["setup_rising"];
+    ASSERT_EQ(errors.size(), 3u);
+    EXPECT_NEAR(errors[0], 0.5, 1e-12);
+    EXPECT_NEAR(errors[1], 0.5, 1e-12);
+    EXPECT_NEAR(errors[2], 0.05 / 0.55, 1e-12);
+}
+
+TEST(VerifyKit, OneDimensionalAgainstTwoDimensionalIsAProblem) {
+    auto comparison = compare(read("one_d.lib"), read("kit.lib"));
+    ASSERT_TRUE(mentions(comparison.problems, "c/D/CLK/setup_rising/rise_constraint: ours is 1-D and the kit's 2-D"));
 }
 
 TEST(VerifyKit, MedianInBothOrders) {
@@ -34,9 +160,134 @@ TEST(VerifyKit, MedianInBothOrders) {
 }
 
 TEST(VerifyKit, TableMissingFromKitIsAProblem) {
-    auto comparison = otsh::compare_with_kit(read("ours_unmatched.lib"), read("kit.lib"));
+    auto comparison = compare(read("ours_unmatched.lib"), read("kit.lib"));
+    ASSERT_EQ(comparison.problems.size(), 2u);
+    EXPECT_TRUE(mentions(comparison.problems, "c/DX/CLK/setup_rising/rise_constraint: no such table in the kit's library"));
+    EXPECT_TRUE(mentions(comparison.problems, "c/D/CLK/setup_rising/rise_constraint: kit table with no counterpart"));
+}
+
+TEST(VerifyKit, MissingKitTableOfAWrittenTypeFails) {
+    liberty::Group ours = read("ours_full.lib");
+    drop_timing(ours, "D", "hold_rising");
+    auto comparison = compare(ours, read("kit_full.lib"));
+    ASSERT_EQ(comparison.problems.size(), 2u);
+    EXPECT_TRUE(mentions(comparison.problems, "c/D/CLK/hold_rising/fall_constraint: kit table with no counterpart in our library"));
+    EXPECT_TRUE(mentions(comparison.problems, "c/D/CLK/hold_rising/rise_constraint: kit table with no counterpart in our library"));
+    std::string printed;
+    EXPECT_EQ(failures_of(comparison, true, &printed), 3);
+    EXPECT_NE(printed.find("nokit_ff: FAIL, no hold_rising entries to compare"), std::string::npos) << printed;
+    EXPECT_EQ(failures_of(comparison, false), 3);
+}
+
+TEST(VerifyKit, MissingDelayTableFails) {
+    liberty::Group ours = read("ours_full.lib");
+    erase_children(*timings_of(ours, "Q").front(), [](const liberty::Node& node) { return node.is_group("rise_transition"); });
+    auto comparison = compare(ours, read("kit_full.lib"));
     ASSERT_EQ(comparison.problems.size(), 1u);
-    EXPECT_NE(comparison.problems[0].find("DX"), std::string::npos);
+    EXPECT_TRUE(mentions(comparison.problems, "c/Q/CLK/rising_edge/rise_transition: kit table with no counterpart"));
+}
+
+TEST(VerifyKit, MissingKitTableOfTheNextReleaseIsNamedAndPasses) {
+    auto comparison = compare(read("ours_full.lib"), read("kit_full.lib"));
+    EXPECT_TRUE(comparison.problems.empty());
+    ASSERT_EQ(comparison.not_compared.size(), 2u);
+    EXPECT_TRUE(mentions(comparison.not_compared, "c/CLK/CLK/min_pulse_width/fall_constraint (the next release's, pending as ot-setuphold:arc:min_pulse_width)"));
+    EXPECT_TRUE(mentions(comparison.not_compared, "c/CLK/CLK/min_pulse_width/rise_constraint"));
+    std::string printed;
+    EXPECT_EQ(failures_of(comparison, true, &printed), 0);
+    EXPECT_NE(printed.find("nokit_ff: not compared: c/CLK/CLK/min_pulse_width/rise_constraint"), std::string::npos) << printed;
+
+    liberty::Group kit = read("kit_full.lib");
+    set_timing_type(kit, "CLK", "min_pulse_width", "recovery_rising");
+    EXPECT_TRUE(mentions(compare(read("ours_full.lib"), kit).not_compared, "pending as ot-setuphold:arc:recovery"));
+    set_timing_type(kit, "CLK", "recovery_rising", "removal_falling");
+    EXPECT_TRUE(mentions(compare(read("ours_full.lib"), kit).not_compared, "pending as ot-setuphold:arc:removal"));
+}
+
+TEST(VerifyKit, KitTableOfAnUnlistedTypeFails) {
+    liberty::Group kit = read("kit_full.lib");
+    set_timing_type(kit, "CLK", "min_pulse_width", "non_seq_setup_rising");
+    auto comparison = compare(read("ours_full.lib"), kit);
+    EXPECT_TRUE(comparison.not_compared.empty());
+    ASSERT_EQ(comparison.problems.size(), 2u);
+    EXPECT_TRUE(mentions(comparison.problems, "timing type non_seq_setup_rising, which this release neither writes"));
+}
+
+TEST(VerifyKit, ScalarTableOfOursFails) {
+    liberty::Group ours = read("ours_full.lib");
+    for (auto& node : timings_of(ours, "Q").front()->children)
+        if (node.is_group("cell_rise")) {
+            node = liberty::make_group("cell_rise", {liberty::Value("scalar", true)});
+            node.children.push_back(liberty::make_complex("values", {liberty::Value("7.0", true)}));
+        }
+    auto comparison = compare(ours, read("kit_full.lib"));
+    ASSERT_EQ(comparison.problems.size(), 1u);
+    EXPECT_TRUE(mentions(comparison.problems, "c/Q/CLK/rising_edge/cell_rise: a scalar table yields no entries"));
+    EXPECT_TRUE(comparison.errors["delay"].empty());
+    EXPECT_EQ(failures_of(comparison, true), 2);  // the table, and a delay class with no entries
+}
+
+TEST(VerifyKit, CellMissingFromEitherLibraryFails) {
+    auto comparison = otsh::compare_with_kit(read("ours_full.lib"), read("kit_full.lib"), {"c", "nokit_cell"});
+    EXPECT_TRUE(mentions(comparison.problems, "nokit_cell: not in our library"));
+    EXPECT_TRUE(mentions(comparison.problems, "nokit_cell: not in the kit's library"));
+}
+
+TEST(VerifyKit, ConditionedTableOfOursMeetsTheKitsTableOfItsArc) {
+    liberty::Group ours = read("ours_full.lib");
+    for (auto* timing : timings_of(ours, "D"))
+        timing->children.push_back(liberty::make_simple("when", liberty::Value("SCE", true)));
+    auto comparison = compare(ours, read("kit_full.lib"));
+    EXPECT_TRUE(comparison.problems.empty());
+    EXPECT_EQ(comparison.errors["setup_rising"].size(), 8u);
+    EXPECT_EQ(comparison.by_table.count("c/D/CLK/setup_rising/rise_constraint when SCE"), 1u);
+}
+
+TEST(VerifyKit, MedianAtEachBound) {
+    // delays and slews against 20%, constraints against 25%
+    for (const char* name : {"delay", "slew"}) {
+        EXPECT_EQ(failures_of(classes_with(name, 0.2001), true), 1) << name;
+        EXPECT_EQ(failures_of(classes_with(name, 0.1999), true), 0) << name;
+    }
+    for (const char* name : {"setup_rising", "hold_rising"}) {
+        EXPECT_EQ(failures_of(classes_with(name, 0.2501), true), 1) << name;
+        EXPECT_EQ(failures_of(classes_with(name, 0.2499), true), 0) << name;
+    }
+    std::string printed;
+    failures_of(classes_with("hold_rising", 0.2501), true, &printed);
+    EXPECT_NE(printed.find("nokit_ff: hold_rising median error 25.01% of 1 entries, bound 25%: FAIL"), std::string::npos) << printed;
+    EXPECT_NE(printed.find("nokit_ff: setup_rising median error 1.00% of 1 entries, bound 25%: PASS"), std::string::npos) << printed;
+}
+
+TEST(VerifyKit, FailingClassFailsInEitherOrder) {
+    // one class past its bound beside one under it, in both orders; the totals pass
+    otsh::KitComparison first = classes_with("delay", 0.3);
+    otsh::KitComparison second = classes_with("slew", 0.3);
+    EXPECT_EQ(failures_of(first, true), 1);
+    EXPECT_EQ(failures_of(second, true), 1);
+    otsh::KitComparison early = classes_with("hold_rising", 0.3);
+    otsh::KitComparison late = classes_with("setup_rising", 0.3);
+    EXPECT_EQ(failures_of(early, true), 1);
+    EXPECT_EQ(failures_of(late, true), 1);
+    std::string printed;
+    failures_of(first, true, &printed);
+    EXPECT_NE(printed.find("delays and slews median error 15.50% of 2 entries, bound 20%: PASS"), std::string::npos) << printed;
+}
+
+TEST(VerifyKit, OtherCornersArePrintedNotGated) {
+    std::string printed;
+    EXPECT_EQ(failures_of(classes_with("delay", 0.5), false, &printed), 0);
+    EXPECT_NE(printed.find("nokit_ff: delay median error 50.00% of 1 entries, bound 20%: not gated here"), std::string::npos) << printed;
+}
+
+TEST(VerifyKit, ClassWithNoEntriesFails) {
+    otsh::KitComparison comparison = classes_with("delay", 0.01);
+    comparison.errors["setup_rising"].clear();
+    std::string printed;
+    EXPECT_EQ(failures_of(comparison, true, &printed), 1);
+    EXPECT_NE(printed.find("nokit_ff: FAIL, no setup_rising entries to compare"), std::string::npos) << printed;
+    comparison.errors.erase("slew");
+    EXPECT_EQ(failures_of(comparison, true), 2);
 }
 
 TEST(VerifyKit, ClassOfTables) {
@@ -44,4 +295,90 @@ TEST(VerifyKit, ClassOfTables) {
     EXPECT_EQ(otsh::table_class("fall_transition"), "slew");
     EXPECT_EQ(otsh::table_class("fall_constraint"), "constraint");
     EXPECT_EQ(otsh::table_class("rise_power"), "");
+    EXPECT_EQ(otsh::arc_class("hold_falling", "rise_constraint"), "hold_falling");
+    EXPECT_EQ(otsh::arc_class("falling_edge", "cell_rise"), "delay");
+    EXPECT_EQ(otsh::arc_class("clear", "fall_transition"), "slew");
+    for (const char* type : {"setup_rising", "setup_falling", "hold_rising", "hold_falling", "rising_edge",
+                             "falling_edge", "combinational", "clear", "preset"})
+        EXPECT_TRUE(otsh::written_timing_type(type)) << type;
+    for (const char* type : {"min_pulse_width", "recovery_rising", "removal_rising", "non_seq_setup_rising"})
+        EXPECT_FALSE(otsh::written_timing_type(type)) << type;
+}
+
+// verify kit over a build folder holding `ours` as lib/nokit_ff.lib, with kit_full.lib as the kit
+namespace {
+
+struct Scratch {
+    fs::path dir;
+    otsh::Config config;
+
+    Scratch(const std::string& name, const std::string& ours, const std::string& kit = cases + "kit_full.lib") {
+        dir = fs::temp_directory_path() / ("otsh-kit-" + name + "-" + std::to_string(::getpid()));
+        fs::remove_all(dir);
+        fs::create_directories(dir / "lib");
+        if (!ours.empty()) fs::copy_file(ours, dir / "lib" / "nokit_ff.lib");
+        config.build = dir.string();
+        otsh::Corner corner;
+        corner.name = "nokit_ff";
+        corner.kit_lib = kit;
+        config.corners.push_back(corner);
+        otsh::CellConfig cell;
+        cell.name = "c";
+        config.cells.push_back(cell);
+        config.sample = {"c"};
+        config.verify = limits();
+        config.verify.kit_corners = {"nokit_ff"};
+    }
+    ~Scratch() { fs::remove_all(dir); }
+
+    int run(std::string& printed) {
+        std::ostringstream out;
+        int status = otsh::verify_kit(config, otsh::Selection(), out);
+        printed = out.str();
+        return status;
+    }
+};
+
+}  // namespace
+
+TEST(VerifyKit, CommandPassesOnTheFullCase) {
+    Scratch scratch("pass", cases + "ours_full.lib");
+    std::string printed;
+    EXPECT_EQ(scratch.run(printed), 0) << printed;
+    for (const char* line : {
+             "nokit_ff: not compared: c/CLK/CLK/min_pulse_width/fall_constraint (the next release's, pending as ot-setuphold:arc:min_pulse_width)\n",
+             "nokit_ff: c/Q/CLK/rising_edge/cell_rise                                median  15.00% of 4 entries\n",
+             "nokit_ff: delay median error 15.00% of 4 entries, bound 20%: PASS\n",
+             "nokit_ff: slew median error 0.00% of 4 entries, bound 20%: PASS\n",
+             "nokit_ff: hold_rising median error 20.00% of 8 entries, bound 25%: PASS\n",
+             "nokit_ff: setup_rising median error 10.00% of 8 entries, bound 25%: PASS\n",
+             "nokit_ff: constraints median error 15.00% of 16 entries, bound 25%: PASS\n",
+             "verify kit: PASS\n"})
+        EXPECT_NE(printed.find(line), std::string::npos) << line << printed;
+}
+
+TEST(VerifyKit, CommandFailsOnAMissingOrGarbledLibrary) {
+    std::string printed;
+    Scratch missing("missing", "");
+    EXPECT_EQ(missing.run(printed), 1);
+    EXPECT_NE(printed.find("nokit_ff.lib is missing"), std::string::npos) << printed;
+
+    Scratch garbled("garbled", std::string(OTSH_SOURCE_DIR) + "/tests/cases/liberty/garbled_token.lib");
+    EXPECT_EQ(garbled.run(printed), 1);
+    EXPECT_NE(printed.find("nokit_ff: FAIL, "), std::string::npos) << printed;
+    EXPECT_NE(printed.find("verify kit: FAIL"), std::string::npos) << printed;
+
+    Scratch garbled_kit("garbled_kit", cases + "ours_full.lib", std::string(OTSH_SOURCE_DIR) + "/tests/cases/liberty/garbled_token.lib");
+    EXPECT_EQ(garbled_kit.run(printed), 1);
+    Scratch no_kit("no_kit", cases + "ours_full.lib", cases + "nokit_absent.lib");
+    EXPECT_EQ(no_kit.run(printed), 1);
+}
+
+TEST(VerifyKit, CommandFailsOnANamedCellMissingFromOurs) {
+    Scratch scratch("cell", cases + "ours_full.lib");
+    otsh::Selection selection;
+    selection.cells = {"sky130_fd_sc_hd__nokit"};
+    std::ostringstream out;
+    EXPECT_EQ(otsh::verify_kit(scratch.config, selection, out), 1);
+    EXPECT_NE(out.str().find("nokit_ff: FAIL, sky130_fd_sc_hd__nokit: not in our library"), std::string::npos) << out.str();
 }

@@ -1,0 +1,50 @@
+library ("ours_full") {
+    cell ("c") {
+        pin ("D") {
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                fall_constraint ("t") {
+                    index_1("0.1, 0.3");
+                    index_2("0.1, 0.3");
+                    values("0.22, 0.33", "0.44, 0.55");
+                }
+                rise_constraint ("t") {
+                    index_1("0.1, 0.3");
+                    index_2("0.1, 0.3");
+                    values("0.11, 0.22", "0.33, 0.44");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                fall_constraint ("t") {
+                    index_1("0.1, 0.3");
+                    index_2("0.1, 0.3");
+                    values("0.048, 0.06", "0.072, 0.096");
+                }
+                rise_constraint ("t") {
+                    index_1("0.1, 0.3");
+                    index_2("0.1, 0.3");
+                    values("0.06, 0.072", "0.084, 0.096");
+                }
+            }
+        }
+        pin ("Q") {
+            timing () {
+                related_pin : "CLK";
+                timing_type : rising_edge;
+                cell_rise ("t") {
+                    index_1("0.2, 0.75");
+                    index_2("0.02, 0.05");
+                    values("2.2, 4.0", "5.3, 10.725");
+                }
+                rise_transition ("t") {
+                    index_1("0.1, 0.3");
+                    index_2("0.01, 0.03");
+                    values("0.55, 1.0", "1.5, 2.5");
+                }
+            }
+        }
+    }
+}
