@@ -42,6 +42,23 @@ void for_each_table(const liberty::Group& cell, const std::function<void(const T
         }
 }
 
+struct KitTable {
+    TableSite site;
+    bool matched = false;
+};
+
+// The kit's table that a table of ours with this `when` is compared with: the one of the same
+// `when`, else the only one of its key. nullptr when there is none or more than one.
+KitTable* counterpart(std::vector<KitTable>& candidates, const std::string& when) {
+    KitTable* match = nullptr;
+    int same_when = 0;
+    for (auto& candidate : candidates)
+        if (candidate.site.when == when && ++same_when == 1) match = &candidate;
+    if (same_when > 1) return nullptr;
+    if (same_when == 0 && candidates.size() == 1) return &candidates.front();
+    return match;
+}
+
 int dimensions(const liberty::Table2& table) {
     return table.index_2.empty() ? (table.index_1.empty() ? 0 : 1) : 2;
 }
@@ -134,10 +151,6 @@ KitComparison compare_with_kit(const liberty::Group& ours, const liberty::Group&
         if (!our_cell || !kit_cell) continue;
 
         // the kit's tables by key, each marked once a table of ours is compared with it
-        struct KitTable {
-            TableSite site;
-            bool matched = false;
-        };
         std::map<TableKey, std::vector<KitTable>> kit_tables;
         for_each_table(*kit_cell, [&](const TableSite& site) { kit_tables[site.key].push_back({site, false}); });
 
@@ -153,15 +166,9 @@ KitComparison compare_with_kit(const liberty::Group& ours, const liberty::Group&
 
                 auto found = kit_tables.find(site.key);
                 if (found == kit_tables.end()) throw std::runtime_error("no such table in the kit's library");
-                std::vector<KitTable>& candidates = found->second;
-                KitTable* match = nullptr;
-                int same_when = 0;
-                for (auto& candidate : candidates)
-                    if (candidate.site.when == site.when && ++same_when == 1) match = &candidate;
-                if (same_when > 1) match = nullptr;
-                if (same_when == 0 && candidates.size() == 1) match = &candidates.front();
+                KitTable* match = counterpart(found->second, site.when);
                 if (!match)
-                    throw std::runtime_error("the kit has " + std::to_string(candidates.size()) +
+                    throw std::runtime_error("the kit has " + std::to_string(found->second.size()) +
                                              " such tables and not exactly one with this when");
                 match->matched = true;
 

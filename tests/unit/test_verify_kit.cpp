@@ -243,6 +243,32 @@ TEST(VerifyKit, ConditionedTableOfOursMeetsTheKitsTableOfItsArc) {
     EXPECT_EQ(comparison.by_table.count("c/D/CLK/setup_rising/rise_constraint when SCE"), 1u);
 }
 
+TEST(VerifyKit, KitWithSeveralConditionsIsMatchedByWhen) {
+    // the kit's setup_rising twice, under SCE with its own values and under !SCE with ours
+    liberty::Group kit = read("kit_full.lib");
+    liberty::Group ours = read("ours_full.lib");
+    liberty::Group& pin = pin_of(kit, "D");
+    liberty::Node conditioned = *timings_of(kit, "D").front();
+    liberty::Node other = *timings_of(ours, "D").front();
+    conditioned.children.push_back(liberty::make_simple("when", liberty::Value("SCE", true)));
+    other.children.push_back(liberty::make_simple("when", liberty::Value("!SCE", true)));
+    drop_timing(kit, "D", "setup_rising");
+    pin.children.push_back(other);
+    pin.children.push_back(conditioned);
+
+    auto unconditioned = compare(ours, kit);
+    EXPECT_TRUE(mentions(unconditioned.problems, "c/D/CLK/setup_rising/rise_constraint: the kit has 2 such tables and not exactly one with this when"));
+
+    for (auto* timing : timings_of(ours, "D"))
+        timing->children.push_back(liberty::make_simple("when", liberty::Value("SCE", true)));
+    // ours under SCE meets the kit's SCE tables, and the kit's !SCE tables have no counterpart
+    auto matched = compare(ours, kit);
+    ASSERT_EQ(matched.problems.size(), 2u);
+    EXPECT_TRUE(mentions(matched.problems, "c/D/CLK/setup_rising/rise_constraint when !SCE: kit table with no counterpart"));
+    EXPECT_NEAR(otsh::median(matched.errors["setup_rising"]), 0.10, 1e-12);
+    EXPECT_EQ(matched.not_compared.size(), 2u);
+}
+
 TEST(VerifyKit, MedianAtEachBound) {
     // delays and slews against 20%, constraints against 25%
     for (const char* name : {"delay", "slew"}) {
