@@ -190,8 +190,7 @@ KitComparison compare_with_kit(const liberty::Group& ours, const liberty::Group&
                     result.errors[arc_class(key.timing_type, key.table)];
                     result.problems.push_back(name + ": kit table with no counterpart in our library");
                 } else if (!next_release_key(key.timing_type).empty()) {
-                    result.not_compared.push_back(name + " (the next release's, pending as " +
-                                                  next_release_key(key.timing_type) + ")");
+                    result.not_compared.push_back({name, next_release_key(key.timing_type)});
                 } else {
                     result.problems.push_back(name + ": kit table of timing type " + key.timing_type +
                                               ", which this release neither writes nor leaves to the next");
@@ -202,9 +201,18 @@ KitComparison compare_with_kit(const liberty::Group& ours, const liberty::Group&
 }
 
 int report_kit(const std::string& corner, bool gated, const KitComparison& comparison, const VerifyLimits& limits,
-               std::ostream& out) {
+               const std::set<std::string>& pending_keys, std::ostream& out) {
     int failures = 0;
-    for (const auto& table : comparison.not_compared) out << corner << ": not compared: " << table << "\n";
+    for (const auto& table : comparison.not_compared) {
+        if (pending_keys.count(table.pending_key)) {
+            out << corner << ": not compared: " << table.table << " (the next release's, pending as "
+                << table.pending_key << ")\n";
+            continue;
+        }
+        out << corner << ": FAIL, not compared: " << table.table << ", and " << table.pending_key
+            << " is not on the pending list\n";
+        ++failures;
+    }
     for (const auto& problem : comparison.problems) {
         out << corner << ": FAIL, " << problem << "\n";
         ++failures;

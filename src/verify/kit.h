@@ -21,12 +21,18 @@ struct TableKey {
     bool operator<(const TableKey& other) const;
 };
 
+// a kit table of the next release, and the pending list's key that it stands under
+struct NotCompared {
+    std::string table;
+    std::string pending_key;
+};
+
 // errors of our tables against the kit's
 struct KitComparison {
     std::map<std::string, std::vector<double>> errors;    // arc class -> |ours - kit| / |kit|, per entry
     std::map<std::string, std::vector<double>> by_table;  // TableKey::text() -> errors
     std::vector<std::string> problems;                    // each fails the check
-    std::vector<std::string> not_compared;                // kit tables of the next release
+    std::vector<NotCompared> not_compared;                // kit tables of the next release
 };
 
 // class of a table group: "delay" (cell_rise, cell_fall), "slew" (rise_transition, fall_transition),
@@ -50,12 +56,13 @@ double median(std::vector<double> values);  // throws on an empty list
 
 // Prints the corner's not-compared tables, problems, per-table medians and the medians of each arc
 // class (and of all delays and slews, and all constraints) with their bounds; returns the number of
-// failures. A class fails when it has no entries, or, at a gated corner, when its median is past
-// its bound.
+// failures. A not-compared table fails when its key is not among the pending keys. A class fails
+// when it has no entries, or, at a gated corner, when its median is past its bound.
 int report_kit(const std::string& corner, bool gated, const KitComparison& comparison,
-               const VerifyLimits& limits, std::ostream& out);
+               const VerifyLimits& limits, const std::set<std::string>& pending_keys, std::ostream& out);
 
 // verify kit over the selected corners and cells, printed to out; 0 on a pass, else 1
-int verify_kit(const Config& config, const Selection& selection, std::ostream& out);
+int verify_kit(const Config& config, const Selection& selection, const std::string& pending_path,
+               std::ostream& out);
 
 }  // namespace otsh

@@ -4,6 +4,7 @@
 #include "characterize/flow.h"
 #include "liberty/reader.h"
 #include "verify/kit.h"
+#include "verify/pending.h"
 #include "verify/verify.h"
 
 namespace otsh {
@@ -26,9 +27,20 @@ std::vector<std::string> kit_cells(const Config& config, const Selection& select
 
 }  // namespace
 
-int verify_kit(const Config& config, const Selection& selection, std::ostream& out) {
+int verify_kit(const Config& config, const Selection& selection, const std::string& pending_path,
+               std::ostream& out) {
     int failures = 0;
     std::vector<std::string> cells = kit_cells(config, selection);
+
+    // the kit tables that we leave to the next release must stand on the pending list
+    std::set<std::string> pending_keys;
+    try {
+        for (const PendingRow& row : read_pending(pending_path)) pending_keys.insert(row.key);
+    } catch (const std::exception& e) {
+        out << "verify kit: FAIL, " << e.what() << "\n";
+        ++failures;
+    }
+
     for (const Corner* corner : selected_corners(config, selection)) {
         bool gated = false;
         for (const auto& name : config.verify.kit_corners) gated |= name == corner->name;
@@ -42,7 +54,7 @@ int verify_kit(const Config& config, const Selection& selection, std::ostream& o
             liberty::Group ours = liberty::parse_file(ours_path);
             liberty::Group kit = liberty::parse_file(corner->kit_lib);
             KitComparison comparison = compare_with_kit(ours, kit, cells);
-            failures += report_kit(corner->name, gated, comparison, config.verify, out);
+            failures += report_kit(corner->name, gated, comparison, config.verify, pending_keys, out);
         } catch (const std::exception& e) {
             out << corner->name << ": FAIL, " << e.what() << "\n";
             ++failures;
@@ -52,6 +64,8 @@ int verify_kit(const Config& config, const Selection& selection, std::ostream& o
     return failures ? 1 : 0;
 }
 
-int verify_kit(const Config& config, const Selection& selection) { return verify_kit(config, selection, std::cout); }
+int verify_kit(const Config& config, const Selection& selection) {
+    return verify_kit(config, selection, "signoff/pending", std::cout);
+}
 
 }  // namespace otsh

@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <filesystem>
+#include <set>
 #include <sstream>
 
 #include "liberty/reader.h"
@@ -23,6 +24,13 @@ otsh::KitComparison compare(const liberty::Group& ours, const liberty::Group& ki
 
 bool mentions(const std::vector<std::string>& lines, const std::string& text) {
     return std::any_of(lines.begin(), lines.end(), [&](const std::string& line) { return line.find(text) != std::string::npos; });
+}
+
+// "TABLE KEY" of each not-compared table
+std::vector<std::string> texts(const std::vector<otsh::NotCompared>& tables) {
+    std::vector<std::string> lines;
+    for (const auto& table : tables) lines.push_back(table.table + " " + table.pending_key);
+    return lines;
 }
 
 // a pin of cell c, and its timing groups
@@ -72,9 +80,13 @@ otsh::KitComparison classes_with(const std::string& name, double error) {
     return comparison;
 }
 
-int failures_of(const otsh::KitComparison& comparison, bool gated, std::string* printed = nullptr) {
+const std::set<std::string> next_release = {"ot-setuphold:arc:min_pulse_width", "ot-setuphold:arc:recovery",
+                                             "ot-setuphold:arc:removal"};
+
+int failures_of(const otsh::KitComparison& comparison, bool gated, std::string* printed = nullptr,
+                const std::set<std::string>& pending_keys = next_release) {
     std::ostringstream out;
-    int failures = otsh::report_kit("nokit_ff", gated, comparison, limits(), out);
+    int failures = otsh::report_kit("nokit_ff", gated, comparison, limits(), pending_keys, out);
     if (printed) *printed = out.str();
     return failures;
 }
@@ -191,17 +203,21 @@ TEST(VerifyKit, MissingKitTableOfTheNextReleaseIsNamedAndPasses) {
     auto comparison = compare(read("ours_full.lib"), read("kit_full.lib"));
     EXPECT_TRUE(comparison.problems.empty());
     ASSERT_EQ(comparison.not_compared.size(), 2u);
-    EXPECT_TRUE(mentions(comparison.not_compared, "c/CLK/CLK/min_pulse_width/fall_constraint (the next release's, pending as ot-setuphold:arc:min_pulse_width)"));
-    EXPECT_TRUE(mentions(comparison.not_compared, "c/CLK/CLK/min_pulse_width/rise_constraint"));
+    EXPECT_TRUE(mentions(texts(comparison.not_compared), "c/CLK/CLK/min_pulse_width/fall_constraint ot-setuphold:arc:min_pulse_width"));
+    EXPECT_TRUE(mentions(texts(comparison.not_compared), "c/CLK/CLK/min_pulse_width/rise_constraint ot-setuphold:arc:min_pulse_width"));
     std::string printed;
     EXPECT_EQ(failures_of(comparison, true, &printed), 0);
-    EXPECT_NE(printed.find("nokit_ff: not compared: c/CLK/CLK/min_pulse_width/rise_constraint"), std::string::npos) << printed;
+    EXPECT_NE(printed.find("nokit_ff: not compared: c/CLK/CLK/min_pulse_width/rise_constraint (the next release's, pending as ot-setuphold:arc:min_pulse_width)\n"), std::string::npos) << printed;
+
+    // a next-release table whose row has left the pending list fails
+    EXPECT_EQ(failures_of(comparison, true, &printed, {"ot-setuphold:arc:recovery", "ot-setuphold:arc:removal"}), 2);
+    EXPECT_NE(printed.find("nokit_ff: FAIL, not compared: c/CLK/CLK/min_pulse_width/rise_constraint, and ot-setuphold:arc:min_pulse_width is not on the pending list\n"), std::string::npos) << printed;
 
     liberty::Group kit = read("kit_full.lib");
     set_timing_type(kit, "CLK", "min_pulse_width", "recovery_rising");
-    EXPECT_TRUE(mentions(compare(read("ours_full.lib"), kit).not_compared, "pending as ot-setuphold:arc:recovery"));
+    EXPECT_TRUE(mentions(texts(compare(read("ours_full.lib"), kit).not_compared), "rise_constraint ot-setuphold:arc:recovery"));
     set_timing_type(kit, "CLK", "recovery_rising", "removal_falling");
-    EXPECT_TRUE(mentions(compare(read("ours_full.lib"), kit).not_compared, "pending as ot-setuphold:arc:removal"));
+    EXPECT_TRUE(mentions(texts(compare(read("ours_full.lib"), kit).not_compared), "rise_constraint ot-setuphold:arc:removal"));
 }
 
 TEST(VerifyKit, KitTableOfAnUnlistedTypeFails) {
@@ -337,6 +353,7 @@ namespace {
 struct Scratch {
     fs::path dir;
     otsh::Config config;
+    std::string pending = cases + "pending";
 
     Scratch(const std::string& name, const std::string& ours, const std::string& kit = cases + "kit_full.lib") {
         dir = fs::temp_directory_path() / ("otsh-kit-" + name + "-" + std::to_string(::getpid()));
@@ -359,7 +376,7 @@ struct Scratch {
 
     int run(std::string& printed) {
         std::ostringstream out;
-        int status = otsh::verify_kit(config, otsh::Selection(), out);
+        int status = otsh::verify_kit(config, otsh::Selection(), pending, out);
         printed = out.str();
         return status;
     }
@@ -405,6 +422,15 @@ TEST(VerifyKit, CommandFailsOnANamedCellMissingFromOurs) {
     otsh::Selection selection;
     selection.cells = {"sky130_fd_sc_hd__nokit"};
     std::ostringstream out;
-    EXPECT_EQ(otsh::verify_kit(scratch.config, selection, out), 1);
+    EXPECT_EQ(otsh::verify_kit(scratch.config, selection, scratch.pending, out), 1);
     EXPECT_NE(out.str().find("nokit_ff: FAIL, sky130_fd_sc_hd__nokit: not in our library"), std::string::npos) << out.str();
+}
+
+TEST(VerifyKit, CommandFailsWithoutItsPendingList) {
+    Scratch scratch("pending", cases + "ours_full.lib");
+    scratch.pending = cases + "nokit_absent_pending";
+    std::string printed;
+    EXPECT_EQ(scratch.run(printed), 1);
+    EXPECT_NE(printed.find("verify kit: FAIL, " + scratch.pending + ": cannot read the pending list"), std::string::npos) << printed;
+    EXPECT_NE(printed.find("min_pulse_width is not on the pending list"), std::string::npos) << printed;
 }
