@@ -54,7 +54,7 @@ liberty::Node attribute(liberty::Kind kind, liberty::detail::Token&& keyword,
 %token YYEOF 0 "end of file"
 %token LBRACE "'{'" RBRACE "'}'" LPAREN "'('" RPAREN "')'"
 %token COLON "':'" SEMICOLON "';'" COMMA "','"
-%token <Token> IDENT "identifier" NUMBER "number" STRING "string"
+%token <Token> IDENT "identifier" NUMBER "number" WORD "word" STRING "string"
 %nterm <liberty::Value> value
 %nterm <std::vector<liberty::Value>> values names
 %nterm <liberty::Node> simple head
@@ -62,19 +62,13 @@ liberty::Node attribute(liberty::Kind kind, liberty::detail::Token&& keyword,
 %%
 
 file
-    : head "'{'" { ctx.open_group($1); } body "'}'" { ctx.close_group(); } stray_semicolon
+    : head "'{'" { ctx.open_group($1); } items "'}'" { ctx.close_group(); } stray_semicolon
     ;
 
-/* A missing ';' is accepted on the last attribute of a group, right before
-   its '}', and a ';' after a group's '}' is skipped, as OpenSTA reads both.
-   A missing ';' between two statements is an error even though OpenSTA
+/* A ';' may be left out at the end of a line or before a group's '}', and a
+   ';' after a group's '}' is skipped, as OpenSTA reads all three. A missing
+   ';' between two statements on one line is an error even though OpenSTA
    reads it, because it usually means that a line was cut or joined. */
-body
-    : items
-    | items simple { ctx.add($2); }
-    | items head { ctx.add($2); }
-    ;
-
 items
     : %empty
     | items item
@@ -82,8 +76,10 @@ items
 
 item
     : simple "';'" { ctx.add($1); }
+    | simple { ctx.add_unended($1); }
     | head "';'" { ctx.add($1); }
-    | head "'{'" { ctx.open_group($1); } body "'}'" { ctx.close_group(); } stray_semicolon
+    | head { ctx.add_unended($1); }
+    | head "'{'" { ctx.open_group($1); } items "'}'" { ctx.close_group(); } stray_semicolon
     ;
 
 stray_semicolon
@@ -123,6 +119,7 @@ values
 value
     : IDENT { liberty::detail::Token token = $1; $$ = liberty::Value(std::move(token.text), false, token.line); }
     | NUMBER { liberty::detail::Token token = $1; $$ = liberty::Value(std::move(token.text), false, token.line); }
+    | WORD { liberty::detail::Token token = $1; $$ = liberty::Value(std::move(token.text), false, token.line); }
     | STRING { liberty::detail::Token token = $1; $$ = liberty::Value(std::move(token.text), true, token.line); }
     ;
 
@@ -161,7 +158,7 @@ void Parser::report_syntax_error(const context& syntax) const {
 
     std::string found = symbol_name(lookahead);
     if (lookahead == symbol_kind::S_IDENT || lookahead == symbol_kind::S_NUMBER ||
-        lookahead == symbol_kind::S_STRING)
+        lookahead == symbol_kind::S_WORD || lookahead == symbol_kind::S_STRING)
         found += " '" + syntax.lookahead().value.as<Token>().text + "'";
     std::string wanted;
     for (int i = 0; i < count; ++i)

@@ -1,7 +1,6 @@
 #include "liberty/reader.h"
 
 #include <cerrno>
-#include <cstdio>
 #include <cstring>
 
 #include "liberty/parse_context.h"
@@ -15,14 +14,14 @@ namespace {
 // frees the scanner and file on every exit, exceptions included
 struct Scanner {
     yyscan_t scanner = nullptr;
-    FILE* input = nullptr;
+    detail::Context& ctx;
     YY_BUFFER_STATE buffer = nullptr;
 
-    explicit Scanner(detail::Context& ctx) { liberty_yylex_init_extra(&ctx, &scanner); }
+    explicit Scanner(detail::Context& context) : ctx(context) { liberty_yylex_init_extra(&ctx, &scanner); }
     ~Scanner() {
         if (buffer) liberty_yy_delete_buffer(buffer, scanner);
         liberty_yylex_destroy(scanner);
-        if (input) std::fclose(input);
+        if (ctx.input) gzclose(ctx.input);
     }
 };
 
@@ -39,9 +38,10 @@ Group parse_file(const std::string& path) {
     ctx.file = std::make_shared<const std::string>(path);
 
     Scanner scanner(ctx);
-    scanner.input = std::fopen(path.c_str(), "rb");
-    if (!scanner.input) ctx.fail(0, std::string("cannot open file: ") + std::strerror(errno));
-    liberty_yyset_in(scanner.input, scanner.scanner);
+    errno = 0;
+    ctx.input = gzopen(path.c_str(), "rb");
+    if (!ctx.input)
+        ctx.fail(0, std::string("cannot open file: ") + (errno ? std::strerror(errno) : "out of memory"));
     return run(scanner, ctx);
 }
 

@@ -146,9 +146,30 @@ bool parse_number(const std::string& text, double& number) {
     return result.ec == std::errc() && result.ptr == end;
 }
 
+namespace {
+
+// a number of the right form whose value a double cannot hold
+bool out_of_range(const std::string& text) {
+    size_t first = text.find_first_not_of(" \t");
+    if (first == std::string::npos) return false;
+    size_t last = text.find_last_not_of(" \t");
+    const char* begin = text.data() + first;
+    const char* end = text.data() + last + 1;
+    if (*begin == '+') ++begin;
+    double number = 0;
+    auto result = std::from_chars(begin, end, number);
+    return result.ec == std::errc::result_out_of_range && result.ptr == end;
+}
+
+std::string not_a_number(const std::string& text) {
+    return "'" + text + (out_of_range(text) ? "' is outside the range of a double" : "' is not a number");
+}
+
+}  // namespace
+
 double to_number(const std::string& text) {
     double number = 0;
-    if (!parse_number(text, number)) throw std::invalid_argument("'" + text + "' is not a number");
+    if (!parse_number(text, number)) throw std::invalid_argument(not_a_number(text));
     return number;
 }
 
@@ -165,7 +186,7 @@ std::vector<double> split_numbers(const std::string& text) {
             if (first == std::string::npos)
                 throw std::invalid_argument("entry " + std::to_string(numbers.size() + 1) + " is empty");
             entry = entry.substr(first, entry.find_last_not_of(" \t") + 1 - first);
-            throw std::invalid_argument("'" + entry + "' is not a number");
+            throw std::invalid_argument(not_a_number(entry));
         }
         numbers.push_back(number);
         if (comma == std::string::npos) break;

@@ -10,16 +10,70 @@ namespace liberty {
 
 namespace {
 
-bool is_bare_word(const std::string& text) {
-    if (text.empty()) return false;
-    double number = 0;
-    if ((text[0] >= '0' && text[0] <= '9') || text[0] == '.' || text[0] == '-' || text[0] == '+')
-        return parse_number(text, number) && text.find_first_of(" \t") == std::string::npos;
-    if (!(std::isalpha(static_cast<unsigned char>(text[0])) || text[0] == '_')) return false;
-    for (char c : text)
-        if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '.')) return false;
+bool is_digit(char c) { return c >= '0' && c <= '9'; }
+
+bool is_name_char(char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_'; }
+
+// [N] or [N:M], or the same in angle brackets; returns the length or 0
+size_t subscript_length(const std::string& text, size_t at) {
+    char close = text[at] == '[' ? ']' : text[at] == '<' ? '>' : 0;
+    if (!close) return 0;
+    size_t i = at + 1;
+    for (int part = 0; part < 2; ++part) {
+        size_t digits = i;
+        while (i < text.size() && is_digit(text[i])) ++i;
+        if (i == digits) return 0;
+        if (part == 0 && i < text.size() && text[i] == ':') ++i;
+        else break;
+    }
+    return i < text.size() && text[i] == close ? i + 1 - at : 0;
+}
+
+// the lexer's NUMBER: [-+]?(D+.?D*|.D+)([eE][-+]?D+)?
+bool is_number_token(const std::string& text) {
+    size_t i = 0;
+    if (i < text.size() && (text[i] == '-' || text[i] == '+')) ++i;
+    size_t mantissa = i;
+    while (i < text.size() && is_digit(text[i])) ++i;
+    bool whole = i > mantissa;
+    if (i < text.size() && text[i] == '.') {
+        ++i;
+        size_t fraction = i;
+        while (i < text.size() && is_digit(text[i])) ++i;
+        if (!whole && i == fraction) return false;
+    } else if (!whole) {
+        return false;
+    }
+    if (i < text.size() && (text[i] == 'e' || text[i] == 'E')) {
+        ++i;
+        if (i < text.size() && (text[i] == '-' || text[i] == '+')) ++i;
+        size_t exponent = i;
+        while (i < text.size() && is_digit(text[i])) ++i;
+        if (i == exponent) return false;
+    }
+    return i == text.size();
+}
+
+// the lexer's WORD, which includes its IDENT: a name character, then name
+// characters, '.', '-', bus subscripts and '/' before a name character
+bool is_word_token(const std::string& text) {
+    if (text.empty() || !is_name_char(text[0])) return false;
+    for (size_t i = 1; i < text.size();) {
+        if (is_name_char(text[i]) || text[i] == '.' || text[i] == '-') {
+            ++i;
+        } else if (text[i] == '/' && i + 1 < text.size() && is_name_char(text[i + 1])) {
+            i += 2;
+        } else {
+            size_t length = subscript_length(text, i);
+            if (!length) return false;
+            i += length;
+        }
+    }
     return true;
 }
+
+// text that the lexer reads back as one unquoted token of the same text
+bool is_bare_word(const std::string& text) { return is_number_token(text) || is_word_token(text); }
 
 // a quoted text must not end the string early or hold a raw line break
 bool is_quotable(const std::string& text) {

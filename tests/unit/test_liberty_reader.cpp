@@ -96,7 +96,7 @@ TEST(LibertyReader, MissingFileFails) {
 TEST(LibertyReader, DirectoryFails) {
     std::string path = cases;
     EXPECT_EQ(error_of([&] { liberty::parse_file(path); }),
-              path + ":1: cannot read input: read failed");
+              path + ":1: cannot read input: Is a directory");
 }
 
 TEST(LibertyReader, EmptyFileFails) {
@@ -111,17 +111,10 @@ TEST(LibertyReader, UnclosedGroupFails) {
               cases + "unclosed_group.lib:6: group cell (\"b\") is not closed: end of file before its '}'");
 }
 
-TEST(LibertyReader, MissingSemicolonFails) {
-    EXPECT_EQ(error_of([] { liberty::parse_file(cases + "missing_semicolon.lib"); }),
-              cases + "missing_semicolon.lib:4: missing ';' after attribute area");
-    EXPECT_EQ(parse_error("library (x) {\n  index_1(\"1, 2\")\n  index_2(\"1\");\n}"),
-              "text.lib:2: missing ';' or '{' after index_1(...)");
-}
-
 TEST(LibertyReader, GarbledTokenFails) {
     EXPECT_EQ(error_of([] { liberty::parse_file(cases + "garbled_token.lib"); }),
-              cases + "garbled_token.lib:4: garbled token '0.00.17'");
-    EXPECT_EQ(parse_error("library (x) {\n a : 1e;\n}"), "text.lib:2: garbled token '1e'");
+              cases + "garbled_token.lib:4: garbled token '-0.00.17'");
+    EXPECT_EQ(parse_error("library (x) {\n a : 1e+;\n}"), "text.lib:2: garbled token '1e+'");
     EXPECT_EQ(parse_error("library (x) {\n a : @;\n}"), "text.lib:2: unexpected character '@'");
     EXPECT_EQ(parse_error("library (x) {\n a : !B + C;\n}"),
               "text.lib:2: unexpected character '!', an expression must be quoted");

@@ -52,8 +52,16 @@ TEST(LibertyWriter, RefusesValuesThatWouldNotReadBack) {
     library.children.push_back(liberty::make_simple("a", Value("1", false)));
     EXPECT_NO_THROW(liberty::write(library));
 
-    for (const Value& bad : {Value("!A + B", false), Value("", false), Value("1.0.2", false),
-                             Value("a\"b", true), Value("a\nb", true), Value("ends\\", true)}) {
+    for (const Value& good : {Value("1.0.2", false), Value("0_1k", false), Value("max_-40", false),
+                              Value("din0[31:0]", false), Value("X<0>", false), Value("u1/A", false), Value("1e400", false),
+                              Value("-2.5E+309", false), Value(".5", false)}) {
+        library.children.back().values = {good};
+        EXPECT_NO_THROW(liberty::write(library)) << good.text;
+    }
+    for (const Value& bad : {Value("!A + B", false), Value("", false), Value("-1.0.2", false),
+                             Value("din0[31:0", false), Value("din0[]", false), Value("X[0>", false),
+                             Value("a b", false), Value("1e+", false), Value("u1/", false), Value("u1//A", false), Value("a\"b", true),
+                             Value("a\nb", true), Value("ends\\", true)}) {
         library.children.back().values = {bad};
         EXPECT_THROW(liberty::write(library), std::invalid_argument) << bad.text;
     }

@@ -1,7 +1,7 @@
 library ("garbled") {
     cell ("a") {
         pin ("X") {
-            capacitance : 0.00.17;
+            capacitance : -0.00.17;
         }
     }
 }
