@@ -19,6 +19,8 @@ struct Context {
     int comment_line = 0;
     int token_line = 0;     // line of the latest token (the parser's lookahead)
     int previous_line = 0;  // line of the token before it
+    int token_end_line = 0;     // last line of the latest token (a continued string spans lines)
+    int previous_end_line = 0;  // last line of the token before it
     bool token_ends_group = false;  // the latest token is '}' or the end of the file
     long tokens = 0;
     std::string last_keyword;
@@ -49,6 +51,8 @@ struct Context {
     void note_token(int at_line, bool ends_group = false) {
         previous_line = token_line;
         token_line = at_line;
+        previous_end_line = token_end_line;
+        token_end_line = line;
         token_ends_group = ends_group;
         ++tokens;
     }
@@ -76,7 +80,7 @@ struct Context {
     // a statement without its ';', taken when the next token is on a later
     // line or closes the group
     void add_unended(Node&& statement) {
-        if (!token_ends_group && token_line == previous_line) {
+        if (!token_ends_group && token_line == previous_end_line) {
             if (statement.kind == Kind::simple)
                 fail(previous_line, "missing ';' after attribute " + statement.keyword);
             fail(previous_line, "missing ';' or '{' after " + statement.keyword + "(...)");

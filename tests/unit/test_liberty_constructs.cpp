@@ -145,6 +145,9 @@ TEST(LibertyConstructs, MissingSemicolonWithinALineFails) {
               cases + "missing_semicolon_joined.lib:4: missing ';' after attribute area");
     EXPECT_EQ(error_of([] { liberty::parse_string("library (x) {\n  index_1(\"1, 2\") index_2(\"1\");\n}", "c.lib"); }),
               "c.lib:2: missing ';' or '{' after index_1(...)");
+    // the next statement begins on the line where a continued string ends
+    EXPECT_EQ(error_of([] { liberty::parse_string("library (x) {\n  a : \"1, \\\n 2\" b : 1;\n}", "s.lib"); }),
+              "s.lib:2: missing ';' after attribute a");
 }
 
 TEST(LibertyConstructs, NumbersOutsideTheRangeOfADouble) {
