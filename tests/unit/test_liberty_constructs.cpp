@@ -1,5 +1,5 @@
-// Constructs of other writers' Liberty: each is read, written back equal,
-// and a garbled variant fails with file, line and reason.
+// Constructs found in other writers' Liberty. Each is read and written back
+// equal, and a garbled variant fails with file, line and reason.
 #include <gtest/gtest.h>
 
 #include <unistd.h>
