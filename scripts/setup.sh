@@ -4,7 +4,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 packages=(g++ cmake ninja-build bison flex libeigen3-dev libgtest-dev libtomlplusplus-dev
-          libcli11-dev nlohmann-json3-dev libssl-dev pkg-config gnuplot-nox)
+          libcli11-dev nlohmann-json3-dev libssl-dev zlib1g-dev pkg-config gnuplot-nox)
 missing=()
 for p in "${packages[@]}"; do
     dpkg-query -W -f='${Status}' "$p" 2>/dev/null | grep -q "install ok installed" || missing+=("$p")

@@ -27,7 +27,7 @@ layout, with the kit's `combined` device models.
 | ngspice 45 | every simulation |
 | OpenSTA (`sta`), Yosys | reading the written Liberty, the timed-path, max_transition and mapping checks |
 | sky130A in `$PDK_ROOT` | device models, the kit's Liberty headers and LEF |
-| Debian packages | g++, cmake, ninja-build, bison, flex, libeigen3-dev, libgtest-dev, libtomlplusplus-dev, libcli11-dev, nlohmann-json3-dev, libssl-dev, pkg-config, gnuplot-nox (installed by `scripts/setup.sh`; every package the plan names is served by Debian 13 under these names) |
+| Debian packages | g++, cmake, ninja-build, bison, flex, libeigen3-dev, libgtest-dev, libtomlplusplus-dev, libcli11-dev, nlohmann-json3-dev, libssl-dev, zlib1g-dev, pkg-config, gnuplot-nox (installed by `scripts/setup.sh`; every package the plan names is served by Debian 13 under these names) |
 
 Only the last line of `signoff run`, `SIGNOFF PASS`, is a sign-off. `SIGNOFF OPEN` means that
 everything that failed stands on the pending list (`signoff/pending`), and nothing on that list
