@@ -8,11 +8,11 @@ group=${1:-all}
 [ -x build/cmake/unit_tests ] || bash scripts/setup.sh
 cmake --build build/cmake -j "$(nproc)"
 if [ "$group" = all ] || [ "$group" = unit ]; then
-    ctest --test-dir build/cmake -L unit --output-on-failure -j 2
+    bash scripts/test_group.sh unit --output-on-failure -j 2
 fi
 if [ "$group" = all ] || [ "$group" = sim ]; then
-    ctest --test-dir build/cmake -L sim --output-on-failure --no-tests=error
+    bash scripts/test_group.sh sim --output-on-failure
 fi
 if [ "$group" = all ] || [ "$group" = output ]; then
-    ctest --test-dir build/cmake -L output --verbose --no-tests=error
+    bash scripts/test_group.sh output --verbose
 fi
