@@ -1,5 +1,7 @@
 #include "verify/pending.h"
 
+#include <algorithm>
+#include <cctype>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -41,12 +43,51 @@ std::vector<PendingRow> read_pending(const std::string& path) {
     return rows;
 }
 
+namespace {
+
+// signoff's checks of a library against ngspice, the kit, a bound or a record
+const std::set<std::string> signoff_accuracy = {"arcs", "reference", "goals", "spec", "logic", "rebuilt", "record"};
+
+// check parts that stand for any check of ours
+const std::set<std::string> own_check_parts = {"check", "checks", "verify", "accuracy"};
+
+// our own accuracy checks, as runs of words anywhere in a key
+const std::vector<std::vector<std::string>> own_accuracy = {
+    {"offgrid"}, {"off", "grid"}, {"replay"}, {"kit"}, {"median"}, {"unseen"}, {"accuracy"},
+    {"timed", "path"}, {"capacitance"}};
+
+// lower-case words of a key, split at every other character, with a plural s dropped
+std::vector<std::string> words_of(const std::string& key) {
+    std::vector<std::string> words;
+    std::string word;
+    for (size_t i = 0; i <= key.size(); ++i) {
+        unsigned char c = i < key.size() ? (unsigned char)key[i] : ' ';
+        if (std::isalnum(c)) {
+            word += (char)std::tolower(c);
+            continue;
+        }
+        if (word.empty()) continue;
+        if (word.size() > 3 && word.back() == 's' && word[word.size() - 2] != 's') word.pop_back();
+        words.push_back(word);
+        word.clear();
+    }
+    return words;
+}
+
+std::string lower(std::string text) {
+    for (auto& c : text) c = (char)std::tolower((unsigned char)c);
+    return text;
+}
+
+}  // namespace
+
 bool is_accuracy(const PendingRow& row) {
-    // signoff's accuracy checks, and our own
-    static const std::set<std::string> checks = {"reference", "goals", "arcs", "accuracy", "verify"};
-    if (checks.count(row.check)) return true;
-    for (const char* word : {"kit_median", "offgrid", "timed_path", "unseen"})
-        if (row.key.find(word) != std::string::npos) return true;
+    std::string check = lower(row.check);
+    if (signoff_accuracy.count(check) || own_check_parts.count(check)) return true;
+    std::vector<std::string> words = words_of(row.key);
+    for (const auto& name : own_accuracy)
+        for (size_t i = 0; i + name.size() <= words.size(); ++i)
+            if (std::equal(name.begin(), name.end(), words.begin() + i)) return true;
     return false;
 }
 

@@ -14,7 +14,10 @@ struct PendingRow {
 // rows of the pending list; throws on a row with no reason or a key that is not NAME:CHECK[:ITEM]
 std::vector<PendingRow> read_pending(const std::string& path);
 
-// true when the row stands for an accuracy check, which may never be pending
+// True when the row stands for an accuracy check, which may never be pending: a check part
+// that is one of signoff's accuracy checks (arcs, reference, goals, spec, logic, rebuilt, record)
+// or stands for any check of ours (check, verify, accuracy), or a key whose words name one of
+// our accuracy checks (offgrid, replay, kit, median, unseen, timed path, capacitance) anywhere.
 bool is_accuracy(const PendingRow& row);
 
 // prints each accuracy row; returns 1 when there is one or the file can't be read, else 0
