@@ -1,7 +1,10 @@
 #include <cmath>
+#include <cstdlib>
 #include <cstdio>
 #include <iostream>
 #include <optional>
+#include <stdexcept>
+#include <tuple>
 
 #include "characterize/parts.h"
 #include "characterize/setuphold.h"
@@ -14,10 +17,30 @@
 namespace otsh {
 
 Point replay_point(const Grid& grid) {
-    Point point;
-    point.row = (int)grid.clock_slews.size() / 2;
-    point.col = (int)grid.data_slews.size() / 2;
-    return point;
+    // Nearest the middle point, off the diagonal and at two different slews, so that a table
+    // written transposed reads another value there. Ties keep the clock slew at the middle,
+    // then take the larger data slew.
+    int rows = (int)grid.clock_slews.size(), cols = (int)grid.data_slews.size();
+    int middle_row = rows / 2, middle_col = cols / 2;
+    bool found = false;
+    Point best;
+    std::tuple<int, int, bool, bool> best_key;
+    for (int row = 0; row < rows; ++row)
+        for (int col = 0; col < cols; ++col) {
+            if (row == col || grid.clock_slews[row] == grid.data_slews[col]) continue;
+            int dr = row - middle_row, dc = col - middle_col;
+            auto key = std::make_tuple(std::abs(dr) + std::abs(dc), std::abs(dr), dc < 0, dr < 0);
+            if (!found || key < best_key) {
+                best = Point{row, col};
+                best_key = key;
+                found = true;
+            }
+        }
+    if (!found)
+        throw std::runtime_error("the " + std::to_string(rows) + " by " + std::to_string(cols) +
+                                 " constraint grid has no point off its diagonal whose clock and data slews differ, "
+                                 "so a transposed table can't be told from the written one");
+    return best;
 }
 
 bool replay_within(double pushout, double criterion, double share) {
@@ -34,8 +57,17 @@ int verify_replay(const Config& config, const Selection& selection) {
         }
         const liberty::Group& ours = libraries->ours;
         const Grid& grid = config.grid(corner->name);
-        Point at = replay_point(grid);
+        Point at;
+        try {
+            at = replay_point(grid);
+        } catch (const std::exception& e) {
+            std::cout << corner->name << ": FAIL, " << e.what() << "\n";
+            ++failures;
+            continue;
+        }
         double clock_slew = grid.clock_slews[at.row], data_slew = grid.data_slews[at.col];
+        std::printf("%s: replaying table point %d,%d at clock slew %g ns and data slew %g ns\n",
+                    corner->name.c_str(), at.row, at.col, clock_slew, data_slew);
 
         for (const CellConfig* cell : selected_cells(config, selection)) {
             PartContext context{config, *cell, *corner, libraries->header, netlist_path(config, cell->name)};
