@@ -164,6 +164,11 @@ Config load_config(const std::string& path) {
         if (c.kit_lib.empty()) c.kit_lib = config.kit_lib_dir + "/sky130_fd_sc_hd__" + c.name + ".lib";
         config.corners.push_back(c);
     }
+    for (const auto& name : config.verify.kit_corners) {
+        bool known = false;
+        for (const auto& c : config.corners) known = known || c.name == name;
+        if (!known) fail(path, "verify.kit_corners names '" + name + "', which is not a configured [[corner]]");
+    }
 
     // cells
     std::string cells_path = local(required<std::string>(main["files"]["cells"], path, "files.cells"));

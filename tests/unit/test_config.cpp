@@ -34,6 +34,7 @@ TEST(Config, NonNumericCriterionFails) { expect_failure("bad_pushout.toml", "cri
 TEST(Config, GarbledFileFails) { expect_failure("garbled.toml", "garbled.toml:"); }
 TEST(Config, MissingFileFails) { expect_failure("absent.toml", "not found"); }
 TEST(Config, AxisOutOfOrderFails) { expect_failure("bad_grid.toml", "must increase"); }
+TEST(Config, UnknownKitCornerFails) { expect_failure("unknown_kit_corner.toml", "verify.kit_corners names 'ss_100C_1v65'"); }
 
 TEST(Config, UnsetVariableFails) {
     ::unsetenv("OTSH_NOT_SET");
