@@ -79,6 +79,60 @@ OnlySpec parse_only(const std::string& text) {
     return only;
 }
 
+LeftOut left_out_cell(const std::string& cell, const std::string& corner, const std::string& reason) {
+    return {cell + " at " + corner, reason, {"ot-setuphold:cell:" + cell, "ot-setuphold:cell:" + cell + "/" + corner}};
+}
+
+LeftOut left_out_arc(const std::string& arc, const std::string& corner, const std::string& reason) {
+    return {arc + " at " + corner, reason, {"ot-setuphold:arc:" + arc, "ot-setuphold:arc:" + arc + "/" + corner}};
+}
+
+LeftOut left_out_corner(const std::string& corner, const std::string& reason) {
+    return {corner, reason, {"ot-setuphold:corner:" + corner}};
+}
+
+CornerCells corner_cells(const Config& config, const Corner& corner, const std::set<std::string>& selected,
+                         const std::function<CellModel(const CellConfig&)>& assemble, std::ostream& out) {
+    CornerCells result;
+    std::vector<LeftOut> cells_left_out;
+    for (const auto& cell : config.cells) {
+        try {
+            result.models.push_back(assemble(cell));
+        } catch (const std::exception& e) {
+            if (selected.count(cell.name))
+                cells_left_out.push_back(left_out_cell(cell.name, corner.name, e.what()));
+            else
+                out << "characterize: " << cell.name << " (not selected) left out of " << corner.name << ": " << e.what() << "\n";
+        }
+    }
+    if (result.models.empty()) {
+        for (const auto& item : cells_left_out) out << "characterize: " << item.what << ": " << item.reason << "\n";
+        result.left_out.push_back(left_out_corner(corner.name, "no cell has all its parts"));
+    } else {
+        result.left_out = cells_left_out;
+    }
+    return result;
+}
+
+int judge_left_out(const std::vector<LeftOut>& items, const std::vector<PendingRow>& rows, std::ostream& out) {
+    int failures = 0;
+    for (const auto& item : items) {
+        const PendingRow* excuse = nullptr;
+        for (const auto& row : rows)
+            for (const auto& key : item.keys)
+                if (!excuse && row.key == key) excuse = &row;
+        if (excuse) {
+            out << "characterize: " << item.what << " left out, pending as " << excuse->key << " (" << excuse->reason
+                << "): " << item.reason << "\n";
+        } else {
+            out << "characterize: FAILED " << item.what << " left out and not on the pending list as " << item.keys[0]
+                << ": " << item.reason << "\n";
+            ++failures;
+        }
+    }
+    return failures;
+}
+
 namespace {
 
 void write_library(const Config& config, const Corner& corner, const liberty::Group& kit,
@@ -164,25 +218,38 @@ int characterize(const Config& config, const Selection& selection) {
         }
     }
 
-    // libraries from the stored results of every configured cell
+    // Libraries from the stored results of every configured cell. A cell that was not selected
+    // goes in when its results are whole and is only named when they are not, because a sample
+    // run leaves the other cells' results as an earlier run wrote them.
+    std::set<std::string> selected;
+    for (const CellConfig* cell : cells) selected.insert(cell->name);
+    std::vector<LeftOut> left_out;
     for (const Corner* corner : corners) {
-        std::vector<CellModel> models;
         liberty::Header header = liberty::read_header(*kits[corner->name]);
-        for (const auto& cell : config.cells) {
-            std::string netlist = netlist_path(config, cell.name);
-            PartContext context{config, cell, *corner, header, netlist};
-            try {
-                models.push_back(assemble_cell(context));
-            } catch (const std::exception& e) {
-                std::cout << "characterize: " << cell.name << " left out of " << corner->name << ": " << e.what() << "\n";
-            }
-        }
-        if (models.empty()) {
-            std::cout << "characterize: FAILED " << corner->name << ": no cell has all its parts\n";
-            ++failures;
+        auto assemble = [&](const CellConfig& cell) {
+            PartContext context{config, cell, *corner, header, netlist_path(config, cell.name)};
+            return assemble_cell(context);
+        };
+        CornerCells library = corner_cells(config, *corner, selected, assemble, std::cout);
+        left_out.insert(left_out.end(), library.left_out.begin(), library.left_out.end());
+        if (!library.models.empty()) {
+            write_library(config, *corner, *kits[corner->name], library.models);
             continue;
         }
-        write_library(config, *corner, *kits[corner->name], models);
+        // an earlier library of the corner would be read as this run's
+        std::string path = library_path(config, corner->name);
+        if (fs::remove(path)) std::cout << "characterize: removed the earlier " << path << "\n";
+    }
+    if (!left_out.empty()) {
+        std::vector<PendingRow> rows;
+        try {
+            if (config.pending.empty()) throw std::runtime_error(config.path + ": no pending list ([files] pending)");
+            rows = read_pending(config.pending);
+        } catch (const std::exception& e) {
+            std::cout << "characterize: FAILED reading the pending list: " << e.what() << "\n";
+            ++failures;
+        }
+        failures += judge_left_out(left_out, rows, std::cout);
     }
     if (failures) std::cout << "characterize: " << failures << " failures\n";
     return failures ? 1 : 0;

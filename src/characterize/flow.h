@@ -1,8 +1,13 @@
 #pragma once
+#include <functional>
+#include <ostream>
+#include <set>
 #include <string>
 #include <vector>
 
+#include "characterize/model.h"
 #include "common/config.h"
+#include "verify/pending.h"
 
 namespace otsh {
 
@@ -14,6 +19,29 @@ struct Selection {
 };
 
 int characterize(const Config& config, const Selection& selection);
+
+// a selected cell, arc or corner that a written library lacks, or a corner left without one
+struct LeftOut {
+    std::string what;               // "CELL at CORNER", as printed
+    std::string reason;             // why it was left out
+    std::vector<std::string> keys;  // pending keys that excuse it, the first one to add
+};
+
+LeftOut left_out_cell(const std::string& cell, const std::string& corner, const std::string& reason);
+LeftOut left_out_arc(const std::string& arc, const std::string& corner, const std::string& reason);
+LeftOut left_out_corner(const std::string& corner, const std::string& reason);
+
+// one corner's library: the cells whose parts are whole, and the selected cells left out, or
+// the corner itself when no cell is whole; an unselected cell left out is only printed
+struct CornerCells {
+    std::vector<CellModel> models;
+    std::vector<LeftOut> left_out;
+};
+CornerCells corner_cells(const Config& config, const Corner& corner, const std::set<std::string>& selected,
+                         const std::function<CellModel(const CellConfig&)>& assemble, std::ostream& out);
+
+// prints every item with the pending row that excuses it; returns the number that none does
+int judge_left_out(const std::vector<LeftOut>& items, const std::vector<PendingRow>& rows, std::ostream& out);
 
 // helpers shared with verify
 std::vector<const CellConfig*> selected_cells(const Config& config, const Selection& selection);

@@ -122,6 +122,10 @@ Config load_config(const std::string& path) {
     config.models = expand(required<std::string>(main["kit"]["models"], path, "kit.models"));
     config.netlists = required<std::string>(main["files"]["netlists"], path, "files.netlists");
     config.build = main["files"]["build"].value_or(std::string("build"));
+    if (main["files"]["pending"]) {
+        config.pending = local(required<std::string>(main["files"]["pending"], path, "files.pending"));
+        if (!fs::is_regular_file(config.pending)) fail(path, "'files.pending' names " + config.pending + ", which is not a file");
+    }
     config.workers = (int)main["run"]["workers"].value_or(int64_t(2));
     if (config.workers < 1) fail(path, "'run.workers' must be at least 1");
     config.sample = strings(main["run"]["sample"], path, "run.sample");

@@ -62,6 +62,7 @@ struct Config {
     std::string models;           // combined/sky130.lib.spice
     std::string netlists;         // folder of CELL.spice
     std::string build = "build";
+    std::string pending;          // the pending list, which may excuse a selected part left out of a library
     int workers = 2;
     std::vector<std::string> sample;  // cells of the default run
     std::vector<Corner> corners;

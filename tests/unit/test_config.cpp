@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <cstdlib>
+#include <filesystem>
 
 #include "common/config.h"
 
@@ -34,6 +35,13 @@ TEST(Config, NonNumericCriterionFails) { expect_failure("bad_pushout.toml", "cri
 TEST(Config, GarbledFileFails) { expect_failure("garbled.toml", "garbled.toml:"); }
 TEST(Config, MissingFileFails) { expect_failure("absent.toml", "not found"); }
 TEST(Config, AxisOutOfOrderFails) { expect_failure("bad_grid.toml", "must increase"); }
+TEST(Config, PendingListIsTakenRelativeToTheFile) {
+    EXPECT_EQ(otsh::load_config(cases("good.toml")).pending, "");
+    std::string pending = otsh::load_config(cases("with_pending.toml")).pending;
+    EXPECT_EQ(std::filesystem::canonical(pending), std::filesystem::canonical(std::string(OTSH_SOURCE_DIR) + "/tests/cases/pending/unbuilt"));
+}
+
+TEST(Config, MissingPendingListFails) { expect_failure("missing_pending.toml", "'files.pending' names"); }
 TEST(Config, UnknownKitCornerFails) { expect_failure("unknown_kit_corner.toml", "verify.kit_corners names 'ss_100C_1v65'"); }
 
 TEST(Config, UnsetVariableFails) {
