@@ -1,6 +1,5 @@
 #include "verify/pending.h"
 
-#include <algorithm>
 #include <cctype>
 #include <fstream>
 #include <set>
@@ -51,32 +50,29 @@ const std::set<std::string> signoff_accuracy = {"arcs", "reference", "goals", "s
 // check parts that stand for any check of ours
 const std::set<std::string> own_check_parts = {"check", "checks", "verify", "accuracy"};
 
-// our own accuracy checks, as runs of words anywhere in a key
-const std::vector<std::vector<std::string>> own_accuracy = {
-    {"offgrid"}, {"off", "grid"}, {"replay"}, {"kit"}, {"median"}, {"unseen"}, {"accuracy"},
-    {"timed", "path"}, {"capacitance"}};
-
-// lower-case words of a key, split at every other character, with a plural s dropped
-std::vector<std::string> words_of(const std::string& key) {
-    std::vector<std::string> words;
-    std::string word;
-    for (size_t i = 0; i <= key.size(); ++i) {
-        unsigned char c = i < key.size() ? (unsigned char)key[i] : ' ';
-        if (std::isalnum(c)) {
-            word += (char)std::tolower(c);
-            continue;
-        }
-        if (word.empty()) continue;
-        if (word.size() > 3 && word.back() == 's' && word[word.size() - 2] != 's') word.pop_back();
-        words.push_back(word);
-        word.clear();
-    }
-    return words;
-}
+// Our own accuracy checks, anywhere in a key once its separators are dropped, so that
+// timed_paths, off-grid and rise_capacitance count. The kit is matched as a whole word because
+// its letters occur inside other words.
+const std::vector<std::string> own_accuracy = {"offgrid", "replay", "median", "unseen", "accuracy",
+                                               "timedpath", "capacitance", "pincap"};
+const std::set<std::string> own_accuracy_words = {"kit", "kits"};
 
 std::string lower(std::string text) {
     for (auto& c : text) c = (char)std::tolower((unsigned char)c);
     return text;
+}
+
+// lower-case words of a key, split at every character that is no letter or digit
+std::vector<std::string> words_of(const std::string& key) {
+    std::vector<std::string> words(1);
+    for (char c : lower(key)) {
+        if (std::isalnum((unsigned char)c))
+            words.back() += c;
+        else if (!words.back().empty())
+            words.emplace_back();
+    }
+    if (words.back().empty()) words.pop_back();
+    return words;
 }
 
 }  // namespace
@@ -85,9 +81,13 @@ bool is_accuracy(const PendingRow& row) {
     std::string check = lower(row.check);
     if (signoff_accuracy.count(check) || own_check_parts.count(check)) return true;
     std::vector<std::string> words = words_of(row.key);
+    std::string joined;
+    for (const auto& word : words) {
+        if (own_accuracy_words.count(word)) return true;
+        joined += word;
+    }
     for (const auto& name : own_accuracy)
-        for (size_t i = 0; i + name.size() <= words.size(); ++i)
-            if (std::equal(name.begin(), name.end(), words.begin() + i)) return true;
+        if (joined.find(name) != std::string::npos) return true;
     return false;
 }
 

@@ -16,8 +16,8 @@ std::vector<PendingRow> read_pending(const std::string& path);
 
 // True when the row stands for an accuracy check, which may never be pending: a check part
 // that is one of signoff's accuracy checks (arcs, reference, goals, spec, logic, rebuilt, record)
-// or stands for any check of ours (check, verify, accuracy), or a key whose words name one of
-// our accuracy checks (offgrid, replay, kit, median, unseen, timed path, capacitance) anywhere.
+// or stands for any check of ours (check, verify, accuracy), or a key that names one of our
+// accuracy checks anywhere (offgrid, replay, kit, median, unseen, timed path, capacitance).
 bool is_accuracy(const PendingRow& row);
 
 // prints each accuracy row; returns 1 when there is one or the file can't be read, else 0

@@ -55,7 +55,7 @@ INSTANTIATE_TEST_SUITE_P(
 INSTANTIATE_TEST_SUITE_P(
     OwnWord, PendingAccuracy,
     ::testing::Values("word_offgrid", "word_off_grid", "word_replay", "word_kit", "word_median", "word_unseen",
-                      "timed", "word_capacitance"),
+                      "timed", "word_timedpath", "word_capacitance", "word_pincap", "word_kits"),
     case_name);
 
 TEST(Pending, OneAccuracyRowAmongOthersFails) {
