@@ -83,10 +83,6 @@ LeftOut left_out_cell(const std::string& cell, const std::string& corner, const 
     return {cell + " at " + corner, reason, {"ot-setuphold:cell:" + cell, "ot-setuphold:cell:" + cell + "/" + corner}};
 }
 
-LeftOut left_out_arc(const std::string& arc, const std::string& corner, const std::string& reason) {
-    return {arc + " at " + corner, reason, {"ot-setuphold:arc:" + arc, "ot-setuphold:arc:" + arc + "/" + corner}};
-}
-
 LeftOut left_out_corner(const std::string& corner, const std::string& reason) {
     return {corner, reason, {"ot-setuphold:corner:" + corner}};
 }

@@ -20,7 +20,8 @@ struct Selection {
 
 int characterize(const Config& config, const Selection& selection);
 
-// a selected cell, arc or corner that a written library lacks, or a corner left without one
+// A selected cell that a written library lacks, or a corner left without a library. A missing
+// arc leaves its whole cell out, so the cell's row is the one that excuses it.
 struct LeftOut {
     std::string what;               // "CELL at CORNER", as printed
     std::string reason;             // why it was left out
@@ -28,7 +29,6 @@ struct LeftOut {
 };
 
 LeftOut left_out_cell(const std::string& cell, const std::string& corner, const std::string& reason);
-LeftOut left_out_arc(const std::string& arc, const std::string& corner, const std::string& reason);
 LeftOut left_out_corner(const std::string& corner, const std::string& reason);
 
 // one corner's library: the cells whose parts are whole, and the selected cells left out, or

@@ -120,13 +120,6 @@ TEST(LeftOut, CornerWithNoWholeCell) {
     EXPECT_NE(printed.find("ss_100C_1v60 left out, pending as ot-setuphold:corner:ss_100C_1v60"), std::string::npos) << printed;
 }
 
-TEST(LeftOut, ArcIsExcusedByItsArcRow) {
-    std::ostringstream out;
-    auto arc = otsh::left_out_arc(dfxtp_4 + "/D/hold_rising", "ss_100C_1v60", "hold 7 ps off");
-    EXPECT_EQ(otsh::judge_left_out({arc}, pending("pending_arc"), out), 0) << out.str();
-    EXPECT_EQ(otsh::judge_left_out({arc}, pending("pending_cell"), out), 1) << out.str();
-}
-
 TEST(LeftOut, NothingLeftOutNeedsNoRow) {
     std::ostringstream out;
     EXPECT_EQ(otsh::judge_left_out({}, {}, out), 0);
