@@ -1,5 +1,6 @@
 #include "verify/pending.h"
 
+#include <cctype>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -41,12 +42,52 @@ std::vector<PendingRow> read_pending(const std::string& path) {
     return rows;
 }
 
+namespace {
+
+// signoff's checks of a library against ngspice, the kit, a bound or a record
+const std::set<std::string> signoff_accuracy = {"arcs", "reference", "goals", "spec", "logic", "rebuilt", "record"};
+
+// check parts that stand for any check of ours
+const std::set<std::string> own_check_parts = {"check", "checks", "verify", "accuracy"};
+
+// Our own accuracy checks, anywhere in a key once its separators are dropped, so that
+// timed_paths, off-grid and rise_capacitance count. The kit is matched as a whole word because
+// its letters occur inside other words.
+const std::vector<std::string> own_accuracy = {"offgrid", "replay", "median", "unseen", "accuracy",
+                                               "timedpath", "capacitance", "pincap"};
+const std::set<std::string> own_accuracy_words = {"kit", "kits"};
+
+std::string lower(std::string text) {
+    for (auto& c : text) c = (char)std::tolower((unsigned char)c);
+    return text;
+}
+
+// lower-case words of a key, split at every character that is no letter or digit
+std::vector<std::string> words_of(const std::string& key) {
+    std::vector<std::string> words(1);
+    for (char c : lower(key)) {
+        if (std::isalnum((unsigned char)c))
+            words.back() += c;
+        else if (!words.back().empty())
+            words.emplace_back();
+    }
+    if (words.back().empty()) words.pop_back();
+    return words;
+}
+
+}  // namespace
+
 bool is_accuracy(const PendingRow& row) {
-    // signoff's accuracy checks, and our own
-    static const std::set<std::string> checks = {"reference", "goals", "arcs", "accuracy", "verify"};
-    if (checks.count(row.check)) return true;
-    for (const char* word : {"kit_median", "offgrid", "timed_path", "unseen"})
-        if (row.key.find(word) != std::string::npos) return true;
+    std::string check = lower(row.check);
+    if (signoff_accuracy.count(check) || own_check_parts.count(check)) return true;
+    std::vector<std::string> words = words_of(row.key);
+    std::string joined;
+    for (const auto& word : words) {
+        if (own_accuracy_words.count(word)) return true;
+        joined += word;
+    }
+    for (const auto& name : own_accuracy)
+        if (joined.find(name) != std::string::npos) return true;
     return false;
 }
 
