@@ -65,7 +65,12 @@ int verify_kit(const Config& config, const Selection& selection, const std::stri
 }
 
 int verify_kit(const Config& config, const Selection& selection) {
-    return verify_kit(config, selection, "signoff/pending", std::cout);
+    // the configuration's own list, so that a run from another folder reads the same one
+    if (config.pending.empty()) {
+        std::cout << "verify kit: FAIL, the configuration names no pending list (files.pending)\n";
+        return 1;
+    }
+    return verify_kit(config, selection, config.pending, std::cout);
 }
 
 }  // namespace otsh
