@@ -42,7 +42,7 @@ is signed off.
 | `ot-setuphold verify offgrid` | re-runs the method at fixed off-grid slews and compares with interpolation of the written tables |
 | `ot-setuphold verify replay` | simulates the written pair at one point a table and measures the push-out |
 | `ot-setuphold verify kit` | median error against the kit's tables at ff and ss |
-| `ot-setuphold lib roundtrip IN OUT` | parses and writes a Liberty file |
+| `ot-setuphold lib roundtrip IN OUT` | parses a Liberty file (plain or gzip) and writes it |
 | `ot-setuphold pending check signoff/pending` | fails when an accuracy check stands on the pending list |
 
 Long runs print progress: table points done out of all, decks done, and decks taken from the
@@ -54,13 +54,18 @@ cache.
 |---|---|---|
 | sign-off | OpenSTA and Yosys read every corner, fresh ngspice delays and slews within 5% or 2 ps, the tt kit medians, constraints roughly, and the planted faults | `signoff run signoff/setuphold.toml` |
 | off-grid constraints | the whole search re-run at fixed slews one third into an interval (each axis alone, both, and the last interval of both) against bilinear interpolation of the written table, within min(5 ps, max(5%, 2 ps)) | `ot-setuphold verify offgrid` |
-| push-out replay | the written setup and hold at the middle point of each table, simulated by a second deck; the measured push-out must equal the criterion within 1% of `t_ref` | `ot-setuphold verify replay` |
-| kit medians at ff and ss | median error against the kit's tables at our points, 20% for delays and slews, 25% for constraints | `ot-setuphold verify kit` |
+| push-out replay | the written setup and hold at the table point nearest the middle whose clock and data slews differ (4,5, that is 0.5 and 0.75 ns, on the configured grids), simulated by a second deck; the measured push-out must equal the criterion within 1% of `t_ref` | `ot-setuphold verify replay` |
+| kit medians at ff and ss | median error against the kit's tables at our points, per corner and arc class (delay, slew, and each constraint `timing_type`), 20% for delays and slews, 25% for constraints; a kit table of a type we write with no counterpart in ours fails | `ot-setuphold verify kit` |
 | timed path | a kit clock buffer driving eight dfxtp_4 CLK pins, ngspice against OpenSTA with our library, port to Q within max(5%, 2 ps) | `tests/output/timed_path.sh` |
 | written capacitance | each written input capacitance at tt against a small-signal simulation, within 2% | `tests/output/test_written_capacitance.cpp` |
 | mapping | Yosys maps a small design's registers onto our dfxtp_4 with each written library, and proves the result equal | `tests/output/yosys_mapping.sh` |
 | max_transition | OpenSTA meets an input slew just under the written `max_transition` and flags one just over it | `tests/output/max_transition.sh` |
 | read back | every written library is parsed again and must equal the tree that was written | `ot-setuphold characterize` |
+| Liberty round trip | every Liberty file of sky130A (`libs.ref/*/lib`) and sky130_fd_sc_hdll on the machine is read, written and read again to an equal tree; a file we refuse must be refused by OpenSTA too | `tests/unit/test_liberty_kit_roundtrip.cpp` |
+
+The Liberty reader keeps every value as written, but not the comments: `ot-setuphold lib
+roundtrip` and every library operation write the parsed tree in one fixed layout, so the output
+equals the input as a tree, not as text.
 
 The figures of the last full run are in `doc/results.rst`, each with the command that made it.
 `doc/method.rst` describes the method, and `doc/design_review.rst` maps each row of the design
