@@ -192,12 +192,33 @@ std::string ngspice_version(const std::string& ngspice) {
 
 std::string parse_output(const std::string& stdout_text, const std::string& log_text,
                          std::vector<Result>& results) {
-    static const std::regex echo_line(R"(^\s*([A-Za-z_][A-Za-z0-9_@.,]*)\s*=\s*(\S+)\s*$)");
+    std::vector<std::string> aborts;
+    return parse_output(stdout_text, log_text, results, "", aborts);
+}
+
+namespace {
+
+const std::regex& echo_line() {
+    static const std::regex line(R"(^\s*([A-Za-z_][A-Za-z0-9_@.,]*)\s*=\s*(\S+)\s*$)");
+    return line;
+}
+
+std::string lowered(const std::string& text) {
+    std::string lower;
+    for (char c : text) lower += (char)std::tolower((unsigned char)c);
+    return lower;
+}
+
+}  // namespace
+
+std::string parse_output(const std::string& stdout_text, const std::string& log_text,
+                         std::vector<Result>& results, const std::string& abort_marker,
+                         std::vector<std::string>& aborts) {
     std::istringstream in(stdout_text);
     std::string row;
     while (std::getline(in, row)) {
         std::smatch m;
-        if (!std::regex_match(row, m, echo_line)) continue;
+        if (!std::regex_match(row, m, echo_line())) continue;
         std::string text = m[2].str();
         char* end = nullptr;
         double value = std::strtod(text.c_str(), &end);
@@ -208,15 +229,40 @@ std::string parse_output(const std::string& stdout_text, const std::string& log_
     // BSIM4's parameter check prints this at the ff and ss corners for every new bias; it is
     // about the model card, not the circuit, and it is the only warning let through
     static const std::regex model_check(R"(^Warning: Eta0 = -?[0-9.eE+-]+ is negative\.\s*$)");
+    bool accounting = !abort_marker.empty();
+    // an abort's reason comes on the line before "simulation(s) aborted", and the deck's
+    // accounting line after it
+    std::string reason;
+    bool unaccounted = false;
     std::istringstream log(log_text);
     while (std::getline(log, row)) {
-        std::string lower;
-        for (char c : row) lower += (char)std::tolower((unsigned char)c);
+        std::string lower = lowered(row);
         if (lower.find("error") != std::string::npos) return "ngspice error: " + row;
-        if (lower.find("timestep too small") != std::string::npos) return "ngspice: " + row;
+        size_t small = lower.find("timestep too small");
+        if (small != std::string::npos) {
+            if (!accounting) return "ngspice: " + row;
+            if (!reason.empty()) return "ngspice: two abort reasons for one abort: " + row;
+            reason = row.substr(small);
+            continue;
+        }
+        if (lower.find("simulation(s) aborted") != std::string::npos) {
+            if (!accounting) return "ngspice: " + row;
+            if (unaccounted) return "ngspice: an aborted analysis that the deck does not account for";
+            aborts.push_back(reason.empty() ? row : reason);
+            reason.clear();
+            unaccounted = true;
+            continue;
+        }
         if (lower.find("warning") != std::string::npos && !std::regex_match(row, model_check))
             return "ngspice warning: " + row;
+        std::smatch m;
+        if (accounting && std::regex_match(row, m, echo_line()) && m[1].str().rfind(abort_marker, 0) == 0) {
+            if (!unaccounted) return "line '" + row + "' accounts for no aborted analysis";
+            unaccounted = false;
+        }
     }
+    if (unaccounted) return "ngspice: an aborted analysis that the deck does not account for";
+    if (!reason.empty()) return "ngspice: " + reason + " with no aborted analysis after it";
     return "";
 }
 
@@ -228,6 +274,7 @@ nlohmann::json to_json(const RunOutcome& outcome) {
     nlohmann::json record;
     record["results"] = nlohmann::json::array();
     for (const auto& r : outcome.results) record["results"].push_back({r.name, r.value});
+    record["aborts"] = outcome.aborts;
     return record;
 }
 
@@ -237,6 +284,9 @@ bool from_cache(const fs::path& file, RunOutcome& outcome) {
     outcome.results.clear();
     for (const auto& item : record.at("results"))
         outcome.results.push_back({item.at(0).get<std::string>(), item.at(1).get<double>()});
+    outcome.aborts.clear();
+    if (record.contains("aborts"))
+        for (const auto& reason : record.at("aborts")) outcome.aborts.push_back(reason.get<std::string>());
     outcome.ok = true;
     outcome.from_cache = true;
     return true;
@@ -297,13 +347,14 @@ RunOutcome run_one(const Deck& deck, const RunOptions& options, const std::strin
                         out_path.string() + ")";
         return outcome;
     }
-    std::string problem = parse_output(output, output, outcome.results);
+    std::string problem = parse_output(output, output, outcome.results, deck.abort_marker, outcome.aborts);
     if (problem.empty())
         for (const auto& name : options.required)
             if (!outcome.has(name)) problem = "line '" + name + "' missing";
     if (!problem.empty()) {
         outcome.error = deck.label + ": " + problem + " (" + out_path.string() + ")";
         outcome.results.clear();
+        outcome.aborts.clear();
         return outcome;
     }
     outcome.ok = true;

@@ -15,6 +15,9 @@ struct Result {
 struct Deck {
     std::string label;  // CELL/CORNER/PIN/EDGE, for progress and errors
     std::string text;   // rendered deck
+    // Echoed lines whose names start with this account for aborted analyses, one each; empty
+    // when the deck accounts for none, so that any abort fails the run.
+    std::string abort_marker = "";
 };
 
 struct RunOutcome {
@@ -22,6 +25,7 @@ struct RunOutcome {
     bool from_cache = false;
     std::string error;             // why the run failed
     std::vector<Result> results;   // in printed order
+    std::vector<std::string> aborts;  // ngspice's reason for each accounted abort, in order
     std::string log_path;          // ngspice log of the run, when it ran
 
     // first value of a name; throws when it is missing
@@ -51,6 +55,14 @@ std::vector<RunOutcome> run_decks(const std::vector<Deck>& decks, const RunOptio
 // Parse ngspice output into results; returns an error message or "" when clean.
 std::string parse_output(const std::string& stdout_text, const std::string& log_text,
                          std::vector<Result>& results);
+
+// The same, letting through aborted analyses that the deck accounts for: each "simulation(s)
+// aborted" must be followed, before the next one and before the end, by exactly one echoed line
+// whose name starts with abort_marker. The reason line before each abort (such as "Timestep too
+// small") goes to aborts. An empty marker lets no abort through.
+std::string parse_output(const std::string& stdout_text, const std::string& log_text,
+                         std::vector<Result>& results, const std::string& abort_marker,
+                         std::vector<std::string>& aborts);
 
 // Fill {name} fields of a template; an unknown or unused field is an error.
 std::string render(const std::string& template_text, const std::map<std::string, std::string>& fields);

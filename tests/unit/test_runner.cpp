@@ -169,3 +169,62 @@ TEST(Runner, PointProgressCountsMarkersAsTheyArePrinted) {
     EXPECT_DOUBLE_EQ(outcome[0].get("other"), 1.0);
     fs::remove_all(dir);
 }
+
+// aborted analyses that the deck accounts for
+
+namespace {
+
+// the lines ngspice 45 prints for an aborted tran, then the deck's own line
+const std::string aborted_trial =
+    " Reference value :  1.99982e-09doAnalyses: TRAN:  Timestep too small; time = 2.02982e-09, timestep = 0: "
+    "trouble with node \"vclock#branch\"\n"
+    "\n"
+    "tran simulation(s) aborted\n"
+    "\n"
+    "No. of Data Rows : 433\n";
+
+std::string parse(const std::string& text, const std::string& marker, std::vector<std::string>& aborts) {
+    std::vector<spice::Result> results;
+    return spice::parse_output(text, text, results, marker, aborts);
+}
+
+}  // namespace
+
+TEST(ParseOutput, AccountedAbortPassesWithItsReason) {
+    std::vector<std::string> aborts;
+    std::string text = "status@0_0 = 0\n" + aborted_trial + "abort@0_1 = 2.02982E-09\nstatus@0_1 = 53\n";
+    EXPECT_EQ(parse(text, "abort@", aborts), "");
+    ASSERT_EQ(aborts.size(), 1u);
+    EXPECT_EQ(aborts[0].rfind("Timestep too small; time = 2.02982e-09", 0), 0u) << aborts[0];
+
+    // two aborts, each with its line
+    aborts.clear();
+    text += aborted_trial + "abort@1_0 = 1.5E-09\n";
+    EXPECT_EQ(parse(text, "abort@", aborts), "");
+    EXPECT_EQ(aborts.size(), 2u);
+}
+
+TEST(ParseOutput, AbortThatNoPointAccountsForFails) {
+    std::vector<std::string> aborts;
+    // no marker: any abort fails the run
+    EXPECT_NE(parse(aborted_trial + "abort@0_1 = 2.02982E-09\n", "", aborts), "");
+    // no line after the abort
+    EXPECT_NE(parse(aborted_trial + "status@0_1 = 0\n", "abort@", aborts), "");
+    // one line for two aborts
+    EXPECT_NE(parse(aborted_trial + aborted_trial + "abort@0_1 = 2.02982E-09\n", "abort@", aborts), "");
+    // the reason without the abort, and the abort without a reason but no line
+    EXPECT_NE(parse("doAnalyses: TRAN:  Timestep too small; time = 1e-9\nabort@0_1 = 1E-09\n", "abort@", aborts), "");
+    EXPECT_NE(parse("tran simulation(s) aborted\n", "abort@", aborts), "");
+    // an error beside an accounted abort still fails
+    EXPECT_NE(parse(aborted_trial + "abort@0_1 = 2.02982E-09\nError: no such vector time\n", "abort@", aborts), "");
+}
+
+TEST(ParseOutput, GarbledAbortLinesFail) {
+    std::vector<std::string> aborts;
+    // a line that accounts for no abort
+    EXPECT_NE(parse("abort@0_1 = 2.02982E-09\n", "abort@", aborts), "");
+    // the line before the abort it would account for
+    EXPECT_NE(parse("abort@0_1 = 2.02982E-09\n" + aborted_trial, "abort@", aborts), "");
+    // a non-numeric time
+    EXPECT_NE(parse(aborted_trial + "abort@0_1 = 2.02982E-09s\n", "abort@", aborts), "");
+}
