@@ -75,6 +75,7 @@ let tran_step = {tran_step}
 let tran_max = {tran_max}
 let resolution = {resolution}
 let max_doublings = {max_doublings}
+let abort_slack = {abort_slack}
 let seed_half = {seed_half}
 
 * sizes
@@ -87,6 +88,14 @@ let plan_count = {plan_count}
 * results of every search at every point, for the neighbours' seeds
 let result_x = vector(plan_count * cell_count) * 0
 let result_ok = vector(plan_count * cell_count) * 0
+
+* PWL corners of the sources (time, level pairs), given to alter as vectors so that the times
+* keep full precision. Through $& they would be rounded to 6 digits, and ngspice's 5 ps steps
+* after the last corner could then meet the end time on that grid, stop 1e-23 s short of it
+* and abort with a step of 0.
+let clock_corners = vector(6) * 0
+let lead_corners = vector(6) * 0
+let return_corners = vector(6) * 0
 
 * loop state
 let p = 0
@@ -136,6 +145,8 @@ let return_settle = 0
 let return_start = 0
 let later_end = 0
 let t_stop = 0
+let trial_end = 0
+let aborted = 0
 let delay_limit = 0
 let pass = 0
 let delay = 0
@@ -294,7 +305,12 @@ while p < point_count
           let t_lead = t_clock - setup
           let lead_start = t_lead - lead_fraction * lead_ramp
           let lead_end = lead_start + lead_ramp
-          alter @vlead[pwl] = [ 0 $&data_old $&lead_start $&data_old $&lead_end $&data_new ]
+          let lead_corners[1] = data_old
+          let lead_corners[2] = lead_start
+          let lead_corners[3] = data_old
+          let lead_corners[4] = lead_end
+          let lead_corners[5] = data_new
+          alter @vlead[pwl] = lead_corners
           let later_end = (later_end + lead_end + abs(later_end - lead_end)) / 2
         end
 
@@ -316,15 +332,35 @@ while p < point_count
           let t_return = t_clock + hold
           let return_start = t_return - return_fraction * return_ramp
           let return_end = return_start + return_ramp
-          alter @vreturn[pwl] = [ 0 0 $&return_start 0 $&return_end $&data_return ]
+          let return_corners[2] = return_start
+          let return_corners[4] = return_end
+          let return_corners[5] = data_return
+          alter @vreturn[pwl] = return_corners
           let t_stop = (t_stop + return_end + return_settle + abs(t_stop - return_end - return_settle)) / 2
         end
         let clock_end = clock_start + clock_ramp
-        alter @vclock[pwl] = [ 0 $&clock_old $&clock_start $&clock_old $&clock_end $&clock_new ]
+        let clock_corners[1] = clock_old
+        let clock_corners[2] = clock_start
+        let clock_corners[3] = clock_old
+        let clock_corners[4] = clock_end
+        let clock_corners[5] = clock_new
+        alter @vclock[pwl] = clock_corners
 
         tran $&tran_step $&t_stop 0 $&tran_max
         let trials = trials + 1
+
+        * a trial that ngspice stopped early fails its point, and its partial vectors are not judged
+{abort_check}
+        * ngspice -b exits with 1 when the last analysis failed, which would void the whole deck,
+        * so the accounted stop is cleared
+        if aborted = 1
+          let pass = 0
+          let status = search * 10 + 3
+          echo abort@$&row$us$&col = $&trial_end
+          set sim_status = 0
+        else
 {judge}
+        end
 
         * Only the previous trial's plot is destroyed: destroying the current one leaves
         * XSPICE code models in a wrong state for the next tran.
@@ -337,6 +373,9 @@ while p < point_count
 
       * next step of the bisection; the phases are tested from the last to the first, so that
       * one trial moves the search on by one phase
+      if status > 0
+        let phase = 0
+      end
       if phase = 6
         let phase = 0
       end

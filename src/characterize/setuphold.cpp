@@ -143,6 +143,8 @@ std::string status_text(int status) {
             return search->second + ": no bracket within the allowed doublings";
         case 2:
             return search->second + ": the low end passes and the high end fails";
+        case 3:
+            return search->second + ": the simulation stopped before its end";
         default:
             return "unknown status " + std::to_string(status);
     }
@@ -175,6 +177,21 @@ std::string judge_output_holds(double vdd, int old_level, const Thresholds& thre
                         "if judge_excursion <= " + number(glitch * vdd) + " and judge_end" + right_side +
                             number(threshold),
                         "  let pass = 1",
+                        "end",
+                    },
+                    indent);
+}
+
+std::string abort_check(const std::string& indent) {
+    return indented({
+                        "* stopped early: ngspice's own status, or a last time point short of the end",
+                        "let aborted = 0",
+                        "if $sim_status <> 0",
+                        "  let aborted = 1",
+                        "end",
+                        "let trial_end = time[length(time) - 1]",
+                        "if trial_end < t_stop - abort_slack",
+                        "  let aborted = 1",
                         "end",
                     },
                     indent);
@@ -347,7 +364,10 @@ std::map<std::string, std::string> deck_fields(const Race& race, const Corner& c
     fields["resolution"] = number(criteria.resolution);
     fields["max_doublings"] = std::to_string(criteria.max_doublings);
     fields["seed_half"] = number(options.seed_half);
-    fields["judge"] = judge_of(race, vdd, t, criteria.glitch, "        ");
+    if (!(options.abort_slack > 0)) throw std::runtime_error("abort_slack must be positive");
+    fields["abort_slack"] = number(options.abort_slack);
+    fields["judge"] = judge_of(race, vdd, t, criteria.glitch, "          ");
+    fields["abort_check"] = abort_check("        ");
     fields["replay_setup"] = "0";
     fields["replay_hold"] = "0";
     fields["replay_setup_ample"] = "0";
@@ -360,6 +380,30 @@ std::string template_text(const BenchOptions& options) {
 }
 
 std::string point_name(const Point& point) { return std::to_string(point.row) + "_" + std::to_string(point.col); }
+
+const std::string abort_marker = "abort@";
+
+// " at TIME s (REASON)" for the point whose line is abort@NAME: the time it reached and
+// ngspice's reason, the k-th accounted abort when that line is the k-th abort line of the run.
+// Sets problem when the line or its abort is missing.
+std::string abort_text(const spice::RunOutcome& outcome, const std::string& name, std::string& problem) {
+    size_t k = 0;
+    for (const auto& r : outcome.results) {
+        if (r.name.rfind(abort_marker, 0) != 0) continue;
+        if (r.name == abort_marker + name) {
+            if (k >= outcome.aborts.size()) {
+                problem = "line " + r.name + " has no aborted analysis in the log";
+                return "";
+            }
+            char time[64];
+            std::snprintf(time, sizeof time, "%.6g", r.value);
+            return std::string(" at ") + time + " s (" + outcome.aborts[k] + ")";
+        }
+        ++k;
+    }
+    problem = "line " + abort_marker + name + " missing";
+    return "";
+}
 
 bool integral(double value) { return std::isfinite(value) && std::floor(value) == value; }
 
@@ -381,6 +425,7 @@ spice::Deck search_deck(const Race& race, const Corner& corner, const Grid& grid
     deck.label = race.cell + "/" + corner.name + "/" + race.pin + "/" + edge_name(race.data_edge);
     if (!race.when.empty()) deck.label += "/" + race.when;
     deck.text = spice::render(template_text(options), fields);
+    deck.abort_marker = abort_marker;
     return deck;
 }
 
@@ -398,6 +443,7 @@ spice::Deck replay_deck(const Race& race, const Corner& corner, const Replay& re
     spice::Deck deck;
     deck.label = race.cell + "/" + corner.name + "/" + race.pin + "/" + edge_name(race.data_edge) + "/replay";
     deck.text = spice::render(template_text(options), fields);
+    deck.abort_marker = abort_marker;
     return deck;
 }
 
@@ -429,6 +475,17 @@ std::vector<PointResult> read_search(const spice::RunOutcome& outcome, const Gri
             result.problem = "trials" + at + " is not an integer";
         result.status = integral(status) ? (int)status : -1;
         result.trials = integral(trials) ? (int)trials : 0;
+        // a stopped trial's time and reason, and no abort line beside any other status
+        bool stopped = result.status > 0 && result.status % 10 == 3;
+        if (result.problem.empty() && stopped) {
+            std::string problem;
+            std::string where = abort_text(outcome, point_name(point), problem);
+            result.problem = problem.empty() ? "status " + std::to_string(result.status) + ": " +
+                                                   status_text(result.status) + where
+                                             : problem;
+        } else if (result.problem.empty() && outcome.has(abort_marker + point_name(point)))
+            result.problem = "line " + abort_marker + point_name(point) + " beside status " +
+                             std::to_string(result.status);
         if (result.problem.empty() && result.status != 0)
             result.problem = "status " + std::to_string(result.status) + ": " + status_text(result.status);
         if (result.problem.empty()) {
@@ -480,6 +537,15 @@ ReplayResult read_replay(const spice::RunOutcome& outcome) {
     if (!integral(status) || status != 0) {
         result.problem = integral(status) ? "status " + std::to_string((int)status) + ": " + status_text((int)status)
                                           : "status" + at + " is not an integer";
+        if (integral(status) && (int)status % 10 == 3) {
+            std::string problem;
+            std::string where = abort_text(outcome, "0_0", problem);
+            result.problem = problem.empty() ? result.problem + where : problem;
+        }
+        return result;
+    }
+    if (outcome.has(abort_marker + "0_0")) {
+        result.problem = "line " + abort_marker + "0_0 beside status 0";
         return result;
     }
     for (const auto& name : {"tref", "tcq", "pushout"})

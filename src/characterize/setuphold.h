@@ -32,6 +32,8 @@ struct BenchOptions {
     double start_margin = 10e-12;     // s, before the first ramp
     double reference_window = 2e-9;   // s, after the later ramp in the t_ref trial
     double seed_half = 2e-12;         // s, half width of a bracket seeded from a neighbour
+    // a trial whose last time point is this far short of its end stopped early
+    double abort_slack = 0.1e-12;     // s
     // brackets of a point with no finished neighbour; knee and contour are offsets from the ends
     Bracket setup_default{-1e-9, 1e-9};
     Bracket hold_default{-1e-9, 1e-9};
@@ -65,8 +67,14 @@ struct PointResult {
 // failed (1 t_ref, 2 setup_end, 3 hold_end, 4 knee, 5 contour with hold fixed, 6 contour with
 // setup fixed, 7 replay) plus the reason (1 no bracket within the doublings, or for t_ref and
 // replay an output that did not switch and settle; 2 a low end that passes with a high end that
-// fails).
+// fails; 3 a trial that ngspice stopped before its end).
 std::string status_text(int status);
+
+// Control-language code run after each trial's tran. It sets aborted to 1 when ngspice stopped
+// the analysis (its sim_status) or when the last time point trial_end falls more than
+// abort_slack short of t_stop, which covers the 6-digit rounding of the end time given to tran
+// (at most 0.05 ps below 100 ns); otherwise to 0.
+std::string abort_check(const std::string& indent = "");
 
 // Control-language code that judges the trial just simulated. It reads the vectors t_clock
 // (storing edge at its input threshold), t_lead (data leading edge at its threshold) and
@@ -86,7 +94,8 @@ spice::Deck search_deck(const Race& race, const Corner& corner, const Grid& grid
                         const std::vector<Point>& points = {});
 
 // Read a search deck's results. A failed run throws; a point whose status is not 0, or whose
-// line is missing, comes back with ok false and the reason.
+// line is missing, comes back with ok false and the reason. A point stopped by an aborted trial
+// gives the time reached and ngspice's own reason, taken in order from outcome.aborts.
 std::vector<PointResult> read_search(const spice::RunOutcome& outcome, const Grid& grid,
                                      const std::vector<Point>& points, int contour_points);
 

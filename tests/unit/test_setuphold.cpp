@@ -276,6 +276,73 @@ TEST(StandIn, BracketOutOfReachFailsThePoint) {
     EXPECT_THROW(race_tables(results, grid, Library::conventional), std::runtime_error);
 }
 
+// The trap of standin_abort.spice stops ngspice in the first trial of point 0,1 with a data
+// ramp (the setup_end search), and in no trial of the other points.
+TEST(StandIn, AbortedTrialFailsOnlyItsPoint) {
+    BenchOptions options = standin_options();
+    options.netlist = source + "/tests/cases/setuphold/standin_abort.spice";
+    Race race = standin_race();
+    race.cell = "standin_abort";
+    Grid grid;
+    grid.clock_slews = {0.01, 0.1};
+    grid.data_slews = {0.01, 0.1};
+    spice::Deck deck = search_deck(race, standin_corner(), grid, options);
+    EXPECT_EQ(deck.abort_marker, "abort@");
+    spice::RunOptions run_options;
+    fs::path dir = scratch("abort");
+    run_options.build_dir = dir.string();
+    run_options.workers = 1;
+    run_options.use_cache = false;
+    auto outcome = spice::run_decks({deck}, run_options).at(0);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    ASSERT_EQ(outcome.aborts.size(), 1u);
+    EXPECT_NE(outcome.aborts[0].find("Timestep too small"), std::string::npos) << outcome.aborts[0];
+
+    auto results = read_search(outcome, grid, {}, options.criteria.contour_points);
+    ASSERT_EQ(results.size(), 4u);
+    for (const auto& r : results) {
+        if (r.point.row == 0 && r.point.col == 1) {
+            EXPECT_FALSE(r.ok);
+            EXPECT_EQ(r.status, 23);
+            EXPECT_NE(r.problem.find("setup_end: the simulation stopped before its end at "), std::string::npos)
+                << r.problem;
+            EXPECT_NE(r.problem.find("Timestep too small"), std::string::npos) << r.problem;
+            EXPECT_FALSE(outcome.has("setup_end@0_1"));
+            std::cout << r.problem << "\n";
+        } else {
+            EXPECT_TRUE(r.ok) << r.point.row << "," << r.point.col << ": " << r.problem;
+            EXPECT_GT(r.setup_end, 90e-12);
+            EXPECT_LT(r.setup_end, 200e-12);
+        }
+    }
+    EXPECT_THROW(require_all(results, "abort"), std::runtime_error);
+    EXPECT_THROW(race_tables(results, grid, Library::conventional), std::runtime_error);
+    fs::remove_all(dir);
+
+    // the stopped point last in its deck, where ngspice's exit status would follow the stop
+    std::vector<Point> points = {{1, 0}, {0, 1}};
+    deck = search_deck(race, standin_corner(), grid, options, points);
+    dir = scratch("abort_last");
+    run_options.build_dir = dir.string();
+    outcome = spice::run_decks({deck}, run_options).at(0);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    results = read_search(outcome, grid, points, options.criteria.contour_points);
+    ASSERT_EQ(results.size(), 2u);
+    EXPECT_TRUE(results[0].ok) << results[0].problem;
+    EXPECT_FALSE(results[1].ok);
+    EXPECT_EQ(results[1].status, 23);
+    fs::remove_all(dir);
+
+    // without the marker the same deck fails as a whole
+    deck.abort_marker.clear();
+    dir = scratch("abort_unmarked");
+    run_options.build_dir = dir.string();
+    outcome = spice::run_decks({deck}, run_options).at(0);
+    EXPECT_FALSE(outcome.ok);
+    EXPECT_NE(outcome.error.find("Timestep too small"), std::string::npos) << outcome.error;
+    fs::remove_all(dir);
+}
+
 TEST(StandIn, ReplayMeasuresClockToQAndPushout) {
     BenchOptions options = standin_options();
     Replay replay;
@@ -477,6 +544,109 @@ TEST(Judge, GlitchJustInsideAndJustPastTheLimit) {
     EXPECT_EQ(outcome.get("ends_high"), 0);
 }
 
+// a trial stopped early
+
+TEST(AbortCheck, JustInsideAndJustPastTheSlack) {
+    // the tran ends at 1 ns; t_stop lies just inside and just past abort_slack beyond it
+    double slack = BenchOptions().abort_slack;
+    std::ostringstream deck;
+    deck.precision(15);
+    deck << "* abort check cases\n"
+         << "v1 a 0 pwl(0 0 100p 1.8)\n"
+         << "r1 a 0 1k\n"
+         << ".control\n"
+         << "option noinit\n"
+         << "let abort_slack = " << slack << "\n"
+         << "let t_stop = 0\n";
+    for (const auto& [name, t_stop] : std::vector<std::pair<std::string, double>>{
+             {"inside", 1e-9 + 0.99 * slack}, {"past", 1e-9 + 1.01 * slack}, {"at_end", 1e-9}}) {
+        deck << "tran 1p 1n 0 1p\n"
+             << "let t_stop = " << t_stop << "\n"
+             << abort_check() << "echo " << name << " = $&aborted\n";
+    }
+    deck << ".endc\n.end\n";
+    auto outcome = run("abort_check", deck.str());
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    EXPECT_EQ(outcome.get("inside"), 0);
+    EXPECT_EQ(outcome.get("past"), 1);
+    EXPECT_EQ(outcome.get("at_end"), 0);
+}
+
+// The trial of the review that ngspice stopped (dfxtp_4, tt, clock 0.0772 ns, data 0.6003 ns,
+// the first contour trial), with the cell replaced by RC loads. With the corners as 6-digit
+// text ngspice stops 5e-23 s short of the end time, which only its sim_status tells apart; with
+// vectors of the values the deck computed it runs to the end.
+TEST(SourceCorners, ReviewTrialStopsOnlyWithSixDigitCorners) {
+    auto deck = [](const std::string& corners) {
+        spice::Deck deck;
+        deck.label = "review trial";
+        deck.abort_marker = "abort@";
+        deck.text = "* review trial on RC loads\n"
+                    "vclock clock 0 pwl(0 0 1p 0 2p 0)\n"
+                    "vlead data data_mid pwl(0 0 1p 0 2p 0)\n"
+                    "vreturn data_mid 0 pwl(0 0 1p 0 2p 0)\n"
+                    "rclock clock 0 1k\ncclock clock 0 1f\nrdata data 0 1k\ncdata data 0 1f\n"
+                    ".control\noption noinit\nlet abort_slack = 1e-13\nlet t_stop = 2.02982e-09\n" +
+                    corners + "tran 5e-12 2.02982e-09 0 5e-12\n" + abort_check() +
+                    "if aborted = 1\n  echo abort@0_0 = $&trial_end\n  set sim_status = 0\nend\n"
+                    "let short_of_end = t_stop - trial_end\n"
+                    "echo aborted = $&aborted\necho short_of_end = $&short_of_end\n.endc\n.end\n";
+        return deck;
+    };
+    auto vector = [](const std::string& name, const std::string& start, const std::string& end,
+                     const std::string& level) {
+        return "let " + name + "_corners = vector(6) * 0\nlet " + name + "_corners[2] = " + start + "\nlet " +
+               name + "_corners[4] = " + end + "\nlet " + name + "_corners[5] = " + level + "\nalter @v" + name +
+               "[pwl] = " + name + "_corners\n";
+    };
+    spice::RunOptions options;
+    fs::path dir = scratch("corners");
+    options.build_dir = dir.string();
+    options.workers = 1;
+    options.use_cache = false;
+
+    auto text = deck("alter @vclock[pwl] = [ 0 0 6.63546e-10 0 7.92212e-10 1.8 ]\n"
+                     "alter @vlead[pwl] = [ 0 0 1e-11 0 1.0105e-09 1.8 ]\n"
+                     "alter @vreturn[pwl] = [ 0 0 1.27724e-10 0 1.12822e-09 -1.8 ]\n");
+    auto outcome = spice::run_decks({text}, options).at(0);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    EXPECT_EQ(outcome.get("aborted"), 1);
+    EXPECT_GT(outcome.get("short_of_end"), 0);
+    EXPECT_LT(outcome.get("short_of_end"), 1e-21);
+    ASSERT_EQ(outcome.aborts.size(), 1u);
+    EXPECT_NE(outcome.aborts[0].find("Timestep too small"), std::string::npos) << outcome.aborts[0];
+
+    auto vectors = deck(vector("clock", "6.63545573788500195e-10", "7.92212240712500238e-10", "1.8") +
+                        vector("lead", "9.99999999999996547e-12", "1.01050000200099992e-09", "1.8") +
+                        vector("return", "1.27723916297999737e-10", "1.12822391829899959e-09", "-1.8"));
+    outcome = spice::run_decks({vectors}, options).at(0);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    EXPECT_EQ(outcome.get("aborted"), 0);
+    EXPECT_TRUE(outcome.aborts.empty());
+    fs::remove_all(dir);
+}
+
+// The source corners reach alter as vectors at full precision; a time written through $& would
+// be rounded to 6 digits.
+TEST(SearchDeck, SourceCornersAreVectors) {
+    BenchOptions options = standin_options();
+    std::string text = search_deck(standin_race(), standin_corner(), standin_grid(), options).text;
+    std::istringstream in(text);
+    std::string line;
+    int alters = 0;
+    while (std::getline(in, line)) {
+        if (line.find("alter @v") == std::string::npos) continue;
+        ++alters;
+        for (const char* name : {"$&clock_start", "$&clock_end", "$&lead_start", "$&lead_end", "$&return_start",
+                                 "$&return_end"})
+            EXPECT_EQ(line.find(name), std::string::npos) << line;
+    }
+    EXPECT_EQ(alters, 5);
+    for (const char* line : {"alter @vclock[pwl] = clock_corners", "alter @vlead[pwl] = lead_corners",
+                             "alter @vreturn[pwl] = return_corners"})
+        EXPECT_NE(text.find(line), std::string::npos) << line;
+}
+
 // reading results
 
 namespace {
@@ -577,6 +747,107 @@ TEST(ReadSearch, SubsetReadsOnlyItsPoints) {
     EXPECT_EQ(results.size(), 4u);
     EXPECT_FALSE(results[0].ok);
     EXPECT_TRUE(results[2].ok);
+}
+
+namespace {
+
+// point 0,0 complete, point 0,1 stopped by an aborted trial in its setup_end search
+Grid two_points() {
+    Grid grid;
+    grid.clock_slews = {0.01};
+    grid.data_slews = {0.01, 0.5};
+    return grid;
+}
+
+const std::string aborted_point =
+    " Reference value :  1.99982e-09doAnalyses: TRAN:  Timestep too small; time = 2.02982e-09, timestep = 0: "
+    "trouble with node \"vclock#branch\"\n"
+    "tran simulation(s) aborted\n"
+    "abort@0_1 = 2.02982E-09\n"
+    "trials@0_1 = 17\n"
+    "status@0_1 = 23\n";
+
+spice::RunOutcome marked_outcome(const std::string& text) {
+    spice::RunOutcome outcome;
+    outcome.error = spice::parse_output(text, text, outcome.results, "abort@", outcome.aborts);
+    outcome.ok = outcome.error.empty();
+    return outcome;
+}
+
+}  // namespace
+
+TEST(ReadSearch, AbortedPointFailsWithItsTimeAndReasonAndTheOtherStands) {
+    auto outcome = marked_outcome(std::string(complete_point) + aborted_point);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    auto results = read_search(outcome, two_points(), {}, 1);
+    ASSERT_EQ(results.size(), 2u);
+    EXPECT_TRUE(results[0].ok) << results[0].problem;
+    EXPECT_DOUBLE_EQ(results[0].setup_end, 7.1e-11);
+    EXPECT_FALSE(results[1].ok);
+    EXPECT_EQ(results[1].status, 23);
+    EXPECT_EQ(results[1].problem,
+              "status 23: setup_end: the simulation stopped before its end at 2.02982e-09 s (Timestep too small; "
+              "time = 2.02982e-09, timestep = 0: trouble with node \"vclock#branch\")");
+    EXPECT_THROW(require_all(results, "two"), std::runtime_error);
+    EXPECT_THROW(race_tables(results, two_points(), Library::conventional), std::runtime_error);
+}
+
+TEST(ReadSearch, AbortThatNoPointAccountsForFailsTheRun) {
+    // the log's abort with the point's line taken away
+    std::string text = std::string(complete_point) + without(aborted_point, "abort@");
+    auto outcome = marked_outcome(text);
+    EXPECT_FALSE(outcome.ok);
+    EXPECT_THROW(read_search(outcome, two_points(), {}, 1), std::runtime_error);
+}
+
+TEST(ReadSearch, GarbledAbortLinesFailThePoint) {
+    // a stop status without its line
+    spice::RunOutcome outcome = outcome_of(std::string(complete_point) + "trials@0_1 = 17\nstatus@0_1 = 23\n");
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    auto results = read_search(outcome, two_points(), {}, 1);
+    EXPECT_TRUE(results[0].ok);
+    EXPECT_FALSE(results[1].ok);
+    EXPECT_NE(results[1].problem.find("abort@0_1 missing"), std::string::npos) << results[1].problem;
+
+    // an abort line beside a status that is not a stop, with all values printed
+    std::string moved = complete_point;
+    size_t at;
+    while ((at = moved.find("@0_0")) != std::string::npos) moved.replace(at, 4, "@0_1");
+    std::string text = std::string(complete_point) + " doAnalyses: TRAN:  Timestep too small; time = 1e-9\n" +
+                       "tran simulation(s) aborted\nabort@0_1 = 1E-09\n" + moved;
+    outcome = marked_outcome(text);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    results = read_search(outcome, two_points(), {}, 1);
+    EXPECT_TRUE(results[0].ok);
+    EXPECT_FALSE(results[1].ok);
+    EXPECT_NE(results[1].problem.find("beside status 0"), std::string::npos) << results[1].problem;
+
+    // a stop line with no abort in the log fails the run
+    outcome = marked_outcome(std::string(complete_point) + "abort@0_1 = 1E-09\ntrials@0_1 = 17\nstatus@0_1 = 23\n");
+    EXPECT_FALSE(outcome.ok);
+
+    // an abort time that is not a number fails the run
+    text = std::string(complete_point) + aborted_point;
+    text.replace(text.find("2.02982E-09\n"), 12, "2.02982E-09s\n");
+    outcome = marked_outcome(text);
+    EXPECT_FALSE(outcome.ok);
+}
+
+TEST(ReadReplay, AbortedTrialFailsWithItsTimeAndReason) {
+    std::string text = "trials@0_0 = 1\ntref@0_0 = 3.15E-10\n"
+                       " doAnalyses: TRAN:  Timestep too small; time = 1.1e-09, timestep = 0\n"
+                       "tran simulation(s) aborted\nabort@0_0 = 1.1E-09\ntrials@0_0 = 2\nstatus@0_0 = 73\n";
+    auto result = read_replay(marked_outcome(text));
+    EXPECT_FALSE(result.ok);
+    EXPECT_NE(result.problem.find("status 73: replay: the simulation stopped before its end at 1.1e-09 s (Timestep"),
+              std::string::npos)
+        << result.problem;
+    // an abort line beside status 0
+    text = "tran simulation(s) aborted\nabort@0_0 = 1.1E-09\ntrials@0_0 = 2\ntref@0_0 = 3.15E-10\n"
+           "tcq@0_0 = 3.2E-10\npushout@0_0 = 0.016\nstatus@0_0 = 0\n";
+    result = read_replay(marked_outcome(text));
+    EXPECT_FALSE(result.ok);
+    EXPECT_NE(result.problem.find("beside status 0"), std::string::npos) << result.problem;
 }
 
 // Liberty tables
