@@ -46,6 +46,24 @@ ends first, and widens by doubling, at most eight times, until one end passes an
 then halves to 0.25 ps. A bracket that can't be made fails the point, which is reported by name
 and never given a value.
 
+A trial that ngspice stops before its end (``Timestep too small``, for example) fails its own point
+in the same way. The deck sees it in ngspice's ``sim_status``, or in a last time point more than
+0.1 ps short of the window's end, and then judges nothing from the partial vectors. It prints the
+time reached as ``abort@ROW_COL`` and ends that point's search with status 3 in the search's place
+(23 for ``setup_end``), and the other points of the deck run on. The runner lets an aborted
+analysis through only when such a line follows it, and keeps ngspice's reason for the report, for
+example ``status 53: contour with hold fixed: the simulation stopped before its end at 2.02982e-09 s
+(Timestep too small; ...)``. An abort that no point accounts for, or any other error in the log,
+still fails the whole deck.
+
+The sources' PWL corners are given to ``alter`` as vectors, at full precision. Written as text
+through ``$&`` they are rounded to 6 digits, so every corner and the window's end lay on one
+decimal grid (10 fs above 1 ns). After the last corner ngspice steps at ``tmax`` (5 ps, 500 grid
+units), so in about one trial in 500 its steps met the end time exactly in decimal, short of it by
+the rounding of the sum. When that shortfall lies between ngspice's end test (100 ulps, about 4e-23 s
+at 2 ns) and its smallest step (1e-11 of ``tmax``, 5e-23 s), the next step is 0 and the trial stops.
+The corners move by at most half a unit of the sixth digit, 5 fs below 10 ns.
+
 Liberty tables
 --------------
 
