@@ -57,12 +57,15 @@ example ``status 53: contour with hold fixed: the simulation stopped before its 
 still fails the whole deck.
 
 The sources' PWL corners are given to ``alter`` as vectors, at full precision. Written as text
-through ``$&`` they are rounded to 6 digits, so every corner and the window's end lay on one
-decimal grid (10 fs above 1 ns). After the last corner ngspice steps at ``tmax`` (5 ps, 500 grid
-units), so in about one trial in 500 its steps met the end time exactly in decimal, short of it by
-the rounding of the sum. When that shortfall lies between ngspice's end test (100 ulps, about 4e-23 s
-at 2 ns) and its smallest step (1e-11 of ``tmax``, 5e-23 s), the next step is 0 and the trial stops.
-The corners move by at most half a unit of the sixth digit, 5 fs below 10 ns.
+through ``$&`` they were rounded to 6 digits, so every corner and the window's end lay on one
+decimal grid (10 fs above 1 ns), and after the last corner ngspice steps at ``tmax`` (5 ps, 500
+grid units). A run of such steps could then meet the end time exactly in decimal and fall short of
+it by the rounding of the sum. When that shortfall lies between ngspice's end test (100 ulps,
+about 4e-23 s at 2 ns) and its smallest step (1e-11 of ``tmax``, 5e-23 s), the next step is 0 and
+the trial stops. In the deck of the first review (dfxtp_4, D rising, tt, clock 0.0772, 0.6908 and
+1.2023 ns, data 0.113, 0.6003 and 1.4976 ns) this happened in 2 of 544 trials, and no trial of the
+same deck with full-precision corners ends on such a step. The corners move by at most half a
+unit of the sixth digit, 5 fs below 10 ns.
 
 Liberty tables
 --------------

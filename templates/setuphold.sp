@@ -91,7 +91,7 @@ let result_ok = vector(plan_count * cell_count) * 0
 
 * PWL corners of the sources (time, level pairs), given to alter as vectors so that the times
 * keep full precision. Through $& they would be rounded to 6 digits, and ngspice's 5 ps steps
-* after the last corner could then meet the end time on that grid, stop 1e-23 s short of it
+* after the last corner could then meet the end time on that grid, stop 5e-23 s short of it
 * and abort with a step of 0.
 let clock_corners = vector(6) * 0
 let lead_corners = vector(6) * 0
