@@ -616,6 +616,14 @@ TEST(SourceCorners, ReviewTrialStopsOnlyWithSixDigitCorners) {
     ASSERT_EQ(outcome.aborts.size(), 1u);
     EXPECT_NE(outcome.aborts[0].find("Timestep too small"), std::string::npos) << outcome.aborts[0];
 
+    // the reason comes back from the cache with the lines
+    options.use_cache = true;
+    spice::run_decks({text}, options);
+    auto cached = spice::run_decks({text}, options).at(0);
+    EXPECT_TRUE(cached.from_cache);
+    EXPECT_EQ(cached.aborts, outcome.aborts);
+    options.use_cache = false;
+
     auto vectors = deck(vector("clock", "6.63545573788500195e-10", "7.92212240712500238e-10", "1.8") +
                         vector("lead", "9.99999999999996547e-12", "1.01050000200099992e-09", "1.8") +
                         vector("return", "1.27723916297999737e-10", "1.12822391829899959e-09", "-1.8"));
