@@ -57,11 +57,67 @@ D-falling race fills setup ``fall_constraint`` and hold ``rise_constraint``. The
 with this filing (see the results document).
 
 The clock-to-output delay and transition tables use the kit's 7 by 7 template axes of each corner.
-Delay is timed from the clock's 50% point to Q's, and transition is Q's 20% to 80% time. Input pin
-capacitance is the charge drawn through a ramp over the swing, for a rising and a falling ramp.
+Delay is timed from the clock's 50% point to Q's, and transition is Q's 20% to 80% time.
 
 After writing, each library file is parsed again and compared with the tree that was written, and
 the file is only renamed into place when the two are equal.
+
+Pin capacitance
+---------------
+
+Each input's ``rise_capacitance`` and ``fall_capacitance`` is the load that a driver sees, and
+``capacitance`` is their mean, as the kit writes it. The pin is driven by a straight ramp of
+100 ps between the header's slew thresholds, with the other inputs in the side state of the
+delay benches and the storage at 0 (for CLK, D is low; for D, CLK is low). The capacitance of an
+edge is the charge that the ramp's source delivers from the start of the ramp until the pin
+crosses the input threshold (50%), divided by the voltage swung by then (half the supply). The
+falling ramp starts 2 ns after the rising one, and the charge still flowing in the last tenth of
+each 2 ns window must be below 0.1% of the window's charge, so that each edge starts settled.
+
+The charge over the whole swing is not what a driver sees. dfxtp_4's CLK draws 2.04 fF that way
+at tt, but its internal clock inverters switch after the pin has passed its midpoint, and the
+charge they pull through the gate overlap arrives too late to slow the driver's edge at 50%. We
+measured what a kit driver sees with a kit ``clkbuf_2`` driving eight copies of the pin (input
+slew 0.1 ns), and searched for the ideal capacitor that gives the same 50% delay of the driver
+(delay-equivalent) and the one that gives the same 20% to 80% slew (slew-equivalent). Two
+definitions were measured beside them under the driver's own edge: the charge drawn up to the
+pin's midpoint over half the swing (to 50%), and the charge drawn between the slew thresholds
+over that share of the swing (20% to 80%). The last columns give the charge to 50% under the
+100 ps ramp of the characterisation deck, and the kit's value. Values are per pin in fF.
+
+====== === ==== ============ =========== ====== ========== =========== =====
+corner pin edge delay-equiv. slew-equiv. to 50% 20% to 80% 100 ps ramp kit
+====== === ==== ============ =========== ====== ========== =========== =====
+ff     CLK rise 1.766        2.131       1.757  2.075      1.773       1.942
+ff     CLK fall 1.571        1.733       1.564  1.690      1.576       1.799
+ff     D   rise 1.556        1.819       1.545  1.793      1.558       1.674
+ff     D   fall 1.461        1.532       1.456  1.511      1.465       1.599
+tt     CLK rise 1.692        1.914       1.688  1.874      1.697       1.848
+tt     CLK fall 1.537        1.669       1.533  1.642      1.541       1.701
+tt     D   rise 1.475        1.774       1.469  1.724      1.479       1.597
+tt     D   fall 1.428        1.479       1.425  1.468      1.431       1.509
+ss     CLK rise 1.634        1.752       1.632  1.727      1.631       1.722
+ss     CLK fall 1.508        1.606       1.505  1.588      1.506       1.671
+ss     D   rise 1.411        1.628       1.408  1.581      1.409       1.465
+ss     D   fall 1.394        1.417       1.392  1.412      1.393       1.410
+====== === ==== ============ =========== ====== ========== =========== =====
+
+The corners are ff_n40C_1v95, tt_025C_1v80 and ss_100C_1v60. The charge to 50% lies 0.1% to
+0.7% below the delay-equivalent load at every corner, pin and edge. The charge between the slew
+thresholds lies inside the band too, but anywhere from 1.3% (ss, D falling) to 17.5% (ff, CLK
+rising) above the delay-equivalent load. Delay is what STA sums along a path, so we write the
+charge to 50%, the definition that leans to the delay-equivalent load.
+
+The characterisation deck drives the pin with a ramp that stands for the driver's edge, so that
+it needs no netlist other than the cell's own. The 100 ps ramp gives a charge within 0.4% of the
+delay-equivalent load at every corner, pin and edge, against 0.7% under the driver's own edge.
+The charge changes by about 2% between ramps of 60 ps and 150 ps (CLK at tt: 1.677 and 1.715 fF
+rising), and the clkbuf_2 with eight pins gave edges of 40 ps to 119 ps over the three corners,
+so one ramp serves them all.
+
+The written values are checked at every corner by the written-capacitance test, which repeats the
+clkbuf_2 bench for every input of every written cell and requires each written value to lie
+between the delay-equivalent and the slew-equivalent load, or within 5% of the nearer one.
 
 Results, cache and re-runs
 --------------------------

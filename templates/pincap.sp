@@ -21,23 +21,27 @@ xdut {connections} {cell}
 set num_threads=1
 tran {tmax} {stop} 0 {tmax}
 
-* charge drawn from the pin's source over each ramp and its settling
-meas tran charge_rise integ i(vpin) from={rise_start} to={fall_start}
-meas tran charge_fall integ i(vpin) from={fall_start} to={stop}
+* Charge drawn from the ramp's start up to the pin's input threshold. The charge that
+* internal nodes draw after that point (Miller charge of the clock inverters) does not
+* slow the driver's edge at the threshold, so it is left out.
+meas tran charge_rise integ i(vpin) from={rise_start} to={rise_mid}
+meas tran charge_fall integ i(vpin) from={fall_start} to={fall_mid}
 
-* charge still flowing in the last {tail_percent}% of each window means it was too short
+* each edge must have settled before the next one, so the whole window is checked
+meas tran window_rise integ i(vpin) from={rise_start} to={fall_start}
+meas tran window_fall integ i(vpin) from={fall_start} to={stop}
 meas tran tail_rise integ i(vpin) from={rise_tail} to={fall_start}
 meas tran tail_fall integ i(vpin) from={fall_tail} to={stop}
 
 * the source delivers charge on the rising ramp (negative branch current) and takes it back on the falling one
-if charge_rise >= 0 or charge_fall <= 0
+if charge_rise >= 0 or charge_fall <= 0 or window_rise >= 0 or window_fall <= 0
   echo status = 2
 else
-  if abs(tail_rise) > {tail_limit} * abs(charge_rise) or abs(tail_fall) > {tail_limit} * abs(charge_fall)
+  if abs(tail_rise) > {tail_limit} * abs(window_rise) or abs(tail_fall) > {tail_limit} * abs(window_fall)
     echo status = 1
   else
-    let c_rise = abs(charge_rise) / {vdd}
-    let c_fall = abs(charge_fall) / {vdd}
+    let c_rise = abs(charge_rise) / {rise_swing}
+    let c_fall = abs(charge_fall) / {fall_swing}
     let c_mean = (c_rise + c_fall) / 2
     echo status = 0
     echo rise_capacitance = $&c_rise

@@ -1,4 +1,4 @@
-* timed path: a port ramp through sky130_fd_sc_hd__clkbuf_2 into the CLK pins of eight dfxtp_4
+* timed path: a rising and a falling port ramp through sky130_fd_sc_hd__clkbuf_2 into the CLK pins of eight dfxtp_4
 .lib "{models}" {section}
 .include "{buffer_netlist}"
 .include "{flop_netlist}"
@@ -8,8 +8,8 @@
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
 
-* port ramp and data levels
-vclk clk_in 0 pwl(0 0 {start} 0 {ramp_end} {vdd})
+* port ramps, the falling one after Q has settled, and data levels
+vclk clk_in 0 pwl(0 0 {start} 0 {ramp_end} {vdd} {fall_start} {vdd} {fall_end} 0)
 vhigh d_high 0 {vdd}
 vlow d_low 0 0
 
@@ -41,18 +41,21 @@ cload_fall q_fall 0 {load}
 set num_threads=1
 tran {step} {stop} 0 {step}
 
-* Q levels before the edge and at the end
+* Q levels before the rising edge and before the falling one
 meas tran rise_before find v(q_rise) at={start}
 meas tran fall_before find v(q_fall) at={start}
-let rise_after = v(q_rise)[length(v(q_rise)) - 1]
-let fall_after = v(q_fall)[length(v(q_fall)) - 1]
+meas tran rise_after find v(q_rise) at={fall_start}
+meas tran fall_after find v(q_fall) at={fall_start}
 
 * measurements are named apart from the echoed results
 meas tran measured_port_to_clk trig v(clk_in) val={mid} rise=1 targ v(clk_buf) val={mid} rise=1
+meas tran measured_port_to_clk_fall trig v(clk_in) val={mid} fall=1 targ v(clk_buf) val={mid} fall=1
 meas tran measured_clk_slew trig v(clk_buf) val={slew_low} rise=1 targ v(clk_buf) val={slew_high} rise=1
 let port_to_clk = measured_port_to_clk * 1e9
+let port_to_clk_fall = measured_port_to_clk_fall * 1e9
 let clk_slew = measured_clk_slew * 1e9
 echo port_to_clk = $&port_to_clk
+echo port_to_clk_fall = $&port_to_clk_fall
 echo clk_slew = $&clk_slew
 
 if rise_before < {slew_low} and rise_after > {slew_high}

@@ -72,7 +72,7 @@ std::vector<Job> delay_jobs(const PartContext& context, const OnlySpec& only) {
         if (only.active && (only.pin != pin || only.has_point)) continue;
         Job job;
         PincapState state = pincap_state(context.cell, ports, pin);
-        job.deck = pincap_deck(pincap_template, context.cell, bench, pin, state);
+        job.deck = pincap_deck(pincap_template, context.cell, bench, pin, state, thresholds);
         job.deck.label = cell + "/" + corner + "/" + pin + "/capacitance";
         job.weight = 1;
         std::string path = result_path(build, cell, corner, pincap_part(pin));
@@ -82,7 +82,8 @@ std::vector<Job> delay_jobs(const PartContext& context, const OnlySpec& only) {
             save_values(path, {{"capacitance", c.capacitance}, {"rise_capacitance", c.rise_capacitance},
                                {"fall_capacitance", c.fall_capacitance}});
             char text[120];
-            std::snprintf(text, sizeof text, "capacitance %.4f fF", c.capacitance * 1e3);
+            std::snprintf(text, sizeof text, "rise %.4f fF, fall %.4f fF", c.rise_capacitance * 1e3,
+                          c.fall_capacitance * 1e3);
             return std::string(text);
         };
         jobs.push_back(job);

@@ -115,3 +115,17 @@ TEST(Library, AreaFromTheLef) {
     EXPECT_THROW(lef_area(lef, "sky130_fd_sc_hd__nokit_1"), std::runtime_error);
     EXPECT_THROW(lef_area("/nonexistent.lef", "sky130_fd_sc_hd__dfxtp_4"), std::runtime_error);
 }
+
+// unequal rise and fall capacitances, each under its own attribute
+TEST(Library, RiseAndFallCapacitanceUnderTheirOwnNames) {
+    CellModel cell = flop();
+    cell.pins[0].rise_capacitance = 0.0019;
+    cell.pins[0].fall_capacitance = 0.0015;
+    cell.pins[0].capacitance = 0.0017;
+    liberty::Group library = build_library(kit(), "ot_setuphold__tt", {cell});
+    const liberty::Node* clk = library.find_group("cell", "sky130_fd_sc_hd__dfxtp_4")->find_group("pin", "CLK");
+    ASSERT_NE(clk, nullptr);
+    EXPECT_DOUBLE_EQ(liberty::to_number(clk->simple_value("rise_capacitance")->text), 0.0019);
+    EXPECT_DOUBLE_EQ(liberty::to_number(clk->simple_value("fall_capacitance")->text), 0.0015);
+    EXPECT_DOUBLE_EQ(liberty::to_number(clk->simple_value("capacitance")->text), 0.0017);
+}

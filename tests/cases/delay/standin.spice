@@ -20,3 +20,21 @@ rq Q VGND 1meg
 rstore store VGND 1k
 rstore_n store_n VGND 1k
 .ends
+
+* unequal edges stand-in: D is a reverse-biased junction of 2 fF at zero bias (vj 0.7 V,
+* m 0.5), whose capacitance falls as D rises, so the charge up to the midpoint is larger
+* on the rising edge than on the falling one
+.subckt standin_junction CLK D VGND VNB VPB VPWR Q
+djunction VGND D junction
+cclock CLK VGND 1f
+rq Q VGND 1meg
+rstore store VGND 1k
+rstore_n store_n VGND 1k
+.ends
+.model junction d (is=1e-18 cjo=2f vj=0.7 m=0.5 tnom=25)
+
+* driver stand-in: an ideal copy of its input behind 2 kohm
+.subckt standin_driver A VGND VNB VPB VPWR X
+edrive drive VGND A VGND 1
+rdrive drive X 2k
+.ends
