@@ -53,14 +53,17 @@ proc print_value {name value} {
   puts [format "%s = %.6f" $name $value]
 }
 
-# delays from the port's rising edge
+# delays from the port's rising edge, and the clock pin's from its falling one
 set port [pin_value clock_buffer/A arrival_max_rise]
+set port_fall [pin_value clock_buffer/A arrival_max_fall]
+set rise_clk_fall [pin_value rise_flop/CLK arrival_max_fall]
 set rise_clk [pin_value rise_flop/CLK arrival_max_rise]
 set fall_clk [pin_value fall_flop/CLK arrival_max_rise]
 set rise_q [pin_value rise_flop/Q arrival_max_rise]
 set fall_q [pin_value fall_flop/Q arrival_max_fall]
 
 print_value port_to_clk [expr {$rise_clk - $port}]
+print_value port_to_clk_fall [expr {$rise_clk_fall - $port_fall}]
 print_value clk_slew [pin_value rise_flop/CLK slew_max_rise]
 print_value clk_to_q_rise [expr {$rise_q - $rise_clk}]
 print_value clk_to_q_fall [expr {$fall_q - $fall_clk}]
