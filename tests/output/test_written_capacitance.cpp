@@ -62,7 +62,7 @@ TEST(WrittenCapacitance, WithinDriverEquivalentsAtEveryCorner) {
     std::string search_template = read_text_file(source + "/templates/pincap_equivalent.sp");
     std::vector<PinCase> cases;
     for (const auto& corner : config.corners) {
-        std::string lib = source + "/" + library_path(config, corner.name);
+        std::string lib = (fs::path(source) / library_path(config, corner.name)).string();
         ASSERT_TRUE(fs::exists(lib)) << lib << " is missing: characterize first";
         liberty::Group library = liberty::parse_file(lib);
         liberty::Header header = liberty::read_header(library);
@@ -72,7 +72,7 @@ TEST(WrittenCapacitance, WithinDriverEquivalentsAtEveryCorner) {
         int pins = 0;
         for (const auto* cell_group : library.groups("cell")) {
             const CellConfig& cell = config.cell(cell_group->name());
-            std::string netlist = source + "/" + netlist_path(config, cell.name);
+            std::string netlist = (fs::path(source) / netlist_path(config, cell.name)).string();
             CellBench bench{config.models, netlist, corner};
             CellPorts ports = cell_ports(cell, netlist);
             const liberty::Node* kit_cell = kit.find_group("cell", cell.name);
@@ -119,8 +119,8 @@ TEST(WrittenCapacitance, WithinDriverEquivalentsAtEveryCorner) {
     }
     std::vector<spice::RunOutcome> search_outcomes = spice::run_decks(searches, options);
 
-    std::printf("%-28s %-4s %-13s %-4s %9s %9s %9s %9s %8s  %s\n", "cell", "pin", "corner", "edge", "written",
-                "delay_eq", "slew_eq", "kit", "outside", "result");
+    std::printf("%-28s %-4s %-13s %-4s %10s %10s %10s %10s %8s  %s\n", "cell", "pin", "corner", "edge",
+                "written_fF", "delay_eq", "slew_eq", "kit", "outside", "result");
     for (size_t k = 0; k < cases.size(); ++k) {
         const PinCase& c = cases[k];
         LoadEquivalents e = parse_pincap_equivalent(search_outcomes.at(k), searches[k].label, settings.copies);
@@ -131,9 +131,9 @@ TEST(WrittenCapacitance, WithinDriverEquivalentsAtEveryCorner) {
         for (const Edge& edge : {Edge{"rise", c.rise, e.delay_rise, e.slew_rise, c.kit_rise},
                                  Edge{"fall", c.fall, e.delay_fall, e.slew_fall, c.kit_fall}}) {
             LoadBound bound = check_load(edge.written, edge.delay, edge.slew);
-            std::printf("%-28s %-4s %-13s %-4s %9.6f %9.6f %9.6f %9.6f %7.2f%%  %s\n", c.cell.c_str(), c.pin.c_str(),
-                        c.corner.c_str(), edge.name, edge.written, edge.delay, edge.slew, edge.kit,
-                        100 * bound.outside, bound.within ? "pass" : "FAIL");
+            std::printf("%-28s %-4s %-13s %-4s %10.4f %10.4f %10.4f %10.4f %7.2f%%  %s\n", c.cell.c_str(),
+                        c.pin.c_str(), c.corner.c_str(), edge.name, 1e3 * edge.written, 1e3 * edge.delay,
+                        1e3 * edge.slew, 1e3 * edge.kit, 100 * bound.outside, bound.within ? "pass" : "FAIL");
             EXPECT_TRUE(bound.within) << c.cell << "/" << c.pin << " at " << c.corner << ": written " << edge.name
                                       << "_capacitance " << edge.written << " pF lies " << 100 * bound.outside
                                       << "% outside [" << bound.low << ", " << bound.high << "] pF";
