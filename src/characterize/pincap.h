@@ -58,7 +58,7 @@ struct LoadSettings {
     double start = 100e-12;        // s, where the rising input begins
     double gap = 1e-9;             // s from the rising input's start to the falling one's
     double tail = 1e-9;            // s after the falling input's start
-    double tmax = 1e-12;           // s
+    double tmax = 2e-12;           // s
     double first_low = 0.25e-15;   // F a copy, the search's lower end
     double first_high = 4e-15;     // F a copy, the first upper end
     int max_doublings = 6;
