@@ -5,8 +5,12 @@ This is the project's table of the design review of the plan. Each row names the
 severity, the fix that the design took, and the test or run that covers it here. A row whose part
 is not built yet says so, and its part stands on ``signoff/pending``.
 
-The first table holds the thirteen rows of the first review. The second holds the cases of the
-second review, which were found by reading the plan; each is marked with what was done.
+The first table holds the thirteen rows of the first review and the second the five rows of its
+second round (the plan after the first cell). The third holds the cases of a second review of the
+plan, which were found by reading it, and the fourth the findings of the review of the first
+cell (a clean-clone CI run, a probe of every gate with small faults, a run of the method at
+random off-grid slews, the kit's other Liberty files read with our reader, and a simulation study
+of the CLK pin's load). Each is marked with what was done.
 
 First review
 ------------
@@ -112,8 +116,63 @@ First review
        slews and 25% for constraints.
      - ``verify kit`` at ff and ss in CI, signoff ``reference`` at tt.
 
-Second review
--------------
+Second round: the plan after the first cell
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - 14
+     - ``verify kit`` failing on every kit table without a counterpart would fail on the kit's
+       ``min_pulse_width`` tables, which this release does not write.
+     - high
+     - The missing-table rule covers the timing types that this release writes; the kit's
+       ``min_pulse_width``, ``recovery`` and ``removal`` tables are printed as not compared and
+       stand on the pending list.
+     - Unit tests ``VerifyKit.MissingKitTableOfAWrittenTypeFails`` and
+       ``VerifyKit.MissingKitTableOfTheNextReleaseIsNamedAndPasses``, and ``verify kit`` in CI.
+   * - 15
+     - A conventional pair replayed jointly fails, a latch hold has no push-out, and
+       output-holds races have none either.
+     - high
+     - Each end is replayed with the other skew ample and judged by its search's bound quantity.
+     - ``verify replay`` in CI on dfxtp_4, whose four values a table are push-out bound. The
+       excursion-bound replay comes with dlxtn_1 (pending row
+       ``ot-setuphold:cell:sky130_fd_sc_hd__dlxtn_1``), and the knee pair's joint replay with
+       the jointly safe library (pending row ``ot-setuphold:use:jointly_safe_library``).
+   * - 16
+     - With two cells in the CI sample, failing ``characterize`` for any configured cell left out
+       would fail CI for the four cells it does not run.
+     - medium
+     - The rule covers the cells selected for the run.
+     - Unit tests ``LeftOut.SelectedFailedCellNotListedFails``,
+       ``LeftOut.SelectedFailedCellListedPassesWithItsLine`` and
+       ``LeftOut.UnselectedFailedCellDoesNotFail``.
+   * - 17
+     - At ff and ss the kit's clkbuf_2 tables carry the model mismatch, so a 5% bound on the
+       driver stage fails whatever our capacitance is.
+     - high
+     - The written capacitance is bounded at every corner by ideal capacitors in ngspice; the
+       timed path stays at tt, the path within 10% and each stage reported.
+     - ``WrittenCapacitance.WithinDriverEquivalentsAtEveryCorner`` (output test, every input of
+       every written cell at ff, tt and ss against a kit clkbuf_2 in ngspice) and
+       ``tests/output/timed_path.sh`` at tt (path gated at 10%, stages reported).
+   * - 18
+     - The budget did not close with contour bisections at five points and 8 by 8 axes.
+     - medium
+     - The refinement study starts from the kit's three points and runs on the CI cells first;
+       CI keeps 10 minutes of its hour free.
+     - CI step times (``.ci/run``, recorded in the results document). The refinement study is not
+       run yet (pending row ``ot-setuphold:grid:refinement_study``).
+
+Cases from a second review of the plan
+--------------------------------------
 
 The second review's cases were read against the plan and, where a part exists, checked with the
 shortest run that shows them.
@@ -142,8 +201,9 @@ shortest run that shows them.
      - No check would notice a wrong pin capacitance.
      - fixed
      - The timed-path test (``tests/output/timed_path.sh``) simulates a kit buffer driving our
-       CLK pins in ngspice and compares the path delay with OpenSTA's; the pin-capacitance
-       bench is compared with a second, small-signal simulation in a unit test.
+       CLK pins in ngspice and compares the path delay with OpenSTA's. The written capacitance is
+       checked against a kit driver in ngspice at every corner (row R16 of the review of the
+       first cell, which replaced the first, small-signal second simulation).
    * - 4
      - The sign-off configuration can't cover the cells that CI does not characterise.
      - not built yet
@@ -155,3 +215,152 @@ shortest run that shows them.
      - fixed
      - ctest is split by label: ``unit`` runs before characterisation and ``output`` after it,
        reading ``build/lib/`` and failing when a file is missing. ``scripts/test.sh`` runs both.
+
+Review of the first cell
+------------------------
+
+The first cell was reviewed with a clean-clone CI run, a probe of every gate with small faults on
+commit ``692572b``, a run of the method at random off-grid slews, a read of the machine's other
+Liberty files with our reader, and a simulation study of the CLK pin's load. Each finding was
+repaired with a test that fails before the repair and passes after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - #
+     - finding
+     - fix
+     - covering test
+   * - R1
+     - ``pending check`` counted rows of our own accuracy checks (``ot-setuphold:check:replay``,
+       ``...:check:kit``, ``...:check:written_capacitance``) and signoff's ``spec``, ``logic``,
+       ``rebuilt`` and ``record`` as no accuracy check.
+     - A row is an accuracy check by its check part (signoff's accuracy checks, ``check``,
+       ``verify``, ``accuracy``) or by an accuracy name anywhere in its key (offgrid, replay,
+       kit, median, unseen, timed path, capacitance).
+     - ``PendingAccuracy.RowFails/*`` (one case a name), ``Pending.CellsArcsUsesCornersAndFaultsPass``.
+   * - R2
+     - ``scripts/test.sh unit`` passed when ctest found no test.
+     - Every group runs through ``scripts/test_group.sh`` with ``--no-tests=error``.
+     - ctest ``test_group.empty`` (a group with a label that matches nothing must fail).
+   * - R3
+     - ``verify kit`` walked only our tables: a kit table with no counterpart was never reported,
+       and a scalar table of ours added no entries and no problem.
+     - The kit's timing groups of each compared cell are walked too. A missing table of a
+       written timing type fails; the kit's ``min_pulse_width``, ``recovery`` and ``removal``
+       tables are printed as not compared and must stand on the pending list; any other kit
+       timing type, and a table of ours with no entries or other dimensions, fail.
+     - ``VerifyKit.MissingKitTableOfAWrittenTypeFails``, ``.MissingDelayTableFails``,
+       ``.MissingKitTableOfTheNextReleaseIsNamedAndPasses``, ``.KitTableOfAnUnlistedTypeFails``,
+       ``.ScalarTableOfOursFails``, ``.TableMissingFromKitIsAProblem``,
+       ``.CommandFailsWithoutItsPendingList``.
+   * - R4
+     - ``verify kit`` read a one-dimensional table as ``values[i][j]`` over ``index_1`` and
+       crashed comparing one with itself.
+     - One-dimensional entries are read from the single row over ``index_1``.
+     - ``VerifyKit.OneDimensionalTableAgainstItself``, ``.OneDimensionalTableAgainstAnother``
+       (errors computed by hand off the grid), ``.OneDimensionalAgainstTwoDimensionalIsAProblem``.
+   * - R5
+     - ``verify kit`` gated medians only over all delays and slews and over all constraints.
+     - Medians are printed and gated per corner and arc class (delay, slew, each constraint
+       ``timing_type``), with the totals still gated; a class with no entries fails.
+     - ``VerifyKit.MedianAtEachBound`` (just past and just under 20% and 25%),
+       ``.FailingClassFailsInEitherOrder``, ``.OtherCornersArePrintedNotGated``,
+       ``.ClassWithNoEntriesFails``, ``.InterpolatesTheKitOffGridInItsLastIntervals``, and
+       ``verify kit`` in CI.
+   * - R6
+     - ``verify replay`` simulated (0.5, 0.5) ns, where a transposed table reads the same value.
+     - The replayed point is the one nearest the middle whose two slews differ (4,5, that is 0.5
+       and 0.75 ns, on the configured grids); a grid with no such point fails. The planted
+       push-out fault re-runs that point.
+     - ``Replay.*`` (configured grids, 8 by 8 with equal and unequal axes, 4 by 4, 3 by 3, 2 by
+       2, 1 by 2, and 1 by 1, which fails).
+   * - R7
+     - A swap of rise and fall pin capacitance passed every test.
+     - A stand-in pin (a reverse-biased junction) whose edges differ by 35%, and the output test
+       compares ``rise_capacitance`` and ``fall_capacitance`` each on its own.
+     - ``Pincap.UnequalEdgesLandInTheirOwnAttributes``,
+       ``Library.RiseAndFallCapacitanceUnderTheirOwnNames``, and the output test. A swap applied
+       to a scratch copy in the deck template, the library writer and the stored results each
+       failed one of these. A swap confined to D is not caught by the output test at tt and ss,
+       where D's two edges differ by 1 to 3%.
+   * - R8
+     - A name in ``verify.kit_corners`` that is not a configured corner was accepted and dropped
+       that corner out of the gate.
+     - Loading the configuration fails on it.
+     - ``Config.UnknownKitCornerFails``.
+   * - R9
+     - ``characterize`` exited 0 with a selected cell left out, as long as another cell was
+       written.
+     - It fails when a selected cell or corner is left out of a written library, unless the
+       configuration's pending list (``files.pending``) names it with its measured error or
+       reason; an unselected cell does not fail it. A corner that gets no library loses its
+       earlier file.
+     - ``LeftOut.*``, ``Config.PendingListIsTakenRelativeToTheFile``,
+       ``Config.MissingPendingListFails``.
+   * - R10
+     - In an off-grid run of dfxtp_4's D-rising race at tt (clock 0.0772, 0.6908 and 1.2023 ns;
+       data 0.113, 0.6003 and 1.4976 ns) two trials at (0.0772, 0.6003) ns stopped with
+       "Timestep too small" at their end time. The search judged their partial vectors and the
+       runner voided the whole deck. The source corners reached ``alter`` through ``$&`` at six
+       digits, so corners and end time shared a 10 fs grid, and 5 ps steps met the end time
+       113 ulps short, between ngspice's end test and its smallest step.
+     - The corners go to ``alter`` as vectors at full precision. A stopped trial (``sim_status``
+       set, or a last time point more than 0.1 ps short of its end) fails its own point with its
+       time and ngspice's reason; the runner lets an abort through only when the deck's
+       ``abort@`` line accounts for it, and any other error still fails the deck.
+     - ``OffgridAbort.ReviewGridRunsClean`` (simulation test, the whole 3 by 3 grid),
+       ``StandIn.AbortedTrialFailsOnlyItsPoint``,
+       ``SourceCorners.ReviewTrialStopsOnlyWithSixDigitCorners``,
+       ``AbortCheck.JustInsideAndJustPastTheSlack``, ``SearchDeck.SourceCornersAreVectors``,
+       ``ReadSearch.AbortedPointFailsWithItsTimeAndReasonAndTheOtherStands``,
+       ``ReadSearch.AbortThatNoPointAccountsForFailsTheRun``,
+       ``ReadSearch.GarbledAbortLinesFailThePoint``,
+       ``ReadReplay.AbortedTrialFailsWithItsTimeAndReason``, ``ParseOutput.AccountedAbortPassesWithItsReason``,
+       ``ParseOutput.AbortThatNoPointAccountsForFails``, ``ParseOutput.GarbledAbortLinesFail``.
+   * - R11
+     - The reader refused bus and bundle pins with bracketed names (every SRAM macro).
+     - A word token with ``[N]``, ``[N:M]`` and ``<N>`` subscripts, written back without quotes.
+     - ``LibertyConstructs.BusAndBundlePins``, ``.GarbledBusPinFails``,
+       ``LibertyKitRoundTrip.Sky130aOtherLibraries``.
+   * - R12
+     - The reader refused unquoted words that begin with a digit or hold a dot or a dash
+       (``0_1k``, ``1.0.0``, ``deep_sleep_lfclk_max_-40``).
+     - The same word token, kept as written.
+     - ``LibertyConstructs.UnquotedWords``, ``.GarbledUnquotedWordFails``.
+   * - R13
+     - The reader refused a ``;`` missing at the end of a line.
+     - Taken when the next token is on a later line, ``}`` or the end of the file; still refused
+       within one line.
+     - ``LibertyConstructs.MissingSemicolonAtTheEndOfALine``,
+       ``.MissingSemicolonWithinALineFails``.
+   * - R14
+     - A number outside the range of a double was read but could not be written back.
+     - Kept as text and written as written; a table that needs it as a number fails with a
+       reason.
+     - ``LibertyConstructs.NumbersOutsideTheRangeOfADouble``, ``.GarbledHugeNumberFails``.
+   * - R15
+     - The gzipped Liberty files of sky130_fd_sc_hdll could not be read, and no test read the
+       kit's other Liberty files.
+     - ``parse_file`` reads plain and gzip files through zlib. A round-trip test reads every
+       Liberty file of sky130A (``libs.ref/*/lib``) and sky130_fd_sc_hdll from ``$PDK_ROOT``;
+       a file we refuse must be refused by OpenSTA too.
+     - ``LibertyConstructs.GzipFileReadsAsItsPlainText``, ``.TruncatedGzipFileFails``,
+       ``LibertyKitRoundTrip.Sky130FdScHd``, ``.Sky130aOtherLibraries``, ``.Sky130FdScHdll``.
+   * - R16
+     - Pins were written as the charge over the whole swing (CLK 2.04 fF at tt), which includes
+       Miller charge that arrives after the pin's 50% point, so every pin came out 6 to 17% above
+       the kit. The small-signal second simulation integrated the same C(V) and agreed with it
+       (-0.06%).
+     - Each edge is the charge drawn up to the input threshold under a 100 ps ramp, over that
+       share of the swing, and ``capacitance`` is the mean of the two. The second simulation is
+       a kit clkbuf_2 driving eight copies of the pin at every corner; the written value must
+       lie between the ideal capacitors that give the same 50% delay and the same slew, or
+       within 5% of the nearer. The timed path is gated on the whole path at 10% and reports
+       each stage.
+     - ``WrittenCapacitance.WithinDriverEquivalentsAtEveryCorner`` (8 of 12 edges failed on the
+       previous library, all 12 pass), ``PincapLoad.IdealPinGivesItsOwnValue``,
+       ``PincapLoad.BoundBetweenOrWithinFivePercent``, ``PincapLoad.NoBracketFails``,
+       ``PincapLoad.ParseErrorsFail``, ``Pincap.StandInCapacitorUpToTheMidpoint``,
+       ``timed_path.cases`` and ``output.timed_path``.

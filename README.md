@@ -56,8 +56,8 @@ cache.
 | off-grid constraints | the whole search re-run at fixed slews one third into an interval (each axis alone, both, and the last interval of both) against bilinear interpolation of the written table, within min(5 ps, max(5%, 2 ps)) | `ot-setuphold verify offgrid` |
 | push-out replay | the written setup and hold at the table point nearest the middle whose clock and data slews differ (4,5, that is 0.5 and 0.75 ns, on the configured grids), simulated by a second deck; the measured push-out must equal the criterion within 1% of `t_ref` | `ot-setuphold verify replay` |
 | kit medians at ff and ss | median error against the kit's tables at our points, per corner and arc class (delay, slew, and each constraint `timing_type`), 20% for delays and slews, 25% for constraints; a kit table of a type we write with no counterpart in ours fails | `ot-setuphold verify kit` |
-| timed path | a kit clock buffer driving eight dfxtp_4 CLK pins, ngspice against OpenSTA with our library, port to Q within max(5%, 2 ps) | `tests/output/timed_path.sh` |
-| written capacitance | each written input capacitance at tt against a small-signal simulation, within 2% | `tests/output/test_written_capacitance.cpp` |
+| timed path | at tt, a kit clock buffer driving eight dfxtp_4 CLK pins, ngspice against OpenSTA with our library: port to Q within 10%, and each stage's error (port to CLK pin, CLK to Q, rise and fall) reported | `tests/output/timed_path.sh` |
+| written capacitance | at every corner, a kit clkbuf_2 drives eight copies of each input in ngspice; each written `rise_capacitance` and `fall_capacitance` must lie between the ideal capacitors that give the same 50% delay and the same slew, or within 5% of the nearer | `tests/output/test_written_capacitance.cpp` |
 | mapping | Yosys maps a small design's registers onto our dfxtp_4 with each written library, and proves the result equal | `tests/output/yosys_mapping.sh` |
 | max_transition | OpenSTA meets an input slew just under the written `max_transition` and flags one just over it | `tests/output/max_transition.sh` |
 | read back | every written library is parsed again and must equal the tree that was written | `ot-setuphold characterize` |
