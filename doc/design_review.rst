@@ -260,7 +260,7 @@ repaired with a test that fails before the repair and passes after it.
        crashed comparing one with itself.
      - One-dimensional entries are read from the single row over ``index_1``.
      - ``VerifyKit.OneDimensionalTableAgainstItself``, ``.OneDimensionalTableAgainstAnother``
-       (errors computed by hand off the grid), ``.OneDimensionalAgainstTwoDimensionalIsAProblem``.
+       (errors worked out in closed form off the grid), ``.OneDimensionalAgainstTwoDimensionalIsAProblem``.
    * - R5
      - ``verify kit`` gated medians only over all delays and slews and over all constraints.
      - Medians are printed and gated per corner and arc class (delay, slew, each constraint

@@ -123,7 +123,11 @@ ss     D   rise 1.411        1.628       1.408  1.581      1.409       1.465
 ss     D   fall 1.394        1.417       1.392  1.412      1.393       1.410
 ====== === ==== ============ =========== ====== ========== =========== =====
 
-The corners are ff_n40C_1v95, tt_025C_1v80 and ss_100C_1v60. The charge to 50% lies 0.1% to
+The corners are ff_n40C_1v95, tt_025C_1v80 and ss_100C_1v60. The delay-equivalent and
+slew-equivalent loads and the 100 ps ramp's values are the figures that the written-capacitance
+test prints (``build/cmake/output_tests --gtest_filter='WrittenCapacitance.*'``, on the CI sample's
+libraries). The two charges under the driver's own edge come from study decks of the same driver
+bench, run while the definition was chosen; they are not a product command. The charge to 50% lies 0.1% to
 0.7% below the delay-equivalent load at every corner, pin and edge. The charge between the slew
 thresholds lies inside the band too, but anywhere from 1.3% (ss, D falling) to 17.5% (ff, CLK
 rising) above the delay-equivalent load. Delay is what STA sums along a path, so we write the
