@@ -12,19 +12,13 @@
 #include "liberty/header.h"
 #include "liberty/reader.h"
 #include "spice/runner.h"
+#include "sim_bench.h"
 
 namespace fs = std::filesystem;
 using namespace otsh;
+using otsh::sim::source;
 
 namespace {
-
-const std::string source = OTSH_SOURCE_DIR;
-
-// the extracted netlists of signoff extract; OTSH_NETLISTS names another folder
-std::string netlist_folder() {
-    const char* folder = std::getenv("OTSH_NETLISTS");
-    return folder ? folder : source + "/build/extracted";
-}
 
 spice::RunOutcome run(const std::string& name, const std::string& text) {
     spice::RunOptions options;
@@ -48,16 +42,11 @@ TEST(KneeHandCheck, KneePassesAndOnePicosecondShortFails) {
     Config config = load_config(source + "/config/sky130_fd_sc_hd.toml");
     const CellConfig& cell = config.cell("sky130_fd_sc_hd__dfxtp_4");
     const Corner& corner = config.corner("tt_025C_1v80");
-    std::string netlist = netlist_folder() + "/" + cell.name + ".spice";
+    BenchOptions options = sim::bench_options(config, cell, corner);
+    const std::string& netlist = options.netlist;
     ASSERT_TRUE(fs::exists(netlist)) << netlist << " is missing";
     Race race = races_of(cell).at(0);
 
-    BenchOptions options;
-    options.templates = source + "/templates";
-    options.models = config.models;
-    options.netlist = netlist;
-    options.thresholds = thresholds_of(liberty::read_header(liberty::parse_file(corner.kit_lib)));
-    options.criteria = config.criteria;
     options.criteria.contour_points = 0;
     Grid grid;
     grid.clock_slews = {0.01};

@@ -12,20 +12,11 @@
 #include "liberty/header.h"
 #include "liberty/reader.h"
 #include "spice/runner.h"
+#include "sim_bench.h"
 
 namespace fs = std::filesystem;
 using namespace otsh;
-
-namespace {
-
-const std::string source = OTSH_SOURCE_DIR;
-
-std::string netlist_folder() {
-    const char* folder = std::getenv("OTSH_NETLISTS");
-    return folder ? folder : source + "/build/extracted";
-}
-
-}  // namespace
+using otsh::sim::source;
 
 // dfxtp_4's D-rising race at tt over the off-grid slews of the first review. With the source
 // corners written to 6 digits, two trials of point 0,1 (clock 0.0772 ns, data 0.6003 ns) stopped
@@ -35,17 +26,12 @@ TEST(OffgridAbort, ReviewGridRunsClean) {
     Config config = load_config(source + "/config/sky130_fd_sc_hd.toml");
     const CellConfig& cell = config.cell("sky130_fd_sc_hd__dfxtp_4");
     const Corner& corner = config.corner("tt_025C_1v80");
-    std::string netlist = netlist_folder() + "/" + cell.name + ".spice";
+    BenchOptions options = sim::bench_options(config, cell, corner);
+    const std::string& netlist = options.netlist;
     ASSERT_TRUE(fs::exists(netlist)) << netlist << " is missing";
     Race race = races_of(cell).at(0);
     ASSERT_EQ(race.data_edge, Edge::rise);
 
-    BenchOptions options;
-    options.templates = source + "/templates";
-    options.models = config.models;
-    options.netlist = netlist;
-    options.thresholds = thresholds_of(liberty::read_header(liberty::parse_file(corner.kit_lib)));
-    options.criteria = config.criteria;
     Grid grid;
     grid.clock_slews = {0.0772, 0.6908, 1.2023};
     grid.data_slews = {0.113, 0.6003, 1.4976};

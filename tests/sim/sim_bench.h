@@ -1,0 +1,36 @@
+#pragma once
+// Shared set-up of the simulation tests: the extracted netlists and a search bench of one cell.
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <string>
+
+#include "characterize/race.h"
+#include "characterize/setuphold.h"
+#include "common/config.h"
+#include "liberty/header.h"
+#include "liberty/reader.h"
+
+namespace otsh::sim {
+
+inline const std::string source = OTSH_SOURCE_DIR;
+
+// the extracted netlists of signoff extract; OTSH_NETLISTS names another folder
+inline std::string netlist_folder() {
+    const char* folder = std::getenv("OTSH_NETLISTS");
+    return folder ? folder : source + "/build/extracted";
+}
+
+// search bench of a cell at a corner, with the configuration's criteria and the kit's thresholds
+inline BenchOptions bench_options(const Config& config, const CellConfig& cell, const Corner& corner) {
+    BenchOptions options;
+    options.templates = source + "/templates";
+    options.models = config.models;
+    options.netlist = netlist_folder() + "/" + cell.name + ".spice";
+    options.thresholds = thresholds_of(liberty::read_header(liberty::parse_file(corner.kit_lib)));
+    options.criteria = config.criteria;
+    return options;
+}
+
+}  // namespace otsh::sim
