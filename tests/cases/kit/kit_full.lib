@@ -1,4 +1,26 @@
 library ("kit_full") {
+    lu_table_template ("del_2_2") {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1("0.1, 0.3");
+        index_2("0.01, 0.03");
+    }
+    lu_table_template ("del_3_3") {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1("0.1, 0.3, 0.9");
+        index_2("0.01, 0.03, 0.09");
+    }
+    lu_table_template ("pulse_2") {
+        variable_1 : related_pin_transition;
+        index_1("0.1, 0.5");
+    }
+    lu_table_template ("vio_2_2") {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1("0.1, 0.3");
+        index_2("0.1, 0.3");
+    }
     cell ("c") {
         pin ("CLK") {
             timing () {
