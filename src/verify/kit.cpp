@@ -63,25 +63,83 @@ int dimensions(const liberty::Table2& table) {
     return table.index_2.empty() ? (table.index_1.empty() ? 0 : 1) : 2;
 }
 
-// |ours - kit| / |kit| at each entry of ours, the kit's table interpolated at our point
-std::vector<double> table_errors(const liberty::Table2& mine, const liberty::Table2& reference) {
-    if (dimensions(mine) == 0) throw std::runtime_error("a scalar table yields no entries to compare");
-    if (dimensions(mine) != dimensions(reference))
-        throw std::runtime_error("ours is " + std::to_string(dimensions(mine)) + "-D and the kit's " +
-                                 std::to_string(dimensions(reference)) + "-D");
+// a table with the variable of each axis, in the table's order
+struct NamedTable {
+    liberty::Table2 table;
+    std::vector<std::string> variables;
+};
 
+std::string joined(const std::vector<std::string>& names) {
+    std::string text;
+    for (const auto& name : names) text += (text.empty() ? "" : ", ") + name;
+    return "(" + text + ")";
+}
+
+// A table group read with its lu_table_template in its library, whose name is the group's name. The
+// table's own index_1 and index_2 override the template's, and the variables always come from the
+// template. Liberty's built-in `scalar` needs no template. `who` is "our" or "the kit's".
+NamedTable read_named(const liberty::Group& library, const liberty::Group& group, const std::string& who) {
+    const std::string& name = group.name();
+    const liberty::Group* lut = name == "scalar" ? nullptr : library.find_group("lu_table_template", name);
+    if (!lut && name != "scalar")
+        throw std::runtime_error(who + " template " + name + " is not in " + who + " library");
+
+    liberty::Group filled = group;
+    if (lut)
+        for (const char* index : {"index_1", "index_2"})
+            if (!filled.find_attribute(liberty::Kind::complex, index))
+                if (const liberty::Node* from = lut->find_attribute(liberty::Kind::complex, index))
+                    filled.children.insert(filled.children.begin(), *from);
+
+    NamedTable named{liberty::read_table(filled), {}};
+    int table_dimensions = dimensions(named.table);
+    for (int k = 1; k <= 3; ++k) {
+        std::string keyword = "variable_" + std::to_string(k);
+        const liberty::Value* variable = lut ? lut->simple_value(keyword) : nullptr;
+        if (k <= table_dimensions && !variable)
+            throw std::runtime_error(who + " template " + name + " names no " + keyword + " for its " +
+                                     std::to_string(table_dimensions) + "-D table");
+        if (k > table_dimensions && variable)
+            throw std::runtime_error(who + " template " + name + " names " + keyword + ", but its table is " +
+                                     std::to_string(table_dimensions) + "-D");
+        if (variable) named.variables.push_back(variable->text);
+    }
+    if (named.variables.size() == 2 && named.variables[0] == named.variables[1])
+        throw std::runtime_error(who + " template " + name + " names " + named.variables[0] + " twice");
+    return named;
+}
+
+// |ours - kit| / |kit| at each entry of ours, the kit's table interpolated at our point
+std::vector<double> table_errors(const NamedTable& mine, const NamedTable& reference) {
+    int mine_dimensions = dimensions(mine.table);
+    int reference_dimensions = dimensions(reference.table);
+    if (mine_dimensions == 0) throw std::runtime_error("a scalar table yields no entries to compare");
+    if (mine_dimensions != reference_dimensions)
+        throw std::runtime_error("ours is " + std::to_string(mine_dimensions) + "-D and the kit's " +
+                                 std::to_string(reference_dimensions) + "-D");
+    if (std::set<std::string>(mine.variables.begin(), mine.variables.end()) !=
+        std::set<std::string>(reference.variables.begin(), reference.variables.end()))
+        throw std::runtime_error("our variables " + joined(mine.variables) + " are not the kit's " +
+                                 joined(reference.variables));
+
+    // Our point is taken to the kit's axes by variable. A template of ours that declares the two
+    // variables in the other order from the kit's holds the same physical point transposed.
+    bool transposed = mine_dimensions == 2 && mine.variables[0] != reference.variables[0];
     std::vector<double> errors;
     auto add = [&](double value, double x1, double x2) {
-        double expected = liberty::bilinear(reference, x1, x2);
+        double expected = transposed ? liberty::bilinear(reference.table, x2, x1)
+                                     : liberty::bilinear(reference.table, x1, x2);
         if (expected == 0.0) throw std::runtime_error("kit value of zero at an entry");
         errors.push_back(std::fabs(value - expected) / std::fabs(expected));
     };
     // a 1-D table holds its entries in one row over index_1
-    if (mine.index_2.empty())
-        for (size_t i = 0; i < mine.index_1.size(); ++i) add(mine.values[0][i], mine.index_1[i], 0.0);
+    const liberty::Table2& table = mine.table;
+    if (table.index_2.empty())
+        for (size_t i = 0; i < table.index_1.size(); ++i) add(table.values[0][i], table.index_1[i], 0.0);
     else
-        for (size_t i = 0; i < mine.index_1.size(); ++i)
-            for (size_t j = 0; j < mine.index_2.size(); ++j) add(mine.values[i][j], mine.index_1[i], mine.index_2[j]);
+        for (size_t i = 0; i < table.index_1.size(); ++i)
+            for (size_t j = 0; j < table.index_2.size(); ++j)
+                add(table.values[i][j], table.index_1[i], table.index_2[j]);
     if (errors.empty()) throw std::runtime_error("the table yields no entries to compare");
     return errors;
 }
@@ -172,8 +230,8 @@ KitComparison compare_with_kit(const liberty::Group& ours, const liberty::Group&
                                              " such tables and not exactly one with this when");
                 match->matched = true;
 
-                std::vector<double> errors =
-                    table_errors(liberty::read_table(*site.table), liberty::read_table(*match->site.table));
+                std::vector<double> errors = table_errors(read_named(ours, *site.table, "our"),
+                                                          read_named(kit, *match->site.table, "the kit's"));
                 result.errors[arc].insert(result.errors[arc].end(), errors.begin(), errors.end());
                 result.by_table[name] = errors;
             } catch (const std::exception& e) {

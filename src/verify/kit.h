@@ -48,7 +48,10 @@ bool written_timing_type(const std::string& timing_type);
 std::string next_release_key(const std::string& timing_type);
 
 // Each entry of every table of ours in these cells against bilinear interpolation of the kit's table
-// at our point, and each kit table of these cells that has no counterpart in ours.
+// at our point, and each kit table of these cells that has no counterpart in ours. Each table's axes
+// are named by the variables of its lu_table_template, in ours and in the kit's, and our point is
+// taken to the kit's axes by variable. A template that is missing, names no variable for a dimension
+// of its table, or whose variables are not the same set as the other side's is a problem.
 KitComparison compare_with_kit(const liberty::Group& ours, const liberty::Group& kit,
                                const std::vector<std::string>& cells);
 

@@ -3,6 +3,7 @@
 #include <unistd.h>
 
 #include <algorithm>
+#include <cstdlib>
 #include <filesystem>
 #include <set>
 #include <sstream>
@@ -63,6 +64,28 @@ void set_timing_type(liberty::Group& library, const std::string& pin, const std:
             if (attribute.kind == liberty::Kind::simple && attribute.keyword == "timing_type" &&
                 attribute.values.front().text == from)
                 attribute.values.front().text = to;
+}
+
+// an lu_table_template of the library, and its variable_1 or variable_2 set or dropped
+liberty::Group& template_of(liberty::Group& library, const std::string& name) {
+    return *library.find_group("lu_table_template", name);
+}
+
+void set_variable(liberty::Group& library, const std::string& name, const std::string& keyword,
+                  const std::string& variable) {
+    liberty::Group& lut = template_of(library, name);
+    for (auto& attribute : lut.children)
+        if (attribute.kind == liberty::Kind::simple && attribute.keyword == keyword) {
+            attribute.values.front().text = variable;
+            return;
+        }
+    lut.children.insert(lut.children.begin(), liberty::make_simple(keyword, liberty::Value(variable, false)));
+}
+
+void drop_variable(liberty::Group& library, const std::string& name, const std::string& keyword) {
+    erase_children(template_of(library, name), [&](const liberty::Node& node) {
+        return node.kind == liberty::Kind::simple && node.keyword == keyword;
+    });
 }
 
 otsh::VerifyLimits limits() {
@@ -161,6 +184,129 @@ TEST(VerifyKit, OneDimensionalTableAgainstAnother) {
 TEST(VerifyKit, OneDimensionalAgainstTwoDimensionalIsAProblem) {
     auto comparison = compare(read("one_d.lib"), read("kit.lib"));
     ASSERT_TRUE(mentions(comparison.problems, "c/D/CLK/setup_rising/rise_constraint: ours is 1-D and the kit's 2-D"));
+}
+
+TEST(VerifyKit, TransposedTemplateWithTransposedValuesMatchesTheKit) {
+    // Every table of ours declares its two variables in the other order from the kit's and holds
+    // the kit's data transposed. Our cell_rise sits at the off-grid midpoints, loads (0.02, 0.06) by
+    // slews (0.2, 0.6).
+    auto comparison = compare(read("ours_swapped.lib"), read("kit_full.lib"));
+    EXPECT_TRUE(comparison.problems.empty());
+    ASSERT_EQ(comparison.by_table.size(), 6u);
+    for (const auto& [table, errors] : comparison.by_table) {
+        ASSERT_EQ(errors.size(), 4u) << table;
+        for (double error : errors) EXPECT_NEAR(error, 0.0, 1e-12) << table;
+    }
+}
+
+TEST(VerifyKit, TransposedTemplateWithValuesInTheKitsOrderMisses) {
+    // Our cell_rise declares total_output_net_capacitance first, over loads (0.02, 0.06) and
+    // slews (0.2, 0.6), but holds its values in the kit's order. The kit at the midpoints: (0.2, 0.02)
+    // 2.75, (0.2, 0.06) 4.75, (0.6, 0.02) 5.75 and (0.6, 0.06) 9.25, each from four unequal corners.
+    // Our entry at capacitance 0.02 and slew 0.6 holds 4.75 where the kit has 5.75, and at 0.06 and
+    // 0.2 it holds 5.75 where the kit has 4.75.
+    auto comparison = compare(read("ours_misordered.lib"), read("kit_full.lib"));
+    EXPECT_TRUE(comparison.problems.empty());
+    const auto& delay = comparison.by_table.at("c/Q/CLK/rising_edge/cell_rise");
+    ASSERT_EQ(delay.size(), 4u);
+    EXPECT_NEAR(delay[0], 0.0, 1e-12);
+    EXPECT_NEAR(delay[1], 1.0 / 5.75, 1e-12);
+    EXPECT_NEAR(delay[2], 1.0 / 4.75, 1e-12);
+    EXPECT_NEAR(delay[3], 0.0, 1e-12);
+}
+
+TEST(VerifyKit, TemplateIndexesServeATableWithoutItsOwn) {
+    liberty::Group ours = read("ours_full.lib");
+    erase_children(*timings_of(ours, "Q").front(), [](const liberty::Node& node) { return node.is_group("rise_transition"); });
+    liberty::Group transition = liberty::make_group("rise_transition", {liberty::Value("del_2_2", true)});
+    transition.children.push_back(liberty::make_complex("values", {liberty::Value("0.55, 1.0", true), liberty::Value("1.5, 2.5", true)}));
+    timings_of(ours, "Q").front()->children.push_back(transition);
+    auto comparison = compare(ours, read("kit_full.lib"));
+    EXPECT_TRUE(comparison.problems.empty());
+    // the template's indexes, the kit's own grid, where only 0.55 against 0.5 differs
+    const auto& slew = comparison.by_table.at("c/Q/CLK/rising_edge/rise_transition");
+    ASSERT_EQ(slew.size(), 4u);
+    EXPECT_NEAR(slew[0], 0.1, 1e-12);
+    for (size_t i = 1; i < 4; ++i) EXPECT_NEAR(slew[i], 0.0, 1e-12);
+}
+
+TEST(VerifyKit, MissingTemplateFails) {
+    liberty::Group ours = read("ours_full.lib");
+    erase_children(ours, [](const liberty::Node& node) { return node.is_group("lu_table_template") && node.name() == "vio_2_2"; });
+    auto comparison = compare(ours, read("kit_full.lib"));
+    ASSERT_EQ(comparison.problems.size(), 4u);
+    EXPECT_TRUE(mentions(comparison.problems, "c/D/CLK/hold_rising/fall_constraint: our template vio_2_2 is not in our library"));
+    EXPECT_EQ(failures_of(comparison, true), 4 + 3);  // and three constraint classes with no entries
+
+    liberty::Group kit = read("kit_full.lib");
+    erase_children(kit, [](const liberty::Node& node) { return node.is_group("lu_table_template") && node.name() == "del_3_3"; });
+    comparison = compare(read("ours_full.lib"), kit);
+    ASSERT_EQ(comparison.problems.size(), 1u);
+    EXPECT_TRUE(mentions(comparison.problems, "c/Q/CLK/rising_edge/cell_rise: the kit's template del_3_3 is not in the kit's library"));
+    EXPECT_EQ(failures_of(comparison, true), 1 + 1);  // and a delay class with no entries
+}
+
+TEST(VerifyKit, TemplateWithoutVariablesFails) {
+    liberty::Group ours = read("ours_full.lib");
+    drop_variable(ours, "del_2_2", "variable_1");
+    drop_variable(ours, "del_2_2", "variable_2");
+    auto comparison = compare(ours, read("kit_full.lib"));
+    ASSERT_EQ(comparison.problems.size(), 2u);
+    EXPECT_TRUE(mentions(comparison.problems, "c/Q/CLK/rising_edge/cell_rise: our template del_2_2 names no variable_1 for its 2-D table"));
+
+    liberty::Group kit = read("kit_full.lib");
+    drop_variable(kit, "vio_2_2", "variable_2");
+    comparison = compare(read("ours_full.lib"), kit);
+    ASSERT_EQ(comparison.problems.size(), 4u);
+    EXPECT_TRUE(mentions(comparison.problems, "c/D/CLK/setup_rising/rise_constraint: the kit's template vio_2_2 names no variable_2 for its 2-D table"));
+
+    // a 1-D table without variable_1, with a variable_2, and a 2-D table with one variable twice
+    liberty::Group one_d = read("one_d.lib");
+    drop_variable(one_d, "constraint_3", "variable_1");
+    EXPECT_TRUE(mentions(compare(one_d, read("one_d_other.lib")).problems, "our template constraint_3 names no variable_1 for its 1-D table"));
+    one_d = read("one_d.lib");
+    set_variable(one_d, "constraint_3", "variable_2", "constrained_pin_transition");
+    EXPECT_TRUE(mentions(compare(one_d, read("one_d_other.lib")).problems, "our template constraint_3 names variable_2, but its table is 1-D"));
+    ours = read("ours_full.lib");
+    set_variable(ours, "vio_2_2", "variable_2", "related_pin_transition");
+    EXPECT_TRUE(mentions(compare(ours, read("kit_full.lib")).problems, "our template vio_2_2 names related_pin_transition twice"));
+}
+
+TEST(VerifyKit, VariablesOtherThanTheKitsFail) {
+    liberty::Group ours = read("ours_full.lib");
+    set_variable(ours, "del_2_2", "variable_1", "related_pin_transition");
+    auto comparison = compare(ours, read("kit_full.lib"));
+    ASSERT_EQ(comparison.problems.size(), 2u);
+    EXPECT_TRUE(mentions(comparison.problems, "c/Q/CLK/rising_edge/cell_rise: our variables (related_pin_transition, "
+                                              "total_output_net_capacitance) are not the kit's (input_net_transition, "
+                                              "total_output_net_capacitance)"));
+    EXPECT_EQ(failures_of(comparison, true), 2 + 3);  // and three delay and slew classes with no entries
+
+    // the same in the kit's, and in a 1-D table
+    liberty::Group kit = read("kit_full.lib");
+    set_variable(kit, "vio_2_2", "variable_2", "total_output_net_capacitance");
+    EXPECT_EQ(compare(read("ours_full.lib"), kit).problems.size(), 4u);
+    liberty::Group one_d = read("one_d.lib");
+    set_variable(one_d, "constraint_3", "variable_1", "constrained_pin_transition");
+    EXPECT_TRUE(mentions(compare(one_d, read("one_d_other.lib")).problems,
+                         "our variables (constrained_pin_transition) are not the kit's (related_pin_transition)"));
+}
+
+TEST(VerifyKit, KitAgainstItselfReadsEveryTemplate) {
+    // every compared table of the kit's own cells has a template with a variable for each axis
+    const char* pdk_root = std::getenv("PDK_ROOT");
+    ASSERT_NE(pdk_root, nullptr) << "PDK_ROOT is not set";
+    const std::vector<std::string> cells = {"sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dlxtn_1",
+                                            "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfsbp_1"};
+    for (const char* corner : {"tt_025C_1v80", "ff_n40C_1v95", "ss_100C_1v60"}) {
+        liberty::Group kit = liberty::parse_file(std::string(pdk_root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__" +
+                                                 corner + ".lib");
+        auto comparison = otsh::compare_with_kit(kit, kit, cells);
+        EXPECT_TRUE(comparison.problems.empty()) << corner << ": " << comparison.problems.front();
+        EXPECT_EQ(comparison.by_table.size(), 59u) << corner;
+        for (const auto& [table, errors] : comparison.by_table)
+            for (double error : errors) EXPECT_NEAR(error, 0.0, 1e-12) << corner << " " << table;
+    }
 }
 
 TEST(VerifyKit, MedianInBothOrders) {
