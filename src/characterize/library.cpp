@@ -1,6 +1,7 @@
 #include "characterize/library.h"
 
 #include <cstdio>
+#include <map>
 #include <stdexcept>
 
 #include "liberty/header.h"
@@ -31,9 +32,26 @@ std::string join(const std::vector<double>& values) {
     return text;
 }
 
+// A template is named by its variables in their order and by its shape, so that two tables of
+// one shape whose axes differ never share a template. The kit's two orders keep short names.
 std::string template_name(const LutTable& table) {
-    return (table.variable_1 == "related_pin_transition" ? "constraint_" : "delay_") +
-           std::to_string(table.index_1.size()) + "_" + std::to_string(table.index_2.size());
+    static const std::map<std::string, std::string> words = {
+        {"related_pin_transition", "related"},
+        {"constrained_pin_transition", "constrained"},
+        {"input_net_transition", "input"},
+        {"total_output_net_capacitance", "load"},
+    };
+    auto word = [&](const std::string& variable) {
+        auto it = words.find(variable);
+        if (it == words.end()) throw std::runtime_error("table variable '" + variable + "' is not one that we write");
+        return it->second;
+    };
+    std::string first = word(table.variable_1);
+    std::string second = table.index_2.empty() ? "" : word(table.variable_2);
+    std::string shape = std::to_string(table.index_1.size()) + "_" + std::to_string(table.index_2.size());
+    if (first == "related" && (second.empty() || second == "constrained")) return "constraint_" + shape;
+    if (first == "input" && (second.empty() || second == "load")) return "delay_" + shape;
+    return first + (second.empty() ? "" : "_" + second) + "_" + shape;
 }
 
 liberty::Node table_group(const std::string& type, const LutTable& table) {

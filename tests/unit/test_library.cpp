@@ -129,3 +129,34 @@ TEST(Library, RiseAndFallCapacitanceUnderTheirOwnNames) {
     EXPECT_DOUBLE_EQ(liberty::to_number(clk->simple_value("fall_capacitance")->text), 0.0015);
     EXPECT_DOUBLE_EQ(liberty::to_number(clk->simple_value("capacitance")->text), 0.0017);
 }
+
+// A table whose axes come in the other order gets a template of its own, never the kit order's.
+TEST(Library, TablesOfOneShapeWithOtherAxesGetTheirOwnTemplates) {
+    CellModel cell = flop();
+    LutTable swapped = constraint(0.2);
+    std::swap(swapped.variable_1, swapped.variable_2);
+    std::swap(swapped.index_1, swapped.index_2);
+    swapped.values = {{0.2, 0.3}, {0.21, 0.31}, {0.22, 0.32}};
+    LutTable other = constraint(0.1);
+    other.index_1 = {0.01, 0.5, 1.5};
+    other.index_2 = {0.01, 0.5};
+    other.values = {{0.1, 0.2}, {0.11, 0.21}, {0.12, 0.22}};
+    cell.pins[1].timing[0].tables["rise_constraint"] = other;
+    cell.pins[1].timing[0].tables["fall_constraint"] = swapped;
+    liberty::Group library = build_library(kit(), "ot_setuphold__tt", {cell});
+
+    const liberty::Node* kit_order = library.find_group("lu_table_template", "constraint_3_2");
+    const liberty::Node* other_order = library.find_group("lu_table_template", "constrained_related_3_2");
+    ASSERT_NE(kit_order, nullptr);
+    ASSERT_NE(other_order, nullptr);
+    EXPECT_EQ(kit_order->simple_value("variable_1")->text, "related_pin_transition");
+    EXPECT_EQ(other_order->simple_value("variable_1")->text, "constrained_pin_transition");
+    EXPECT_EQ(other_order->simple_value("variable_2")->text, "related_pin_transition");
+    EXPECT_NE(library.find_group("lu_table_template", "delay_2_2"), nullptr);
+}
+
+TEST(Library, TableVariableThatWeDoNotWriteFails) {
+    CellModel cell = flop();
+    cell.pins[1].timing[0].tables["rise_constraint"].variable_2 = "output_pin_transition";
+    EXPECT_THROW(build_library(kit(), "ot_setuphold__tt", {cell}), std::runtime_error);
+}
