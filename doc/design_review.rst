@@ -364,3 +364,23 @@ repaired with a test that fails before the repair and passes after it.
        ``PincapLoad.BoundBetweenOrWithinFivePercent``, ``PincapLoad.NoBracketFails``,
        ``PincapLoad.ParseErrorsFail``, ``Pincap.StandInCapacitorUpToTheMidpoint``,
        ``timed_path.cases`` and ``output.timed_path``.
+   * - R17
+     - ``verify kit`` never read the tables' template variables and took our ``index_1`` to be the
+       kit's. A library whose template declared the variables in the other order was compared
+       transposed: the same data showed up to 50% error, and values left in the wrong order were
+       misreported.
+     - Each table's axes are read from its template's variables, in ours and in the kit's, and
+       the kit's table is interpolated at the same physical point. A missing template, a missing
+       variable for a dimension, or other variables than the kit's fail the run.
+     - ``VerifyKit.TransposedTemplateWithTransposedValuesMatchesTheKit``,
+       ``.TransposedTemplateWithValuesInTheKitsOrderMisses``, ``.MissingTemplateFails``,
+       ``.TemplateWithoutVariablesFails``, ``.VariablesOtherThanTheKitsFail``,
+       ``.TemplateIndexesServeATableWithoutItsOwn``, ``.KitAgainstItselfReadsEveryTemplate``.
+   * - R18
+     - Our library named a template by its shape and by whether ``variable_1`` was
+       ``related_pin_transition``, so two tables of one shape with other axes would have shared
+       one template, and one of them would have been declared wrong.
+     - A template is named by its variables in their order and by its shape; a variable that we
+       do not write fails.
+     - ``Library.TablesOfOneShapeWithOtherAxesGetTheirOwnTemplates``,
+       ``Library.TableVariableThatWeDoNotWriteFails``.
