@@ -70,7 +70,7 @@ First review
      - Ample trials start at the new level, windows are capped at the clock edge plus three
        t_ref plus the ramps, ``--only`` re-runs one part, and CI prints step times.
      - CI log with step times (``.ci/run``). The run recorded in the results document (section
-       Cost) took 1643 s in all, 1243 s of it characterisation, with one contour point a branch.
+       Cost) took 2910 s in all, 2123 s of it characterisation, with one contour point a branch.
    * - 7
      - A 5 by 5 grid can't meet the off-grid bound.
      - high

@@ -2,11 +2,12 @@ Results
 =======
 
 Every figure here comes from one run unless its paragraph names another: ``.ci/run`` on a clean
-clone of commit ``@@COMMIT@@`` (2026-12-20), on an 8-core machine, with the configuration's two
-ngspice workers. That run characterised the CI sample, dfxtp_4 at ff_n40C_1v95, tt_025C_1v80 and
-ss_100C_1v60, and ended in ``SIGNOFF PASS``. The commands are the steps of ``.ci/run``. An earlier
-clean-clone run of commit ``8e17c0d``, whose deck templates and delay benches are the same, gave
-the same kit, off-grid and replay figures to the last digit printed.
+clone of commit ``348f366`` (2026-12-20), on an 8-core machine with nothing else running, with
+the configuration's two ngspice workers. That run characterised the CI sample, dfxtp_4 at
+ff_n40C_1v95, tt_025C_1v80 and ss_100C_1v60, and ended in ``SIGNOFF PASS``. The commands are the
+steps of ``.ci/run``. Two earlier clean-clone runs, of commits ``8e17c0d`` and ``0447d57``, gave
+the same kit, off-grid and replay figures to the last digit printed, and the second the same pin
+capacitance and timed-path figures. Later commits change only documents.
 
 Kit median error
 ----------------
@@ -429,11 +430,11 @@ Cost
    * - part
      - figure
    * - trials a table point (setup-hold search, one contour point a branch)
-     - 37.5 to 39.6, mean per deck
+     - 37.6 to 39.5, mean per deck
    * - trials a deck (64 points)
-     - 2403 to 2532
+     - 2406 to 2529
    * - characterisation of the sample, 18 decks on two workers
-     - 1243 s
+     - 2123 s
 
 CI step times of the same run:
 
@@ -443,37 +444,47 @@ CI step times of the same run:
    * - step
      - seconds
    * - setup (apt check and build)
-     - 35
+     - 83
    * - unit tests
-     - 15
+     - 26
    * - extract
-     - 2
+     - 3
    * - simulation tests
-     - 14
+     - 164
    * - characterize
-     - 1243
+     - 2123
    * - tests of written files
-     - 32
+     - 110
    * - verify offgrid
-     - 156
+     - 215
    * - verify replay
-     - 48
+     - 61
    * - verify kit
      - 1
    * - signoff (with both faults)
-     - 97
+     - 124
    * - total
-     - 1643
+     - 2910
 
 The build ran with eight compile jobs; on a two-core machine the setup step takes longer, and the
-simulation steps, which use two workers, about the same.
+simulation steps, which use two workers, about the same. The simulation tests now hold the
+review's 3 by 3 off-grid deck (about 2 minutes), and the tests of written files the
+written-capacitance benches at three corners (82 s).
+
+The same characterisation took 1243 s in the run of commit ``1ced424`` on 2026-12-19, with the
+same trial counts within 0.2 a point. To tell the deck's cost from the machine's, the tt
+D-rising deck (64 points) was run side by side on one worker each, built from commit ``692572b``
+and from this commit (``ot-setuphold characterize --only
+sky130_fd_sc_hd__dfxtp_4/tt_025C_1v80/D/rise -j 1``): 489.9 s for 2511 trials before and 497.0 s
+for 2510 trials after, 0.195 and 0.198 s a trial. The source corners as vectors and the stop check
+after each trial cost about 1.5%, and the rest of the difference is the machine's.
 
 With two contour points a branch, an earlier characterisation at tt took 56 trials a point and
 about 10 minutes a deck (``ot-setuphold characterize --corners tt_025C_1v80``, run during
 development with other jobs on the machine), against the architecture's estimate of two minutes
-for an 8 by 8 table. Trials take about 0.17 s each rather than 0.04 s, because windows at large
-slews hold ramps of 2.5 ns plus three ``t_ref`` at a 5 ps time step. The configuration therefore
-sets one contour point a branch.
+for an 8 by 8 table. Trials take about 0.17 to 0.2 s each rather than 0.04 s, because windows at
+large slews hold ramps of 2.5 ns plus three ``t_ref`` at a 5 ps time step. The configuration
+therefore sets one contour point a branch.
 
 Liberty parser
 --------------
