@@ -219,10 +219,12 @@ shortest run that shows them.
 Review of the first cell
 ------------------------
 
-The first cell was reviewed with a clean-clone CI run, a probe of every gate with small faults on
+The findings below come from a clean-clone CI run, a probe of every gate with small faults on
 commit ``692572b``, a run of the method at random off-grid slews, a read of the machine's other
-Liberty files with our reader, and a simulation study of the CLK pin's load. Each finding was
-repaired with a test that fails before the repair and passes after it.
+Liberty files with our reader, and a simulation study of the CLK pin's load. Each was repaired
+with a test that passes after the repair. Each test was also run against the code before its
+repair and failed there, except those of R9, which call functions that the repair added; the old
+code's left-out rule was read instead.
 
 .. list-table::
    :header-rows: 1
