@@ -222,8 +222,10 @@ Review of the first cell
 The findings below come from a clean-clone CI run, a probe of every gate with small faults on
 commit ``692572b``, a run of the method at random off-grid slews, a read of the machine's other
 Liberty files with our reader, and a simulation study of the CLK pin's load. Each was repaired
-with a test that passes after the repair. Each test was also run against the code before its
-repair and failed there, except those of R9, which call functions that the repair added; the old
+with tests that pass after the repair. Where a repair's tests could be built against the code
+before it, they were run there, and the tests of the finding itself failed (cases that the old code
+already handled, such as pending names that its rule caught, passed). Tests that call functions
+added by a repair (those of R9, and some of R10 and R16) could not be run that way; for R9 the old
 code's left-out rule was read instead.
 
 .. list-table::
