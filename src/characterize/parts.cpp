@@ -46,7 +46,7 @@ std::string summary_of(const std::vector<PointResult>& results) {
 
 std::vector<Job> make_jobs(const PartContext& context, const OnlySpec& only) {
     std::vector<Job> jobs;
-    const Grid& grid = context.config.grid(context.corner.name);
+    const Grid& grid = context.config.grid(context.corner.name, context.cell.name);
     BenchOptions options = bench_options(context);
     std::string cell = context.cell.name;
     std::string corner = context.corner.name;
@@ -88,7 +88,7 @@ std::vector<Job> make_jobs(const PartContext& context, const OnlySpec& only) {
 
 CellModel assemble_cell(const PartContext& context) {
     const CellConfig& cell = context.cell;
-    const Grid& grid = context.config.grid(context.corner.name);
+    const Grid& grid = context.config.grid(context.corner.name, context.cell.name);
     CellModel model;
     model.name = cell.name;
     model.area = lef_area(context.config.lef, cell.name);

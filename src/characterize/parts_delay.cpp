@@ -34,7 +34,7 @@ LutTable lut(const Table& table) {
 
 std::vector<Job> delay_jobs(const PartContext& context, const OnlySpec& only) {
     std::vector<Job> jobs;
-    const Grid& grid = context.config.grid(context.corner.name);
+    const Grid& grid = context.config.grid(context.corner.name, context.cell.name);
     Thresholds thresholds = thresholds_of(context.header);
     CellBench bench = bench_of(context);
     std::string build = context.config.build;
@@ -92,7 +92,7 @@ std::vector<Job> delay_jobs(const PartContext& context, const OnlySpec& only) {
 }
 
 void add_delay_parts(const PartContext& context, CellModel& model) {
-    const Grid& grid = context.config.grid(context.corner.name);
+    const Grid& grid = context.config.grid(context.corner.name, context.cell.name);
     std::string build = context.config.build;
     std::string cell = context.cell.name, corner = context.corner.name;
     CellPorts ports = cell_ports(context.cell, context.netlist);

@@ -104,7 +104,11 @@ const CellConfig& Config::cell(const std::string& name) const {
     throw std::runtime_error(path + ": no cell named '" + name + "'");
 }
 
-const Grid& Config::grid(const std::string& corner_name) const {
+const Grid& Config::grid(const std::string& corner_name, const std::string& cell_name) const {
+    if (!cell_name.empty()) {
+        auto own = grids.find(corner_name + "/" + cell_name);
+        if (own != grids.end()) return own->second;
+    }
     auto it = grids.find(corner_name);
     if (it == grids.end()) throw std::runtime_error(path + ": no grid for corner '" + corner_name + "'");
     return it->second;
@@ -213,6 +217,30 @@ Config load_config(const std::string& path) {
         g.delay_loads = numbers(view["delay_loads"], grids_path, c.name + ".delay_loads");
         g.run = view["run"].value_or(std::string());
         config.grids[c.name] = g;
+
+        // a cell's own axes: a sub-table named by the cell, each key replacing the corner's
+        for (const auto& [key, node] : *view.as_table()) {
+            const toml::table* own = node.as_table();
+            if (!own) continue;
+            std::string cell_name(key.str());
+            bool known = false;
+            for (const auto& cell : config.cells) known = known || cell.name == cell_name;
+            if (!known) fail(grids_path, "[" + c.name + "." + cell_name + "] names no configured cell");
+            Grid cell_grid = g;
+            std::string where = c.name + "." + cell_name + ".";
+            for (const auto& [field, axis] : {std::pair<const char*, std::vector<double>*>{"clock_slews", &cell_grid.clock_slews},
+                                              {"data_slews", &cell_grid.data_slews},
+                                              {"delay_slews", &cell_grid.delay_slews},
+                                              {"delay_loads", &cell_grid.delay_loads}})
+                if ((*own)[field]) *axis = numbers((*own)[field], grids_path, where + field);
+            for (const auto& [field, value] : *own) {
+                std::string name(field.str());
+                if (name != "clock_slews" && name != "data_slews" && name != "delay_slews" && name != "delay_loads" && name != "run")
+                    fail(grids_path, "unknown key " + where + name);
+            }
+            cell_grid.run = (*own)["run"].value_or(g.run);
+            config.grids[c.name + "/" + cell_name] = cell_grid;
+        }
     }
     return config;
 }

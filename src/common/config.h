@@ -66,14 +66,15 @@ struct Config {
     int workers = 2;
     std::vector<std::string> sample;  // cells of the default run
     std::vector<Corner> corners;
-    std::map<std::string, Grid> grids;  // by corner
+    std::map<std::string, Grid> grids;  // by corner, and by CORNER/CELL where a cell has its own axes
     std::vector<CellConfig> cells;
     Criteria criteria;
     VerifyLimits verify;
 
     const Corner& corner(const std::string& name) const;
     const CellConfig& cell(const std::string& name) const;
-    const Grid& grid(const std::string& corner) const;
+    // the cell's own axes at the corner when grids.toml gives them, else the corner's
+    const Grid& grid(const std::string& corner, const std::string& cell = "") const;
 };
 
 // read the main file and the cells, grids and criteria files it names; throws with file and key

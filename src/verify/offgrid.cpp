@@ -53,35 +53,35 @@ int verify_offgrid(const Config& config, const Selection& selection) {
             continue;
         }
         const liberty::Group& ours = libraries->ours;
-        const Grid& grid = config.grid(corner->name);
-        std::vector<OffgridPoint> held = offgrid_points(grid);
-
-        // a grid of the off-grid slews and the points on it
-        Grid offgrid;
-        for (const auto& p : held) {
-            offgrid.clock_slews.push_back(p.clock_slew);
-            offgrid.data_slews.push_back(p.data_slew);
-        }
-        auto unique_sorted = [](std::vector<double>& v) {
-            std::sort(v.begin(), v.end());
-            v.erase(std::unique(v.begin(), v.end()), v.end());
-        };
-        unique_sorted(offgrid.clock_slews);
-        unique_sorted(offgrid.data_slews);
-        std::vector<Point> points;
-        for (const auto& p : held) {
-            Point point;
-            point.row = (int)(std::find(offgrid.clock_slews.begin(), offgrid.clock_slews.end(), p.clock_slew) - offgrid.clock_slews.begin());
-            point.col = (int)(std::find(offgrid.data_slews.begin(), offgrid.data_slews.end(), p.data_slew) - offgrid.data_slews.begin());
-            points.push_back(point);
-        }
-
         for (const CellConfig* cell : selected_cells(config, selection)) {
             if (!ours.find_group("cell", cell->name)) {
                 std::cout << corner->name << ": FAIL, " << cell->name << " is not in " << libraries->path << "\n";
                 ++failures;
                 continue;
             }
+            const Grid& grid = config.grid(corner->name, cell->name);
+            std::vector<OffgridPoint> held = offgrid_points(grid);
+
+            // a grid of the off-grid slews and the points on it
+            Grid offgrid;
+            for (const auto& p : held) {
+                offgrid.clock_slews.push_back(p.clock_slew);
+                offgrid.data_slews.push_back(p.data_slew);
+            }
+            auto unique_sorted = [](std::vector<double>& v) {
+                std::sort(v.begin(), v.end());
+                v.erase(std::unique(v.begin(), v.end()), v.end());
+            };
+            unique_sorted(offgrid.clock_slews);
+            unique_sorted(offgrid.data_slews);
+            std::vector<Point> points;
+            for (const auto& p : held) {
+                Point point;
+                point.row = (int)(std::find(offgrid.clock_slews.begin(), offgrid.clock_slews.end(), p.clock_slew) - offgrid.clock_slews.begin());
+                point.col = (int)(std::find(offgrid.data_slews.begin(), offgrid.data_slews.end(), p.data_slew) - offgrid.data_slews.begin());
+                points.push_back(point);
+            }
+
             PartContext context{config, *cell, *corner, libraries->header, netlist_path(config, cell->name)};
             BenchOptions options = bench_options(context);
             std::vector<Race> races = races_of(*cell);

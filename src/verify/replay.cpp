@@ -56,20 +56,20 @@ int verify_replay(const Config& config, const Selection& selection) {
             continue;
         }
         const liberty::Group& ours = libraries->ours;
-        const Grid& grid = config.grid(corner->name);
-        Point at;
-        try {
-            at = replay_point(grid);
-        } catch (const std::exception& e) {
-            std::cout << corner->name << ": FAIL, " << e.what() << "\n";
-            ++failures;
-            continue;
-        }
-        double clock_slew = grid.clock_slews[at.row], data_slew = grid.data_slews[at.col];
-        std::printf("%s: replaying table point %d,%d at clock slew %g ns and data slew %g ns\n",
-                    corner->name.c_str(), at.row, at.col, clock_slew, data_slew);
-
         for (const CellConfig* cell : selected_cells(config, selection)) {
+            const Grid& grid = config.grid(corner->name, cell->name);
+            Point at;
+            try {
+                at = replay_point(grid);
+            } catch (const std::exception& e) {
+                std::cout << corner->name << ": FAIL, " << e.what() << "\n";
+                ++failures;
+                continue;
+            }
+            double clock_slew = grid.clock_slews[at.row], data_slew = grid.data_slews[at.col];
+            std::printf("%s %s: replaying table point %d,%d at clock slew %g ns and data slew %g ns\n",
+                        corner->name.c_str(), cell->name.c_str(), at.row, at.col, clock_slew, data_slew);
+
             PartContext context{config, *cell, *corner, libraries->header, netlist_path(config, cell->name)};
             BenchOptions options = bench_options(context);
             std::vector<Race> races = races_of(*cell);

@@ -50,3 +50,17 @@ TEST(Config, UnsetVariableFails) {
     ::setenv("OTSH_SET", "/a", 1);
     EXPECT_EQ(otsh::expand("${OTSH_SET}/x"), "/a/x");
 }
+
+TEST(Config, CellAxesReplaceTheCornersOnlyForThatCell) {
+    otsh::Config config = otsh::load_config(cases("cell_grid.toml"));
+    const otsh::Grid& own = config.grid("tt_025C_1v80", "sky130_fd_sc_hd__dfxtp_4");
+    EXPECT_EQ(own.clock_slews, (std::vector<double>{0.01, 0.5, 1.5}));
+    EXPECT_EQ(own.data_slews, (std::vector<double>{0.01, 0.25, 0.5, 1.5}));
+    EXPECT_EQ(own.delay_loads, config.grid("tt_025C_1v80").delay_loads);
+    EXPECT_EQ(own.run, "a test case");
+    EXPECT_EQ(config.grid("ss_100C_1v60", "sky130_fd_sc_hd__dfxtp_4").clock_slews.size(), 8u);
+    EXPECT_EQ(config.grid("tt_025C_1v80").clock_slews.size(), 8u);
+}
+
+TEST(Config, CellAxesOfAnUnknownCellFail) { expect_failure("unknown_cell_grid.toml", "[tt_025C_1v80.nokit_cell] names no configured cell"); }
+TEST(Config, UnknownKeyInCellAxesFails) { expect_failure("unknown_grid_key.toml", "unknown key tt_025C_1v80.sky130_fd_sc_hd__dfxtp_4.clock_slew"); }
