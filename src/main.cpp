@@ -24,7 +24,7 @@ int main(int argc, char** argv) {
 
     auto* characterize = app.add_subcommand("characterize", "simulate and write build/lib/CORNER.lib");
     add_selection(characterize);
-    characterize->add_option("--only", selection.only, "CELL/CORNER/PART[/EDGE][/i,j]: re-run one part, take the rest from the results");
+    characterize->add_option("--only", selection.only, "CELL/CORNER/PART[/EDGE][/i,j] or CELL/CORNER/PIN/capacitance: re-run one part, take the rest from the results");
 
     auto* verify = app.add_subcommand("verify", "the project's own accuracy checks");
     verify->require_subcommand(1);

@@ -1,7 +1,7 @@
-# Max slew report of one dfxtp_4 whose D and CLK are driven straight from input ports.
+# Max slew report of one flop or latch whose D and clock pin are driven straight from input ports.
 
 # inputs, from the environment because sta takes no arguments after its command file
-foreach name {MAX_TRANSITION_LIBERTY MAX_TRANSITION_VERILOG MAX_TRANSITION_D_SLEW MAX_TRANSITION_CLK_SLEW} {
+foreach name {MAX_TRANSITION_LIBERTY MAX_TRANSITION_VERILOG MAX_TRANSITION_CELL MAX_TRANSITION_D_SLEW MAX_TRANSITION_CLK_SLEW} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
     error "$name is not set"
   }
@@ -12,7 +12,7 @@ foreach name {MAX_TRANSITION_D_SLEW MAX_TRANSITION_CLK_SLEW} {
   }
 }
 set our_liberty [file normalize $::env(MAX_TRANSITION_LIBERTY)]
-set flop sky130_fd_sc_hd__dfxtp_4
+set flop $::env(MAX_TRANSITION_CELL)
 
 # library and design
 read_liberty $our_liberty
@@ -32,8 +32,8 @@ if {$library_file ne $our_liberty} {
 }
 
 # constraints
-# An ideal clock reaches CLK with zero slew and its pins are left out of the slew
-# checks, so the clock is propagated to carry the port's transition to CLK.
+# An ideal clock reaches the clock pin with zero slew and its pins are left out of the slew
+# checks, so the clock is propagated to carry the port's transition to the clock pin.
 create_clock -name clk -period 10 [get_ports clk]
 set_propagated_clock [all_clocks]
 set_input_transition $::env(MAX_TRANSITION_D_SLEW) [get_ports d]

@@ -1,4 +1,4 @@
-# Map the flops of a small design to the cells of one written library.
+# Map the flops or latches of a small design to the cells of one written library.
 yosys -import
 
 # inputs, from the environment
@@ -32,15 +32,17 @@ check -assert
 write_verilog -noexpr -noattr $output/mapped.v
 stat
 
-# Equivalence with the source, each dfxtp_4 taken as a plain rising-edge flop. A
-# library whose ff group or Q function is inverted maps with inverters around
-# dfxtp_4, which then differ. The design's outputs are its registers, so the
-# equivalence points number the registers.
+# Equivalence with the source, each cell taken as a plain Yosys flop or latch. A
+# library whose storage group or Q function is inverted maps with inverters around
+# the cell, which then differ. The design's outputs are its registers, so the
+# equivalence points number the registers. The SAT models have no latch, so
+# clk2fflogic first turns every flop and latch into logic on one global clock.
 yosys rename mapping gate
 techmap -map $::env(MAPPING_REFERENCE) gate
 read_verilog $design
 yosys rename mapping gold
 yosys proc gold
+clk2fflogic gold gate
 equiv_make gold gate equiv
 hierarchy -top equiv
 select -assert-count $::env(MAPPING_REGISTERS) {t:$equiv}

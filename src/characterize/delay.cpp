@@ -110,9 +110,48 @@ std::vector<DelayArc> clock_arcs(const CellConfig& cell, const std::map<std::str
             for (const auto& [pin, level] : side_levels)
                 if (pin != clock && pin != data) arc.holds[pin] = level;
             arc.holds[data] = iq_after;
+            arc.timing_type = active_high ? "rising_edge" : "falling_edge";
+            arc.timing_sense = "non_unate";
             arcs.push_back(arc);
         }
     }
+    return arcs;
+}
+
+std::vector<DelayArc> data_arcs(const CellConfig& cell, const std::map<std::string, bool>& side_levels) {
+    if (cell.storage != "latch") throw std::runtime_error(cell.name + ": only a latch has a data to output arc");
+    auto [enable, active_high] = clock_pin(cell.clocked_on);
+    std::string data = trim(cell.next_state);
+    if (!is_pin_name(data))
+        throw std::runtime_error(cell.name + ": data_in '" + cell.next_state + "' is not one pin");
+    if (cell.functions.empty()) throw std::runtime_error(cell.name + ": no output function");
+
+    std::vector<DelayArc> arcs;
+    for (const auto& [output, function] : cell.functions) {
+        bool follows = output_follows_iq(cell, function);
+        for (Edge edge : {Edge::rise, Edge::fall}) {
+            DelayArc arc;
+            bool iq_after = (edge == Edge::rise) == follows;
+            arc.input = data;
+            arc.input_edge = iq_after ? Edge::rise : Edge::fall;
+            arc.output = output;
+            arc.output_edge = edge;
+            arc.iq_before = !iq_after;
+            for (const auto& [pin, level] : side_levels)
+                if (pin != enable && pin != data) arc.holds[pin] = level;
+            arc.holds[enable] = active_high;
+            arc.timing_type = "combinational";
+            arc.timing_sense = follows ? "positive_unate" : "negative_unate";
+            arcs.push_back(arc);
+        }
+    }
+    return arcs;
+}
+
+std::vector<DelayArc> delay_arcs(const CellConfig& cell, const std::map<std::string, bool>& side_levels) {
+    std::vector<DelayArc> arcs = clock_arcs(cell, side_levels);
+    if (cell.storage == "latch")
+        for (const auto& arc : data_arcs(cell, side_levels)) arcs.push_back(arc);
     return arcs;
 }
 
@@ -244,7 +283,7 @@ spice::Deck delay_deck(const std::string& template_text, const CellConfig& cell,
         {"slew_second", spice_number((out_rise ? out_upper : out_lower) * vdd)},
     };
     spice::Deck deck;
-    deck.label = cell.name + "/" + corner.name + "/" + arc.output + "/" + edge_name(arc.output_edge);
+    deck.label = cell.name + "/" + corner.name + "/" + arc.label();
     deck.text = spice::render(template_text, fields);
     return deck;
 }

@@ -20,6 +20,8 @@ struct DelayArc {
     Edge output_edge = Edge::rise;
     std::map<std::string, bool> holds;  // other inputs, true for high
     bool iq_before = false;
+    std::string timing_type;   // rising_edge, falling_edge, combinational
+    std::string timing_sense;  // non_unate, positive_unate, negative_unate
     std::string label() const;  // CLK/Q/rise
 };
 
@@ -27,6 +29,14 @@ struct DelayArc {
 // next_state must be one pin, which is held at the new value. side_levels gives the
 // level of every other input that is neither the clock nor that pin.
 std::vector<DelayArc> clock_arcs(const CellConfig& cell, const std::map<std::string, bool>& side_levels = {});
+
+// A latch's data pin to every output, rising and falling, with the enable held at its
+// open level and the storage starting at the data pin's old level. Throws for a cell
+// that is not a latch or whose data_in is not one pin.
+std::vector<DelayArc> data_arcs(const CellConfig& cell, const std::map<std::string, bool>& side_levels = {});
+
+// every delay arc of a cell: its clock arcs, then a latch's data arcs
+std::vector<DelayArc> delay_arcs(const CellConfig& cell, const std::map<std::string, bool>& side_levels = {});
 
 // subcircuit ports in order, split into inputs and outputs (outputs are the function keys)
 struct CellPorts {

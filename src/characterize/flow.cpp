@@ -60,12 +60,14 @@ OnlySpec parse_only(const std::string& text) {
     std::string item;
     while (std::getline(in, item, '/')) parts.push_back(item);
     if (parts.size() < 3 || parts.size() > 5)
-        throw std::runtime_error("--only " + text + ": expected CELL/CORNER/PIN[/EDGE][/i,j]");
+        throw std::runtime_error("--only " + text + ": expected CELL/CORNER/PIN[/EDGE][/i,j] or CELL/CORNER/PIN/capacitance");
     only.active = true;
     only.cell = parts[0];
     only.corner = parts[1];
     only.pin = parts[2];
-    if (parts.size() >= 4) {
+    if (parts.size() == 4 && parts[3] == "capacitance") {
+        only.capacitance = true;
+    } else if (parts.size() >= 4) {
         if (parts[3] != "rise" && parts[3] != "fall")
             throw std::runtime_error("--only " + text + ": edge '" + parts[3] + "' is neither rise nor fall");
         only.edge = parts[3];

@@ -14,7 +14,7 @@ struct LutTable {
 
 struct ArcModel {
     std::string related_pin;
-    std::string timing_type;   // rising_edge, setup_rising, hold_rising
+    std::string timing_type;   // rising_edge, falling_edge, combinational, setup_rising, hold_rising
     std::string timing_sense;  // empty for constraints
     std::string when, sdf_cond;
     std::map<std::string, LutTable> tables;  // cell_rise, rise_transition, rise_constraint, ...

@@ -54,7 +54,7 @@ std::vector<Job> make_jobs(const PartContext& context, const OnlySpec& only) {
     int contour_points = context.config.criteria.contour_points;
 
     for (const Race& race : races_of(context.cell)) {
-        if (!selected(only, race.pin, edge_name(race.data_edge))) continue;
+        if (only.capacitance || !selected(only, race.pin, edge_name(race.data_edge))) continue;
         std::vector<Point> points;
         if (only.has_point) points.push_back(only.point);
         Job job;

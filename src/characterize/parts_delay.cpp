@@ -41,8 +41,9 @@ std::vector<Job> delay_jobs(const PartContext& context, const OnlySpec& only) {
     std::string cell = context.cell.name, corner = context.corner.name;
 
     std::string delay_template = read_text_file("templates/delay.sp");
-    for (const DelayArc& arc : clock_arcs(context.cell)) {
-        if (only.active && (only.pin != arc.output || (!only.edge.empty() && only.edge != edge_name(arc.output_edge))))
+    for (const DelayArc& arc : delay_arcs(context.cell)) {
+        if (only.active && (only.capacitance || only.pin != arc.output ||
+                            (!only.edge.empty() && only.edge != edge_name(arc.output_edge))))
             continue;
         if (only.has_point) throw std::runtime_error("--only takes a point only for a setup and hold race");
         Job job;
@@ -69,7 +70,7 @@ std::vector<Job> delay_jobs(const PartContext& context, const OnlySpec& only) {
     std::string pincap_template = read_text_file("templates/pincap.sp");
     CellPorts ports = cell_ports(context.cell, context.netlist);
     for (const auto& pin : ports.inputs) {
-        if (only.active && (only.pin != pin || only.has_point)) continue;
+        if (only.active && (only.pin != pin || only.has_point || !only.edge.empty())) continue;
         Job job;
         PincapState state = pincap_state(context.cell, ports, pin);
         job.deck = pincap_deck(pincap_template, context.cell, bench, pin, state, thresholds);
@@ -110,26 +111,38 @@ void add_delay_parts(const PartContext& context, CellModel& model) {
         pin.max_transition = pin.clock ? grid.clock_slews.back() : grid.data_slews.back();
         model.pins.push_back(pin);
     }
-    std::vector<DelayArc> arcs = clock_arcs(context.cell);
+    std::vector<DelayArc> arcs = delay_arcs(context.cell);
     for (const auto& name : ports.outputs) {
         PinModel pin;
         pin.name = name;
         pin.direction = "output";
         pin.function = context.cell.functions.at(name);
-        ArcModel arc;
-        arc.related_pin = clock;
-        arc.timing_type = "rising_edge";
-        arc.timing_sense = "non_unate";
-        for (const auto& a : arcs) {
-            if (a.output != name) continue;
-            arc.timing_type = a.input_edge == Edge::rise ? "rising_edge" : "falling_edge";
-            bool rise = a.output_edge == Edge::rise;
-            arc.tables[rise ? "cell_rise" : "cell_fall"] = load_table(result_path(build, cell, corner, delay_part(a, "delay")));
-            arc.tables[rise ? "rise_transition" : "fall_transition"] =
-                load_table(result_path(build, cell, corner, delay_part(a, "transition")));
+
+        // one timing group per related pin, in the order of the arcs
+        for (const auto& first : arcs) {
+            if (first.output != name) continue;
+            bool done = false;
+            for (const auto& arc : pin.timing) done = done || arc.related_pin == first.input;
+            if (done) continue;
+            ArcModel arc;
+            arc.related_pin = first.input;
+            arc.timing_type = first.timing_type;
+            arc.timing_sense = first.timing_sense;
+            for (const auto& a : arcs) {
+                if (a.output != name || a.input != first.input) continue;
+                if (a.timing_type != arc.timing_type || a.timing_sense != arc.timing_sense)
+                    throw std::runtime_error(name + ": the arcs from " + a.input + " disagree in type or sense");
+                bool rise = a.output_edge == Edge::rise;
+                arc.tables[rise ? "cell_rise" : "cell_fall"] =
+                    load_table(result_path(build, cell, corner, delay_part(a, "delay")));
+                arc.tables[rise ? "rise_transition" : "fall_transition"] =
+                    load_table(result_path(build, cell, corner, delay_part(a, "transition")));
+            }
+            if (arc.tables.size() != 4)
+                throw std::runtime_error(name + ": the arc from " + first.input + " lacks a table");
+            pin.timing.push_back(arc);
         }
-        if (arc.tables.size() != 4) throw std::runtime_error(name + ": the clock arc lacks a table");
-        pin.timing.push_back(arc);
+        if (pin.timing.empty()) throw std::runtime_error(name + ": no delay arc");
         model.pins.push_back(pin);
     }
 }

@@ -1,11 +1,16 @@
 #!/usr/bin/env bash
-# Slews just past dfxtp_4's max_transition: OpenSTA must flag them on D and CLK at every corner.
+# Slews just past the max_transition of dfxtp_4 (D and CLK) and of dlxtn_1 (D and GATE_N): OpenSTA
+# must flag them at every corner.
 set -euo pipefail
 shopt -u patsub_replacement 2>/dev/null || true
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 cases=$root/tests/cases/max_transition
-flop=sky130_fd_sc_hd__dfxtp_4
+# the cells: name, clock pin, design with the cell as instance flop and its clock pin on port clk
+designs=(
+    "sky130_fd_sc_hd__dfxtp_4 CLK max_transition.v"
+    "sky130_fd_sc_hd__dlxtn_1 GATE_N max_transition_latch.v"
+)
 corners="ff_n40C_1v95 tt_025C_1v80 ss_100C_1v60"
 step=0.1   # ns, each test slew's distance from the limit
 
@@ -14,14 +19,14 @@ fail() {
     exit 1
 }
 
-# Print "pin P max_transition L axis_end E axes N" for CLK and D of dfxtp_4. E is
+# Print "pin P max_transition L axis_end E axes N" for the clock pin and D of a cell. E is
 # the smallest last index over every table axis that measures the pin's own slew
 # (related_pin_transition and input_net_transition for the related pin,
 # constrained_pin_transition for the constrained pin), and L must equal it: a larger
 # limit lets STA extrapolate past a table, a smaller one flags slews the tables
 # hold. Reads the writer's layout of one statement or group opening a line.
 read_limits() {
-    awk -v flop="$flop" '
+    awk -v flop="$2" -v clock_pin="$3" '
         function problem(text) { problems = problems "max_transition: " text "\n"; bad = 1 }
         function trim(text) { gsub(/^[ \t]+|[ \t]+$/, "", text); return text }
         function is_number(text) { return text ~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$/ }
@@ -134,7 +139,7 @@ read_limits() {
         END {
             if (depth != 0) problem(FILENAME ": " depth " groups left open")
             if (cells != 1) problem(FILENAME ": " (cells ? cells " cells" : "no cell") " " flop)
-            split("CLK D", pins, " ")
+            split(clock_pin " D", pins, " ")
             for (k = 1; k <= 2; k++) {
                 p = pins[k]
                 if (!(p in limit_count)) { problem(p " has no max_transition"); continue }
@@ -149,22 +154,22 @@ read_limits() {
         }' "$1"
 }
 
-# Judge one stage's report (from sta/max_transition.tcl) of the pins flop/D and flop/CLK,
+# Judge one stage's report (from sta/max_transition.tcl) of the pins flop/D and flop/CLOCK_PIN,
 # whose library limits are given. Stage "below" applied each limit less the step and
 # must show both pins MET and no violation anywhere. Stage "above" applied each limit
 # plus the step and must show exactly these two pins VIOLATED. The table, the
 # violators list and the count must agree. Numbers are printed with 4 decimals.
 judge_report() {
-    local report=$1 stage=$2 d_limit=$3 clk_limit=$4
+    local report=$1 stage=$2 d_limit=$3 clk_limit=$4 clock_pin=$5
     [ -f "$report" ] || { echo "max_transition: no file $report" >&2; return 1; }
-    awk -v stage="$stage" -v d_limit="$d_limit" -v clk_limit="$clk_limit" -v step="$step" '
+    awk -v stage="$stage" -v d_limit="$d_limit" -v clk_limit="$clk_limit" -v step="$step" -v clock_pin="$clock_pin" '
         function problem(text) { problems = problems "max_transition: " text "\n"; bad = 1 }
         function is_number(text) { return text ~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$/ }
         function near(a, b) { return (a - b <= 0.00005 + 1e-9) && (b - a <= 0.00005 + 1e-9) }
         BEGIN {
             if (stage != "below" && stage != "above") problem("stage is " stage ", not below or above")
             library_limit["flop/D"] = d_limit
-            library_limit["flop/CLK"] = clk_limit
+            library_limit["flop/" clock_pin] = clk_limit
             expected_status = stage == "below" ? "MET" : "VIOLATED"
             offset = stage == "below" ? -step : step
         }
@@ -194,7 +199,7 @@ judge_report() {
             if (!section_seen["violators"]) problem("no '\''# violators'\'' section")
             if (!count_lines) problem("no violation_count")
             printf "%-5s %-9s %9s %9s %9s %9s  %s\n", "stage", "pin", "lib_limit", "sta_limit", "slew", "slack", "status"
-            split("flop/D flop/CLK", pins, " ")
+            split("flop/D flop/" clock_pin, pins, " ")
             for (k = 1; k <= 2; k++) {
                 p = pins[k]
                 if (!(("all", p) in status)) { problem(p " is not named in the report"); continue }
@@ -256,7 +261,7 @@ for case in "$cases"/limits/*/; do
     else
         cp "$cases/limits/base.lib" "$scratch/$name.lib"
     fi
-    check_case library "$name" "$case/expect" read_limits "$scratch/$name.lib"
+    check_case library "$name" "$case/expect" read_limits "$scratch/$name.lib" sky130_fd_sc_hd__dfxtp_4 CLK
 done
 
 # the judge's own cases; the third line of expect is "STAGE D_LIMIT CLK_LIMIT"
@@ -265,7 +270,7 @@ for case in "$cases"/reports/*/; do
     name=$(basename "$case")
     read -r stage d_limit clk_limit <<< "$(sed -n 3p "$case/expect")"
     [ -n "${clk_limit:-}" ] || fail "report case $name: expect has no third line (stage and limits)"
-    check_case report "$name" "$case/expect" judge_report "$case/report" "$stage" "$d_limit" "$clk_limit"
+    check_case report "$name" "$case/expect" judge_report "$case/report" "$stage" "$d_limit" "$clk_limit" CLK
 done
 # the cases alone, for a test that runs before characterisation
 if [ "${1:-}" = "--cases" ]; then
@@ -276,7 +281,11 @@ fi
 source "$root/tests/output/common/inputs.sh"
 require_tools sta realpath timeout
 cd "$root"
-require_files sta/max_transition.tcl "$cases/max_transition.v"
+require_files sta/max_transition.tcl
+for design in "${designs[@]}"; do
+    read -r _ _ verilog <<< "$design"
+    require_files "$cases/$verilog"
+done
 written_libraries "$@"
 work=$root/build/max_transition
 rm -rf "$work"
@@ -286,29 +295,34 @@ for library in "${libraries[@]}"; do
     label=$(basename "$library" .lib)
     [ -f "$library" ] || fail "no library $library (run ot-setuphold characterize first)"
     echo "library $library"
+    for design in "${designs[@]}"; do
+        read -r cell clock_pin verilog <<< "$design"
+        short=${cell#sky130_fd_sc_hd__}
 
-    # limits
-    limits=$(read_limits "$library") || fail "$library: dfxtp_4's max_transition is missing, garbled or off its table axes, see above"
-    echo "$limits"
-    d_limit=$(awk '$2 == "D" { print $4 }' <<< "$limits")
-    clk_limit=$(awk '$2 == "CLK" { print $4 }' <<< "$limits")
-    [ -n "$d_limit" ] && [ -n "$clk_limit" ] || fail "$library: no limit for D or CLK"
+        # limits
+        limits=$(read_limits "$library" "$cell" "$clock_pin") \
+            || fail "$library: $short's max_transition is missing, garbled or off its table axes, see above"
+        echo "$short $limits"
+        d_limit=$(awk '$2 == "D" { print $4 }' <<< "$limits")
+        clk_limit=$(awk -v pin="$clock_pin" '$2 == pin { print $4 }' <<< "$limits")
+        [ -n "$d_limit" ] && [ -n "$clk_limit" ] || fail "$library: no limit for $short's D or $clock_pin"
 
-    for stage in below above; do
-        sign=$([ "$stage" = below ] && echo - || echo +)
-        d_slew=$(awk -v limit="$d_limit" -v step="$sign$step" 'BEGIN { printf "%.6g", limit + step }')
-        clk_slew=$(awk -v limit="$clk_limit" -v step="$sign$step" 'BEGIN { printf "%.6g", limit + step }')
-        echo "$stage: set_input_transition $d_slew ns on d, $clk_slew ns on clk"
-        report=$work/$label.$stage.report
-        MAX_TRANSITION_LIBERTY=$library MAX_TRANSITION_VERILOG=$cases/max_transition.v \
-        MAX_TRANSITION_D_SLEW=$d_slew MAX_TRANSITION_CLK_SLEW=$clk_slew \
-            timeout 60 sta -no_init -no_splash -exit sta/max_transition.tcl > "$report" 2> "$work/$label.$stage.log" \
-            || { cat "$report" "$work/$label.$stage.log" >&2; fail "$label $stage: sta exited with an error"; }
-        if grep -iE 'error|warning' "$report" "$work/$label.$stage.log"; then
-            fail "$label $stage: sta reported the lines above"
-        fi
-        judge_report "$report" "$stage" "$d_limit" "$clk_limit" \
-            || { cat "$report" >&2; fail "$label $stage: see the report above"; }
+        for stage in below above; do
+            sign=$([ "$stage" = below ] && echo - || echo +)
+            d_slew=$(awk -v limit="$d_limit" -v step="$sign$step" 'BEGIN { printf "%.6g", limit + step }')
+            clk_slew=$(awk -v limit="$clk_limit" -v step="$sign$step" 'BEGIN { printf "%.6g", limit + step }')
+            echo "$short $stage: set_input_transition $d_slew ns on d, $clk_slew ns on clk"
+            report=$work/$label.$short.$stage.report
+            MAX_TRANSITION_LIBERTY=$library MAX_TRANSITION_VERILOG=$cases/$verilog MAX_TRANSITION_CELL=$cell \
+            MAX_TRANSITION_D_SLEW=$d_slew MAX_TRANSITION_CLK_SLEW=$clk_slew \
+                timeout 60 sta -no_init -no_splash -exit sta/max_transition.tcl > "$report" 2> "$work/$label.$short.$stage.log" \
+                || { cat "$report" "$work/$label.$short.$stage.log" >&2; fail "$label $short $stage: sta exited with an error"; }
+            if grep -iE 'error|warning' "$report" "$work/$label.$short.$stage.log"; then
+                fail "$label $short $stage: sta reported the lines above"
+            fi
+            judge_report "$report" "$stage" "$d_limit" "$clk_limit" "$clock_pin" \
+                || { cat "$report" >&2; fail "$label $short $stage: see the report above"; }
+        done
     done
 done
 echo "max_transition: PASS"

@@ -38,7 +38,8 @@ double attribute(const liberty::Node* pin, const std::string& name) {
 // Each written rise_capacitance and fall_capacitance at every corner against a second
 // simulation of another kind: a kit clkbuf_2 drives eight copies of the pin in ngspice,
 // and the ideal capacitors that give the same 50% delay and the same slew (the header's
-// thresholds) bound the written value, or it lies within 5% of the nearer one.
+// thresholds) bound the written value, or it lies within 5% of the nearer one. Every
+// written cell is checked, and the CI sample's cells must be there.
 TEST(WrittenCapacitance, WithinDriverEquivalentsAtEveryCorner) {
     auto started = std::chrono::steady_clock::now();
     const std::string source = OTSH_SOURCE_DIR;
@@ -69,6 +70,8 @@ TEST(WrittenCapacitance, WithinDriverEquivalentsAtEveryCorner) {
         ASSERT_EQ(header.capacitive_load_unit.si(), 1e-12) << lib << ": capacitive_load_unit is not 1 pF";
         Thresholds thresholds = thresholds_of(header);
         liberty::Group kit = liberty::parse_file(corner.kit_lib);
+        for (const char* required : {"sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dlxtn_1"})
+            ASSERT_NE(library.find_group("cell", required), nullptr) << lib << " has no cell " << required;
         int pins = 0;
         for (const auto* cell_group : library.groups("cell")) {
             const CellConfig& cell = config.cell(cell_group->name());

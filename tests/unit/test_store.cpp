@@ -82,6 +82,11 @@ TEST(Only, ParsesEachForm) {
     auto pin = otsh::parse_only("dfxtp_4/tt_025C_1v80/Q");
     EXPECT_TRUE(pin.edge.empty());
     EXPECT_FALSE(pin.has_point);
+    EXPECT_FALSE(pin.capacitance);
+    auto capacitance = otsh::parse_only("dlxtn_1/tt_025C_1v80/GATE_N/capacitance");
+    EXPECT_TRUE(capacitance.capacitance);
+    EXPECT_EQ(capacitance.pin, "GATE_N");
+    EXPECT_TRUE(capacitance.edge.empty());
     EXPECT_FALSE(otsh::parse_only("").active);
 }
 
@@ -90,4 +95,5 @@ TEST(Only, MalformedSelectionFails) {
     EXPECT_THROW(otsh::parse_only("dfxtp_4/tt_025C_1v80/D/up"), std::runtime_error);
     EXPECT_THROW(otsh::parse_only("dfxtp_4/tt_025C_1v80/D/rise/4"), std::runtime_error);
     EXPECT_THROW(otsh::parse_only("dfxtp_4//D"), std::runtime_error);
+    EXPECT_THROW(otsh::parse_only("dfxtp_4/tt_025C_1v80/D/capacitance/4,3"), std::runtime_error);
 }

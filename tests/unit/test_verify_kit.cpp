@@ -580,3 +580,60 @@ TEST(VerifyKit, CommandFailsWithoutItsPendingList) {
     EXPECT_NE(printed.find("verify kit: FAIL, " + scratch.pending + ": cannot read the pending list"), std::string::npos) << printed;
     EXPECT_NE(printed.find("min_pulse_width is not on the pending list"), std::string::npos) << printed;
 }
+
+// The kit's dlxtn_1 as ours would write it (no min_pulse_width): the open latch's D to Q
+// arc and the opening edge meet the kit's tables of their own timing_type, and the kit's
+// min_pulse_width on GATE_N is named as not compared.
+TEST(VerifyKit, LatchArcsMeetTheKitsOwnAndPulseWidthIsPending) {
+    const char* pdk_root = std::getenv("PDK_ROOT");
+    ASSERT_NE(pdk_root, nullptr) << "PDK_ROOT is not set";
+    const std::string latch = "sky130_fd_sc_hd__dlxtn_1";
+    liberty::Group kit = liberty::parse_file(std::string(pdk_root) +
+                                             "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+    auto timings = [&](liberty::Group& library, const std::string& pin) {
+        std::vector<liberty::Group*> found;
+        for (auto& node : library.find_group("cell", latch)->find_group("pin", pin)->children)
+            if (node.is_group("timing")) found.push_back(&node);
+        return found;
+    };
+    auto type_of = [](const liberty::Group* timing) { return timing->simple_value("timing_type")->text; };
+    auto drop = [&](liberty::Group& library, const std::string& pin, const std::string& type) {
+        erase_children(*library.find_group("cell", latch)->find_group("pin", pin), [&](const liberty::Node& node) {
+            const liberty::Value* value = node.simple_value("timing_type");
+            return node.is_group("timing") && value && value->text == type;
+        });
+    };
+    liberty::Group ours = kit;
+    drop(ours, "GATE_N", "min_pulse_width");
+
+    auto comparison = otsh::compare_with_kit(ours, kit, {latch});
+    EXPECT_TRUE(comparison.problems.empty()) << comparison.problems.front();
+    std::vector<std::string> classes;
+    for (const auto& [name, errors] : comparison.errors) classes.push_back(name);
+    EXPECT_EQ(classes, (std::vector<std::string>{"delay", "hold_rising", "setup_rising", "slew"}));
+    EXPECT_EQ(comparison.errors["delay"].size(), 4u * 49);
+    EXPECT_EQ(comparison.errors["slew"].size(), 4u * 49);
+    for (const char* table : {"Q/D/combinational/cell_rise", "Q/D/combinational/fall_transition",
+                              "Q/GATE_N/falling_edge/cell_fall", "Q/GATE_N/falling_edge/rise_transition"})
+        EXPECT_EQ(comparison.by_table.count(latch + "/" + table), 1u) << table;
+    EXPECT_EQ(texts(comparison.not_compared),
+              (std::vector<std::string>{latch + "/GATE_N/GATE_N/min_pulse_width/fall_constraint ot-setuphold:arc:min_pulse_width"}));
+    EXPECT_EQ(failures_of(comparison, true), 0);
+
+    // the D to Q arc left out
+    liberty::Group without = ours;
+    drop(without, "Q", "combinational");
+    EXPECT_TRUE(mentions(otsh::compare_with_kit(without, kit, {latch}).problems,
+                         latch + "/Q/D/combinational/cell_rise: kit table with no counterpart"));
+
+    // the opening edge written as the rising one
+    liberty::Group rising = ours;
+    for (auto* timing : timings(rising, "Q"))
+        if (type_of(timing) == "falling_edge")
+            for (auto& attribute : timing->children)
+                if (attribute.kind == liberty::Kind::simple && attribute.keyword == "timing_type")
+                    attribute.values.front().text = "rising_edge";
+    auto swapped = otsh::compare_with_kit(rising, kit, {latch});
+    EXPECT_TRUE(mentions(swapped.problems, latch + "/Q/GATE_N/rising_edge/cell_rise: no such table in the kit's library"));
+    EXPECT_TRUE(mentions(swapped.problems, latch + "/Q/GATE_N/falling_edge/cell_rise: kit table with no counterpart"));
+}
