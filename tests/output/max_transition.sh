@@ -302,7 +302,7 @@ for library in "${libraries[@]}"; do
         # limits
         limits=$(read_limits "$library" "$cell" "$clock_pin") \
             || fail "$library: $short's max_transition is missing, garbled or off its table axes, see above"
-        echo "$short $limits"
+        sed "s/^/$short /" <<< "$limits"
         d_limit=$(awk '$2 == "D" { print $4 }' <<< "$limits")
         clk_limit=$(awk -v pin="$clock_pin" '$2 == pin { print $4 }' <<< "$limits")
         [ -n "$d_limit" ] && [ -n "$clk_limit" ] || fail "$library: no limit for $short's D or $clock_pin"

@@ -122,7 +122,7 @@ TEST(WrittenCapacitance, WithinDriverEquivalentsAtEveryCorner) {
     }
     std::vector<spice::RunOutcome> search_outcomes = spice::run_decks(searches, options);
 
-    std::printf("%-28s %-4s %-13s %-4s %10s %10s %10s %10s %8s  %s\n", "cell", "pin", "corner", "edge",
+    std::printf("%-28s %-6s %-13s %-4s %10s %10s %10s %10s %8s  %s\n", "cell", "pin", "corner", "edge",
                 "written_fF", "delay_eq", "slew_eq", "kit", "outside", "result");
     for (size_t k = 0; k < cases.size(); ++k) {
         const PinCase& c = cases[k];
@@ -134,7 +134,7 @@ TEST(WrittenCapacitance, WithinDriverEquivalentsAtEveryCorner) {
         for (const Edge& edge : {Edge{"rise", c.rise, e.delay_rise, e.slew_rise, c.kit_rise},
                                  Edge{"fall", c.fall, e.delay_fall, e.slew_fall, c.kit_fall}}) {
             LoadBound bound = check_load(edge.written, edge.delay, edge.slew);
-            std::printf("%-28s %-4s %-13s %-4s %10.4f %10.4f %10.4f %10.4f %7.2f%%  %s\n", c.cell.c_str(),
+            std::printf("%-28s %-6s %-13s %-4s %10.4f %10.4f %10.4f %10.4f %7.2f%%  %s\n", c.cell.c_str(),
                         c.pin.c_str(), c.corner.c_str(), edge.name, 1e3 * edge.written, 1e3 * edge.delay,
                         1e3 * edge.slew, 1e3 * edge.kit, 100 * bound.outside, bound.within ? "pass" : "FAIL");
             EXPECT_TRUE(bound.within) << c.cell << "/" << c.pin << " at " << c.corner << ": written " << edge.name
