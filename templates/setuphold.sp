@@ -78,6 +78,10 @@ let max_doublings = {max_doublings}
 let abort_slack = {abort_slack}
 let seed_half = {seed_half}
 
+* a latch (1) closes on the clock edge and is judged on D-to-Q and Q's excursion, a flop (0)
+* on clock-to-Q
+let latch = {latch}
+
 * sizes
 let row_count = {clock_count}
 let col_count = {data_count}
@@ -155,6 +159,9 @@ let value_setup = 0
 let value_hold = 0
 let contour_index = 0
 let have_older = 0
+let quiet_start = 0
+let check_delay = 0
+let check_excursion = 0
 
 while p < point_count
   let row = point_rows[p]
@@ -291,6 +298,27 @@ while p < point_count
         if hold_ample = 0
           let t_clock = start_margin + (t_clock - start_margin + return_fraction * return_ramp - hold + abs(t_clock - start_margin - return_fraction * return_ramp + hold)) / 2
         end
+
+        * A latch with setup ample is open from the start, and D's leading ramp starts at
+        * start_margin. The closing and return ramps wait 3 t_ref after that ramp ends: Q crosses
+        * its threshold within t_ref of D's threshold, and its own edge into the bench load is
+        * far shorter than t_ref, so Q sits at its new level before either ramp starts.
+        if latch = 1 and setup_ample = 1
+          let quiet_start = start_margin + lead_ramp + 3 * t_ref
+          let t_clock = quiet_start + (clock_fraction * clock_ramp + return_fraction * return_ramp - hold + abs(clock_fraction * clock_ramp - return_fraction * return_ramp + hold)) / 2
+          if hold_ample = 1
+            let t_clock = quiet_start + clock_fraction * clock_ramp
+          end
+          let setup = t_clock - start_margin - lead_fraction * lead_ramp
+        end
+
+        * latch rules: D-to-Q push-out except in the hold search, Q's excursion unless hold is ample
+        let check_delay = 1
+        if search = 3
+          let check_delay = 0
+        end
+        let check_excursion = 1 - hold_ample
+
         let clock_start = t_clock - clock_fraction * clock_ramp
         let later_end = clock_start + clock_ramp
         let return_settle = settle_time
@@ -298,7 +326,7 @@ while p < point_count
           let return_settle = t_ref
         end
 
-        if setup_ample = 1
+        if setup_ample = 1 and latch = 0
           let t_lead = 0
           alter @vlead[pwl] = [ 0 $&data_new 1e-12 $&data_new 2e-12 $&data_new ]
         else
@@ -316,6 +344,9 @@ while p < point_count
 
         * window: the later of the clock and leading ramps plus 3 t_ref, and past the return
         if search = 1
+          if latch = 1
+            let later_end = lead_end
+          end
           let t_stop = later_end + reference_window
           let delay_limit = reference_window
         else
@@ -344,7 +375,12 @@ while p < point_count
         let clock_corners[3] = clock_old
         let clock_corners[4] = clock_end
         let clock_corners[5] = clock_new
-        alter @vclock[pwl] = clock_corners
+        if latch = 1 and search = 1
+          * the reference trial keeps the latch open to its end
+          alter @vclock[pwl] = [ 0 $&clock_old 1e-12 $&clock_old 2e-12 $&clock_old ]
+        else
+          alter @vclock[pwl] = clock_corners
+        end
 
         tran $&tran_step $&t_stop 0 $&tran_max
         let trials = trials + 1

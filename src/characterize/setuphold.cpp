@@ -138,7 +138,7 @@ std::string status_text(int status) {
     if (search == searches.end()) return "unknown status " + std::to_string(status);
     switch (status % 10) {
         case 1:
-            if (status == 11) return "t_ref: the output did not switch and settle with both skews ample";
+            if (status == 11) return "t_ref: the output did not switch and settle in the reference trial";
             if (status == 71) return "replay: the output did not switch and settle";
             return search->second + ": no bracket within the allowed doublings";
         case 2:
@@ -158,6 +158,53 @@ std::string judge_flop_switches(double vdd, int old_level, const Thresholds& thr
 std::string judge_latch_switches(double vdd, int old_level, const Thresholds& thresholds, double glitch,
                                  const std::string& indent) {
     return judge_switches("output switches (latch)", "t_lead", vdd, old_level, thresholds, glitch, indent);
+}
+
+std::string judge_latch(double vdd, int old_level, const Thresholds& thresholds, double glitch,
+                        const std::string& indent) {
+    std::string switches = judge_latch_switches(vdd, old_level, thresholds, glitch, "  ");
+    double new_volts = old_level ? 0 : vdd;
+    double threshold = output_threshold(thresholds, old_level ? Edge::fall : Edge::rise) * vdd;
+    std::string right_side = old_level ? " < " : " > ";
+    // Q's arrival is its first time point within glitch of the new level; where it never
+    // arrives the sum is time plus 1 s, past any trial's end. The window opens at the later of
+    // the arrival and the closing ramp's start, so Q's own switching is never counted. An
+    // output that never arrives fails, and its excursion is taken from the closing ramp on.
+    std::vector<std::string> lines = {
+        "* output switches (latch)",
+        "let delay = 0",
+        "let excursion = 0",
+        "let pass_delay = 1",
+        "if check_delay = 1",
+    };
+    std::istringstream in(switches);
+    for (std::string line; std::getline(in, line);) lines.push_back(line);
+    std::vector<std::string> rest = {
+        "  let pass_delay = pass",
+        "end",
+        "let pass_excursion = 1",
+        "if check_excursion = 1",
+        "  let pass_excursion = 0",
+        "  let judge_distance = abs(v(output) - " + number(new_volts) + ") / " + number(vdd),
+        "  let judge_arrival = vecmin(time + (judge_distance gt " + number(glitch) + "))",
+        "  let judge_from = clock_start",
+        "  if judge_arrival < 1",
+        "    let judge_from = (clock_start + judge_arrival + abs(clock_start - judge_arrival)) / 2",
+        "  end",
+        "  let excursion = vecmax(judge_distance * (time ge judge_from))",
+        "  let judge_end = v(output)[length(v(output)) - 1]",
+        "  if judge_arrival < 1 and excursion <= " + number(glitch) + " and judge_end" + right_side +
+            number(threshold),
+        "    let pass_excursion = 1",
+        "  end",
+        "end",
+        "let pass = 0",
+        "if pass_delay = 1 and pass_excursion = 1",
+        "  let pass = 1",
+        "end",
+    };
+    lines.insert(lines.end(), rest.begin(), rest.end());
+    return indented(lines, indent);
 }
 
 std::string judge_output_holds(double vdd, int old_level, const Thresholds& thresholds, double glitch,
@@ -203,7 +250,7 @@ std::string judge_of(const Race& race, double vdd, const Thresholds& thresholds,
         case Outcome::flop_switches:
             return judge_flop_switches(vdd, race.output_old, thresholds, glitch, indent);
         case Outcome::latch_switches:
-            return judge_latch_switches(vdd, race.output_old, thresholds, glitch, indent);
+            return judge_latch(vdd, race.output_old, thresholds, glitch, indent);
         case Outcome::output_holds:
             return judge_output_holds(vdd, race.output_old, thresholds, glitch, indent);
     }
@@ -242,6 +289,14 @@ std::map<std::string, std::string> deck_fields(const Race& race, const Corner& c
         throw std::runtime_error("criteria out of range (resolution, pushout, max_doublings)");
 
     std::vector<std::string> ports = options.ports.empty() ? subckt_ports(options.netlist, race.cell) : options.ports;
+    std::set<std::string> port_names(ports.begin(), ports.end());
+    bool latch = race.outcome == Outcome::latch_switches;
+    if (!port_names.count(race.clock)) {
+        std::string list;
+        for (const auto& port : ports) list += " " + port;
+        throw std::runtime_error(race.cell + ": the " + (latch ? "enable" : "clock") + " names pin " + race.clock +
+                                 ", which is not a port of the cell's netlist (ports:" + list + ")");
+    }
     std::set<std::string> outputs(race.outputs.begin(), race.outputs.end());
     std::string instance = "xdut";
     std::string side_sources, loads;
@@ -367,6 +422,7 @@ std::map<std::string, std::string> deck_fields(const Race& race, const Corner& c
     if (!(options.abort_slack > 0)) throw std::runtime_error("abort_slack must be positive");
     fields["abort_slack"] = number(options.abort_slack);
     fields["judge"] = judge_of(race, vdd, t, criteria.glitch, "          ");
+    fields["latch"] = latch ? "1" : "0";
     fields["abort_check"] = abort_check("        ");
     fields["replay_setup"] = "0";
     fields["replay_hold"] = "0";

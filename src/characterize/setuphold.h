@@ -84,6 +84,12 @@ std::string judge_flop_switches(double vdd, int old_level, const Thresholds& thr
                                 const std::string& indent = "");
 std::string judge_latch_switches(double vdd, int old_level, const Thresholds& thresholds, double glitch,
                                  const std::string& indent = "");
+// The latch's trial. With check_delay 1 it applies the D-to-Q rule above; with check_excursion 1
+// Q, once within glitch of its new level and from clock_start (the closing ramp's start) on,
+// must stay within glitch of it and end on its new side of the threshold. It leaves Q's largest
+// excursion there, as a share of the swing, in excursion (0 when not checked).
+std::string judge_latch(double vdd, int old_level, const Thresholds& thresholds, double glitch,
+                        const std::string& indent = "");
 std::string judge_output_holds(double vdd, int old_level, const Thresholds& thresholds, double glitch,
                                const std::string& indent = "");
 std::string judge_of(const Race& race, double vdd, const Thresholds& thresholds, double glitch,

@@ -362,6 +362,117 @@ TEST(StandIn, ReplayMeasuresClockToQAndPushout) {
     EXPECT_NE(result.problem.find("status 71"), std::string::npos) << result.problem;
 }
 
+// the behavioural latch
+
+namespace {
+
+CellConfig standin_latch_cell() {
+    CellConfig cell;
+    cell.name = "standin_latch";
+    cell.storage = "latch";
+    cell.clocked_on = "!GATE_N";
+    cell.next_state = "D";
+    cell.constrained = {"D"};
+    cell.functions = {{"Q", "IQ"}};
+    return cell;
+}
+
+BenchOptions standin_latch_options() {
+    BenchOptions options = standin_options();
+    options.netlist = source + "/tests/cases/setuphold/standin_latch.spice";
+    options.reference_window = 0.5e-9;
+    return options;
+}
+
+}  // namespace
+
+// The reference trial keeps GATE_N low to its end, and its D-to-Q is the stand-in's 150 ps to
+// within 0.2 ps (the bridges act at the first time point past a crossing). The ends are the
+// stand-in's 100 and -100 ps within one resolution step above.
+TEST(StandInLatch, ReferenceTrialIsTheOpenDelayAndTheEndsAreKnown) {
+    Race race = races_of(standin_latch_cell()).at(0);
+    ASSERT_EQ(race.outcome, Outcome::latch_switches);
+    BenchOptions options = standin_latch_options();
+    options.criteria.contour_points = 0;
+    Grid grid;
+    grid.clock_slews = {1e-5};
+    grid.data_slews = {1e-5};
+    std::string text = search_deck(race, standin_corner(), grid, options).text;
+    EXPECT_NE(text.find("let latch = 1\n"), std::string::npos);
+    std::string probes =
+        "        if search = 1\n"
+        "          let probe_clock_swing = vecmax(abs(v(clock) - clock_old))\n"
+        "          let probe_window = t_stop - lead_end\n"
+        "          echo probe_clock_swing = $&probe_clock_swing\n"
+        "          echo probe_window = $&probe_window\n"
+        "        end\n";
+    size_t at = text.find("        if have_older = 1\n");
+    ASSERT_NE(at, std::string::npos);
+    text.insert(at, probes);
+    auto outcome = run("latch_reference", text);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    EXPECT_EQ(outcome.get("probe_clock_swing"), 0);
+    EXPECT_NEAR(outcome.get("probe_window"), options.reference_window, 1e-15);
+
+    auto results = read_search(outcome, grid, {}, 0);
+    ASSERT_EQ(results.size(), 1u);
+    const PointResult& r = results[0];
+    ASSERT_TRUE(r.ok) << r.problem;
+    EXPECT_NEAR(r.t_ref, 150e-12, 0.2e-12);
+    EXPECT_NEAR(r.setup_end, 100.125e-12, 0.2e-12);
+    EXPECT_NEAR(r.hold_end, -99.875e-12, 0.2e-12);
+    EXPECT_NEAR(r.knee_setup, 100.125e-12, 0.2e-12);
+    EXPECT_NEAR(r.knee_hold, -99.875e-12, 0.2e-12);
+}
+
+// with hold ample the latch's replay gives D-to-Q and its push-out
+TEST(StandInLatch, ReplayMeasuresDataToQ) {
+    Race race = races_of(standin_latch_cell()).at(0);
+    BenchOptions options = standin_latch_options();
+    Replay replay;
+    replay.clock_slew = 1e-5;
+    replay.data_slew = 1e-5;
+    replay.setup = 150e-12;
+    replay.hold_ample = true;
+    auto result = read_replay(run("latch_replay", replay_deck(race, standin_corner(), replay, options).text));
+    ASSERT_TRUE(result.ok) << result.problem;
+    EXPECT_NEAR(result.t_ref, 150e-12, 0.2e-12);
+    EXPECT_NEAR(result.tcq, result.t_ref, 0.2e-12);
+    EXPECT_NEAR(result.pushout, 0, 0.01);
+
+    replay.setup = 90e-12;
+    result = read_replay(run("latch_replay_short", replay_deck(race, standin_corner(), replay, options).text));
+    EXPECT_FALSE(result.ok);
+    EXPECT_NE(result.problem.find("status 71"), std::string::npos) << result.problem;
+}
+
+TEST(SearchDeck, EnableMissingFromTheNetlistNamesTheCellAndThePin) {
+    CellConfig cell = standin_latch_cell();
+    cell.clocked_on = "!ENABLE_N";
+    Race race = races_of(cell).at(0);
+    BenchOptions options = standin_latch_options();
+    try {
+        search_deck(race, standin_corner(), standin_grid(), options);
+        FAIL() << "a deck was rendered";
+    } catch (const std::runtime_error& e) {
+        EXPECT_EQ(std::string(e.what()),
+                  "standin_latch: the enable names pin ENABLE_N, which is not a port of the cell's netlist "
+                  "(ports: D GATE_N VGND VNB VPB VPWR Q)");
+    }
+
+    // a flop's clock, from a given port list
+    race = standin_race();
+    options.ports = {"CK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"};
+    try {
+        search_deck(race, standin_corner(), standin_grid(), options);
+        FAIL() << "a deck was rendered";
+    } catch (const std::runtime_error& e) {
+        EXPECT_NE(std::string(e.what()).find("standin_dff: the clock names pin CLK, which is not a port"),
+                  std::string::npos)
+            << e.what();
+    }
+}
+
 // data pulse shorter than one ramp
 
 TEST(DataPulse, ShortPulseIsTheSumOfTwoRampsBelowTheRail) {
@@ -544,6 +655,104 @@ TEST(Judge, GlitchJustInsideAndJustPastTheLimit) {
     EXPECT_EQ(outcome.get("ends_high"), 0);
 }
 
+// the latch's two rules
+
+namespace {
+
+// the closing ramp starts at 300 ps; D's edge crosses at 50 ps and the D-to-Q limit is 330 ps
+std::string latch_judge(int old_level, bool check_delay, bool check_excursion) {
+    return std::string("let clock_start = 300e-12\n") + "let check_delay = " + (check_delay ? "1" : "0") +
+           "\nlet check_excursion = " + (check_excursion ? "1" : "0") + "\n" +
+           judge_latch(1.8, old_level, kit_like(), 0.1);
+}
+
+// Q rises at 100 ps, and from 500 ps dips by a share of the swing and comes back by 600 ps
+std::string dip_after_close(double share) {
+    std::ostringstream text;
+    text.precision(12);
+    text << "0 0 95e-12 0 105e-12 1.8 500e-12 1.8 550e-12 " << 1.8 * (1 - share) << " 600e-12 1.8 1e-9 1.8";
+    return text.str();
+}
+
+}  // namespace
+
+TEST(Judge, LatchDelayJustInsideAndJustPastThePushout) {
+    double limit = 330e-12;
+    auto outcome = judge_run("judge_latch_delay", latch_judge(0, true, false),
+                             {
+                                 {"inside", ramp_at(50e-12 + limit * 0.999, 0, 1.8)},
+                                 {"past", ramp_at(50e-12 + limit * 1.001, 0, 1.8)},
+                                 {"returns", "0 0 200e-12 0 210e-12 1.8 500e-12 1.8 510e-12 0 1e-9 0"},
+                                 {"never", "0 0 1e-9 0"},
+                             });
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    EXPECT_EQ(outcome.get("inside"), 1);
+    EXPECT_EQ(outcome.get("past"), 0);
+    EXPECT_EQ(outcome.get("returns"), 0);
+    EXPECT_EQ(outcome.get("never"), 0);
+}
+
+TEST(Judge, LatchExcursionJustInsideAndJustPastTheGlitch) {
+    auto outcome = judge_run("judge_latch_excursion", latch_judge(0, false, true),
+                             {
+                                 {"inside", dip_after_close(0.1 * 0.99)},
+                                 {"past", dip_after_close(0.1 * 1.01)},
+                                 // Q arrives after the closing ramp starts: the window opens at the arrival
+                                 {"late", ramp_at(400e-12, 0, 1.8)},
+                                 {"late_dip", "0 0 395e-12 0 405e-12 1.8 500e-12 1.8 550e-12 1.6 600e-12 1.8 1e-9 1.8"},
+                                 // Q's own edge before the closing ramp is not an excursion
+                                 {"early", ramp_at(100e-12, 0, 1.8)},
+                                 {"flips_back", "0 0 95e-12 0 105e-12 1.8 295e-12 1.8 305e-12 0 1e-9 0"},
+                                 {"never_arrives", "0 0 95e-12 0 105e-12 1.6 1e-9 1.6"},
+                             });
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    EXPECT_EQ(outcome.get("inside"), 1);
+    EXPECT_EQ(outcome.get("past"), 0);
+    EXPECT_EQ(outcome.get("late"), 1);
+    EXPECT_EQ(outcome.get("late_dip"), 0);
+    EXPECT_EQ(outcome.get("early"), 1);
+    EXPECT_EQ(outcome.get("flips_back"), 0);
+    EXPECT_EQ(outcome.get("never_arrives"), 0);
+
+    // an output that falls to 0 and bounces up
+    auto bounce = [](double share) {
+        std::ostringstream text;
+        text.precision(12);
+        text << "0 1.8 95e-12 1.8 105e-12 0 500e-12 0 550e-12 " << 1.8 * share << " 600e-12 0 1e-9 0";
+        return text.str();
+    };
+    outcome = judge_run("judge_latch_excursion_fall", latch_judge(1, false, true),
+                        {
+                            {"inside", bounce(0.1 * 0.99)},
+                            {"past", bounce(0.1 * 1.01)},
+                        });
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    EXPECT_EQ(outcome.get("inside"), 1);
+    EXPECT_EQ(outcome.get("past"), 0);
+}
+
+TEST(Judge, LatchPassesOnlyWhenBothRulesPass) {
+    double limit = 330e-12;
+    auto slow_then_dip = [&](double delay_share, double dip_share) {
+        double t = 50e-12 + limit * delay_share;
+        std::ostringstream text;
+        text.precision(12);
+        text << "0 0 " << t - 5e-12 << " 0 " << t + 5e-12 << " 1.8 700e-12 1.8 750e-12 " << 1.8 * (1 - dip_share)
+             << " 800e-12 1.8 1e-9 1.8";
+        return text.str();
+    };
+    auto outcome = judge_run("judge_latch_both", latch_judge(0, true, true),
+                             {
+                                 {"both_inside", slow_then_dip(0.999, 0.099)},
+                                 {"delay_past", slow_then_dip(1.001, 0.099)},
+                                 {"excursion_past", slow_then_dip(0.999, 0.101)},
+                             });
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    EXPECT_EQ(outcome.get("both_inside"), 1);
+    EXPECT_EQ(outcome.get("delay_past"), 0);
+    EXPECT_EQ(outcome.get("excursion_past"), 0);
+}
+
 // a trial stopped early
 
 TEST(AbortCheck, JustInsideAndJustPastTheSlack) {
@@ -649,7 +858,7 @@ TEST(SearchDeck, SourceCornersAreVectors) {
                                  "$&return_end"})
             EXPECT_EQ(line.find(name), std::string::npos) << line;
     }
-    EXPECT_EQ(alters, 5);
+    EXPECT_EQ(alters, 6);
     for (const char* line : {"alter @vclock[pwl] = clock_corners", "alter @vlead[pwl] = lead_corners",
                              "alter @vreturn[pwl] = return_corners"})
         EXPECT_NE(text.find(line), std::string::npos) << line;
