@@ -300,9 +300,9 @@ while p < point_count
         end
 
         * A latch with setup ample is open from the start, and D's leading ramp starts at
-        * start_margin. The closing and return ramps wait 3 t_ref after that ramp ends: Q crosses
-        * its threshold within t_ref of D's threshold, and its own edge into the bench load is
-        * far shorter than t_ref, so Q sits at its new level before either ramp starts.
+        * start_margin. The closing and return ramps wait three t_ref after that ramp ends. Q
+        * crosses its threshold within t_ref of D's threshold and its own edge into the bench
+        * load is far shorter than t_ref, so Q is at its new level before either ramp starts.
         if latch = 1 and setup_ample = 1
           let quiet_start = start_margin + lead_ramp + 3 * t_ref
           let t_clock = quiet_start + (clock_fraction * clock_ramp + return_fraction * return_ramp - hold + abs(clock_fraction * clock_ramp - return_fraction * return_ramp + hold)) / 2

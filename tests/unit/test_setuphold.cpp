@@ -399,6 +399,8 @@ TEST(StandInLatch, ReferenceTrialIsTheOpenDelayAndTheEndsAreKnown) {
     grid.data_slews = {1e-5};
     std::string text = search_deck(race, standin_corner(), grid, options).text;
     EXPECT_NE(text.find("let latch = 1\n"), std::string::npos);
+    EXPECT_NE(search_deck(standin_race(), standin_corner(), grid, standin_options()).text.find("let latch = 0\n"),
+              std::string::npos);
     std::string probes =
         "        if search = 1\n"
         "          let probe_clock_swing = vecmax(abs(v(clock) - clock_old))\n"
@@ -444,6 +446,51 @@ TEST(StandInLatch, ReplayMeasuresDataToQ) {
     result = read_replay(run("latch_replay_short", replay_deck(race, standin_corner(), replay, options).text));
     EXPECT_FALSE(result.ok);
     EXPECT_NE(result.problem.find("status 71"), std::string::npos) << result.problem;
+}
+
+// With setup ample the closing and the return ramps start no sooner than 3 t_ref after D's
+// leading ramp, whichever comes first. The stand-in's hold is -100 ps.
+TEST(StandInLatch, SetupAmpleLetsQSettleBeforeTheClosingAndReturnRamps) {
+    Race race = races_of(standin_latch_cell()).at(0);
+    BenchOptions options = standin_latch_options();
+    std::string probes =
+        "        if search = 7\n"
+        "          let probe_clock_wait = clock_start - lead_end - 3 * t_ref\n"
+        "          let probe_return_wait = return_start - lead_end - 3 * t_ref\n"
+        "          echo probe_clock_wait = $&probe_clock_wait\n"
+        "          echo probe_return_wait = $&probe_return_wait\n"
+        "          echo probe_pass = $&pass\n"
+        "        end\n";
+    auto replay_at = [&](const std::string& name, double hold) {
+        Replay replay;
+        replay.clock_slew = 1e-5;
+        replay.data_slew = 1e-5;
+        replay.hold = hold;
+        replay.setup_ample = true;
+        std::string text = replay_deck(race, standin_corner(), replay, options).text;
+        size_t at = text.find("        if have_older = 1\n");
+        EXPECT_NE(at, std::string::npos);
+        text.insert(at, probes);
+        return run(name, text);
+    };
+
+    // the return first, and the latch still open when D returns: Q follows it
+    auto early = replay_at("latch_ample_early", -200e-12);
+    ASSERT_TRUE(early.ok) << early.error;
+    EXPECT_NEAR(early.get("probe_return_wait"), 0, 1e-15);
+    EXPECT_NEAR(early.get("probe_clock_wait"), 200e-12, 1e-15);
+    EXPECT_EQ(early.get("probe_pass"), 0);
+
+    // the closing ramp first
+    auto late = replay_at("latch_ample_late", 200e-12);
+    ASSERT_TRUE(late.ok) << late.error;
+    EXPECT_NEAR(late.get("probe_clock_wait"), 0, 1e-15);
+    EXPECT_NEAR(late.get("probe_return_wait"), 200e-12, 1e-15);
+    EXPECT_EQ(late.get("probe_pass"), 1);
+
+    // just inside and just past the hold
+    EXPECT_EQ(replay_at("latch_ample_inside", -99.5e-12).get("probe_pass"), 1);
+    EXPECT_EQ(replay_at("latch_ample_past", -100.5e-12).get("probe_pass"), 0);
 }
 
 TEST(SearchDeck, EnableMissingFromTheNetlistNamesTheCellAndThePin) {
