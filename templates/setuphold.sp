@@ -447,12 +447,21 @@ while p < point_count
         end
       end
       if search = 7
-        if pass = 1
-          echo tcq@$&row$us$&col = $&delay
-          let value = delay / t_ref - 1
-          echo pushout@$&row$us$&col = $&value
-        else
-          let status = 71
+        * the trial's verdict, and the output's largest excursion from its final level after the
+        * storing edge (share of the supply)
+        echo replay_pass@$&row$us$&col = $&pass
+        let value = vecmax(abs(v(output) - {replay_final}) * (time ge t_clock)) / {vdd}
+        echo excursion@$&row$us$&col = $&value
+        * A push-out replay fails without a delay, while an excursion replay reads a fail as
+        * its answer and has no delay to give (an output that holds has none).
+        if {replay_by_pushout} = 1
+          if pass = 1
+            echo tcq@$&row$us$&col = $&delay
+            let value = delay / t_ref - 1
+            echo pushout@$&row$us$&col = $&value
+          else
+            let status = 71
+          end
         end
       end
       if search > 1 and search < 7

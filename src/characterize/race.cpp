@@ -33,6 +33,22 @@ std::string edge_name(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; 
 
 Edge opposite(Edge edge) { return edge == Edge::rise ? Edge::fall : Edge::rise; }
 
+Bound bound_of(Outcome outcome, Side side) {
+    switch (outcome) {
+        case Outcome::flop_switches:
+            return Bound::pushout;
+        case Outcome::latch_switches:
+            return side == Side::setup ? Bound::pushout : Bound::excursion;
+        case Outcome::output_holds:
+            return Bound::excursion;
+    }
+    throw std::logic_error("unknown outcome");
+}
+
+std::string side_name(Side side) { return side == Side::setup ? "setup" : "hold"; }
+
+std::string bound_name(Bound bound) { return bound == Bound::pushout ? "push-out" : "excursion"; }
+
 std::string Race::label() const {
     std::string text = cell + "/" + pin + "/" + edge_name(data_edge);
     if (!when.empty()) text += "/" + when;

@@ -43,6 +43,16 @@ struct Race {
 std::string edge_name(Edge edge);   // "rise" or "fall"
 Edge opposite(Edge edge);
 
+// The two ends of a race's contour, and the quantity that binds the search of each. A switching
+// flop's ends and a latch's setup are bound by the push-out, a latch's hold and both ends of an
+// output-holds race by the output's largest excursion.
+enum class Side { setup, hold };
+enum class Bound { pushout, excursion };
+
+Bound bound_of(Outcome outcome, Side side);
+std::string side_name(Side side);    // "setup" or "hold"
+std::string bound_name(Bound bound);  // "push-out" or "excursion"
+
 // Races of a cell whose next state (ff) or data input (latch) is one of its pins, such as
 // next_state "D" with clocked_on "CLK": D rising stores 0 then 1, D falling 1 then 0.
 // Other functions throw, naming the cell and the function.

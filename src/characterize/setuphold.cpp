@@ -372,6 +372,8 @@ std::map<std::string, std::string> deck_fields(const Race& race, const Corner& c
     fields["replay_hold"] = "0";
     fields["replay_setup_ample"] = "0";
     fields["replay_hold_ample"] = "0";
+    fields["replay_by_pushout"] = "1";
+    fields["replay_final"] = number(race.output_new ? vdd : 0);
     return fields;
 }
 
@@ -440,6 +442,7 @@ spice::Deck replay_deck(const Race& race, const Corner& corner, const Replay& re
     fields["replay_hold"] = number(replay.hold);
     fields["replay_setup_ample"] = replay.setup_ample ? "1" : "0";
     fields["replay_hold_ample"] = replay.hold_ample ? "1" : "0";
+    fields["replay_by_pushout"] = replay.bound == Bound::pushout ? "1" : "0";
     spice::Deck deck;
     deck.label = race.cell + "/" + corner.name + "/" + race.pin + "/" + edge_name(race.data_edge) + "/replay";
     deck.text = spice::render(template_text(options), fields);
@@ -520,7 +523,7 @@ void require_all(const std::vector<PointResult>& results, const std::string& lab
     if (!failed.empty()) throw std::runtime_error(label + ": setup and hold points failed:" + failed);
 }
 
-ReplayResult read_replay(const spice::RunOutcome& outcome) {
+ReplayResult read_replay(const spice::RunOutcome& outcome, Bound bound) {
     ReplayResult result;
     if (!outcome.ok) {
         result.problem = "replay run failed: " + outcome.error;
@@ -548,14 +551,43 @@ ReplayResult read_replay(const spice::RunOutcome& outcome) {
         result.problem = "line " + abort_marker + "0_0 beside status 0";
         return result;
     }
-    for (const auto& name : {"tref", "tcq", "pushout"})
+    for (const auto& name : {"tref", "replay_pass", "excursion"})
         if (!outcome.has(name + at)) {
             result.problem = std::string("line ") + name + at + " missing";
             return result;
         }
+    double pass = outcome.get("replay_pass" + at);
+    if (pass != 0 && pass != 1) {
+        result.problem = "replay_pass" + at + " is neither 0 nor 1";
+        return result;
+    }
+    result.pass = pass == 1;
     result.t_ref = outcome.get("tref" + at);
-    result.tcq = outcome.get("tcq" + at);
-    result.pushout = outcome.get("pushout" + at);
+    result.excursion = outcome.get("excursion" + at);
+    if (!std::isfinite(result.excursion) || result.excursion < 0) {
+        result.problem = "excursion" + at + " is not a share of the supply";
+        return result;
+    }
+
+    // a push-out replay passed its trial and gives its delay, an excursion replay gives none
+    if (bound == Bound::pushout && !result.pass) {
+        result.problem = "a push-out replay whose trial failed beside status 0";
+        return result;
+    }
+    for (const auto& name : {"tcq", "pushout"}) {
+        if (bound == Bound::pushout && !outcome.has(name + at)) {
+            result.problem = std::string("line ") + name + at + " missing";
+            return result;
+        }
+        if (bound == Bound::excursion && outcome.has(name + at)) {
+            result.problem = std::string("line ") + name + at + " in an excursion replay";
+            return result;
+        }
+    }
+    if (bound == Bound::pushout) {
+        result.tcq = outcome.get("tcq" + at);
+        result.pushout = outcome.get("pushout" + at);
+    }
     result.ok = true;
     return result;
 }

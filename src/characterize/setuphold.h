@@ -102,22 +102,31 @@ std::vector<PointResult> read_search(const spice::RunOutcome& outcome, const Gri
 // Throws naming every point that failed.
 void require_all(const std::vector<PointResult>& results, const std::string& label);
 
-// One (setup, hold) pair at one pair of slews, simulated after its own t_ref trial.
+// One (setup, hold) pair at one pair of slews, simulated after its own t_ref trial. A push-out
+// replay whose trial fails has no push-out and fails its run (status 71), while an excursion
+// replay reads the trial's fail as its answer and gives no delay.
 struct Replay {
     double clock_slew = 0, data_slew = 0;  // ns
     double setup = 0, hold = 0;            // s
     bool setup_ample = false, hold_ample = false;
+    Bound bound = Bound::pushout;
 };
 
+// pass is the trial's verdict by the race's own rule. excursion is the output's largest
+// distance from its expected final level after the storing edge, as a share of the supply.
+// tcq and pushout come with a push-out replay only.
 struct ReplayResult {
     bool ok = false;
     std::string problem;
     int trials = 0;
+    bool pass = false;
     double t_ref = 0, tcq = 0, pushout = 0;  // s, s, share of t_ref
+    double excursion = 0;
 };
 
 spice::Deck replay_deck(const Race& race, const Corner& corner, const Replay& replay, const BenchOptions& options);
-ReplayResult read_replay(const spice::RunOutcome& outcome);
+// bound is the one the deck was rendered for
+ReplayResult read_replay(const spice::RunOutcome& outcome, Bound bound = Bound::pushout);
 
 // The conventional library writes the contour's ends, the jointly safe one the knee.
 enum class Library { conventional, knee };

@@ -9,6 +9,7 @@
 #include "characterize/race.h"
 #include "characterize/setuphold.h"
 #include "spice/runner.h"
+#include "verify/replay.h"
 
 namespace fs = std::filesystem;
 using namespace otsh;
@@ -159,6 +160,30 @@ TEST(Races, InvertedClockAndLatchEnableStoreOnTheirEdges) {
     EXPECT_EQ(races.at(0).clock, "GATE_N");
     EXPECT_EQ(races.at(0).clock_edge, Edge::rise);
     EXPECT_EQ(races.at(0).outcome, Outcome::latch_switches);
+}
+
+TEST(Races, EachEndIsBoundByItsOutcomesQuantity) {
+    EXPECT_EQ(bound_of(Outcome::flop_switches, Side::setup), Bound::pushout);
+    EXPECT_EQ(bound_of(Outcome::flop_switches, Side::hold), Bound::pushout);
+    EXPECT_EQ(bound_of(Outcome::latch_switches, Side::setup), Bound::pushout);
+    EXPECT_EQ(bound_of(Outcome::latch_switches, Side::hold), Bound::excursion);
+    EXPECT_EQ(bound_of(Outcome::output_holds, Side::setup), Bound::excursion);
+    EXPECT_EQ(bound_of(Outcome::output_holds, Side::hold), Bound::excursion);
+
+    // the races a flop and a latch give
+    for (const auto& race : races_of(dfxtp())) {
+        EXPECT_EQ(bound_of(race.outcome, Side::setup), Bound::pushout) << race.label();
+        EXPECT_EQ(bound_of(race.outcome, Side::hold), Bound::pushout) << race.label();
+    }
+    CellConfig latch = dfxtp();
+    latch.storage = "latch";
+    latch.clocked_on = "!GATE_N";
+    for (const auto& race : races_of(latch)) {
+        EXPECT_EQ(bound_of(race.outcome, Side::setup), Bound::pushout) << race.label();
+        EXPECT_EQ(bound_of(race.outcome, Side::hold), Bound::excursion) << race.label();
+    }
+    EXPECT_EQ(side_name(Side::hold), "hold");
+    EXPECT_EQ(bound_name(Bound::excursion), "excursion");
 }
 
 TEST(Races, FunctionWithoutARuleThrows) {
@@ -360,6 +385,63 @@ TEST(StandIn, ReplayMeasuresClockToQAndPushout) {
     result = read_replay(run("replay_short", replay_deck(standin_race(), standin_corner(), replay, options).text));
     EXPECT_FALSE(result.ok);
     EXPECT_NE(result.problem.find("status 71"), std::string::npos) << result.problem;
+
+    // the same trial replayed for its excursion is read as a fail; Q stays low, a full swing
+    // from the level it should end at
+    replay.bound = Bound::excursion;
+    result = read_replay(run("replay_excursion", replay_deck(standin_race(), standin_corner(), replay, options).text),
+                         Bound::excursion);
+    ASSERT_TRUE(result.ok) << result.problem;
+    EXPECT_FALSE(result.pass);
+    EXPECT_NEAR(result.excursion, 1, 1e-6);
+    EXPECT_GT(result.t_ref, 20e-12);
+}
+
+// The stand-in's output flips at a setup of 100 ps and a hold of -100 ps. Each written value
+// is replayed as an excursion-bound end, with the flip 0.1 ps inside the written value, 0.1 and
+// 0.4 ps past it (pass) and 0.6 ps past it (the trial 0.5 ps past still passes, so the value
+// is not the contour's). A replay 0.25 or 1 ps past, on the wrong side, or of the ample skew
+// misses a case.
+TEST(StandIn, ExcursionReplayJustInsideAndJustPastEachLimit) {
+    BenchOptions options = standin_options();
+    ASSERT_DOUBLE_EQ(options.criteria.resolution, 0.25e-12);
+    struct Case {
+        Side side;
+        double written;  // ps
+        bool pass;
+    };
+    std::vector<Case> cases = {
+        {Side::setup, 99.9, false}, {Side::setup, 100.1, true}, {Side::setup, 100.4, true},
+        {Side::setup, 100.6, false}, {Side::hold, -100.1, false}, {Side::hold, -99.9, true},
+        {Side::hold, -99.6, true},  {Side::hold, -99.4, false},
+    };
+    std::vector<spice::Deck> decks;
+    for (const auto& c : cases)
+        for (const Replay& replay :
+             replay_trials(Bound::excursion, c.side, 1e-5, 1e-5, c.written * 1e-12, options.criteria.resolution)) {
+            decks.push_back(replay_deck(standin_race(), standin_corner(), replay, options));
+            decks.back().label += "/" + side_name(c.side) + "/" + std::to_string(decks.size());
+        }
+    ASSERT_EQ(decks.size(), 2 * cases.size());
+
+    spice::RunOptions run_options;
+    fs::path dir = scratch("excursion_replay");
+    run_options.build_dir = dir.string();
+    run_options.workers = 1;
+    run_options.use_cache = false;
+    auto outcomes = spice::run_decks(decks, run_options);
+    for (size_t k = 0; k < cases.size(); ++k) {
+        const Case& c = cases[k];
+        ReplayResult at_value = read_replay(outcomes[2 * k], Bound::excursion);
+        ReplayResult past = read_replay(outcomes[2 * k + 1], Bound::excursion);
+        std::string name = side_name(c.side) + " " + std::to_string(c.written) + " ps";
+        ASSERT_TRUE(at_value.ok) << name << ": " << at_value.problem;
+        ASSERT_TRUE(past.ok) << name << ": " << past.problem;
+        EXPECT_EQ(replay_two_sided(at_value, past), c.pass)
+            << name << ": the written value " << (at_value.pass ? "passes" : "fails") << ", the value past it "
+            << (past.pass ? "passes" : "fails");
+    }
+    fs::remove_all(dir);
 }
 
 // data pulse shorter than one ramp
@@ -856,6 +938,126 @@ TEST(ReadReplay, AbortedTrialFailsWithItsTimeAndReason) {
     result = read_replay(marked_outcome(text));
     EXPECT_FALSE(result.ok);
     EXPECT_NE(result.problem.find("beside status 0"), std::string::npos) << result.problem;
+}
+
+// An output-holds stand-in: standin_dff with D falling, Q at 0 before and after, flipping to 1
+// when D is still high at the clock 100 ps later (setup under 100 ps, hold under -100 ps).
+// Listed miss: the output-holds judge gives a delay of 0, so t_ref is 0 and a trial stops at
+// the end of its later ramp, before the output moves 20 ps after the clock. Every trial then
+// passes with no excursion, 50 ps short of the flip as well.
+TEST(StandIn, OutputHoldsTrialSeesTheOutputAfterTheClock) {
+    BenchOptions options = standin_options();
+    Race race = standin_race();
+    race.data_edge = Edge::fall;
+    race.outcome = Outcome::output_holds;
+    race.output_old = race.output_new = 0;
+    struct Case {
+        Side side;
+        double value;  // s
+        bool pass;
+    };
+    for (const Case& c : {Case{Side::setup, 150e-12, true}, Case{Side::setup, 50e-12, false},
+                          Case{Side::hold, -50e-12, true}, Case{Side::hold, -150e-12, false}}) {
+        Replay replay = replay_trials(Bound::excursion, c.side, 1e-5, 1e-5, c.value, options.criteria.resolution).at(0);
+        auto result = read_replay(run("holds", replay_deck(race, standin_corner(), replay, options).text), Bound::excursion);
+        std::string name = side_name(c.side) + " " + std::to_string(c.value * 1e12) + " ps";
+        ASSERT_TRUE(result.ok) << name << ": " << result.problem;
+        EXPECT_EQ(result.pass, c.pass) << name << ", t_ref " << result.t_ref << " s, excursion " << result.excursion;
+        EXPECT_NEAR(result.excursion, c.pass ? 0 : 1, 0.01) << name;
+    }
+}
+
+namespace {
+
+const char* pushout_replay =
+    "trials@0_0 = 2\n"
+    "replay_pass@0_0 = 1\n"
+    "excursion@0_0 = 1\n"
+    "tcq@0_0 = 3.2E-10\n"
+    "pushout@0_0 = 0.016\n"
+    "tref@0_0 = 3.15E-10\n"
+    "status@0_0 = 0\n";
+
+const char* excursion_replay =
+    "trials@0_0 = 2\n"
+    "replay_pass@0_0 = 0\n"
+    "excursion@0_0 = 0.998\n"
+    "tref@0_0 = 3.15E-10\n"
+    "status@0_0 = 0\n";
+
+std::string replaced(const std::string& text, const std::string& from, const std::string& to) {
+    std::string out = text;
+    size_t at = out.find(from);
+    EXPECT_NE(at, std::string::npos) << from;
+    return at == std::string::npos ? out : out.replace(at, from.size(), to);
+}
+
+}  // namespace
+
+TEST(ReadReplay, PushoutAndExcursionReplaysAreRead) {
+    auto result = read_replay(outcome_of(pushout_replay));
+    ASSERT_TRUE(result.ok) << result.problem;
+    EXPECT_TRUE(result.pass);
+    EXPECT_DOUBLE_EQ(result.tcq, 3.2e-10);
+    EXPECT_DOUBLE_EQ(result.pushout, 0.016);
+    EXPECT_DOUBLE_EQ(result.t_ref, 3.15e-10);
+
+    result = read_replay(outcome_of(excursion_replay), Bound::excursion);
+    ASSERT_TRUE(result.ok) << result.problem;
+    EXPECT_FALSE(result.pass);
+    EXPECT_DOUBLE_EQ(result.excursion, 0.998);
+    result = read_replay(outcome_of(replaced(replaced(excursion_replay, "= 0.998", "= 0.057"), "replay_pass@0_0 = 0",
+                                             "replay_pass@0_0 = 1")),
+                         Bound::excursion);
+    ASSERT_TRUE(result.ok) << result.problem;
+    EXPECT_TRUE(result.pass);
+    EXPECT_DOUBLE_EQ(result.excursion, 0.057);
+}
+
+TEST(ReadReplay, MissingLineFails) {
+    for (const char* name : {"trials@", "replay_pass@", "excursion@", "tcq@", "pushout@", "tref@", "status@"}) {
+        auto result = read_replay(outcome_of(without(pushout_replay, name)));
+        EXPECT_FALSE(result.ok) << name;
+        EXPECT_NE(result.problem.find("missing"), std::string::npos) << name << ": " << result.problem;
+    }
+    for (const char* name : {"trials@", "replay_pass@", "excursion@", "tref@", "status@"}) {
+        auto result = read_replay(outcome_of(without(excursion_replay, name)), Bound::excursion);
+        EXPECT_FALSE(result.ok) << name;
+        EXPECT_NE(result.problem.find("missing"), std::string::npos) << name << ": " << result.problem;
+    }
+    // an empty output
+    EXPECT_FALSE(read_replay(outcome_of(""), Bound::excursion).ok);
+}
+
+TEST(ReadReplay, GarbledLineFails) {
+    // a verdict that is neither 0 nor 1
+    for (const char* verdict : {"replay_pass@0_0 = 0.5", "replay_pass@0_0 = 2", "replay_pass@0_0 = -1"}) {
+        auto result = read_replay(outcome_of(replaced(excursion_replay, "replay_pass@0_0 = 0", verdict)), Bound::excursion);
+        EXPECT_FALSE(result.ok) << verdict;
+        EXPECT_NE(result.problem.find("neither 0 nor 1"), std::string::npos) << result.problem;
+    }
+    // a value that is not a number fails the run
+    auto result = read_replay(outcome_of(replaced(excursion_replay, "= 0.998", "= 0.998V")), Bound::excursion);
+    EXPECT_FALSE(result.ok);
+    EXPECT_NE(result.problem.find("replay run failed"), std::string::npos) << result.problem;
+    result = read_replay(outcome_of(replaced(excursion_replay, "replay_pass@0_0 = 0", "replay_pass@0_0 = no")),
+                         Bound::excursion);
+    EXPECT_FALSE(result.ok);
+    // a negative excursion
+    result = read_replay(outcome_of(replaced(excursion_replay, "= 0.998", "= -0.01")), Bound::excursion);
+    EXPECT_FALSE(result.ok);
+    EXPECT_NE(result.problem.find("not a share"), std::string::npos) << result.problem;
+    // delay lines in an excursion replay, as from a deck rendered for the push-out
+    result = read_replay(outcome_of(pushout_replay), Bound::excursion);
+    EXPECT_FALSE(result.ok);
+    EXPECT_NE(result.problem.find("in an excursion replay"), std::string::npos) << result.problem;
+    // a push-out replay with a failed trial, with status 0 and with status 71
+    result = read_replay(outcome_of(excursion_replay));
+    EXPECT_FALSE(result.ok);
+    EXPECT_NE(result.problem.find("trial failed"), std::string::npos) << result.problem;
+    result = read_replay(outcome_of(replaced(excursion_replay, "status@0_0 = 0", "status@0_0 = 71")));
+    EXPECT_FALSE(result.ok);
+    EXPECT_NE(result.problem.find("status 71"), std::string::npos) << result.problem;
 }
 
 // Liberty tables

@@ -84,3 +84,54 @@ TEST(Replay, OneByOneGridFails) {
     expect_no_point(grid_of({0.5}, {0.5}));
     expect_no_point(grid_of({0.5}, {0.7}));
 }
+
+TEST(Replay, PushoutEndHasOneTrialAtItsValue) {
+    auto trials = otsh::replay_trials(otsh::Bound::pushout, otsh::Side::setup, 0.5, 0.75, 121e-12, 0.25e-12);
+    ASSERT_EQ(trials.size(), 1u);
+    EXPECT_DOUBLE_EQ(trials[0].setup, 121e-12);
+    EXPECT_TRUE(trials[0].hold_ample);
+    EXPECT_FALSE(trials[0].setup_ample);
+    EXPECT_EQ(trials[0].bound, otsh::Bound::pushout);
+    EXPECT_EQ(trials[0].clock_slew, 0.5);
+    EXPECT_EQ(trials[0].data_slew, 0.75);
+}
+
+TEST(Replay, ExcursionEndIsTriedTwoResolutionStepsPastOnItsOwnSide) {
+    // hold: less hold is past
+    auto trials = otsh::replay_trials(otsh::Bound::excursion, otsh::Side::hold, 0.1, 0.2, -127.75e-12, 0.25e-12);
+    ASSERT_EQ(trials.size(), 2u);
+    EXPECT_DOUBLE_EQ(trials[0].hold, -127.75e-12);
+    EXPECT_NEAR(trials[1].hold, -128.25e-12, 1e-18);
+    for (const auto& trial : trials) {
+        EXPECT_TRUE(trial.setup_ample);
+        EXPECT_FALSE(trial.hold_ample);
+        EXPECT_EQ(trial.bound, otsh::Bound::excursion);
+    }
+
+    // setup: less setup is past, and the step follows the configured resolution
+    trials = otsh::replay_trials(otsh::Bound::excursion, otsh::Side::setup, 0.1, 0.2, 80e-12, 0.1e-12);
+    ASSERT_EQ(trials.size(), 2u);
+    EXPECT_DOUBLE_EQ(trials[0].setup, 80e-12);
+    EXPECT_NEAR(trials[1].setup, 79.8e-12, 1e-18);
+    EXPECT_TRUE(trials[1].hold_ample);
+    EXPECT_FALSE(trials[1].setup_ample);
+
+    EXPECT_THROW(otsh::past_value(80e-12, 0), std::runtime_error);
+}
+
+TEST(Replay, TwoSidedPassesOnlyWhenTheValuePassesAndPastFails) {
+    otsh::ReplayResult passes, fails;
+    passes.ok = fails.ok = true;
+    passes.pass = true;
+    fails.pass = false;
+    EXPECT_TRUE(otsh::replay_two_sided(passes, fails));
+    EXPECT_FALSE(otsh::replay_two_sided(passes, passes));
+    EXPECT_FALSE(otsh::replay_two_sided(fails, fails));
+    EXPECT_FALSE(otsh::replay_two_sided(fails, passes));
+
+    // a result that could not be read never counts, whatever its verdict says
+    otsh::ReplayResult unread_pass = passes, unread_fail = fails;
+    unread_pass.ok = unread_fail.ok = false;
+    EXPECT_FALSE(otsh::replay_two_sided(unread_pass, fails));
+    EXPECT_FALSE(otsh::replay_two_sided(passes, unread_fail));
+}
