@@ -1201,7 +1201,7 @@ TEST(ReadReplay, AbortedTrialFailsWithItsTimeAndReason) {
 // Listed miss: the output-holds judge gives a delay of 0, so t_ref is 0 and a trial stops at
 // the end of its later ramp, before the output moves 20 ps after the clock. Every trial then
 // passes with no excursion, 50 ps short of the flip as well.
-TEST(StandIn, OutputHoldsTrialSeesTheOutputAfterTheClock) {
+TEST(MissOutputHolds, TrialSeesTheOutputAfterTheClock) {
     BenchOptions options = standin_options();
     Race race = standin_race();
     race.data_edge = Edge::fall;

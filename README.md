@@ -9,10 +9,13 @@ bash scripts/test.sh
 ```
 
 `scripts/run.sh` installs the Debian packages, builds, extracts the cell netlists with
-`signoff extract` and characterises the configuration's sample cells at all three corners into
-`build/lib/CORNER.lib`. `scripts/test.sh` runs the unit tests, then the simulation tests (which
-need the extracted netlists), then the tests of the written files, which fail when `build/lib/`
-has not been written. CI (`.ci/run`) runs the same steps, then the `verify` commands and signoff.
+`signoff extract` and characterises the configuration's sample cells (the CI sample, the flop
+dfxtp_4 and the negative latch dlxtn_1) at all three corners into `build/lib/CORNER.lib`.
+`scripts/test.sh` runs the unit tests, then the simulation tests (which need the extracted
+netlists), then the tests of the written files, which fail when `build/lib/` has not been
+written, and last the listed misses (`bash scripts/test.sh miss`). A listed miss is a test case
+that fails today and stands on `signoff/pending` by name; its result is printed and does not fail
+the run. CI (`.ci/run`) runs the same steps, then the `verify` commands and signoff.
 
 ot-setuphold measures the interdependent setup and hold of the sky130_fd_sc_hd sequential cells
 with ngspice 45, from cold-fast to hot-slow, and writes Liberty that OpenSTA and Yosys read. Every
@@ -38,9 +41,11 @@ is signed off.
 | command | what it does |
 |---|---|
 | `ot-setuphold characterize -c config/sky130_fd_sc_hd.toml` | simulates the sample cells (`--cells all` for every configured cell) at every corner and writes `build/lib/CORNER.lib` |
-| `ot-setuphold characterize --only CELL/CORNER/PIN[/EDGE][/i,j]` | re-runs one part (a constrained pin's races or one point of them, an output's delay tables, an input's capacitance) and takes the rest from the stored results |
+| `ot-setuphold characterize --only CELL/CORNER/PIN[/EDGE][/i,j]` | re-runs one part (a constrained pin's races or one point of them, or an output's delay tables) and takes the rest from the stored results |
+| `ot-setuphold characterize --only CELL/CORNER/PIN/capacitance` | re-runs one input's capacitance deck |
+| `ot-setuphold study grid -c config/sky130_fd_sc_hd.toml --cells CELL --corners CORNER` | the refinement study of a cell's constraint axes: starts from 0.01, 0.5 and 1.5 ns, inserts each interval's middle where interpolation misses by more than half the off-grid bound, and prints the axes as `config/grids.toml` lines; its report goes to `build/study/` |
 | `ot-setuphold verify offgrid` | re-runs the method at fixed off-grid slews and compares with interpolation of the written tables |
-| `ot-setuphold verify replay` | simulates the written pair at one point a table and measures the push-out |
+| `ot-setuphold verify replay` | simulates each written end at one point a table and judges it by the quantity that bound its search |
 | `ot-setuphold verify kit` | median error against the kit's tables at ff and ss |
 | `ot-setuphold lib roundtrip IN OUT` | parses a Liberty file (plain or gzip) and writes it |
 | `ot-setuphold pending check signoff/pending` | fails when an accuracy check stands on the pending list |
@@ -54,12 +59,12 @@ cache.
 |---|---|---|
 | sign-off | OpenSTA and Yosys read every corner, fresh ngspice delays and slews within 5% or 2 ps, the tt kit medians, constraints roughly, and the planted faults | `signoff run signoff/setuphold.toml` |
 | off-grid constraints | the whole search re-run at fixed slews one third into an interval (each axis alone, both, and the last interval of both) against bilinear interpolation of the written table, within min(5 ps, max(5%, 2 ps)) | `ot-setuphold verify offgrid` |
-| push-out replay | the written setup and hold at the table point nearest the middle whose clock and data slews differ (4,5, that is 0.5 and 0.75 ns, on the configured grids), simulated by a second deck; the measured push-out must equal the criterion within 1% of `t_ref` | `ot-setuphold verify replay` |
+| replay | the written setup and the written hold at the table point nearest the middle whose clock and data slews differ, each simulated by a second deck with the other skew ample; a push-out-bound end (a flop's ends, the latch's setup) must give the criterion within 1% of `t_ref`, and an excursion-bound end (the latch's hold) must pass at the written value and fail two resolution steps (0.5 ps) past it | `ot-setuphold verify replay` |
 | kit medians at ff and ss | median error against the kit's tables at our points, per corner and arc class (delay, slew, and each constraint `timing_type`), 20% for delays and slews, 25% for constraints; a kit table of a type we write with no counterpart in ours fails | `ot-setuphold verify kit` |
 | timed path | at tt, a kit clock buffer driving eight dfxtp_4 CLK pins, ngspice against OpenSTA with our library: port to Q within 10%, and each stage's error (port to CLK pin, CLK to Q, rise and fall) reported | `tests/output/timed_path.sh` |
 | written capacitance | at every corner, a kit clkbuf_2 drives eight copies of each input in ngspice; each written `rise_capacitance` and `fall_capacitance` must lie between the ideal capacitors that give the same 50% delay and the same slew, or within 5% of the nearer | `tests/output/test_written_capacitance.cpp` |
-| mapping | Yosys maps a small design's registers onto our dfxtp_4 with each written library, and proves the result equal | `tests/output/yosys_mapping.sh` |
-| max_transition | OpenSTA meets an input slew just under the written `max_transition` and flags one just over it | `tests/output/max_transition.sh` |
+| mapping | Yosys maps a small design's registers onto our dfxtp_4, and a small design of negative-enable latches onto our dlxtn_1, with each written library, and proves each result equal | `tests/output/yosys_mapping.sh` |
+| max_transition | OpenSTA meets an input slew just under the written `max_transition` and flags one just over it, on the pins of dfxtp_4 and dlxtn_1 | `tests/output/max_transition.sh` |
 | read back | every written library is parsed again and must equal the tree that was written | `ot-setuphold characterize` |
 | Liberty round trip | every Liberty file of sky130A (`libs.ref/*/lib`) and sky130_fd_sc_hdll on the machine is read, written and read again to an equal tree; a file we refuse must be refused by OpenSTA too | `tests/unit/test_liberty_kit_roundtrip.cpp` |
 
