@@ -37,6 +37,8 @@ compose clock_slews values {clock_slews}
 compose data_slews values {data_slews}
 compose point_rows values {point_rows}
 compose point_cols values {point_cols}
+* 1 where the point is a contour point of the table and runs the contour searches
+compose point_contour values {point_contour}
 
 * searches in order: 1 t_ref, 2 setup_end, 3 hold_end, 4 knee, 5 contour with hold fixed,
 * 6 contour with setup fixed, 7 replay of one pair
@@ -44,6 +46,8 @@ compose plan_search values {plan_search}
 compose plan_k values {plan_k}
 compose default_low values {default_low}
 compose default_high values {default_high}
+* the plan's first core_count searches run at every point, the contour searches after them
+let core_count = {core_count}
 
 * replay pair (s) and whether each side is ample
 let replay_setup = {replay_setup}
@@ -89,6 +93,26 @@ let plan_count = {plan_count}
 let result_x = vector(plan_count * cell_count) * 0
 let result_ok = vector(plan_count * cell_count) * 0
 
+* ends known before the deck (cell index, setup_end, hold_end), seeds for the points around
+* them, which are simulated no more; setup_end is slot 1 of the plan and hold_end slot 2
+compose known_cells values {known_cells}
+compose known_setup values {known_setup}
+compose known_hold values {known_hold}
+let known_count = {known_count}
+let known = 0
+while known < known_count
+  let known_at = cell_count + known_cells[known]
+  let result_x[known_at] = known_setup[known]
+  let result_ok[known_at] = 1
+  let known_at = 2 * cell_count + known_cells[known]
+  let result_x[known_at] = known_hold[known]
+  let result_ok[known_at] = 1
+  let known = known + 1
+end
+
+* trials of each search (1 to 7) at the current point
+let search_trials = vector(8) * 0
+
 * PWL corners of the sources (time, level pairs), given to alter as vectors so that the times
 * keep full precision. Through $& they would be rounded to 6 digits, and ngspice's 5 ps steps
 * after the last corner could then meet the end time on that grid, stop 5e-23 s short of it
@@ -110,6 +134,7 @@ let step_size = 0
 let trials = 0
 let status = 0
 let slot = 0
+let slot_count = 0
 let search = 0
 let k = 0
 let phase = 0
@@ -155,6 +180,11 @@ let value_setup = 0
 let value_hold = 0
 let contour_index = 0
 let have_older = 0
+let knee_offset = 0
+let previous_x = 0
+let before_x = 0
+let before_y = 0
+let previous_search = 0
 
 while p < point_count
   let row = point_rows[p]
@@ -167,8 +197,12 @@ while p < point_count
   let trials = 0
   let status = 0
   let slot = 0
+  let slot_count = core_count
+  if point_contour[p] = 1
+    let slot_count = plan_count
+  end
 
-  while slot < plan_count and status = 0
+  while slot < slot_count and status = 0
     let search = plan_search[slot]
     let k = plan_k[slot]
     let doublings = 0
@@ -212,6 +246,38 @@ while p < point_count
               let seed = result_x[near] + (result_x[near] - result_x[far]) * (clock_slews[row] - clock_slews[row - 1]) / (clock_slews[row - 1] - clock_slews[row - 2])
             end
           end
+        end
+      end
+      * A contour bisection starts from its own point's offsets x (bisected) and y = k * step
+      * (fixed). For k = 1 it takes the lesser of the hyperbola x * y = x_knee^2 and the line
+      * x + y = 2 x_knee through the knee: near a corner of the contour the hyperbola is
+      * closer, and at large data slews, where the pulse width binds, the line. After k = 1
+      * it extends the secant through the previous two points, the knee standing for k = 0.
+      if search = 5 or search = 6
+        let seed_known = 1
+        if k = 1
+          let seed = knee_offset * knee_offset / step_size
+          if 2 * knee_offset - step_size < seed
+            let seed = 2 * knee_offset - step_size
+          end
+        else
+          let previous_x = result_x[base - cell_count]
+          let before_x = knee_offset
+          let before_y = knee_offset
+          if k > 2
+            let before_x = result_x[base - 2 * cell_count]
+            let before_y = (k - 2) * step_size
+          end
+          let seed = previous_x
+          if abs((k - 1) * step_size - before_y) > resolution
+            let seed = previous_x + (previous_x - before_x) * step_size / ((k - 1) * step_size - before_y)
+          end
+          if seed > previous_x
+            let seed = previous_x
+          end
+        end
+        if seed < 0
+          let seed = 0
         end
       end
       if seed_known = 1
@@ -348,6 +414,7 @@ while p < point_count
 
         tran $&tran_step $&t_stop 0 $&tran_max
         let trials = trials + 1
+        let search_trials[search] = search_trials[search] + 1
 
         * a trial that ngspice stopped early fails its point, and its partial vectors are not judged
 {abort_check}
@@ -466,17 +533,32 @@ while p < point_count
       if search = 3
         let hold_end = hi
       end
+      if search = 4
+        let knee_offset = hi
+      end
     end
     let slot = slot + 1
   end
 
   * results of the point
   echo trials@$&row$us$&col = $&trials
+  let slot = 0
+  let previous_search = 0
+  while slot < slot_count
+    let search = plan_search[slot]
+    if search <> previous_search
+      let value = search_trials[search]
+      echo trials_search@$&row$us$&col$us$&search = $&value
+      let search_trials[search] = 0
+      let previous_search = search
+    end
+    let slot = slot + 1
+  end
   if status = 0
     echo tref@$&row$us$&col = $&t_ref
     let slot = 0
     let contour_index = 0
-    while slot < plan_count
+    while slot < slot_count
       let search = plan_search[slot]
       let k = plan_k[slot]
       let index = slot * cell_count + row * col_count + col

@@ -66,7 +66,10 @@ std::vector<Job> make_jobs(const PartContext& context, const OnlySpec& only) {
         Grid grid_copy = grid;
         job.store = [path, grid_copy, points, contour_points](const spice::RunOutcome& outcome) {
             std::vector<PointResult> results = read_search(outcome, grid_copy, points, contour_points);
-            std::string summary = summary_of(results);
+            char seconds[64];
+            std::snprintf(seconds, sizeof seconds, "%.1f s", outcome.seconds);
+            std::string summary = summary_of(results) + ", " + (outcome.from_cache ? "from the cache" : seconds) +
+                                  "; trials a point by search: " + search_trials_text(results, contour_points);
             if (!points.empty()) {
                 // one point replaces its stored value, the rest stay
                 std::vector<PointResult> stored = load_search(path, grid_copy);

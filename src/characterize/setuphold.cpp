@@ -1,5 +1,6 @@
 #include "characterize/setuphold.h"
 
+#include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <cstdio>
@@ -126,6 +127,27 @@ Point parse_point(const std::string& text) {
     return point;
 }
 
+std::vector<Point> table_contour_points(const Grid& grid) {
+    int rows = (int)grid.clock_slews.size(), cols = (int)grid.data_slews.size();
+    if (rows == 0 || cols == 0) throw std::runtime_error("contour points of an empty grid");
+    std::vector<Point> points;
+    for (Point p : {Point{0, 0}, Point{0, cols - 1}, Point{rows / 2, cols / 2}, Point{rows - 1, 0},
+                    Point{rows - 1, cols - 1}}) {
+        bool seen = false;
+        for (const auto& q : points) seen = seen || (q.row == p.row && q.col == p.col);
+        if (!seen) points.push_back(p);
+    }
+    std::sort(points.begin(), points.end(),
+              [](const Point& a, const Point& b) { return a.row != b.row ? a.row < b.row : a.col < b.col; });
+    return points;
+}
+
+bool is_contour_point(const Grid& grid, const Point& point) {
+    for (const auto& p : table_contour_points(grid))
+        if (p.row == point.row && p.col == point.col) return true;
+    return false;
+}
+
 std::string status_text(int status) {
     static const std::map<int, std::string> searches = {
         {1, "t_ref"},        {2, "setup_end"},
@@ -216,18 +238,31 @@ struct Plan {
     std::vector<int> search, k;
 };
 
-Plan search_plan(int contour_points) {
+// t_ref and the ends first, then the knee, then the contour searches, which run at contour
+// points only and so come last
+Plan search_plan(int contour_points, const SearchScope& scope) {
+    if (contour_points < 0) throw std::runtime_error("contour_points is negative");
+    if (scope.contours && !scope.knee && contour_points > 0)
+        throw std::runtime_error("contour searches need the knee, which seeds them");
     Plan plan;
     for (int s : {1, 2, 3, 4}) {
+        if (s == 4 && !scope.knee) continue;
         plan.search.push_back(s);
         plan.k.push_back(0);
     }
-    for (int s : {5, 6})
-        for (int k = 1; k <= contour_points; ++k) {
-            plan.search.push_back(s);
-            plan.k.push_back(k);
-        }
+    if (scope.contours)
+        for (int s : {5, 6})
+            for (int k = 1; k <= contour_points; ++k) {
+                plan.search.push_back(s);
+                plan.k.push_back(k);
+            }
     return plan;
+}
+
+int core_count(const Plan& plan) {
+    int count = 0;
+    for (int s : plan.search) count += s == 5 || s == 6 ? 0 : 1;
+    return count;
 }
 
 std::map<std::string, std::string> deck_fields(const Race& race, const Corner& corner, const BenchOptions& options,
@@ -372,6 +407,12 @@ std::map<std::string, std::string> deck_fields(const Race& race, const Corner& c
     fields["replay_hold"] = "0";
     fields["replay_setup_ample"] = "0";
     fields["replay_hold_ample"] = "0";
+    fields["core_count"] = std::to_string(core_count(plan));
+    fields["point_contour"] = join(std::vector<int>(points.size(), 0));
+    fields["known_cells"] = "0 0";
+    fields["known_setup"] = "0 0";
+    fields["known_hold"] = "0 0";
+    fields["known_count"] = "0";
     return fields;
 }
 
@@ -407,20 +448,52 @@ std::string abort_text(const spice::RunOutcome& outcome, const std::string& name
 
 bool integral(double value) { return std::isfinite(value) && std::floor(value) == value; }
 
+const size_t max_list = 600;
+
 }  // namespace
 
 spice::Deck search_deck(const Race& race, const Corner& corner, const Grid& grid, const BenchOptions& options,
-                        const std::vector<Point>& points) {
+                        const std::vector<Point>& points, const SearchScope& scope,
+                        const std::vector<KnownEnds>& known) {
     if (grid.clock_slews.empty() || grid.data_slews.empty()) throw std::runtime_error(corner.name + ": empty grid");
     std::vector<Point> chosen = points;
     if (chosen.empty())
         for (int row = 0; row < (int)grid.clock_slews.size(); ++row)
             for (int col = 0; col < (int)grid.data_slews.size(); ++col) chosen.push_back({row, col});
-    if (options.criteria.contour_points < 0) throw std::runtime_error("contour_points is negative");
-    Plan plan = search_plan(options.criteria.contour_points);
+    Plan plan = search_plan(options.criteria.contour_points, scope);
     std::string title = "* setup and hold search: " + race.cell + " at " + corner.name + ", " + race.pin + " " +
                         edge_name(race.data_edge) + (race.when.empty() ? "" : " when " + race.when);
     auto fields = deck_fields(race, corner, options, grid.clock_slews, grid.data_slews, chosen, plan, title);
+
+    std::vector<int> contour_flags;
+    for (const auto& point : chosen)
+        contour_flags.push_back(scope.contours && is_contour_point(grid, point) ? 1 : 0);
+    fields["point_contour"] = join(contour_flags);
+
+    // ngspice's compose takes fewer than 1000 values
+    if (chosen.size() > max_list || known.size() > max_list)
+        throw std::runtime_error("a deck takes at most " + std::to_string(max_list) + " points and as many known points");
+    std::vector<int> known_cells;
+    std::vector<double> known_setup, known_hold;
+    for (const auto& k : known) {
+        if (k.point.row < 0 || k.point.row >= (int)grid.clock_slews.size() || k.point.col < 0 ||
+            k.point.col >= (int)grid.data_slews.size())
+            throw std::runtime_error("known point " + std::to_string(k.point.row) + "," + std::to_string(k.point.col) +
+                                     " is outside the grid");
+        for (const auto& c : chosen)
+            if (c.row == k.point.row && c.col == k.point.col)
+                throw std::runtime_error("point " + std::to_string(c.row) + "," + std::to_string(c.col) +
+                                         " is both known and to be simulated");
+        known_cells.push_back(k.point.row * (int)grid.data_slews.size() + k.point.col);
+        known_setup.push_back(k.setup_end);
+        known_hold.push_back(k.hold_end);
+    }
+    if (!known.empty()) {
+        fields["known_cells"] = join(known_cells);
+        fields["known_setup"] = join(known_setup);
+        fields["known_hold"] = join(known_hold);
+        fields["known_count"] = std::to_string(known.size());
+    }
     spice::Deck deck;
     deck.label = race.cell + "/" + corner.name + "/" + race.pin + "/" + edge_name(race.data_edge);
     if (!race.when.empty()) deck.label += "/" + race.when;
@@ -448,7 +521,8 @@ spice::Deck replay_deck(const Race& race, const Corner& corner, const Replay& re
 }
 
 std::vector<PointResult> read_search(const spice::RunOutcome& outcome, const Grid& grid,
-                                     const std::vector<Point>& points, int contour_points) {
+                                     const std::vector<Point>& points, int contour_points,
+                                     const SearchScope& scope) {
     if (!outcome.ok) throw std::runtime_error("setup and hold run failed: " + outcome.error);
     std::vector<Point> chosen = points;
     if (chosen.empty())
@@ -475,6 +549,16 @@ std::vector<PointResult> read_search(const spice::RunOutcome& outcome, const Gri
             result.problem = "trials" + at + " is not an integer";
         result.status = integral(status) ? (int)status : -1;
         result.trials = integral(trials) ? (int)trials : 0;
+        for (int search = 1; search <= 7; ++search) {
+            std::string name = "trials_search" + at + "_" + std::to_string(search);
+            if (!outcome.has(name)) continue;
+            double count = outcome.get(name);
+            if (!integral(count) || count < 0) {
+                if (result.problem.empty()) result.problem = name + " is not a count";
+                continue;
+            }
+            result.search_trials[search] = (int)count;
+        }
         // a stopped trial's time and reason, and no abort line beside any other status
         bool stopped = result.status > 0 && result.status % 10 == 3;
         if (result.problem.empty() && stopped) {
@@ -492,9 +576,18 @@ std::vector<PointResult> read_search(const spice::RunOutcome& outcome, const Gri
             value("tref", result.t_ref);
             value("setup_end", result.setup_end);
             value("hold_end", result.hold_end);
-            value("knee_setup", result.knee_setup);
-            value("knee_hold", result.knee_hold);
-            for (int k = 1; k <= 2 * contour_points; ++k) {
+            if (scope.knee) {
+                value("knee_setup", result.knee_setup);
+                value("knee_hold", result.knee_hold);
+            }
+            int contour_count = scope.contours && is_contour_point(grid, point) ? 2 * contour_points : 0;
+            std::vector<int> ran = {1, 2, 3};
+            if (scope.knee) ran.push_back(4);
+            if (contour_count > 0) ran.insert(ran.end(), {5, 6});
+            for (int search : ran)
+                if (!result.search_trials.count(search) && result.problem.empty())
+                    result.problem = "line trials_search" + at + "_" + std::to_string(search) + " missing";
+            for (int k = 1; k <= contour_count; ++k) {
                 ContourPoint c;
                 std::string suffix = "_" + std::to_string(k);
                 std::string setup_name = "contour_setup" + at + suffix, hold_name = "contour_hold" + at + suffix;
@@ -511,6 +604,31 @@ std::vector<PointResult> read_search(const spice::RunOutcome& outcome, const Gri
         results.push_back(result);
     }
     return results;
+}
+
+std::string search_trials_text(const std::vector<PointResult>& results, int contour_points) {
+    static const char* names[] = {"", "t_ref", "setup_end", "hold_end", "knee", "contour with hold fixed",
+                                  "contour with setup fixed", "replay"};
+    std::string text;
+    for (int search = 1; search <= 7; ++search) {
+        int points = 0, trials = 0;
+        for (const auto& r : results) {
+            auto found = r.search_trials.find(search);
+            if (found == r.search_trials.end()) continue;
+            ++points;
+            trials += found->second;
+        }
+        if (points == 0) continue;
+        char item[160];
+        double a_point = (double)trials / points;
+        if ((search == 5 || search == 6) && contour_points > 0)
+            std::snprintf(item, sizeof item, "%s %.1f (%d points, %.1f a bisection)", names[search], a_point, points,
+                          a_point / contour_points);
+        else
+            std::snprintf(item, sizeof item, "%s %.1f (%d points)", names[search], a_point, points);
+        text += (text.empty() ? "" : ", ") + std::string(item);
+    }
+    return text.empty() ? "no search ran" : text;
 }
 
 void require_all(const std::vector<PointResult>& results, const std::string& label) {

@@ -1,4 +1,5 @@
 #pragma once
+#include <map>
 #include <string>
 #include <vector>
 
@@ -11,8 +12,8 @@
 namespace otsh {
 
 // A setup and hold deck runs the whole search of one race at one corner inside ngspice's
-// .control block: t_ref, both ends of the contour, the knee and the contour points of every
-// table point. This file renders that deck from templates/setuphold.sp, reads its echoed
+// .control block: t_ref, both ends of the contour and the knee of every table point, and the
+// whole contour at the table's contour points. This file renders that deck from templates/setuphold.sp, reads its echoed
 // results, and turns the results into the Liberty constraint tables.
 
 struct Bracket {
@@ -49,6 +50,25 @@ struct Point {
 // "i,j" as written after the last slash of --only
 Point parse_point(const std::string& text);
 
+// The contour points of a table: its four corner points and the point at index n/2 of each
+// axis, once each, in row order. A 1 by 1 grid has one, a 3 by 3 grid five.
+std::vector<Point> table_contour_points(const Grid& grid);
+bool is_contour_point(const Grid& grid, const Point& point);
+
+// The searches a deck runs beside t_ref and the two ends. Whole contours run only at the
+// table's contour points among the deck's points, and need the knee, which seeds them.
+struct SearchScope {
+    bool knee = true;
+    bool contours = true;
+};
+
+// Ends found before the deck at a point of its grid. The deck does not simulate the point, and
+// its neighbours are seeded from it.
+struct KnownEnds {
+    Point point;
+    double setup_end = 0, hold_end = 0;  // s
+};
+
 struct ContourPoint {
     double setup = 0, hold = 0;  // s
 };
@@ -61,6 +81,7 @@ struct PointResult {
     int trials = 0;
     double t_ref = 0, setup_end = 0, hold_end = 0, knee_setup = 0, knee_hold = 0;  // s
     std::vector<ContourPoint> contour;  // hold-fixed branch k = 1..n, then setup-fixed branch
+    std::map<int, int> search_trials;   // trials of each search that ran (1 t_ref ... 7 replay)
 };
 
 // What a status code of a deck means. 0 is all found; otherwise it is ten times the search that
@@ -91,13 +112,19 @@ std::string judge_of(const Race& race, double vdd, const Thresholds& thresholds,
 
 // The search deck of one race at one corner over the grid, or over some of its points.
 spice::Deck search_deck(const Race& race, const Corner& corner, const Grid& grid, const BenchOptions& options,
-                        const std::vector<Point>& points = {});
+                        const std::vector<Point>& points = {}, const SearchScope& scope = {},
+                        const std::vector<KnownEnds>& known = {});
 
 // Read a search deck's results. A failed run throws; a point whose status is not 0, or whose
 // line is missing, comes back with ok false and the reason. A point stopped by an aborted trial
 // gives the time reached and ngspice's own reason, taken in order from outcome.aborts.
 std::vector<PointResult> read_search(const spice::RunOutcome& outcome, const Grid& grid,
-                                     const std::vector<Point>& points, int contour_points);
+                                     const std::vector<Point>& points, int contour_points,
+                                     const SearchScope& scope = {});
+
+// Trials a point of each search, over the points that ran it, with the contour branches also
+// given a bisection: "t_ref 1.0 (64 points), setup_end 7.2 (64 points), ...".
+std::string search_trials_text(const std::vector<PointResult>& results, int contour_points);
 
 // Throws naming every point that failed.
 void require_all(const std::vector<PointResult>& results, const std::string& label);

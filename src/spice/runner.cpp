@@ -7,6 +7,7 @@
 #include <unistd.h>
 
 #include <atomic>
+#include <chrono>
 #include <cctype>
 #include <cmath>
 #include <cstdio>
@@ -338,7 +339,9 @@ RunOutcome run_one(const Deck& deck, const RunOptions& options, const std::strin
         std::ofstream out(deck_path);
         out << deck.text;
     }
+    auto start = std::chrono::steady_clock::now();
     int status = run_ngspice(folder, options, on_point);
+    outcome.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     outcome.log_path = out_path.string();
     std::string output = fs::exists(out_path) ? read_text(out_path) : "";
     if (status != 0 || !WIFEXITED(status) || WEXITSTATUS(status) != 0) {

@@ -27,6 +27,7 @@ struct RunOutcome {
     std::vector<Result> results;   // in printed order
     std::vector<std::string> aborts;  // ngspice's reason for each accounted abort, in order
     std::string log_path;          // ngspice log of the run, when it ran
+    double seconds = 0;            // wall time of the ngspice run; 0 from the cache
 
     // first value of a name; throws when it is missing
     double get(const std::string& name) const;

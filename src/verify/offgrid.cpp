@@ -86,7 +86,10 @@ int verify_offgrid(const Config& config, const Selection& selection) {
             BenchOptions options = bench_options(context);
             std::vector<Race> races = races_of(*cell);
             std::vector<spice::Deck> decks;
-            for (const auto& race : races) decks.push_back(search_deck(race, *corner, offgrid, options, points));
+            // the ends are compared, so no contour is traced
+            SearchScope scope;
+            scope.contours = false;
+            for (const auto& race : races) decks.push_back(search_deck(race, *corner, offgrid, options, points, scope));
             spice::RunOptions run;
             run.build_dir = config.build;
             run.workers = selection.workers > 0 ? selection.workers : config.workers;
@@ -99,7 +102,7 @@ int verify_offgrid(const Config& config, const Selection& selection) {
                 const Race& race = races[r];
                 std::vector<PointResult> results;
                 try {
-                    results = read_search(outcomes[r], offgrid, points, config.criteria.contour_points);
+                    results = read_search(outcomes[r], offgrid, points, config.criteria.contour_points, scope);
                 } catch (const std::exception& e) {
                     std::cout << corner->name << " " << race.label() << ": FAIL, " << e.what() << "\n";
                     ++failures;

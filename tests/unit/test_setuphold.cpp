@@ -677,6 +677,12 @@ const char* complete_point =
     "contour_hold@0_0_1 = 1.4E-11\n"
     "contour_setup@0_0_2 = 1.26E-10\n"
     "contour_hold@0_0_2 = -1.2E-11\n"
+    "trials_search@0_0_1 = 1\n"
+    "trials_search@0_0_2 = 9\n"
+    "trials_search@0_0_3 = 8\n"
+    "trials_search@0_0_4 = 9\n"
+    "trials_search@0_0_5 = 7\n"
+    "trials_search@0_0_6 = 7\n"
     "status@0_0 = 0\n";
 
 Grid one_point() {
@@ -911,4 +917,176 @@ TEST(ConstraintArcs, EachRaceLandsUnderItsEdges) {
     auto missing = results_of(100, -200);
     missing.pop_back();
     EXPECT_THROW(race_tables(missing, grid, Library::conventional), std::runtime_error);
+}
+
+// contour points of a table
+
+namespace {
+
+Grid grid_of(size_t rows, size_t cols) {
+    Grid grid;
+    for (size_t i = 0; i < rows; ++i) grid.clock_slews.push_back(0.01 + 0.1 * (double)i);
+    for (size_t j = 0; j < cols; ++j) grid.data_slews.push_back(0.01 + 0.1 * (double)j);
+    return grid;
+}
+
+std::string points_text(const std::vector<Point>& points) {
+    std::string text;
+    for (const auto& p : points) text += "(" + std::to_string(p.row) + "," + std::to_string(p.col) + ")";
+    return text;
+}
+
+}  // namespace
+
+TEST(ContourPoints, CornersAndTheMiddleIndexOnce) {
+    EXPECT_EQ(points_text(table_contour_points(grid_of(3, 3))), "(0,0)(0,2)(1,1)(2,0)(2,2)");
+    EXPECT_EQ(points_text(table_contour_points(grid_of(1, 1))), "(0,0)");
+    EXPECT_EQ(points_text(table_contour_points(grid_of(8, 8))), "(0,0)(0,7)(4,4)(7,0)(7,7)");
+    EXPECT_EQ(points_text(table_contour_points(grid_of(2, 5))), "(0,0)(0,4)(1,0)(1,2)(1,4)");
+    EXPECT_EQ(points_text(table_contour_points(grid_of(5, 2))), "(0,0)(0,1)(2,1)(4,0)(4,1)");
+    // the middle index of a 2 by 2 grid is a corner
+    EXPECT_EQ(points_text(table_contour_points(grid_of(2, 2))), "(0,0)(0,1)(1,0)(1,1)");
+    EXPECT_EQ(points_text(table_contour_points(grid_of(1, 3))), "(0,0)(0,1)(0,2)");
+    EXPECT_TRUE(is_contour_point(grid_of(8, 8), {4, 4}));
+    EXPECT_FALSE(is_contour_point(grid_of(8, 8), {4, 3}));
+    EXPECT_FALSE(is_contour_point(grid_of(8, 8), {3, 4}));
+    EXPECT_THROW(table_contour_points(grid_of(0, 3)), std::runtime_error);
+}
+
+TEST(SearchDeck, ContourFlagsFollowTheFullGrid) {
+    BenchOptions options = standin_options();
+    options.criteria.contour_points = 4;
+    Grid grid = grid_of(3, 3);
+    // a subset gets contours only where the full grid has a contour point
+    std::string text = search_deck(standin_race(), standin_corner(), grid, options, {{0, 1}, {2, 2}, {1, 1}}).text;
+    EXPECT_NE(text.find("compose point_contour values 0 1 1\n"), std::string::npos);
+    EXPECT_NE(text.find("compose plan_search values 1 2 3 4 5 5 5 5 6 6 6 6\n"), std::string::npos);
+    EXPECT_NE(text.find("let core_count = 4\n"), std::string::npos);
+    text = search_deck(standin_race(), standin_corner(), grid, options).text;
+    EXPECT_NE(text.find("compose point_contour values 1 0 1 0 1 0 1 0 1\n"), std::string::npos);
+
+    // no contour at all, as verify offgrid asks
+    SearchScope ends_and_knee;
+    ends_and_knee.contours = false;
+    text = search_deck(standin_race(), standin_corner(), grid, options, {{1, 1}}, ends_and_knee).text;
+    EXPECT_NE(text.find("compose point_contour values 0 0\n"), std::string::npos);
+    EXPECT_NE(text.find("compose plan_search values 1 2 3 4\n"), std::string::npos);
+
+    // the ends alone, as the refinement study asks; contours without the knee cannot be seeded
+    SearchScope ends;
+    ends.knee = false;
+    ends.contours = false;
+    text = search_deck(standin_race(), standin_corner(), grid, options, {{1, 1}}, ends).text;
+    EXPECT_NE(text.find("compose plan_search values 1 2 3\n"), std::string::npos);
+    SearchScope unseeded;
+    unseeded.knee = false;
+    EXPECT_THROW(search_deck(standin_race(), standin_corner(), grid, options, {{1, 1}}, unseeded), std::runtime_error);
+}
+
+// On the behavioural flop, a non-contour point of a 3 by 3 table runs no contour search and a
+// contour point runs both branches, contour_points bisections each.
+TEST(StandIn, ContourSearchesRunOnlyAtContourPoints) {
+    BenchOptions options = standin_options();
+    options.criteria.contour_points = 2;
+    Grid grid = grid_of(3, 3);
+    std::vector<Point> points = {{0, 1}, {1, 1}};
+    auto outcome = run("contour_points", search_deck(standin_race(), standin_corner(), grid, options, points).text);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    auto results = read_search(outcome, grid, points, options.criteria.contour_points);
+    ASSERT_EQ(results.size(), 2u);
+    for (const auto& r : results) ASSERT_TRUE(r.ok) << r.problem;
+
+    // 0,1: the ends and the knee only
+    EXPECT_TRUE(results[0].contour.empty());
+    EXPECT_FALSE(outcome.has("contour_setup@0_1_1"));
+    EXPECT_FALSE(outcome.has("trials_search@0_1_5"));
+    EXPECT_FALSE(outcome.has("trials_search@0_1_6"));
+    EXPECT_EQ(results[0].search_trials.size(), 4u);
+    int sum = 0;
+    for (const auto& [search, trials] : results[0].search_trials) sum += trials;
+    EXPECT_EQ(sum, results[0].trials);
+
+    // 1,1: four contour values, two a branch, each its own bisection
+    EXPECT_EQ(results[1].contour.size(), 4u);
+    EXPECT_TRUE(outcome.has("contour_setup@1_1_4"));
+    EXPECT_FALSE(outcome.has("contour_setup@1_1_5"));
+    ASSERT_EQ(results[1].search_trials.size(), 6u);
+    // every bisection simulates both bracket ends at least
+    EXPECT_GE(results[1].search_trials.at(5), 2 * 2);
+    EXPECT_GE(results[1].search_trials.at(6), 2 * 2);
+    sum = 0;
+    for (const auto& [search, trials] : results[1].search_trials) sum += trials;
+    EXPECT_EQ(sum, results[1].trials);
+}
+
+// Ends known before the deck are not simulated again and seed the points beside them.
+TEST(StandIn, KnownEndsSeedTheirNeighboursAndAreNotSimulated) {
+    BenchOptions options = standin_options();
+    SearchScope ends;
+    ends.knee = false;
+    ends.contours = false;
+    Grid grid;
+    grid.clock_slews = {1e-5};
+    grid.data_slews = {1e-5, 2e-5, 3e-5};
+    std::vector<Point> points = {{0, 1}, {0, 2}};
+    std::vector<KnownEnds> known = {{{0, 0}, 100.125e-12, -99.875e-12}};
+    auto outcome = run("known", search_deck(standin_race(), standin_corner(), grid, options, points, ends, known).text);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    EXPECT_FALSE(outcome.has("status@0_0"));
+    EXPECT_FALSE(outcome.has("trials@0_0"));
+    auto results = read_search(outcome, grid, points, options.criteria.contour_points, ends);
+    ASSERT_EQ(results.size(), 2u);
+    for (const auto& r : results) {
+        ASSERT_TRUE(r.ok) << r.problem;
+        EXPECT_NEAR(r.setup_end, 100.125e-12, 0.2e-12);
+        EXPECT_NEAR(r.hold_end, -99.875e-12, 0.2e-12);
+        EXPECT_FALSE(outcome.has("knee_setup@" + std::to_string(r.point.row) + "_" + std::to_string(r.point.col)));
+    }
+    // a 4 ps bracket about the known value: both ends and four halvings to 0.25 ps
+    EXPECT_EQ(results[0].search_trials.at(2), 6);
+    EXPECT_EQ(results[0].search_trials.at(3), 6);
+
+    // the same deck without the known point starts from the default bracket of 600 ps
+    auto cold = run("known_cold", search_deck(standin_race(), standin_corner(), grid, options, points, ends).text);
+    ASSERT_TRUE(cold.ok) << cold.error;
+    auto cold_results = read_search(cold, grid, points, options.criteria.contour_points, ends);
+    ASSERT_TRUE(cold_results[0].ok) << cold_results[0].problem;
+    EXPECT_GT(cold_results[0].search_trials.at(2), results[0].search_trials.at(2));
+
+    // a point both known and simulated, and a known point off the grid, are refused
+    known.push_back({{0, 1}, 100e-12, -100e-12});
+    EXPECT_THROW(search_deck(standin_race(), standin_corner(), grid, options, points, ends, known), std::runtime_error);
+    known = {{{1, 0}, 100e-12, -100e-12}};
+    EXPECT_THROW(search_deck(standin_race(), standin_corner(), grid, options, points, ends, known), std::runtime_error);
+}
+
+// A study round of 12 by 12 axes has 23 by 23 points with middles, nearly all known, and its
+// lists of rows, columns and known values run to thousands of characters a line.
+TEST(StandIn, LongKnownListsAreRead) {
+    BenchOptions options = standin_options();
+    SearchScope ends;
+    ends.knee = false;
+    ends.contours = false;
+    Grid grid;
+    for (int k = 0; k < 23; ++k) {
+        grid.clock_slews.push_back(1e-5 * (1 + k));
+        grid.data_slews.push_back(1e-5 * (1 + k));
+    }
+    std::vector<Point> points = {{22, 21}, {22, 22}};
+    std::vector<KnownEnds> known;
+    for (int i = 0; i < 23; ++i)
+        for (int j = 0; j < 23; ++j)
+            if (i < 22 || j < 21) known.push_back({{i, j}, 100.125e-12 + 1e-15 * (i * 23 + j), -99.875e-12});
+    spice::Deck deck = search_deck(standin_race(), standin_corner(), grid, options, points, ends, known);
+    EXPECT_GT(deck.text.size(), 10000u);
+    auto outcome = run("long_lists", deck.text);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    auto results = read_search(outcome, grid, points, options.criteria.contour_points, ends);
+    ASSERT_EQ(results.size(), 2u);
+    for (const auto& r : results) {
+        ASSERT_TRUE(r.ok) << r.problem;
+        EXPECT_NEAR(r.setup_end, 100.125e-12, 0.2e-12);
+        // seeded from the known neighbours (a cold start from 600 ps takes twice as many)
+        EXPECT_LE(r.search_trials.at(2), 7);
+    }
 }
