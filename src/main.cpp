@@ -4,6 +4,7 @@
 #include <CLI/CLI.hpp>
 
 #include "characterize/flow.h"
+#include "characterize/study.h"
 #include "common/config.h"
 #include "liberty/cli.h"
 #include "verify/pending.h"
@@ -33,6 +34,11 @@ int main(int argc, char** argv) {
     auto* kit = verify->add_subcommand("kit", "median error against the kit's tables at the unlike_kit corners");
     for (auto* command : {offgrid, replay, kit}) add_selection(command);
 
+    auto* study = app.add_subcommand("study", "refinement studies");
+    study->require_subcommand(1);
+    auto* study_grid = study->add_subcommand("grid", "grow the constraint axes until the middles interpolate within half the off-grid bound");
+    add_selection(study_grid);
+
     auto* lib = app.add_subcommand("lib", "Liberty operations");
     lib->require_subcommand(1);
     auto* roundtrip = lib->add_subcommand("roundtrip", "parse and write a Liberty file");
@@ -57,6 +63,11 @@ int main(int argc, char** argv) {
         if (offgrid->parsed()) return otsh::verify_offgrid(config, selection);
         if (replay->parsed()) return otsh::verify_replay(config, selection);
         if (kit->parsed()) return otsh::verify_kit(config, selection);
+        if (study_grid->parsed()) {
+            std::string command = "ot-setuphold";
+            for (int k = 1; k < argc; ++k) command += std::string(" ") + argv[k];
+            return otsh::study_grid(config, selection, command);
+        }
     } catch (const std::exception& e) {
         std::cerr << "ot-setuphold: " << e.what() << "\n";
         return 2;

@@ -154,6 +154,19 @@ Config load_config(const std::string& path) {
     config.verify.offgrid_floor_ps = required<double>(verify["offgrid_floor_ps"], path, "verify.offgrid_floor_ps");
     config.verify.replay_share = required<double>(verify["replay_share"], path, "verify.replay_share");
 
+    const toml::table* study = main["study"].as_table();
+    if (!study) fail(path, "no [study] table (start_slews and max_points of the refinement study)");
+    for (const auto& [key, value] : *study) {
+        std::string name(key.str());
+        if (name != "start_slews" && name != "max_points") fail(path, "unknown key study." + name);
+    }
+    config.study.start_slews = numbers(main["study"]["start_slews"], path, "study.start_slews");
+    config.study.max_points = (int)required<int64_t>(main["study"]["max_points"], path, "study.max_points");
+    if (config.study.start_slews.size() < 2 || !(config.study.start_slews[0] > 0))
+        fail(path, "'study.start_slews' needs two or more positive slews");
+    if (config.study.max_points < (int)config.study.start_slews.size())
+        fail(path, "'study.max_points' is less than the points of 'study.start_slews'");
+
     const toml::array* corners = main["corner"].as_array();
     if (!corners || corners->empty()) fail(path, "no [[corner]]");
     for (const auto& node : *corners) {

@@ -54,6 +54,12 @@ struct VerifyLimits {
     double replay_share = 0;               // push-out within this share of t_ref of the criterion
 };
 
+// the refinement study of the constraint axes
+struct StudySettings {
+    std::vector<double> start_slews;  // ns, where both axes start
+    int max_points = 0;               // an axis grows to this many points at most
+};
+
 struct Config {
     std::string path;             // file that was read
     std::string root;             // folder paths are taken from
@@ -70,6 +76,7 @@ struct Config {
     std::vector<CellConfig> cells;
     Criteria criteria;
     VerifyLimits verify;
+    StudySettings study;
 
     const Corner& corner(const std::string& name) const;
     const CellConfig& cell(const std::string& name) const;

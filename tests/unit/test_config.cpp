@@ -41,6 +41,16 @@ TEST(Config, PendingListIsTakenRelativeToTheFile) {
     EXPECT_EQ(std::filesystem::canonical(pending), std::filesystem::canonical(std::string(OTSH_SOURCE_DIR) + "/tests/cases/pending/unbuilt"));
 }
 
+TEST(Config, StudySettingsAreRead) {
+    otsh::Config config = otsh::load_config(cases("good.toml"));
+    EXPECT_EQ(config.study.start_slews, (std::vector<double>{0.01, 0.5, 1.5}));
+    EXPECT_EQ(config.study.max_points, 12);
+}
+TEST(Config, StudyTableMissingFails) { expect_failure("study_absent.toml", "no [study] table"); }
+TEST(Config, StudyKeyMissingFails) { expect_failure("study_missing_key.toml", "'study.max_points' is missing"); }
+TEST(Config, StudyAxisGarbledFails) { expect_failure("study_garbled.toml", "'study.start_slews' holds a non-number"); }
+TEST(Config, StudyUnknownKeyFails) { expect_failure("study_unknown_key.toml", "unknown key study.max_point"); }
+TEST(Config, StudyCapBelowTheStartFails) { expect_failure("study_cap_below_start.toml", "'study.max_points' is less than"); }
 TEST(Config, MissingPendingListFails) { expect_failure("missing_pending.toml", "'files.pending' names"); }
 TEST(Config, UnknownKitCornerFails) { expect_failure("unknown_kit_corner.toml", "verify.kit_corners names 'ss_100C_1v65'"); }
 

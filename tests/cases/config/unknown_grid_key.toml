@@ -33,6 +33,11 @@ offgrid_pct = 5
 offgrid_floor_ps = 2
 replay_share = 0.01
 
+# refinement study of the constraint axes: both axes start here (ns), and grow to max_points
+[study]
+start_slews = [0.01, 0.5, 1.5]
+max_points = 12
+
 [[corner]]
 name = "ff_n40C_1v95"
 process = "ff"

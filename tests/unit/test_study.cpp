@@ -1,0 +1,238 @@
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <functional>
+#include <set>
+
+#include "characterize/study.h"
+#include "verify/offgrid.h"
+
+using namespace otsh;
+
+namespace {
+
+// the configured off-grid bound: min(5 ps, max(5 %, 2 ps)); at 1000 ps it is 5 ps, half is 2.5
+VerifyLimits limits() {
+    VerifyLimits limits;
+    limits.offgrid_ps = 5;
+    limits.offgrid_pct = 5;
+    limits.offgrid_floor_ps = 2;
+    return limits;
+}
+
+using Surface = std::function<double(double clock, double data)>;
+
+// A stand-in for the simulator: one race whose setup_end and hold_end are plain functions of
+// the two slews (ns to ps). It records every point it is asked for.
+struct StandIn {
+    Surface setup, hold;
+    std::vector<SlewPair> asked;
+    int calls = 0;
+
+    StudySimulator simulator() {
+        return [this](const std::vector<double>& clock, const std::vector<double>& data, const std::vector<Point>& fresh,
+                      const KnownValues& known) {
+            ++calls;
+            StudyBatch batch;
+            for (const auto& p : fresh) {
+                SlewPair slews{clock.at(p.row), data.at(p.col)};
+                EXPECT_FALSE(known.count(slews)) << "a known point asked again";
+                asked.push_back(slews);
+                batch.values[slews]["X/D/rise setup_end"] = setup(slews.first, slews.second);
+                batch.values[slews]["X/D/rise hold_end"] = hold(slews.first, slews.second);
+                batch.trials += 10;
+            }
+            return batch;
+        };
+    }
+};
+
+StudyOptions options(const std::vector<double>& start, int max_points = 12) {
+    StudyOptions o;
+    o.start = start;
+    o.max_points = max_points;
+    o.limits = limits();
+    o.quantities = {"X/D/rise setup_end", "X/D/rise hold_end"};
+    return o;
+}
+
+Surface flat = [](double, double) { return 1000.0; };
+
+// Quadratic in the clock slew: the middle of an interval of width h misses the chord by
+// a h^2 / 4 exactly. On (1, 2) that is a / 4 against the half bound of 2.5 ps.
+Surface clock_parabola(double a) {
+    return [a](double clock, double) { return 1000.0 + a * clock * clock; };
+}
+
+}  // namespace
+
+TEST(GridStudy, MiddleJustPastHalfTheBoundInserts) {
+    StandIn standin{clock_parabola(4 * 2.5 * 1.001), flat};
+    StudyResult result = run_grid_study(options({1, 2}), standin.simulator());
+    EXPECT_EQ(result.clock_slews, (std::vector<double>{1, 1.5, 2}));
+    EXPECT_EQ(result.data_slews, (std::vector<double>{1, 2}));
+    ASSERT_EQ(result.rounds.size(), 2u);
+    EXPECT_TRUE(result.still_missing.empty());
+    EXPECT_FALSE(result.capped);
+    // the first round's clock middle misses by 2.5025 ps
+    bool found = false;
+    for (const auto& c : result.rounds[0].checks)
+        if (c.quantity == "setup_end" && c.i == 1 && c.j == 0) {
+            found = true;
+            EXPECT_NEAR(c.error(), 2.5025, 1e-9);
+            EXPECT_NEAR(c.bound, 2.5, 1e-12);
+            EXPECT_TRUE(c.misses());
+        }
+    EXPECT_TRUE(found);
+    // the second round simulates only the new rows: 5 by 3 less the 3 by 3 known
+    EXPECT_EQ(result.rounds[1].points, 5 * 3 - 3 * 3);
+    EXPECT_EQ(standin.asked.size(), 9u + 6u);
+}
+
+TEST(GridStudy, MiddleJustUnderHalfTheBoundDoesNot) {
+    StandIn standin{clock_parabola(4 * 2.5 * 0.999), flat};
+    StudyResult result = run_grid_study(options({1, 2}), standin.simulator());
+    EXPECT_EQ(result.clock_slews, (std::vector<double>{1, 2}));
+    EXPECT_EQ(result.data_slews, (std::vector<double>{1, 2}));
+    ASSERT_EQ(result.rounds.size(), 1u);
+    EXPECT_TRUE(result.still_missing.empty());
+    EXPECT_EQ(standin.calls, 1);
+}
+
+// Every interval of the clock axis misses until it is 1/16 wide, which would take 17 points;
+// the axis stops at 12, the intervals with the larger misses first, and the race is reported.
+TEST(GridStudy, CapStopsGrowthAndNamesTheRaceThatStillMisses) {
+    StandIn standin{flat, [](double clock, double) { return 1000.0 + 1000.0 * clock * clock; }};
+    StudyResult result = run_grid_study(options({1, 2}), standin.simulator());
+    EXPECT_EQ(result.clock_slews.size(), 12u);
+    EXPECT_EQ(result.data_slews.size(), 2u);
+    EXPECT_TRUE(result.capped);
+    ASSERT_EQ(result.still_missing.size(), 1u);
+    EXPECT_EQ(result.still_missing[0].race, "X/D/rise");
+    EXPECT_EQ(result.still_missing[0].quantity, "hold_end");
+    // intervals 1/8 wide still miss by 1000 / 256 = 3.9 ps
+    EXPECT_NEAR(result.still_missing[0].error(), 1000.0 / 256, 1e-6);
+    for (const auto& round : result.rounds) EXPECT_LE(round.clock_slews.size(), 12u);
+
+    std::string report = study_report(result, "nokit_cell", "tt_test", "ot-setuphold study grid");
+    EXPECT_NE(report.find("X/D/rise hold_end: 3.91 ps"), std::string::npos) << report;
+    EXPECT_NE(report.find("An axis reached the cap"), std::string::npos) << report;
+    EXPECT_NE(report.find("The knee is not studied"), std::string::npos) << report;
+    std::string toml = study_toml(result, "nokit_cell", "tt_test", "ot-setuphold study grid");
+    EXPECT_EQ(toml.rfind("[tt_test.nokit_cell]\nrun = \"ot-setuphold study grid\"\nclock_slews = [1, 1.", 0), 0u)
+        << toml;
+
+    // a smaller cap stops sooner, and never past itself
+    StandIn small{flat, [](double clock, double) { return 1000.0 + 1000.0 * clock * clock; }};
+    result = run_grid_study(options({1, 2}, 4), small.simulator());
+    EXPECT_EQ(result.clock_slews.size(), 4u);
+    EXPECT_TRUE(result.capped);
+}
+
+// A middle between both axes misses where neither one-axis middle does: clock curvature gives
+// 2.0 ps, data curvature 1.5 ps, together 3.5 ps. The axis with the larger one-axis error
+// gets the middle, in both orders.
+TEST(GridStudy, MiddleBetweenBothAxesGoesToTheAxisOfTheLargerError) {
+    auto surface = [](double clock_error, double data_error) {
+        return [=](double clock, double data) {
+            return 1000.0 + 4 * clock_error * clock * clock + 4 * data_error * data * data;
+        };
+    };
+    StandIn clock_larger{surface(2.0, 1.5), flat};
+    StudyResult result = run_grid_study(options({1, 2}), clock_larger.simulator());
+    EXPECT_EQ(result.clock_slews, (std::vector<double>{1, 1.5, 2}));
+    EXPECT_EQ(result.data_slews, (std::vector<double>{1, 2}));
+
+    StandIn data_larger{surface(1.5, 2.0), flat};
+    result = run_grid_study(options({1, 2}), data_larger.simulator());
+    EXPECT_EQ(result.clock_slews, (std::vector<double>{1, 2}));
+    EXPECT_EQ(result.data_slews, (std::vector<double>{1, 1.5, 2}));
+}
+
+TEST(GridStudy, InsertionPicksTheLargerOneAxisErrorInBothOrders) {
+    auto check = [](size_t i, size_t j, double error) {
+        MiddleCheck c;
+        c.race = "X/D/rise";
+        c.quantity = "setup_end";
+        c.i = i;
+        c.j = j;
+        c.simulated = 1000;
+        c.interpolated = 1000 + error;
+        c.bound = 2.5;
+        return c;
+    };
+    // both-axes middle (1,1) misses; one-axis neighbours: clock (1,0) and (1,2), data (0,1) and (2,1)
+    std::vector<MiddleCheck> checks = {check(1, 1, 3), check(1, 0, 2.0), check(1, 2, 0.1), check(0, 1, 1.9),
+                                       check(2, 1, 0.1)};
+    Insertion insertion = insert_middles(checks, {1, 2}, {1, 2}, 12);
+    EXPECT_EQ(insertion.clock_added, 1);
+    EXPECT_EQ(insertion.data_added, 0);
+    checks = {check(1, 1, 3), check(1, 0, 0.1), check(1, 2, 1.9), check(0, 1, 0.1), check(2, 1, 2.0)};
+    insertion = insert_middles(checks, {1, 2}, {1, 2}, 12);
+    EXPECT_EQ(insertion.clock_added, 0);
+    EXPECT_EQ(insertion.data_added, 1);
+    EXPECT_EQ(insertion.data_slews, (std::vector<double>{1, 1.5, 2}));
+
+    // two clock intervals miss with room for one: the larger miss goes in, in both orders
+    checks = {check(1, 0, 2.6), check(3, 0, 2.9)};
+    insertion = insert_middles(checks, {1, 2, 3}, {1, 2}, 4);
+    EXPECT_EQ(insertion.clock_slews, (std::vector<double>{1, 2, 2.5, 3}));
+    EXPECT_TRUE(insertion.capped);
+    checks = {check(1, 0, 2.9), check(3, 0, 2.6)};
+    insertion = insert_middles(checks, {1, 2, 3}, {1, 2}, 4);
+    EXPECT_EQ(insertion.clock_slews, (std::vector<double>{1, 1.5, 2, 3}));
+}
+
+TEST(GridStudy, MissingValueOrShortStartFails) {
+    StandIn standin{flat, flat};
+    StudySimulator partial = [](const std::vector<double>& clock, const std::vector<double>& data,
+                                const std::vector<Point>& fresh, const KnownValues&) {
+        StudyBatch batch;
+        for (const auto& p : fresh) batch.values[{clock.at(p.row), data.at(p.col)}]["X/D/rise setup_end"] = 1000;
+        return batch;
+    };
+    EXPECT_THROW(run_grid_study(options({1, 2}), partial), std::runtime_error);
+    EXPECT_THROW(run_grid_study(options({1}), standin.simulator()), std::runtime_error);
+    EXPECT_THROW(run_grid_study(options({1, 2, 3}, 2), standin.simulator()), std::runtime_error);
+}
+
+// The held-out points of verify offgrid sit one third into an interval; the study simulates
+// grid points and middles only, so none of them is a point the study simulated.
+TEST(GridStudy, HeldOutPointsAreNeverSimulated) {
+    StandIn standin{[](double clock, double data) { return 1000.0 + 300 * clock * clock + 80 * data * data; },
+                    [](double clock, double data) { return -40.0 + 20 * std::sqrt(clock * data); }};
+    StudyResult result = run_grid_study(options({0.01, 0.5, 1.5}), standin.simulator());
+    ASSERT_GT(result.rounds.size(), 1u);
+    ASSERT_GE(result.clock_slews.size(), 3u);
+    Grid grid;
+    grid.clock_slews = result.clock_slews;
+    grid.data_slews = result.data_slews;
+    std::set<SlewPair> simulated(result.simulated.begin(), result.simulated.end());
+    EXPECT_EQ(simulated.size(), result.simulated.size()) << "a point was simulated twice";
+    for (const auto& held : offgrid_points(grid)) {
+        EXPECT_FALSE(simulated.count({held.clock_slew, held.data_slew})) << held.what;
+        for (const auto& s : simulated)
+            EXPECT_FALSE(std::fabs(s.first - held.clock_slew) < 1e-9 && std::fabs(s.second - held.data_slew) < 1e-9)
+                << held.what;
+    }
+}
+
+// The half bound follows the simulated value: 5 % of it between 40 and 100 ps, 1 ps below
+// 40 ps and 2.5 ps above 100 ps; every middle is compared, none of the grid points.
+TEST(GridStudy, HalfBoundFollowsTheSimulatedValue) {
+    std::vector<double> axis = {1, 1.5, 2};
+    for (const auto& [value, half] : std::vector<std::pair<double, double>>{{10, 1}, {-10, 1}, {60, 1.5}, {-60, 1.5}, {300, 2.5}}) {
+        StudyValues values;
+        values["X/D/rise hold_end"] = std::vector<std::vector<double>>(3, std::vector<double>(3, value));
+        auto checks = check_middles(values, axis, axis, limits());
+        ASSERT_EQ(checks.size(), 5u);
+        for (const auto& c : checks) {
+            EXPECT_NEAR(c.bound, half, 1e-12) << value;
+            EXPECT_FALSE(c.misses());
+        }
+    }
+    StudyValues uneven;
+    uneven["X/D/rise hold_end"] = std::vector<std::vector<double>>(3, std::vector<double>(2, 0));
+    EXPECT_THROW(check_middles(uneven, axis, axis, limits()), std::runtime_error);
+}
