@@ -206,16 +206,21 @@ StudyResult run_grid_study(const StudyOptions& options, const StudySimulator& si
         data = insertion.data_slews;
     }
 
-    // the worst miss left of each race and quantity
+    result.still_missing = worst_misses(result.rounds.back().checks);
+    return result;
+}
+
+std::vector<MiddleCheck> worst_misses(const std::vector<MiddleCheck>& checks) {
     std::map<std::string, MiddleCheck> worst;
-    for (const auto& c : result.rounds.back().checks) {
+    for (const auto& c : checks) {
         if (!c.misses()) continue;
         std::string key = c.race + " " + c.quantity;
         auto found = worst.find(key);
         if (found == worst.end() || c.share() > found->second.share()) worst[key] = c;
     }
-    for (const auto& [key, check] : worst) result.still_missing.push_back(check);
-    return result;
+    std::vector<MiddleCheck> misses;
+    for (const auto& [key, check] : worst) misses.push_back(check);
+    return misses;
 }
 
 std::string study_toml(const StudyResult& result, const std::string& cell, const std::string& corner,

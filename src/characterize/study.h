@@ -49,6 +49,9 @@ struct Insertion {
 Insertion insert_middles(const std::vector<MiddleCheck>& checks, const std::vector<double>& clock_slews,
                          const std::vector<double>& data_slews, int max_points);
 
+// the largest miss of each race and quantity, by share of the bound
+std::vector<MiddleCheck> worst_misses(const std::vector<MiddleCheck>& checks);
+
 // The results the study hands a simulator: the axes with middles, the points to simulate on
 // them, and every value known from earlier rounds by (clock, data) slews.
 using SlewPair = std::pair<double, double>;

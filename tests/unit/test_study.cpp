@@ -4,6 +4,7 @@
 #include <cmath>
 #include <functional>
 #include <set>
+#include <utility>
 
 #include "characterize/study.h"
 #include "verify/offgrid.h"
@@ -29,6 +30,9 @@ struct StandIn {
     Surface setup, hold;
     std::vector<SlewPair> asked;
     int calls = 0;
+
+    StandIn(Surface setup_surface, Surface hold_surface)
+        : setup(std::move(setup_surface)), hold(std::move(hold_surface)) {}
 
     StudySimulator simulator() {
         return [this](const std::vector<double>& clock, const std::vector<double>& data, const std::vector<Point>& fresh,
@@ -235,4 +239,28 @@ TEST(GridStudy, HalfBoundFollowsTheSimulatedValue) {
     StudyValues uneven;
     uneven["X/D/rise hold_end"] = std::vector<std::vector<double>>(3, std::vector<double>(2, 0));
     EXPECT_THROW(check_middles(uneven, axis, axis, limits()), std::runtime_error);
+}
+
+TEST(GridStudy, WorstMissIsTheLargerShareInBothOrders) {
+    auto check = [](const std::string& race, size_t i, double error, double bound) {
+        MiddleCheck c;
+        c.race = race;
+        c.quantity = "hold_end";
+        c.i = i;
+        c.j = 0;
+        c.simulated = 10;
+        c.interpolated = 10 + error;
+        c.bound = bound;
+        return c;
+    };
+    // 1.2 of a 1 ps bound against 2 ps of a 2.5 ps bound (0.8, no miss) and 3 ps of a 2 ps bound (1.5)
+    for (bool reversed : {false, true}) {
+        std::vector<MiddleCheck> checks = {check("A", 1, 1.2, 1), check("A", 3, 3, 2), check("A", 5, 2, 2.5),
+                                           check("B", 1, 1.0, 1)};
+        if (reversed) std::reverse(checks.begin(), checks.end());
+        auto worst = worst_misses(checks);
+        ASSERT_EQ(worst.size(), 1u) << "B sits exactly on its bound and does not miss";
+        EXPECT_EQ(worst[0].race, "A");
+        EXPECT_EQ(worst[0].i, 3u);
+    }
 }
