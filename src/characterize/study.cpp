@@ -112,8 +112,13 @@ Insertion insert_middles(const std::vector<MiddleCheck>& checks, const std::vect
         std::stable_sort(order.begin(), order.end(),
                          [](const auto& a, const auto& b) { return a.second > b.second; });
         int room = std::max(0, max_points - (int)axis.size());
+        std::vector<std::pair<double, double>>& left_out =
+            &axis == &clock_slews ? insertion.clock_left_out : insertion.data_left_out;
         if ((int)order.size() > room) {
             insertion.capped = true;
+            for (size_t k = room; k < order.size(); ++k)
+                left_out.push_back({axis[order[k].first], axis[order[k].first + 1]});
+            std::sort(left_out.begin(), left_out.end());
             order.resize(room);
         }
         std::set<size_t> chosen;
@@ -163,6 +168,8 @@ StudyResult run_grid_study(const StudyOptions& options, const StudySimulator& si
         if (!fresh.empty()) batch = simulate(clock_middles, data_middles, fresh, known);
         record.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
         record.trials = batch.trials;
+        record.decks = batch.decks;
+        record.cached = batch.cached;
         for (const auto& p : fresh) {
             SlewPair slews{clock_middles[p.row], data_middles[p.col]};
             auto found = batch.values.find(slews);
@@ -188,22 +195,18 @@ StudyResult run_grid_study(const StudyOptions& options, const StudySimulator& si
         say("round " + std::to_string(round) + ": " + std::to_string(record.points) + " points done, " +
             std::to_string(record.trials) + " trials, " + format("%.0f s", record.seconds) + ", " +
             std::to_string(misses) + " middles miss");
-        result.rounds.push_back(record);
-
         result.clock_slews = clock;
         result.data_slews = data;
+        bool full = (int)clock.size() >= options.max_points || (int)data.size() >= options.max_points;
+        if (misses > 0 && !full) record.insertion = insert_middles(record.checks, clock, data, options.max_points);
+        result.rounds.push_back(record);
         if (misses == 0) break;
-        if ((int)clock.size() >= options.max_points || (int)data.size() >= options.max_points) {
+        if (full || record.insertion.clock_added + record.insertion.data_added == 0) {
             result.capped = true;
             break;
         }
-        Insertion insertion = insert_middles(record.checks, clock, data, options.max_points);
-        if (insertion.clock_added + insertion.data_added == 0) {
-            result.capped = true;
-            break;
-        }
-        clock = insertion.clock_slews;
-        data = insertion.data_slews;
+        clock = record.insertion.clock_slews;
+        data = record.insertion.data_slews;
     }
 
     result.still_missing = worst_misses(result.rounds.back().checks);
@@ -247,9 +250,13 @@ std::string study_report(const StudyResult& result, const std::string& cell, con
         points += round.points;
         seconds += round.seconds;
         char line[200];
-        std::snprintf(line, sizeof line, "Round %zu: %zu by %zu grid, %d points simulated, %d trials, %.0f s\n", r + 1,
+        std::snprintf(line, sizeof line, "Round %zu: %zu by %zu grid, %d points simulated, %d trials, %.0f s", r + 1,
                       round.clock_slews.size(), round.data_slews.size(), round.points, round.trials, round.seconds);
         text += line;
+        if (round.cached > 0)
+            text += " (" + std::to_string(round.cached) + " of " + std::to_string(round.decks) +
+                    " decks from the cache, whose trials were counted when they ran)";
+        text += "\n";
         text += "  clock slews " + axis_text(round.clock_slews) + "\n";
         text += "  data slews " + axis_text(round.data_slews) + "\n";
         std::map<std::string, std::pair<int, const MiddleCheck*>> by_quantity;
@@ -265,6 +272,23 @@ std::string study_report(const StudyResult& result, const std::string& cell, con
                           name.c_str(), entry.first, w.error(), w.share(), w.bound, w.clock_slew, w.data_slew);
             text += line;
         }
+        const Insertion& insertion = round.insertion;
+        if (insertion.clock_added + insertion.data_added > 0) {
+            auto added = [](const std::vector<double>& before, const std::vector<double>& after) {
+                std::vector<double> out;
+                for (double x : after)
+                    if (std::find(before.begin(), before.end(), x) == before.end()) out.push_back(x);
+                return axis_text(out);
+            };
+            text += "  inserted: clock " + added(round.clock_slews, insertion.clock_slews) + ", data " +
+                    added(round.data_slews, insertion.data_slews) + "\n";
+        }
+        for (const auto& [name, intervals] : {std::pair<const char*, const std::vector<std::pair<double, double>>*>{
+                                                  "clock", &insertion.clock_left_out},
+                                              {"data", &insertion.data_left_out}})
+            for (const auto& [low, high] : *intervals)
+                text += std::string("  left out by the cap: the ") + name + " interval (" + format("%.10g", low) +
+                        ", " + format("%.10g", high) + ") ns\n";
     }
     char line[200];
     std::snprintf(line, sizeof line, "\nTotal: %zu rounds, %d points, %d trials, %.0f s\n", result.rounds.size(), points,
@@ -360,7 +384,9 @@ int study_grid(const Config& config, const Selection& selection, const std::stri
                 auto outcomes = spice::run_decks(decks, run);
 
                 StudyBatch batch;
+                batch.decks = (int)decks.size();
                 for (size_t d = 0; d < decks.size(); ++d) {
+                    if (outcomes[d].from_cache) ++batch.cached;
                     const Race& race = *owners[d].first;
                     auto results = read_search(outcomes[d], grid, *owners[d].second, config.criteria.contour_points, ends);
                     require_all(results, decks[d].label);

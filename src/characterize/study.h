@@ -45,6 +45,7 @@ struct Insertion {
     std::vector<double> clock_slews, data_slews;
     int clock_added = 0, data_added = 0;
     bool capped = false;  // a missed interval was left out for the cap
+    std::vector<std::pair<double, double>> clock_left_out, data_left_out;  // those intervals
 };
 Insertion insert_middles(const std::vector<MiddleCheck>& checks, const std::vector<double>& clock_slews,
                          const std::vector<double>& data_slews, int max_points);
@@ -60,6 +61,7 @@ using KnownValues = std::map<SlewPair, std::map<std::string, double>>;
 struct StudyBatch {
     std::map<SlewPair, std::map<std::string, double>> values;  // every quantity at every point asked for
     int trials = 0;
+    int decks = 0, cached = 0;  // decks run, and of them taken from the cache
 };
 
 using StudySimulator = std::function<StudyBatch(const std::vector<double>& clock_middles,
@@ -71,7 +73,9 @@ struct StudyRound {
     int points = 0;                               // points simulated in the round
     int trials = 0;
     double seconds = 0;
+    int decks = 0, cached = 0;
     std::vector<MiddleCheck> checks;  // every middle of the round
+    Insertion insertion;              // what the round's misses added, when the study went on
 };
 
 struct StudyResult {

@@ -123,6 +123,8 @@ TEST(GridStudy, CapStopsGrowthAndNamesTheRaceThatStillMisses) {
     EXPECT_NE(report.find("X/D/rise hold_end: 3.91 ps"), std::string::npos) << report;
     EXPECT_NE(report.find("An axis reached the cap"), std::string::npos) << report;
     EXPECT_NE(report.find("The knee is not studied"), std::string::npos) << report;
+    EXPECT_NE(report.find("  inserted: clock [1.5], data []\n"), std::string::npos) << report;
+    EXPECT_NE(report.find("left out by the cap: the clock interval"), std::string::npos) << report;
     std::string toml = study_toml(result, "nokit_cell", "tt_test", "ot-setuphold study grid");
     EXPECT_EQ(toml.rfind("[tt_test.nokit_cell]\nrun = \"ot-setuphold study grid\"\nclock_slews = [1, 1.", 0), 0u)
         << toml;
@@ -183,6 +185,9 @@ TEST(GridStudy, InsertionPicksTheLargerOneAxisErrorInBothOrders) {
     insertion = insert_middles(checks, {1, 2, 3}, {1, 2}, 4);
     EXPECT_EQ(insertion.clock_slews, (std::vector<double>{1, 2, 2.5, 3}));
     EXPECT_TRUE(insertion.capped);
+    ASSERT_EQ(insertion.clock_left_out.size(), 1u);
+    EXPECT_EQ(insertion.clock_left_out[0], (std::pair<double, double>{1, 2}));
+    EXPECT_TRUE(insertion.data_left_out.empty());
     checks = {check(1, 0, 2.9), check(3, 0, 2.6)};
     insertion = insert_middles(checks, {1, 2, 3}, {1, 2}, 4);
     EXPECT_EQ(insertion.clock_slews, (std::vector<double>{1, 1.5, 2, 3}));
