@@ -30,21 +30,58 @@ and never returns. ``pushout`` is 0.10, the kit's ``violation_delay_degrade_pct`
 window ends at the later of the clock and data ramps plus three ``t_ref``, and past the return
 ramp plus its settling time.
 
+The negative latch dlxtn_1 (``latch`` group, ``enable : "!GATE_N"``, ``data_in : "D"``) is open
+while GATE_N is low and stores D when GATE_N rises, so its races are D rising and D falling
+against GATE_N rising, and its trials are judged on D-to-Q. The simulation test
+``LatchEdge.GateNRisingStoresAndFallingOpens`` shows the storing edge on the extracted cell at
+tt: Q keeps its level between GATE_N rising and falling although D changes in between, and
+follows D again once GATE_N falls. Its storage nodes are ``a_560_47`` (behind D's clocked
+inverter) and ``a_715_21``, which drives Q's inverter.
+
+The latch's ``t_ref`` is the open latch's D-to-Q (D 50% to Q 50%). In its reference trial D's
+leading ramp starts at the start margin and GATE_N stays low to the end of the window, which is
+the end of D's ramp plus the reference window. The flop's reference trial, with D at its new
+level from the operating point, would find Q already switched. A setup trial (hold ample) passes
+when Q reaches its new level with a D-to-Q of at most ``t_ref * (1 + pushout)``, crosses its
+threshold once, and ends within ``glitch`` of the rail. With setup ample, D's leading ramp starts
+at the start margin and the closing and return ramps wait three ``t_ref`` after it ends, so Q is
+at its new level before either starts. A hold trial then passes when Q stays within ``glitch`` of
+the swing of its new level from the start of the closing ramp (or from Q's first arrival within
+that band, if later), and ends on its new side of the threshold. Knee and contour trials must
+pass both rules.
+
+Each search is bound by one quantity: the push-out for a flop's two ends and the latch's setup,
+and Q's largest excursion for the latch's hold. The excursion does not grow smoothly. For
+dlxtn_1's D-rising hold at tt with 0.1 ns slews, Q's excursion is 3.4% of the swing at -127.69 ps,
+5.1% at -127.80 ps and a full flip at -127.90 ps, so no hold sits at exactly 10%.
+
 Search at each table point
 --------------------------
 
 1. ``t_ref``, one trial.
 2. ``setup_end``, setup bisected with hold ample, and ``hold_end``, hold bisected with setup ample.
    These are the contour's two ends.
-3. ``contour_points`` points on each branch: hold fixed at ``hold_end + k * step`` with setup
-   bisected, then setup fixed at ``setup_end + k * step`` with hold bisected, with step one sixth
-   of ``t_ref`` plus the larger slew.
-4. The knee, bisected along the 45 degree ray from (``setup_end``, ``hold_end``).
+3. The knee, bisected along the 45 degree ray from (``setup_end``, ``hold_end``).
+4. At the table's contour points only, ``contour_points`` (4) points on each branch: hold fixed at
+   ``hold_end + k * step`` with setup bisected, then setup fixed at ``setup_end + k * step`` with
+   hold bisected, with step one sixth of ``t_ref`` plus the larger slew.
 
-Every bisection starts from a bracket seeded from the finished neighbouring points, simulates both
-ends first, and widens by doubling, at most eight times, until one end passes and one fails. It
-then halves to 0.25 ps. A bracket that can't be made fails the point, which is reported by name
-and never given a value.
+The contour points are the table's four corner points and the point at index n/2 of each axis,
+each once (a 1 by 1 grid has one, a 3 by 3 grid five). Two more bisections at every point would
+cost a third of the run, and only the contour plots and the knee penalty use them. A deck that runs
+some of the points (``--only`` with a point, the held-out points of ``verify offgrid``) traces
+contours only where the full grid has a contour point.
+
+Every bisection of the ends and the knee starts from a bracket of plus and minus 0.5 ps around a
+seed from the finished neighbouring points (the parallelogram of three neighbours, else a line
+through two, else the nearest one). A contour bisection is seeded from its own point: for k = 1
+from the lesser of the hyperbola through the knee (an offset of ``x_knee^2 / step``) and the line
+through the knee at right angles to the ray (``2 x_knee - step``), and after that from the secant
+through the branch's two previous points, kept between 0 and the previous offset. Every bisection
+simulates both ends of its bracket first and widens by doubling, at most eight times, until one
+end passes and one fails. It then halves to 0.25 ps. A bracket that can't be made fails the
+point, which is reported by name and never given a value. Each point echoes its trials per
+search, and ``characterize`` prints each deck's trials a point per search and its seconds.
 
 A trial that ngspice stops before its end (``Timestep too small``, for example) fails its own point
 in the same way. The deck sees it in ngspice's ``sim_status``, or in a last time point more than
@@ -67,6 +104,30 @@ the trial stops. In the deck of the first review (dfxtp_4, D rising, tt, clock 0
 same deck with full-precision corners ends on such a step. The corners move by at most half a
 unit of the sixth digit, 5 fs below 10 ns.
 
+Refinement study of the axes
+----------------------------
+
+``ot-setuphold study grid`` sets a cell's constraint axes at a corner. It starts both axes from
+the kit's 0.01, 0.5 and 1.5 ns and runs ``t_ref`` and both ends at every point of the axes and at
+each interval's middle (the arithmetic mean of its two slews). It then compares every race's
+simulated ``setup_end`` and ``hold_end`` at each middle with bilinear interpolation of the grid's
+values. A middle misses when the two differ by more than half the off-grid bound of the
+simulated value, that is half of min(5 ps, max(5%, 2 ps)). A middle between two clock slews
+inserts that clock interval's middle, one between two data slews the data interval's, and one
+between both the axis whose neighbouring one-axis errors are larger, as shares of their bounds.
+The next round simulates the new intervals' middles, with the earlier points given to its decks
+as known ends, so that no point runs twice and new points are seeded from finished neighbours.
+The study stops when no middle misses or an axis holds 12 points. When more intervals miss than
+an axis has room for, the worst are inserted, and the report lists the rest. A race that still
+misses stands on ``signoff/pending`` by name with its error. The knee is not studied, because the
+jointly safe library is not built yet. The report goes to ``build/study/grid.CELL.CORNER.txt``,
+and the final axes are printed as ``config/grids.toml`` lines, which are committed with the run
+named beside them.
+
+The held-out points of ``verify offgrid`` sit at one third of an interval of the final axes, and
+no study point lies there: a middle that was not inserted is the middle of a final interval, and
+one that was is a grid point (``GridStudy.HeldOutPointsAreNeverSimulated``).
+
 Liberty tables
 --------------
 
@@ -80,6 +141,22 @@ with this filing (see the results document).
 The clock-to-output delay and transition tables use the kit's 7 by 7 template axes of each corner.
 Delay is timed from the clock's 50% point to Q's, and transition is Q's 20% to 80% time.
 
+dlxtn_1's GATE_N to Q arc is ``falling_edge`` (the opening edge) and ``non_unate``, simulated with
+the latch closed before GATE_N falls, D held at the new value and the storage at the old one. Its
+D to Q arc of the open latch is ``combinational`` and ``positive_unate``, simulated with GATE_N
+held low and the storage at D's old level. Both use dlxtn_1's own 7 by 7 template axes from the
+kit, whose loads reach 0.162 pF at tt where dfxtp_4's reach 0.547 pF.
+
+Replay
+------
+
+``verify replay`` simulates each written end at the table point nearest the middle whose two
+slews differ, with the other skew ample, and judges it by the quantity that bound its search. A
+push-out-bound end (a flop's two ends, the latch's setup) must give the criterion within 1% of
+``t_ref``. An excursion-bound end (the latch's hold) must pass at the written value and fail at
+the value two resolution steps (0.5 ps) past it, on the side of less hold. A replay whose run
+failed, or whose lines are missing or garbled, fails.
+
 After writing, each library file is parsed again and compared with the tree that was written, and
 the file is only renamed into place when the two are equal.
 
@@ -89,7 +166,10 @@ Pin capacitance
 Each input's ``rise_capacitance`` and ``fall_capacitance`` is the load that a driver sees, and
 ``capacitance`` is their mean, as the kit writes it. The pin is driven by a straight ramp of
 100 ps between the header's slew thresholds, with the other inputs in the side state of the
-delay benches and the storage at 0 (for CLK, D is low; for D, CLK is low). The capacitance of an
+delay benches and the storage at 0 (for CLK, D is low; for D, CLK is low). dlxtn_1's GATE_N is
+measured with D held low, and its D with the latch closed (GATE_N high). D measured with the
+latch open differed by at most 0.0002 fF at every corner (tt rising: 1.6949 fF closed, 1.6948 fF
+open). The capacitance of an
 edge is the charge that the ramp's source delivers from the start of the ramp until the pin
 crosses the input threshold (50%), divided by the voltage swung by then (half the supply). The
 falling ramp starts 2 ns after the rising one, and the charge still flowing in the last tenth of

@@ -32,7 +32,7 @@ struct BenchOptions {
     double tran_max = 5e-12;          // s
     double start_margin = 10e-12;     // s, before the first ramp
     double reference_window = 2e-9;   // s, after the later ramp in the t_ref trial
-    double seed_half = 2e-12;         // s, half width of a bracket seeded from a neighbour
+    double seed_half = 0.5e-12;       // s, half width of a bracket seeded from a neighbour
     // a trial whose last time point is this far short of its end stopped early
     double abort_slack = 0.1e-12;     // s
     // brackets of a point with no finished neighbour; knee and contour are offsets from the ends

@@ -1500,9 +1500,11 @@ TEST(StandIn, KnownEndsSeedTheirNeighboursAndAreNotSimulated) {
         EXPECT_NEAR(r.hold_end, -99.875e-12, 0.2e-12);
         EXPECT_FALSE(outcome.has("knee_setup@" + std::to_string(r.point.row) + "_" + std::to_string(r.point.col)));
     }
-    // a 4 ps bracket about the known value: both ends and four halvings to 0.25 ps
-    EXPECT_EQ(results[0].search_trials.at(2), 6);
-    EXPECT_EQ(results[0].search_trials.at(3), 6);
+    // a bracket of twice seed_half about the known value: both ends, then halvings to the resolution
+    int halvings = (int)std::lround(std::log2(2 * options.seed_half / options.criteria.resolution));
+    EXPECT_EQ(halvings, 2);
+    EXPECT_EQ(results[0].search_trials.at(2), 2 + halvings);
+    EXPECT_EQ(results[0].search_trials.at(3), 2 + halvings);
 
     // the same deck without the known point starts from the default bracket of 600 ps
     auto cold = run("known_cold", search_deck(standin_race(), standin_corner(), grid, options, points, ends).text);
