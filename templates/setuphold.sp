@@ -114,6 +114,13 @@ while known < known_count
   let known = known + 1
 end
 
+* seeds given for the deck's own points (setup_end, hold_end), searched within given_half
+compose given_flag values {given_flag}
+compose given_setup values {given_setup}
+compose given_hold values {given_hold}
+let given_half = {given_half}
+let seed_width = 0
+
 * trials of each search (1 to 7) at the current point
 let search_trials = vector(8) * 0
 
@@ -287,9 +294,19 @@ while p < point_count
           let seed = 0
         end
       end
+      let seed_width = seed_half
+      if given_flag[p] = 1 and (search = 2 or search = 3)
+        let seed_known = 1
+        let seed_width = given_half
+        if search = 2
+          let seed = given_setup[p]
+        else
+          let seed = given_hold[p]
+        end
+      end
       if seed_known = 1
-        let lo = seed - seed_half
-        let hi = seed + seed_half
+        let lo = seed - seed_width
+        let hi = seed + seed_width
       else
         let lo = default_low[search - 1]
         let hi = default_high[search - 1]

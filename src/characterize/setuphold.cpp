@@ -471,6 +471,10 @@ std::map<std::string, std::string> deck_fields(const Race& race, const Corner& c
     fields["known_setup"] = "0 0";
     fields["known_hold"] = "0 0";
     fields["known_count"] = "0";
+    fields["given_flag"] = join(std::vector<int>(points.size(), 0));
+    fields["given_setup"] = join(std::vector<double>(points.size(), 0.0));
+    fields["given_hold"] = join(std::vector<double>(points.size(), 0.0));
+    fields["given_half"] = "0";
     return fields;
 }
 
@@ -512,7 +516,7 @@ const size_t max_list = 600;
 
 spice::Deck search_deck(const Race& race, const Corner& corner, const Grid& grid, const BenchOptions& options,
                         const std::vector<Point>& points, const SearchScope& scope,
-                        const std::vector<KnownEnds>& known) {
+                        const std::vector<KnownEnds>& known, const GivenSeeds& given) {
     if (grid.clock_slews.empty() || grid.data_slews.empty()) throw std::runtime_error(corner.name + ": empty grid");
     std::vector<Point> chosen = points;
     if (chosen.empty())
@@ -545,6 +549,22 @@ spice::Deck search_deck(const Race& race, const Corner& corner, const Grid& grid
         known_cells.push_back(k.point.row * (int)grid.data_slews.size() + k.point.col);
         known_setup.push_back(k.setup_end);
         known_hold.push_back(k.hold_end);
+    }
+    if (!given.setup.empty() || !given.hold.empty()) {
+        if (given.setup.size() != chosen.size() || given.hold.size() != chosen.size())
+            throw std::runtime_error("given seeds: " + std::to_string(given.setup.size()) + " setups and " +
+                                     std::to_string(given.hold.size()) + " holds for " + std::to_string(chosen.size()) +
+                                     " points");
+        if (!(given.half >= options.criteria.resolution))
+            throw std::runtime_error("given seeds: half width " + number(given.half) + " s is below the resolution");
+        for (double x : given.setup)
+            if (!std::isfinite(x)) throw std::runtime_error("given seeds: a setup seed is not a number");
+        for (double x : given.hold)
+            if (!std::isfinite(x)) throw std::runtime_error("given seeds: a hold seed is not a number");
+        fields["given_flag"] = join(std::vector<int>(chosen.size(), 1));
+        fields["given_setup"] = join(given.setup);
+        fields["given_hold"] = join(given.hold);
+        fields["given_half"] = number(given.half);
     }
     if (!known.empty()) {
         fields["known_cells"] = join(known_cells);

@@ -69,6 +69,13 @@ struct KnownEnds {
     double setup_end = 0, hold_end = 0;  // s
 };
 
+// Seeds given for the deck's own points, one pair a point in the order of the points, each
+// searched in a bracket of plus and minus half about it instead of a neighbour's seed.
+struct GivenSeeds {
+    std::vector<double> setup, hold;  // s
+    double half = 0;                  // s
+};
+
 struct ContourPoint {
     double setup = 0, hold = 0;  // s
 };
@@ -119,7 +126,7 @@ std::string judge_of(const Race& race, double vdd, const Thresholds& thresholds,
 // The search deck of one race at one corner over the grid, or over some of its points.
 spice::Deck search_deck(const Race& race, const Corner& corner, const Grid& grid, const BenchOptions& options,
                         const std::vector<Point>& points = {}, const SearchScope& scope = {},
-                        const std::vector<KnownEnds>& known = {});
+                        const std::vector<KnownEnds>& known = {}, const GivenSeeds& given = {});
 
 // Read a search deck's results. A failed run throws; a point whose status is not 0, or whose
 // line is missing, comes back with ok false and the reason. A point stopped by an aborted trial

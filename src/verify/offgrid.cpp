@@ -86,10 +86,24 @@ int verify_offgrid(const Config& config, const Selection& selection) {
             BenchOptions options = bench_options(context);
             std::vector<Race> races = races_of(*cell);
             std::vector<spice::Deck> decks;
-            // the ends are compared, so no contour is traced
+            // Only the ends are compared, so neither the knee nor a contour is searched. Each end is
+            // bisected from a bracket of plus and minus the largest bound about the written
+            // table's value; a value outside it is still found by the bracket's doublings.
             SearchScope scope;
+            scope.knee = false;
             scope.contours = false;
-            for (const auto& race : races) decks.push_back(search_deck(race, *corner, offgrid, options, points, scope));
+            for (const auto& race : races) {
+                ConstraintNames names = constraint_names(race);
+                liberty::Table2 setup = liberty::lookup_table(ours, cell->name, race.pin, race.clock, names.setup_type, names.setup_table);
+                liberty::Table2 hold = liberty::lookup_table(ours, cell->name, race.pin, race.clock, names.hold_type, names.hold_table);
+                GivenSeeds given;
+                given.half = config.verify.offgrid_ps * 1e-12;
+                for (const auto& p : held) {
+                    given.setup.push_back(1e-9 * liberty::bilinear(setup, p.clock_slew, p.data_slew));
+                    given.hold.push_back(1e-9 * liberty::bilinear(hold, p.clock_slew, p.data_slew));
+                }
+                decks.push_back(search_deck(race, *corner, offgrid, options, points, scope, {}, given));
+            }
             spice::RunOptions run;
             run.build_dir = config.build;
             run.workers = selection.workers > 0 ? selection.workers : config.workers;

@@ -1550,3 +1550,66 @@ TEST(StandIn, LongKnownListsAreRead) {
         EXPECT_LE(r.search_trials.at(2), 7);
     }
 }
+
+// Seeds given for the deck's own points, as verify offgrid gives the written table's values.
+TEST(StandIn, GivenSeedsBracketTheirOwnPointAndAFarSeedStillFindsTheAnswer) {
+    BenchOptions options = standin_options();
+    SearchScope ends;
+    ends.knee = false;
+    ends.contours = false;
+    Grid grid;
+    grid.clock_slews = {1e-5, 2e-5};
+    grid.data_slews = {1e-5, 3e-5};
+    std::vector<Point> points = {{0, 1}, {1, 0}};
+    GivenSeeds near_seeds;
+    near_seeds.half = 4e-12;
+    near_seeds.setup = {101e-12, 99e-12};
+    near_seeds.hold = {-99e-12, -101e-12};
+    auto outcome = run("given_near", search_deck(standin_race(), standin_corner(), grid, options, points, ends, {}, near_seeds).text);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    auto results = read_search(outcome, grid, points, options.criteria.contour_points, ends);
+    ASSERT_EQ(results.size(), 2u);
+    int halvings = (int)std::lround(std::log2(2 * near_seeds.half / options.criteria.resolution));
+    for (const auto& r : results) {
+        ASSERT_TRUE(r.ok) << r.problem;
+        EXPECT_NEAR(r.setup_end, 100.125e-12, 0.2e-12);
+        EXPECT_NEAR(r.hold_end, -99.875e-12, 0.2e-12);
+        // both ends of an 8 ps bracket, then halvings to the resolution; no neighbour seed is used
+        EXPECT_EQ(r.search_trials.at(2), 2 + halvings);
+        EXPECT_EQ(r.search_trials.at(3), 2 + halvings);
+    }
+
+    // a seed 30 ps off on either side: the bracket is widened and the same ends are found
+    GivenSeeds far_seeds = near_seeds;
+    far_seeds.setup = {130e-12, 70e-12};
+    far_seeds.hold = {-70e-12, -130e-12};
+    auto far = run("given_far", search_deck(standin_race(), standin_corner(), grid, options, points, ends, {}, far_seeds).text);
+    ASSERT_TRUE(far.ok) << far.error;
+    for (const auto& r : read_search(far, grid, points, options.criteria.contour_points, ends)) {
+        ASSERT_TRUE(r.ok) << r.problem;
+        EXPECT_NEAR(r.setup_end, 100.125e-12, 0.2e-12);
+        EXPECT_NEAR(r.hold_end, -99.875e-12, 0.2e-12);
+        EXPECT_GT(r.search_trials.at(2), 2 + halvings);
+    }
+}
+
+TEST(SearchDeck, GivenSeedsMustMatchThePointsAndBeNumbers) {
+    BenchOptions options = standin_options();
+    Grid grid;
+    grid.clock_slews = {1e-5, 2e-5};
+    grid.data_slews = {1e-5, 3e-5};
+    std::vector<Point> points = {{0, 1}, {1, 0}};
+    GivenSeeds given;
+    given.half = 4e-12;
+    given.setup = {1e-10};
+    given.hold = {-1e-10, -1e-10};
+    EXPECT_THROW(search_deck(standin_race(), standin_corner(), grid, options, points, {}, {}, given), std::runtime_error);
+    given.setup = {1e-10, std::nan("")};
+    EXPECT_THROW(search_deck(standin_race(), standin_corner(), grid, options, points, {}, {}, given), std::runtime_error);
+    given.setup = {1e-10, 1e-10};
+    given.half = 0.1e-12;
+    EXPECT_THROW(search_deck(standin_race(), standin_corner(), grid, options, points, {}, {}, given), std::runtime_error);
+    given.half = 4e-12;
+    EXPECT_NE(search_deck(standin_race(), standin_corner(), grid, options, points, {}, {}, given).text.find("let given_half = 4e-12"),
+              std::string::npos);
+}
