@@ -56,8 +56,14 @@ First review
      - high
      - Each race states its outcome: flop push-out, latch D-to-Q push-out, or output holds
        (glitch bound).
-     - The three judging rules are unit-tested on PWL stand-ins (``Judge.*``). The
-       dlxtn_1 and edfxtp_1 points are not built yet (pending cell rows).
+     - The three judging rules are unit-tested on PWL stand-ins (``Judge.*``), the latch's two
+       rules just past each limit (``Judge.LatchDelayJustInsideAndJustPastThePushout``,
+       ``Judge.LatchExcursionJustInsideAndJustPastTheGlitch``,
+       ``Judge.LatchPassesOnlyWhenBothRulesPass``), and its reference trial on a stand-in latch
+       (``StandInLatch.ReferenceTrialIsTheOpenDelayAndTheEndsAreKnown``). dlxtn_1 is
+       characterised at every corner in CI. The edfxtp_1 points are not built yet (pending row
+       ``ot-setuphold:cell:sky130_fd_sc_hd__edfxtp_1``), and the output-holds trial window is a
+       listed miss (``ot-setuphold:miss:output_holds_window``).
    * - 5
      - A posedge GATE_N IOPATH is read by OpenSTA with no warning and left unannotated.
      - high
@@ -75,8 +81,9 @@ First review
      - A 5 by 5 grid can't meet the off-grid bound.
      - high
      - Dense starting axes (0.01 to 1.5 ns, 8 points) refined by a study.
-     - ``verify offgrid`` gate in CI. The refinement study is not run yet (pending row
-       ``ot-setuphold:grid:refinement_study``).
+     - ``verify offgrid`` gate in CI on the committed axes, and the refinement study's runs on
+       dfxtp_4 and dlxtn_1 at tt and ss (results document, section Refinement study). The
+       study's own rule and cap are unit-tested on stand-in surfaces (``GridStudy.*``).
    * - 8
      - The kit's ss constraint axes reach 5 ns, and a table point there costs up to a minute.
      - high
@@ -107,7 +114,9 @@ First review
      - dlxtn_1 stores on the rising edge of GATE_N, not the falling one.
      - low
      - setup_rising and hold_rising against GATE_N, and a simulation test of the storing edge.
-     - Not built yet (pending row ``ot-setuphold:cell:sky130_fd_sc_hd__dlxtn_1``).
+     - Simulation test ``LatchEdge.GateNRisingStoresAndFallingOpens`` on the extracted dlxtn_1
+       at tt, and dlxtn_1's ``setup_rising`` and ``hold_rising`` tables against GATE_N in every
+       written library.
    * - 13
      - The kit's ff and ss tables were not made with ``combined`` models, so those corners would
        miss the 10% kit median for a reason outside the characteriser.
@@ -142,10 +151,12 @@ Second round: the plan after the first cell
        output-holds races have none either.
      - high
      - Each end is replayed with the other skew ample and judged by its search's bound quantity.
-     - ``verify replay`` in CI on dfxtp_4, whose four values a table are push-out bound. The
-       excursion-bound replay comes with dlxtn_1 (pending row
-       ``ot-setuphold:cell:sky130_fd_sc_hd__dlxtn_1``), and the knee pair's joint replay with
-       the jointly safe library (pending row ``ot-setuphold:use:jointly_safe_library``).
+     - ``verify replay`` in CI on dfxtp_4 (four push-out-bound ends a table) and dlxtn_1 (setups
+       push-out bound, holds excursion bound and replayed on both sides). Unit tests
+       ``Races.EachEndIsBoundByItsOutcomesQuantity``,
+       ``StandIn.ExcursionReplayJustInsideAndJustPastEachLimit`` (flip 0.4 ps and 0.6 ps past the
+       written value on each side) and ``Replay.*``. The knee pair's joint replay comes with the
+       jointly safe library (pending row ``ot-setuphold:use:jointly_safe_library``).
    * - 16
      - With two cells in the CI sample, failing ``characterize`` for any configured cell left out
        would fail CI for the four cells it does not run.
@@ -168,8 +179,11 @@ Second round: the plan after the first cell
      - medium
      - The refinement study starts from the kit's three points and runs on the CI cells first;
        CI keeps 10 minutes of its hour free.
-     - CI step times (``.ci/run``, recorded in the results document). The refinement study is not
-       run yet (pending row ``ot-setuphold:grid:refinement_study``).
+     - CI step times (``.ci/run``, recorded in the results document), the trials a point per
+       search before and after the contour points and the tighter seeds, and the refinement
+       study's runs. At its cap of 12 points the study gave axes of 11 or 12 points on each axis,
+       which the CI hour can't hold for two cells; the committed axes come from the study capped
+       at 7 points (pending row ``ot-setuphold:study:cap``).
 
 Cases from a second review of the plan
 --------------------------------------

@@ -33,13 +33,14 @@ void expect_no_point(const otsh::Grid& grid) {
 TEST(Replay, ConfiguredGridsGiveAPointWhoseSlewsDiffer) {
     otsh::Config config = otsh::load_config(std::string(OTSH_SOURCE_DIR) + "/config/sky130_fd_sc_hd.toml");
     ASSERT_EQ(config.corners.size(), 3u);
-    for (const auto& corner : config.corners) {
-        const otsh::Grid& grid = config.grid(corner.name);
+    for (const auto& corner : config.corners)
+      for (const auto& cell : config.cells) {
+        const otsh::Grid& grid = config.grid(corner.name, cell.name);
         otsh::Point at = otsh::replay_point(grid);
         ASSERT_LT(at.row, (int)grid.clock_slews.size());
         ASSERT_LT(at.col, (int)grid.data_slews.size());
-        std::printf("%s: table point %d,%d at clock slew %g ns and data slew %g ns\n", corner.name.c_str(), at.row,
-                    at.col, grid.clock_slews[at.row], grid.data_slews[at.col]);
+        std::printf("%s %s: table point %d,%d at clock slew %g ns and data slew %g ns\n", corner.name.c_str(),
+                    cell.name.c_str(), at.row, at.col, grid.clock_slews[at.row], grid.data_slews[at.col]);
         EXPECT_NE(at.row, at.col) << corner.name;
         EXPECT_NE(grid.clock_slews[at.row], grid.data_slews[at.col]) << corner.name;
 
@@ -48,7 +49,7 @@ TEST(Replay, ConfiguredGridsGiveAPointWhoseSlewsDiffer) {
         if (at.col < (int)grid.clock_slews.size() && at.row < (int)grid.data_slews.size()) {
             EXPECT_NE(value(at.row, at.col), value(at.col, at.row)) << corner.name;
         }
-    }
+      }
 }
 
 TEST(Replay, EqualEightPointAxesLeaveTheDiagonal) {
