@@ -76,7 +76,7 @@ First review
      - Ample trials start at the new level, windows are capped at the clock edge plus three
        t_ref plus the ramps, ``--only`` re-runs one part, and CI prints step times.
      - CI log with step times (``.ci/run``). The run recorded in the results document (section
-       Cost) took 2910 s in all, 2123 s of it characterisation, with one contour point a branch.
+       Cost) took 2335 s in all, 1572 s of it characterisation of two cells at three corners.
    * - 7
      - A 5 by 5 grid can't meet the off-grid bound.
      - high
@@ -289,9 +289,9 @@ code's left-out rule was read instead.
        ``verify kit`` in CI.
    * - R6
      - ``verify replay`` simulated (0.5, 0.5) ns, where a transposed table reads the same value.
-     - The replayed point is the one nearest the middle whose two slews differ (4,5, that is 0.5
-       and 0.75 ns, on the configured grids); a grid with no such point fails. The planted
-       push-out fault re-runs that point.
+     - The replayed point is the one nearest the middle whose two slews differ (3,4, that is 0.5
+       and 0.75 ns, on the 7-point axes at ff and tt, and 3,2 at ss); a grid with no such point
+       fails. The planted push-out fault re-runs that point of dfxtp_4 at tt.
      - ``Replay.*`` (configured grids, 8 by 8 with equal and unequal axes, 4 by 4, 3 by 3, 2 by
        2, 1 by 2, and 1 by 1, which fails).
    * - R7

@@ -1,23 +1,284 @@
 Results
 =======
 
-Every figure here comes from one run unless its paragraph names another: ``.ci/run`` on a clean
-clone of commit ``348f366`` (2026-12-20), on an 8-core machine with nothing else running, with
-the configuration's two ngspice workers. That run characterised the CI sample, dfxtp_4 at
-ff_n40C_1v95, tt_025C_1v80 and ss_100C_1v60, and ended in ``SIGNOFF PASS``. The commands are the
-steps of ``.ci/run``. Two earlier clean-clone runs, of commits ``8e17c0d`` and ``0447d57``, gave
-the same kit, off-grid and replay figures to the last digit printed, and the second the same pin
-capacitance and timed-path figures. Later commits change only documents.
+Unless a paragraph names another run, every figure here comes from ``.ci/run`` on a clean clone of
+commit ``4b2f08d`` (2026-12-20) with an empty ``HOME``, on an 8-core machine with the
+configuration's two ngspice workers. That run characterised the CI sample, dfxtp_4 and dlxtn_1 at
+ff_n40C_1v95, tt_025C_1v80 and ss_100C_1v60, on the axes of the refinement study below, and ended
+in ``SIGNOFF PASS``. For its first 16 minutes a study ran beside it on two more workers (section
+Cost). The commands are the steps of ``.ci/run``.
+
+Refinement study
+----------------
+
+``ot-setuphold study grid`` (the method document, section "Refinement study of the axes") set the
+constraint axes of dfxtp_4 and dlxtn_1 at tt_025C_1v80 and ss_100C_1v60. Its reports are in
+``doc/study/``, each naming its command. First it ran with the plan's cap of 12 points an axis
+(dfxtp_4 from commit ``9a87719`` and dlxtn_1 at tt from ``9fea10e``, with seeded brackets of plus
+and minus 2 ps; dlxtn_1 at ss from ``a2f0b46``, with plus and minus 0.5 ps). Other studies and
+helpers' runs shared the machine, so the seconds are those of a loaded machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, corner
+     - rounds
+     - final axes (clock by data)
+     - points, trials, seconds
+     - still missing half the bound
+   * - dfxtp_4, tt
+     - 4
+     - 12 by 11
+     - 483, 13731, 761 (four workers)
+     - D falling setup_end 1.02 ps, D rising hold_end 1.12 ps (1.02 and 1.07 of the half bound)
+   * - dfxtp_4, ss
+     - 4
+     - 12 by 11
+     - 483, 13837, 970 (four workers)
+     - D falling hold_end 1.06 ps (1.06 of the half bound)
+   * - dlxtn_1, tt
+     - 5
+     - 12 by 10
+     - 437, 12079, 927 (three workers)
+     - none
+   * - dlxtn_1, ss
+     - 5
+     - 12 by 10
+     - 437, 9288, 999 (two workers)
+     - none
+
+The remaining misses at 12 points lie within 0.12 ps of the half bound, and each value can sit up
+to one resolution step (0.25 ps) above its true value, so part of them is the bisection's own
+step. A variant with geometric middles (dfxtp_4 at tt, built apart and not kept) ended at 12 by
+10 with three races still missing, so the arithmetic middle was kept.
+
+Axes of 12 points double a table against the old 8 by 8 one, and two cells at three corners on
+two workers would then need about an hour of characterisation alone (about 520 s a table of 132
+points on one worker at tt, section Cost). The committed axes come from the same study capped at
+7 points an axis (``[study] max_points``, commit ``a2f0b46``, seeded brackets of plus and minus
+0.5 ps). Each capped run took three rounds and 169 points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, corner
+     - clock slews (ns)
+     - data slews (ns)
+     - trials, seconds
+   * - dfxtp_4, tt
+     - 0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.5
+     - 0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.5
+     - 4161, 419
+   * - dfxtp_4, ss
+     - 0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.5
+     - 0.01, 0.1325, 0.255, 0.3775, 0.5, 1, 1.5
+     - 4211, 546
+   * - dlxtn_1, tt
+     - 0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.5
+     - 0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.5
+     - 3963, 349
+   * - dlxtn_1, ss
+     - 0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.5
+     - 0.01, 0.1325, 0.255, 0.3775, 0.5, 1, 1.5
+     - 4025, 447
+
+The four capped runs ran at once with two workers each, so their seconds are those of a loaded
+machine. ff has no study of its own and takes, axis by axis, the denser of its tt and ss axes;
+the two hold 7 points each, and ff takes tt's, whose values lie nearer its own.
+
+At the cap every race still misses half the bound at some middles. The worst middle of each race
+and end (each stands on ``signoff/pending`` as ``ot-setuphold:study:CELL/CORNER/PIN/EDGE``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, corner, race
+     - setup_end: error at (clock, data) ns, half bound
+     - hold_end: error at (clock, data) ns, half bound
+   * - dfxtp_4, tt, D rising
+     - 4.25 ps at (0.07125, 0.01), 1.19 ps
+     - 2.81 ps at (0.07125, 0.07125), 1.16 ps
+   * - dfxtp_4, tt, D falling
+     - 2.88 ps at (0.3775, 0.07125), 1.14 ps
+     - 3.38 ps at (0.07125, 0.01), 1.00 ps
+   * - dfxtp_4, ss, D rising
+     - 2.62 ps at (0.3775, 0.01), 1.00 ps
+     - 6.08 ps at (0.01, 0.75), 2.50 ps
+   * - dfxtp_4, ss, D falling
+     - 2.36 ps at (1.25, 0.255), 1.00 ps
+     - 3.00 ps at (0.07125, 0.01), 1.19 ps
+   * - dlxtn_1, tt, D rising
+     - 3.00 ps at (1.5, 0.07125), 1.00 ps
+     - 5.19 ps at (0.07125, 0.07125), 2.50 ps
+   * - dlxtn_1, tt, D falling
+     - 6.31 ps at (0.07125, 0.07125), 2.50 ps
+     - 2.88 ps at (1, 0.07125), 1.00 ps
+   * - dlxtn_1, ss, D rising
+     - 2.76 ps at (1.25, 0.1325), 1.00 ps
+     - 6.38 ps at (0.07125, 0.07125), 2.50 ps
+   * - dlxtn_1, ss, D falling
+     - 6.88 ps at (0.07125, 0.07125), 2.50 ps
+     - 2.75 ps at (1.25, 0.255), 1.00 ps
+
+Several of these pass the whole off-grid bound too (twice the half bound): 6.88 ps where the
+bound is 5 ps, and 3.38 ps where it is 2 ps. Most lie in the first interval of an axis, 0.01 to
+0.1325 ns, where the off-grid check holds no point out (its points lie one third into the middle
+interval and the last one). The tables of this release therefore meet the off-grid bound at the
+held-out points that CI checks, and not at every slew below 0.13 ns. The cap stands on the
+pending list (``ot-setuphold:study:cap``).
+
+Cost
+----
+
+Trials a table point, by search, on dfxtp_4's D-rising race at tt on one worker
+(``ot-setuphold characterize --only sky130_fd_sc_hd__dfxtp_4/tt_025C_1v80/D/rise -j 1``), both run
+while the change was made, on the old 8 by 8 axes with seeded brackets of plus and minus 2 ps.
+Before is the plan of commit ``c009621`` (one contour point a branch at every point); after is that
+of commit ``c868ae4`` (the ends and the knee at every point, four contour points a branch at the
+five contour points).
+
+.. list-table::
+   :header-rows: 1
+
+   * - search
+     - before
+     - after
+   * - t_ref
+     - 1.0
+     - 1.0
+   * - setup_end
+     - 7.0
+     - 7.0
+   * - hold_end
+     - 7.2
+     - 7.2
+   * - knee
+     - 6.7
+     - 6.7
+   * - contour, hold fixed
+     - 8.7 (one bisection, every point)
+     - 33.6 a contour point (8.4 a bisection)
+   * - contour, setup fixed
+     - 8.7 (one bisection, every point)
+     - 37.2 a contour point (9.3 a bisection)
+   * - all, a point
+     - 39.2 (2510 trials)
+     - 27.4 (1755 trials)
+
+The seconds of those two runs (575.6 s and 328.9 s) are not comparable, because the load on the
+machine differed (0.229 and 0.187 s a trial).
+
+The seeded bracket was then narrowed from plus and minus 2 ps to plus and minus 0.5 ps. On the
+study's 12 by 11 axes of dfxtp_4 at tt (D rising, one worker each, both runs side by side, commits
+``9fea10e`` and a copy of it with the narrower bracket):
+
+.. list-table::
+   :header-rows: 1
+
+   * - search
+     - plus and minus 2 ps
+     - plus and minus 0.5 ps
+   * - setup_end
+     - 6.5
+     - 5.4
+   * - hold_end
+     - 6.6
+     - 5.4
+   * - knee
+     - 6.3
+     - 5.2
+   * - contour, hold fixed (a bisection)
+     - 8.2
+     - 7.7
+   * - contour, setup fixed (a bisection)
+     - 9.0
+     - 9.4
+   * - all, a point
+     - 23.1 (3043 trials, 632.7 s)
+     - 19.5 (2580 trials, 518.1 s)
+
+On the committed 7-point axes the neighbours lie further apart, and the same searches took 5.9 to
+7.5 trials each in the CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - table (race)
+     - trials a point
+     - seconds, one worker
+   * - dfxtp_4 ff, D rising / falling
+     - 27.9 / 27.1
+     - 258.0 / 265.5
+   * - dfxtp_4 tt, D rising / falling
+     - 29.4 / 28.3
+     - 318.6 / 320.7
+   * - dfxtp_4 ss, D rising / falling
+     - 29.5 / 29.8
+     - 361.9 / 369.4
+   * - dlxtn_1 ff, D rising / falling
+     - 22.9 / 24.3
+     - 141.4 / 149.9
+   * - dlxtn_1 tt, D rising / falling
+     - 23.6 / 25.3
+     - 115.0 / 122.5
+   * - dlxtn_1 ss, D rising / falling
+     - 25.5 / 26.7
+     - 151.2 / 151.7
+
+A table is a race's 49 points with contours at five of them. The dfxtp_4 decks ran first, while
+the dlxtn_1 study of ss at the cap of 12 still ran beside them on two workers, and dlxtn_1's after
+it had ended, so the seconds a trial (0.19 to 0.25 s for dfxtp_4, 0.10 to 0.13 s for dlxtn_1) mix
+each cell's cost with the machine's load. The run of commit ``348f366``, on a quiet machine, took
+0.14 to 0.19 s a trial for dfxtp_4. In minutes a table on one worker, in this run: dfxtp_4 4.3,
+5.3 and 6.1 at ff, tt and ss, dlxtn_1 2.4, 2.0 and 2.5.
+
+``verify offgrid`` now bisects each end from the written table's interpolated value, plus and
+minus the largest bound (5 ps), and searches no knee. It took 99 s for 96 values against 215 s for
+48 in the run of commit ``348f366``.
+
+CI step times of the run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - seconds
+   * - setup (apt check and build)
+     - 103
+   * - unit tests
+     - 25
+   * - extract
+     - 2
+   * - simulation tests
+     - 192
+   * - characterize (42 decks)
+     - 1572
+   * - tests of written files
+     - 120
+   * - verify offgrid
+     - 99
+   * - verify replay
+     - 128
+   * - verify kit
+     - 1
+   * - signoff (with both faults)
+     - 93
+   * - pending check
+     - 0
+   * - total
+     - 2335
+
+The build ran with eight compile jobs. The listed misses ran after the pending check (0.3 s).
 
 Kit median error
 ----------------
 
 Median relative error of our tables against the kit's tables of the same corner, interpolated at
-our points, per arc class (``ot-setuphold verify kit``). It gates the classes at ff and ss, 20% for
-delays and slews and 25% for each constraint ``timing_type``, because the lock marks both corners
-``unlike_kit``. At tt the two totals are also signoff's (``reference`` and the locked constraint
-``[[goal]]``), and ``verify kit`` prints the same figures there without gating them. Entries per
-class: delay 98, slew 98, setup_rising 128, hold_rising 128.
+our points, per arc class (``ot-setuphold verify kit``). It gates the classes at ff and ss over
+the written library, 20% for delays and slews and 25% for each constraint ``timing_type``, because
+the lock marks both corners ``unlike_kit``. At tt the totals are also signoff's (``reference``,
+which passed, and the locked constraint ``[[goal]]``, which passed), and ``verify kit`` prints the
+same figures there without gating them.
 
 .. list-table::
    :header-rows: 1
@@ -27,160 +288,503 @@ class: delay 98, slew 98, setup_rising 128, hold_rising 128.
      - slew
      - setup_rising
      - hold_rising
-     - delays and slews
-     - constraints
    * - ff_n40C_1v95 (bounds 20 / 25%)
-     - 15.13%
-     - 13.84%
-     - 12.11%
-     - 14.38%
-     - 14.50%
-     - 13.71%
-   * - tt_025C_1v80 (signoff: 10% and the 25% goal)
-     - 2.38%
-     - 3.80%
-     - 11.23%
-     - 14.92%
-     - 3.45%
-     - 12.75%
+     - 18.37%
+     - 17.00%
+     - 14.80%
+     - 15.96%
+   * - tt_025C_1v80 (not gated here)
+     - 6.18%
+     - 5.42%
+     - 12.97%
+     - 15.03%
    * - ss_100C_1v60 (bounds 20 / 25%)
-     - 17.97%
-     - 17.70%
-     - 13.25%
-     - 18.86%
-     - 17.97%
-     - 15.43%
+     - 12.01%
+     - 15.64%
+     - 18.24%
+     - 21.82%
 
-The kit's ``min_pulse_width`` tables of CLK are printed as not compared at each corner. They are
-the next release's and stand on the pending list (``ot-setuphold:arc:min_pulse_width``).
-
-Per table (``verify kit``), in percent:
+Each cell alone (``ot-setuphold verify kit --cells CELL`` on the same libraries, run after CI):
 
 .. list-table::
    :header-rows: 1
 
-   * - table
-     - ff
-     - tt
-     - ss
-   * - cell_rise
-     - 12.07
-     - 2.04
-     - 19.82
-   * - cell_fall
-     - 18.65
-     - 3.07
-     - 12.15
-   * - rise_transition
-     - 14.53
-     - 3.48
-     - 18.12
-   * - fall_transition
-     - 12.89
-     - 6.11
-     - 17.26
-   * - setup_rising rise_constraint
-     - 20.06
-     - 13.83
-     - 11.43
-   * - setup_rising fall_constraint
-     - 9.17
-     - 8.90
-     - 18.61
-   * - hold_rising rise_constraint
-     - 28.14
-     - 15.73
-     - 21.34
-   * - hold_rising fall_constraint
-     - 10.61
-     - 10.33
-     - 12.61
+   * - cell, corner
+     - delay
+     - slew
+     - setup_rising
+     - hold_rising
+   * - dlxtn_1, ff
+     - 19.50%
+     - **22.32%**
+     - 16.05%
+     - 17.15%
+   * - dlxtn_1, tt
+     - 7.67%
+     - 7.63%
+     - 13.54%
+     - 14.72%
+   * - dlxtn_1, ss
+     - 9.07%
+     - 10.89%
+     - 18.75%
+     - 23.65%
+   * - dfxtp_4, ff
+     - 15.13%
+     - 13.84%
+     - 13.03%
+     - 14.87%
+   * - dfxtp_4, tt
+     - 2.38%
+     - 3.80%
+     - 12.35%
+     - 15.50%
+   * - dfxtp_4, ss
+     - 17.97%
+     - 17.70%
+     - 15.24%
+     - 19.15%
 
-One table lies past 25% on its own: hold ``rise_constraint`` (the D-falling race's hold) is 28.1%
-from the kit at ff, and 21.3% at ss. The gate is the median of each arc class, which for
-hold_rising is 14.4% at ff; the per-table figure is not gated and is listed here as a miss. The
-kit's ff and ss tables were not made with the ``combined`` models, so part of these figures is
-the kit's own offset (ot-setuphold architecture, section "Cells, corners and arcs"). The hold
-tables near zero also give large relative errors for small absolute ones.
+dlxtn_1's slews at ff miss the 20% bound on their own: its Q rise transition is about 40% slower
+than the kit's at ff and 15% at tt, on both of its arcs, while its fall transition lies within 4%
+of the kit's at ff.
+dfxtp_4's rise transition, from the same output transistor (hvt pfet, w = 1, l = 0.15), is 3.5%
+from the kit at tt. signoff's ``arcs`` check re-simulated dlxtn_1's slew tables at ff within
+2.7% (section "Delays against fresh ngspice"), so the table agrees with ngspice and the kit's
+table with neither. The gate is the class of the written library, which passes at 17.00%; the
+cell's own figure is a miss of this release and is named in its closing note.
 
-The kit's tables file each race's hold under its return edge, as ours do: at tt and
-(0.01, 0.01) ns our D-rising race gives a hold of -39.6 ps, written under ``fall_constraint``,
-where the kit has -38.3 ps.
-
-Delays against fresh ngspice
-----------------------------
-
-signoff's ``arcs`` check re-simulated each delay and slew table at one grid point and one point
-between grid points (``table_ps`` and ``ngspice_ps`` of its items in
-``build/signoff/setuphold/report.json``). The largest differences were at ss, between points in
-the last slew interval: clock-to-Q fall 1176.7 ps in the table against 1208.7 ps (-2.6%), and rise
-1700.5 ps against 1733.7 ps (-1.9%). The bound is 5% or 2 ps.
-
-Constraints off the grid
-------------------------
-
-``ot-setuphold verify offgrid`` re-ran the whole search at four fixed pairs of slews a race, one
-third into an interval, and compared ``setup_end`` and ``hold_end`` with bilinear interpolation of
-the written table. 48 values were compared; the worst was 0.30 of its bound.
+Tables are not gated one by one. Those whose median lies past their class's bound are misses of
+this release:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - table
-     - worst error (ps)
-     - its bound (ps)
-   * - ff_n40C_1v95
-     - setup rise / hold fall (D rising)
-     - 0.52 / 0.61
-     - 2.88 / 5.00
-   * - ff_n40C_1v95
-     - setup fall / hold rise (D falling)
-     - 0.72 / 0.59
-     - 5.00 / 2.00
-   * - tt_025C_1v80
-     - setup rise / hold fall (D rising)
-     - 0.63 / 0.73
-     - 4.26 / 5.00
-   * - tt_025C_1v80
-     - setup fall / hold rise (D falling)
-     - 0.63 / 0.51
-     - 5.00 / 3.31
-   * - ss_100C_1v60
-     - setup rise / hold fall (D rising)
-     - 0.82 / 0.83
-     - 5.00 / 5.00
-   * - ss_100C_1v60
-     - setup fall / hold rise (D falling)
-     - 0.79 / 0.66
-     - 5.00 / 5.00
+     - median
+   * - ff
+     - dfxtp_4 D hold_rising ``rise_constraint`` (the D-falling race's hold)
+     - 28.08%
+   * - ff
+     - dlxtn_1 D setup_rising ``rise_constraint`` (the D-rising race's setup)
+     - 28.49%
+   * - ff
+     - dlxtn_1 Q from D ``cell_rise`` and ``rise_transition``
+     - 28.30%, 39.70%
+   * - ff
+     - dlxtn_1 Q from GATE_N ``cell_rise`` and ``rise_transition``
+     - 22.52%, 39.76%
+   * - ss
+     - dlxtn_1 D hold_rising ``rise_constraint`` and setup_rising ``rise_constraint``
+     - 34.29%, 27.36%
+   * - ss
+     - dlxtn_1 Q from D and from GATE_N ``fall_transition``
+     - 20.71%, 20.72%
 
-Push-out replay
----------------
+At tt, where signoff's bound for delays and slews is 10%, dlxtn_1's two ``rise_transition`` tables
+lie past it (14.87% from D, 14.91% from GATE_N); signoff's ``reference`` check judges the median of
+the corner, which passed. The kit's
+``min_pulse_width`` tables of CLK and GATE_N are printed as not compared at each corner; they are
+the next release's and stand on the pending list (``ot-setuphold:arc:min_pulse_width``).
 
-``ot-setuphold verify replay`` simulated the written setup (hold ample) and the written hold (setup
-ample) of each table in a second deck, at point 4,5 (clock slew 0.5 ns, data slew 0.75 ns), the
-point nearest the middle whose two slews differ, so that a transposed table would read another
-value (D-rising setup at tt is 121.0 ps at 4,5 and 89.3 ps at 5,4). It measured the push-out of
-clock-to-Q over its own ``t_ref``. The criterion is 0.10, and the replay must agree within 0.01.
+Delays against fresh ngspice
+----------------------------
+
+signoff's ``arcs`` check re-simulated each delay and slew table at one grid point and one point
+between grid points, 72 items in all (``table_ps`` and ``ngspice_ps`` in
+``build/signoff/setuphold/report.json``). The largest differences:
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - point
+     - table (ps)
+     - ngspice (ps)
+     - error
+   * - dlxtn_1 ff, D to Q rise transition
+     - between, slew 202.4 ps, 53.58 fF
+     - 531.2
+     - 517.4
+     - +2.67%
+   * - dfxtp_4 ss, CLK to Q fall
+     - between, slew 3387 ps, 1.16 fF
+     - 1177
+     - 1209
+     - -2.65%
+   * - dlxtn_1 ff, GATE_N to Q rise transition
+     - slew 650.7 ps, 10.39 fF
+     - 113.5
+     - 110.7
+     - +2.59%
+   * - dfxtp_4 ff, CLK to Q rise transition
+     - slew 53.13 ps, 725.1 fF
+     - 1765
+     - 1722
+     - +2.49%
+
+The bound is 5% or 2 ps. The same check found each cell storing at its written setup and hold at
+one grid point and disturbed 30% short of it.
+
+Constraints off the grid
+------------------------
+
+``ot-setuphold verify offgrid`` re-ran the search at four fixed pairs of slews a race, one third
+into the middle interval of each axis alone, of both, and into the last interval of both (0.3367
+and 1.167 ns on the 7-point axes; 0.2958 ns on ss's data axis), and compared ``setup_end`` and
+``hold_end`` with bilinear interpolation of the written table. 96 values were compared; the worst
+was 0.78 of its bound. Worst error of each table, in ps, with its bound:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - cell
      - D rising: setup / hold
      - D falling: setup / hold
-   * - ff_n40C_1v95
-     - 0.0996 / 0.0999
-     - 0.0998 / 0.0994
-   * - tt_025C_1v80
-     - 0.0993 / 0.0998
-     - 0.0996 / 0.0979
-   * - ss_100C_1v60
-     - 0.0996 / 0.0999
-     - 0.0999 / 0.0981
+   * - ff
+     - dfxtp_4
+     - 1.56 of 2.82 / 2.19 of 5.00
+     - 2.19 of 5.00 / 1.56 of 2.00
+   * - ff
+     - dlxtn_1
+     - 1.72 of 5.00 / 1.72 of 5.00
+     - 1.56 of 5.00 / 1.56 of 4.48
+   * - tt
+     - dfxtp_4
+     - 1.72 of 3.72 / 2.34 of 5.00
+     - 2.03 of 5.00 / 1.41 of 2.38
+   * - tt
+     - dlxtn_1
+     - 2.50 of 5.00 / 2.50 of 5.00
+     - 2.34 of 5.00 / 2.19 of 5.00
+   * - ss
+     - dfxtp_4
+     - 2.19 of 5.00 / 2.03 of 3.60
+     - 2.66 of 5.00 / 1.41 of 4.24
+   * - ss
+     - dlxtn_1
+     - 2.97 of 5.00 / 1.56 of 5.00
+     - 1.56 of 5.00 / 2.97 of 5.00
 
-The written value is the passing end of a 0.25 ps bracket, so each replay lies at or under 0.10.
+These points do not reach the first interval of an axis, where the refinement study found larger
+errors (section Refinement study).
+
+Replay
+------
+
+``ot-setuphold verify replay`` simulated each written end with the other skew ample in a second
+deck, at the point nearest the middle whose two slews differ: 3,4 (clock 0.5 ns, data 0.75 ns) at
+ff and tt, and 3,2 (0.5 and 0.255 ns) at ss, whose data axis holds 0.5 ns at index 4. A
+push-out-bound end must give the criterion, 0.10, within 0.01. The latch's hold is excursion
+bound: it must pass at the written value and fail 0.5 ps past it (less hold). Push-out of each
+push-out-bound end:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - D rising: setup / hold
+     - D falling: setup / hold
+   * - ff
+     - dfxtp_4
+     - 0.0990 / 0.1000
+     - 0.0986 / 0.0940
+   * - ff
+     - dlxtn_1
+     - 0.0977 / excursion
+     - 0.0993 / excursion
+   * - tt
+     - dfxtp_4
+     - 0.0990 / 0.0998
+     - 0.1000 / 0.0960
+   * - tt
+     - dlxtn_1
+     - 0.0990 / excursion
+     - 0.0995 / excursion
+   * - ss
+     - dfxtp_4
+     - 0.0999 / 0.0999
+     - 0.0988 / 0.0988
+   * - ss
+     - dlxtn_1
+     - 0.0994 / excursion
+     - 0.0993 / excursion
+
+The latch's holds, Q's largest excursion after the closing edge as a share of the supply, at the
+written value and 0.5 ps past it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - D rising hold (ps): at / past
+     - D falling hold (ps): at / past
+   * - ff
+     - -263.66: 0.052 / 1.000
+     - -73.25: 0.071 / 1.000
+   * - tt
+     - -307.02: 0.041 / 1.000
+     - -133.16: 0.062 / 1.000
+   * - ss
+     - -224.04: 0.067 / 1.000
+     - -155.98: 0.062 / 1.000
+
+Every excursion-bound value passes with a few percent and Q flips fully 0.5 ps later, as the plan
+expects of that quantity. A hold sweep of dlxtn_1 at tt with 0.1 ns slews, run while the latch's
+rules were written (a driver over ``search_deck``, not a product command), gave an excursion of
+3.4% at -127.69 ps, 5.1% at -127.80 ps and a full flip at -127.90 ps; the plan's probe gave 5.7% at
+-127.8 ps and a flip at -127.9 ps.
+
+Pin capacitance
+---------------
+
+``WrittenCapacitance.WithinDriverEquivalentsAtEveryCorner`` (the output tests) drives eight
+copies of each input from a kit clkbuf_2 in ngspice at every corner, and finds the ideal capacitor
+that gives the same 50% delay of the driver (delay-equivalent) and the one that gives the same slew
+(slew-equivalent). Each written value must lie between them, or within 5% of the nearer. Values
+in fF; "outside" is how far the written value lies outside the two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell, pin, edge
+     - written
+     - delay-equivalent
+     - slew-equivalent
+     - kit
+     - outside
+   * - ff
+     - dfxtp_4 CLK rise
+     - 1.7730
+     - 1.7658
+     - 2.1305
+     - 1.9420
+     - 0
+   * - ff
+     - dfxtp_4 CLK fall
+     - 1.5762
+     - 1.5710
+     - 1.7331
+     - 1.7990
+     - 0
+   * - ff
+     - dfxtp_4 D rise
+     - 1.5585
+     - 1.5559
+     - 1.8188
+     - 1.6740
+     - 0
+   * - ff
+     - dfxtp_4 D fall
+     - 1.4648
+     - 1.4609
+     - 1.5336
+     - 1.5990
+     - 0
+   * - ff
+     - dlxtn_1 D rise
+     - 1.8071
+     - 1.8044
+     - 2.4317
+     - 1.9520
+     - 0
+   * - ff
+     - dlxtn_1 D fall
+     - 1.5800
+     - 1.5711
+     - 1.7743
+     - 1.7800
+     - 0
+   * - ff
+     - dlxtn_1 GATE_N rise
+     - 1.7541
+     - 1.7459
+     - 2.2168
+     - 1.8960
+     - 0
+   * - ff
+     - dlxtn_1 GATE_N fall
+     - 1.5494
+     - 1.5433
+     - 1.7156
+     - 1.7410
+     - 0
+   * - tt
+     - dfxtp_4 CLK rise
+     - 1.6966
+     - 1.6917
+     - 1.9144
+     - 1.8480
+     - 0
+   * - tt
+     - dfxtp_4 CLK fall
+     - 1.5412
+     - 1.5373
+     - 1.6680
+     - 1.7010
+     - 0
+   * - tt
+     - dfxtp_4 D rise
+     - 1.4785
+     - 1.4746
+     - 1.7736
+     - 1.5970
+     - 0
+   * - tt
+     - dfxtp_4 D fall
+     - 1.4311
+     - 1.4277
+     - 1.4791
+     - 1.5090
+     - 0
+   * - tt
+     - dlxtn_1 D rise
+     - 1.6949
+     - 1.6837
+     - 2.3328
+     - 1.8890
+     - 0
+   * - tt
+     - dlxtn_1 D fall
+     - 1.5424
+     - 1.5351
+     - 1.7007
+     - 1.7050
+     - 0
+   * - tt
+     - dlxtn_1 GATE_N rise
+     - 1.6691
+     - 1.6619
+     - 1.9557
+     - 1.8240
+     - 0
+   * - tt
+     - dlxtn_1 GATE_N fall
+     - 1.5138
+     - 1.5090
+     - 1.6498
+     - 1.6650
+     - 0
+   * - ss
+     - dfxtp_4 CLK rise
+     - 1.6308
+     - 1.6336
+     - 1.7518
+     - 1.7220
+     - 0.17%
+   * - ss
+     - dfxtp_4 CLK fall
+     - 1.5056
+     - 1.5077
+     - 1.6065
+     - 1.6710
+     - 0.14%
+   * - ss
+     - dfxtp_4 D rise
+     - 1.4087
+     - 1.4106
+     - 1.6279
+     - 1.4650
+     - 0.14%
+   * - ss
+     - dfxtp_4 D fall
+     - 1.3934
+     - 1.3939
+     - 1.4172
+     - 1.4100
+     - 0.03%
+   * - ss
+     - dlxtn_1 D rise
+     - 1.6080
+     - 1.6118
+     - 1.9866
+     - 1.7240
+     - 0.24%
+   * - ss
+     - dlxtn_1 D fall
+     - 1.5018
+     - 1.5027
+     - 1.6348
+     - 1.6070
+     - 0.06%
+   * - ss
+     - dlxtn_1 GATE_N rise
+     - 1.5983
+     - 1.6009
+     - 1.7626
+     - 1.6910
+     - 0.16%
+   * - ss
+     - dlxtn_1 GATE_N fall
+     - 1.4770
+     - 1.4785
+     - 1.5861
+     - 1.5770
+     - 0.11%
+
+The written value is the charge drawn up to the input threshold under a 100 ps ramp (the method
+document, section "Pin capacitance"). It lies within 0.7% of the delay-equivalent load at every
+corner, pin and edge, and 1.2% to 12.4% below the kit's value.
+
+Timed path
+----------
+
+``tests/output/timed_path.sh`` drives eight dfxtp_4 CLK pins from a kit clkbuf_2 at tt with a
+0.1 ns input slew and 10 fF on Q, and compares ngspice with OpenSTA on our library. The whole path
+is gated at 10%; each stage is reported.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ngspice (ps)
+     - OpenSTA (ps)
+     - error
+   * - port to Q, rise (gated)
+     - 517.8
+     - 505.3
+     - -2.41%
+   * - port to Q, fall (gated)
+     - 537.4
+     - 525.1
+     - -2.29%
+   * - port to CLK pin, port rising
+     - 149.7
+     - 152.2
+     - +1.65%
+   * - port to CLK pin, port falling
+     - 158.3
+     - 152.8
+     - -3.44%
+   * - CLK slew
+     - 92.2
+     - 83.8
+     - -9.14%
+   * - CLK to Q, rise
+     - 368.1
+     - 353.2
+     - -4.06%
+   * - CLK to Q, fall
+     - 387.7
+     - 372.9
+     - -3.81%
+
+OpenSTA's CLK slew is 9% fast, the slew-side cost of a written load that leans to the
+delay-equivalent one, and the CLK to Q stage, timed from OpenSTA's faster clock edge, is then 4%
+fast. The timed path runs on dfxtp_4 only.
+
+Other checks of written files
+-----------------------------
+
+Yosys mapped the eight registers of the small design onto dfxtp_4, and the four negative-enable
+latches of the latch design onto dlxtn_1, with each library, and proved each result equal to its
+source. OpenSTA met a 1.4 ns input slew on D and CLK of dfxtp_4 and on D and GATE_N of dlxtn_1,
+and flagged 1.6 ns against the written ``max_transition`` of 1.5 ns, at all three corners.
+signoff's ``liberty`` check read every corner in OpenSTA and Yosys with no warning (30 items).
 
 Trials that ngspice stopped
 ---------------------------
@@ -252,239 +856,6 @@ Only the last hold moved, by one resolution step. Over six decks (D rising and f
 and ss on the same slews, run both ways), 6 of 108 end values changed, each by 0.25 ps, and the
 trials that ended on a step of exactly ``tmax`` fell from 2 of 544 to 0 of 545 in the tt D-rising
 deck.
-
-Pin capacitance
----------------
-
-``WrittenCapacitance.WithinDriverEquivalentsAtEveryCorner`` (the output tests, 82 s) drives eight
-copies of each input from a kit clkbuf_2 in ngspice at every corner, and finds the ideal capacitor
-that gives the same 50% delay of the driver (delay-equivalent) and the one that gives the same slew
-(slew-equivalent). Each written value must lie between them, or within 5% of the nearer. Values
-per pin in fF; "outside" is how far the written value lies outside the two.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - pin, edge
-     - written
-     - delay-equivalent
-     - slew-equivalent
-     - kit
-     - outside
-   * - ff_n40C_1v95
-     - CLK rise
-     - 1.7730
-     - 1.7658
-     - 2.1305
-     - 1.9420
-     - 0
-   * - ff_n40C_1v95
-     - CLK fall
-     - 1.5762
-     - 1.5710
-     - 1.7331
-     - 1.7990
-     - 0
-   * - ff_n40C_1v95
-     - D rise
-     - 1.5585
-     - 1.5559
-     - 1.8188
-     - 1.6740
-     - 0
-   * - ff_n40C_1v95
-     - D fall
-     - 1.4648
-     - 1.4609
-     - 1.5336
-     - 1.5990
-     - 0
-   * - tt_025C_1v80
-     - CLK rise
-     - 1.6966
-     - 1.6917
-     - 1.9144
-     - 1.8480
-     - 0
-   * - tt_025C_1v80
-     - CLK fall
-     - 1.5412
-     - 1.5373
-     - 1.6680
-     - 1.7010
-     - 0
-   * - tt_025C_1v80
-     - D rise
-     - 1.4785
-     - 1.4746
-     - 1.7736
-     - 1.5970
-     - 0
-   * - tt_025C_1v80
-     - D fall
-     - 1.4311
-     - 1.4277
-     - 1.4791
-     - 1.5090
-     - 0
-   * - ss_100C_1v60
-     - CLK rise
-     - 1.6308
-     - 1.6336
-     - 1.7518
-     - 1.7220
-     - 0.17%
-   * - ss_100C_1v60
-     - CLK fall
-     - 1.5056
-     - 1.5077
-     - 1.6065
-     - 1.6710
-     - 0.14%
-   * - ss_100C_1v60
-     - D rise
-     - 1.4087
-     - 1.4106
-     - 1.6279
-     - 1.4650
-     - 0.14%
-   * - ss_100C_1v60
-     - D fall
-     - 1.3934
-     - 1.3939
-     - 1.4172
-     - 1.4100
-     - 0.03%
-
-The written value is the charge drawn up to the input threshold under a 100 ps ramp (the method
-document, section "Pin capacitance"). It lies within 0.5% of the delay-equivalent load at every
-corner, pin and edge, and 1.2% to 12.4% below the kit's value. The same test on the previous library,
-which wrote the charge over the whole swing (CLK 2.037 fF at tt), found 8 of 12 edges 6.4% to
-24.1% outside the band (run in the branch that made the change, not in CI). signoff's ``arcs``
-check compares capacitance with the charge over the swing within a factor of 1.35, which the new
-values meet (CLK at ff 1.675 fF against about 2.07 fF).
-
-Timed path
-----------
-
-``tests/output/timed_path.sh`` drives eight dfxtp_4 CLK pins from a kit clkbuf_2 at tt with a
-0.1 ns input slew and 10 fF on Q, and compares ngspice with OpenSTA on our library. The whole path
-is gated at 10%; each stage is reported.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - ngspice (ps)
-     - OpenSTA (ps)
-     - error
-   * - port to Q, rise (gated)
-     - 517.8
-     - 505.3
-     - -2.41%
-   * - port to Q, fall (gated)
-     - 537.4
-     - 525.1
-     - -2.29%
-   * - port to CLK pin, port rising
-     - 149.7
-     - 152.2
-     - +1.65%
-   * - port to CLK pin, port falling
-     - 158.3
-     - 152.8
-     - -3.44%
-   * - CLK slew
-     - 92.2
-     - 83.8
-     - -9.14%
-   * - CLK to Q, rise
-     - 368.1
-     - 353.2
-     - -4.06%
-   * - CLK to Q, fall
-     - 387.7
-     - 372.9
-     - -3.81%
-
-With the charge over the swing the buffer stage was 8.3% slow and the path 0.5% apart, because
-the slow driver stage hid a CLK to Q stage 2.7% fast. With the delay-equivalent load the driver
-stage is within 3.5%, and OpenSTA's CLK slew is 9% fast, which is the slew-side cost of leaning
-to the delay-equivalent load. The CLK to Q stage, timed from OpenSTA's faster clock edge, is then
-4% fast.
-
-Other checks of written files
------------------------------
-
-Yosys mapped the eight registers of the small design onto dfxtp_4 with each library and proved
-the result equal to the source. OpenSTA met a 1.4 ns input slew on D and CLK and flagged 1.6 ns
-against the written ``max_transition`` of 1.5 ns at all three corners.
-
-Cost
-----
-
-.. list-table::
-   :header-rows: 1
-
-   * - part
-     - figure
-   * - trials a table point (setup-hold search, one contour point a branch)
-     - 37.6 to 39.5, mean per deck
-   * - trials a deck (64 points)
-     - 2406 to 2529
-   * - characterisation of the sample, 18 decks on two workers
-     - 2123 s
-
-CI step times of the same run:
-
-.. list-table::
-   :header-rows: 1
-
-   * - step
-     - seconds
-   * - setup (apt check and build)
-     - 83
-   * - unit tests
-     - 26
-   * - extract
-     - 3
-   * - simulation tests
-     - 164
-   * - characterize
-     - 2123
-   * - tests of written files
-     - 110
-   * - verify offgrid
-     - 215
-   * - verify replay
-     - 61
-   * - verify kit
-     - 1
-   * - signoff (with both faults)
-     - 124
-   * - total
-     - 2910
-
-The build ran with eight compile jobs; on a two-core machine the setup step takes longer, and the
-simulation steps, which use two workers, about the same. The simulation tests now hold the
-review's 3 by 3 off-grid deck (about 2 minutes), and the tests of written files the
-written-capacitance benches at three corners (82 s).
-
-The same characterisation took 1243 s in the run of commit ``1ced424`` on 2026-12-19, with the
-same trial counts within 0.2 a point. To tell the deck's cost from the machine's, the tt
-D-rising deck (64 points) was run side by side on one worker each, built from commit ``692572b``
-and from this commit (``ot-setuphold characterize --only
-sky130_fd_sc_hd__dfxtp_4/tt_025C_1v80/D/rise -j 1``): 489.9 s for 2511 trials before and 497.0 s
-for 2510 trials after, 0.195 and 0.198 s a trial. The source corners as vectors and the stop check
-after each trial cost about 1.5%, and the rest of the difference is the machine's.
-
-With two contour points a branch, an earlier characterisation at tt took 56 trials a point and
-about 10 minutes a deck (``ot-setuphold characterize --corners tt_025C_1v80``, run during
-development with other jobs on the machine), against the architecture's estimate of two minutes
-for an 8 by 8 table. Trials take about 0.17 to 0.2 s each rather than 0.04 s, because windows at
-large slews hold ramps of 2.5 ns plus three ``t_ref`` at a 5 ps time step. The configuration
-therefore sets one contour point a branch.
 
 Liberty parser
 --------------

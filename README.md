@@ -72,6 +72,11 @@ The Liberty reader keeps every value as written, but not the comments: `ot-setup
 roundtrip` and every library operation write the parsed tree in one fixed layout, so the output
 equals the input as a tree, not as text.
 
+The constraint axes of dfxtp_4 and dlxtn_1 (`config/grids.toml`) come from the refinement study
+capped at 7 points an axis, so that CI characterises both cells at three corners within 50
+minutes; at the plan's cap of 12 the study gave 10 to 12 points an axis. The cap and the misses it
+leaves stand on `signoff/pending`.
+
 The figures of the last full run are in `doc/results.rst`, each with the command that made it.
 `doc/method.rst` describes the method, and `doc/design_review.rst` maps each row of the design
 review to its test or run. Parts of the plan that are not built yet stand on `signoff/pending`.
