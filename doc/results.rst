@@ -47,10 +47,11 @@ helpers' runs shared the machine, so the seconds are those of a loaded machine:
      - 437, 9288, 999 (two workers)
      - none
 
-The remaining misses at 12 points lie within 0.12 ps of the half bound, and each value can sit up
+The remaining misses at 12 points lie within 0.07 ps of the half bound, and each value can sit up
 to one resolution step (0.25 ps) above its true value, so part of them is the bisection's own
-step. A variant with geometric middles (dfxtp_4 at tt, built apart and not kept) ended at 12 by
-10 with three races still missing, so the arithmetic middle was kept.
+step. A variant with geometric middles (dfxtp_4 at tt, from a scratch build whose change was not
+kept; its report is in ``doc/study/``) ended at 12 by 10 with three race ends still missing, so
+the arithmetic middle was kept.
 
 Axes of 12 points double a table against the old 8 by 8 one, and two cells at three corners on
 two workers would then need about an hour of characterisation alone (about 520 s a table of 132
