@@ -148,10 +148,48 @@ std::vector<DelayArc> data_arcs(const CellConfig& cell, const std::map<std::stri
     return arcs;
 }
 
-std::vector<DelayArc> delay_arcs(const CellConfig& cell, const std::map<std::string, bool>& side_levels) {
-    std::vector<DelayArc> arcs = clock_arcs(cell, side_levels);
+std::vector<DelayArc> async_arcs(const CellConfig& cell) {
+    std::map<std::string, bool> inactive = side_levels(cell);
+    if (inactive.empty()) return {};
+    auto [clock, clock_active_high] = clock_pin(cell.clocked_on);
+    std::string data = trim(cell.next_state);
+    if (!is_pin_name(data))
+        throw std::runtime_error(cell.name + ": next_state '" + cell.next_state +
+                                 "' is not one pin, so the clear and preset arcs' side states must be given");
+    if (cell.functions.empty()) throw std::runtime_error(cell.name + ": no output function");
+
+    std::vector<DelayArc> arcs;
+    for (const auto& [kind, expression] : {std::pair<std::string, std::string>{"clear", cell.clear},
+                                           std::pair<std::string, std::string>{"preset", cell.preset}}) {
+        if (expression.empty()) continue;
+        auto [pin, active_high] = clock_pin(expression);
+        bool forced = kind == "preset";
+        for (const auto& [output, function] : cell.functions) {
+            bool follows = output_follows_iq(cell, function);
+            DelayArc arc;
+            arc.input = pin;
+            arc.input_edge = active_high ? Edge::rise : Edge::fall;
+            arc.output = output;
+            arc.output_edge = forced == follows ? Edge::rise : Edge::fall;
+            arc.iq_before = !forced;
+            for (const auto& [other, level] : inactive)
+                if (other != pin) arc.holds[other] = level;
+            arc.holds[clock] = !clock_active_high;
+            arc.holds[data] = arc.iq_before;
+            arc.timing_type = arc.output_edge == Edge::fall ? "clear" : "preset";
+            arc.timing_sense = arc.input_edge == arc.output_edge ? "positive_unate" : "negative_unate";
+            arcs.push_back(arc);
+        }
+    }
+    return arcs;
+}
+
+std::vector<DelayArc> delay_arcs(const CellConfig& cell) {
+    std::map<std::string, bool> inactive = side_levels(cell);
+    std::vector<DelayArc> arcs = clock_arcs(cell, inactive);
+    for (const auto& arc : async_arcs(cell)) arcs.push_back(arc);
     if (cell.storage == "latch")
-        for (const auto& arc : data_arcs(cell, side_levels)) arcs.push_back(arc);
+        for (const auto& arc : data_arcs(cell, inactive)) arcs.push_back(arc);
     return arcs;
 }
 
@@ -168,6 +206,23 @@ CellPorts cell_ports(const CellConfig& cell, const std::string& netlist) {
     for (const auto& [output, function] : cell.functions)
         if (std::find(ports.outputs.begin(), ports.outputs.end(), output) == ports.outputs.end())
             throw std::runtime_error(cell.name + ": output " + output + " is not a port of the subcircuit");
+
+    // every pin that the function names must be an input of the subcircuit
+    std::vector<std::pair<std::string, std::string>> named = {
+        {cell.storage == "ff" ? "clocked_on" : "enable", cell.clocked_on},
+        {cell.storage == "ff" ? "next_state" : "data_in", cell.next_state},
+        {"clear", cell.clear},
+        {"preset", cell.preset}};
+    for (const auto& pin : cell.constrained) named.push_back({"constrained", pin});
+    for (const auto& [what, expression] : named)
+        for (const auto& pin : expression_pins(cell, expression))
+            if (std::find(ports.inputs.begin(), ports.inputs.end(), pin) == ports.inputs.end()) {
+                std::string list;
+                for (const auto& input : ports.inputs) list += (list.empty() ? "" : " ") + input;
+                throw std::runtime_error(cell.name + ": " + what + " \"" + expression + "\" names " + pin +
+                                         ", which is not an input of the subcircuit in " + netlist + " (inputs " +
+                                         list + ")");
+            }
     return ports;
 }
 

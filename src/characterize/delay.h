@@ -35,15 +35,24 @@ std::vector<DelayArc> clock_arcs(const CellConfig& cell, const std::map<std::str
 // that is not a latch or whose data_in is not one pin.
 std::vector<DelayArc> data_arcs(const CellConfig& cell, const std::map<std::string, bool>& side_levels = {});
 
-// every delay arc of a cell: its clock arcs, then a latch's data arcs
-std::vector<DelayArc> delay_arcs(const CellConfig& cell, const std::map<std::string, bool>& side_levels = {});
+// The clear and preset arcs: from the asynchronous pin's active edge to every output, with
+// the clock at its idle level, the data pin at the stored value and the opposite of the
+// forced value stored. An output that falls is a clear arc, one that rises a preset arc,
+// as the kit files SET_B to Q_N of dfsbp_1 under clear. Empty for a cell with neither.
+std::vector<DelayArc> async_arcs(const CellConfig& cell);
+
+// every delay arc of a cell: its clock arcs, its clear and preset arcs, then a latch's data
+// arcs, each with the clear and preset pins at their inactive levels
+std::vector<DelayArc> delay_arcs(const CellConfig& cell);
 
 // subcircuit ports in order, split into inputs and outputs (outputs are the function keys)
 struct CellPorts {
     std::vector<std::string> order, inputs, outputs;
 };
 
-// reads the .subckt line of the netlist when cell.ports is empty; throws when the cell is missing
+// Reads the .subckt line of the netlist when cell.ports is empty. Throws when the cell is
+// missing, or when its clock, next state, clear, preset or a constrained pin names an input
+// that the subcircuit lacks.
 CellPorts cell_ports(const CellConfig& cell, const std::string& netlist);
 
 // the files and the corner a deck simulates

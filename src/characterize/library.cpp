@@ -104,6 +104,12 @@ liberty::Group cell_group(const CellModel& cell) {
     if (cell.storage == "ff") {
         storage.children.push_back(liberty::make_simple("clocked_on", quoted(cell.clocked_on)));
         storage.children.push_back(liberty::make_simple("next_state", quoted(cell.next_state)));
+        if (!cell.clear.empty()) storage.children.push_back(liberty::make_simple("clear", quoted(cell.clear)));
+        if (!cell.preset.empty()) storage.children.push_back(liberty::make_simple("preset", quoted(cell.preset)));
+        if (!cell.clear_preset_var1.empty()) {
+            storage.children.push_back(liberty::make_simple("clear_preset_var1", bare(cell.clear_preset_var1)));
+            storage.children.push_back(liberty::make_simple("clear_preset_var2", bare(cell.clear_preset_var2)));
+        }
     } else {
         storage.children.push_back(liberty::make_simple("enable", quoted(cell.clocked_on)));
         storage.children.push_back(liberty::make_simple("data_in", quoted(cell.next_state)));

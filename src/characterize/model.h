@@ -36,6 +36,8 @@ struct CellModel {
     std::string storage;  // ff or latch
     std::string iq = "IQ", iqn = "IQ_N";
     std::string clocked_on, next_state;
+    std::string clear, preset;                         // "" when none
+    std::string clear_preset_var1, clear_preset_var2;  // "" when not given
     std::vector<PinModel> pins;
 };
 

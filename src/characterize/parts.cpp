@@ -100,6 +100,10 @@ CellModel assemble_cell(const PartContext& context) {
     model.iqn = cell.iqn;
     model.clocked_on = cell.clocked_on;
     model.next_state = cell.next_state;
+    model.clear = cell.clear;
+    model.preset = cell.preset;
+    model.clear_preset_var1 = cell.clear_preset_var1;
+    model.clear_preset_var2 = cell.clear_preset_var2;
 
     // pins in port order: inputs, then outputs, with their arcs
     add_delay_parts(context, model);

@@ -42,26 +42,29 @@ std::vector<Job> delay_jobs(const PartContext& context, const OnlySpec& only) {
 
     std::string delay_template = read_text_file("templates/delay.sp");
     for (const DelayArc& arc : delay_arcs(context.cell)) {
-        if (only.active && (only.capacitance || only.pin != arc.output ||
+        bool async = arc.timing_type == "clear" || arc.timing_type == "preset";
+        bool named = only.pin == arc.output || (async && only.pin == arc.input);
+        if (only.active && (only.capacitance || !named ||
                             (!only.edge.empty() && only.edge != edge_name(arc.output_edge))))
             continue;
         if (only.has_point) throw std::runtime_error("--only takes a point only for a setup and hold race");
         Job job;
-        job.deck = delay_deck(delay_template, context.cell, bench, arc, grid.delay_slews, grid.delay_loads, thresholds);
+        const std::vector<double>& loads = grid.loads(arc.output);
+        job.deck = delay_deck(delay_template, context.cell, bench, arc, grid.delay_slews, loads, thresholds);
         job.deck.label = cell + "/" + corner + "/" + arc.label();
-        job.points = (int)(grid.delay_slews.size() * grid.delay_loads.size());
+        job.points = (int)(grid.delay_slews.size() * loads.size());
         job.weight = 0.5 * job.points;
         std::string delay_path = result_path(build, cell, corner, delay_part(arc, "delay"));
         std::string transition_path = result_path(build, cell, corner, delay_part(arc, "transition"));
         std::string label = job.deck.label;
-        Grid g = grid;
+        std::vector<double> slews = grid.delay_slews, load_axis = loads;
         job.store = [=](const spice::RunOutcome& outcome) {
-            DelayTables tables = parse_delay(outcome, label, g.delay_slews, g.delay_loads, thresholds);
+            DelayTables tables = parse_delay(outcome, label, slews, load_axis, thresholds);
             save_table(delay_path, lut(tables.delay));
             save_table(transition_path, lut(tables.transition));
             char text[160];
-            std::snprintf(text, sizeof text, "%zu by %zu, delay at the first point %.2f ps", g.delay_slews.size(),
-                          g.delay_loads.size(), tables.delay.values[0][0] * 1e3);
+            std::snprintf(text, sizeof text, "%zu by %zu, delay at the first point %.2f ps", slews.size(),
+                          load_axis.size(), tables.delay.values[0][0] * 1e3);
             return std::string(text);
         };
         jobs.push_back(job);
@@ -124,6 +127,8 @@ void add_delay_parts(const PartContext& context, CellModel& model) {
             bool done = false;
             for (const auto& arc : pin.timing) done = done || arc.related_pin == first.input;
             if (done) continue;
+            // a clear or preset moves the output one way only
+            bool async = first.timing_type == "clear" || first.timing_type == "preset";
             ArcModel arc;
             arc.related_pin = first.input;
             arc.timing_type = first.timing_type;
@@ -138,7 +143,7 @@ void add_delay_parts(const PartContext& context, CellModel& model) {
                 arc.tables[rise ? "rise_transition" : "fall_transition"] =
                     load_table(result_path(build, cell, corner, delay_part(a, "transition")));
             }
-            if (arc.tables.size() != 4)
+            if (arc.tables.size() != (async ? 2u : 4u))
                 throw std::runtime_error(name + ": the arc from " + first.input + " lacks a table");
             pin.timing.push_back(arc);
         }

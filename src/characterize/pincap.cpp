@@ -45,13 +45,20 @@ PincapState pincap_state(const CellConfig& cell, const CellPorts& ports, const s
     if (std::find(ports.inputs.begin(), ports.inputs.end(), pin) == ports.inputs.end())
         throw std::runtime_error(cell.name + ": " + pin + " is not an input");
     PincapState state;
+    std::map<std::string, bool> inactive = otsh::side_levels(cell);
     for (const auto& input : ports.inputs) {
         if (input == pin) continue;
         bool level = input == clock ? !active_high : false;
+        auto own = inactive.find(input);
+        if (own != inactive.end()) level = own->second;
         auto it = side_levels.find(input);
         if (it != side_levels.end()) level = it->second;
         state.holds[input] = level;
     }
+
+    // A clear or preset ramps through its active level, so IQ starts at the value that it
+    // forces and the ramp never changes what is stored.
+    if (inactive.count(pin)) state.iq = !cell.preset.empty() && clock_pin(cell.preset).first == pin;
     return state;
 }
 

@@ -20,8 +20,9 @@ struct PincapSettings {
 };
 
 // Side state of a pin's bench: for the clock pin every other input low, for any other
-// pin the clock at its inactive level and every other input low; IQ low. side_levels
-// replaces the level of a pin that must not be low (a clear or preset). A latch's
+// pin the clock at its inactive level and every other input low; IQ low. A clear or
+// preset pin is held at its inactive level from the cell's function, and on its own
+// bench IQ starts at the value that it forces. side_levels replaces any other level. A latch's
 // GATE_N is thus measured with D held low, and its D with the latch closed. D of
 // dlxtn_1 drew the same charge open (GATE_N low) within 0.0002 fF at all three corners,
 // because up to D's midpoint the charge goes into D's own input inverter.

@@ -1,5 +1,6 @@
 #include "characterize/race.h"
 
+#include <algorithm>
 #include <cctype>
 #include <stdexcept>
 
@@ -28,6 +29,36 @@ std::pair<std::string, bool> single_pin(const std::string& cell, const std::stri
 }
 
 }  // namespace
+
+std::vector<std::string> expression_pins(const CellConfig& cell, const std::string& expression) {
+    std::vector<std::string> pins;
+    for (size_t k = 0; k < expression.size();) {
+        unsigned char c = (unsigned char)expression[k];
+        if (!(std::isalpha(c) || c == '_')) {
+            ++k;
+            continue;
+        }
+        size_t end = k;
+        while (end < expression.size() && (std::isalnum((unsigned char)expression[end]) || expression[end] == '_')) ++end;
+        std::string name = expression.substr(k, end - k);
+        k = end;
+        if (name == cell.iq || name == cell.iqn) continue;
+        if (std::find(pins.begin(), pins.end(), name) == pins.end()) pins.push_back(name);
+    }
+    return pins;
+}
+
+std::map<std::string, bool> side_levels(const CellConfig& cell) {
+    std::map<std::string, bool> levels;
+    for (const auto& [what, expression] : {std::pair<std::string, std::string>{"clear", cell.clear},
+                                           std::pair<std::string, std::string>{"preset", cell.preset}}) {
+        if (expression.empty()) continue;
+        auto [pin, inverted] = single_pin(cell.name, what, expression);
+        if (levels.count(pin)) throw std::runtime_error(cell.name + ": " + pin + " is both the clear and the preset");
+        levels[pin] = inverted;
+    }
+    return levels;
+}
 
 std::string edge_name(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
 
@@ -92,6 +123,9 @@ std::vector<Race> races_of(const CellConfig& cell) {
     }
     if (output.empty()) throw std::runtime_error(cell.name + ": no output follows " + cell.iq);
 
+    std::map<std::string, int> sides;
+    for (const auto& [pin, level] : side_levels(cell)) sides[pin] = level ? 1 : 0;
+
     std::vector<Race> races;
     for (const auto& pin : cell.constrained) {
         if (pin != data)
@@ -106,6 +140,7 @@ std::vector<Race> races_of(const CellConfig& cell) {
             race.data_edge = edge;
             race.output = output;
             race.outputs = outputs;
+            race.side = sides;
             race.outcome = cell.storage == "ff" ? Outcome::flop_switches : Outcome::latch_switches;
             race.stored_old = edge == Edge::rise ? 0 : 1;
             race.stored_new = 1 - race.stored_old;

@@ -53,6 +53,15 @@ Bound bound_of(Outcome outcome, Side side);
 std::string side_name(Side side);    // "setup" or "hold"
 std::string bound_name(Bound bound);  // "push-out" or "excursion"
 
+// The pins that a Liberty expression names, in order of first use: "(D&!SCE) | (SCD&SCE)"
+// names D, SCE and SCD. Storage variables (IQ, IQ_N) are not pins and are left out.
+std::vector<std::string> expression_pins(const CellConfig& cell, const std::string& expression);
+
+// The level at which each asynchronous pin leaves the storage alone, from the cell's clear and
+// preset: "!RESET_B" holds RESET_B high, "CLR" would hold CLR low. Empty for a cell with
+// neither. Throws when a clear or preset is not one pin or its inverse.
+std::map<std::string, bool> side_levels(const CellConfig& cell);
+
 // Races of a cell whose next state (ff) or data input (latch) is one of its pins, such as
 // next_state "D" with clocked_on "CLK": D rising stores 0 then 1, D falling 1 then 0.
 // Other functions throw, naming the cell and the function.

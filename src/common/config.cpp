@@ -98,6 +98,11 @@ const Corner& Config::corner(const std::string& name) const {
     throw std::runtime_error(path + ": no corner named '" + name + "'");
 }
 
+const std::vector<double>& Grid::loads(const std::string& output) const {
+    auto own = output_loads.find(output);
+    return own == output_loads.end() ? delay_loads : own->second;
+}
+
 const CellConfig& Config::cell(const std::string& name) const {
     for (const auto& c : cells)
         if (c.name == name || c.name == "sky130_fd_sc_hd__" + name) return c;
@@ -208,6 +213,28 @@ Config load_config(const std::string& path) {
         if (!c.clock.empty() && c.clock[0] == '!') c.clock = c.clock.substr(1);
         c.next_state = required<std::string>(view["next_state"], cells_path, "cell.next_state");
         c.constrained = strings(view["constrained"], cells_path, "cell.constrained");
+
+        // clear and preset, and the state with both asserted
+        auto optional_text = [&](const char* key) {
+            auto item = view[key];
+            if (!item) return std::string();
+            auto value = item.template value<std::string>();
+            if (!value || value->empty()) fail(cells_path, c.name + ": '" + key + "' must be a non-empty string");
+            return *value;
+        };
+        c.clear = optional_text("clear");
+        c.preset = optional_text("preset");
+        if (c.storage != "ff" && (!c.clear.empty() || !c.preset.empty()))
+            fail(cells_path, c.name + ": only an ff has clear or preset here");
+        c.clear_preset_var1 = optional_text("clear_preset_var1");
+        c.clear_preset_var2 = optional_text("clear_preset_var2");
+        for (const auto* var : {&c.clear_preset_var1, &c.clear_preset_var2})
+            if (!var->empty() && (var->size() != 1 || std::string("LHNTX").find((*var)[0]) == std::string::npos))
+                fail(cells_path, c.name + ": clear_preset_var '" + *var + "' is not one of L, H, N, T, X");
+        if (c.clear_preset_var1.empty() != c.clear_preset_var2.empty())
+            fail(cells_path, c.name + ": clear_preset_var1 and clear_preset_var2 come together");
+        if (!c.clear_preset_var1.empty() && c.clear.empty() && c.preset.empty())
+            fail(cells_path, c.name + ": clear_preset_var1 and clear_preset_var2 need a clear or a preset");
         if (const toml::table* f = view["functions"].as_table())
             for (const auto& [pin, fn] : *f) c.functions[std::string(pin.str())] = fn.value_or(std::string());
         if (c.functions.empty()) fail(cells_path, c.name + ": no output functions");
@@ -246,9 +273,24 @@ Config load_config(const std::string& path) {
                                               {"delay_slews", &cell_grid.delay_slews},
                                               {"delay_loads", &cell_grid.delay_loads}})
                 if ((*own)[field]) *axis = numbers((*own)[field], grids_path, where + field);
+            if (const toml::table* outputs = (*own)["output_loads"].as_table()) {
+                for (const auto& [output, axis] : *outputs) {
+                    std::string pin(output.str());
+                    const CellConfig* named_cell = nullptr;
+                    for (const auto& cell : config.cells)
+                        if (cell.name == cell_name) named_cell = &cell;
+                    if (!named_cell->functions.count(pin))
+                        fail(grids_path, where + "output_loads." + pin + " names no output of the cell");
+                    toml::node_view<const toml::node> axis_view(axis);
+                    cell_grid.output_loads[pin] = numbers(axis_view, grids_path, where + "output_loads." + pin);
+                }
+            } else if ((*own)["output_loads"]) {
+                fail(grids_path, where + "output_loads must be a table of load axes by output pin");
+            }
             for (const auto& [field, value] : *own) {
                 std::string name(field.str());
-                if (name != "clock_slews" && name != "data_slews" && name != "delay_slews" && name != "delay_loads" && name != "run")
+                if (name != "clock_slews" && name != "data_slews" && name != "delay_slews" && name != "delay_loads" &&
+                    name != "output_loads" && name != "run")
                     fail(grids_path, "unknown key " + where + name);
             }
             cell_grid.run = (*own)["run"].value_or(g.run);

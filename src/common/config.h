@@ -28,7 +28,11 @@ struct Grid {
     std::vector<double> data_slews;   // ns, constrained_pin_transition
     std::vector<double> delay_slews;  // ns, input_net_transition of delay tables
     std::vector<double> delay_loads;  // pF, total_output_net_capacitance
+    std::map<std::string, std::vector<double>> output_loads;  // pF, an output's own load axis
     std::string run;                  // run that chose the axes
+
+    // the output's own load axis where the cell gives one, else delay_loads
+    const std::vector<double>& loads(const std::string& output) const;
 };
 
 struct CellConfig {
@@ -38,6 +42,8 @@ struct CellConfig {
     std::string next_state;    // ff next_state or latch data_in
     std::string clocked_on;    // ff clocked_on or latch enable
     std::string iq = "IQ", iqn = "IQ_N";
+    std::string clear, preset;                         // ff clear and preset, "" when none
+    std::string clear_preset_var1, clear_preset_var2;  // IQ and IQ_N with both asserted: L, H, N, T or X
     std::map<std::string, std::string> functions;      // output pin -> function
     std::vector<std::string> constrained;              // constrained pins
     std::map<std::string, std::string> state_nodes;    // netlist node -> "IQ" or "!IQ"
