@@ -86,7 +86,9 @@ std::pair<std::string, bool> clock_pin(const std::string& expression) {
     return {text, active_high};
 }
 
-std::string DelayArc::label() const { return input + "/" + output + "/" + edge_name(output_edge); }
+std::string DelayArc::label() const {
+    return input + "/" + output + "/" + edge_name(output_edge) + (state.empty() ? "" : "/" + state);
+}
 
 std::vector<DelayArc> clock_arcs(const CellConfig& cell, const std::map<std::string, bool>& side_levels) {
     auto [clock, active_high] = clock_pin(cell.clocked_on);
@@ -184,6 +186,23 @@ std::vector<DelayArc> async_arcs(const CellConfig& cell) {
     return arcs;
 }
 
+std::vector<DelayArc> async_side_states(const CellConfig& cell, const DelayArc& arc) {
+    auto [clock, clock_active_high] = clock_pin(cell.clocked_on);
+    std::string data = trim(cell.next_state);
+    if (!arc.holds.count(clock) || !arc.holds.count(data))
+        throw std::runtime_error(cell.name + ": the arc from " + arc.input + " holds no level on " + clock + " or " + data);
+    std::vector<DelayArc> states;
+    for (bool clock_active : {false, true})
+        for (bool data_level : {arc.iq_before, !arc.iq_before}) {
+            DelayArc variant = arc;
+            variant.holds[clock] = clock_active == clock_active_high;
+            variant.holds[data] = data_level;
+            variant.state = clock + (variant.holds[clock] ? "1" : "0") + "_" + data + (data_level ? "1" : "0");
+            states.push_back(variant);
+        }
+    return states;
+}
+
 std::vector<DelayArc> delay_arcs(const CellConfig& cell) {
     std::map<std::string, bool> inactive = side_levels(cell);
     std::vector<DelayArc> arcs = clock_arcs(cell, inactive);
@@ -267,6 +286,27 @@ std::string state_values(const CellConfig& cell, bool iq, double vdd) {
     return text;
 }
 
+namespace {
+
+// the storage nodes, and the master latch's too when the clock is held at its active level
+std::string initial_state(const CellConfig& cell, const DelayArc& arc, double vdd) {
+    std::string text = state_values(cell, arc.iq_before, vdd);
+    if (cell.storage != "ff") return text;
+    auto [clock, active_high] = clock_pin(cell.clocked_on);
+    auto held = arc.holds.find(clock);
+    if (held == arc.holds.end() || held->second != active_high) return text;
+    if (cell.master_nodes.empty())
+        throw std::runtime_error(cell.name + ": " + arc.label() + " holds " + clock +
+                                 " active, so the cell's master_nodes must be given");
+    for (const auto& [node, meaning] : cell.master_nodes) {
+        bool level = meaning == "IQ" ? arc.iq_before : !arc.iq_before;
+        text += " v(xdut." + node + ")=" + spice_number(level ? vdd : 0.0);
+    }
+    return text;
+}
+
+}  // namespace
+
 spice::Deck delay_deck(const std::string& template_text, const CellConfig& cell, const CellBench& bench,
                        const DelayArc& arc, const std::vector<double>& slews,
                        const std::vector<double>& loads, const Thresholds& thresholds,
@@ -306,7 +346,8 @@ spice::Deck delay_deck(const std::string& template_text, const CellConfig& cell,
 
     std::map<std::string, std::string> fields = {
         {"title", "delay " + cell.name + " " + corner.name + " " + arc.input + " " + edge_name(arc.input_edge) +
-                      " to " + arc.output + " " + edge_name(arc.output_edge)},
+                      " to " + arc.output + " " + edge_name(arc.output_edge) +
+                      (arc.state.empty() ? "" : " " + arc.state)},
         {"models", bench.models},
         {"section", corner.process},
         {"netlist", bench.netlist},
@@ -319,7 +360,7 @@ spice::Deck delay_deck(const std::string& template_text, const CellConfig& cell,
         {"connections", instance_connections(ports)},
         {"cell", cell.name},
         {"output", lower(arc.output)},
-        {"ic", state_values(cell, arc.iq_before, vdd)},
+        {"ic", initial_state(cell, arc, vdd)},
         {"ramps", ramps},
         {"loads", load_text},
         {"start", spice_number(settings.start)},
@@ -372,6 +413,24 @@ DelayTables parse_delay(const spice::RunOutcome& outcome, const std::string& lab
             tables.transition.values[i][j] = transition / thresholds.slew_derate * 1e9;
         }
     return tables;
+}
+
+// At each point, the side state with the greatest delay, and that state's transition.
+DelayTables slowest_state(const std::vector<DelayTables>& states) {
+    if (states.empty()) throw std::runtime_error("no side state to choose from");
+    DelayTables out = states.front();
+    for (const auto& state : states) {
+        if (state.delay.values.size() != out.delay.values.size() || state.delay.index_2 != out.delay.index_2 ||
+            state.delay.index_1 != out.delay.index_1 || state.transition.values.size() != out.transition.values.size())
+            throw std::runtime_error("side states on different axes");
+        for (size_t i = 0; i < out.delay.values.size(); ++i)
+            for (size_t j = 0; j < out.delay.values[i].size(); ++j)
+                if (state.delay.values.at(i).at(j) > out.delay.values[i][j]) {
+                    out.delay.values[i][j] = state.delay.values[i][j];
+                    out.transition.values.at(i).at(j) = state.transition.values.at(i).at(j);
+                }
+    }
+    return out;
 }
 
 namespace {

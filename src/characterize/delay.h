@@ -22,7 +22,8 @@ struct DelayArc {
     bool iq_before = false;
     std::string timing_type;   // rising_edge, falling_edge, combinational
     std::string timing_sense;  // non_unate, positive_unate, negative_unate
-    std::string label() const;  // CLK/Q/rise
+    std::string state;  // side state of one of several decks of the arc (CLK1_D0), else ""
+    std::string label() const;  // CLK/Q/rise, or CLK/Q/rise/CLK1_D0
 };
 
 // The storing (flop) or opening (latch) edge to every output, rising and falling.
@@ -40,6 +41,12 @@ std::vector<DelayArc> data_arcs(const CellConfig& cell, const std::map<std::stri
 // forced value stored. An output that falls is a clear arc, one that rises a preset arc,
 // as the kit files SET_B to Q_N of dfsbp_1 under clear. Empty for a cell with neither.
 std::vector<DelayArc> async_arcs(const CellConfig& cell);
+
+// A clear or preset arc has no `when`, so its table must hold for every state of the clock and
+// data pins. This gives the arc under each: the clock idle and active, the data pin low and high,
+// the idle state with the data pin at the stored value first. With the clock active the master
+// latch holds the stored value, so the deck sets the cell's master_nodes too.
+std::vector<DelayArc> async_side_states(const CellConfig& cell, const DelayArc& arc);
 
 // every delay arc of a cell: its clock arcs, its clear and preset arcs, then a latch's data
 // arcs, each with the clear and preset pins at their inactive levels
@@ -87,6 +94,10 @@ struct DelayTables {
 DelayTables parse_delay(const spice::RunOutcome& outcome, const std::string& label,
                         const std::vector<double>& slews, const std::vector<double>& loads,
                         const Thresholds& thresholds);
+
+// The tables of one arc under several side states: at each point the greatest delay and the
+// transition of the state that gave it. Throws for no state or states on different axes.
+DelayTables slowest_state(const std::vector<DelayTables>& states);
 
 // OpenSTA's lookup: linear in each axis inside the grid, and from the end interval outside it
 double interpolate(const Table& table, double x1, double x2);

@@ -15,7 +15,23 @@ CellBench bench_of(const PartContext& context) {
 }
 
 std::string delay_part(const DelayArc& arc, const char* table) {
-    return "delay." + arc.input + "." + arc.output + "." + edge_name(arc.output_edge) + "." + table;
+    return "delay." + arc.input + "." + arc.output + "." + edge_name(arc.output_edge) + "." +
+           (arc.state.empty() ? "" : arc.state + ".") + table;
+}
+
+bool is_async(const DelayArc& arc) { return arc.timing_type == "clear" || arc.timing_type == "preset"; }
+
+// the decks of an arc: one, or one a side state for a clear or preset
+std::vector<DelayArc> decks_of(const CellConfig& cell, const DelayArc& arc) {
+    return is_async(arc) ? async_side_states(cell, arc) : std::vector<DelayArc>{arc};
+}
+
+Table table_of(const LutTable& lut) {
+    Table t;
+    t.index_1 = lut.index_1;
+    t.index_2 = lut.index_2;
+    t.values = lut.values;
+    return t;
 }
 
 std::string pincap_part(const std::string& pin) { return "pincap." + pin; }
@@ -41,9 +57,11 @@ std::vector<Job> delay_jobs(const PartContext& context, const OnlySpec& only) {
     std::string cell = context.cell.name, corner = context.corner.name;
 
     std::string delay_template = read_text_file("templates/delay.sp");
-    for (const DelayArc& arc : delay_arcs(context.cell)) {
-        bool async = arc.timing_type == "clear" || arc.timing_type == "preset";
-        bool named = only.pin == arc.output || (async && only.pin == arc.input);
+    std::vector<DelayArc> decks;
+    for (const DelayArc& arc : delay_arcs(context.cell))
+        for (const DelayArc& state : decks_of(context.cell, arc)) decks.push_back(state);
+    for (const DelayArc& arc : decks) {
+        bool named = only.pin == arc.output || (is_async(arc) && only.pin == arc.input);
         if (only.active && (only.capacitance || !named ||
                             (!only.edge.empty() && only.edge != edge_name(arc.output_edge))))
             continue;
@@ -128,7 +146,7 @@ void add_delay_parts(const PartContext& context, CellModel& model) {
             for (const auto& arc : pin.timing) done = done || arc.related_pin == first.input;
             if (done) continue;
             // a clear or preset moves the output one way only
-            bool async = first.timing_type == "clear" || first.timing_type == "preset";
+            bool async = is_async(first);
             ArcModel arc;
             arc.related_pin = first.input;
             arc.timing_type = first.timing_type;
@@ -138,10 +156,18 @@ void add_delay_parts(const PartContext& context, CellModel& model) {
                 if (a.timing_type != arc.timing_type || a.timing_sense != arc.timing_sense)
                     throw std::runtime_error(name + ": the arcs from " + a.input + " disagree in type or sense");
                 bool rise = a.output_edge == Edge::rise;
-                arc.tables[rise ? "cell_rise" : "cell_fall"] =
-                    load_table(result_path(build, cell, corner, delay_part(a, "delay")));
-                arc.tables[rise ? "rise_transition" : "fall_transition"] =
-                    load_table(result_path(build, cell, corner, delay_part(a, "transition")));
+                LutTable delay, transition;
+                std::vector<DelayTables> states;
+                for (const DelayArc& state : decks_of(context.cell, a)) {
+                    delay = load_table(result_path(build, cell, corner, delay_part(state, "delay")));
+                    transition = load_table(result_path(build, cell, corner, delay_part(state, "transition")));
+                    states.push_back({table_of(delay), table_of(transition)});
+                }
+                DelayTables slowest = slowest_state(states);
+                delay.values = slowest.delay.values;
+                transition.values = slowest.transition.values;
+                arc.tables[rise ? "cell_rise" : "cell_fall"] = delay;
+                arc.tables[rise ? "rise_transition" : "fall_transition"] = transition;
             }
             if (arc.tables.size() != (async ? 2u : 4u))
                 throw std::runtime_error(name + ": the arc from " + first.input + " lacks a table");

@@ -241,6 +241,13 @@ Config load_config(const std::string& path) {
         if (const toml::table* s = view["state_nodes"].as_table())
             for (const auto& [node_name, value] : *s) c.state_nodes[std::string(node_name.str())] = value.value_or(std::string());
         if (c.state_nodes.empty()) fail(cells_path, c.name + ": no state_nodes");
+        if (const toml::table* m = view["master_nodes"].as_table())
+            for (const auto& [node_name, value] : *m) {
+                auto meaning = value.value<std::string>();
+                if (!meaning || (*meaning != "IQ" && *meaning != "!IQ"))
+                    fail(cells_path, c.name + ": master node " + std::string(node_name.str()) + " must be \"IQ\" or \"!IQ\"");
+                c.master_nodes[std::string(node_name.str())] = *meaning;
+            }
         config.cells.push_back(c);
     }
 

@@ -47,6 +47,7 @@ struct CellConfig {
     std::map<std::string, std::string> functions;      // output pin -> function
     std::vector<std::string> constrained;              // constrained pins
     std::map<std::string, std::string> state_nodes;    // netlist node -> "IQ" or "!IQ"
+    std::map<std::string, std::string> master_nodes;   // an ff's master latch, set when the clock is held active
     std::vector<std::string> ports;                    // subcircuit port order, read from the netlist
 };
 

@@ -171,7 +171,13 @@ std::string table_class(const std::string& table_type) {
 
 std::string arc_class(const std::string& timing_type, const std::string& table_type) {
     std::string kind = table_class(table_type);
-    return kind == "constraint" ? timing_type : kind;
+    if (kind == "constraint") return timing_type;
+    if (timing_type == "clear" || timing_type == "preset") return "clear and preset " + kind;
+    return kind;
+}
+
+bool timing_class(const std::string& arc) {
+    return arc == "delay" || arc == "slew" || arc == "clear and preset delay" || arc == "clear and preset slew";
 }
 
 bool written_timing_type(const std::string& timing_type) {
@@ -294,8 +300,14 @@ int report_kit(const std::string& corner, bool gated, const KitComparison& compa
         classes.push_back({name, errors, limits.kit_delay_slew_pct});
         timing.errors.insert(timing.errors.end(), errors.begin(), errors.end());
     }
+    for (const char* name : {"clear and preset delay", "clear and preset slew"}) {
+        auto found = comparison.errors.find(name);
+        if (found == comparison.errors.end()) continue;
+        classes.push_back({name, found->second, limits.kit_delay_slew_pct});
+        timing.errors.insert(timing.errors.end(), found->second.begin(), found->second.end());
+    }
     for (const auto& [name, errors] : comparison.errors) {
-        if (name == "delay" || name == "slew") continue;
+        if (timing_class(name)) continue;
         classes.push_back({name, errors, limits.kit_constraint_pct});
         constraints.errors.insert(constraints.errors.end(), errors.begin(), errors.end());
     }

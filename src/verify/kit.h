@@ -39,8 +39,12 @@ struct KitComparison {
 // "constraint" (rise_constraint, fall_constraint), or "" for a table we do not compare
 std::string table_class(const std::string& table_type);
 
-// arc class of a table: "delay", "slew", or the constraint's timing_type (setup_rising, hold_rising)
+// arc class of a table: "delay", "slew", "clear and preset delay", "clear and preset slew", or the
+// constraint's timing_type (setup_rising, hold_rising)
 std::string arc_class(const std::string& timing_type, const std::string& table_type);
+
+// true for the delay and slew classes, which take the delay and slew bound
+bool timing_class(const std::string& arc);
 
 // timing types that this release writes, and the pending list's key of those it leaves to the next
 // release ("" for a type that is neither)

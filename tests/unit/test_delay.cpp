@@ -351,3 +351,86 @@ TEST(Study, ProposesPointsOnlyPastBothLimits) {
     EXPECT_NEAR(proposal.loads[1], std::sqrt(2.0), 1e-15);
     EXPECT_EQ(proposal.reasons.size(), 1u);
 }
+
+// side states of a clear or preset arc
+
+namespace {
+
+DelayTables one_point(double delay, double transition) {
+    DelayTables t;
+    for (Table* table : {&t.delay, &t.transition}) {
+        table->index_1 = {0.01, 0.1};
+        table->index_2 = {0.001};
+    }
+    t.delay.values = {{delay}, {delay / 2}};
+    t.transition.values = {{transition}, {transition / 2}};
+    return t;
+}
+
+CellConfig clear_cell() {
+    CellConfig cell = standin::flop("standin_clear");
+    cell.clear = "!RESET_B";
+    cell.master_nodes = {{"master", "IQ"}, {"master_n", "!IQ"}};
+    cell.ports = {"CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"};
+    return cell;
+}
+
+}  // namespace
+
+TEST(SlowestState, GreatestDelayWithItsOwnTransitionInEitherOrder) {
+    // the slower state has the shorter transition, which must come with it
+    DelayTables idle = one_point(0.300, 0.050), active = one_point(0.360, 0.030);
+    for (const auto& states : {std::vector<DelayTables>{idle, active}, std::vector<DelayTables>{active, idle}}) {
+        DelayTables slowest = slowest_state(states);
+        EXPECT_DOUBLE_EQ(slowest.delay.values[0][0], 0.360);
+        EXPECT_DOUBLE_EQ(slowest.transition.values[0][0], 0.030);
+        EXPECT_DOUBLE_EQ(slowest.delay.values[1][0], 0.180);
+    }
+    // a state that is slower at one point only gives that point alone
+    DelayTables mixed = idle;
+    mixed.delay.values[1][0] = 0.400;
+    mixed.transition.values[1][0] = 0.011;
+    DelayTables slowest = slowest_state({active, mixed});
+    EXPECT_DOUBLE_EQ(slowest.delay.values[0][0], 0.360);
+    EXPECT_DOUBLE_EQ(slowest.delay.values[1][0], 0.400);
+    EXPECT_DOUBLE_EQ(slowest.transition.values[1][0], 0.011);
+}
+
+TEST(SlowestState, NoStateOrOtherAxesFail) {
+    EXPECT_THROW(slowest_state({}), std::runtime_error);
+    DelayTables other = one_point(0.3, 0.05);
+    other.delay.index_1 = {0.01, 0.2};
+    EXPECT_THROW(slowest_state({one_point(0.3, 0.05), other}), std::runtime_error);
+}
+
+TEST(AsyncSideStates, ClockIdleAndActiveDataLowAndHigh) {
+    CellConfig cell = clear_cell();
+    std::vector<DelayArc> arcs = async_arcs(cell);
+    ASSERT_EQ(arcs.size(), 1u);
+    std::vector<DelayArc> states = async_side_states(cell, arcs[0]);
+    ASSERT_EQ(states.size(), 4u);
+    std::vector<std::string> names;
+    for (const auto& s : states) {
+        names.push_back(s.state);
+        EXPECT_TRUE(s.holds.at("CLK") == (s.state[3] == '1')) << s.state;
+        EXPECT_TRUE(s.holds.at("D") == (s.state[6] == '1')) << s.state;
+        EXPECT_TRUE(s.iq_before);
+        EXPECT_EQ(s.label(), "RESET_B/Q/fall/" + s.state);
+    }
+    // the idle state with D at the stored value first
+    EXPECT_EQ(names, (std::vector<std::string>{"CLK0_D1", "CLK0_D0", "CLK1_D1", "CLK1_D0"}));
+}
+
+TEST(AsyncSideStates, ActiveClockSetsTheMasterAndNeedsIt) {
+    CellConfig cell = clear_cell();
+    std::string text = read_text_file(source + "/templates/delay.sp");
+    std::vector<DelayArc> states = async_side_states(cell, async_arcs(cell).at(0));
+    std::string idle = delay_deck(text, cell, standin_bench(), states[0], slews, loads, {}).text;
+    std::string active = delay_deck(text, cell, standin_bench(), states[2], slews, loads, {}).text;
+    EXPECT_EQ(idle.find("xdut.master"), std::string::npos);
+    EXPECT_NE(active.find("v(xdut.master)=1.8"), std::string::npos);
+    EXPECT_NE(active.find("v(xdut.master_n)=0"), std::string::npos);
+    cell.master_nodes.clear();
+    EXPECT_THROW(delay_deck(text, cell, standin_bench(), states[2], slews, loads, {}), std::runtime_error);
+    EXPECT_NO_THROW(delay_deck(text, cell, standin_bench(), states[0], slews, loads, {}));
+}

@@ -447,6 +447,20 @@ TEST(VerifyKit, MedianAtEachBound) {
     EXPECT_NE(printed.find("nokit_ff: setup_rising median error 1.00% of 1 entries, bound 25%: PASS"), std::string::npos) << printed;
 }
 
+TEST(VerifyKit, ClearAndPresetTakeTheDelayAndSlewBound) {
+    for (const char* name : {"clear and preset delay", "clear and preset slew"}) {
+        EXPECT_EQ(failures_of(classes_with(name, 0.2001), true), 1) << name;
+        EXPECT_EQ(failures_of(classes_with(name, 0.1999), true), 0) << name;
+    }
+    // counted in the delays and slews total, not in the constraints
+    std::string printed;
+    failures_of(classes_with("clear and preset delay", 0.5), true, &printed);
+    EXPECT_NE(printed.find("nokit_ff: clear and preset delay median error 50.00% of 1 entries, bound 20%: FAIL"),
+              std::string::npos) << printed;
+    EXPECT_NE(printed.find("delays and slews median error 1.00% of 3 entries"), std::string::npos) << printed;
+    EXPECT_NE(printed.find("constraints median error 1.00% of 2 entries"), std::string::npos) << printed;
+}
+
 TEST(VerifyKit, FailingClassFailsInEitherOrder) {
     // one class past its bound beside one under it, in both orders; the totals pass
     otsh::KitComparison first = classes_with("delay", 0.3);
@@ -485,7 +499,10 @@ TEST(VerifyKit, ClassOfTables) {
     EXPECT_EQ(otsh::table_class("rise_power"), "");
     EXPECT_EQ(otsh::arc_class("hold_falling", "rise_constraint"), "hold_falling");
     EXPECT_EQ(otsh::arc_class("falling_edge", "cell_rise"), "delay");
-    EXPECT_EQ(otsh::arc_class("clear", "fall_transition"), "slew");
+    EXPECT_EQ(otsh::arc_class("clear", "fall_transition"), "clear and preset slew");
+    EXPECT_EQ(otsh::arc_class("preset", "cell_rise"), "clear and preset delay");
+    EXPECT_TRUE(otsh::timing_class("clear and preset delay"));
+    EXPECT_FALSE(otsh::timing_class("hold_rising"));
     for (const char* type : {"setup_rising", "setup_falling", "hold_rising", "hold_falling", "rising_edge",
                              "falling_edge", "combinational", "clear", "preset"})
         EXPECT_TRUE(otsh::written_timing_type(type)) << type;
