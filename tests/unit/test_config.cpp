@@ -74,3 +74,56 @@ TEST(Config, CellAxesReplaceTheCornersOnlyForThatCell) {
 
 TEST(Config, CellAxesOfAnUnknownCellFail) { expect_failure("unknown_cell_grid.toml", "[tt_025C_1v80.nokit_cell] names no configured cell"); }
 TEST(Config, UnknownKeyInCellAxesFails) { expect_failure("unknown_grid_key.toml", "unknown key tt_025C_1v80.sky130_fd_sc_hd__dfxtp_4.clock_slew"); }
+
+// clear and preset
+
+TEST(Config, ClearPresetAndTheirVariablesAreRead) {
+    otsh::Config config = otsh::load_config(cases("async.toml"));
+    const otsh::CellConfig& clear = config.cell("dfrtp_1");
+    EXPECT_EQ(clear.clear, "!RESET_B");
+    EXPECT_EQ(clear.preset, "");
+    EXPECT_EQ(clear.clear_preset_var1, "");
+    const otsh::CellConfig& preset = config.cell("dfsbp_1");
+    EXPECT_EQ(preset.clear, "");
+    EXPECT_EQ(preset.preset, "!SET_B");
+    const otsh::CellConfig& both = config.cell("dfbbp_1");
+    EXPECT_EQ(both.clear, "!RESET_B");
+    EXPECT_EQ(both.preset, "!SET_B");
+    EXPECT_EQ(both.clear_preset_var1, "H");
+    EXPECT_EQ(both.clear_preset_var2, "L");
+    EXPECT_EQ(config.cell("dfxtp_4").clear, "");
+}
+TEST(Config, ClearPresetVariableOutsideItsLettersFails) {
+    expect_failure("async_bad_var.toml", "cells_async_bad_var.toml: sky130_fd_sc_hd__dfrtp_1: clear_preset_var 'Q'");
+}
+TEST(Config, OneClearPresetVariableAloneFails) {
+    expect_failure("async_one_var.toml", "cells_async_one_var.toml: sky130_fd_sc_hd__dfrtp_1: clear_preset_var1 and clear_preset_var2 come together");
+}
+TEST(Config, ClearPresetVariablesWithoutClearOrPresetFail) {
+    expect_failure("async_var_alone.toml", "cells_async_var_alone.toml: sky130_fd_sc_hd__dfrtp_1: clear_preset_var1 and clear_preset_var2 need a clear or a preset");
+}
+TEST(Config, ClearOnALatchFails) {
+    expect_failure("async_latch_clear.toml", "cells_async_latch_clear.toml: sky130_fd_sc_hd__dlxtn_1: only an ff has clear or preset");
+}
+
+// an output's own load axis
+
+TEST(Config, OutputLoadsReplaceTheLoadAxisOfThatOutputOnly) {
+    otsh::Config config = otsh::load_config(cases("async.toml"));
+    const otsh::Grid& own = config.grid("tt_025C_1v80", "sky130_fd_sc_hd__dfsbp_1");
+    std::vector<double> q = {0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636};
+    std::vector<double> q_n = {0.0005, 0.00133177, 0.00354724, 0.00944822, 0.0251658, 0.0670301, 0.178538};
+    EXPECT_EQ(own.delay_loads, q);
+    EXPECT_EQ(own.loads("Q"), q);
+    EXPECT_EQ(own.loads("Q_N"), q_n);
+    EXPECT_EQ(own.output_loads.size(), 1u);
+    // other corners and cells keep the corner's axis for every output
+    EXPECT_EQ(config.grid("ss_100C_1v60", "sky130_fd_sc_hd__dfsbp_1").loads("Q_N"),
+              config.grid("ss_100C_1v60").delay_loads);
+    EXPECT_EQ(config.grid("tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_1").loads("Q"),
+              config.grid("tt_025C_1v80").delay_loads);
+}
+TEST(Config, OutputLoadsOfANonOutputFail) {
+    expect_failure("async_unknown_output_loads.toml",
+                   "grids_async_unknown_output_loads.toml: tt_025C_1v80.sky130_fd_sc_hd__dfsbp_1.output_loads.QN names no output");
+}

@@ -38,3 +38,25 @@ rstore_n store_n VGND 1k
 edrive drive VGND A VGND 1
 rdrive drive X 2k
 .ends
+
+* clear stand-in: Q falls along a fixed wave once RESET_B is below its midpoint, through
+* 80, 50, 20% at 220, 250, 310 ps, and stays high while RESET_B is high
+.subckt standin_clear CLK D RESET_B VGND VNB VPB VPWR Q
+vfall fall_wave VGND pwl(0 1.8 205p 1.8 220p 1.44 250p 0.9 310p 0.36 420p 0)
+bq Q VGND v = v(RESET_B, VGND) < 0.9 ? v(fall_wave, VGND) : 1.8
+rstore store VGND 1k
+rstore_n store_n VGND 1k
+rclk CLK VGND 1meg
+rd D VGND 1meg
+.ends
+
+* preset stand-in: Q rises along a fixed wave once SET_B is below its midpoint, through
+* 20, 50, 80% at 225, 270, 345 ps, and stays low while SET_B is high
+.subckt standin_preset CLK D SET_B VGND VNB VPB VPWR Q
+vrise rise_wave VGND pwl(0 0 205p 0 225p 0.36 270p 0.9 345p 1.44 450p 1.8)
+bq Q VGND v = v(SET_B, VGND) < 0.9 ? v(rise_wave, VGND) : 0
+rstore store VGND 1k
+rstore_n store_n VGND 1k
+rclk CLK VGND 1meg
+rd D VGND 1meg
+.ends
