@@ -386,6 +386,22 @@ struct StoredClear {
         double base = 0.1;
         for (const auto& arc : delay_arcs(cell)) {
             std::string part = "delay." + arc.input + "." + arc.output + "." + edge_name(arc.output_edge);
+            if (arc.timing_type == "clear") {
+                // four side states: the third (CLK1_D1) is slowest at the first point only
+                double states[4] = {0.3, 0.25, 0.2, 0.28};
+                auto decks = async_side_states(cell, arc);
+                for (size_t k = 0; k < decks.size(); ++k) {
+                    LutTable delay = delay_table(states[k]), transition = delay_table(states[k] / 10);
+                    if (k == 2) {
+                        delay.values[0][0] = 0.4;
+                        transition.values[0][0] = 0.011;
+                    }
+                    std::string name = part + "." + decks[k].state;
+                    save_table(result_path(config.build, cell.name, corner, name + ".delay"), delay);
+                    save_table(result_path(config.build, cell.name, corner, name + ".transition"), transition);
+                }
+                continue;
+            }
             save_table(result_path(config.build, cell.name, corner, part + ".delay"), delay_table(base));
             save_table(result_path(config.build, cell.name, corner, part + ".transition"), delay_table(base / 10));
             base += 0.1;
@@ -421,14 +437,17 @@ TEST(AsyncCell, ClearArcHasTwoTablesFromStoredParts) {
     EXPECT_EQ(q.timing[1].timing_type, "clear");
     EXPECT_EQ(q.timing[1].timing_sense, "positive_unate");
     ASSERT_EQ(q.timing[1].tables.size(), 2u);
-    // CLK rise 0.1, CLK fall 0.2, RESET_B fall 0.3
-    EXPECT_DOUBLE_EQ(q.timing[1].tables.at("cell_fall").values[0][0], 0.3);
-    EXPECT_DOUBLE_EQ(q.timing[1].tables.at("fall_transition").values[0][0], 0.03);
+    // the slowest side state at each point, with its own transition: CLK1_D1 at the first
+    // point, CLK0_D1 (0.3 and above) elsewhere
+    EXPECT_DOUBLE_EQ(q.timing[1].tables.at("cell_fall").values[0][0], 0.4);
+    EXPECT_DOUBLE_EQ(q.timing[1].tables.at("fall_transition").values[0][0], 0.011);
+    EXPECT_DOUBLE_EQ(q.timing[1].tables.at("cell_fall").values[1][1], 0.3 + 0.9);
+    EXPECT_DOUBLE_EQ(q.timing[1].tables.at("fall_transition").values[1][1], 0.03 + 0.9);
 }
 
 TEST(AsyncCell, MissingClearArcTableFails) {
     StoredClear stored;
-    fs::remove(result_path(stored.config.build, dfrtp_1, "tt_025C_1v80", "delay.RESET_B.Q.fall.transition"));
+    fs::remove(result_path(stored.config.build, dfrtp_1, "tt_025C_1v80", "delay.RESET_B.Q.fall.CLK1_D0.transition"));
     EXPECT_THROW(stored.model(), std::runtime_error);
 }
 
@@ -461,18 +480,25 @@ std::vector<std::string> labels(const std::vector<Job>& jobs) {
 
 TEST(AsyncJobs, OnlyTheClearPinSelectsItsArcAndCapacitance) {
     const std::string at = dfrtp_1 + "/tt_025C_1v80/";
+    const std::string clear = at + "RESET_B/Q/fall/";
     EXPECT_EQ(labels(jobs_of(clear_cell(), at + "RESET_B")),
-              (std::vector<std::string>{at + "RESET_B/Q/fall", at + "RESET_B/capacitance"}));
+              (std::vector<std::string>{clear + "CLK0_D1", clear + "CLK0_D0", clear + "CLK1_D1", clear + "CLK1_D0",
+                                        at + "RESET_B/capacitance"}));
     EXPECT_EQ(labels(jobs_of(clear_cell(), at + "RESET_B/rise")), std::vector<std::string>{});
     EXPECT_EQ(labels(jobs_of(clear_cell(), at + "Q")),
-              (std::vector<std::string>{at + "CLK/Q/rise", at + "CLK/Q/fall", at + "RESET_B/Q/fall"}));
+              (std::vector<std::string>{at + "CLK/Q/rise", at + "CLK/Q/fall", clear + "CLK0_D1", clear + "CLK0_D0",
+                                        clear + "CLK1_D1", clear + "CLK1_D0"}));
 }
 
 TEST(AsyncJobs, EachOutputGetsItsOwnLoadAxis) {
     const std::string at = dfsbp_1 + "/tt_025C_1v80/";
     std::vector<Job> jobs = jobs_of(preset_cell(), at + "SET_B");
-    ASSERT_EQ(labels(jobs), (std::vector<std::string>{at + "SET_B/Q/rise", at + "SET_B/Q_N/fall",
-                                                      at + "SET_B/capacitance"}));
+    std::vector<std::string> expected;
+    for (const char* arc : {"SET_B/Q/rise/", "SET_B/Q_N/fall/"})
+        for (const char* state : {"CLK0_D0", "CLK0_D1", "CLK1_D0", "CLK1_D1"}) expected.push_back(at + arc + state);
+    expected.push_back(at + "SET_B/capacitance");
+    ASSERT_EQ(labels(jobs), expected);
+    jobs.erase(jobs.begin() + 1, jobs.begin() + 4);
     EXPECT_TRUE(has(jobs[0].deck.text, "set loads = ( 5e-16 1.31655e-15 3.46659e-15 9.12787e-15 2.40345e-14 "
                                        "6.32852e-14 1.66636e-13 )"))
         << jobs[0].deck.text;
