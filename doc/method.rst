@@ -2,7 +2,7 @@ Method
 ======
 
 ot-setuphold characterises the C-only extraction of each kit cell's layout, written by
-``signoff extract signoff/setuphold.toml`` to ``build/extracted/CELL.spice``, with the kit's
+``signoff extract signoff/library.toml`` to ``build/extracted/CELL.spice``, with the kit's
 ``combined`` device models at the corner's process section, supply and temperature. Every deck is
 rendered from a template in ``templates/`` and runs as ``ngspice -b`` in a worker's own folder
 under ``build/runs/``. Each deck loads the models once and runs its whole sweep or search inside
@@ -49,6 +49,16 @@ at its new level before either starts. A hold trial then passes when Q stays wit
 the swing of its new level from the start of the closing ramp (or from Q's first arrival within
 that band, if later), and ends on its new side of the threshold. Knee and contour trials must
 pass both rules.
+
+dfrtp_1 (``clear : "!RESET_B"``) and dfsbp_1 (``preset : "!SET_B"``, outputs Q and Q_N) race D
+against CLK as dfxtp_4 does. Every bench of these cells holds the asynchronous pin at its inactive
+level, which comes from the ``clear`` or ``preset`` of the cell's function in ``config/cells.toml``:
+``"!RESET_B"`` holds RESET_B high, and an active-high clear would be held low. The D races, the
+clock-to-output benches and the capacitance benches of the other pins all take it from there, and
+a cell whose function names a pin that its netlist lacks fails with the pin and the netlist named.
+The kit writes D's constraints of both cells without a ``when``, and so do we. dfrtp_1's storage
+nodes are ``a_1108_47`` (the slave) and ``a_1283_21``, which is the NAND of the slave and RESET_B
+and drives Q's inverter. dfsbp_1's are ``a_1028_413``, which SET_B pulls high, and ``a_1178_261``.
 
 Each search is bound by one quantity: the push-out for a flop's two ends and the latch's setup,
 and Q's largest excursion for the latch's hold. The excursion does not grow smoothly. For
@@ -147,6 +157,31 @@ D to Q arc of the open latch is ``combinational`` and ``positive_unate``, simula
 held low and the storage at D's old level. Both use dlxtn_1's own 7 by 7 template axes from the
 kit, whose loads reach 0.162 pF at tt where dfxtp_4's reach 0.547 pF.
 
+The clear and preset arcs run from the asynchronous pin's active edge, with the opposite value
+stored, to every output. An output that falls is written as ``clear`` and one that rises as
+``preset``, each with only its own edge's tables, and the sense follows the two edges. So
+dfrtp_1's RESET_B to Q is ``clear`` and ``positive_unate``, dfsbp_1's SET_B to Q is ``preset`` and
+``negative_unate``, and its SET_B to Q_N is ``clear`` and ``positive_unate``, as the kit files
+them. dfsbp_1's Q_N also gets its own clock arc (``function : "IQ_N"``) on Q_N's own load axis from
+the kit (``output_loads`` in ``config/grids.toml``).
+
+These arcs have no ``when``, so each table must hold whatever the clock and D do. We simulate each
+arc under four side states, CLK low and high with D low and high, and write at each point the
+state with the greatest delay together with that state's own transition. A probe at tt showed why
+the idle clock alone is not enough. With CLK high, dfsbp_1's slave is transparent and its input
+gate fights SET_B's pull-up, so at 0.01 ns and 0.5 fF SET_B to Q_N took 287.7 ps against 232.3 ps
+with CLK low (23.9%), and SET_B to Q 359.3 against 322.1 ps. dfrtp_1's clear goes through the
+NAND ahead of Q and moved by less than 0.9% between states. With CLK high the slave takes its level
+from the master, so those decks also set the master latch's nodes (``master_nodes`` in
+``config/cells.toml``). The slowest delay is written with its own transition rather than the
+largest transition, because a timing tool uses a table's delay and slew as one waveform.
+
+A cell's ``ff`` group carries its ``clear`` and ``preset``. dfsbp_1 has no separate clear pin, but
+SET_B is at once the preset of Q and, as the kit files SET_B to Q_N, the clear of Q_N.
+``clear_preset_var1`` and ``clear_preset_var2`` give the outputs with SET_B low, which simulation
+shows are Q high and Q_N low from either stored value and with the clock low or high (``H`` and
+``L``).
+
 Replay
 ------
 
@@ -166,7 +201,10 @@ Pin capacitance
 Each input's ``rise_capacitance`` and ``fall_capacitance`` is the load that a driver sees, and
 ``capacitance`` is their mean, as the kit writes it. The pin is driven by a straight ramp of
 100 ps between the header's slew thresholds, with the other inputs in the side state of the
-delay benches and the storage at 0 (for CLK, D is low; for D, CLK is low). dlxtn_1's GATE_N is
+delay benches and the storage at 0 (for CLK, D is low; for D, CLK is low). RESET_B and SET_B are
+held inactive on the other pins' benches. On their own bench the ramp starts at the active level,
+so the storage starts at the value that the pin forces (0 for RESET_B, 1 for SET_B) and nothing
+stored changes as the pin swings. dlxtn_1's GATE_N is
 measured with D held low, and its D with the latch closed (GATE_N high). D measured with the
 latch open differed by at most 0.0002 fF at every corner (tt rising: 1.6949 fF closed, 1.6948 fF
 open). The capacitance of an

@@ -11,6 +11,11 @@ bash scripts/test.sh
 `scripts/run.sh` installs the Debian packages, builds, extracts the cell netlists with
 `signoff extract` and characterises the configuration's sample cells (the CI sample, the flop
 dfxtp_4 and the negative latch dlxtn_1) at all three corners into `build/lib/CORNER.lib`.
+`bash scripts/run.sh --all` is the main job before a release: it characterises every configured
+cell (dfxtp_4, dlxtn_1, the clear flop dfrtp_1 and the preset flop dfsbp_1) at the three corners,
+runs `verify offgrid`, `verify replay` and `verify kit` on all of them, and signs the library off
+with `signoff run signoff/library.toml`. It takes about an hour on six workers (`-j 6`), so CI
+does not run it.
 `scripts/test.sh` runs the unit tests, then the simulation tests (which need the extracted
 netlists), then the tests of the written files, which fail when `build/lib/` has not been
 written, and last the listed misses (`bash scripts/test.sh miss`). A listed miss is a test case
@@ -57,10 +62,10 @@ cache.
 
 | check | what it does | where |
 |---|---|---|
-| sign-off | OpenSTA and Yosys read every corner, fresh ngspice delays and slews within 5% or 2 ps, the tt kit medians, constraints roughly, and the planted faults | `signoff run signoff/setuphold.toml` |
+| sign-off | OpenSTA and Yosys read every corner, fresh ngspice delays and slews within 5% or 2 ps, the tt kit medians, constraints roughly, and the planted faults | `signoff run signoff/setuphold.toml` (the CI sample), `signoff run signoff/library.toml` (every built cell, main job) |
 | off-grid constraints | the whole search re-run at fixed slews one third into an interval (each axis alone, both, and the last interval of both) against bilinear interpolation of the written table, within min(5 ps, max(5%, 2 ps)) | `ot-setuphold verify offgrid` |
 | replay | the written setup and the written hold at the table point nearest the middle whose clock and data slews differ, each simulated by a second deck with the other skew ample; a push-out-bound end (a flop's ends, the latch's setup) must give the criterion within 1% of `t_ref`, and an excursion-bound end (the latch's hold) must pass at the written value and fail two resolution steps (0.5 ps) past it | `ot-setuphold verify replay` |
-| kit medians at ff and ss | median error against the kit's tables at our points, per corner and arc class (delay, slew, and each constraint `timing_type`), 20% for delays and slews, 25% for constraints; a kit table of a type we write with no counterpart in ours fails | `ot-setuphold verify kit` |
+| kit medians at ff and ss | median error against the kit's tables at our points, per corner and arc class (delay, slew, clear and preset delay, clear and preset slew, and each constraint `timing_type`), 20% for delays and slews, 25% for constraints; a kit table of a type we write with no counterpart in ours fails | `ot-setuphold verify kit` |
 | timed path | at tt, a kit clock buffer driving eight dfxtp_4 CLK pins, ngspice against OpenSTA with our library: port to Q within 10%, and each stage's error (port to CLK pin, CLK to Q, rise and fall) reported | `tests/output/timed_path.sh` |
 | written capacitance | at every corner, a kit clkbuf_2 drives eight copies of each input in ngspice; each written `rise_capacitance` and `fall_capacitance` must lie between the ideal capacitors that give the same 50% delay and the same slew, or within 5% of the nearer | `tests/output/test_written_capacitance.cpp` |
 | mapping | Yosys maps a small design's registers onto our dfxtp_4, and a small design of negative-enable latches onto our dlxtn_1, with each written library, and proves each result equal | `tests/output/yosys_mapping.sh` |
@@ -91,5 +96,5 @@ review to its test or run. Parts of the plan that are not built yet stand on `si
 | `tests/unit/`, `tests/sim/`, `tests/output/` | unit tests, simulation tests that need the extracted netlists, and tests of written files |
 | `tests/cases/`, `tests/faults/` | inputs we write, and the planted faults with their build steps |
 | `src/` | the C++ sources (`liberty`, `spice`, `characterize`, `verify`) |
-| `signoff/` | `setuphold.toml`, the locked `setuphold.limits.toml`, `pending` |
+| `signoff/` | `setuphold.toml` (the CI sample), `library.toml` (every built cell, for the main job), the locked `setuphold.limits.toml`, `pending` |
 | `doc/` | method, results with the run that made each figure, `design_review.rst` |
