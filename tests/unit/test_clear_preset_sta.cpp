@@ -1,0 +1,121 @@
+#include <gtest/gtest.h>
+
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+#include "characterize/library.h"
+#include "common/config.h"
+#include "liberty/reader.h"
+#include "liberty/writer.h"
+
+namespace fs = std::filesystem;
+using namespace otsh;
+
+namespace {
+
+const std::string source = OTSH_SOURCE_DIR;
+const std::string dfsbp_1 = "sky130_fd_sc_hd__dfsbp_1";
+
+LutTable small_table(double base) {
+    LutTable t;
+    t.variable_1 = "input_net_transition";
+    t.variable_2 = "total_output_net_capacitance";
+    t.index_1 = {0.01, 1.5};
+    t.index_2 = {0.0005, 0.17};
+    t.values = {{base, base + 0.5}, {base + 0.2, base + 0.9}};
+    return t;
+}
+
+CellModel preset_model(const std::string& var1, const std::string& var2) {
+    CellModel cell;
+    cell.name = dfsbp_1;
+    cell.area = 30.0288;
+    cell.storage = "ff";
+    cell.clocked_on = "CLK";
+    cell.next_state = "D";
+    cell.preset = "!SET_B";
+    cell.clear_preset_var1 = var1;
+    cell.clear_preset_var2 = var2;
+    PinModel clk{"CLK", "input", true, 0.0018, 0.0018, 0.0018, 1.5, "", {}};
+    PinModel d{"D", "input", false, 0.0019, 0.0019, 0.0019, 1.5, "", {}};
+    PinModel set{"SET_B", "input", false, 0.0035, 0.0036, 0.0034, 1.5, "", {}};
+    PinModel q{"Q", "output", false, 0, 0, 0, 0, "IQ", {}};
+    PinModel q_n{"Q_N", "output", false, 0, 0, 0, 0, "IQ_N", {}};
+    ArcModel clock_arc;
+    clock_arc.related_pin = "CLK";
+    clock_arc.timing_type = "rising_edge";
+    clock_arc.timing_sense = "non_unate";
+    clock_arc.tables["cell_rise"] = small_table(0.31);
+    clock_arc.tables["cell_fall"] = small_table(0.32);
+    clock_arc.tables["rise_transition"] = small_table(0.033);
+    clock_arc.tables["fall_transition"] = small_table(0.034);
+    q.timing = {clock_arc};
+    cell.pins = {clk, d, set, q, q_n};
+    return cell;
+}
+
+struct StaRun {
+    int status = -1;
+    std::string output;
+};
+
+// sta on the test's Tcl script with the written library, its output and error streams together
+StaRun read_with_sta(const CellModel& cell, const std::string& label) {
+    if (std::system("command -v sta > /dev/null 2>&1") != 0) throw std::runtime_error("sta is not on PATH");
+    static liberty::Group kit = liberty::parse_file(load_config(source + "/config/sky130_fd_sc_hd.toml")
+                                                        .corner("tt_025C_1v80")
+                                                        .kit_lib);
+    fs::path dir = fs::temp_directory_path() / ("otsh-clear-preset-sta-" + std::to_string(::getpid()));
+    fs::create_directories(dir);
+    fs::path library = dir / (label + ".lib");
+    fs::path log = dir / (label + ".log");
+    liberty::write_file(build_library(kit, "ot_setuphold__tt_025C_1v80", {cell}), library.string());
+
+    std::string command = "cd '" + source + "' && CLEAR_PRESET_LIBERTY='" + library.string() +
+                          "' CLEAR_PRESET_CELL=" + cell.name +
+                          " timeout 60 sta -no_init -no_splash -exit tests/cases/library/clear_preset_var.tcl > '" +
+                          log.string() + "' 2>&1";
+    int status = std::system(command.c_str());
+    StaRun run;
+    run.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    std::ifstream in(log);
+    std::ostringstream text;
+    text << in.rdbuf();
+    run.output = text.str();
+    fs::remove_all(dir);
+    return run;
+}
+
+bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+// the script's lines when the cell is found; IQ and IQ_N are the ff group's own pins in OpenSTA
+const std::string found = "cell ot_setuphold__tt_025C_1v80/" + dfsbp_1 + "\npins CLK D IQ IQ_N Q Q_N SET_B\n";
+
+}  // namespace
+
+// OpenSTA 3.1.0 gives Tcl no command that returns clear_preset_var1 or clear_preset_var2, so
+// the values cannot be read back. What we can show is that the reader takes our H and L
+// without a word, and that it flags a value outside L, H and X (here N) with warning 1282.
+TEST(ClearPresetSta, PresetFlopReadsWithoutWarning) {
+    StaRun run = read_with_sta(preset_model("H", "L"), "h_l");
+    std::cout << run.output;
+    EXPECT_EQ(run.status, 0) << run.output;
+    EXPECT_FALSE(has(run.output, "Warning")) << run.output;
+    EXPECT_FALSE(has(run.output, "Error")) << run.output;
+    EXPECT_TRUE(has(run.output, found)) << run.output;
+}
+
+TEST(ClearPresetSta, ValueOutsideLHXIsFlagged) {
+    StaRun run = read_with_sta(preset_model("N", "L"), "n_l");
+    std::cout << run.output;
+    EXPECT_EQ(run.status, 0) << run.output;
+    EXPECT_TRUE(has(run.output, "Warning 1282")) << run.output;
+    EXPECT_TRUE(has(run.output, "attribute clear_preset_var1 value N not recognized")) << run.output;
+    EXPECT_FALSE(has(run.output, "clear_preset_var2")) << run.output;
+    EXPECT_TRUE(has(run.output, found)) << run.output;
+}
