@@ -228,9 +228,11 @@ Config load_config(const std::string& path) {
             fail(cells_path, c.name + ": only an ff has clear or preset here");
         c.clear_preset_var1 = optional_text("clear_preset_var1");
         c.clear_preset_var2 = optional_text("clear_preset_var2");
+        // Liberty also has N and T, which OpenSTA 3.1.0 does not take (Warning 1282)
         for (const auto* var : {&c.clear_preset_var1, &c.clear_preset_var2})
-            if (!var->empty() && (var->size() != 1 || std::string("LHNTX").find((*var)[0]) == std::string::npos))
-                fail(cells_path, c.name + ": clear_preset_var '" + *var + "' is not one of L, H, N, T, X");
+            if (!var->empty() && (var->size() != 1 || std::string("LHX").find((*var)[0]) == std::string::npos))
+                fail(cells_path, c.name + ": clear_preset_var '" + *var +
+                                     "' is not one of L, H, X (OpenSTA 3.1.0 warns on Liberty's N and T)");
         if (c.clear_preset_var1.empty() != c.clear_preset_var2.empty())
             fail(cells_path, c.name + ": clear_preset_var1 and clear_preset_var2 come together");
         if (!c.clear_preset_var1.empty() && c.clear.empty() && c.preset.empty())

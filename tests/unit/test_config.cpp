@@ -96,6 +96,9 @@ TEST(Config, ClearPresetAndTheirVariablesAreRead) {
 TEST(Config, ClearPresetVariableOutsideItsLettersFails) {
     expect_failure("async_bad_var.toml", "cells_async_bad_var.toml: sky130_fd_sc_hd__dfrtp_1: clear_preset_var 'Q'");
 }
+TEST(Config, ClearPresetVariableThatOpenStaDoesNotTakeFails) {
+    expect_failure("async_var_n.toml", "cells_async_var_n.toml: sky130_fd_sc_hd__dfrtp_1: clear_preset_var 'N'");
+}
 TEST(Config, OneClearPresetVariableAloneFails) {
     expect_failure("async_one_var.toml", "cells_async_one_var.toml: sky130_fd_sc_hd__dfrtp_1: clear_preset_var1 and clear_preset_var2 come together");
 }

@@ -1,4 +1,4 @@
-# dfrtp_1 with a clear_preset_var that is not one of L, H, N, T, X
+# dfrtp_1 with a clear_preset_var that is no letter of Liberty
 [[cell]]
 name = "sky130_fd_sc_hd__dfrtp_1"
 storage = "ff"
