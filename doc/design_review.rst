@@ -30,8 +30,9 @@ First review
      - high
      - Characterise the C-only extraction of the kit layout (``signoff extract``); signoff
        re-simulates its own extraction (``parasitics = "c"``, 10% median bound).
-     - CI step ``extract``, and signoff's ``reference`` check at tt in CI (``signoff run
-       signoff/setuphold.toml``).
+     - CI step ``extract`` (``signoff extract signoff/library.toml``, every built cell), and
+       signoff's ``reference`` check at tt in CI (``signoff run signoff/setuphold.toml``) and in
+       the main job for every built cell (``signoff run signoff/library.toml``).
    * - 2
      - The knee pair can't meet the 25% kit median, and signoff's "disturbed 30% short" fails on it.
      - high
@@ -164,7 +165,8 @@ Second round: the plan after the first cell
      - The rule covers the cells selected for the run.
      - Unit tests ``LeftOut.SelectedFailedCellNotListedFails``,
        ``LeftOut.SelectedFailedCellListedPassesWithItsLine`` and
-       ``LeftOut.UnselectedFailedCellDoesNotFail``.
+       ``LeftOut.UnselectedFailedCellDoesNotFail``. CI selects its sample and names dfrtp_1 and
+       dfsbp_1 as not selected; the main job (``scripts/run.sh --all``) selects every cell.
    * - 17
      - At ff and ss the kit's clkbuf_2 tables carry the model mismatch, so a 5% bound on the
        driver stage fails whatever our capacitance is.
@@ -172,7 +174,8 @@ Second round: the plan after the first cell
      - The written capacitance is bounded at every corner by ideal capacitors in ngspice; the
        timed path stays at tt, the path within 10% and each stage reported.
      - ``WrittenCapacitance.WithinDriverEquivalentsAtEveryCorner`` (output test, every input of
-       every written cell at ff, tt and ss against a kit clkbuf_2 in ngspice) and
+       every written cell at ff, tt and ss against a kit clkbuf_2 in ngspice; on the main job's
+       library it covers RESET_B and SET_B too) and
        ``tests/output/timed_path.sh`` at tt (path gated at 10%, stages reported).
    * - 18
      - The budget did not close with contour bisections at five points and 8 by 8 axes.

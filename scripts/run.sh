@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Set up, extract the netlists and characterise the configuration's sample cells at every corner.
-# With --all: every configured cell, then the verify checks and the library's sign-off.
+# With --all: every configured cell, then the verify checks, the tests of the written files and
+# the library's sign-off.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 bin=./build/cmake/ot-setuphold
@@ -32,6 +33,7 @@ run characterize $bin characterize -c $config --cells all "$@"
 run verify-offgrid $bin verify offgrid -c $config --cells all "$@"
 run verify-replay $bin verify replay -c $config --cells all "$@"
 run verify-kit $bin verify kit -c $config --cells all
+run output-tests bash scripts/test.sh output
 run signoff signoff run signoff/library.toml
 if [ -n "$failed" ]; then
     echo "main job FAILED:$failed"

@@ -433,6 +433,42 @@ DelayTables slowest_state(const std::vector<DelayTables>& states) {
     return out;
 }
 
+std::string side_state_summary(const std::vector<std::string>& names, const std::vector<DelayTables>& states) {
+    if (names.size() != states.size() || states.empty())
+        throw std::runtime_error("side state summary: " + std::to_string(names.size()) + " names for " +
+                                 std::to_string(states.size()) + " states");
+    DelayTables slowest = slowest_state(states);
+    std::vector<int> count(states.size(), 0);
+    double worst_share = 0, worst_ps = 0;
+    int points = 0;
+    for (size_t i = 0; i < slowest.delay.values.size(); ++i)
+        for (size_t j = 0; j < slowest.delay.values[i].size(); ++j) {
+            ++points;
+            double top = slowest.delay.values[i][j];
+            for (size_t k = 0; k < states.size(); ++k)
+                if (states[k].delay.values[i][j] == top) {
+                    ++count[k];
+                    break;
+                }
+            double gap = top - states.front().delay.values[i][j];
+            if (gap > worst_ps) {
+                worst_ps = gap;
+                worst_share = gap / top;
+            }
+        }
+    std::string text = "slowest side state";
+    bool first = true;
+    for (size_t k = 0; k < states.size(); ++k) {
+        if (!count[k]) continue;
+        text += (first ? " " : ", ") + names[k] + " at " + std::to_string(count[k]) + " of " + std::to_string(points);
+        first = false;
+    }
+    char tail[160];
+    std::snprintf(tail, sizeof tail, "; %s is up to %.2f%% (%.2f ps) faster", names.front().c_str(), 100 * worst_share,
+                  worst_ps * 1e3);
+    return text + tail;
+}
+
 namespace {
 
 // the interval [k, k+1] used for x: the end intervals outside the axis

@@ -99,6 +99,11 @@ DelayTables parse_delay(const spice::RunOutcome& outcome, const std::string& lab
 // transition of the state that gave it. Throws for no state or states on different axes.
 DelayTables slowest_state(const std::vector<DelayTables>& states);
 
+// What the choice of side states did: how many points each state was slowest at, and how much
+// faster the first state (the idle one) was at its worst, in percent and ps. Throws when the
+// names and tables disagree in count.
+std::string side_state_summary(const std::vector<std::string>& names, const std::vector<DelayTables>& states);
+
 // OpenSTA's lookup: linear in each axis inside the grid, and from the end interval outside it
 double interpolate(const Table& table, double x1, double x2);
 

@@ -1,4 +1,5 @@
 #include <cstdio>
+#include <iostream>
 #include <stdexcept>
 
 #include "characterize/delay.h"
@@ -164,6 +165,12 @@ void add_delay_parts(const PartContext& context, CellModel& model) {
                     states.push_back({table_of(delay), table_of(transition)});
                 }
                 DelayTables slowest = slowest_state(states);
+                if (async) {
+                    std::vector<std::string> names;
+                    for (const DelayArc& state : decks_of(context.cell, a)) names.push_back(state.state);
+                    std::cout << "characterize: " << cell << "/" << corner << "/" << a.label() << ": "
+                              << side_state_summary(names, states) << "\n";
+                }
                 delay.values = slowest.delay.values;
                 transition.values = slowest.transition.values;
                 arc.tables[rise ? "cell_rise" : "cell_fall"] = delay;

@@ -434,3 +434,17 @@ TEST(AsyncSideStates, ActiveClockSetsTheMasterAndNeedsIt) {
     EXPECT_THROW(delay_deck(text, cell, standin_bench(), states[2], slews, loads, {}), std::runtime_error);
     EXPECT_NO_THROW(delay_deck(text, cell, standin_bench(), states[0], slews, loads, {}));
 }
+
+TEST(SideStateSummary, CountsEachStateAndTheIdleStatesWorstGap) {
+    // idle slower at the first point, the other state at the second, by 60 ps of 360
+    DelayTables idle = one_point(0.300, 0.05), active = one_point(0.360, 0.03);
+    idle.delay.values[1][0] = 0.5;
+    std::string text = side_state_summary({"CLK0_D1", "CLK1_D1"}, {idle, active});
+    EXPECT_EQ(text, "slowest side state CLK0_D1 at 1 of 2, CLK1_D1 at 1 of 2; CLK0_D1 is up to 16.67% (60.00 ps) faster");
+    // the other order: the first state is 0.18 against 0.5 at the second point
+    std::string none = side_state_summary({"CLK1_D1", "CLK0_D1"}, {active, idle});
+    EXPECT_NE(none.find("CLK1_D1 at 1 of 2, CLK0_D1 at 1 of 2"), std::string::npos) << none;
+    EXPECT_NE(none.find("CLK1_D1 is up to 64.00% (320.00 ps) faster"), std::string::npos) << none;
+    EXPECT_THROW(side_state_summary({"CLK0_D1"}, {idle, active}), std::runtime_error);
+    EXPECT_THROW(side_state_summary({}, {}), std::runtime_error);
+}
