@@ -215,11 +215,10 @@ TEST(PresetState, SetBLowGivesQHighAndQNLow) {
     }
 }
 
-// dfrtp_1 and dfsbp_1 at tt with CLK held high for 5 ns, D opposite the stored value and the
-// clear or preset inactive. With .ic on the state and master nodes Q keeps the stored value for
-// the whole run.
-TEST(MasterNodes, HoldTheStoredValueWithClockHigh) {
-    double vdd = main_config().corner("tt_025C_1v80").vdd;
+namespace {
+
+// both cells and both stored values with CLK held high, with or without the master's .ic
+std::vector<FlopCase> clock_high_cases(bool master) {
     std::vector<FlopCase> cases;
     for (const auto& cell : {dfrtp_1, dfsbp_1})
         for (bool stored : {false, true}) {
@@ -227,9 +226,20 @@ TEST(MasterNodes, HoldTheStoredValueWithClockHigh) {
             c.cell = cell;
             c.stored = stored;
             c.clock_high = true;
-            c.master = true;
+            c.master = master;
             cases.push_back(c);
         }
+    return cases;
+}
+
+}  // namespace
+
+// dfrtp_1 and dfsbp_1 at tt with CLK held high for 5 ns, D opposite the stored value and the
+// clear or preset inactive. With .ic on the state and master nodes Q keeps the stored value for
+// the whole run.
+TEST(MasterNodes, HoldTheStoredValueWithClockHigh) {
+    double vdd = main_config().corner("tt_025C_1v80").vdd;
+    std::vector<FlopCase> cases = clock_high_cases(true);
     auto outcomes = run_cases(cases, "master-nodes");
     ASSERT_EQ(outcomes.size(), cases.size());
 
@@ -253,16 +263,7 @@ TEST(MasterNodes, HoldTheStoredValueWithClockHigh) {
 // level within 5 ns, while the other two stored values held. The two that went are asserted.
 TEST(MasterNodes, StateNodesAloneWithClockHigh) {
     double vdd = main_config().corner("tt_025C_1v80").vdd;
-    std::vector<FlopCase> cases;
-    for (const auto& cell : {dfrtp_1, dfsbp_1})
-        for (bool stored : {false, true}) {
-            FlopCase c;
-            c.cell = cell;
-            c.stored = stored;
-            c.clock_high = true;
-            c.master = false;
-            cases.push_back(c);
-        }
+    std::vector<FlopCase> cases = clock_high_cases(false);
     auto outcomes = run_cases(cases, "state-nodes");
     ASSERT_EQ(outcomes.size(), cases.size());
 
