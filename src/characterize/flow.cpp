@@ -95,6 +95,8 @@ CornerCells corner_cells(const Config& config, const Corner& corner, const std::
     std::vector<LeftOut> cells_left_out;
     for (const auto& cell : config.cells) {
         try {
+            std::string reason = cell.left_out_at(corner.name);
+            if (!reason.empty()) throw std::runtime_error("left out by the configuration: " + reason);
             result.models.push_back(assemble(cell));
         } catch (const std::exception& e) {
             if (selected.count(cell.name))

@@ -98,6 +98,11 @@ const Corner& Config::corner(const std::string& name) const {
     throw std::runtime_error(path + ": no corner named '" + name + "'");
 }
 
+std::string CellConfig::left_out_at(const std::string& corner) const {
+    auto it = left_out.find(corner);
+    return it == left_out.end() ? "" : it->second;
+}
+
 const std::vector<double>& Grid::loads(const std::string& output) const {
     auto own = output_loads.find(output);
     return own == output_loads.end() ? delay_loads : own->second;
@@ -250,6 +255,19 @@ Config load_config(const std::string& path) {
                     fail(cells_path, c.name + ": master node " + std::string(node_name.str()) + " must be \"IQ\" or \"!IQ\"");
                 c.master_nodes[std::string(node_name.str())] = *meaning;
             }
+        if (const toml::table* out = view["left_out"].as_table()) {
+            for (const auto& [corner_name, reason] : *out) {
+                std::string name(corner_name.str());
+                bool known = false;
+                for (const auto& corner : config.corners) known = known || corner.name == name;
+                if (!known) fail(cells_path, c.name + ": left_out names '" + name + "', which is not a configured [[corner]]");
+                auto text = reason.value<std::string>();
+                if (!text || text->empty()) fail(cells_path, c.name + ": left_out." + name + " must give its reason");
+                c.left_out[name] = *text;
+            }
+        } else if (view["left_out"]) {
+            fail(cells_path, c.name + ": left_out must be a table of reasons by corner");
+        }
         config.cells.push_back(c);
     }
 

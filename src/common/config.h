@@ -49,6 +49,10 @@ struct CellConfig {
     std::map<std::string, std::string> state_nodes;    // netlist node -> "IQ" or "!IQ"
     std::map<std::string, std::string> master_nodes;   // an ff's master latch, set when the clock is held active
     std::vector<std::string> ports;                    // subcircuit port order, read from the netlist
+    std::map<std::string, std::string> left_out;       // corner -> why its library leaves the cell out
+
+    // the reason when the configuration leaves the cell out of the corner's library, else ""
+    std::string left_out_at(const std::string& corner) const;
 };
 
 struct VerifyLimits {

@@ -54,6 +54,11 @@ int verify_offgrid(const Config& config, const Selection& selection) {
         }
         const liberty::Group& ours = libraries->ours;
         for (const CellConfig* cell : selected_cells(config, selection)) {
+            if (!cell->left_out_at(corner->name).empty()) {
+                std::cout << corner->name << ": " << cell->name << " is left out of this corner by the configuration: "
+                          << cell->left_out_at(corner->name) << "\n";
+                continue;
+            }
             if (!ours.find_group("cell", cell->name)) {
                 std::cout << corner->name << ": FAIL, " << cell->name << " is not in " << libraries->path << "\n";
                 ++failures;

@@ -87,6 +87,11 @@ int verify_replay(const Config& config, const Selection& selection) {
         }
         const liberty::Group& ours = libraries->ours;
         for (const CellConfig* cell : selected_cells(config, selection)) {
+            if (!cell->left_out_at(corner->name).empty()) {
+                std::cout << corner->name << ": " << cell->name << " is left out of this corner by the configuration: "
+                          << cell->left_out_at(corner->name) << "\n";
+                continue;
+            }
             const Grid& grid = config.grid(corner->name, cell->name);
             Point at;
             try {

@@ -50,10 +50,22 @@ int verify_kit(const Config& config, const Selection& selection, const std::stri
             ++failures;
             continue;
         }
+        // a cell that the configuration leaves out of this corner is not compared here
+        std::vector<std::string> corner_cells;
+        for (const auto& name : cells) {
+            std::string reason;
+            for (const auto& cell : config.cells)
+                if (cell.name == name) reason = cell.left_out_at(corner->name);
+            if (reason.empty()) {
+                corner_cells.push_back(name);
+                continue;
+            }
+            out << corner->name << ": " << name << " is left out of this corner by the configuration: " << reason << "\n";
+        }
         try {
             liberty::Group ours = liberty::parse_file(ours_path);
             liberty::Group kit = liberty::parse_file(corner->kit_lib);
-            KitComparison comparison = compare_with_kit(ours, kit, cells);
+            KitComparison comparison = compare_with_kit(ours, kit, corner_cells);
             failures += report_kit(corner->name, gated, comparison, config.verify, pending_keys, out);
         } catch (const std::exception& e) {
             out << corner->name << ": FAIL, " << e.what() << "\n";

@@ -125,3 +125,27 @@ TEST(LeftOut, NothingLeftOutNeedsNoRow) {
     EXPECT_EQ(otsh::judge_left_out({}, {}, out), 0);
     EXPECT_EQ(out.str(), "");
 }
+
+// a cell that the configuration leaves out of one corner: out of that corner's library, in the
+// others, and excused only by its pending row
+TEST(LeftOut, ConfiguredLeftOutCellNeedsItsPendingRow) {
+    otsh::Config config = two_cells();
+    config.cells[0].left_out["ss_100C_1v60"] = "ss kit median missed";
+    otsh::Corner tt;
+    tt.name = "tt_025C_1v80";
+    for (const char* list : {"pending_none", "pending_cell_corner"}) {
+        std::ostringstream out;
+        otsh::CornerCells at_ss = otsh::corner_cells(config, ss(), {dfxtp_4}, failing({}), out);
+        ASSERT_EQ(at_ss.models.size(), 1u);
+        EXPECT_EQ(at_ss.models[0].name, dfxtp_1);
+        int failures = otsh::judge_left_out(at_ss.left_out, pending(list), out);
+        EXPECT_EQ(failures, std::string(list) == "pending_none" ? 1 : 0) << out.str();
+        EXPECT_NE(out.str().find("left out by the configuration: ss kit median missed"), std::string::npos) << out.str();
+    }
+    std::ostringstream out;
+    otsh::CornerCells at_tt = otsh::corner_cells(config, tt, {dfxtp_4}, failing({}), out);
+    EXPECT_EQ(at_tt.models.size(), 2u);
+    EXPECT_TRUE(at_tt.left_out.empty());
+    EXPECT_EQ(config.cells[0].left_out_at("ss_100C_1v60"), "ss kit median missed");
+    EXPECT_EQ(config.cells[0].left_out_at("tt_025C_1v80"), "");
+}

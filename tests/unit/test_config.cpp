@@ -92,6 +92,16 @@ TEST(Config, ClearPresetAndTheirVariablesAreRead) {
     EXPECT_EQ(both.clear_preset_var1, "H");
     EXPECT_EQ(both.clear_preset_var2, "L");
     EXPECT_EQ(config.cell("dfxtp_4").clear, "");
+    EXPECT_EQ(clear.left_out_at("ss_100C_1v60"), "the ss kit median missed");
+    EXPECT_EQ(clear.left_out_at("tt_025C_1v80"), "");
+}
+TEST(Config, LeftOutOfAnUnknownCornerFails) {
+    expect_failure("async_left_out_corner.toml",
+                   "cells_async_left_out_corner.toml: sky130_fd_sc_hd__dfrtp_1: left_out names 'nokit_corner'");
+}
+TEST(Config, LeftOutWithoutReasonFails) {
+    expect_failure("async_left_out_reason.toml",
+                   "cells_async_left_out_reason.toml: sky130_fd_sc_hd__dfrtp_1: left_out.ss_100C_1v60 must give its reason");
 }
 TEST(Config, ClearPresetVariableOutsideItsLettersFails) {
     expect_failure("async_bad_var.toml", "cells_async_bad_var.toml: sky130_fd_sc_hd__dfrtp_1: clear_preset_var 'Q'");

@@ -654,3 +654,23 @@ TEST(VerifyKit, LatchArcsMeetTheKitsOwnAndPulseWidthIsPending) {
     EXPECT_TRUE(mentions(swapped.problems, latch + "/Q/GATE_N/rising_edge/cell_rise: no such table in the kit's library"));
     EXPECT_TRUE(mentions(swapped.problems, latch + "/Q/GATE_N/falling_edge/cell_rise: kit table with no counterpart"));
 }
+
+// a configured cell left out of the corner is named and not compared, where a cell missing
+// from ours without that fails
+TEST(VerifyKit, CellLeftOutOfTheCornerIsNotCompared) {
+    Scratch scratch("left-out", cases + "ours_full.lib");
+    otsh::CellConfig absent;
+    absent.name = "sky130_fd_sc_hd__nokit";
+    absent.left_out["nokit_ff"] = "its kit median missed";
+    scratch.config.cells.push_back(absent);
+    scratch.config.sample = {"c", "sky130_fd_sc_hd__nokit"};
+    std::string printed;
+    EXPECT_EQ(scratch.run(printed), 0) << printed;
+    EXPECT_NE(printed.find("nokit_ff: sky130_fd_sc_hd__nokit is left out of this corner by the configuration: its kit "
+                           "median missed"),
+              std::string::npos)
+        << printed;
+    scratch.config.cells.back().left_out.clear();
+    EXPECT_EQ(scratch.run(printed), 1);
+    EXPECT_NE(printed.find("sky130_fd_sc_hd__nokit: not in our library"), std::string::npos) << printed;
+}

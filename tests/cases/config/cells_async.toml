@@ -19,6 +19,7 @@ clear = "!RESET_B"
 constrained = ["D"]
 functions = { Q = "IQ" }
 state_nodes = { a_1108_47 = "IQ", a_1283_21 = "!IQ" }
+left_out = { ss_100C_1v60 = "the ss kit median missed" }
 
 [[cell]]
 name = "sky130_fd_sc_hd__dfsbp_1"

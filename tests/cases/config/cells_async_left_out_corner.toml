@@ -1,0 +1,11 @@
+# dfrtp_1 left out of a corner that is not configured
+[[cell]]
+name = "sky130_fd_sc_hd__dfrtp_1"
+storage = "ff"
+clocked_on = "CLK"
+next_state = "D"
+clear = "!RESET_B"
+constrained = ["D"]
+functions = { Q = "IQ" }
+state_nodes = { a_1108_47 = "IQ", a_1283_21 = "!IQ" }
+left_out = { nokit_corner = "a corner that is not configured" }
