@@ -167,11 +167,12 @@ the kit (``output_loads`` in ``config/grids.toml``).
 
 These arcs have no ``when``, so each table must hold whatever the clock and D do. We simulate each
 arc under four side states, CLK low and high with D low and high, and write at each point the
-state with the greatest delay together with that state's own transition. A probe at tt showed why
-the idle clock alone is not enough. With CLK high, dfsbp_1's slave is transparent and its input
-gate fights SET_B's pull-up, so at 0.01 ns and 0.5 fF SET_B to Q_N took 287.7 ps against 232.3 ps
-with CLK low (23.9%), and SET_B to Q 359.3 against 322.1 ps. dfrtp_1's clear goes through the
-NAND ahead of Q and moved by less than 0.9% between states. With CLK high the slave takes its level
+state with the greatest delay together with that state's own transition. The idle clock alone is
+not enough. With CLK high, dfsbp_1's slave is transparent and its input gate drives against
+SET_B's pull-up, so at tt, 0.01 ns and 0.5 fF SET_B to Q_N takes 289.6 ps against 232.3 ps with
+CLK low, and SET_B to Q 361.8 against 323.2 ps (``characterize``'s decks of these states, and the
+simulation test ``ClearArc.Dfsbp1ClockHighAgreesWithAClockedDeck`` for Q_N). dfrtp_1's clear goes
+through the NAND ahead of Q and moves by at most 1.34% between states (the results document). With CLK high the slave takes its level
 from the master, so those decks also set the master latch's nodes (``master_nodes`` in
 ``config/cells.toml``). The slowest delay is written with its own transition rather than the
 largest transition, because a timing tool uses a table's delay and slew as one waveform.

@@ -8,6 +8,311 @@ ff_n40C_1v95, tt_025C_1v80 and ss_100C_1v60, on the axes of the refinement study
 in ``SIGNOFF PASS``. For its first 16 minutes a study ran beside it on two more workers (section
 Cost). The commands are the steps of ``.ci/run``.
 
+Clear and preset flops in the main job
+--------------------------------------
+
+dfrtp_1 and dfsbp_1 are not in the CI sample. Their figures come from the main job, run in a
+separate worktree with six workers (``bash scripts/run.sh --all -j 6``) at commit ``2670b8d``.
+It characterised all four configured cells at the three corners, then ran ``verify offgrid``,
+``verify replay`` and ``verify kit`` on all of them, and ``signoff run signoff/library.toml``. A
+clean-clone CI run shared the machine on two more workers from its 16th minute, so its seconds
+are those of a loaded machine. That run took 39 minutes 51 seconds. The steps were characterise
+1902 s, verify offgrid 253 s, verify replay 140 s, verify kit 1 s and signoff 28 s.
+
+The signoff run of that library, with all four cells at all three corners, ended in
+``SIGNOFF PASS``. It passed liberty with 48 of 48 items, arcs with 258 of 258, logic with 15 of
+15, and the reference and goals checks. ``verify kit`` failed at ss_100C_1v60 (section "Kit medians
+of dfrtp_1 and dfsbp_1" below), so ``config/cells.toml`` leaves both new cells out of the ss library
+(``left_out``), and ``signoff/pending`` lists them as ``ot-setuphold:cell:CELL/ss_100C_1v60`` with
+their measured errors.
+
+The main job was then run again at commit ``470116a`` (``bash scripts/run.sh --all -j 4``),
+taking every deck from the cache, in 8 minutes 22 seconds. ``characterize`` wrote ff and tt with
+four cells and ss with dfxtp_4 and dlxtn_1, and named the two left-out cells with their pending
+rows. ``verify offgrid``, ``verify replay`` and ``verify kit`` passed. The tests of written files
+(``scripts/test.sh output``) passed in 362 s. ``signoff run signoff/library.toml`` ended in
+``SIGNOFF OPEN``. Its liberty check passed 42 of 44 items, and the two open items are the two
+cells missing from the ss library, which stand on the pending list as
+``library:liberty:CELL/ss_100C_1v60/present``. Every other check passed, including arcs with 208
+of 208 items.
+
+Trials a point and seconds a race table (one of six workers) in the first run, on the corners'
+8 by 8 default axes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, race
+     - ff_n40C_1v95
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - dfrtp_1, D rising
+     - 24.9, 341 s
+     - 26.1, 381 s
+     - 27.0, 556 s
+   * - dfrtp_1, D falling
+     - 23.7, 342 s
+     - 24.8, 375 s
+     - 26.6, 585 s
+   * - dfsbp_1, D rising
+     - 23.7, 465 s
+     - 24.7, 532 s
+     - 25.2, 694 s
+   * - dfsbp_1, D falling
+     - 23.5, 443 s
+     - 24.7, 495 s
+     - 26.1, 609 s
+
+No point failed. dfsbp_1's tables took longer for as many trials. Its D-rising ``t_ref`` (Q
+rising) is 720 ps at tt against 471 ps for dfrtp_1, and each trial's window grows with ``t_ref``.
+
+Kit medians of dfrtp_1 and dfsbp_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Median relative error against the kit's tables, interpolated at our points, for the two new cells
+together (``ot-setuphold verify kit -c config/sky130_fd_sc_hd.toml --cells
+sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfsbp_1``). ff and tt come from the libraries of the
+second run, which give the first run's figures at ff. ss comes from the first run's library,
+before the two cells were left out of it. Bounds are 20% for the four delay and slew classes and
+25% for the constraints. tt is not gated here, because signoff judges tt against the kit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - class
+     - ff_n40C_1v95
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - clock to output delay
+     - 14.73%
+     - 4.16%
+     - 13.90%
+   * - clock to output slew
+     - 19.57%
+     - 8.43%
+     - 10.52%
+   * - clear and preset delay
+     - 17.04%
+     - 2.53%
+     - 11.66%
+   * - clear and preset slew
+     - 8.78%
+     - 5.17%
+     - 19.92%
+   * - setup_rising
+     - 14.55%
+     - 16.82%
+     - 19.68%
+   * - hold_rising
+     - 14.64%
+     - 19.29%
+     - 26.27%
+
+``verify kit`` pools the classes of every cell in a corner's library, so whether a corner passes
+depends on which cells are in it. At ss, with all four cells, hold_rising was 25.07% against the
+25% bound. dfsbp_1's D-rising hold (``fall_constraint``) has a median of 53.27% there. The kit's
+ss table of it has three points an axis (0.01, 2.5 and 5 ns), and its values cross zero inside our
+range, so small differences in ps become large relative ones (at 0.01 by 0.01 ns ours is -6.1 ps
+and the kit's -16.3 ps). Without dfsbp_1, the ss clear and preset slew class is dfrtp_1's RESET_B
+to Q ``fall_transition`` alone, at 22.41% against 20%. Either cell alone with the CI cells
+therefore fails a class at ss (hold_rising 25.45% with dfsbp_1, clear and preset slew 22.41% with
+dfrtp_1), and both were left out. signoff's own re-simulation of both cells' ss tables passed in
+the first run. At ff, where both cells stay, every class passed. The largest per-table medians of
+the new cells were dfrtp_1's D-rising setup and D-falling hold (``rise_constraint``) at ff, 36.35%
+and 35.19%, and at tt 27.13% and 24.59%. At tt the clock arcs' rise transitions are 16 to 22% from
+the kit's (dfrtp_1 Q 21.54%, dfsbp_1 Q 16.41% and Q_N 18.71%), while the clear and preset tables
+are within 6%.
+
+Off the grid and replay of dfrtp_1 and dfsbp_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``verify offgrid`` compared 192 values over the four cells in the first run, worst 0.78 of its
+bound. On the 8-point axes its held-out points are (0.4, 0.35), (0.35, 0.4) and (0.4, 0.4) ns
+and (1.167, 1.167) ns. The worst error of each table of the new cells, as a share of its bound:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, corner
+     - D rising setup
+     - D rising hold
+     - D falling setup
+     - D falling hold
+   * - dfrtp_1, ff
+     - 0.47 ps (0.15)
+     - 0.63 ps (0.13)
+     - 0.62 ps (0.12)
+     - 0.47 ps (0.21)
+   * - dfrtp_1, tt
+     - 0.63 ps (0.13)
+     - 0.78 ps (0.16)
+     - 0.78 ps (0.16)
+     - 0.63 ps (0.17)
+   * - dfrtp_1, ss
+     - 0.63 ps (0.13)
+     - 0.78 ps (0.18)
+     - 0.78 ps (0.16)
+     - 0.78 ps (0.16)
+   * - dfsbp_1, ff
+     - 0.47 ps (0.23)
+     - 0.63 ps (0.14)
+     - 0.47 ps (0.09)
+     - 0.47 ps (0.23)
+   * - dfsbp_1, tt
+     - 0.47 ps (0.15)
+     - 0.62 ps (0.25)
+     - 0.63 ps (0.13)
+     - 0.47 ps (0.17)
+   * - dfsbp_1, ss
+     - 0.62 ps (0.12)
+     - 0.78 ps (0.33)
+     - 0.78 ps (0.16)
+     - 0.62 ps (0.12)
+
+``verify replay`` passed all 48 values of the four cells. For the new cells at (0.5, 0.75) ns the
+push-out at the written value was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, corner
+     - D rising setup
+     - D rising hold
+     - D falling setup
+     - D falling hold
+   * - dfrtp_1, ff
+     - 0.0988
+     - 0.0997
+     - 0.0991
+     - 0.0918
+   * - dfrtp_1, tt
+     - 0.0984
+     - 0.0998
+     - 0.0998
+     - 0.0992
+   * - dfrtp_1, ss
+     - 0.0996
+     - 0.0998
+     - 0.0997
+     - 0.0997
+   * - dfsbp_1, ff
+     - 0.0987
+     - 0.1000
+     - 0.0992
+     - 0.0999
+   * - dfsbp_1, tt
+     - 0.0992
+     - 0.1000
+     - 0.0988
+     - 0.0993
+   * - dfsbp_1, ss
+     - 0.0993
+     - 0.0998
+     - 0.1000
+     - 0.0990
+
+The criterion is 0.10 within 0.01 of ``t_ref``.
+
+Side states of the clear and preset arcs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``characterize`` prints, for each clear and preset arc, the side state that was slowest at each
+point and how much faster the idle clock with D at the stored value was. From the second run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - ff_n40C_1v95
+     - tt_025C_1v80
+   * - dfrtp_1 RESET_B to Q
+     - 1.34% (10.85 ps)
+     - 0.87% (8.67 ps)
+   * - dfsbp_1 SET_B to Q
+     - 5.34% (26.51 ps)
+     - 8.00% (38.98 ps)
+   * - dfsbp_1 SET_B to Q_N
+     - 15.77% (38.94 ps)
+     - 13.88% (57.63 ps)
+
+On dfsbp_1 the clock held high was slowest at 42 to 45 of the 49 points. With CLK high the
+slave's input gate is on and drives the storage node against SET_B's pull-up. ``ClearArc.Dfsbp1ClockHighAgreesWithAClockedDeck``
+compares that state of SET_B to Q_N at tt (0.01 ns, 0.5 fF) with a deck that stores IQ by a clock
+edge instead of ``.ic``: 289.58 ps against 287.42 ps, with 232.33 ps for the idle clock.
+``ClearArc.Dfrtp1AtTtAgreesWithADeckOfItsOwn`` compares dfrtp_1's clear arc at 0.0531 ns and
+9.35 fF with a deck written apart from the template: 237.38 ps against 237.41 ps, and a fall
+transition of 75.75 ps against 75.71 ps.
+
+Pin capacitance of RESET_B and SET_B
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Written values in fF, from the second run's ``WrittenCapacitance.WithinDriverEquivalentsAtEveryCorner``
+(``bash scripts/test.sh output``), which bounds each by the ideal capacitors that give a kit
+clkbuf_2 the same 50% delay and the same slew. ss is not in it, because the second run's ss
+library leaves both cells out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin, corner, edge
+     - written
+     - delay-equivalent
+     - slew-equivalent
+     - kit
+     - outside
+   * - RESET_B, ff, rise
+     - 3.8299
+     - 3.8885
+     - 3.9695
+     - 3.6210
+     - 1.51%
+   * - RESET_B, ff, fall
+     - 3.7577
+     - 3.7623
+     - 3.9170
+     - 3.6030
+     - 0.12%
+   * - SET_B, ff, rise
+     - 3.6818
+     - 3.7721
+     - 4.2951
+     - 3.5630
+     - 2.39%
+   * - SET_B, ff, fall
+     - 3.5636
+     - 3.5674
+     - 3.7442
+     - 3.4680
+     - 0.11%
+   * - RESET_B, tt, rise
+     - 3.7199
+     - 3.7673
+     - 3.8761
+     - 3.6320
+     - 1.26%
+   * - RESET_B, tt, fall
+     - 3.6870
+     - 3.6993
+     - 3.8187
+     - 3.5610
+     - 0.33%
+   * - SET_B, tt, rise
+     - 3.5331
+     - 3.5973
+     - 4.1691
+     - 3.4240
+     - 1.79%
+   * - SET_B, tt, fall
+     - 3.4926
+     - 3.5018
+     - 3.6367
+     - 3.3370
+     - 0.26%
+
+Each lies just under its delay-equivalent load and within the 5% that the check allows. The
+written CLK and D values of both cells lie 4 to 13% under the kit's at the three corners, while
+RESET_B and SET_B lie 2 to 6% above the kit's at ff and tt.
+
 Refinement study
 ----------------
 
