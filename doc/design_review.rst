@@ -175,7 +175,7 @@ Second round: the plan after the first cell
        timed path stays at tt, the path within 10% and each stage reported.
      - ``WrittenCapacitance.WithinDriverEquivalentsAtEveryCorner`` (output test, every input of
        every written cell at ff, tt and ss against a kit clkbuf_2 in ngspice; on the main job's
-       library it covers RESET_B and SET_B too) and
+       library it covers RESET_B and SET_B at ff and tt, the corners whose library holds them) and
        ``tests/output/timed_path.sh`` at tt (path gated at 10%, stages reported).
    * - 18
      - The budget did not close with contour bisections at five points and 8 by 8 axes.
