@@ -14,8 +14,8 @@ dfxtp_4 and the negative latch dlxtn_1) at all three corners into `build/lib/COR
 `bash scripts/run.sh --all` is the main job before a release: it characterises every configured
 cell (dfxtp_4, dlxtn_1, the clear flop dfrtp_1 and the preset flop dfsbp_1) at the three corners,
 runs `verify offgrid`, `verify replay` and `verify kit` on all of them, and signs the library off
-with `signoff run signoff/library.toml`. Its first run took 40 minutes on six workers (`-j 6`,
-see `doc/results.rst`), so CI does not run it. A cell whose measured model misses at a corner is
+with `signoff run signoff/library.toml`. Its first run took 40 minutes on six workers (`-j 6`; Results,
+section "Clear and preset flops in the main job"), so CI does not run it. A cell whose measured model misses at a corner is
 left out of that corner's library by `left_out` in `config/cells.toml` and stands on
 `signoff/pending` with its error: dfrtp_1 and dfsbp_1 are out of the ss library for their kit
 medians.
