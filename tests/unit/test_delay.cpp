@@ -421,6 +421,16 @@ TEST(AsyncSideStates, ClockIdleAndActiveDataLowAndHigh) {
     EXPECT_EQ(names, (std::vector<std::string>{"CLK0_D1", "CLK0_D0", "CLK1_D1", "CLK1_D0"}));
 }
 
+TEST(AsyncSideStates, ArcWithoutClockOrDataLevelFails) {
+    CellConfig cell = clear_cell();
+    DelayArc arc = async_arcs(cell).at(0);
+    for (const char* pin : {"CLK", "D"}) {
+        DelayArc broken = arc;
+        broken.holds.erase(pin);
+        EXPECT_THROW(async_side_states(cell, broken), std::runtime_error) << pin;
+    }
+}
+
 TEST(AsyncSideStates, ActiveClockSetsTheMasterAndNeedsIt) {
     CellConfig cell = clear_cell();
     std::string text = read_text_file(source + "/templates/delay.sp");
