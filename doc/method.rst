@@ -181,7 +181,12 @@ A cell's ``ff`` group carries its ``clear`` and ``preset``. dfsbp_1 has no separ
 SET_B is at once the preset of Q and, as the kit files SET_B to Q_N, the clear of Q_N.
 ``clear_preset_var1`` and ``clear_preset_var2`` give the outputs with SET_B low, which simulation
 shows are Q high and Q_N low from either stored value and with the clock low or high (``H`` and
-``L``).
+``L``, simulation test ``PresetState.SetBLowGivesQHighAndQNLow``). OpenSTA 3.1.0 takes only
+``L``, ``H`` and ``X`` there and warns on Liberty's ``N`` and ``T``, so the configuration refuses
+those two. Yosys reads ``clear`` and ``preset`` as we mean them: on a library of our writer it maps
+active-low reset and set registers onto dfrtp_1 and dfsbp_1 and proves the result equal to the
+design, while a clear written as ``"RESET_B"`` maps behind an inverter and fails the proof
+(``AsyncMapping.*``).
 
 Replay
 ------

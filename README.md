@@ -71,7 +71,8 @@ cache.
 | kit medians at ff and ss | median error against the kit's tables at our points, per corner and arc class (delay, slew, clear and preset delay, clear and preset slew, and each constraint `timing_type`), 20% for delays and slews, 25% for constraints; a kit table of a type we write with no counterpart in ours fails | `ot-setuphold verify kit` |
 | timed path | at tt, a kit clock buffer driving eight dfxtp_4 CLK pins, ngspice against OpenSTA with our library: port to Q within 10%, and each stage's error (port to CLK pin, CLK to Q, rise and fall) reported | `tests/output/timed_path.sh` |
 | written capacitance | at every corner, a kit clkbuf_2 drives eight copies of each input in ngspice; each written `rise_capacitance` and `fall_capacitance` must lie between the ideal capacitors that give the same 50% delay and the same slew, or within 5% of the nearer | `tests/output/test_written_capacitance.cpp` |
-| mapping | Yosys maps a small design's registers onto our dfxtp_4, and a small design of negative-enable latches onto our dlxtn_1, with each written library, and proves each result equal | `tests/output/yosys_mapping.sh` |
+| mapping | Yosys maps a small design's registers onto our dfxtp_4, and a small design of negative-enable latches onto our dlxtn_1, with each written library, and proves each result equal; on a library of our writer it maps active-low reset and set registers onto dfrtp_1 and dfsbp_1 and proves them, and a clear written with the wrong sense fails the proof | `tests/output/yosys_mapping.sh`, `tests/unit/test_async_mapping.cpp` |
+| clear_preset_var | OpenSTA reads dfsbp_1's `clear_preset_var1` and `clear_preset_var2` from our writer with no warning, and flags a value it does not take; OpenSTA 3.1.0 gives Tcl no way to read the values back | `tests/unit/test_clear_preset_sta.cpp` |
 | max_transition | OpenSTA meets an input slew just under the written `max_transition` and flags one just over it, on the pins of dfxtp_4 and dlxtn_1 | `tests/output/max_transition.sh` |
 | read back | every written library is parsed again and must equal the tree that was written | `ot-setuphold characterize` |
 | Liberty round trip | every Liberty file of sky130A (`libs.ref/*/lib`) and sky130_fd_sc_hdll on the machine is read, written and read again to an equal tree; a file we refuse must be refused by OpenSTA too | `tests/unit/test_liberty_kit_roundtrip.cpp` |
