@@ -4,6 +4,7 @@
 
 #include <filesystem>
 
+#include "async_models.h"
 #include "characterize/delay.h"
 #include "characterize/library.h"
 #include "characterize/parts.h"
@@ -23,8 +24,8 @@ using namespace otsh;
 namespace {
 
 const std::string source = OTSH_SOURCE_DIR;
-const std::string dfrtp_1 = "sky130_fd_sc_hd__dfrtp_1";
-const std::string dfsbp_1 = "sky130_fd_sc_hd__dfsbp_1";
+using async_models::dfrtp_1;
+using async_models::dfsbp_1;
 
 const Config& main_config() {
     static Config config = load_config(source + "/config/sky130_fd_sc_hd.toml");
@@ -274,44 +275,17 @@ TEST(AsyncPorts, ConstrainedOrClockNamingAMissingPinFails) {
 
 namespace {
 
-LutTable delay_table(double base) {
-    LutTable t;
-    t.variable_1 = "input_net_transition";
-    t.variable_2 = "total_output_net_capacitance";
-    t.index_1 = {0.01, 1.5};
-    t.index_2 = {0.0005, 0.17};
-    t.values = {{base, base + 0.5}, {base + 0.2, base + 0.9}};
-    return t;
-}
+using async_models::delay_table;
 
 CellModel clear_model() {
-    CellModel cell;
-    cell.name = dfrtp_1;
-    cell.area = 25.024;
-    cell.storage = "ff";
-    cell.clocked_on = "CLK";
-    cell.next_state = "D";
-    cell.clear = "!RESET_B";
-    PinModel clk{"CLK", "input", true, 0.0018, 0.0018, 0.0018, 1.5, "", {}};
-    PinModel d{"D", "input", false, 0.0017, 0.0017, 0.0017, 1.5, "", {}};
-    PinModel reset{"RESET_B", "input", false, 0.0035, 0.0036, 0.0034, 1.5, "", {}};
-    PinModel q{"Q", "output", false, 0, 0, 0, 0, "IQ", {}};
-    ArcModel clock_arc;
-    clock_arc.related_pin = "CLK";
-    clock_arc.timing_type = "rising_edge";
-    clock_arc.timing_sense = "non_unate";
-    clock_arc.tables["cell_rise"] = delay_table(0.31);
-    clock_arc.tables["cell_fall"] = delay_table(0.32);
-    clock_arc.tables["rise_transition"] = delay_table(0.033);
-    clock_arc.tables["fall_transition"] = delay_table(0.034);
+    CellModel cell = async_models::clear_flop();
     ArcModel clear_arc;
     clear_arc.related_pin = "RESET_B";
     clear_arc.timing_type = "clear";
     clear_arc.timing_sense = "positive_unate";
     clear_arc.tables["cell_fall"] = delay_table(0.41);
     clear_arc.tables["fall_transition"] = delay_table(0.044);
-    q.timing = {clock_arc, clear_arc};
-    cell.pins = {clk, d, reset, q};
+    cell.pins[3].timing = {async_models::clock_arc(), clear_arc};
     return cell;
 }
 

@@ -13,6 +13,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "async_models.h"
 #include "characterize/library.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
@@ -23,42 +24,13 @@ using namespace otsh;
 namespace {
 
 const std::string source = OTSH_SOURCE_DIR;
-const std::string dfrtp_1 = "sky130_fd_sc_hd__dfrtp_1";
-const std::string dfsbp_1 = "sky130_fd_sc_hd__dfsbp_1";
+using async_models::dfrtp_1;
+using async_models::dfsbp_1;
 
 // no timing tables: dfflibmap reads only the ff group and the pins
-CellModel clear_model(const std::string& clear) {
-    CellModel cell;
-    cell.name = dfrtp_1;
-    cell.area = 25.024;
-    cell.storage = "ff";
-    cell.clocked_on = "CLK";
-    cell.next_state = "D";
-    cell.clear = clear;
-    PinModel clk{"CLK", "input", true, 0.0018, 0.0018, 0.0018, 1.5, "", {}};
-    PinModel d{"D", "input", false, 0.0017, 0.0017, 0.0017, 1.5, "", {}};
-    PinModel reset{"RESET_B", "input", false, 0.0035, 0.0036, 0.0034, 1.5, "", {}};
-    PinModel q{"Q", "output", false, 0, 0, 0, 0, "IQ", {}};
-    cell.pins = {clk, d, reset, q};
-    return cell;
-}
+CellModel clear_model(const std::string& clear) { return async_models::clear_flop(clear); }
 
-CellModel preset_model() {
-    CellModel cell;
-    cell.name = dfsbp_1;
-    cell.area = 30.0288;
-    cell.storage = "ff";
-    cell.clocked_on = "CLK";
-    cell.next_state = "D";
-    cell.preset = "!SET_B";
-    PinModel clk{"CLK", "input", true, 0.0018, 0.0018, 0.0018, 1.5, "", {}};
-    PinModel d{"D", "input", false, 0.0019, 0.0019, 0.0019, 1.5, "", {}};
-    PinModel set{"SET_B", "input", false, 0.0035, 0.0036, 0.0034, 1.5, "", {}};
-    PinModel q{"Q", "output", false, 0, 0, 0, 0, "IQ", {}};
-    PinModel q_n{"Q_N", "output", false, 0, 0, 0, 0, "IQ_N", {}};
-    cell.pins = {clk, d, set, q, q_n};
-    return cell;
-}
+CellModel preset_model() { return async_models::preset_flop(); }
 
 struct Instance {
     std::string type, name;

@@ -8,6 +8,7 @@
 #include <fstream>
 #include <sstream>
 
+#include "async_models.h"
 #include "characterize/library.h"
 #include "common/config.h"
 #include "liberty/reader.h"
@@ -19,43 +20,11 @@ using namespace otsh;
 namespace {
 
 const std::string source = OTSH_SOURCE_DIR;
-const std::string dfsbp_1 = "sky130_fd_sc_hd__dfsbp_1";
-
-LutTable small_table(double base) {
-    LutTable t;
-    t.variable_1 = "input_net_transition";
-    t.variable_2 = "total_output_net_capacitance";
-    t.index_1 = {0.01, 1.5};
-    t.index_2 = {0.0005, 0.17};
-    t.values = {{base, base + 0.5}, {base + 0.2, base + 0.9}};
-    return t;
-}
+using async_models::dfsbp_1;
 
 CellModel preset_model(const std::string& var1, const std::string& var2) {
-    CellModel cell;
-    cell.name = dfsbp_1;
-    cell.area = 30.0288;
-    cell.storage = "ff";
-    cell.clocked_on = "CLK";
-    cell.next_state = "D";
-    cell.preset = "!SET_B";
-    cell.clear_preset_var1 = var1;
-    cell.clear_preset_var2 = var2;
-    PinModel clk{"CLK", "input", true, 0.0018, 0.0018, 0.0018, 1.5, "", {}};
-    PinModel d{"D", "input", false, 0.0019, 0.0019, 0.0019, 1.5, "", {}};
-    PinModel set{"SET_B", "input", false, 0.0035, 0.0036, 0.0034, 1.5, "", {}};
-    PinModel q{"Q", "output", false, 0, 0, 0, 0, "IQ", {}};
-    PinModel q_n{"Q_N", "output", false, 0, 0, 0, 0, "IQ_N", {}};
-    ArcModel clock_arc;
-    clock_arc.related_pin = "CLK";
-    clock_arc.timing_type = "rising_edge";
-    clock_arc.timing_sense = "non_unate";
-    clock_arc.tables["cell_rise"] = small_table(0.31);
-    clock_arc.tables["cell_fall"] = small_table(0.32);
-    clock_arc.tables["rise_transition"] = small_table(0.033);
-    clock_arc.tables["fall_transition"] = small_table(0.034);
-    q.timing = {clock_arc};
-    cell.pins = {clk, d, set, q, q_n};
+    CellModel cell = async_models::preset_flop(var1, var2);
+    cell.pins[3].timing = {async_models::clock_arc()};
     return cell;
 }
 
