@@ -1,4 +1,5 @@
 #include <iostream>
+#include <set>
 #include <stdexcept>
 
 #include <CLI/CLI.hpp>
@@ -51,14 +52,19 @@ int main(int argc, char** argv) {
     auto* check = pending->add_subcommand("check", "fail when an accuracy check stands on the list");
     std::string pending_path = "signoff/pending";
     check->add_option("file", pending_path);
+    check->add_option("-c,--config", config_path, "main configuration file, for its configured cells")->check(CLI::ExistingFile);
 
     CLI11_PARSE(app, argc, argv);
     std::cout << std::unitbuf;
 
     try {
         if (roundtrip->parsed()) return liberty::liberty_roundtrip_main(in_path, out_path);
-        if (check->parsed()) return otsh::pending_check(pending_path, std::cout);
         otsh::Config config = otsh::load_config(config_path);
+        if (check->parsed()) {
+            std::set<std::string> configured;
+            for (const auto& cell : config.cells) configured.insert(cell.name);
+            return otsh::pending_check(pending_path, configured, std::cout);
+        }
         if (characterize->parsed()) return otsh::characterize(config, selection);
         if (offgrid->parsed()) return otsh::verify_offgrid(config, selection);
         if (replay->parsed()) return otsh::verify_replay(config, selection);

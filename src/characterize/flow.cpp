@@ -82,11 +82,11 @@ OnlySpec parse_only(const std::string& text) {
 }
 
 LeftOut left_out_cell(const std::string& cell, const std::string& corner, const std::string& reason) {
-    return {cell + " at " + corner, reason, {"ot-setuphold:cell:" + cell, "ot-setuphold:cell:" + cell + "/" + corner}};
+    return {cell + " at " + corner, reason, {"ot-setuphold:cell:" + cell + "/" + corner}, "ot-setuphold:cell:" + cell};
 }
 
 LeftOut left_out_corner(const std::string& corner, const std::string& reason) {
-    return {corner, reason, {"ot-setuphold:corner:" + corner}};
+    return {corner, reason, {"ot-setuphold:corner:" + corner}, ""};
 }
 
 CornerCells corner_cells(const Config& config, const Corner& corner, const std::set<std::string>& selected,
@@ -127,6 +127,10 @@ int judge_left_out(const std::vector<LeftOut>& items, const std::vector<PendingR
         } else {
             out << "characterize: FAILED " << item.what << " left out and not on the pending list as " << item.keys[0]
                 << ": " << item.reason << "\n";
+            for (const auto& row : rows)
+                if (!item.bare_key.empty() && row.key == item.bare_key)
+                    out << "characterize: the row " << row.key << " names no corner, and a configured cell is excused "
+                        << "only corner by corner\n";
             ++failures;
         }
     }

@@ -7,7 +7,7 @@
 
 #include "characterize/model.h"
 #include "common/config.h"
-#include "verify/pending.h"
+#include "common/pending.h"
 
 namespace otsh {
 
@@ -21,11 +21,14 @@ struct Selection {
 int characterize(const Config& config, const Selection& selection);
 
 // A selected cell that a written library lacks, or a corner left without a library. A missing
-// arc leaves its whole cell out, so the cell's row is the one that excuses it.
+// arc leaves its whole cell out, so the cell's row is the one that excuses it. Every cell here
+// is configured, and a configured cell is excused only by a row that names its corner
+// (ot-setuphold:cell:CELL/CORNER), never by a bare ot-setuphold:cell:CELL.
 struct LeftOut {
     std::string what;               // "CELL at CORNER", as printed
     std::string reason;             // why it was left out
     std::vector<std::string> keys;  // pending keys that excuse it, the first one to add
+    std::string bare_key;           // the cell's row without a corner, which excuses nothing
 };
 
 LeftOut left_out_cell(const std::string& cell, const std::string& corner, const std::string& reason);

@@ -17,7 +17,6 @@
 #include "characterize/race.h"
 #include "liberty/header.h"
 #include "liberty/reader.h"
-#include "verify/offgrid.h"
 
 namespace fs = std::filesystem;
 

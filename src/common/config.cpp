@@ -1,5 +1,7 @@
 #include "common/config.h"
 
+#include <algorithm>
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <stdexcept>
@@ -325,6 +327,10 @@ Config load_config(const std::string& path) {
         }
     }
     return config;
+}
+
+double offgrid_bound_ps(const VerifyLimits& limits, double reference_ps) {
+    return std::min(limits.offgrid_ps, std::max(limits.offgrid_pct / 100 * std::fabs(reference_ps), limits.offgrid_floor_ps));
 }
 
 }  // namespace otsh

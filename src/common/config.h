@@ -65,6 +65,9 @@ struct VerifyLimits {
     double replay_share = 0;               // push-out within this share of t_ref of the criterion
 };
 
+// min(offgrid_ps, max(offgrid_pct of |reference|, offgrid_floor_ps)), in ps
+double offgrid_bound_ps(const VerifyLimits& limits, double reference_ps);
+
 // the refinement study of the constraint axes
 struct StudySettings {
     std::vector<double> start_slews;  // ns, where both axes start

@@ -239,6 +239,8 @@ KitComparison compare_with_kit(const liberty::Group& ours, const liberty::Group&
                 std::vector<double> errors = table_errors(read_named(ours, *site.table, "our"),
                                                           read_named(kit, *match->site.table, "the kit's"));
                 result.errors[arc].insert(result.errors[arc].end(), errors.begin(), errors.end());
+                std::vector<double>& own = result.by_cell[cell_name][arc];
+                own.insert(own.end(), errors.begin(), errors.end());
                 result.by_table[name] = errors;
             } catch (const std::exception& e) {
                 result.problems.push_back(name + ": " + e.what());
@@ -290,10 +292,11 @@ int report_kit(const std::string& corner, bool gated, const KitComparison& compa
         std::string name;
         std::vector<double> errors;
         double bound;
+        bool per_cell = true;  // the two totals are not shown per cell
     };
     std::vector<Class> classes;
-    Class timing{"delays and slews", {}, limits.kit_delay_slew_pct};
-    Class constraints{"constraints", {}, limits.kit_constraint_pct};
+    Class timing{"delays and slews", {}, limits.kit_delay_slew_pct, false};
+    Class constraints{"constraints", {}, limits.kit_constraint_pct, false};
     for (const char* name : {"delay", "slew"}) {
         auto found = comparison.errors.find(name);
         std::vector<double> errors = found == comparison.errors.end() ? std::vector<double>() : found->second;
@@ -313,6 +316,7 @@ int report_kit(const std::string& corner, bool gated, const KitComparison& compa
     }
     classes.push_back(timing);
     classes.push_back(constraints);
+    std::vector<std::string> over_bound;  // cells over a class bound, as printed
 
     for (const Class& c : classes) {
         if (c.errors.empty()) {
@@ -326,6 +330,24 @@ int report_kit(const std::string& corner, bool gated, const KitComparison& compa
                       c.name.c_str(), m, c.errors.size(), c.bound,
                       gated ? (pass ? "PASS" : "FAIL") : "not gated here (not in verify.kit_corners)");
         if (gated && !pass) ++failures;
+        if (!c.per_cell) continue;
+        for (const auto& [cell, classes] : comparison.by_cell) {
+            auto own = classes.find(c.name);
+            if (own == classes.end() || own->second.empty()) continue;
+            double cell_median = 100 * median(own->second);
+            bool over = cell_median > c.bound;
+            out << format("%s:   %s alone: %s median error %.2f%% of %zu entries%s\n", corner.c_str(), cell.c_str(),
+                          c.name.c_str(), cell_median, own->second.size(),
+                          over ? ", over the class bound (shown, not gated)" : "");
+            if (over) over_bound.push_back(format("%s %s %.2f%% against %g%%", cell.c_str(), c.name.c_str(),
+                                                  cell_median, c.bound));
+        }
+    }
+    if (over_bound.empty()) {
+        out << corner << ": no cell's own class median is over its bound\n";
+    } else {
+        out << corner << ": cells whose own class median is over its bound (the gate is the pooled class):\n";
+        for (const auto& line : over_bound) out << corner << ":   " << line << "\n";
     }
     return failures;
 }

@@ -31,6 +31,7 @@ struct NotCompared {
 struct KitComparison {
     std::map<std::string, std::vector<double>> errors;    // arc class -> |ours - kit| / |kit|, per entry
     std::map<std::string, std::vector<double>> by_table;  // TableKey::text() -> errors
+    std::map<std::string, std::map<std::string, std::vector<double>>> by_cell;  // cell -> arc class -> errors
     std::vector<std::string> problems;                    // each fails the check
     std::vector<NotCompared> not_compared;                // kit tables of the next release
 };
@@ -64,7 +65,9 @@ double median(std::vector<double> values);  // throws on an empty list
 // Prints the corner's not-compared tables, problems, per-table medians and the medians of each arc
 // class (and of all delays and slews, and all constraints) with their bounds; returns the number of
 // failures. A not-compared table fails when its key is not among the pending keys. A class fails
-// when it has no entries, or, at a gated corner, when its median is past its bound.
+// when it has no entries, or, at a gated corner, when its median is past its bound. Under each
+// class, each cell's own median of that class is printed, and a cell past the bound is named in
+// a closing line. The gate is the pooled class, so a cell's own median fails nothing.
 int report_kit(const std::string& corner, bool gated, const KitComparison& comparison,
                const VerifyLimits& limits, const std::set<std::string>& pending_keys, std::ostream& out);
 

@@ -29,10 +29,6 @@ std::vector<OffgridPoint> offgrid_points(const Grid& grid) {
     };
 }
 
-double offgrid_bound_ps(const VerifyLimits& limits, double reference_ps) {
-    return std::min(limits.offgrid_ps, std::max(limits.offgrid_pct / 100 * std::fabs(reference_ps), limits.offgrid_floor_ps));
-}
-
 ConstraintNames constraint_names(const Race& race) {
     ConstraintNames names;
     std::string edge = race.clock_edge == Edge::rise ? "rising" : "falling";
@@ -41,6 +37,101 @@ ConstraintNames constraint_names(const Race& race) {
     names.setup_table = race.data_edge == Edge::rise ? "rise_constraint" : "fall_constraint";
     names.hold_table = race.data_edge == Edge::rise ? "fall_constraint" : "rise_constraint";
     return names;
+}
+
+namespace {
+
+// the axis as written equals the configured one, value by value
+bool same_axis(const std::vector<double>& written, const std::vector<double>& configured) {
+    if (written.size() != configured.size()) return false;
+    for (size_t k = 0; k < written.size(); ++k)
+        if (std::fabs(written[k] - configured[k]) > 1e-9 * std::max(1.0, std::fabs(configured[k]))) return false;
+    return true;
+}
+
+std::string axis_text(const std::vector<double>& axis) {
+    std::string text;
+    for (double value : axis) {
+        char number[32];
+        std::snprintf(number, sizeof number, "%g", value);
+        text += (text.empty() ? "" : ", ") + std::string(number);
+    }
+    return "(" + text + ")";
+}
+
+liberty::Table2 written_table(const liberty::Group& library, const std::string& cell, const Race& race,
+                              const std::string& timing_type, const std::string& table_type, const Grid& grid) {
+    liberty::Table2 table;
+    try {
+        table = liberty::lookup_table(library, cell, race.pin, race.clock, timing_type, table_type);
+    } catch (const std::exception& e) {
+        throw std::runtime_error(race.label() + " " + timing_type + " " + table_type + ": " + e.what());
+    }
+    auto check = [&](const char* index, const std::vector<double>& written, const std::vector<double>& configured) {
+        if (!same_axis(written, configured))
+            throw std::runtime_error(race.label() + " " + timing_type + " " + table_type + ": " + index + " " +
+                                     axis_text(written) + " is not the configured " + axis_text(configured));
+    };
+    check("index_1", table.index_1, grid.clock_slews);
+    check("index_2", table.index_2, grid.data_slews);
+    return table;
+}
+
+}  // namespace
+
+WrittenTables written_tables(const liberty::Group& library, const std::string& cell, const Race& race,
+                             const Grid& grid) {
+    ConstraintNames names = constraint_names(race);
+    return {written_table(library, cell, race, names.setup_type, names.setup_table, grid),
+            written_table(library, cell, race, names.hold_type, names.hold_table, grid)};
+}
+
+int OffgridVerdict::failures() const {
+    int count = (int)problems.size();
+    for (const auto& value : values) count += value.pass ? 0 : 1;
+    return count;
+}
+
+OffgridVerdict judge_offgrid(const liberty::Group& library, const std::string& cell, const Race& race,
+                             const Grid& grid, const std::vector<OffgridPoint>& held,
+                             const std::vector<PointResult>& results, const VerifyLimits& limits) {
+    OffgridVerdict verdict;
+    WrittenTables tables;
+    try {
+        tables = written_tables(library, cell, race, grid);
+    } catch (const std::exception& e) {
+        verdict.problems.push_back(e.what());
+        return verdict;
+    }
+    if (results.size() != held.size()) {
+        verdict.problems.push_back(race.label() + ": " + std::to_string(results.size()) + " simulated points for " +
+                                   std::to_string(held.size()) + " held-out points");
+        return verdict;
+    }
+    for (size_t k = 0; k < held.size(); ++k) {
+        if (!results[k].ok) {
+            verdict.problems.push_back(race.label() + " " + held[k].what + ": " + results[k].problem);
+            continue;
+        }
+        struct End {
+            const char* side;
+            const liberty::Table2& table;
+            double simulated;
+        };
+        for (const End& end : {End{"setup", tables.setup, results[k].setup_end}, End{"hold", tables.hold, results[k].hold_end}}) {
+            OffgridValue value;
+            value.point = k;
+            value.side = end.side;
+            value.table_ps = 1e3 * liberty::bilinear(end.table, held[k].clock_slew, held[k].data_slew);
+            value.simulated_ps = 1e12 * end.simulated;
+            value.error_ps = std::fabs(value.table_ps - value.simulated_ps);
+            value.bound_ps = offgrid_bound_ps(limits, value.simulated_ps);
+            value.pass = value.error_ps <= value.bound_ps;
+            verdict.worst_ratio = std::max(verdict.worst_ratio, value.error_ps / value.bound_ps);
+            verdict.values.push_back(value);
+        }
+    }
+    return verdict;
 }
 
 int verify_offgrid(const Config& config, const Selection& selection) {
@@ -89,7 +180,17 @@ int verify_offgrid(const Config& config, const Selection& selection) {
 
             PartContext context{config, *cell, *corner, libraries->header, netlist_path(config, cell->name)};
             BenchOptions options = bench_options(context);
-            std::vector<Race> races = races_of(*cell);
+            std::vector<Race> races;
+            for (const Race& race : races_of(*cell)) {
+                try {
+                    written_tables(ours, cell->name, race, grid);
+                    races.push_back(race);
+                } catch (const std::exception& e) {
+                    std::cout << corner->name << " " << race.label() << ": FAIL, " << e.what() << "\n";
+                    ++failures;
+                }
+            }
+            if (races.empty()) continue;
             std::vector<spice::Deck> decks;
             // Only the ends are compared, so neither the knee nor a contour is searched. Each end is
             // bisected from a bracket of plus and minus the largest bound about the written
@@ -98,9 +199,9 @@ int verify_offgrid(const Config& config, const Selection& selection) {
             scope.knee = false;
             scope.contours = false;
             for (const auto& race : races) {
-                ConstraintNames names = constraint_names(race);
-                liberty::Table2 setup = liberty::lookup_table(ours, cell->name, race.pin, race.clock, names.setup_type, names.setup_table);
-                liberty::Table2 hold = liberty::lookup_table(ours, cell->name, race.pin, race.clock, names.hold_type, names.hold_table);
+                WrittenTables written = written_tables(ours, cell->name, race, grid);
+                const liberty::Table2& setup = written.setup;
+                const liberty::Table2& hold = written.hold;
                 GivenSeeds given;
                 given.half = config.verify.offgrid_ps * 1e-12;
                 for (const auto& p : held) {
@@ -127,32 +228,18 @@ int verify_offgrid(const Config& config, const Selection& selection) {
                     ++failures;
                     continue;
                 }
-                ConstraintNames names = constraint_names(race);
-                liberty::Table2 setup = liberty::lookup_table(ours, cell->name, race.pin, race.clock, names.setup_type, names.setup_table);
-                liberty::Table2 hold = liberty::lookup_table(ours, cell->name, race.pin, race.clock, names.hold_type, names.hold_table);
-                for (size_t k = 0; k < held.size(); ++k) {
-                    const PointResult& result = results[k];
-                    if (!result.ok) {
-                        std::cout << corner->name << " " << race.label() << " " << held[k].what << ": FAIL, " << result.problem << "\n";
-                        ++failures;
-                        continue;
-                    }
-                    struct Side { const char* name; const liberty::Table2& table; double simulated; };
-                    for (const Side& side : {Side{"setup", setup, result.setup_end}, Side{"hold", hold, result.hold_end}}) {
-                        double table_ps = 1e3 * liberty::bilinear(side.table, held[k].clock_slew, held[k].data_slew);
-                        double simulated_ps = 1e12 * side.simulated;
-                        double error = std::fabs(table_ps - simulated_ps);
-                        double bound = offgrid_bound_ps(config.verify, simulated_ps);
-                        bool pass = error <= bound;
-                        worst_ratio = std::max(worst_ratio, error / bound);
-                        ++compared;
-                        std::printf("%s %s %s at (%.4g, %.4g) ns, %s: table %.2f ps, ngspice %.2f ps, error %.2f ps, bound %.2f ps: %s\n",
-                                    corner->name.c_str(), race.label().c_str(), side.name,
-                                    held[k].clock_slew, held[k].data_slew, held[k].what.c_str(), table_ps, simulated_ps,
-                                    error, bound, pass ? "pass" : "FAIL");
-                        if (!pass) ++failures;
-                    }
+                OffgridVerdict verdict = judge_offgrid(ours, cell->name, race, grid, held, results, config.verify);
+                for (const auto& problem : verdict.problems) std::cout << corner->name << ": FAIL, " << problem << "\n";
+                for (const OffgridValue& value : verdict.values) {
+                    const OffgridPoint& p = held[value.point];
+                    std::printf("%s %s %s at (%.4g, %.4g) ns, %s: table %.2f ps, ngspice %.2f ps, error %.2f ps, bound %.2f ps: %s\n",
+                                corner->name.c_str(), race.label().c_str(), value.side.c_str(), p.clock_slew,
+                                p.data_slew, p.what.c_str(), value.table_ps, value.simulated_ps, value.error_ps,
+                                value.bound_ps, value.pass ? "pass" : "FAIL");
                 }
+                compared += (int)verdict.values.size();
+                failures += verdict.failures();
+                worst_ratio = std::max(worst_ratio, verdict.worst_ratio);
             }
         }
     }

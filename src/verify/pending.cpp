@@ -8,40 +8,6 @@
 
 namespace otsh {
 
-std::vector<PendingRow> read_pending(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error(path + ": cannot read the pending list");
-    std::vector<PendingRow> rows;
-    std::string text;
-    int number = 0;
-    while (std::getline(in, text)) {
-        ++number;
-        size_t start = text.find_first_not_of(" \t");
-        if (start == std::string::npos || text[start] == '#') continue;
-        PendingRow row;
-        row.line = number;
-        std::istringstream words(text);
-        words >> row.key;
-        std::getline(words, row.reason);
-        size_t first = row.reason.find_first_not_of(" \t");
-        row.reason = first == std::string::npos ? "" : row.reason.substr(first);
-        if (row.reason.empty())
-            throw std::runtime_error(path + ":" + std::to_string(number) + ": row '" + row.key + "' has no reason");
-        size_t a = row.key.find(':');
-        if (a == std::string::npos || a == 0 || a + 1 == row.key.size())
-            throw std::runtime_error(path + ":" + std::to_string(number) + ": key '" + row.key +
-                                     "' is not NAME:CHECK or NAME:CHECK:ITEM");
-        row.name = row.key.substr(0, a);
-        size_t b = row.key.find(':', a + 1);
-        row.check = row.key.substr(a + 1, b == std::string::npos ? std::string::npos : b - a - 1);
-        if (b != std::string::npos) row.item = row.key.substr(b + 1);
-        if (row.check.empty())
-            throw std::runtime_error(path + ":" + std::to_string(number) + ": key '" + row.key + "' has an empty check");
-        rows.push_back(row);
-    }
-    return rows;
-}
-
 namespace {
 
 // signoff's checks of a library against ngspice, the kit, a bound or a record
@@ -91,7 +57,45 @@ bool is_accuracy(const PendingRow& row) {
     return false;
 }
 
-int pending_check(const std::string& path, std::ostream& out) {
+std::vector<std::string> listed_misses(const std::vector<PendingRow>& rows) {
+    std::vector<std::string> names;
+    for (const auto& row : rows)
+        if (row.name == "ot-setuphold" && row.check == "miss") names.push_back(row.item);
+    return names;
+}
+
+std::vector<std::string> pair_misses(const std::vector<std::string>& listed, const std::set<std::string>& miss_label,
+                                     const std::set<std::string>& other_labels) {
+    const std::string prefix = "miss.";
+    std::vector<std::string> problems;
+    std::set<std::string> rows;
+    for (const auto& name : listed) {
+        size_t dot = name.find('.');
+        if (dot == std::string::npos || dot == 0 || dot + 1 == name.size() || name.find('.', dot + 1) != std::string::npos) {
+            problems.push_back("ot-setuphold:miss:" + name + " does not name one test case as SUITE.NAME");
+            continue;
+        }
+        rows.insert(name);
+        if (!miss_label.count(prefix + name))
+            problems.push_back("ot-setuphold:miss:" + name + " has no test " + prefix + name + " under the label miss");
+        if (other_labels.count(name))
+            problems.push_back("ot-setuphold:miss:" + name + " also runs as " + name + " under a gating label");
+    }
+    for (const auto& test : miss_label) {
+        bool named = test.compare(0, prefix.size(), prefix) == 0 && rows.count(test.substr(prefix.size()));
+        if (!named) problems.push_back(test + " runs under the label miss, and no row ot-setuphold:miss: names it");
+    }
+    return problems;
+}
+
+std::string bare_cell(const PendingRow& row, const std::set<std::string>& configured_cells) {
+    if (row.name != "ot-setuphold" || row.check != "cell" || row.item.empty()) return "";
+    if (row.item.find('/') != std::string::npos) return "";
+    std::string cell = row.item.find("__") == std::string::npos ? "sky130_fd_sc_hd__" + row.item : row.item;
+    return configured_cells.count(cell) ? cell : "";
+}
+
+int pending_check(const std::string& path, const std::set<std::string>& configured_cells, std::ostream& out) {
     std::vector<PendingRow> rows;
     try {
         rows = read_pending(path);
@@ -99,14 +103,23 @@ int pending_check(const std::string& path, std::ostream& out) {
         out << "pending check: " << e.what() << "\n";
         return 1;
     }
-    int accuracy = 0;
-    for (const auto& row : rows)
+    int accuracy = 0, bare = 0;
+    for (const auto& row : rows) {
         if (is_accuracy(row)) {
             out << path << ":" << row.line << ": accuracy check stands on the pending list: " << row.key << "\n";
             ++accuracy;
         }
-    out << "pending check: " << rows.size() << " rows, " << accuracy << " accuracy checks among them\n";
-    return accuracy ? 1 : 0;
+        std::string cell = bare_cell(row, configured_cells);
+        if (!cell.empty()) {
+            out << path << ":" << row.line << ": " << row.key << " names the configured cell " << cell
+                << " without a corner; a configured cell stands here only as ot-setuphold:cell:" << cell
+                << "/CORNER with its measured error\n";
+            ++bare;
+        }
+    }
+    out << "pending check: " << rows.size() << " rows, " << accuracy << " accuracy checks and " << bare
+        << " cell rows without a corner among them\n";
+    return accuracy || bare ? 1 : 0;
 }
 
 }  // namespace otsh

@@ -119,12 +119,17 @@ int verify_replay(const Config& config, const Selection& selection) {
             };
             std::vector<End> ends;
             for (const auto& race : races) {
-                ConstraintNames names = constraint_names(race);
-                // the written values, read back from the file
-                double setup = liberty::lookup_table(ours, cell->name, race.pin, race.clock, names.setup_type, names.setup_table)
-                                   .values[at.row][at.col] * 1e-9;
-                double hold = liberty::lookup_table(ours, cell->name, race.pin, race.clock, names.hold_type, names.hold_table)
-                                  .values[at.row][at.col] * 1e-9;
+                // the written values, read back from the file on the configured axes
+                WrittenTables written;
+                try {
+                    written = written_tables(ours, cell->name, race, grid);
+                } catch (const std::exception& e) {
+                    std::cout << corner->name << ": FAIL, " << e.what() << "\n";
+                    ++failures;
+                    continue;
+                }
+                double setup = written.setup.values[at.row][at.col] * 1e-9;
+                double hold = written.hold.values[at.row][at.col] * 1e-9;
                 for (Side side : {Side::setup, Side::hold}) {
                     double written = side == Side::setup ? setup : hold;
                     End end;

@@ -17,8 +17,8 @@ fail() {
     exit 1
 }
 
-# Compare two files of "name = value" lines (ns), ngspice first. The gate's bound is
-# max(10%, 2 ps) of the ngspice value. Every line of both files must be such a line
+# Compare two files of "name = value" lines (ns), ngspice first. The gate's bound is 10% of
+# the ngspice value, the specification's, with no floor. Every line of both files must be such a line
 # with a numeric value, no name may appear twice, and every gated and reported name
 # must be in both files.
 compare_values() {
@@ -57,7 +57,6 @@ compare_values() {
                 percent = reference != 0 ? sprintf("%+9.2f", 100 * error_ns / reference) : "        -"
                 if (k <= split(gated, unused, " ")) {
                     bound_ns = 0.10 * (reference < 0 ? -reference : reference)
-                    if (bound_ns < 0.002) bound_ns = 0.002
                     within = (error_ns <= bound_ns && -error_ns <= bound_ns)
                     result = within ? "pass" : "FAIL"
                     if (!within) over = over " " name
@@ -66,7 +65,7 @@ compare_values() {
                     printf "%-16s %10.4f %10.4f %+10.2f %s %10s  %s\n", name, reference, value[2, name], 1000 * error_ns, percent, "-", "reported"
                 }
             }
-            if (over != "") problem("sta misses ngspice by more than max(10%, 2 ps) on" over)
+            if (over != "") problem("sta misses ngspice by more than 10% on" over)
             fflush()
             printf "%s", problems > "/dev/stderr"
             exit bad

@@ -56,20 +56,30 @@ TEST(LeftOut, SelectedFailedCellNotListedFails) {
     EXPECT_EQ(judge({dfxtp_4}, {dfxtp_4}, "pending_none", printed, &written), 1) << printed;
     EXPECT_EQ(written, 1u);
     EXPECT_NE(printed.find("FAILED " + dfxtp_4 + " at ss_100C_1v60 left out and not on the pending list as "
-                           "ot-setuphold:cell:" + dfxtp_4 + ": " + why),
+                           "ot-setuphold:cell:" + dfxtp_4 + "/ss_100C_1v60: " + why),
               std::string::npos)
         << printed;
 }
 
-TEST(LeftOut, SelectedFailedCellListedPassesWithItsLine) {
-    for (const char* list : {"pending_cell", "pending_cell_corner"}) {
-        std::string printed;
-        EXPECT_EQ(judge({dfxtp_4}, {dfxtp_4}, list, printed), 0) << printed;
-        EXPECT_NE(printed.find(dfxtp_4 + " at ss_100C_1v60 left out, pending as ot-setuphold:cell:" + dfxtp_4), std::string::npos)
-            << printed;
-        EXPECT_NE(printed.find("no setup_end within 8 doublings): " + why), std::string::npos) << printed;
-        EXPECT_EQ(printed.find("FAILED"), std::string::npos) << printed;
-    }
+TEST(LeftOut, SelectedFailedCellListedWithItsCornerPasses) {
+    std::string printed;
+    EXPECT_EQ(judge({dfxtp_4}, {dfxtp_4}, "pending_cell_corner", printed), 0) << printed;
+    EXPECT_NE(printed.find(dfxtp_4 + " at ss_100C_1v60 left out, pending as ot-setuphold:cell:" + dfxtp_4 + "/ss_100C_1v60"),
+              std::string::npos)
+        << printed;
+    EXPECT_NE(printed.find("no setup_end within 8 doublings): " + why), std::string::npos) << printed;
+    EXPECT_EQ(printed.find("FAILED"), std::string::npos) << printed;
+}
+
+// a row without a corner would excuse the configured cell at every corner, so it excuses nothing
+TEST(LeftOut, BareCellRowDoesNotExcuseAConfiguredCell) {
+    std::string printed;
+    EXPECT_EQ(judge({dfxtp_4}, {dfxtp_4}, "pending_cell", printed), 1) << printed;
+    EXPECT_NE(printed.find("FAILED " + dfxtp_4 + " at ss_100C_1v60 left out and not on the pending list as "
+                           "ot-setuphold:cell:" + dfxtp_4 + "/ss_100C_1v60"),
+              std::string::npos)
+        << printed;
+    EXPECT_NE(printed.find("the row ot-setuphold:cell:" + dfxtp_4 + " names no corner"), std::string::npos) << printed;
 }
 
 TEST(LeftOut, UnselectedFailedCellDoesNotFail) {
@@ -91,9 +101,9 @@ TEST(LeftOut, UnselectedWholeCellStaysInTheLibrary) {
 TEST(LeftOut, EachSelectedCellIsJudged) {
     // both selected and one failed, once each way round: only dfxtp_4 is listed
     std::string printed;
-    EXPECT_EQ(judge({dfxtp_4, dfxtp_1}, {dfxtp_1}, "pending_cell", printed), 1) << printed;
+    EXPECT_EQ(judge({dfxtp_4, dfxtp_1}, {dfxtp_1}, "pending_cell_corner", printed), 1) << printed;
     EXPECT_NE(printed.find("FAILED " + dfxtp_1), std::string::npos) << printed;
-    EXPECT_EQ(judge({dfxtp_4, dfxtp_1}, {dfxtp_4}, "pending_cell", printed), 0) << printed;
+    EXPECT_EQ(judge({dfxtp_4, dfxtp_1}, {dfxtp_4}, "pending_cell_corner", printed), 0) << printed;
 }
 
 TEST(LeftOut, RowsOfOtherNamesDoNotExcuse) {

@@ -674,3 +674,83 @@ TEST(VerifyKit, CellLeftOutOfTheCornerIsNotCompared) {
     EXPECT_EQ(scratch.run(printed), 1);
     EXPECT_NE(printed.find("sky130_fd_sc_hd__nokit: not in our library"), std::string::npos) << printed;
 }
+
+namespace {
+
+// A corner whose slew class pools 64 entries at 53.27% from one cell with 192 at 10% from
+// another: the pooled class passes at 10%, and the first cell's own median is named.
+otsh::KitComparison two_cells(const std::string& far_cell, const std::string& near_cell) {
+    otsh::KitComparison comparison = classes_with("slew", 0.10);
+    comparison.errors["slew"].clear();
+    for (int k = 0; k < 64; ++k) {
+        comparison.errors["slew"].push_back(0.5327);
+        comparison.by_cell[far_cell]["slew"].push_back(0.5327);
+    }
+    for (int k = 0; k < 192; ++k) {
+        comparison.errors["slew"].push_back(0.10);
+        comparison.by_cell[near_cell]["slew"].push_back(0.10);
+    }
+    return comparison;
+}
+
+}  // namespace
+
+TEST(VerifyKit, EachCellsOwnMedianIsShownAndAFarCellNamedInBothOrders) {
+    // the far cell sorts first in one case and last in the other
+    for (auto [far_cell, near_cell] : {std::pair<std::string, std::string>{"a_far", "b_near"},
+                                       std::pair<std::string, std::string>{"b_far", "a_near"}}) {
+        std::string printed;
+        EXPECT_EQ(failures_of(two_cells(far_cell, near_cell), true, &printed), 0) << printed;
+        EXPECT_NE(printed.find("nokit_ff: slew median error 10.00% of 256 entries, bound 20%: PASS"), std::string::npos)
+            << printed;
+        EXPECT_NE(printed.find("nokit_ff:   " + far_cell + " alone: slew median error 53.27% of 64 entries, over the "
+                                                           "class bound (shown, not gated)"),
+                  std::string::npos)
+            << printed;
+        EXPECT_NE(printed.find("nokit_ff:   " + near_cell + " alone: slew median error 10.00% of 192 entries\n"),
+                  std::string::npos)
+            << printed;
+        EXPECT_NE(printed.find("nokit_ff: cells whose own class median is over its bound (the gate is the pooled "
+                               "class):\nnokit_ff:   " + far_cell + " slew 53.27% against 20%\n"),
+                  std::string::npos)
+            << printed;
+        EXPECT_EQ(printed.find(near_cell + " slew 10.00% against"), std::string::npos) << printed;
+    }
+}
+
+TEST(VerifyKit, CellJustOverAndJustUnderItsClassBound) {
+    for (auto [error, over] : {std::pair<double, bool>{0.2001, true}, std::pair<double, bool>{0.1999, false}}) {
+        otsh::KitComparison comparison = classes_with("delay", error);
+        comparison.by_cell["c"]["delay"] = {error};
+        std::string printed;
+        failures_of(comparison, true, &printed);
+        EXPECT_EQ(printed.find("c alone: delay median error") != std::string::npos, true) << printed;
+        EXPECT_EQ(printed.find("over the class bound") != std::string::npos, over) << printed;
+        EXPECT_EQ(printed.find("no cell's own class median is over its bound") != std::string::npos, !over) << printed;
+    }
+}
+
+// a class that one table fills: the cell's own median is that table's
+TEST(VerifyKit, ClassOfOneTableGivesTheCellItsTablesMedian) {
+    otsh::KitComparison comparison = classes_with("setup_rising", 0.01);
+    comparison.errors["setup_rising"] = {0.05, 0.30, 0.07};
+    comparison.by_cell["c"]["setup_rising"] = {0.05, 0.30, 0.07};
+    comparison.by_table["c/D/CLK/setup_rising/rise_constraint"] = {0.05, 0.30, 0.07};
+    std::string printed;
+    EXPECT_EQ(failures_of(comparison, true, &printed), 0) << printed;
+    EXPECT_NE(printed.find("setup_rising median error 7.00% of 3 entries, bound 25%: PASS"), std::string::npos) << printed;
+    EXPECT_NE(printed.find("c alone: setup_rising median error 7.00% of 3 entries\n"), std::string::npos) << printed;
+}
+
+// compare_with_kit files each entry under its cell as well as its class
+TEST(VerifyKit, ComparisonKeepsEachCellsEntries) {
+    liberty::Group ours = read("ours_full.lib");
+    liberty::Group kit = read("kit_full.lib");
+    otsh::KitComparison comparison = otsh::compare_with_kit(ours, kit, {"c"});
+    ASSERT_EQ(comparison.by_cell.size(), 1u);
+    size_t pooled = 0, own = 0;
+    for (const auto& [name, errors] : comparison.errors) pooled += errors.size();
+    for (const auto& [name, errors] : comparison.by_cell["c"]) own += errors.size();
+    EXPECT_GT(own, 0u);
+    EXPECT_EQ(own, pooled);
+}

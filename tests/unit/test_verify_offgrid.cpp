@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include "liberty/reader.h"
 #include "verify/offgrid.h"
 #include "verify/replay.h"
 
@@ -68,4 +69,160 @@ TEST(Replay, PushoutWithinOnePercentOfTref) {
     EXPECT_TRUE(otsh::replay_within(0.0901, 0.10, 0.01));
     EXPECT_FALSE(otsh::replay_within(0.0899, 0.10, 0.01));
     EXPECT_FALSE(otsh::replay_within(100.0, 0.10, 0.01));
+}
+
+// The verdict of verify offgrid on written tables whose corners all differ: setup 70 ps and hold
+// -30 ps at (0.01, 0.01) ns, and at (0.255, 0.255) ns the mean of the first interval's corners,
+// setup 82.5 ps and hold -28.75 ps.
+namespace {
+
+liberty::Group offgrid_case(const std::string& name) {
+    return liberty::parse_file(std::string(OTSH_SOURCE_DIR) + "/tests/cases/offgrid/" + name + ".lib");
+}
+
+otsh::Race d_rising() {
+    otsh::Race race;
+    race.cell = "sky130_fd_sc_hd__dfxtp_4";
+    race.clock = "CLK";
+    race.pin = "D";
+    return race;
+}
+
+otsh::Grid configured() {
+    otsh::Grid grid;
+    grid.clock_slews = {0.01, 0.5, 1.5};
+    grid.data_slews = {0.01, 0.5, 1.5};
+    return grid;
+}
+
+const std::vector<otsh::OffgridPoint> held = {{0.01, 0.01, "on the first point"}, {0.255, 0.255, "both off the grid"}};
+
+otsh::PointResult ends(double setup_ps, double hold_ps) {
+    otsh::PointResult result;
+    result.ok = true;
+    result.setup_end = setup_ps * 1e-12;
+    result.hold_end = hold_ps * 1e-12;
+    return result;
+}
+
+otsh::OffgridVerdict judge(const std::vector<otsh::PointResult>& results, const std::string& library = "tables",
+                           const otsh::Grid& grid = configured()) {
+    return otsh::judge_offgrid(offgrid_case(library), "sky130_fd_sc_hd__dfxtp_4", d_rising(), grid, held, results,
+                               limits());
+}
+
+}  // namespace
+
+TEST(OffgridVerdict, TablesAreInterpolatedAtTheHeldOutPoints) {
+    otsh::OffgridVerdict verdict = judge({ends(70, -30), ends(82.5, -28.75)});
+    ASSERT_TRUE(verdict.problems.empty()) << verdict.problems[0];
+    ASSERT_EQ(verdict.values.size(), 4u);
+    EXPECT_NEAR(verdict.values[0].table_ps, 70, 1e-9);
+    EXPECT_NEAR(verdict.values[1].table_ps, -30, 1e-9);
+    EXPECT_NEAR(verdict.values[2].table_ps, 82.5, 1e-9);
+    EXPECT_NEAR(verdict.values[3].table_ps, -28.75, 1e-9);
+    EXPECT_EQ(verdict.values[2].side, "setup");
+    EXPECT_EQ(verdict.values[3].side, "hold");
+    EXPECT_EQ(verdict.failures(), 0);
+    EXPECT_NEAR(verdict.worst_ratio, 0, 1e-9);
+}
+
+// Setup 70 ps: the bound is 5% of the simulated value, so 73.6 and 66.7 ps pass and 73.8 and
+// 66.6 ps fail.
+TEST(OffgridVerdict, SetupJustUnderAndJustOverTheBound) {
+    for (double simulated : {73.6, 66.7}) {
+        otsh::OffgridVerdict verdict = judge({ends(simulated, -30), ends(82.5, -28.75)});
+        EXPECT_EQ(verdict.failures(), 0) << simulated;
+        EXPECT_TRUE(verdict.values[0].pass) << simulated;
+    }
+    for (double simulated : {73.8, 66.6}) {
+        otsh::OffgridVerdict verdict = judge({ends(simulated, -30), ends(82.5, -28.75)});
+        EXPECT_EQ(verdict.failures(), 1) << simulated;
+        EXPECT_FALSE(verdict.values[0].pass) << simulated;
+        EXPECT_GT(verdict.worst_ratio, 1.0) << simulated;
+    }
+}
+
+// Hold -30 ps: 5% is 1.5 ps, so the 2 ps floor binds.
+TEST(OffgridVerdict, HoldJustUnderAndJustOverTheBound) {
+    for (double simulated : {-28.1, -31.9}) {
+        otsh::OffgridVerdict verdict = judge({ends(70, simulated), ends(82.5, -28.75)});
+        EXPECT_EQ(verdict.failures(), 0) << simulated;
+        EXPECT_NEAR(verdict.values[1].bound_ps, 2.0, 1e-9);
+    }
+    for (double simulated : {-27.9, -32.1}) {
+        otsh::OffgridVerdict verdict = judge({ends(70, simulated), ends(82.5, -28.75)});
+        EXPECT_EQ(verdict.failures(), 1) << simulated;
+        EXPECT_FALSE(verdict.values[1].pass) << simulated;
+    }
+}
+
+// one passing and one failing point, in both orders: the failing one is the worst
+TEST(OffgridVerdict, WorstOfTwoPointsInBothOrders) {
+    otsh::OffgridVerdict first = judge({ends(75, -30), ends(82.5, -28.75)});
+    otsh::OffgridVerdict second = judge({ends(70, -30), ends(87.5, -28.75)});
+    EXPECT_EQ(first.failures(), 1);
+    EXPECT_EQ(second.failures(), 1);
+    EXPECT_FALSE(first.values[0].pass);
+    EXPECT_TRUE(first.values[2].pass);
+    EXPECT_TRUE(second.values[0].pass);
+    EXPECT_FALSE(second.values[2].pass);
+    EXPECT_NEAR(first.worst_ratio, 5 / 3.75, 1e-9);
+    EXPECT_NEAR(second.worst_ratio, 5 / (0.05 * 87.5), 1e-9);
+}
+
+// a point whose search failed is a failure and is never counted as compared
+TEST(OffgridVerdict, FailedPointFailsAndIsNotCompared) {
+    otsh::PointResult failed;
+    failed.problem = "setup_end: no bracket within the allowed doublings";
+    otsh::OffgridVerdict verdict = judge({ends(70, -30), failed});
+    ASSERT_EQ(verdict.problems.size(), 1u);
+    EXPECT_NE(verdict.problems[0].find("both off the grid: setup_end: no bracket"), std::string::npos) << verdict.problems[0];
+    EXPECT_EQ(verdict.values.size(), 2u);
+    EXPECT_EQ(verdict.failures(), 1);
+}
+
+TEST(OffgridVerdict, MissingHoldTableFails) {
+    otsh::OffgridVerdict verdict = judge({ends(70, -30), ends(82.5, -28.75)}, "missing_hold");
+    ASSERT_EQ(verdict.problems.size(), 1u);
+    EXPECT_NE(verdict.problems[0].find("hold_rising fall_constraint"), std::string::npos) << verdict.problems[0];
+    EXPECT_TRUE(verdict.values.empty());
+    EXPECT_EQ(verdict.failures(), 1);
+}
+
+// a table on other axes than the configuration's fails, rather than being read by index
+TEST(OffgridVerdict, AxesThatDifferFromTheConfigurationFail) {
+    otsh::OffgridVerdict other = judge({ends(70, -30), ends(82.5, -28.75)}, "other_index_1");
+    ASSERT_EQ(other.problems.size(), 1u);
+    EXPECT_NE(other.problems[0].find("index_1 (0.01, 0.6, 1.5) is not the configured (0.01, 0.5, 1.5)"), std::string::npos)
+        << other.problems[0];
+    otsh::OffgridVerdict longer = judge({ends(70, -30), ends(82.5, -28.75)}, "longer_index_2");
+    ASSERT_EQ(longer.problems.size(), 1u);
+    EXPECT_NE(longer.problems[0].find("index_2 (0.01, 0.5, 1, 1.5) is not the configured"), std::string::npos)
+        << longer.problems[0];
+    otsh::Grid moved = configured();
+    moved.clock_slews[1] = 0.4;
+    EXPECT_EQ(judge({ends(70, -30), ends(82.5, -28.75)}, "tables", moved).failures(), 1);
+}
+
+TEST(OffgridVerdict, ResultCountThatDiffersFails) {
+    otsh::OffgridVerdict verdict = judge({ends(70, -30)});
+    ASSERT_EQ(verdict.problems.size(), 1u);
+    EXPECT_NE(verdict.problems[0].find("1 simulated points for 2 held-out points"), std::string::npos);
+}
+
+// verify replay reads its written values through written_tables, by the configured point
+TEST(WrittenTables, ReadOnTheConfiguredAxesAndRefusedOnOthers) {
+    otsh::WrittenTables tables = otsh::written_tables(offgrid_case("tables"), "sky130_fd_sc_hd__dfxtp_4", d_rising(),
+                                                      configured());
+    EXPECT_DOUBLE_EQ(tables.setup.values[2][1], 0.060);
+    EXPECT_DOUBLE_EQ(tables.hold.values[1][2], 0.000);
+    for (const char* library : {"other_index_1", "longer_index_2", "missing_hold"})
+        EXPECT_THROW(otsh::written_tables(offgrid_case(library), "sky130_fd_sc_hd__dfxtp_4", d_rising(), configured()),
+                     std::runtime_error)
+            << library;
+    otsh::Race falling = d_rising();
+    falling.data_edge = otsh::Edge::fall;  // its setup is fall_constraint, which the case lacks
+    EXPECT_THROW(otsh::written_tables(offgrid_case("tables"), "sky130_fd_sc_hd__dfxtp_4", falling, configured()),
+                 std::runtime_error);
 }
