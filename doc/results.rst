@@ -1,1209 +1,564 @@
 Results
 =======
 
-Unless a paragraph names another run, every figure here comes from ``.ci/run`` on a clean clone of
-commit ``4b2f08d`` (2026-12-20) with an empty ``HOME``, on an 8-core machine with the
-configuration's two ngspice workers. That run characterised the CI sample, dfxtp_4 and dlxtn_1 at
-ff_n40C_1v95, tt_025C_1v80 and ss_100C_1v60, on the axes of the refinement study below, and ended
-in ``SIGNOFF PASS``. For its first 16 minutes a study ran beside it on two more workers (section
-Cost). The commands are the steps of ``.ci/run``.
+This document keeps the figures of the latest run of each kind, each beside the run that made it.
+Earlier runs and their figures are in the git history of this file. Most figures come from two
+runs. The CI run characterises the CI sample, the flop dfxtp_4 and the negative latch dlxtn_1. The
+main job characterises every configured cell, which adds the clear flop dfrtp_1 and the preset flop
+dfsbp_1. Each section names its run, and the table below gives the commit and command of each.
 
-Clear and preset flops in the main job
---------------------------------------
+Runs
+----
 
-dfrtp_1 and dfsbp_1 are not in the CI sample. Their figures come from the main job, run in a
-separate worktree with six workers (``bash scripts/run.sh --all -j 6``) at commit ``2670b8d``.
-It characterised all four configured cells at the three corners, then ran ``verify offgrid``,
-``verify replay`` and ``verify kit`` on all of them, and ``signoff run signoff/library.toml``. A
-clean-clone CI run shared the machine on two more workers from its 16th minute, so its seconds
-are those of a loaded machine. That run took 39 minutes 51 seconds. The steps were characterise
-1902 s, verify offgrid 253 s, verify replay 140 s, verify kit 1 s and signoff 28 s.
+==========================  =====================================  ======================================================================================
+run                         commit                                 command
+==========================  =====================================  ======================================================================================
+CI run                      ``4b2f08d``                            ``.ci/run`` on a clean clone with an empty ``HOME``
+main job                    ``470116a``                            ``bash scripts/run.sh --all -j 4``
+main job, first run         ``2670b8d``                            ``bash scripts/run.sh --all -j 6``
+study at the cap of 12      ``9a87719``, ``9fea10e``, ``a2f0b46``  ``ot-setuphold study grid`` (each report in ``doc/study/`` names its own)
+study at the cap of 7       ``a2f0b46``                            ``ot-setuphold study grid`` with ``[study] max_points`` at 7
+trials a search             ``c009621``, ``c868ae4``, ``9fea10e``  ``ot-setuphold characterize --only sky130_fd_sc_hd__dfxtp_4/tt_025C_1v80/D/rise -j 1``
+stopped trials              ``0447d57``                            ``build/cmake/sim_tests --gtest_filter='OffgridAbort.*'``
+stopped trials, before      ``692572b``                            ``ot-setuphold characterize --only sky130_fd_sc_hd__dfxtp_4/tt_025C_1v80/D/rise``
+Liberty round trip          ``0447d57``                            ``build/cmake/unit_tests --gtest_filter='LibertyKitRoundTrip.*'``
+Liberty round trip, before  ``692572b``                            the same test
+Liberty bench               not recorded                           ``bash tests/bench/liberty_bench.sh``
+clear and preset decks      not recorded                           the simulation tests ``ClearArc.*``
+==========================  =====================================  ======================================================================================
 
-The signoff run of that library, with all four cells at all three corners, ended in
-``SIGNOFF PASS``. It passed liberty with 48 of 48 items, arcs with 258 of 258, logic with 15 of
-15, and the reference and goals checks. ``verify kit`` failed at ss_100C_1v60 (section "Kit medians
-of dfrtp_1 and dfsbp_1" below), so ``config/cells.toml`` leaves both new cells out of the ss library
-(``left_out``), and ``signoff/pending`` lists them as ``ot-setuphold:cell:CELL/ss_100C_1v60`` with
-their measured errors.
+The latest main job took every deck from the cache of its first run. Its trials and times of
+characterisation are therefore the first run's, and so are the figures of dfrtp_1 and dfsbp_1 at
+ss, because the latest run's ss library leaves both cells out.
 
-The main job was then run again at commit ``470116a`` (``bash scripts/run.sh --all -j 4``),
-taking every deck from the cache, in 8 minutes 22 seconds. ``characterize`` wrote ff and tt with
-four cells and ss with dfxtp_4 and dlxtn_1, and named the two left-out cells with their pending
-rows. ``verify offgrid``, ``verify replay`` and ``verify kit`` passed. The tests of written files
+CI run
+------
+
+The CI run characterised dfxtp_4 and dlxtn_1 at ff_n40C_1v95, tt_025C_1v80 and ss_100C_1v60 on the
+axes of the refinement study, on 2026-12-20. It ran on an 8-core machine with the configuration's
+two ngspice workers, and for its first 16 minutes a study ran beside it on two more workers.
+``signoff run signoff/setuphold.toml``, with both planted faults, ended in ``SIGNOFF PASS``. Its
+liberty check passed 30 items and its arcs check 72, and the reference and goal checks passed.
+
+===============================================  =======
+step                                             seconds
+===============================================  =======
+setup (apt check and build, eight compile jobs)  103
+unit tests                                       25
+extract                                          2
+simulation tests                                 192
+characterize (42 decks)                          1572
+tests of written files                           120
+verify offgrid                                   99
+verify replay                                    128
+verify kit                                       1
+signoff (with both faults)                       93
+pending check                                    0
+total                                            2335
+===============================================  =======
+
+The listed misses ran after the pending check, in 0.3 s.
+
+Main job
+--------
+
+The latest main job took 8 minutes 22 seconds. ``characterize`` wrote ff and tt with all four cells
+and ss with dfxtp_4 and dlxtn_1, and named the two cells left out of ss with their pending rows.
+``verify offgrid``, ``verify replay`` and ``verify kit`` passed, and the tests of written files
 (``scripts/test.sh output``) passed in 362 s. ``signoff run signoff/library.toml`` ended in
-``SIGNOFF OPEN``. Its liberty check passed 42 of 44 items, and the two open items are the two
-cells missing from the ss library, which stand on the pending list as
-``library:liberty:CELL/ss_100C_1v60/present``. Every other check passed, including arcs with 208
-of 208 items.
+``SIGNOFF OPEN``. Its liberty check passed 42 of 44 items. The two open items are the two cells
+missing from the ss library, which stand on the pending list as
+``library:liberty:CELL/ss_100C_1v60/present``. Every other check passed, arcs with 208 of 208
+items.
 
-Trials a point and seconds a race table (one of six workers) in the first run, on the corners'
-8 by 8 default axes:
+The first run, in a separate worktree, characterised all four cells at all three corners. It took
+39 minutes 51 seconds: characterize 1902 s, verify offgrid 253 s, verify replay 140 s, verify kit
+1 s and signoff 28 s. A clean-clone CI run shared the machine on two more workers from its 16th
+minute, so these are the seconds of a loaded machine. Its signoff run ended in ``SIGNOFF PASS``,
+with liberty 48 of 48 items, arcs 258 of 258 and logic 15 of 15. ``verify kit`` failed at ss
+(section Kit median error), so ``config/cells.toml`` leaves dfrtp_1 and dfsbp_1 out of the ss
+library (``left_out``), and ``signoff/pending`` lists them as ``ot-setuphold:cell:CELL/ss_100C_1v60``
+with their measured errors.
 
-.. list-table::
-   :header-rows: 1
+Kit median error
+----------------
 
-   * - cell, race
-     - ff_n40C_1v95
-     - tt_025C_1v80
-     - ss_100C_1v60
-   * - dfrtp_1, D rising
-     - 24.9, 341 s
-     - 26.1, 381 s
-     - 27.0, 556 s
-   * - dfrtp_1, D falling
-     - 23.7, 342 s
-     - 24.8, 375 s
-     - 26.6, 585 s
-   * - dfsbp_1, D rising
-     - 23.7, 465 s
-     - 24.7, 532 s
-     - 25.2, 694 s
-   * - dfsbp_1, D falling
-     - 23.5, 443 s
-     - 24.7, 495 s
-     - 26.1, 609 s
+``ot-setuphold verify kit`` takes the median relative error of our tables against the kit's tables
+of the same corner, interpolated at our points, per corner and arc class. It pools each class over
+every cell in a corner's library. ff and ss are ``unlike_kit`` in the lock, and there it gates each
+class at 20% for delays and slews and 25% for each constraint ``timing_type``. At tt the same
+figures are signoff's (``reference`` and the locked constraint ``[[goal]]``), and ``verify kit``
+prints them without gating. Single tables are not gated, but one whose median lies past its
+class's bound is a miss of this release.
 
-No point failed. dfsbp_1's tables took longer for as many trials. Its D-rising ``t_ref`` (Q
-rising) is 720 ps at tt against 471 ps for dfrtp_1, and each trial's window grows with ``t_ref``.
+Pooled classes
+~~~~~~~~~~~~~~
 
-Kit medians of dfrtp_1 and dfsbp_1
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The CI run's libraries, with dfxtp_4 and dlxtn_1:
 
-Median relative error against the kit's tables, interpolated at our points, for the two new cells
-together (``ot-setuphold verify kit -c config/sky130_fd_sc_hd.toml --cells
-sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfsbp_1``). ff and tt come from the libraries of the
-second run, which give the first run's figures at ff. ss comes from the first run's library,
-before the two cells were left out of it. Bounds are 20% for the four delay and slew classes and
-25% for the constraints. tt is not gated here, because signoff judges tt against the kit.
+==============================  ======  ======  ============  ===========
+corner                          delay   slew    setup_rising  hold_rising
+==============================  ======  ======  ============  ===========
+ff_n40C_1v95 (bounds 20 / 25%)  18.37%  17.00%  14.80%        15.96%
+tt_025C_1v80 (not gated here)   6.18%   5.42%   12.97%        15.03%
+ss_100C_1v60 (bounds 20 / 25%)  12.01%  15.64%  18.24%        21.82%
+==============================  ======  ======  ============  ===========
 
-.. list-table::
-   :header-rows: 1
+Per cell
+~~~~~~~~
 
-   * - class
-     - ff_n40C_1v95
-     - tt_025C_1v80
-     - ss_100C_1v60
-   * - clock to output delay
-     - 14.73%
-     - 4.16%
-     - 13.90%
-   * - clock to output slew
-     - 19.57%
-     - 8.43%
-     - 10.52%
-   * - clear and preset delay
-     - 17.04%
-     - 2.53%
-     - 11.66%
-   * - clear and preset slew
-     - 8.78%
-     - 5.17%
-     - 19.92%
-   * - setup_rising
-     - 14.55%
-     - 16.82%
-     - 19.68%
-   * - hold_rising
-     - 14.64%
-     - 19.29%
-     - 26.27%
+Each CI cell alone, from ``ot-setuphold verify kit --cells CELL`` on the CI run's libraries after
+that run:
 
-``verify kit`` pools the classes of every cell in a corner's library, so whether a corner passes
-depends on which cells are in it. At ss, with all four cells, hold_rising was 25.07% against the
-25% bound. dfsbp_1's D-rising hold (``fall_constraint``) has a median of 53.27% there. The kit's
-ss table of it has three points an axis (0.01, 2.5 and 5 ns), and its values cross zero inside our
-range, so small differences in ps become large relative ones (at 0.01 by 0.01 ns ours is -6.1 ps
-and the kit's -16.3 ps). Without dfsbp_1, the ss clear and preset slew class is dfrtp_1's RESET_B
-to Q ``fall_transition`` alone, at 22.41% against 20%. Either cell alone with the CI cells
-therefore fails a class at ss (hold_rising 25.45% with dfsbp_1, clear and preset slew 22.41% with
-dfrtp_1), and both were left out. signoff's own re-simulation of both cells' ss tables passed in
-the first run. At ff, where both cells stay, every class passed. The largest per-table medians of
-the new cells were dfrtp_1's D-rising setup and D-falling hold (``rise_constraint``) at ff, 36.35%
-and 35.19%, and at tt 27.13% and 24.59%. At tt the clock arcs' rise transitions are 16 to 22% from
-the kit's (dfrtp_1 Q 21.54%, dfsbp_1 Q 16.41% and Q_N 18.71%), while the clear and preset tables
-are within 6%.
+============  ======  ==========  ============  ===========
+cell, corner  delay   slew        setup_rising  hold_rising
+============  ======  ==========  ============  ===========
+dfxtp_4, ff   15.13%  13.84%      13.03%        14.87%
+dfxtp_4, tt   2.38%   3.80%       12.35%        15.50%
+dfxtp_4, ss   17.97%  17.70%      15.24%        19.15%
+dlxtn_1, ff   19.50%  **22.32%**  16.05%        17.15%
+dlxtn_1, tt   7.67%   7.63%       13.54%        14.72%
+dlxtn_1, ss   9.07%   10.89%      18.75%        23.65%
+============  ======  ==========  ============  ===========
 
-Off the grid and replay of dfrtp_1 and dfsbp_1
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+dlxtn_1's slews at ff miss the 20% bound on their own, a miss of this release that the pooled
+gate passes. Its Q rise transition is about 40% slower than the kit's at ff and 15% at tt, on both
+arcs, while its fall transition lies within 4% of the kit's at ff. dfxtp_4's rise transition, from
+the same output transistor (hvt pfet, w = 1, l = 0.15), is 3.5% from the kit at tt. signoff's
+``arcs`` check re-simulated dlxtn_1's slew tables at ff within 2.7% (section Delays against fresh
+ngspice), so our table agrees with ngspice and the kit's table with neither.
 
-``verify offgrid`` compared 192 values over the four cells in the first run, worst 0.78 of its
-bound. On the 8-point axes its held-out points are (0.4, 0.35), (0.35, 0.4) and (0.4, 0.4) ns
-and (1.167, 1.167) ns. The worst error of each table of the new cells, as a share of its bound:
+Clear and preset flops
+~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
+dfrtp_1 and dfsbp_1 together, from ``ot-setuphold verify kit -c config/sky130_fd_sc_hd.toml --cells
+sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfsbp_1``. ff and tt come from the latest main job's
+libraries, whose ff figures equal the first run's. ss comes from the first run's library, before the
+two cells were left out of it. The clear and preset classes take the delay and slew bounds.
 
-   * - cell, corner
-     - D rising setup
-     - D rising hold
-     - D falling setup
-     - D falling hold
-   * - dfrtp_1, ff
-     - 0.47 ps (0.15)
-     - 0.63 ps (0.13)
-     - 0.62 ps (0.12)
-     - 0.47 ps (0.21)
-   * - dfrtp_1, tt
-     - 0.63 ps (0.13)
-     - 0.78 ps (0.16)
-     - 0.78 ps (0.16)
-     - 0.63 ps (0.17)
-   * - dfrtp_1, ss
-     - 0.63 ps (0.13)
-     - 0.78 ps (0.18)
-     - 0.78 ps (0.16)
-     - 0.78 ps (0.16)
-   * - dfsbp_1, ff
-     - 0.47 ps (0.23)
-     - 0.63 ps (0.14)
-     - 0.47 ps (0.09)
-     - 0.47 ps (0.23)
-   * - dfsbp_1, tt
-     - 0.47 ps (0.15)
-     - 0.62 ps (0.25)
-     - 0.63 ps (0.13)
-     - 0.47 ps (0.17)
-   * - dfsbp_1, ss
-     - 0.62 ps (0.12)
-     - 0.78 ps (0.33)
-     - 0.78 ps (0.16)
-     - 0.62 ps (0.12)
+======================  ============  ============  ============
+class                   ff_n40C_1v95  tt_025C_1v80  ss_100C_1v60
+======================  ============  ============  ============
+clock to output delay   14.73%        4.16%         13.90%
+clock to output slew    19.57%        8.43%         10.52%
+clear and preset delay  17.04%        2.53%         11.66%
+clear and preset slew   8.78%         5.17%         19.92%
+setup_rising            14.55%        16.82%        19.68%
+hold_rising             14.64%        19.29%        26.27%
+======================  ============  ============  ============
 
-``verify replay`` passed all 48 values of the four cells. For the new cells at (0.5, 0.75) ns the
-push-out at the written value was:
+Because the classes are pooled, whether a corner passes depends on which cells are in its library.
+At ss, with all four cells, hold_rising was 25.07% against the 25% bound. The cause is dfsbp_1's
+D-rising hold (``fall_constraint``), with a median of 53.27%. The kit's ss table of it has three
+points an axis (0.01, 2.5 and 5 ns), and its values cross zero inside our range, so small
+differences in ps become large relative ones (at 0.01 by 0.01 ns ours is -6.1 ps and the kit's
+-16.3 ps). Without dfsbp_1, the ss clear and preset slew class is dfrtp_1's RESET_B to Q
+``fall_transition`` alone, at 22.41% against 20%. Either cell alone with the CI cells therefore
+fails a class at ss (hold_rising 25.45% with dfsbp_1), and both were left out of ss. signoff's own
+re-simulation of both cells' ss tables passed in the first run. At ff, where both cells stay,
+every class passed.
 
-.. list-table::
-   :header-rows: 1
+Tables past their class bound
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-   * - cell, corner
-     - D rising setup
-     - D rising hold
-     - D falling setup
-     - D falling hold
-   * - dfrtp_1, ff
-     - 0.0988
-     - 0.0997
-     - 0.0991
-     - 0.0918
-   * - dfrtp_1, tt
-     - 0.0984
-     - 0.0998
-     - 0.0998
-     - 0.0992
-   * - dfrtp_1, ss
-     - 0.0996
-     - 0.0998
-     - 0.0997
-     - 0.0997
-   * - dfsbp_1, ff
-     - 0.0987
-     - 0.1000
-     - 0.0992
-     - 0.0999
-   * - dfsbp_1, tt
-     - 0.0992
-     - 0.1000
-     - 0.0988
-     - 0.0993
-   * - dfsbp_1, ss
-     - 0.0993
-     - 0.0998
-     - 0.1000
-     - 0.0990
+In the CI run's libraries:
 
-The criterion is 0.10 within 0.01 of ``t_ref``.
+======  ==================================================================  ==============
+corner  table                                                               median
+======  ==================================================================  ==============
+ff      dfxtp_4 D hold_rising ``rise_constraint`` (D-falling race's hold)   28.08%
+ff      dlxtn_1 D setup_rising ``rise_constraint`` (D-rising race's setup)  28.49%
+ff      dlxtn_1 Q from D ``cell_rise`` and ``rise_transition``              28.30%, 39.70%
+ff      dlxtn_1 Q from GATE_N ``cell_rise`` and ``rise_transition``         22.52%, 39.76%
+ss      dlxtn_1 D hold_rising and setup_rising ``rise_constraint``          34.29%, 27.36%
+ss      dlxtn_1 Q from D and from GATE_N ``fall_transition``                20.71%, 20.72%
+======  ==================================================================  ==============
+
+At tt, where signoff's bound for delays and slews is 10%, dlxtn_1's two ``rise_transition`` tables
+lie past it (14.87% from D, 14.91% from GATE_N). signoff's ``reference`` check judges the median of
+the corner, which passed.
+
+Of the clear and preset flops, the largest table medians are dfrtp_1's D-rising setup and D-falling
+hold (``rise_constraint``), 36.35% and 35.19% at ff and 27.13% and 24.59% at tt. At tt the clock
+arcs' rise transitions lie 16 to 22% from the kit's (dfrtp_1 Q 21.54%, dfsbp_1 Q 16.41% and Q_N
+18.71%), while the clear and preset tables are within 6%.
+
+The kit's ``min_pulse_width`` tables of CLK and GATE_N are printed as not compared at each corner.
+They belong to the next release and stand on the pending list (``ot-setuphold:arc:min_pulse_width``).
+
+Delays against fresh ngspice
+----------------------------
+
+In the CI run, signoff's ``arcs`` check re-simulated each delay and slew table at one grid point
+and one point between grid points (``table_ps`` and ``ngspice_ps`` in
+``build/signoff/setuphold/report.json``). The bound is 5% or 2 ps. The largest differences:
+
+=======================================  ================================  ==========  ============  ======
+table                                    point                             table (ps)  ngspice (ps)  error
+=======================================  ================================  ==========  ============  ======
+dlxtn_1 ff, D to Q rise transition       between, slew 202.4 ps, 53.58 fF  531.2       517.4         +2.67%
+dfxtp_4 ss, CLK to Q fall                between, slew 3387 ps, 1.16 fF    1177        1209          -2.65%
+dlxtn_1 ff, GATE_N to Q rise transition  slew 650.7 ps, 10.39 fF           113.5       110.7         +2.59%
+dfxtp_4 ff, CLK to Q rise transition     slew 53.13 ps, 725.1 fF           1765        1722          +2.49%
+=======================================  ================================  ==========  ============  ======
+
+The same check found each cell storing at its written setup and hold at one grid point and
+disturbed 30% short of it.
+
+Constraints off the grid
+------------------------
+
+``ot-setuphold verify offgrid`` re-runs the search at four fixed pairs of slews a race and compares
+``setup_end`` and ``hold_end`` with bilinear interpolation of the written table. The pairs lie one
+third into the middle interval of each axis alone, of both, and into the last interval of both.
+
+In the CI run, on the 7-point axes, these are 0.3367 and 1.167 ns (0.2958 ns on ss's data axis).
+96 values were compared, and the worst was 0.78 of its bound. Worst error of each table, in ps,
+with its bound:
+
+======  =======  ===========================  ===========================
+corner  cell     D rising: setup / hold       D falling: setup / hold
+======  =======  ===========================  ===========================
+ff      dfxtp_4  1.56 of 2.82 / 2.19 of 5.00  2.19 of 5.00 / 1.56 of 2.00
+ff      dlxtn_1  1.72 of 5.00 / 1.72 of 5.00  1.56 of 5.00 / 1.56 of 4.48
+tt      dfxtp_4  1.72 of 3.72 / 2.34 of 5.00  2.03 of 5.00 / 1.41 of 2.38
+tt      dlxtn_1  2.50 of 5.00 / 2.50 of 5.00  2.34 of 5.00 / 2.19 of 5.00
+ss      dfxtp_4  2.19 of 5.00 / 2.03 of 3.60  2.66 of 5.00 / 1.41 of 4.24
+ss      dlxtn_1  2.97 of 5.00 / 1.56 of 5.00  1.56 of 5.00 / 2.97 of 5.00
+======  =======  ===========================  ===========================
+
+In the first main job, on the corners' 8-point default axes, the pairs are (0.4, 0.35), (0.35, 0.4)
+and (0.4, 0.4) ns and (1.167, 1.167) ns. It compared 192 values over the four cells, worst 0.78 of
+its bound. Worst error of each table of the clear and preset flops, with its share of the bound:
+
+============  ==============  ==============  ===============  ==============
+cell, corner  D rising setup  D rising hold   D falling setup  D falling hold
+============  ==============  ==============  ===============  ==============
+dfrtp_1, ff   0.47 ps (0.15)  0.63 ps (0.13)  0.62 ps (0.12)   0.47 ps (0.21)
+dfrtp_1, tt   0.63 ps (0.13)  0.78 ps (0.16)  0.78 ps (0.16)   0.63 ps (0.17)
+dfrtp_1, ss   0.63 ps (0.13)  0.78 ps (0.18)  0.78 ps (0.16)   0.78 ps (0.16)
+dfsbp_1, ff   0.47 ps (0.23)  0.63 ps (0.14)  0.47 ps (0.09)   0.47 ps (0.23)
+dfsbp_1, tt   0.47 ps (0.15)  0.62 ps (0.25)  0.63 ps (0.13)   0.47 ps (0.17)
+dfsbp_1, ss   0.62 ps (0.12)  0.78 ps (0.33)  0.78 ps (0.16)   0.62 ps (0.12)
+============  ==============  ==============  ===============  ==============
+
+None of these pairs lies in the first interval of an axis, where the refinement study found larger
+errors (section Refinement study).
+
+Replay
+------
+
+``ot-setuphold verify replay`` simulates each written end with the other skew ample in a second
+deck. A push-out-bound end must give the criterion, 0.10, within 0.01. The latch's hold is
+excursion bound, so it must pass at the written value and fail 0.5 ps past it (less hold).
+
+In the CI run the replayed point is the one nearest the middle whose two slews differ: 3,4 (clock
+0.5 ns, data 0.75 ns) at ff and tt, and 3,2 (0.5 and 0.255 ns) at ss, whose data axis holds 0.5 ns
+at index 4. In the first main job ``verify replay`` passed all 48 values of the four cells, and
+the clear and preset flops were replayed at (0.5, 0.75) ns. Push-out of each push-out-bound end:
+
+======  =======  ======================  =======================
+corner  cell     D rising: setup / hold  D falling: setup / hold
+======  =======  ======================  =======================
+ff      dfxtp_4  0.0990 / 0.1000         0.0986 / 0.0940
+ff      dlxtn_1  0.0977 / excursion      0.0993 / excursion
+tt      dfxtp_4  0.0990 / 0.0998         0.1000 / 0.0960
+tt      dlxtn_1  0.0990 / excursion      0.0995 / excursion
+ss      dfxtp_4  0.0999 / 0.0999         0.0988 / 0.0988
+ss      dlxtn_1  0.0994 / excursion      0.0993 / excursion
+ff      dfrtp_1  0.0988 / 0.0997         0.0991 / 0.0918
+tt      dfrtp_1  0.0984 / 0.0998         0.0998 / 0.0992
+ss      dfrtp_1  0.0996 / 0.0998         0.0997 / 0.0997
+ff      dfsbp_1  0.0987 / 0.1000         0.0992 / 0.0999
+tt      dfsbp_1  0.0992 / 0.1000         0.0988 / 0.0993
+ss      dfsbp_1  0.0993 / 0.0998         0.1000 / 0.0990
+======  =======  ======================  =======================
+
+The latch's holds, with Q's largest excursion after the closing edge as a share of the supply at
+the written value and 0.5 ps past it:
+
+======  =============================  ==============================
+corner  D rising hold (ps): at / past  D falling hold (ps): at / past
+======  =============================  ==============================
+ff      -263.66: 0.052 / 1.000         -73.25: 0.071 / 1.000
+tt      -307.02: 0.041 / 1.000         -133.16: 0.062 / 1.000
+ss      -224.04: 0.067 / 1.000         -155.98: 0.062 / 1.000
+======  =============================  ==============================
+
+Every excursion-bound value passes with a few percent, and Q flips fully 0.5 ps later, as the plan
+expects of that quantity.
 
 Side states of the clear and preset arcs
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+----------------------------------------
 
-``characterize`` prints, for each clear and preset arc, the side state that was slowest at each
-point and how much faster the idle clock with D at the stored value was. From the second run:
+For each clear and preset arc, ``characterize`` prints the side state that was slowest at each
+point and how much faster the idle clock with D at the stored value was. In the latest main job:
 
-.. list-table::
-   :header-rows: 1
+====================  =================  =================
+arc                   ff_n40C_1v95       tt_025C_1v80
+====================  =================  =================
+dfrtp_1 RESET_B to Q  1.34% (10.85 ps)   0.87% (8.67 ps)
+dfsbp_1 SET_B to Q    5.34% (26.51 ps)   8.00% (38.98 ps)
+dfsbp_1 SET_B to Q_N  15.77% (38.94 ps)  13.88% (57.63 ps)
+====================  =================  =================
 
-   * - arc
-     - ff_n40C_1v95
-     - tt_025C_1v80
-   * - dfrtp_1 RESET_B to Q
-     - 1.34% (10.85 ps)
-     - 0.87% (8.67 ps)
-   * - dfsbp_1 SET_B to Q
-     - 5.34% (26.51 ps)
-     - 8.00% (38.98 ps)
-   * - dfsbp_1 SET_B to Q_N
-     - 15.77% (38.94 ps)
-     - 13.88% (57.63 ps)
+On dfsbp_1 the clock held high was slowest at 42 to 45 of the 49 points. With CLK high the slave's
+input gate is on and drives the storage node against SET_B's pull-up.
 
-On dfsbp_1 the clock held high was slowest at 42 to 45 of the 49 points. With CLK high the
-slave's input gate is on and drives the storage node against SET_B's pull-up. ``ClearArc.Dfsbp1ClockHighAgreesWithAClockedDeck``
-compares that state of SET_B to Q_N at tt (0.01 ns, 0.5 fF) with a deck that stores IQ by a clock
-edge instead of ``.ic``: 289.58 ps against 287.42 ps, with 232.33 ps for the idle clock.
-``ClearArc.Dfrtp1AtTtAgreesWithADeckOfItsOwn`` compares dfrtp_1's clear arc at 0.0531 ns and
-9.35 fF with a deck written apart from the template: 237.38 ps against 237.41 ps, and a fall
-transition of 75.75 ps against 75.71 ps.
+Two simulation tests compare these decks with decks written apart from the template.
+``ClearArc.Dfsbp1ClockHighAgreesWithAClockedDeck`` sets dfsbp_1's stored value by a clock edge
+instead of ``.ic`` and gives SET_B to Q_N with CLK high at tt (0.01 ns, 0.5 fF) as 287.42 ps
+against the template's 289.58 ps, with 232.33 ps for the idle clock.
+``ClearArc.Dfrtp1AtTtAgreesWithADeckOfItsOwn`` gives dfrtp_1's clear arc at 0.0531 ns and 9.35 fF
+as 237.41 ps against 237.38 ps, and its fall transition as 75.71 ps against 75.75 ps.
 
-Pin capacitance of RESET_B and SET_B
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Pin capacitance
+---------------
 
-Written values in fF, from the second run's ``WrittenCapacitance.WithinDriverEquivalentsAtEveryCorner``
-(``bash scripts/test.sh output``), which bounds each by the ideal capacitors that give a kit
-clkbuf_2 the same 50% delay and the same slew. ss is not in it, because the second run's ss
-library leaves both cells out.
+The written value is the charge drawn up to the input threshold under a 100 ps ramp (the method
+document, section "Pin capacitance"). ``WrittenCapacitance.WithinDriverEquivalentsAtEveryCorner``,
+a test of written files, drives eight copies of each input from a kit clkbuf_2 in ngspice and
+finds the ideal capacitors that give the driver the same 50% delay and the same slew. The written
+value must lie between the two, or within 5% of the nearer. The CI cells' rows come from the CI
+run, and RESET_B's and SET_B's from the latest main job. Values are in fF, rise / fall, and
+"outside" is how far the written value lies outside the two.
 
-.. list-table::
-   :header-rows: 1
+======  ===============  ===============  ================  ===============  ===============  =============
+corner  cell, pin        written          delay-equivalent  slew-equivalent  kit              outside
+======  ===============  ===============  ================  ===============  ===============  =============
+ff      dfxtp_4 CLK      1.7730 / 1.5762  1.7658 / 1.5710   2.1305 / 1.7331  1.9420 / 1.7990  0 / 0
+ff      dfxtp_4 D        1.5585 / 1.4648  1.5559 / 1.4609   1.8188 / 1.5336  1.6740 / 1.5990  0 / 0
+ff      dlxtn_1 D        1.8071 / 1.5800  1.8044 / 1.5711   2.4317 / 1.7743  1.9520 / 1.7800  0 / 0
+ff      dlxtn_1 GATE_N   1.7541 / 1.5494  1.7459 / 1.5433   2.2168 / 1.7156  1.8960 / 1.7410  0 / 0
+ff      dfrtp_1 RESET_B  3.8299 / 3.7577  3.8885 / 3.7623   3.9695 / 3.9170  3.6210 / 3.6030  1.51% / 0.12%
+ff      dfsbp_1 SET_B    3.6818 / 3.5636  3.7721 / 3.5674   4.2951 / 3.7442  3.5630 / 3.4680  2.39% / 0.11%
+tt      dfxtp_4 CLK      1.6966 / 1.5412  1.6917 / 1.5373   1.9144 / 1.6680  1.8480 / 1.7010  0 / 0
+tt      dfxtp_4 D        1.4785 / 1.4311  1.4746 / 1.4277   1.7736 / 1.4791  1.5970 / 1.5090  0 / 0
+tt      dlxtn_1 D        1.6949 / 1.5424  1.6837 / 1.5351   2.3328 / 1.7007  1.8890 / 1.7050  0 / 0
+tt      dlxtn_1 GATE_N   1.6691 / 1.5138  1.6619 / 1.5090   1.9557 / 1.6498  1.8240 / 1.6650  0 / 0
+tt      dfrtp_1 RESET_B  3.7199 / 3.6870  3.7673 / 3.6993   3.8761 / 3.8187  3.6320 / 3.5610  1.26% / 0.33%
+tt      dfsbp_1 SET_B    3.5331 / 3.4926  3.5973 / 3.5018   4.1691 / 3.6367  3.4240 / 3.3370  1.79% / 0.26%
+ss      dfxtp_4 CLK      1.6308 / 1.5056  1.6336 / 1.5077   1.7518 / 1.6065  1.7220 / 1.6710  0.17% / 0.14%
+ss      dfxtp_4 D        1.4087 / 1.3934  1.4106 / 1.3939   1.6279 / 1.4172  1.4650 / 1.4100  0.14% / 0.03%
+ss      dlxtn_1 D        1.6080 / 1.5018  1.6118 / 1.5027   1.9866 / 1.6348  1.7240 / 1.6070  0.24% / 0.06%
+ss      dlxtn_1 GATE_N   1.5983 / 1.4770  1.6009 / 1.4785   1.7626 / 1.5861  1.6910 / 1.5770  0.16% / 0.11%
+======  ===============  ===============  ================  ===============  ===============  =============
 
-   * - pin, corner, edge
-     - written
-     - delay-equivalent
-     - slew-equivalent
-     - kit
-     - outside
-   * - RESET_B, ff, rise
-     - 3.8299
-     - 3.8885
-     - 3.9695
-     - 3.6210
-     - 1.51%
-   * - RESET_B, ff, fall
-     - 3.7577
-     - 3.7623
-     - 3.9170
-     - 3.6030
-     - 0.12%
-   * - SET_B, ff, rise
-     - 3.6818
-     - 3.7721
-     - 4.2951
-     - 3.5630
-     - 2.39%
-   * - SET_B, ff, fall
-     - 3.5636
-     - 3.5674
-     - 3.7442
-     - 3.4680
-     - 0.11%
-   * - RESET_B, tt, rise
-     - 3.7199
-     - 3.7673
-     - 3.8761
-     - 3.6320
-     - 1.26%
-   * - RESET_B, tt, fall
-     - 3.6870
-     - 3.6993
-     - 3.8187
-     - 3.5610
-     - 0.33%
-   * - SET_B, tt, rise
-     - 3.5331
-     - 3.5973
-     - 4.1691
-     - 3.4240
-     - 1.79%
-   * - SET_B, tt, fall
-     - 3.4926
-     - 3.5018
-     - 3.6367
-     - 3.3370
-     - 0.26%
+The CI cells' values lie within 0.7% of the delay-equivalent load at every corner, pin and edge,
+and 1.2% to 12.4% below the kit's value. RESET_B and SET_B lie just under their delay-equivalent
+loads and 2 to 6% above the kit's values. The written CLK and D values of dfrtp_1 and dfsbp_1 lie 4
+to 13% under the kit's at the three corners.
 
-Each lies just under its delay-equivalent load and within the 5% that the check allows. The
-written CLK and D values of both cells lie 4 to 13% under the kit's at the three corners, while
-RESET_B and SET_B lie 2 to 6% above the kit's at ff and tt.
+Timed path
+----------
+
+In the CI run, ``tests/output/timed_path.sh`` drove eight dfxtp_4 CLK pins from a kit clkbuf_2 at
+tt with a 0.1 ns input slew and 10 fF on Q, and compared ngspice with OpenSTA on our library. The
+whole path is gated at 10%, and each stage is reported. The timed path runs on dfxtp_4 only.
+
+=============================  ============  ============  ======
+figure                         ngspice (ps)  OpenSTA (ps)  error
+=============================  ============  ============  ======
+port to Q, rise (gated)        517.8         505.3         -2.41%
+port to Q, fall (gated)        537.4         525.1         -2.29%
+port to CLK pin, port rising   149.7         152.2         +1.65%
+port to CLK pin, port falling  158.3         152.8         -3.44%
+CLK slew                       92.2          83.8          -9.14%
+CLK to Q, rise                 368.1         353.2         -4.06%
+CLK to Q, fall                 387.7         372.9         -3.81%
+=============================  ============  ============  ======
+
+OpenSTA's CLK slew is fast because the written load leans to the delay-equivalent one, and the CLK
+to Q stage, timed from OpenSTA's faster clock edge, is then fast as well.
+
+Other checks of written files
+-----------------------------
+
+In the CI run, Yosys mapped the eight registers of the small design onto dfxtp_4, and the four
+negative-enable latches of the latch design onto dlxtn_1, with each library, and proved each result
+equal to its source. OpenSTA met a 1.4 ns input slew on D and CLK of dfxtp_4 and on D and GATE_N of
+dlxtn_1, and flagged 1.6 ns against the written ``max_transition`` of 1.5 ns, at all three corners.
+signoff's ``liberty`` check read every corner in OpenSTA and Yosys with no warning.
 
 Refinement study
 ----------------
 
 ``ot-setuphold study grid`` (the method document, section "Refinement study of the axes") set the
 constraint axes of dfxtp_4 and dlxtn_1 at tt_025C_1v80 and ss_100C_1v60. Its reports are in
-``doc/study/``, each naming its command. First it ran with the plan's cap of 12 points an axis
-(dfxtp_4 from commit ``9a87719`` and dlxtn_1 at tt from ``9fea10e``, with seeded brackets of plus
-and minus 2 ps; dlxtn_1 at ss from ``a2f0b46``, with plus and minus 0.5 ps). Other studies and
-helpers' runs shared the machine, so the seconds are those of a loaded machine:
+``doc/study/``. ff has no study of its own and takes, axis by axis, the denser of its tt and ss
+axes. Both hold 7 points, and ff takes tt's, whose values lie nearer its own.
 
-.. list-table::
-   :header-rows: 1
+At the plan's cap of 12 points an axis, dfxtp_4 ran from commit ``9a87719`` and dlxtn_1 at tt from
+``9fea10e``, with seeded brackets of plus and minus 2 ps. dlxtn_1 at ss ran from ``a2f0b46``, with
+plus and minus 0.5 ps. Other studies and runs shared the machine, so the seconds are those of a
+loaded machine.
 
-   * - cell, corner
-     - rounds
-     - final axes (clock by data)
-     - points, trials, seconds
-     - still missing half the bound
-   * - dfxtp_4, tt
-     - 4
-     - 12 by 11
-     - 483, 13731, 761 (four workers)
-     - D falling setup_end 1.02 ps, D rising hold_end 1.12 ps (1.02 and 1.07 of the half bound)
-   * - dfxtp_4, ss
-     - 4
-     - 12 by 11
-     - 483, 13837, 970 (four workers)
-     - D falling hold_end 1.06 ps (1.06 of the half bound)
-   * - dlxtn_1, tt
-     - 5
-     - 12 by 10
-     - 437, 12079, 927 (three workers)
-     - none
-   * - dlxtn_1, ss
-     - 5
-     - 12 by 10
-     - 437, 9288, 999 (two workers)
-     - none
+============  ======  ==========================  ===============================  ========================================================================================
+cell, corner  rounds  final axes (clock by data)  points, trials, seconds          still missing half the bound
+============  ======  ==========================  ===============================  ========================================================================================
+dfxtp_4, tt   4       12 by 11                    483, 13731, 761 (four workers)   D falling setup_end 1.02 ps, D rising hold_end 1.12 ps (1.02 and 1.07 of the half bound)
+dfxtp_4, ss   4       12 by 11                    483, 13837, 970 (four workers)   D falling hold_end 1.06 ps (1.06 of the half bound)
+dlxtn_1, tt   5       12 by 10                    437, 12079, 927 (three workers)  none
+dlxtn_1, ss   5       12 by 10                    437, 9288, 999 (two workers)     none
+============  ======  ==========================  ===============================  ========================================================================================
 
-The remaining misses at 12 points lie within 0.07 ps of the half bound, and each value can sit up
-to one resolution step (0.25 ps) above its true value, so part of them is the bisection's own
-step. A variant with geometric middles (dfxtp_4 at tt, from a scratch build whose change was not
-kept; its report is in ``doc/study/``) ended at 12 by 10 with three race ends still missing, so
-the arithmetic middle was kept.
+The remaining misses at 12 points lie within 0.07 ps of the half bound. Each value can sit up to
+one resolution step (0.25 ps) above its true value, so part of them is the bisection's own step. A
+variant with geometric middles (dfxtp_4 at tt, from a scratch build whose change was not kept; its
+report is in ``doc/study/``) ended at 12 by 10 with three race ends still missing, so the
+arithmetic middle was kept.
 
-Axes of 12 points double a table against the old 8 by 8 one, and two cells at three corners on
-two workers would then need about an hour of characterisation alone (about 520 s a table of 132
-points on one worker at tt, section Cost). The committed axes come from the same study capped at
-7 points an axis (``[study] max_points``, commit ``a2f0b46``, seeded brackets of plus and minus
-0.5 ps). Each capped run took three rounds and 169 points:
+Axes of 12 points double a table against an 8 by 8 one, and two cells at three corners on two
+workers would then need about an hour of characterisation alone (about 520 s a table of 132 points
+on one worker at tt). The committed axes therefore come from the same study capped at 7 points an
+axis, from commit ``a2f0b46`` with seeded brackets of plus and minus 0.5 ps. Each capped run took
+three rounds and 169 points. Every clock axis, and the data axis at tt, came out as 0.01, 0.1325,
+0.255, 0.5, 0.75, 1 and 1.5 ns. The data axis at ss came out as 0.01, 0.1325, 0.255, 0.3775, 0.5,
+1 and 1.5 ns. The four capped runs ran at once with two workers each, so their seconds are those of
+a loaded machine.
 
-.. list-table::
-   :header-rows: 1
-
-   * - cell, corner
-     - clock slews (ns)
-     - data slews (ns)
-     - trials, seconds
-   * - dfxtp_4, tt
-     - 0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.5
-     - 0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.5
-     - 4161, 419
-   * - dfxtp_4, ss
-     - 0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.5
-     - 0.01, 0.1325, 0.255, 0.3775, 0.5, 1, 1.5
-     - 4211, 546
-   * - dlxtn_1, tt
-     - 0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.5
-     - 0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.5
-     - 3963, 349
-   * - dlxtn_1, ss
-     - 0.01, 0.1325, 0.255, 0.5, 0.75, 1, 1.5
-     - 0.01, 0.1325, 0.255, 0.3775, 0.5, 1, 1.5
-     - 4025, 447
-
-The four capped runs ran at once with two workers each, so their seconds are those of a loaded
-machine. ff has no study of its own and takes, axis by axis, the denser of its tt and ss axes;
-the two hold 7 points each, and ff takes tt's, whose values lie nearer its own.
+============  ======  =======
+cell, corner  trials  seconds
+============  ======  =======
+dfxtp_4, tt   4161    419
+dfxtp_4, ss   4211    546
+dlxtn_1, tt   3963    349
+dlxtn_1, ss   4025    447
+============  ======  =======
 
 At the cap every race still misses half the bound at some middles. The worst middle of each race
-and end (each stands on ``signoff/pending`` as ``ot-setuphold:study:CELL/CORNER/PIN/EDGE``):
+and end, with its half bound, stands on ``signoff/pending`` as
+``ot-setuphold:study:CELL/CORNER/PIN/EDGE``:
 
-.. list-table::
-   :header-rows: 1
+======================  ================================================  ===============================================
+cell, corner, race      setup_end: error at (clock, data) ns, half bound  hold_end: error at (clock, data) ns, half bound
+======================  ================================================  ===============================================
+dfxtp_4, tt, D rising   4.25 ps at (0.07125, 0.01), 1.19 ps               2.81 ps at (0.07125, 0.07125), 1.16 ps
+dfxtp_4, tt, D falling  2.88 ps at (0.3775, 0.07125), 1.14 ps             3.38 ps at (0.07125, 0.01), 1.00 ps
+dfxtp_4, ss, D rising   2.62 ps at (0.3775, 0.01), 1.00 ps                6.08 ps at (0.01, 0.75), 2.50 ps
+dfxtp_4, ss, D falling  2.36 ps at (1.25, 0.255), 1.00 ps                 3.00 ps at (0.07125, 0.01), 1.19 ps
+dlxtn_1, tt, D rising   3.00 ps at (1.5, 0.07125), 1.00 ps                5.19 ps at (0.07125, 0.07125), 2.50 ps
+dlxtn_1, tt, D falling  6.31 ps at (0.07125, 0.07125), 2.50 ps            2.88 ps at (1, 0.07125), 1.00 ps
+dlxtn_1, ss, D rising   2.76 ps at (1.25, 0.1325), 1.00 ps                6.38 ps at (0.07125, 0.07125), 2.50 ps
+dlxtn_1, ss, D falling  6.88 ps at (0.07125, 0.07125), 2.50 ps            2.75 ps at (1.25, 0.255), 1.00 ps
+======================  ================================================  ===============================================
 
-   * - cell, corner, race
-     - setup_end: error at (clock, data) ns, half bound
-     - hold_end: error at (clock, data) ns, half bound
-   * - dfxtp_4, tt, D rising
-     - 4.25 ps at (0.07125, 0.01), 1.19 ps
-     - 2.81 ps at (0.07125, 0.07125), 1.16 ps
-   * - dfxtp_4, tt, D falling
-     - 2.88 ps at (0.3775, 0.07125), 1.14 ps
-     - 3.38 ps at (0.07125, 0.01), 1.00 ps
-   * - dfxtp_4, ss, D rising
-     - 2.62 ps at (0.3775, 0.01), 1.00 ps
-     - 6.08 ps at (0.01, 0.75), 2.50 ps
-   * - dfxtp_4, ss, D falling
-     - 2.36 ps at (1.25, 0.255), 1.00 ps
-     - 3.00 ps at (0.07125, 0.01), 1.19 ps
-   * - dlxtn_1, tt, D rising
-     - 3.00 ps at (1.5, 0.07125), 1.00 ps
-     - 5.19 ps at (0.07125, 0.07125), 2.50 ps
-   * - dlxtn_1, tt, D falling
-     - 6.31 ps at (0.07125, 0.07125), 2.50 ps
-     - 2.88 ps at (1, 0.07125), 1.00 ps
-   * - dlxtn_1, ss, D rising
-     - 2.76 ps at (1.25, 0.1325), 1.00 ps
-     - 6.38 ps at (0.07125, 0.07125), 2.50 ps
-   * - dlxtn_1, ss, D falling
-     - 6.88 ps at (0.07125, 0.07125), 2.50 ps
-     - 2.75 ps at (1.25, 0.255), 1.00 ps
-
-Several of these pass the whole off-grid bound too (twice the half bound): 6.88 ps where the
-bound is 5 ps, and 3.38 ps where it is 2 ps. Most lie in the first interval of an axis, 0.01 to
-0.1325 ns, where the off-grid check holds no point out (its points lie one third into the middle
-interval and the last one). The tables of this release therefore meet the off-grid bound at the
-held-out points that CI checks, and not at every slew below 0.13 ns. The cap stands on the
-pending list (``ot-setuphold:study:cap``).
+Several of these exceed the whole off-grid bound as well, which is twice the half bound: 6.88 ps
+where the bound is 5 ps, and 3.38 ps where it is 2 ps. Most lie in the first interval of an axis,
+0.01 to 0.1325 ns, which the pairs of ``verify offgrid`` do not reach. The tables of this release
+therefore meet the off-grid bound at the pairs that CI checks, and not at every slew below
+0.13 ns. The cap stands on the pending list (``ot-setuphold:study:cap``).
 
 Cost
 ----
 
-Trials a table point, by search, on dfxtp_4's D-rising race at tt on one worker
-(``ot-setuphold characterize --only sky130_fd_sc_hd__dfxtp_4/tt_025C_1v80/D/rise -j 1``), both run
-while the change was made, on the old 8 by 8 axes with seeded brackets of plus and minus 2 ps.
-Before is the plan of commit ``c009621`` (one contour point a branch at every point); after is that
-of commit ``c868ae4`` (the ends and the knee at every point, four contour points a branch at the
-five contour points).
+Trials a table point, by search, on dfxtp_4's D-rising race at tt on one worker. The first two
+columns are on 8 by 8 axes with seeded brackets of plus and minus 2 ps. Before is the plan of
+commit ``c009621``, with one contour bisection a branch at every point. After is that of commit
+``c868ae4``, with the ends and the knee at every point and four contour points a branch at five of
+the points, which took 33.6 trials a contour point with hold fixed and 37.2 with setup fixed. The
+last two columns are on the study's 12 by 11 axes, from commit ``9fea10e`` and from a copy of it
+with the seeded bracket narrowed to plus and minus 0.5 ps. They ran side by side, in 632.7 s and
+518.1 s.
 
-.. list-table::
-   :header-rows: 1
+==============================  ==================  ==================  ==================  ==========================
+search                          before              after               12 by 11            12 by 11, narrower bracket
+==============================  ==================  ==================  ==================  ==========================
+t_ref                           1.0                 1.0
+setup_end                       7.0                 7.0                 6.5                 5.4
+hold_end                        7.2                 7.2                 6.6                 5.4
+knee                            6.7                 6.7                 6.3                 5.2
+contour bisection, hold fixed   8.7                 8.4                 8.2                 7.7
+contour bisection, setup fixed  8.7                 9.3                 9.0                 9.4
+all, a point                    39.2 (2510 trials)  27.4 (1755 trials)  23.1 (3043 trials)  19.5 (2580 trials)
+==============================  ==================  ==================  ==================  ==========================
 
-   * - search
-     - before
-     - after
-   * - t_ref
-     - 1.0
-     - 1.0
-   * - setup_end
-     - 7.0
-     - 7.0
-   * - hold_end
-     - 7.2
-     - 7.2
-   * - knee
-     - 6.7
-     - 6.7
-   * - contour, hold fixed
-     - 8.7 (one bisection, every point)
-     - 33.6 a contour point (8.4 a bisection)
-   * - contour, setup fixed
-     - 8.7 (one bisection, every point)
-     - 37.2 a contour point (9.3 a bisection)
-   * - all, a point
-     - 39.2 (2510 trials)
-     - 27.4 (1755 trials)
+A table is a race's 49 points with contours at five of them. On the committed 7-point axes the
+neighbours lie further apart, and the same searches took 5.9 to 7.5 trials each in the CI run.
+Trials a point and seconds a table on one worker, in the CI run:
 
-The seconds of those two runs (575.6 s and 328.9 s) are not comparable, because the load on the
-machine differed (0.229 and 0.187 s a trial).
+============  ==================================  ===========================
+cell, corner  trials a point: D rising / falling  seconds: D rising / falling
+============  ==================================  ===========================
+dfxtp_4, ff   27.9 / 27.1                         258.0 / 265.5
+dfxtp_4, tt   29.4 / 28.3                         318.6 / 320.7
+dfxtp_4, ss   29.5 / 29.8                         361.9 / 369.4
+dlxtn_1, ff   22.9 / 24.3                         141.4 / 149.9
+dlxtn_1, tt   23.6 / 25.3                         115.0 / 122.5
+dlxtn_1, ss   25.5 / 26.7                         151.2 / 151.7
+============  ==================================  ===========================
 
-The seeded bracket was then narrowed from plus and minus 2 ps to plus and minus 0.5 ps. On the
-study's 12 by 11 axes of dfxtp_4 at tt (D rising, one worker each, both runs side by side, commits
-``9fea10e`` and a copy of it with the narrower bracket):
+The dfxtp_4 decks ran first, while the dlxtn_1 study of ss at the cap of 12 still ran beside them
+on two workers, and dlxtn_1's ran after it had ended. The seconds a trial (0.19 to 0.25 s for
+dfxtp_4, 0.10 to 0.13 s for dlxtn_1) therefore mix each cell's cost with the machine's load.
 
-.. list-table::
-   :header-rows: 1
+The clear and preset flops, in the first main job on the corners' 8 by 8 default axes (trials a
+point and seconds a table, on one of six workers):
 
-   * - search
-     - plus and minus 2 ps
-     - plus and minus 0.5 ps
-   * - setup_end
-     - 6.5
-     - 5.4
-   * - hold_end
-     - 6.6
-     - 5.4
-   * - knee
-     - 6.3
-     - 5.2
-   * - contour, hold fixed (a bisection)
-     - 8.2
-     - 7.7
-   * - contour, setup fixed (a bisection)
-     - 9.0
-     - 9.4
-   * - all, a point
-     - 23.1 (3043 trials, 632.7 s)
-     - 19.5 (2580 trials, 518.1 s)
+==================  ============  ============  ============
+cell, race          ff_n40C_1v95  tt_025C_1v80  ss_100C_1v60
+==================  ============  ============  ============
+dfrtp_1, D rising   24.9, 341 s   26.1, 381 s   27.0, 556 s
+dfrtp_1, D falling  23.7, 342 s   24.8, 375 s   26.6, 585 s
+dfsbp_1, D rising   23.7, 465 s   24.7, 532 s   25.2, 694 s
+dfsbp_1, D falling  23.5, 443 s   24.7, 495 s   26.1, 609 s
+==================  ============  ============  ============
 
-On the committed 7-point axes the neighbours lie further apart, and the same searches took 5.9 to
-7.5 trials each in the CI run:
-
-.. list-table::
-   :header-rows: 1
-
-   * - table (race)
-     - trials a point
-     - seconds, one worker
-   * - dfxtp_4 ff, D rising / falling
-     - 27.9 / 27.1
-     - 258.0 / 265.5
-   * - dfxtp_4 tt, D rising / falling
-     - 29.4 / 28.3
-     - 318.6 / 320.7
-   * - dfxtp_4 ss, D rising / falling
-     - 29.5 / 29.8
-     - 361.9 / 369.4
-   * - dlxtn_1 ff, D rising / falling
-     - 22.9 / 24.3
-     - 141.4 / 149.9
-   * - dlxtn_1 tt, D rising / falling
-     - 23.6 / 25.3
-     - 115.0 / 122.5
-   * - dlxtn_1 ss, D rising / falling
-     - 25.5 / 26.7
-     - 151.2 / 151.7
-
-A table is a race's 49 points with contours at five of them. The dfxtp_4 decks ran first, while
-the dlxtn_1 study of ss at the cap of 12 still ran beside them on two workers, and dlxtn_1's after
-it had ended, so the seconds a trial (0.19 to 0.25 s for dfxtp_4, 0.10 to 0.13 s for dlxtn_1) mix
-each cell's cost with the machine's load. The run of commit ``348f366``, on a quiet machine, took
-0.14 to 0.19 s a trial for dfxtp_4. In minutes a table on one worker, in this run: dfxtp_4 4.3,
-5.3 and 6.1 at ff, tt and ss, dlxtn_1 2.4, 2.0 and 2.5.
-
-``verify offgrid`` now bisects each end from the written table's interpolated value, plus and
-minus the largest bound (5 ps), and searches no knee. It took 99 s for 96 values against 215 s for
-48 in the run of commit ``348f366``.
-
-CI step times of the run:
-
-.. list-table::
-   :header-rows: 1
-
-   * - step
-     - seconds
-   * - setup (apt check and build)
-     - 103
-   * - unit tests
-     - 25
-   * - extract
-     - 2
-   * - simulation tests
-     - 192
-   * - characterize (42 decks)
-     - 1572
-   * - tests of written files
-     - 120
-   * - verify offgrid
-     - 99
-   * - verify replay
-     - 128
-   * - verify kit
-     - 1
-   * - signoff (with both faults)
-     - 93
-   * - pending check
-     - 0
-   * - total
-     - 2335
-
-The build ran with eight compile jobs. The listed misses ran after the pending check (0.3 s).
-
-Kit median error
-----------------
-
-Median relative error of our tables against the kit's tables of the same corner, interpolated at
-our points, per arc class (``ot-setuphold verify kit``). It gates the classes at ff and ss over
-the written library, 20% for delays and slews and 25% for each constraint ``timing_type``, because
-the lock marks both corners ``unlike_kit``. At tt the totals are also signoff's (``reference``,
-which passed, and the locked constraint ``[[goal]]``, which passed), and ``verify kit`` prints the
-same figures there without gating them.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - delay
-     - slew
-     - setup_rising
-     - hold_rising
-   * - ff_n40C_1v95 (bounds 20 / 25%)
-     - 18.37%
-     - 17.00%
-     - 14.80%
-     - 15.96%
-   * - tt_025C_1v80 (not gated here)
-     - 6.18%
-     - 5.42%
-     - 12.97%
-     - 15.03%
-   * - ss_100C_1v60 (bounds 20 / 25%)
-     - 12.01%
-     - 15.64%
-     - 18.24%
-     - 21.82%
-
-Each cell alone (``ot-setuphold verify kit --cells CELL`` on the same libraries, run after CI):
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell, corner
-     - delay
-     - slew
-     - setup_rising
-     - hold_rising
-   * - dlxtn_1, ff
-     - 19.50%
-     - **22.32%**
-     - 16.05%
-     - 17.15%
-   * - dlxtn_1, tt
-     - 7.67%
-     - 7.63%
-     - 13.54%
-     - 14.72%
-   * - dlxtn_1, ss
-     - 9.07%
-     - 10.89%
-     - 18.75%
-     - 23.65%
-   * - dfxtp_4, ff
-     - 15.13%
-     - 13.84%
-     - 13.03%
-     - 14.87%
-   * - dfxtp_4, tt
-     - 2.38%
-     - 3.80%
-     - 12.35%
-     - 15.50%
-   * - dfxtp_4, ss
-     - 17.97%
-     - 17.70%
-     - 15.24%
-     - 19.15%
-
-dlxtn_1's slews at ff miss the 20% bound on their own: its Q rise transition is about 40% slower
-than the kit's at ff and 15% at tt, on both of its arcs, while its fall transition lies within 4%
-of the kit's at ff.
-dfxtp_4's rise transition, from the same output transistor (hvt pfet, w = 1, l = 0.15), is 3.5%
-from the kit at tt. signoff's ``arcs`` check re-simulated dlxtn_1's slew tables at ff within
-2.7% (section "Delays against fresh ngspice"), so the table agrees with ngspice and the kit's
-table with neither. The gate is the class of the written library, which passes at 17.00%; the
-cell's own figure is a miss of this release and is named in its closing note.
-
-Tables are not gated one by one. Those whose median lies past their class's bound are misses of
-this release:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - table
-     - median
-   * - ff
-     - dfxtp_4 D hold_rising ``rise_constraint`` (the D-falling race's hold)
-     - 28.08%
-   * - ff
-     - dlxtn_1 D setup_rising ``rise_constraint`` (the D-rising race's setup)
-     - 28.49%
-   * - ff
-     - dlxtn_1 Q from D ``cell_rise`` and ``rise_transition``
-     - 28.30%, 39.70%
-   * - ff
-     - dlxtn_1 Q from GATE_N ``cell_rise`` and ``rise_transition``
-     - 22.52%, 39.76%
-   * - ss
-     - dlxtn_1 D hold_rising ``rise_constraint`` and setup_rising ``rise_constraint``
-     - 34.29%, 27.36%
-   * - ss
-     - dlxtn_1 Q from D and from GATE_N ``fall_transition``
-     - 20.71%, 20.72%
-
-At tt, where signoff's bound for delays and slews is 10%, dlxtn_1's two ``rise_transition`` tables
-lie past it (14.87% from D, 14.91% from GATE_N); signoff's ``reference`` check judges the median of
-the corner, which passed. The kit's
-``min_pulse_width`` tables of CLK and GATE_N are printed as not compared at each corner; they are
-the next release's and stand on the pending list (``ot-setuphold:arc:min_pulse_width``).
-
-Delays against fresh ngspice
-----------------------------
-
-signoff's ``arcs`` check re-simulated each delay and slew table at one grid point and one point
-between grid points, 72 items in all (``table_ps`` and ``ngspice_ps`` in
-``build/signoff/setuphold/report.json``). The largest differences:
-
-.. list-table::
-   :header-rows: 1
-
-   * - table
-     - point
-     - table (ps)
-     - ngspice (ps)
-     - error
-   * - dlxtn_1 ff, D to Q rise transition
-     - between, slew 202.4 ps, 53.58 fF
-     - 531.2
-     - 517.4
-     - +2.67%
-   * - dfxtp_4 ss, CLK to Q fall
-     - between, slew 3387 ps, 1.16 fF
-     - 1177
-     - 1209
-     - -2.65%
-   * - dlxtn_1 ff, GATE_N to Q rise transition
-     - slew 650.7 ps, 10.39 fF
-     - 113.5
-     - 110.7
-     - +2.59%
-   * - dfxtp_4 ff, CLK to Q rise transition
-     - slew 53.13 ps, 725.1 fF
-     - 1765
-     - 1722
-     - +2.49%
-
-The bound is 5% or 2 ps. The same check found each cell storing at its written setup and hold at
-one grid point and disturbed 30% short of it.
-
-Constraints off the grid
-------------------------
-
-``ot-setuphold verify offgrid`` re-ran the search at four fixed pairs of slews a race, one third
-into the middle interval of each axis alone, of both, and into the last interval of both (0.3367
-and 1.167 ns on the 7-point axes; 0.2958 ns on ss's data axis), and compared ``setup_end`` and
-``hold_end`` with bilinear interpolation of the written table. 96 values were compared; the worst
-was 0.78 of its bound. Worst error of each table, in ps, with its bound:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - cell
-     - D rising: setup / hold
-     - D falling: setup / hold
-   * - ff
-     - dfxtp_4
-     - 1.56 of 2.82 / 2.19 of 5.00
-     - 2.19 of 5.00 / 1.56 of 2.00
-   * - ff
-     - dlxtn_1
-     - 1.72 of 5.00 / 1.72 of 5.00
-     - 1.56 of 5.00 / 1.56 of 4.48
-   * - tt
-     - dfxtp_4
-     - 1.72 of 3.72 / 2.34 of 5.00
-     - 2.03 of 5.00 / 1.41 of 2.38
-   * - tt
-     - dlxtn_1
-     - 2.50 of 5.00 / 2.50 of 5.00
-     - 2.34 of 5.00 / 2.19 of 5.00
-   * - ss
-     - dfxtp_4
-     - 2.19 of 5.00 / 2.03 of 3.60
-     - 2.66 of 5.00 / 1.41 of 4.24
-   * - ss
-     - dlxtn_1
-     - 2.97 of 5.00 / 1.56 of 5.00
-     - 1.56 of 5.00 / 2.97 of 5.00
-
-These points do not reach the first interval of an axis, where the refinement study found larger
-errors (section Refinement study).
-
-Replay
-------
-
-``ot-setuphold verify replay`` simulated each written end with the other skew ample in a second
-deck, at the point nearest the middle whose two slews differ: 3,4 (clock 0.5 ns, data 0.75 ns) at
-ff and tt, and 3,2 (0.5 and 0.255 ns) at ss, whose data axis holds 0.5 ns at index 4. A
-push-out-bound end must give the criterion, 0.10, within 0.01. The latch's hold is excursion
-bound: it must pass at the written value and fail 0.5 ps past it (less hold). Push-out of each
-push-out-bound end:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - cell
-     - D rising: setup / hold
-     - D falling: setup / hold
-   * - ff
-     - dfxtp_4
-     - 0.0990 / 0.1000
-     - 0.0986 / 0.0940
-   * - ff
-     - dlxtn_1
-     - 0.0977 / excursion
-     - 0.0993 / excursion
-   * - tt
-     - dfxtp_4
-     - 0.0990 / 0.0998
-     - 0.1000 / 0.0960
-   * - tt
-     - dlxtn_1
-     - 0.0990 / excursion
-     - 0.0995 / excursion
-   * - ss
-     - dfxtp_4
-     - 0.0999 / 0.0999
-     - 0.0988 / 0.0988
-   * - ss
-     - dlxtn_1
-     - 0.0994 / excursion
-     - 0.0993 / excursion
-
-The latch's holds, Q's largest excursion after the closing edge as a share of the supply, at the
-written value and 0.5 ps past it:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - D rising hold (ps): at / past
-     - D falling hold (ps): at / past
-   * - ff
-     - -263.66: 0.052 / 1.000
-     - -73.25: 0.071 / 1.000
-   * - tt
-     - -307.02: 0.041 / 1.000
-     - -133.16: 0.062 / 1.000
-   * - ss
-     - -224.04: 0.067 / 1.000
-     - -155.98: 0.062 / 1.000
-
-Every excursion-bound value passes with a few percent and Q flips fully 0.5 ps later, as the plan
-expects of that quantity. A hold sweep of dlxtn_1 at tt with 0.1 ns slews, run while the latch's
-rules were written (a driver over ``search_deck``, not a product command), gave an excursion of
-3.4% at -127.69 ps, 5.1% at -127.80 ps and a full flip at -127.90 ps; the plan's probe gave 5.7% at
--127.8 ps and a flip at -127.9 ps.
-
-Pin capacitance
----------------
-
-``WrittenCapacitance.WithinDriverEquivalentsAtEveryCorner`` (the output tests) drives eight
-copies of each input from a kit clkbuf_2 in ngspice at every corner, and finds the ideal capacitor
-that gives the same 50% delay of the driver (delay-equivalent) and the one that gives the same slew
-(slew-equivalent). Each written value must lie between them, or within 5% of the nearer. Values
-in fF; "outside" is how far the written value lies outside the two.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - cell, pin, edge
-     - written
-     - delay-equivalent
-     - slew-equivalent
-     - kit
-     - outside
-   * - ff
-     - dfxtp_4 CLK rise
-     - 1.7730
-     - 1.7658
-     - 2.1305
-     - 1.9420
-     - 0
-   * - ff
-     - dfxtp_4 CLK fall
-     - 1.5762
-     - 1.5710
-     - 1.7331
-     - 1.7990
-     - 0
-   * - ff
-     - dfxtp_4 D rise
-     - 1.5585
-     - 1.5559
-     - 1.8188
-     - 1.6740
-     - 0
-   * - ff
-     - dfxtp_4 D fall
-     - 1.4648
-     - 1.4609
-     - 1.5336
-     - 1.5990
-     - 0
-   * - ff
-     - dlxtn_1 D rise
-     - 1.8071
-     - 1.8044
-     - 2.4317
-     - 1.9520
-     - 0
-   * - ff
-     - dlxtn_1 D fall
-     - 1.5800
-     - 1.5711
-     - 1.7743
-     - 1.7800
-     - 0
-   * - ff
-     - dlxtn_1 GATE_N rise
-     - 1.7541
-     - 1.7459
-     - 2.2168
-     - 1.8960
-     - 0
-   * - ff
-     - dlxtn_1 GATE_N fall
-     - 1.5494
-     - 1.5433
-     - 1.7156
-     - 1.7410
-     - 0
-   * - tt
-     - dfxtp_4 CLK rise
-     - 1.6966
-     - 1.6917
-     - 1.9144
-     - 1.8480
-     - 0
-   * - tt
-     - dfxtp_4 CLK fall
-     - 1.5412
-     - 1.5373
-     - 1.6680
-     - 1.7010
-     - 0
-   * - tt
-     - dfxtp_4 D rise
-     - 1.4785
-     - 1.4746
-     - 1.7736
-     - 1.5970
-     - 0
-   * - tt
-     - dfxtp_4 D fall
-     - 1.4311
-     - 1.4277
-     - 1.4791
-     - 1.5090
-     - 0
-   * - tt
-     - dlxtn_1 D rise
-     - 1.6949
-     - 1.6837
-     - 2.3328
-     - 1.8890
-     - 0
-   * - tt
-     - dlxtn_1 D fall
-     - 1.5424
-     - 1.5351
-     - 1.7007
-     - 1.7050
-     - 0
-   * - tt
-     - dlxtn_1 GATE_N rise
-     - 1.6691
-     - 1.6619
-     - 1.9557
-     - 1.8240
-     - 0
-   * - tt
-     - dlxtn_1 GATE_N fall
-     - 1.5138
-     - 1.5090
-     - 1.6498
-     - 1.6650
-     - 0
-   * - ss
-     - dfxtp_4 CLK rise
-     - 1.6308
-     - 1.6336
-     - 1.7518
-     - 1.7220
-     - 0.17%
-   * - ss
-     - dfxtp_4 CLK fall
-     - 1.5056
-     - 1.5077
-     - 1.6065
-     - 1.6710
-     - 0.14%
-   * - ss
-     - dfxtp_4 D rise
-     - 1.4087
-     - 1.4106
-     - 1.6279
-     - 1.4650
-     - 0.14%
-   * - ss
-     - dfxtp_4 D fall
-     - 1.3934
-     - 1.3939
-     - 1.4172
-     - 1.4100
-     - 0.03%
-   * - ss
-     - dlxtn_1 D rise
-     - 1.6080
-     - 1.6118
-     - 1.9866
-     - 1.7240
-     - 0.24%
-   * - ss
-     - dlxtn_1 D fall
-     - 1.5018
-     - 1.5027
-     - 1.6348
-     - 1.6070
-     - 0.06%
-   * - ss
-     - dlxtn_1 GATE_N rise
-     - 1.5983
-     - 1.6009
-     - 1.7626
-     - 1.6910
-     - 0.16%
-   * - ss
-     - dlxtn_1 GATE_N fall
-     - 1.4770
-     - 1.4785
-     - 1.5861
-     - 1.5770
-     - 0.11%
-
-The written value is the charge drawn up to the input threshold under a 100 ps ramp (the method
-document, section "Pin capacitance"). It lies within 0.7% of the delay-equivalent load at every
-corner, pin and edge, and 1.2% to 12.4% below the kit's value.
-
-Timed path
-----------
-
-``tests/output/timed_path.sh`` drives eight dfxtp_4 CLK pins from a kit clkbuf_2 at tt with a
-0.1 ns input slew and 10 fF on Q, and compares ngspice with OpenSTA on our library. The whole path
-is gated at 10%; each stage is reported.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - ngspice (ps)
-     - OpenSTA (ps)
-     - error
-   * - port to Q, rise (gated)
-     - 517.8
-     - 505.3
-     - -2.41%
-   * - port to Q, fall (gated)
-     - 537.4
-     - 525.1
-     - -2.29%
-   * - port to CLK pin, port rising
-     - 149.7
-     - 152.2
-     - +1.65%
-   * - port to CLK pin, port falling
-     - 158.3
-     - 152.8
-     - -3.44%
-   * - CLK slew
-     - 92.2
-     - 83.8
-     - -9.14%
-   * - CLK to Q, rise
-     - 368.1
-     - 353.2
-     - -4.06%
-   * - CLK to Q, fall
-     - 387.7
-     - 372.9
-     - -3.81%
-
-OpenSTA's CLK slew is 9% fast, the slew-side cost of a written load that leans to the
-delay-equivalent one, and the CLK to Q stage, timed from OpenSTA's faster clock edge, is then 4%
-fast. The timed path runs on dfxtp_4 only.
-
-Other checks of written files
------------------------------
-
-Yosys mapped the eight registers of the small design onto dfxtp_4, and the four negative-enable
-latches of the latch design onto dlxtn_1, with each library, and proved each result equal to its
-source. OpenSTA met a 1.4 ns input slew on D and CLK of dfxtp_4 and on D and GATE_N of dlxtn_1,
-and flagged 1.6 ns against the written ``max_transition`` of 1.5 ns, at all three corners.
-signoff's ``liberty`` check read every corner in OpenSTA and Yosys with no warning (30 items).
+No point failed. dfsbp_1's tables took longer for as many trials, because its D-rising ``t_ref``
+(Q rising) is 720 ps at tt against 471 ps for dfrtp_1, and each trial's window grows with
+``t_ref``.
 
 Trials that ngspice stopped
 ---------------------------
 
-The off-grid run of the first review (dfxtp_4, D rising, tt; clock 0.0772, 0.6908 and 1.2023 ns;
-data 0.113, 0.6003 and 1.4976 ns) is now the simulation test ``OffgridAbort.ReviewGridRunsClean``.
-Run on commit ``0447d57`` (``build/cmake/sim_tests --gtest_filter='OffgridAbort.*'``, 111 s on one
-worker), it ran with no stopped trial and every point found. The last column gives the values of
-the same deck with the source corners written at six digits (``ot-setuphold characterize --only
-sky130_fd_sc_hd__dfxtp_4/tt_025C_1v80/D/rise`` on a configuration of these slews, built from
-commit ``692572b``), where two trials of point (0.0772, 0.6003) ns stopped and the runner failed
-the deck for the error in its log.
+The off-grid run of the first review (dfxtp_4, D rising, tt) is now the simulation test
+``OffgridAbort.ReviewGridRunsClean``. It took 111 s on one worker and ran with no stopped trial and
+every point found:
 
-.. list-table::
-   :header-rows: 1
+================  ==============  =============  ======
+clock, data (ns)  setup_end (ps)  hold_end (ps)  trials
+================  ==============  =============  ======
+0.0772, 0.113     80.566          -64.209        67
+0.0772, 0.6003    168.066         -256.584       86
+0.0772, 1.4976    225.436         -491.443       66
+0.6908, 0.113     26.066          25.041         63
+0.6908, 0.6003    100.566         -167.834       45
+0.6908, 1.4976    145.436         -416.693       56
+1.2023, 0.113     21.760          53.690         58
+1.2023, 0.6003    94.260          -138.685       54
+1.2023, 1.4976    136.380         -388.543       50
+================  ==============  =============  ======
 
-   * - clock, data (ns)
-     - setup_end (ps)
-     - hold_end (ps)
-     - trials
-     - six-digit corners: setup_end / hold_end (ps)
-   * - 0.0772, 0.113
-     - 80.566
-     - -64.209
-     - 67
-     - 80.566 / -64.209
-   * - 0.0772, 0.6003
-     - 168.066
-     - -256.584
-     - 86
-     - 168.066 / -256.584
-   * - 0.0772, 1.4976
-     - 225.436
-     - -491.443
-     - 66
-     - 225.436 / -491.443
-   * - 0.6908, 0.113
-     - 26.066
-     - 25.041
-     - 63
-     - 26.066 / 25.041
-   * - 0.6908, 0.6003
-     - 100.566
-     - -167.834
-     - 45
-     - 100.566 / -167.834
-   * - 0.6908, 1.4976
-     - 145.436
-     - -416.693
-     - 56
-     - 145.436 / -416.693
-   * - 1.2023, 0.113
-     - 21.760
-     - 53.690
-     - 58
-     - 21.760 / 53.690
-   * - 1.2023, 0.6003
-     - 94.260
-     - -138.685
-     - 54
-     - 94.260 / -138.685
-   * - 1.2023, 1.4976
-     - 136.380
-     - -388.543
-     - 50
-     - 136.380 / -388.293
-
-Only the last hold moved, by one resolution step. Over six decks (D rising and falling at ff, tt
-and ss on the same slews, run both ways), 6 of 108 end values changed, each by 0.25 ps, and the
-trials that ended on a step of exactly ``tmax`` fell from 2 of 544 to 0 of 545 in the tt D-rising
-deck.
+The same deck with the source corners written at six digits, from commit ``692572b`` on a
+configuration of these slews, stopped two trials of point (0.0772, 0.6003) ns, and the runner
+failed the deck for the error in its log. Its ends were the same except the last hold, -388.293 ps,
+one resolution step away. Over six decks (D rising and falling at ff, tt and ss on the same slews,
+run both ways), 6 of 108 end values changed, each by 0.25 ps. The trials that ended on a step of
+exactly ``tmax`` fell from 2 of 544 to 0 of 545 in the tt D-rising deck.
 
 Liberty parser
 --------------
 
-``build/cmake/unit_tests --gtest_filter='LibertyKitRoundTrip.*'`` (also part of the unit tests),
-run on commit ``0447d57``, read every Liberty file of sky130A (``libs.ref/*/lib``) and of
-sky130_fd_sc_hdll (``nldm``, gzip, read through zlib) from ``$PDK_ROOT``, wrote each and read it
-again.
+``LibertyKitRoundTrip.*``, which is part of the unit tests, read every Liberty file of sky130A
+(``libs.ref/*/lib``) and of sky130_fd_sc_hdll (``nldm``, gzip, read through zlib) from
+``$PDK_ROOT``, wrote each and read it again. It took 21.7 s.
 
-.. list-table::
-   :header-rows: 1
+===========================================  =====  ==========================  =======  ======================
+folder                                       files  equal after the round trip  refused  refused by OpenSTA too
+===========================================  =====  ==========================  =======  ======================
+sky130A sky130_fd_sc_hd                      18     18                          0        0
+sky130A sky130_fd_io and sky130_sram_macros  637    597                         40       40
+sky130_fd_sc_hdll                            3      3                           0        0
+===========================================  =====  ==========================  =======  ======================
 
-   * - folder
-     - files
-     - equal after the round trip
-     - refused
-     - refused by OpenSTA too
-   * - sky130A sky130_fd_sc_hd
-     - 18
-     - 18
-     - 0
-     - 0
-   * - sky130A sky130_fd_io and sky130_sram_macros
-     - 637
-     - 597
-     - 40
-     - 40
-   * - sky130_fd_sc_hdll
-     - 3
-     - 3
-     - 0
-     - 0
-
-The 40 refused files are 22 ``sky130_fd_io__top_sio_macro_*`` and 18
-``sky130_fd_io__top_pwrdetv2_*``. In those read here (sky130_fd_io__top_sio_macro_tt_025C_1v80_3v30
-among them) the licence comment ends at line 17 and stray `` *`` lines follow it. Each file is
-refused at line 18, by our reader ("unexpected character '*' before the
-library group") and by OpenSTA 3.1.0 ("syntax error"). Before the reader took bus pins, unquoted
-words with a digit, dot or dash, and a ``;`` missing at the end of a line, the same test built from commit
-``692572b`` refused 107 of these files, and OpenSTA reads 67 of them. The whole test took 21.7 s.
+The 40 refused files are 22 ``sky130_fd_io__top_sio_macro_*`` and 18 ``sky130_fd_io__top_pwrdetv2_*``.
+In those read here (sky130_fd_io__top_sio_macro_tt_025C_1v80_3v30 among them) stray `` *`` lines
+follow the licence comment, and our reader ("unexpected character '*' before the library group")
+and OpenSTA 3.1.0 ("syntax error") both refuse the file at line 18. Built from commit ``692572b``,
+before the reader took bus pins, unquoted words with a digit, dot or dash, and a ``;`` missing at
+the end of a line, the same test refused 107 files, and OpenSTA reads 67 of them.
 
 ``bash tests/bench/liberty_bench.sh`` times, as whole processes, our parse and write of the kit's
 tt_025C_1v80 file (13 MB) against OpenSTA's ``read_liberty`` of it, as the median of three runs.
 On a machine with a load average of about 4.8, three runs of the script gave 0.36, 0.43 and 0.54 s
-for ours and 0.87, 0.75 and 0.96 s for OpenSTA.
+for ours and 0.87, 0.75 and 0.96 s for OpenSTA. The commit of these runs is not recorded.
