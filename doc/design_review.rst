@@ -10,7 +10,8 @@ second round (the plan after the first cell). The third holds the cases of a sec
 plan, which were found by reading it, and the fourth the findings of the review of the first
 cell (a clean-clone CI run, a probe of every gate with small faults, a run of the method at
 random off-grid slews, the kit's other Liberty files read with our reader, and a simulation study
-of the CLK pin's load). Each is marked with what was done.
+of the CLK pin's load). Each is marked with what was done. The fifth holds the third round of the
+design review (the plan after four cells, rows 19 to 29).
 
 First review
 ------------
@@ -64,7 +65,7 @@ First review
        (``StandInLatch.ReferenceTrialIsTheOpenDelayAndTheEndsAreKnown``). dlxtn_1 is
        characterised at every corner in CI. The edfxtp_1 points are not built yet (pending row
        ``ot-setuphold:cell:sky130_fd_sc_hd__edfxtp_1``), and the output-holds trial window is a
-       listed miss (``ot-setuphold:miss:output_holds_window``).
+       listed miss (``ot-setuphold:miss:MissOutputHolds.TrialSeesTheOutputAfterTheClock``).
    * - 5
      - A posedge GATE_N IOPATH is read by OpenSTA with no warning and left unannotated.
      - high
@@ -77,14 +78,19 @@ First review
      - Ample trials start at the new level, windows are capped at the clock edge plus three
        t_ref plus the ramps, ``--only`` re-runs one part, and CI prints step times.
      - CI log with step times (``.ci/run``). The run recorded in the results document (section
-       Cost) took 2335 s in all, 1572 s of it characterisation of two cells at three corners.
+       CI run) took 2335 s in all, 1572 s of it characterisation of two cells at three corners.
    * - 7
      - A 5 by 5 grid can't meet the off-grid bound.
      - high
      - Dense starting axes (0.01 to 1.5 ns, 8 points) refined by a study.
-     - ``verify offgrid`` gate in CI on the committed axes, and the refinement study's runs on
-       dfxtp_4 and dlxtn_1 at tt and ss (results document, section Refinement study). The
-       study's own rule and cap are unit-tested on stand-in surfaces (``GridStudy.*``).
+     - ``verify offgrid`` in CI on the committed axes, whose held-out points today lie one third
+       into an interior interval of each axis alone and of both, and into the last interval of
+       both. None lies in the first interval (0.01 to about 0.13 ns), where the tables bend most
+       and the study's middles miss the whole bound (row 19), so the gate does not yet cover a
+       grid that misses there; the next issue moves points into the first interval. The
+       refinement study's runs on dfxtp_4 and dlxtn_1 at tt and ss are in the results document
+       (section Refinement study), and the study's own rule and cap are unit-tested on stand-in
+       surfaces (``GridStudy.*``).
    * - 8
      - The kit's ss constraint axes reach 5 ns, and a table point there costs up to a minute.
      - high
@@ -405,3 +411,104 @@ code's left-out rule was read instead.
        do not write fails.
      - ``Library.TablesOfOneShapeWithOtherAxesGetTheirOwnTemplates``,
        ``Library.TableVariableThatWeDoNotWriteFails``.
+
+Third round: the plan after four cells
+--------------------------------------
+
+These rows come from a clean-clone CI run, a probe of every own gate, a random draw of off-grid
+slews and a study of the trial's cost on the four built cells. The repairs of the gates that let
+a measured miss through (rows 21 to 23) are built; the accuracy and budget work (rows 19, 20 and
+24 to 26, 28 and 29) belongs to the next issue, and row 27 to the corner SDF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - 19
+     - No held-out point of ``verify offgrid`` lies in the first interval, where the tables bend
+       most, so the gate passed at 0.78 of its bound while the study's middles missed it there.
+     - high
+     - The fixed list covers the first interval of each axis alone and both together, an interior
+       interval likewise, and the last interval of both.
+     - Next issue (``Offgrid.PointsSitOneThirdIntoTheirIntervals`` extended, and ``verify offgrid``
+       in CI). Today's points are those of row 7.
+   * - 20
+     - ``pending check`` finds accuracy rows by a list of words, so the ``study:`` rows and
+       made-up keys stand with CI green.
+     - high
+     - The list's project keys name a part; every other key is an accuracy check.
+     - Next issue. This issue adds one rule of it, that a configured cell stands only as
+       ``cell:CELL/CORNER`` (row 23).
+   * - 21
+     - ``verify kit`` pools every cell into one median a class, so one cell far from the kit goes
+       unseen (dfrtp_1 alone 23.06% in the ff slew class, which passes pooled at 17.00%).
+     - high
+     - The gate stays the pooled class; each cell's own class median is printed beside it, and a
+       cell over the bound is named with its figure and measured cause.
+     - ``VerifyKit.EachCellsOwnMedianIsShownAndAFarCellNamedInBothOrders``,
+       ``VerifyKit.CellJustOverAndJustUnderItsClassBound``,
+       ``VerifyKit.ClassOfOneTableGivesTheCellItsTablesMedian``,
+       ``VerifyKit.ComparisonKeepsEachCellsEntries``, and ``verify kit`` in CI and in the main
+       job (results document, section Kit median error).
+   * - 22
+     - No test calls the comparison that decides ``verify offgrid``'s verdict.
+     - medium
+     - The comparison is a function of the written tables, the held-out points and the simulated
+       ends, and the tables must lie on the configured axes.
+     - ``OffgridVerdict.*`` (just under and over the bound on setup and on hold, two points in
+       both orders, a failed point, a missing hold table, axes that differ, a count that
+       differs) and ``WrittenTables.ReadOnTheConfiguredAxesAndRefusedOnOthers``, which
+       ``verify replay`` reads through as well.
+   * - 23
+     - A suite whose name starts with "Miss" fell under the non-gating ``miss`` label, and a bare
+       ``cell:CELL`` row excused a configured cell at every corner.
+     - medium
+     - The ``miss`` label holds exactly the cases that the list's ``miss:SUITE.NAME`` rows name,
+       and a configured cell is excused only by ``cell:CELL/CORNER``.
+     - ``ListedMisses.*`` (the pairing in both directions, a garbled name, and the real list
+       against this build's ctest labels), ``Pending.BareRowOfAConfiguredCellFails``,
+       ``Pending.CellRowWithItsCornerPasses``, ``Pending.BareRowOfACellNotConfiguredPasses`` and
+       ``LeftOut.BareCellRowDoesNotExcuseAConfiguredCell``.
+   * - 24
+     - A knee seed extrapolated with a lever of 41 to 1 landed beyond eight doublings of its
+       bracket, so three points of a draw failed.
+     - medium
+     - A seed's extrapolation is limited to the interval it spans, and a seeded bracket that
+       can't be made is tried once from the cold bracket.
+     - Next issue (a unit test on a grid whose intervals differ 41 to 1).
+   * - 25
+     - The study's axes at the cap of 12 need about an hour of characterisation for the CI cells.
+     - high
+     - The knee only at the contour points, ``t_ref`` once a clock slew, and the end searches'
+       shorter window.
+     - Next issue (trials a point before and after each saving, CI step times).
+   * - 26
+     - signoff's ``NAME:liberty:CELL/CORNER/present`` rows name no part of the project's list.
+     - high
+     - They stand only beside the project's ``cell:CELL/CORNER`` row with its error.
+     - Next issue (``pending check`` cases with a paired and an unpaired row).
+   * - 27
+     - With dlxtn_1 out of one corner, the latch's SDF fault fails on a missing library, or the
+       kit's tables go into one slot of our SDF.
+     - high
+     - The merger refuses an instance whose cell a corner's library leaves out, naming it.
+     - Not built yet: it comes with the corner SDF (pending row ``ot-setuphold:use:corner_sdf``).
+   * - 28
+     - The refined axes give about 45 minutes of CI on a quiet machine, which a slower machine
+       takes to 60.
+     - high
+     - CI must end within 45 minutes on a quiet machine, saving where both CI cells keep all
+       three corners.
+     - Next issue (CI step times in two quiet runs, and a unit test of the window cap under a
+       criterion of 100).
+   * - 29
+     - The push-out fault re-runs the fixed point (3,4), which is not ``verify replay``'s point
+       on the 12 by 11 axes.
+     - medium
+     - The fault's build asks the tool for replay's point on the committed axes.
+     - Next issue (a unit test that the two points agree).

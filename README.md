@@ -15,15 +15,16 @@ dfxtp_4 and the negative latch dlxtn_1) at all three corners into `build/lib/COR
 cell (dfxtp_4, dlxtn_1, the clear flop dfrtp_1 and the preset flop dfsbp_1) at the three corners,
 runs `verify offgrid`, `verify replay` and `verify kit` on all of them, and signs the library off
 with `signoff run signoff/library.toml`. Its first run took 40 minutes on six workers (`-j 6`; Results,
-section "Clear and preset flops in the main job"), so CI does not run it. A cell whose measured model misses at a corner is
+section "Main job"), so CI does not run it. A cell whose measured model misses at a corner is
 left out of that corner's library by `left_out` in `config/cells.toml` and stands on
 `signoff/pending` with its error: dfrtp_1 and dfsbp_1 are out of the ss library for their kit
 medians.
 `scripts/test.sh` runs the unit tests, then the simulation tests (which need the extracted
 netlists), then the tests of the written files, which fail when `build/lib/` has not been
 written, and last the listed misses (`bash scripts/test.sh miss`). A listed miss is a test case
-that fails today and stands on `signoff/pending` by name; its result is printed and does not fail
-the run. CI (`.ci/run`) runs the same steps, then the `verify` commands and signoff.
+that fails today and stands on `signoff/pending` as `ot-setuphold:miss:SUITE.NAME`, its exact
+name. CMake reads those rows and puts exactly those cases under the ctest label `miss`, whose
+results are printed and do not fail the run; every other case gates. CI (`.ci/run`) runs the same steps, then the `verify` commands and signoff.
 
 ot-setuphold measures the interdependent setup and hold of the sky130_fd_sc_hd sequential cells
 with ngspice 45, from cold-fast to hot-slow, and writes Liberty that OpenSTA and Yosys read. Every
@@ -52,11 +53,11 @@ is signed off.
 | `ot-setuphold characterize --only CELL/CORNER/PIN[/EDGE][/i,j]` | re-runs one part (a constrained pin's races or one point of them, or an output's delay tables) and takes the rest from the stored results |
 | `ot-setuphold characterize --only CELL/CORNER/PIN/capacitance` | re-runs one input's capacitance deck |
 | `ot-setuphold study grid -c config/sky130_fd_sc_hd.toml --cells CELL --corners CORNER` | the refinement study of a cell's constraint axes: starts from 0.01, 0.5 and 1.5 ns, inserts each interval's middle where interpolation misses by more than half the off-grid bound, and prints the axes as `config/grids.toml` lines; its report goes to `build/study/` |
-| `ot-setuphold verify offgrid` | re-runs the method at fixed off-grid slews and compares with interpolation of the written tables |
+| `ot-setuphold verify offgrid` | searches the setup and hold ends again at fixed off-grid slews, each bisected about the written table's interpolated value, and compares them with that interpolation |
 | `ot-setuphold verify replay` | simulates each written end at one point a table and judges it by the quantity that bound its search |
-| `ot-setuphold verify kit` | median error against the kit's tables at ff and ss |
+| `ot-setuphold verify kit` | median error against the kit's tables at ff and ss, per arc class pooled over the library, with each cell's own class median printed beside it |
 | `ot-setuphold lib roundtrip IN OUT` | parses a Liberty file (plain or gzip) and writes it |
-| `ot-setuphold pending check signoff/pending` | fails when an accuracy check stands on the pending list |
+| `ot-setuphold pending check signoff/pending` | fails when an accuracy check stands on the pending list, or a row `ot-setuphold:cell:CELL` without a corner names a configured cell |
 
 Long runs print progress: table points done out of all, decks done, and decks taken from the
 cache.
@@ -66,10 +67,10 @@ cache.
 | check | what it does | where |
 |---|---|---|
 | sign-off | OpenSTA and Yosys read every corner, fresh ngspice delays and slews within 5% or 2 ps, the tt kit medians, constraints roughly, and the planted faults | `signoff run signoff/setuphold.toml` (the CI sample), `signoff run signoff/library.toml` (every built cell, main job) |
-| off-grid constraints | the whole search re-run at fixed slews one third into an interval (each axis alone, both, and the last interval of both) against bilinear interpolation of the written table, within min(5 ps, max(5%, 2 ps)) | `ot-setuphold verify offgrid` |
-| replay | the written setup and the written hold at the table point nearest the middle whose clock and data slews differ, each simulated by a second deck with the other skew ample; a push-out-bound end (a flop's ends, the latch's setup) must give the criterion within 1% of `t_ref`, and an excursion-bound end (the latch's hold) must pass at the written value and fail two resolution steps (0.5 ps) past it | `ot-setuphold verify replay` |
-| kit medians at ff and ss | median error against the kit's tables at our points, per corner and arc class (delay, slew, clear and preset delay, clear and preset slew, and each constraint `timing_type`), 20% for delays and slews, 25% for constraints; a kit table of a type we write with no counterpart in ours fails | `ot-setuphold verify kit` |
-| timed path | at tt, a kit clock buffer driving eight dfxtp_4 CLK pins, ngspice against OpenSTA with our library: port to Q within 10%, and each stage's error (port to CLK pin, CLK to Q, rise and fall) reported | `tests/output/timed_path.sh` |
+| off-grid constraints | the setup and hold ends searched again at fixed slews one third into an interval (each axis alone, both, and the last interval of both), each bisected from a bracket about the written table's interpolated value with no knee or contour, against bilinear interpolation of the written table, within min(5 ps, max(5%, 2 ps)); the written tables must lie on the configured axes | `ot-setuphold verify offgrid` |
+| replay | the written setup and the written hold at the table point nearest the middle whose clock and data slews differ, each simulated by a second deck with the other skew ample; a push-out-bound end (a flop's ends, the latch's setup) must give the criterion within 1% of `t_ref`, and an excursion-bound end (the latch's hold) must pass at the written value and fail two resolution steps (0.5 ps) past it; a written table whose `index_1` or `index_2` is not the configured axis fails, rather than being read by index | `ot-setuphold verify replay` |
+| kit medians at ff and ss | median error against the kit's tables at our points, per corner and arc class (delay, slew, clear and preset delay, clear and preset slew, and each constraint `timing_type`) pooled over the library, 20% for delays and slews, 25% for constraints; a kit table of a type we write with no counterpart in ours fails; each cell's own class median is printed beside the pooled one, and a cell over the bound is named (shown, not gated) | `ot-setuphold verify kit` |
+| timed path | at tt, a kit clock buffer driving eight dfxtp_4 CLK pins, ngspice against OpenSTA with our library: port to Q within 10% of the ngspice value (no floor), and each stage's error (port to CLK pin, CLK to Q, rise and fall) reported | `tests/output/timed_path.sh` |
 | written capacitance | at every corner, a kit clkbuf_2 drives eight copies of each input in ngspice; each written `rise_capacitance` and `fall_capacitance` must lie between the ideal capacitors that give the same 50% delay and the same slew, or within 5% of the nearer | `tests/output/test_written_capacitance.cpp` |
 | mapping | Yosys maps a small design's registers onto our dfxtp_4, and a small design of negative-enable latches onto our dlxtn_1, with each written library, and proves each result equal; on a library of our writer it maps active-low reset and set registers onto dfrtp_1 and dfsbp_1 and proves them, and a clear written with the wrong sense fails the proof | `tests/output/yosys_mapping.sh`, `tests/unit/test_async_mapping.cpp` |
 | clear_preset_var | OpenSTA reads dfsbp_1's `clear_preset_var1` and `clear_preset_var2` from our writer with no warning, and flags a value it does not take; OpenSTA 3.1.0 gives Tcl no way to read the values back | `tests/unit/test_clear_preset_sta.cpp` |
