@@ -188,6 +188,64 @@ active-low reset and set registers onto dfrtp_1 and dfsbp_1 and proves the resul
 design, while a clear written as ``"RESET_B"`` maps behind an inverter and fails the proof
 (``AsyncMapping.*``).
 
+Slow Q rise transitions of dlxtn_1 and dfrtp_1
+-----------------------------------------------
+
+Our ``rise_transition`` of Q on the clock arc (GATE_N falling for dlxtn_1, CLK rising for dfrtp_1)
+lies well above the kit's, by 40% to 48% at ff_n40C_1v95 and 15% to 22% at tt_025C_1v80 at the
+points below, while dfxtp_4's CLK to Q ``rise_transition`` lies 3.8% below the kit's at tt. To find
+the cause we rendered the clock arc's delay deck with Q rising from ``templates/delay.sp``, the way
+``delay_deck`` renders it, with two input slews and one load, and ran it in three forms that differ
+in one line each:
+
+(a) Ours, the ``combined`` models with the C-only extraction that we characterise.
+(b) The kit's ``libs.tech/ngspice`` models at the same section, with the same extraction.
+(c) The ``combined`` models with the kit's plain netlist from ``libs.ref``, which has no junction
+    areas and no wiring capacitance.
+
+The load is the 4th of the kit's 7 by 7 table of the cell and corner, and the input slews are its
+4th and 1st. Our axes are the kit's, so the kit's value is read from its table without
+interpolation. Values are Q's 20% to 80% rise time in ps, with the difference from the kit's in
+parentheses.
+
+======= ====== ======== ======== ============== ============== ============== =====
+cell    corner slew, ns load, pF ours (a)       ngspice (b)    plain (c)      kit
+======= ====== ======== ======== ============== ============== ============== =====
+dlxtn_1 ff     0.1225   0.01039  113.6 (+39.8%) 79.9 (-1.7%)   106.3 (+30.8%) 81.2
+dlxtn_1 ff     0.01     0.01039  113.5 (+40.2%) 79.8 (-1.4%)   106.3 (+31.2%) 81.0
+dlxtn_1 tt     0.1225   0.00900  110.4 (+15.1%) 97.3 (+1.4%)   101.5 (+5.7%)  95.9
+dlxtn_1 tt     0.01     0.00900  110.4 (+14.9%) 97.3 (+1.3%)   101.5 (+5.6%)  96.1
+dfrtp_1 ff     0.1225   0.01074  119.0 (+47.9%) 83.8 (+4.2%)   110.6 (+37.5%) 80.5
+dfrtp_1 ff     0.01     0.01074  119.0 (+47.7%) 83.8 (+4.0%)   110.6 (+37.3%) 80.6
+dfrtp_1 tt     0.1225   0.00935  119.1 (+21.5%) 105.0 (+7.2%)  107.6 (+9.8%)  98.0
+dfrtp_1 tt     0.01     0.00935  119.1 (+21.4%) 105.0 (+7.1%)  107.6 (+9.7%)  98.1
+dfxtp_4 ff     0.1225   0.01904  59.6 (+14.5%)  42.1 (-19.2%)  53.8 (+3.3%)   52.1
+dfxtp_4 ff     0.01     0.01904  59.6 (+14.6%)  42.1 (-19.1%)  53.8 (+3.4%)   52.0
+dfxtp_4 tt     0.1225   0.01653  62.6 (-3.8%)   54.7 (-15.9%)  54.6 (-16.0%)  65.0
+dfxtp_4 tt     0.01     0.01653  62.6 (-3.8%)   54.7 (-15.9%)  54.6 (-16.1%)  65.1
+======= ====== ======== ======== ============== ============== ============== =====
+
+The device models make the gap. Changing only the model library from ``combined`` to
+``libs.tech/ngspice`` shortens Q's rise by a factor of 1.42 at ff and 1.13 to 1.14 at tt on all
+three cells, which brings dlxtn_1 and dfrtp_1 to within -1.7% to +7.2% of the kit, while changing
+only the netlist leaves them 31% to 38% above the kit at ff and 6% to 10% above it at tt. Our
+measurement is not the cause, because the kit's header gives the slew thresholds as 20% and 80%
+with ``slew_derate_from_library`` 1, as our deck measures, the kit's load and slew axes are ours
+value for value, and Q's rise depends on the clock slew by less than 0.5% in our decks as in the
+kit's. dfxtp_4 moves by the same factor between (a) and (b), so it is the kit's own dfxtp_4 table,
+19% (ff) and 16% (tt) above (b), that stands apart from its dlxtn_1 and dfrtp_1 tables.
+
+With both the ``libs.tech/ngspice`` models and the plain netlist, Q's rise is 3% to 8% below the
+kit's for dlxtn_1 and dfrtp_1 and 27% below it for dfxtp_4. The plain netlist names the storage
+nodes as the extraction does with a trailing ``#`` (``a_560_47#``), so (c) sets them with ``.ic``
+under those names, and a form of (c) that stores the 0 with a clock pulse instead (D low, GATE_N
+low until 0.2 ns or CLK high from 0.2 to 0.6 ns, D high from 1 ns and the measured edge at 3 ns)
+gave the same rise time within 0.02 ps at every point. The full 7 by 7 deck of (a) for dlxtn_1 at
+ff gave 113.55 ps at both points, within 0.01 ps of the two-point deck. The decks were written for
+this study in ``/tmp`` by a script that fills the template as ``delay_deck`` does, and each was run
+as ``ngspice -b DECK`` (``set num_threads=1``) at commit 86460e8. They are not committed. This is a
+measured reason for the record only, and no bound moves.
+
 Replay
 ------
 
