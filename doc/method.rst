@@ -246,8 +246,8 @@ ff gave 113.55 ps at both points, within 0.01 ps of the two-point deck. The libr
 uncommitted edits) carry the kit's ``index_1`` and ``index_2`` in these six tables value for value,
 and values within 0.015 ps of (a) at every point above. Their dlxtn_1 table at ff equals that full
 deck's to the six digits written. The decks were written for this study in ``/tmp`` by a script
-that fills the template as ``delay_deck`` does, and each was run as ``ngspice -b DECK`` (``set
-num_threads=1``) at commit 86460e8. They are not committed. This is a measured reason for the
+that fills the template as ``delay_deck`` does, and each was run as ``ngspice -b DECK``
+(``set num_threads=1``) at commit 86460e8. They are not committed. This is a measured reason for the
 record only, and no bound moves.
 
 Replay
