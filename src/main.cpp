@@ -30,7 +30,7 @@ int main(int argc, char** argv) {
 
     auto* verify = app.add_subcommand("verify", "the project's own accuracy checks");
     verify->require_subcommand(1);
-    auto* offgrid = verify->add_subcommand("offgrid", "re-run the method at fixed off-grid slews against interpolation");
+    auto* offgrid = verify->add_subcommand("offgrid", "search the setup and hold ends again at fixed off-grid slews, about the written value, against interpolation");
     auto* replay = verify->add_subcommand("replay", "simulate each written end at one point a table and judge it by its search's bound quantity");
     auto* kit = verify->add_subcommand("kit", "median error against the kit's tables at the unlike_kit corners");
     for (auto* command : {offgrid, replay, kit}) add_selection(command);

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include <unistd.h>
+
 #include <algorithm>
 #include <filesystem>
 #include <fstream>
@@ -56,7 +58,7 @@ TEST(Layers, NoFolderIncludesALayerAboveItsOwn) {
 
 // the scan itself finds an upward include and one of a folder it does not know
 TEST(Layers, ScanFindsAnUpwardInclude) {
-    fs::path work = fs::temp_directory_path() / ("otsh-layers-" + std::to_string(::testing::UnitTest::GetInstance()->random_seed()));
+    fs::path work = fs::temp_directory_path() / ("otsh-layers-" + std::to_string(::getpid()));
     fs::remove_all(work);
     fs::create_directories(work / "characterize");
     fs::create_directories(work / "common");
