@@ -241,10 +241,10 @@ nodes as the extraction does with a trailing ``#`` (``a_560_47#``), so (c) sets 
 under those names, and a form of (c) that stores the 0 with a clock pulse instead (D low, GATE_N
 low until 0.2 ns or CLK high from 0.2 to 0.6 ns, D high from 1 ns and the measured edge at 3 ns)
 gave the same rise time within 0.02 ps at every point. The full 7 by 7 deck of (a) for dlxtn_1 at
-ff gave 113.55 ps at both points, within 0.01 ps of the two-point deck. The libraries in
-``build/lib/`` of the characterisation that was running in the main checkout (commit e5d53b3 with
-uncommitted edits) carry the kit's ``index_1`` and ``index_2`` in these six tables value for value,
-and values within 0.015 ps of (a) at every point above. Their dlxtn_1 table at ff equals that full
+ff gave 113.55 ps at both points, within 0.01 ps of the two-point deck. The libraries written by
+``ot-setuphold characterize -c config/sky130_fd_sc_hd.toml --cells all -j 6``, built at commit
+86460e8, carry the kit's ``index_1`` and ``index_2`` in these six tables value for value, and
+values within 0.015 ps of (a) at every point above. Their dlxtn_1 table at ff equals that full
 deck's to the six digits written. The decks were written for this study in ``/tmp`` by a script
 that fills the template as ``delay_deck`` does, and each was run as ``ngspice -b DECK``
 (``set num_threads=1``) at commit 86460e8. They are not committed. This is a measured reason for the
