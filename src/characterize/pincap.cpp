@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <sstream>
 #include <stdexcept>
 
@@ -300,6 +301,31 @@ LoadBound check_load(double written, double delay_equivalent, double slew_equiva
         bound.outside = (written - bound.high) / bound.high;
     bound.within = bound.outside <= share_limit;
     return bound;
+}
+
+LoadOrder check_load_order(double written_rise, double written_fall, const LoadEquivalents& equivalents,
+                           double resolution_share) {
+    for (double v : {written_rise, written_fall, equivalents.delay_rise, equivalents.delay_fall, equivalents.slew_rise,
+                     equivalents.slew_fall})
+        if (!(v > 0 && std::isfinite(v))) throw std::runtime_error("load order: capacitances must be positive");
+    if (!(resolution_share > 0 && resolution_share < 0.1))
+        throw std::runtime_error("load order: resolution must lie between 0 and 0.1");
+    LoadOrder order;
+    order.written = written_rise - written_fall;
+    order.delay = equivalents.delay_rise - equivalents.delay_fall;
+    order.slew = equivalents.slew_rise - equivalents.slew_fall;
+    order.delay_resolution = resolution_share * (equivalents.delay_rise + equivalents.delay_fall);
+    order.slew_resolution = resolution_share * (equivalents.slew_rise + equivalents.slew_fall);
+
+    // the sign of a difference beyond its resolution, 0 within it
+    auto sign = [](double difference, double resolution) {
+        return difference > resolution ? 1 : difference < -resolution ? -1 : 0;
+    };
+    int delay_sign = sign(order.delay, order.delay_resolution);
+    if (delay_sign == sign(order.slew, order.slew_resolution)) order.order = delay_sign;
+    order.against = order.order * order.written;
+    order.within = order.against >= -order.delay_resolution;
+    return order;
 }
 
 }  // namespace otsh

@@ -104,4 +104,19 @@ struct LoadBound {
 };
 LoadBound check_load(double written, double delay_equivalent, double slew_equivalent, double share = 0.05);
 
+// The written edges must be ordered as the driver orders them. The driver orders them where
+// the delay-equivalent and the slew-equivalent difference (rise - fall) have the same sign
+// and each lies beyond its resolution, the search's last-step share of the sum of its two
+// loads. There the written difference may not lie on the other side of zero by more than
+// the delay pair's resolution. A swap of rise and fall within the 5% band fails here.
+struct LoadOrder {
+    bool within = false;
+    int order = 0;                           // +1 rise heavier, -1 fall heavier, 0 no order
+    double written = 0, delay = 0, slew = 0;  // rise - fall, pF
+    double delay_resolution = 0, slew_resolution = 0;  // pF
+    double against = 0;                      // written difference times the order, pF
+};
+LoadOrder check_load_order(double written_rise, double written_fall, const LoadEquivalents& equivalents,
+                           double resolution_share = LoadSettings{}.resolution);
+
 }  // namespace otsh

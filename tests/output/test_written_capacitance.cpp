@@ -38,8 +38,10 @@ double attribute(const liberty::Node* pin, const std::string& name) {
 // Each written rise_capacitance and fall_capacitance at every corner against a second
 // simulation of another kind: a kit clkbuf_2 drives eight copies of the pin in ngspice,
 // and the ideal capacitors that give the same 50% delay and the same slew (the header's
-// thresholds) bound the written value, or it lies within 5% of the nearer one. Every
-// written cell is checked, and the CI sample's cells must be there.
+// thresholds) bound the written value, or it lies within 5% of the nearer one. The written
+// rise - fall must also keep the order of the driver's two equivalents, where both order
+// the edges beyond their resolution, so that a swap within the 5% fails. Every written cell
+// is checked, and the CI sample's cells must be there.
 TEST(WrittenCapacitance, WithinDriverEquivalentsAtEveryCorner) {
     auto started = std::chrono::steady_clock::now();
     const std::string source = OTSH_SOURCE_DIR;
@@ -124,9 +126,11 @@ TEST(WrittenCapacitance, WithinDriverEquivalentsAtEveryCorner) {
 
     std::printf("%-28s %-6s %-13s %-4s %10s %10s %10s %10s %8s  %s\n", "cell", "pin", "corner", "edge",
                 "written_fF", "delay_eq", "slew_eq", "kit", "outside", "result");
+    std::vector<LoadEquivalents> equivalents;
     for (size_t k = 0; k < cases.size(); ++k) {
         const PinCase& c = cases[k];
         LoadEquivalents e = parse_pincap_equivalent(search_outcomes.at(k), searches[k].label, settings.copies);
+        equivalents.push_back(e);
         struct Edge {
             const char* name;
             double written, delay, slew, kit;
@@ -141,6 +145,24 @@ TEST(WrittenCapacitance, WithinDriverEquivalentsAtEveryCorner) {
                                       << "_capacitance " << edge.written << " pF lies " << 100 * bound.outside
                                       << "% outside [" << bound.low << ", " << bound.high << "] pF";
         }
+    }
+
+    // rise - fall of each pin, written against the driver's
+    std::printf("\n%-28s %-6s %-13s %10s %10s %10s %10s %10s %5s %10s  %s\n", "cell", "pin", "corner",
+                "written_dfF", "delay_d", "slew_d", "delay_res", "slew_res", "order", "against", "result");
+    for (size_t k = 0; k < cases.size(); ++k) {
+        const PinCase& c = cases[k];
+        LoadOrder order = check_load_order(c.rise, c.fall, equivalents[k], settings.resolution);
+        const char* heavier = order.order > 0 ? "rise" : order.order < 0 ? "fall" : "none";
+        std::printf("%-28s %-6s %-13s %10.4f %10.4f %10.4f %10.4f %10.4f %5s %10.4f  %s\n", c.cell.c_str(), c.pin.c_str(),
+                    c.corner.c_str(), 1e3 * order.written, 1e3 * order.delay, 1e3 * order.slew,
+                    1e3 * order.delay_resolution, 1e3 * order.slew_resolution, heavier, 1e3 * order.against,
+                    order.within ? "pass" : "FAIL");
+        EXPECT_TRUE(order.within) << c.cell << "/" << c.pin << " at " << c.corner << ": written rise - fall "
+                                  << order.written << " pF against the driver's " << heavier
+                                  << " heavier (delay-equivalent " << order.delay << ", slew-equivalent "
+                                  << order.slew << " pF), beyond the resolution " << order.delay_resolution
+                                  << " pF";
     }
     fs::remove_all(work);
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();

@@ -202,3 +202,118 @@ TEST(PincapLoad, BoundBetweenOrWithinFivePercent) {
     EXPECT_THROW(check_load(1.7, -1.69, 1.91), std::runtime_error);
     EXPECT_THROW(check_load(1.7, 1.69, 1.91, 1.5), std::runtime_error);
 }
+
+// order of the written edges
+
+namespace {
+
+// the pair (rise, fall) whose difference is factor times its resolution, fall given
+std::pair<double, double> pair_at(double fall, double factor, double share = 1e-3) {
+    double k = factor * share;
+    return {fall * (1 + k) / (1 - k), fall};
+}
+
+LoadEquivalents equivalents(std::pair<double, double> delay, std::pair<double, double> slew) {
+    return {delay.first, delay.second, slew.first, slew.second};
+}
+
+}  // namespace
+
+// dfxtp_4's D at ss in the CI run: rise 1.4087 and fall 1.3934 fF written, delay-equivalent
+// 1.4106 and 1.3939, slew-equivalent 1.6279 and 1.4172. The swap lies within 5% of both bands.
+TEST(PincapLoadOrder, SwapFailsInBothOrders) {
+    LoadEquivalents rise_heavier{1.4106, 1.3939, 1.6279, 1.4172};
+    LoadOrder written = check_load_order(1.4087, 1.3934, rise_heavier);
+    EXPECT_TRUE(written.within);
+    EXPECT_EQ(written.order, 1);
+    EXPECT_NEAR(written.written, 0.0153, 1e-12);
+    EXPECT_NEAR(written.delay, 0.0167, 1e-12);
+    EXPECT_NEAR(written.slew, 0.2107, 1e-12);
+    EXPECT_NEAR(written.delay_resolution, 1e-3 * (1.4106 + 1.3939), 1e-12);
+    EXPECT_NEAR(written.slew_resolution, 1e-3 * (1.6279 + 1.4172), 1e-12);
+    EXPECT_NEAR(written.against, 0.0153, 1e-12);
+    LoadOrder swapped = check_load_order(1.3934, 1.4087, rise_heavier);
+    EXPECT_FALSE(swapped.within);
+    EXPECT_NEAR(swapped.against, -0.0153, 1e-12);
+    EXPECT_TRUE(check_load(1.3934, 1.4106, 1.6279).within);
+    EXPECT_TRUE(check_load(1.4087, 1.3939, 1.4172).within);
+
+    LoadEquivalents fall_heavier{1.3939, 1.4106, 1.4172, 1.6279};
+    LoadOrder mirrored = check_load_order(1.3934, 1.4087, fall_heavier);
+    EXPECT_TRUE(mirrored.within);
+    EXPECT_EQ(mirrored.order, -1);
+    EXPECT_NEAR(mirrored.against, 0.0153, 1e-12);
+    EXPECT_FALSE(check_load_order(1.4087, 1.3934, fall_heavier).within);
+}
+
+// The written difference on the wrong side of zero, just inside and just past the delay
+// pair's resolution, in both orders.
+TEST(PincapLoadOrder, WrittenDifferenceAtTheResolution) {
+    std::pair<double, double> delay{1.41, 1.39}, slew{1.63, 1.42};
+    double resolution = 1e-3 * (1.41 + 1.39);
+    LoadEquivalents rise_heavier = equivalents(delay, slew);
+    EXPECT_TRUE(check_load_order(1.40, 1.40 + 0.99 * resolution, rise_heavier).within);
+    EXPECT_FALSE(check_load_order(1.40, 1.40 + 1.01 * resolution, rise_heavier).within);
+    LoadEquivalents fall_heavier = equivalents({delay.second, delay.first}, {slew.second, slew.first});
+    EXPECT_TRUE(check_load_order(1.40 + 0.99 * resolution, 1.40, fall_heavier).within);
+    EXPECT_FALSE(check_load_order(1.40 + 1.01 * resolution, 1.40, fall_heavier).within);
+}
+
+// Either pair of equivalents within its resolution leaves the edges unordered, and a
+// swapped library passes; just past it the swap fails.
+TEST(PincapLoadOrder, EquivalentsAtTheResolution) {
+    std::pair<double, double> delay{1.41, 1.39}, slew{1.63, 1.42};
+    for (int direction : {1, -1}) {
+        auto ordered = [&](std::pair<double, double> pair) {
+            return direction > 0 ? pair : std::pair{pair.second, pair.first};
+        };
+        double heavy = 1.41, light = 1.39;
+        double rise = direction > 0 ? light : heavy, fall = direction > 0 ? heavy : light;  // swapped
+
+        LoadOrder delay_inside = check_load_order(rise, fall, equivalents(ordered(pair_at(1.39, 0.99)), ordered(slew)));
+        EXPECT_EQ(delay_inside.order, 0);
+        EXPECT_TRUE(delay_inside.within);
+        LoadOrder delay_past = check_load_order(rise, fall, equivalents(ordered(pair_at(1.39, 1.01)), ordered(slew)));
+        EXPECT_EQ(delay_past.order, direction);
+        EXPECT_FALSE(delay_past.within);
+
+        LoadOrder slew_inside = check_load_order(rise, fall, equivalents(ordered(delay), ordered(pair_at(1.42, 0.99))));
+        EXPECT_EQ(slew_inside.order, 0);
+        EXPECT_TRUE(slew_inside.within);
+        LoadOrder slew_past = check_load_order(rise, fall, equivalents(ordered(delay), ordered(pair_at(1.42, 1.01))));
+        EXPECT_EQ(slew_past.order, direction);
+        EXPECT_FALSE(slew_past.within);
+    }
+    EXPECT_TRUE(check_load_order(1.40, 1.40, equivalents({1.40, 1.40}, {1.50, 1.50})).within);
+}
+
+// a delay pair and a slew pair that order the edges oppositely give no order
+TEST(PincapLoadOrder, OppositeEquivalentsGiveNoOrder) {
+    for (auto [delay, slew] : {std::pair{std::pair{1.41, 1.39}, std::pair{1.42, 1.63}},
+                               std::pair{std::pair{1.39, 1.41}, std::pair{1.63, 1.42}}}) {
+        for (auto [rise, fall] : {std::pair{1.40, 1.45}, std::pair{1.45, 1.40}}) {
+            LoadOrder order = check_load_order(rise, fall, equivalents(delay, slew));
+            EXPECT_EQ(order.order, 0);
+            EXPECT_DOUBLE_EQ(order.against, 0);
+            EXPECT_TRUE(order.within);
+        }
+    }
+}
+
+TEST(PincapLoadOrder, GarbledInputFails) {
+    LoadEquivalents good{1.41, 1.39, 1.63, 1.42};
+    EXPECT_TRUE(check_load_order(1.40, 1.38, good).within);
+    for (double bad : {std::nan(""), 0.0, -1.40, HUGE_VAL}) {
+        EXPECT_THROW(check_load_order(bad, 1.38, good), std::runtime_error) << bad;
+        EXPECT_THROW(check_load_order(1.40, bad, good), std::runtime_error) << bad;
+        for (double LoadEquivalents::*field : {&LoadEquivalents::delay_rise, &LoadEquivalents::delay_fall,
+                                               &LoadEquivalents::slew_rise, &LoadEquivalents::slew_fall}) {
+            LoadEquivalents garbled = good;
+            garbled.*field = bad;
+            EXPECT_THROW(check_load_order(1.40, 1.38, garbled), std::runtime_error) << bad;
+        }
+    }
+    for (double share : {std::nan(""), 0.0, -1e-3, 0.1})
+        EXPECT_THROW(check_load_order(1.40, 1.38, good, share), std::runtime_error) << share;
+    EXPECT_THROW(check_load_order(1.40, 1.38, LoadEquivalents{}), std::runtime_error);
+}
