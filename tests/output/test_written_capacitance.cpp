@@ -166,6 +166,5 @@ TEST(WrittenCapacitance, WithinDriverEquivalentsAtEveryCorner) {
     }
     fs::remove_all(work);
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-    std::printf("%zu pins at %zu corners in %.0f s\n", cases.size() / config.corners.size(), config.corners.size(),
-                seconds);
+    std::printf("%zu benches of a pin at %zu corners in %.0f s\n", cases.size(), config.corners.size(), seconds);
 }
