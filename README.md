@@ -71,7 +71,7 @@ cache.
 | replay | the written setup and the written hold at the table point nearest the middle whose clock and data slews differ, each simulated by a second deck with the other skew ample; a push-out-bound end (a flop's ends, the latch's setup) must give the criterion within 1% of `t_ref`, and an excursion-bound end (the latch's hold) must pass at the written value and fail two resolution steps (0.5 ps) past it; a written table whose `index_1` or `index_2` is not the configured axis fails, rather than being read by index | `ot-setuphold verify replay` |
 | kit medians at ff and ss | median error against the kit's tables at our points, per corner and arc class (delay, slew, clear and preset delay, clear and preset slew, and each constraint `timing_type`) pooled over the library, 20% for delays and slews, 25% for constraints; a kit table of a type we write with no counterpart in ours fails; each cell's own class median is printed beside the pooled one, and a cell over the bound is named (shown, not gated) | `ot-setuphold verify kit` |
 | timed path | at tt, a kit clock buffer driving eight dfxtp_4 CLK pins, ngspice against OpenSTA with our library: port to Q within 10% of the ngspice value (no floor), and each stage's error (port to CLK pin, CLK to Q, rise and fall) reported | `tests/output/timed_path.sh` |
-| written capacitance | at every corner, a kit clkbuf_2 drives eight copies of each input in ngspice; each written `rise_capacitance` and `fall_capacitance` must lie between the ideal capacitors that give the same 50% delay and the same slew, or within 5% of the nearer | `tests/output/test_written_capacitance.cpp` |
+| written capacitance | at every corner, a kit clkbuf_2 drives eight copies of each input in ngspice; each written `rise_capacitance` and `fall_capacitance` must lie between the ideal capacitors that give the same 50% delay and the same slew, or within 5% of the nearer; and where the delay-equivalent and slew-equivalent differences (rise - fall) agree in sign beyond their search resolution, the written difference must not lie on the other side of zero, so that rise and fall written swapped fail | `tests/output/test_written_capacitance.cpp` |
 | mapping | Yosys maps a small design's registers onto our dfxtp_4, and a small design of negative-enable latches onto our dlxtn_1, with each written library, and proves each result equal; on a library of our writer it maps active-low reset and set registers onto dfrtp_1 and dfsbp_1 and proves them, and a clear written with the wrong sense fails the proof | `tests/output/yosys_mapping.sh`, `tests/unit/test_async_mapping.cpp` |
 | clear_preset_var | OpenSTA reads dfsbp_1's `clear_preset_var1` and `clear_preset_var2` from our writer with no warning, and flags a value it does not take; OpenSTA 3.1.0 gives Tcl no way to read the values back | `tests/unit/test_clear_preset_sta.cpp` |
 | max_transition | OpenSTA meets an input slew just under the written `max_transition` and flags one just over it, on the pins of dfxtp_4 and dlxtn_1 | `tests/output/max_transition.sh` |
