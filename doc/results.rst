@@ -14,7 +14,7 @@ Runs
 run                         commit                                 command
 ==========================  =====================================  ======================================================================================
 CI run                      ``4b2f08d``                            ``.ci/run`` on a clean clone with an empty ``HOME``
-main job                    ``470116a``                            ``bash scripts/run.sh --all -j 4``
+main job                    ``87ceaf9``                            ``bash scripts/run.sh --all -j 6``
 main job, first run         ``2670b8d``                            ``bash scripts/run.sh --all -j 6``
 study at the cap of 12      ``9a87719``, ``9fea10e``, ``a2f0b46``  ``ot-setuphold study grid`` (each report in ``doc/study/`` names its own)
 study at the cap of 7       ``a2f0b46``                            ``ot-setuphold study grid`` with ``[study] max_points`` at 7
@@ -27,9 +27,9 @@ Liberty bench               not recorded                           ``bash tests/
 clear and preset decks      not recorded                           the simulation tests ``ClearArc.*``
 ==========================  =====================================  ======================================================================================
 
-The latest main job took every deck from the cache of its first run. Its trials and times of
-characterisation are therefore the first run's, and so are the figures of dfrtp_1 and dfsbp_1 at
-ss, because the latest run's ss library leaves both cells out.
+The latest main job took every deck from the cache of a characterisation just before it. The
+figures of dfrtp_1 and dfsbp_1 at ss come from the first main job, because later ss libraries
+leave both cells out.
 
 CI run
 ------
@@ -62,23 +62,35 @@ The listed misses ran after the pending check, in 0.3 s.
 Main job
 --------
 
-The latest main job took 8 minutes 22 seconds. ``characterize`` wrote ff and tt with all four cells
-and ss with dfxtp_4 and dlxtn_1, and named the two cells left out of ss with their pending rows.
-``verify offgrid``, ``verify replay`` and ``verify kit`` passed, and the tests of written files
-(``scripts/test.sh output``) passed in 362 s. ``signoff run signoff/library.toml`` ended in
-``SIGNOFF OPEN``. Its liberty check passed 42 of 44 items. The two open items are the two cells
-missing from the ss library, which stand on the pending list as
-``library:liberty:CELL/ss_100C_1v60/present``. Every other check passed, arcs with 208 of 208
-items.
+The latest main job ran at commit ``87ceaf9`` (``bash scripts/run.sh --all -j 6``) on an 8-core
+machine, after ``ot-setuphold characterize --cells all -j 6`` at ``86460e8`` had filled the cache
+with the same decks, so its characterisation took every deck from the cache. Two helpers' ngspice
+runs shared the machine. ``characterize`` wrote ff and tt with all four cells and ss with dfxtp_4
+and dlxtn_1, and named the two cells left out of ss with their pending rows.
 
-The first run, in a separate worktree, characterised all four cells at all three corners. It took
-39 minutes 51 seconds: characterize 1902 s, verify offgrid 253 s, verify replay 140 s, verify kit
-1 s and signoff 28 s. A clean-clone CI run shared the machine on two more workers from its 16th
-minute, so these are the seconds of a loaded machine. Its signoff run ended in ``SIGNOFF PASS``,
-with liberty 48 of 48 items, arcs 258 of 258 and logic 15 of 15. ``verify kit`` failed at ss
-(section Kit median error), so ``config/cells.toml`` leaves dfrtp_1 and dfsbp_1 out of the ss
-library (``left_out``), and ``signoff/pending`` lists them as ``ot-setuphold:cell:CELL/ss_100C_1v60``
-with their measured errors.
+=====================  =======  ========================================================
+step                   seconds  result
+=====================  =======  ========================================================
+characterize           10       every deck from the cache
+verify offgrid         236      160 values compared, worst error 0.78 of its bound, PASS
+verify replay          103      40 pairs replayed, PASS
+verify kit             1        PASS (section Kit median error)
+tests of written files 390      4 of 4 passed (written capacitance 363 s)
+signoff                44       ``SIGNOFF OPEN``
+total                  853
+=====================  =======  ========================================================
+
+``signoff run signoff/library.toml`` passed arcs with 208 of 208 items, logic with 12 of 12, and
+its reference and goal checks. Its liberty check passed 42 of 44 items. The two open items are
+the two cells missing from the ss library, which stand on the pending list as
+``library:liberty:CELL/ss_100C_1v60/present`` beside the project's
+``ot-setuphold:cell:CELL/ss_100C_1v60`` rows.
+
+The characterisation itself was last timed in the first main job, at commit ``2670b8d`` in a
+separate worktree, which characterised all four cells at all three corners on six workers in
+1902 s (the whole job 39 minutes 51 seconds, with a clean-clone CI run on two more workers from
+its 16th minute). The characterisation of the same four cells at ``86460e8`` above took 24
+minutes on six workers beside two helpers' runs.
 
 Kit median error
 ----------------
@@ -94,69 +106,77 @@ class's bound is a miss of this release.
 Pooled classes
 ~~~~~~~~~~~~~~
 
-The CI run's libraries, with dfxtp_4 and dlxtn_1:
+From the main job at commit ``87ceaf9`` (``bash scripts/run.sh --all -j 6``), whose ff and tt
+libraries hold all four cells and whose ss library holds dfxtp_4 and dlxtn_1 (dfrtp_1 and dfsbp_1
+are left out of ss, below). Each figure is the median of the class's entries over the library.
 
-==============================  ======  ======  ============  ===========
-corner                          delay   slew    setup_rising  hold_rising
-==============================  ======  ======  ============  ===========
-ff_n40C_1v95 (bounds 20 / 25%)  18.37%  17.00%  14.80%        15.96%
-tt_025C_1v80 (not gated here)   6.18%   5.42%   12.97%        15.03%
-ss_100C_1v60 (bounds 20 / 25%)  12.01%  15.64%  18.24%        21.82%
-==============================  ======  ======  ============  ===========
+==========================  ============  ============  ============
+class                       ff_n40C_1v95  tt_025C_1v80  ss_100C_1v60
+==========================  ============  ============  ============
+clock to output delay       16.51%        5.33%         12.01%
+clock to output slew        17.00%        7.18%         15.64%
+clear and preset delay      17.04%        2.53%         not written
+clear and preset slew       8.78%         5.17%         not written
+setup_rising                14.65%        15.03%        18.24%
+hold_rising                 15.38%        16.78%        21.82%
+all delays and slews        16.57%        5.55%         13.85%
+all constraints             14.97%        15.93%        19.34%
+==========================  ============  ============  ============
+
+Every class passed at ff and ss, where it is gated (20% for delays and slews, 25% for
+constraints). At tt the figures are printed only; signoff's ``reference`` and ``goals`` checks
+judge that corner. The ss column equals the CI run's, whose libraries hold the same two cells
+there.
 
 Per cell
 ~~~~~~~~
 
-Each CI cell alone, from ``ot-setuphold verify kit --cells CELL`` on the CI run's libraries after
-that run:
+``verify kit`` prints each cell's own median of each class beside the pooled one and names a cell
+over the class bound. The gate stays the pooled class, as the plan defines it, so a cell's own
+median fails nothing, and each cell over a bound is named here with its figure and its measured
+cause. Same run as above; **bold** marks a median over its class bound.
 
-============  ======  ==========  ============  ===========
-cell, corner  delay   slew        setup_rising  hold_rising
-============  ======  ==========  ============  ===========
-dfxtp_4, ff   15.13%  13.84%      13.03%        14.87%
-dfxtp_4, tt   2.38%   3.80%       12.35%        15.50%
-dfxtp_4, ss   17.97%  17.70%      15.24%        19.15%
-dlxtn_1, ff   19.50%  **22.32%**  16.05%        17.15%
-dlxtn_1, tt   7.67%   7.63%       13.54%        14.72%
-dlxtn_1, ss   9.07%   10.89%      18.75%        23.65%
-============  ======  ==========  ============  ===========
+======  =======  ======  ==========  ======================  =====================  ============  ===========
+corner  cell     delay   slew        clear and preset delay  clear and preset slew  setup_rising  hold_rising
+======  =======  ======  ==========  ======================  =====================  ============  ===========
+ff      dfxtp_4  15.13%  13.84%      -                       -                      13.03%        14.87%
+ff      dlxtn_1  19.50%  **22.32%**  -                       -                      16.05%        17.15%
+ff      dfrtp_1  15.47%  **23.06%**  7.03%                   2.88%                  16.62%        18.81%
+ff      dfsbp_1  13.96%  19.57%      **26.74%**              **23.28%**             13.78%        13.82%
+tt      dfxtp_4  2.38%   3.80%       -                       -                      12.35%        15.50%
+tt      dlxtn_1  7.67%   7.63%       -                       -                      13.54%        14.72%
+tt      dfrtp_1  6.11%   12.22%      0.53%                   3.72%                  13.46%        15.12%
+tt      dfsbp_1  3.79%   7.81%       3.57%                   10.22%                 20.17%        21.08%
+ss      dfxtp_4  17.97%  17.70%      -                       -                      15.24%        19.15%
+ss      dlxtn_1  9.07%   10.89%      -                       -                      18.75%        23.65%
+======  =======  ======  ==========  ======================  =====================  ============  ===========
 
-dlxtn_1's slews at ff miss the 20% bound on their own, a miss of this release that the pooled
-gate passes. Its Q rise transition is about 40% slower than the kit's at ff and 15% at tt, on both
-arcs, while its fall transition lies within 4% of the kit's at ff. dfxtp_4's rise transition, from
-the same output transistor (hvt pfet, w = 1, l = 0.15), is 3.5% from the kit at tt. signoff's
-``arcs`` check re-simulated dlxtn_1's slew tables at ff within 2.7% (section Delays against fresh
-ngspice), so our table agrees with ngspice and the kit's table with neither.
+Four medians lie over their bound at ff, all in the delay and slew classes:
 
-Clear and preset flops
-~~~~~~~~~~~~~~~~~~~~~~
+- dlxtn_1's slew class (22.32%) and dfrtp_1's (23.06%) come from Q's rise transition on the clock
+  arc, 40% to 48% slower than the kit's at ff and 15% to 22% at tt. The device models make the
+  gap: with the kit's ``libs.tech/ngspice`` models in place of ``combined`` the same deck on the
+  same extraction comes within -1.7% to +7.2% of the kit (Method, section "Slow Q rise transitions
+  of dlxtn_1 and dfrtp_1"). signoff's ``arcs`` check re-simulates these tables with ``combined``
+  and passed, so our tables agree with ngspice on the models we must use.
+- dfsbp_1's clear and preset delay (26.74%) and slew (23.28%) classes hold its SET_B to Q and SET_B
+  to Q_N arcs. CAUSE_OF_PRESET
 
-dfrtp_1 and dfsbp_1 together, from ``ot-setuphold verify kit -c config/sky130_fd_sc_hd.toml --cells
-sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfsbp_1``. ff and tt come from the latest main job's
-libraries, whose ff figures equal the first run's. ss comes from the first run's library, before the
-two cells were left out of it. The clear and preset classes take the delay and slew bounds.
+Left out of ss
+~~~~~~~~~~~~~~
 
-======================  ============  ============  ============
-class                   ff_n40C_1v95  tt_025C_1v80  ss_100C_1v60
-======================  ============  ============  ============
-clock to output delay   14.73%        4.16%         13.90%
-clock to output slew    19.57%        8.43%         10.52%
-clear and preset delay  17.04%        2.53%         11.66%
-clear and preset slew   8.78%         5.17%         19.92%
-setup_rising            14.55%        16.82%        19.68%
-hold_rising             14.64%        19.29%        26.27%
-======================  ============  ============  ============
-
-Because the classes are pooled, whether a corner passes depends on which cells are in its library.
-At ss, with all four cells, hold_rising was 25.07% against the 25% bound. The cause is dfsbp_1's
-D-rising hold (``fall_constraint``), with a median of 53.27%. The kit's ss table of it has three
-points an axis (0.01, 2.5 and 5 ns), and its values cross zero inside our range, so small
+dfrtp_1 and dfsbp_1 are left out of the ss library (``left_out`` in ``config/cells.toml``) and
+stand on ``signoff/pending`` as ``ot-setuphold:cell:CELL/ss_100C_1v60`` with these errors, from the
+first main job at commit ``2670b8d`` (``bash scripts/run.sh --all -j 6``), whose ss library still
+held them. Because the classes are pooled, whether a corner passes depends on which cells are in
+its library. At ss, with all four cells, hold_rising was 25.07% against the 25% bound. The cause
+is dfsbp_1's D-rising hold (``fall_constraint``), with a median of 53.27%. The kit's ss table of it
+has three points an axis (0.01, 2.5 and 5 ns), and its values cross zero inside our range, so small
 differences in ps become large relative ones (at 0.01 by 0.01 ns ours is -6.1 ps and the kit's
 -16.3 ps). Without dfsbp_1, the ss clear and preset slew class is dfrtp_1's RESET_B to Q
 ``fall_transition`` alone, at 22.41% against 20%. Either cell alone with the CI cells therefore
-fails a class at ss (hold_rising 25.45% with dfsbp_1), and both were left out of ss. signoff's own
-re-simulation of both cells' ss tables passed in the first run. At ff, where both cells stay,
-every class passed.
+fails a class at ss (hold_rising 25.45% with dfsbp_1). signoff's own re-simulation of both cells'
+ss tables passed in that run.
 
 Tables past their class bound
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -348,6 +368,36 @@ The CI cells' values lie within 0.7% of the delay-equivalent load at every corne
 and 1.2% to 12.4% below the kit's value. RESET_B and SET_B lie just under their delay-equivalent
 loads and 2 to 6% above the kit's values. The written CLK and D values of dfrtp_1 and dfsbp_1 lie 4
 to 13% under the kit's at the three corners.
+
+The band's 5% lets a library with one pin's rise and fall written swapped pass where the two
+differ by less than 5%, so the test also checks their order. Where the delay-equivalent and the
+slew-equivalent difference (rise - fall) agree in sign and each lies beyond its resolution (the
+search's 0.1% last step of the sum of its two loads), the written difference may not lie on the
+other side of zero by more than that resolution. The band is unchanged. The figures below come
+from the test at commit ``607f561`` on the libraries of ``ot-setuphold characterize --cells all -j 6``
+at ``86460e8``, as written and with D's two values swapped in a copy of each library (fF; the
+driver orders rise heavier at every pin).
+
+============  ================  ================  ==========  ===================  ==============
+D pin         written, r - f    delay-eq., r - f  resolution  band, swapped        order, swapped
+============  ================  ================  ==========  ===================  ==============
+dfxtp_4 ff    0.0937            0.0951            0.0030      FAIL (5.86%)         FAIL
+dlxtn_1 ff    0.2271            0.2333            0.0034      FAIL (12.44%)        FAIL
+dfrtp_1 ff    0.1013            0.1165            0.0038      FAIL (5.70%)         FAIL
+dfsbp_1 ff    0.2844            0.3224            0.0043      FAIL (13.70%)        FAIL
+dfxtp_4 tt    0.0474            0.0469            0.0029      pass (2.95%)         FAIL
+dlxtn_1 tt    0.1526            0.1486            0.0032      FAIL (8.39%)         FAIL
+dfrtp_1 tt    0.0456            0.0519            0.0037      pass (2.61%)         FAIL
+dfsbp_1 tt    0.2014            0.2198            0.0041      FAIL (10.00%)        FAIL
+dfxtp_4 ss    0.0153            0.0168            0.0028      pass (1.22%)         FAIL
+dlxtn_1 ss    0.1062            0.1091            0.0031      FAIL (6.83%)         FAIL
+============  ================  ================  ==========  ===================  ==============
+
+Every pin of the libraries as written passed both checks; the smallest margin is dfxtp_4 D at ss,
+0.0153 fF against a resolution of 0.0028 fF. A pin where the two driver differences disagree or
+lie within their resolution has no order, and a swap there would pass; no such pin exists in
+these libraries. The resolution rests on one scratch run with a 0.01% search stop and 1 ps steps
+on all 30 pin benches, which moved the differences by at most 0.19 (delay) and 0.32 (slew) of it.
 
 Timed path
 ----------
