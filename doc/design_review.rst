@@ -417,8 +417,8 @@ Third round: the plan after four cells
 
 These rows come from a clean-clone CI run, a probe of every own gate, a random draw of off-grid
 slews and a study of the trial's cost on the four built cells. The repairs of the gates that let
-a measured miss through (rows 21 to 23) are built; the accuracy and budget work (rows 19, 20 and
-24 to 26, 28 and 29) belongs to the next issue, and row 27 to the corner SDF.
+a measured miss through (rows 21 to 23) and the fault's point (row 29) are built; the accuracy and
+budget work (rows 19, 20, 24 to 26 and 28) belongs to the next issue, and row 27 to the corner SDF.
 
 .. list-table::
    :header-rows: 1
@@ -511,4 +511,8 @@ a measured miss through (rows 21 to 23) are built; the accuracy and budget work 
        on the 12 by 11 axes.
      - medium
      - The fault's build asks the tool for replay's point on the committed axes.
-     - Next issue (a unit test that the two points agree).
+     - ``characterize --only CELL/CORNER/PIN/EDGE/replay`` re-runs the point that ``verify
+       replay`` chooses on the configured axes, and the fault's build uses it.
+       ``PushoutFault.RebuildsReplaysPointOnTheCommittedAxes`` reads the fault from
+       ``signoff/setuphold.toml`` and checks that its point is replay's on the committed axes, and
+       ``Only.ReplayFormAsksForReplaysPoint`` checks the selection on a grid of its own.

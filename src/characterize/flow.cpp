@@ -60,7 +60,9 @@ OnlySpec parse_only(const std::string& text) {
     std::string item;
     while (std::getline(in, item, '/')) parts.push_back(item);
     if (parts.size() < 3 || parts.size() > 5)
-        throw std::runtime_error("--only " + text + ": expected CELL/CORNER/PIN[/EDGE][/i,j] or CELL/CORNER/PIN/capacitance");
+        throw std::runtime_error("--only " + text +
+                                 ": expected CELL/CORNER/PIN[/EDGE][/i,j], CELL/CORNER/PIN/EDGE/replay or "
+                                 "CELL/CORNER/PIN/capacitance");
     only.active = true;
     only.cell = parts[0];
     only.corner = parts[1];
@@ -72,7 +74,9 @@ OnlySpec parse_only(const std::string& text) {
             throw std::runtime_error("--only " + text + ": edge '" + parts[3] + "' is neither rise nor fall");
         only.edge = parts[3];
     }
-    if (parts.size() == 5) {
+    if (parts.size() == 5 && parts[4] == "replay") {
+        only.replay = true;
+    } else if (parts.size() == 5) {
         only.point = parse_point(parts[4]);
         only.has_point = true;
     }

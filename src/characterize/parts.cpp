@@ -4,6 +4,7 @@
 #include <filesystem>
 #include <stdexcept>
 
+#include "characterize/grid_points.h"
 #include "characterize/race.h"
 #include "characterize/store.h"
 
@@ -55,8 +56,7 @@ std::vector<Job> make_jobs(const PartContext& context, const OnlySpec& only) {
 
     for (const Race& race : races_of(context.cell)) {
         if (only.capacitance || !selected(only, race.pin, edge_name(race.data_edge))) continue;
-        std::vector<Point> points;
-        if (only.has_point) points.push_back(only.point);
+        std::vector<Point> points = only_points(only, grid);
         Job job;
         job.deck = search_deck(race, context.corner, grid, options, points);
         job.deck.label = corner + "/" + race.label();

@@ -16,10 +16,12 @@ struct OnlySpec {
     std::string cell, corner, pin, edge;
     Point point;
     bool has_point = false;
+    bool replay = false;       // the point that verify replay simulates on the configured grid
     bool capacitance = false;  // the pin's capacitance deck alone
 };
 
-// --only CELL/CORNER/PIN[/EDGE][/i,j] or CELL/CORNER/PIN/capacitance; throws on a malformed selection
+// --only CELL/CORNER/PIN[/EDGE][/i,j], CELL/CORNER/PIN/EDGE/replay or CELL/CORNER/PIN/capacitance;
+// throws on a malformed selection
 OnlySpec parse_only(const std::string& text);
 
 struct PartContext {

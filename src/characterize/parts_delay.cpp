@@ -66,7 +66,7 @@ std::vector<Job> delay_jobs(const PartContext& context, const OnlySpec& only) {
         if (only.active && (only.capacitance || !named ||
                             (!only.edge.empty() && only.edge != edge_name(arc.output_edge))))
             continue;
-        if (only.has_point) throw std::runtime_error("--only takes a point only for a setup and hold race");
+        if (only.has_point || only.replay) throw std::runtime_error("--only takes a point only for a setup and hold race");
         Job job;
         const std::vector<double>& loads = grid.loads(arc.output);
         job.deck = delay_deck(delay_template, context.cell, bench, arc, grid.delay_slews, loads, thresholds);
@@ -92,7 +92,7 @@ std::vector<Job> delay_jobs(const PartContext& context, const OnlySpec& only) {
     std::string pincap_template = read_text_file("templates/pincap.sp");
     CellPorts ports = cell_ports(context.cell, context.netlist);
     for (const auto& pin : ports.inputs) {
-        if (only.active && (only.pin != pin || only.has_point || !only.edge.empty())) continue;
+        if (only.active && (only.pin != pin || only.has_point || only.replay || !only.edge.empty())) continue;
         Job job;
         PincapState state = pincap_state(context.cell, ports, pin);
         job.deck = pincap_deck(pincap_template, context.cell, bench, pin, state, thresholds);
