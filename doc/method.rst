@@ -250,6 +250,67 @@ that fills the template as ``delay_deck`` does, and each was run as ``ngspice -b
 (``set num_threads=1``) at commit 86460e8. They are not committed. This is a measured reason for the
 record only, and no bound moves.
 
+Slow preset arcs of dfsbp_1 at ff
+---------------------------------
+
+At ff_n40C_1v95, ``verify kit`` finds the clear and preset class of dfsbp_1 alone over the 20%
+bound, with a median of 26.74% on the delays and 23.28% on the slews (98 entries each), while
+dfrtp_1's clear arc gives 7.03% and 2.88% there, and dfsbp_1's class gives 3.57% and 10.22% at
+tt_025C_1v80. The class holds the two SET_B arcs, SET_B to Q (``timing_type : preset``, Q rising)
+and SET_B to Q_N (``timing_type : clear``, Q_N falling). We rendered each arc's delay deck from
+``templates/delay.sp`` with SET_B falling, the way ``delay_deck`` renders a clear or preset arc, and
+ran it in the three forms (a), (b) and (c) of the study above. Form (a) was also run in each of the
+four side states (d) on its own, because our written table takes at each point the state with the
+greatest delay, out of CLK low or high and D low or high, with the master latch set as well when CLK
+is held high. The load is the 4th of the kit's 7 by 7 table of the pin and corner (Q 0.0104818 pF
+and Q_N 0.0108677 pF at ff, 0.00912787 pF and 0.00944822 pF at tt), and the input slews are its 4th
+and 1st. Our axes are the kit's, so the kit's value is read from its table without interpolation.
+Values are in ps, with the difference from the kit's in parentheses. The side state columns give D
+low, and D high moves every value by at most 0.3 ps. The last column is (b) with CLK held low.
+
+=== =============== ====== ======== ============== ============== ============== ===== ============== ============== ==============
+pin table           corner slew, ns ours (a)       ngspice (b)    plain (c)      kit   CLK low (d)    CLK high (d)   (b), CLK low
+=== =============== ====== ======== ============== ============== ============== ===== ============== ============== ==============
+Q   cell_rise       ff     0.1225   369.8 (+29.5%) 317.6 (+11.2%) 289.0 (+1.2%)  285.6 343.4 (+20.2%) 369.8 (+29.5%) 289.3 (+1.3%)
+Q   cell_rise       ff     0.01     322.5 (+32.8%) 271.0 (+11.6%) 241.0 (-0.7%)  242.8 296.5 (+22.1%) 322.5 (+32.8%) 243.6 (+0.3%)
+Q   cell_rise       tt     0.1225   479.1 (+6.1%)  450.2 (-0.3%)  359.6 (-20.4%) 451.7 441.5 (-2.3%)  479.1 (+6.1%)  413.6 (-8.4%)
+Q   cell_rise       tt     0.01     429.3 (+7.0%)  399.0 (-0.6%)  308.5 (-23.1%) 401.3 391.1 (-2.5%)  429.3 (+7.0%)  362.1 (-9.8%)
+Q   rise_transition ff     0.1225   114.6 (+42.1%) 80.7 (+0.1%)   107.3 (+33.0%) 80.6  114.8 (+42.3%) 114.6 (+42.1%) 80.8 (+0.2%)
+Q   rise_transition ff     0.01     114.6 (+42.1%) 80.7 (+0.0%)   107.3 (+33.0%) 80.7  114.7 (+42.3%) 114.6 (+42.1%) 80.8 (+0.1%)
+Q   rise_transition tt     0.1225   112.0 (+17.8%) 98.9 (+4.0%)   103.0 (+8.3%)  95.1  112.4 (+18.2%) 112.0 (+17.8%) 99.1 (+4.2%)
+Q   rise_transition tt     0.01     112.1 (+17.7%) 98.9 (+3.9%)   103.0 (+8.2%)  95.2  112.4 (+18.0%) 112.1 (+17.7%) 99.1 (+4.1%)
+Q_N cell_fall       ff     0.1225   299.2 (+24.7%) 261.7 (+9.1%)  226.8 (-5.4%)  239.8 274.6 (+14.5%) 299.2 (+24.7%) 231.5 (-3.5%)
+Q_N cell_fall       ff     0.01     252.0 (+27.9%) 215.2 (+9.2%)  179.0 (-9.2%)  197.1 227.8 (+15.6%) 252.0 (+27.9%) 185.8 (-5.7%)
+Q_N cell_fall       tt     0.1225   403.4 (+2.9%)  374.5 (-4.5%)  298.9 (-23.7%) 392.0 366.9 (-6.4%)  403.4 (+2.9%)  336.5 (-14.1%)
+Q_N cell_fall       tt     0.01     353.8 (+3.5%)  323.3 (-5.4%)  247.9 (-27.4%) 341.7 316.5 (-7.4%)  353.7 (+3.5%)  285.0 (-16.6%)
+Q_N fall_transition ff     0.1225   64.3 (-8.2%)   54.8 (-21.8%)  49.5 (-29.3%)  70.0  75.4 (+7.6%)   64.3 (-8.2%)   64.8 (-7.5%)
+Q_N fall_transition ff     0.01     64.7 (-7.6%)   55.1 (-21.3%)  49.5 (-29.2%)  70.0  75.3 (+7.7%)   64.7 (-7.6%)   64.7 (-7.5%)
+Q_N fall_transition tt     0.1225   81.7 (-1.3%)   71.8 (-13.3%)  63.9 (-22.8%)  82.8  98.7 (+19.2%)  81.7 (-1.3%)   86.8 (+4.8%)
+Q_N fall_transition tt     0.01     82.3 (-1.4%)   72.2 (-13.4%)  64.3 (-23.0%)  83.5  98.7 (+18.2%)  82.3 (-1.4%)   86.7 (+3.9%)
+=== =============== ====== ======== ============== ============== ============== ===== ============== ============== ==============
+
+The device models and our side state make the gap, and the netlist does not. Changing only the model
+library brings Q's ``rise_transition`` to the kit's within 0.1% (the factor of 1.42 found for
+dfrtp_1 above) and cuts the excess of both delays from 25% to 33% down to 9% to 12%, and the
+``libs.tech/ngspice`` models with CLK held low bring all four ff tables to within -7.5% to +1.3% of
+the kit. CLK held high is the slowest state at every point in all three forms, and at ff in (a) it
+adds 24.0 to 26.2 ps (9% to 12% of the kit's delay) over CLK held low. Changing only the netlist
+brings the ff delays to within 9.2% of the kit's but leaves Q's ``rise_transition`` 33% above it and
+Q_N's ``fall_transition`` 29% below it.
+
+The kit's tables do not point to one side state at both corners. At tt its Q_N tables agree with our
+CLK-high state in (a) (``fall_transition`` -1.4% against +18% with CLK low), while at ff they agree
+best with CLK held low in (b), so the kit's choice of state is inferred from these points only. Form
+(c) sets the plain netlist's storage nodes under their names with a trailing ``#``, as in the study
+above. With both the ``libs.tech/ngspice`` models and the plain netlist, the ff values lie 6.5% to
+39% below the kit's. Form (a) gave every state's value within 0.13 ps of the per-state tables of our
+run, and its slowest state within 0.05 ps of the written tables. The library and the per-state
+tables read here were written by ``bash scripts/run.sh --all -j 6`` at commit 87ceaf9, whose
+``verify kit`` gave the class medians above. The decks were written for this study in ``/tmp`` by a
+script that fills the template as ``delay_deck`` does, from the template at commit a3fec2a, and each
+was run as ``ngspice -b DECK`` (``set num_threads=1``). They are not committed. This is a measured
+reason for the record only, and no bound moves.
+
 Replay
 ------
 
