@@ -160,7 +160,14 @@ Four medians lie over their bound at ff, all in the delay and slew classes:
   of dlxtn_1 and dfrtp_1"). signoff's ``arcs`` check re-simulates these tables with ``combined``
   and passed, so our tables agree with ngspice on the models we must use.
 - dfsbp_1's clear and preset delay (26.74%) and slew (23.28%) classes hold its SET_B to Q and SET_B
-  to Q_N arcs. CAUSE_OF_PRESET
+  to Q_N arcs. Two measured causes add up there (Method, section "Slow preset arcs of dfsbp_1
+  at ff"). The device models again make Q's rise transition 42% slow, and with the kit's
+  ``libs.tech/ngspice`` models it comes within 0.1% of the kit. Our written table also takes the
+  slowest of four side states at each point, and CLK held high, with the master latch set, is the
+  slowest everywhere. It adds 24 to 26 ps at ff over CLK held low. With both the other models and
+  CLK held low, every ff table of these arcs lies within -7.5% to +1.3% of the kit's at the
+  points run. At tt the kit's Q_N tables fit our CLK-high state best, so which state the kit
+  wrote can only be inferred from those points.
 
 Left out of ss
 ~~~~~~~~~~~~~~
