@@ -39,6 +39,8 @@ compose point_rows values {point_rows}
 compose point_cols values {point_cols}
 * 1 where the point is a contour point of the table and runs the contour searches
 compose point_contour values {point_contour}
+* 1 where the point runs the knee
+compose point_knee values {point_knee}
 
 * searches in order: 1 t_ref, 2 setup_end, 3 hold_end, 4 knee, 5 contour with hold fixed,
 * 6 contour with setup fixed, 7 replay of one pair
@@ -199,6 +201,7 @@ let previous_x = 0
 let before_x = 0
 let before_y = 0
 let previous_search = 0
+let wanted = 0
 
 while p < point_count
   let row = point_rows[p]
@@ -220,6 +223,10 @@ while p < point_count
     let search = plan_search[slot]
     let k = plan_k[slot]
     let doublings = 0
+    let wanted = 1
+    if search = 4 and point_knee[p] = 0
+      let wanted = 0
+    end
 
     * bracket: one trial for t_ref and replay, else seeded from a neighbour
     if search = 1 or search = 7
@@ -312,6 +319,9 @@ while p < point_count
         let hi = default_high[search - 1]
       end
       let bracket_width = hi - lo
+    end
+    if wanted = 0
+      let phase = 0
     end
 
     while phase > 0
@@ -557,7 +567,7 @@ while p < point_count
     end
 
     * results of the search
-    if status = 0
+    if status = 0 and wanted = 1
       if search = 1
         if pass = 1
           let t_ref = delay
@@ -608,7 +618,11 @@ while p < point_count
   let previous_search = 0
   while slot < slot_count
     let search = plan_search[slot]
-    if search <> previous_search
+    let wanted = 1
+    if search = 4 and point_knee[p] = 0
+      let wanted = 0
+    end
+    if search <> previous_search and wanted = 1
       let value = search_trials[search]
       echo trials_search@$&row$us$&col$us$&search = $&value
       let search_trials[search] = 0
@@ -630,7 +644,7 @@ while p < point_count
       if search = 3
         echo hold_end@$&row$us$&col = $&hold_end
       end
-      if search = 4
+      if search = 4 and point_knee[p] = 1
         let value_setup = setup_end + result_x[index]
         let value_hold = hold_end + result_x[index]
         echo knee_setup@$&row$us$&col = $&value_setup

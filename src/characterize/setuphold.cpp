@@ -148,6 +148,10 @@ bool is_contour_point(const Grid& grid, const Point& point) {
     return false;
 }
 
+bool runs_knee(const Grid& grid, const Point& point, const SearchScope& scope) {
+    return scope.knee && (scope.knee_at_every_point || is_contour_point(grid, point));
+}
+
 std::string status_text(int status) {
     static const std::map<int, std::string> searches = {
         {1, "t_ref"},        {2, "setup_end"},
@@ -467,6 +471,7 @@ std::map<std::string, std::string> deck_fields(const Race& race, const Corner& c
     fields["replay_final"] = number(race.output_new ? vdd : 0);
     fields["core_count"] = std::to_string(core_count(plan));
     fields["point_contour"] = join(std::vector<int>(points.size(), 0));
+    fields["point_knee"] = join(std::vector<int>(points.size(), 0));
     fields["known_cells"] = "0 0";
     fields["known_setup"] = "0 0";
     fields["known_hold"] = "0 0";
@@ -527,10 +532,13 @@ spice::Deck search_deck(const Race& race, const Corner& corner, const Grid& grid
                         edge_name(race.data_edge) + (race.when.empty() ? "" : " when " + race.when);
     auto fields = deck_fields(race, corner, options, grid.clock_slews, grid.data_slews, chosen, plan, title);
 
-    std::vector<int> contour_flags;
-    for (const auto& point : chosen)
+    std::vector<int> contour_flags, knee_flags;
+    for (const auto& point : chosen) {
         contour_flags.push_back(scope.contours && is_contour_point(grid, point) ? 1 : 0);
+        knee_flags.push_back(runs_knee(grid, point, scope) ? 1 : 0);
+    }
     fields["point_contour"] = join(contour_flags);
+    fields["point_knee"] = join(knee_flags);
 
     // ngspice's compose takes fewer than 1000 values
     if (chosen.size() > max_list || known.size() > max_list)
@@ -655,13 +663,11 @@ std::vector<PointResult> read_search(const spice::RunOutcome& outcome, const Gri
             value("tref", result.t_ref);
             value("setup_end", result.setup_end);
             value("hold_end", result.hold_end);
-            if (scope.knee) {
-                value("knee_setup", result.knee_setup);
-                value("knee_hold", result.knee_hold);
-            }
+            bool knee = runs_knee(grid, point, scope);
+            if (knee) result.has_knee = value("knee_setup", result.knee_setup) && value("knee_hold", result.knee_hold);
             int contour_count = scope.contours && is_contour_point(grid, point) ? 2 * contour_points : 0;
             std::vector<int> ran = {1, 2, 3};
-            if (scope.knee) ran.push_back(4);
+            if (knee) ran.push_back(4);
             if (contour_count > 0) ran.insert(ran.end(), {5, 6});
             for (int search : ran)
                 if (!result.search_trials.count(search) && result.problem.empty())
@@ -798,6 +804,9 @@ RaceTables race_tables(const std::vector<PointResult>& results, const Grid& grid
                                      " failed: " + r.problem);
         if (r.point.row < 0 || r.point.row >= (int)rows || r.point.col < 0 || r.point.col >= (int)cols)
             throw std::runtime_error("a result lies outside the grid");
+        if (library == Library::knee && !r.has_knee)
+            throw std::runtime_error("point " + std::to_string(r.point.row) + "," + std::to_string(r.point.col) +
+                                     " has no knee");
         double setup = library == Library::conventional ? r.setup_end : r.knee_setup;
         double hold = library == Library::conventional ? r.hold_end : r.knee_hold;
         tables.setup[r.point.row][r.point.col] = setup * 1e9;

@@ -12,7 +12,7 @@
 namespace otsh {
 
 // A setup and hold deck runs the whole search of one race at one corner inside ngspice's
-// .control block: t_ref, both ends of the contour and the knee of every table point, and the
+// .control block: t_ref and both ends of the contour at every table point, and the knee and the
 // whole contour at the table's contour points. This file renders that deck from templates/setuphold.sp, reads its echoed
 // results, and turns the results into the Liberty constraint tables.
 
@@ -55,12 +55,17 @@ Point parse_point(const std::string& text);
 std::vector<Point> table_contour_points(const Grid& grid);
 bool is_contour_point(const Grid& grid, const Point& point);
 
-// The searches a deck runs beside t_ref and the two ends. Whole contours run only at the
-// table's contour points among the deck's points, and need the knee, which seeds them.
+// The searches a deck runs beside t_ref and the two ends. The knee and whole contours run only
+// at the table's contour points among the deck's points, and contours need the knee, which seeds
+// them. The jointly safe library writes the knee, so its run asks for the knee at every point.
 struct SearchScope {
     bool knee = true;
+    bool knee_at_every_point = false;
     bool contours = true;
 };
+
+// whether the scope's knee runs at a point of the grid
+bool runs_knee(const Grid& grid, const Point& point, const SearchScope& scope);
 
 // Ends found before the deck at a point of its grid. The deck does not simulate the point, and
 // its neighbours are seeded from it.
@@ -87,6 +92,7 @@ struct PointResult {
     int status = -1;
     int trials = 0;
     double t_ref = 0, setup_end = 0, hold_end = 0, knee_setup = 0, knee_hold = 0;  // s
+    bool has_knee = false;              // the knee was searched and read
     std::vector<ContourPoint> contour;  // hold-fixed branch k = 1..n, then setup-fixed branch
     std::map<int, int> search_trials;   // trials of each search that ran (1 t_ref ... 7 replay)
 };

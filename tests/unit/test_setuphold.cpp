@@ -1341,6 +1341,7 @@ TEST(ConstraintArcs, EachRaceLandsUnderItsEdges) {
                 r.hold_end = (hold + row * 10 + col) * 1e-12;
                 r.knee_setup = r.setup_end + 30e-12;
                 r.knee_hold = r.hold_end + 30e-12;
+                r.has_knee = true;
                 results.push_back(r);
             }
         return results;
@@ -1369,6 +1370,11 @@ TEST(ConstraintArcs, EachRaceLandsUnderItsEdges) {
     auto knee = race_tables(results_of(100, -200), grid, Library::knee);
     EXPECT_DOUBLE_EQ(knee.setup[0][0], 0.13);
     EXPECT_DOUBLE_EQ(knee.hold[0][0], -0.17);
+    // a point whose knee was not searched has none to write
+    auto kneeless = results_of(100, -200);
+    kneeless[4].has_knee = false;
+    EXPECT_THROW(race_tables(kneeless, grid, Library::knee), std::runtime_error);
+    EXPECT_NO_THROW(race_tables(kneeless, grid, Library::conventional));
 
     // the races must come in the order rising, falling
     EXPECT_THROW(constraint_arcs(races[1], falling, races[0], rising, grid), std::runtime_error);
@@ -1441,8 +1447,9 @@ TEST(SearchDeck, ContourFlagsFollowTheFullGrid) {
     EXPECT_THROW(search_deck(standin_race(), standin_corner(), grid, options, {{1, 1}}, unseeded), std::runtime_error);
 }
 
-// On the behavioural flop, a non-contour point of a 3 by 3 table runs no contour search and a
-// contour point runs both branches, contour_points bisections each.
+// On the behavioural flop, a non-contour point of a 3 by 3 table runs neither the knee nor a
+// contour search and a contour point runs the knee and both branches, contour_points
+// bisections each.
 TEST(StandIn, ContourSearchesRunOnlyAtContourPoints) {
     BenchOptions options = standin_options();
     options.criteria.contour_points = 2;
@@ -1454,17 +1461,22 @@ TEST(StandIn, ContourSearchesRunOnlyAtContourPoints) {
     ASSERT_EQ(results.size(), 2u);
     for (const auto& r : results) ASSERT_TRUE(r.ok) << r.problem;
 
-    // 0,1: the ends and the knee only
+    // 0,1: the ends only
     EXPECT_TRUE(results[0].contour.empty());
     EXPECT_FALSE(outcome.has("contour_setup@0_1_1"));
+    EXPECT_FALSE(outcome.has("knee_setup@0_1"));
+    EXPECT_FALSE(outcome.has("trials_search@0_1_4"));
     EXPECT_FALSE(outcome.has("trials_search@0_1_5"));
     EXPECT_FALSE(outcome.has("trials_search@0_1_6"));
-    EXPECT_EQ(results[0].search_trials.size(), 4u);
+    EXPECT_EQ(results[0].search_trials.size(), 3u);
+    EXPECT_FALSE(results[0].has_knee);
     int sum = 0;
     for (const auto& [search, trials] : results[0].search_trials) sum += trials;
     EXPECT_EQ(sum, results[0].trials);
 
-    // 1,1: four contour values, two a branch, each its own bisection
+    // 1,1: the knee and four contour values, two a branch, each its own bisection
+    EXPECT_TRUE(results[1].has_knee);
+    EXPECT_GT(results[1].knee_setup, results[1].setup_end);
     EXPECT_EQ(results[1].contour.size(), 4u);
     EXPECT_TRUE(outcome.has("contour_setup@1_1_4"));
     EXPECT_FALSE(outcome.has("contour_setup@1_1_5"));
@@ -1475,6 +1487,55 @@ TEST(StandIn, ContourSearchesRunOnlyAtContourPoints) {
     sum = 0;
     for (const auto& [search, trials] : results[1].search_trials) sum += trials;
     EXPECT_EQ(sum, results[1].trials);
+}
+
+// The jointly safe library writes the knee, so its run searches the knee at every point, and the
+// contours still only at the contour points.
+TEST(StandIn, KneeAtEveryPointWhenTheScopeAsks) {
+    BenchOptions options = standin_options();
+    options.criteria.contour_points = 1;
+    Grid grid = grid_of(3, 3);
+    std::vector<Point> points = {{0, 1}, {1, 1}};
+    std::string text = search_deck(standin_race(), standin_corner(), grid, options, points).text;
+    EXPECT_NE(text.find("compose point_knee values 0 1\n"), std::string::npos);
+    SearchScope every;
+    every.knee_at_every_point = true;
+    text = search_deck(standin_race(), standin_corner(), grid, options, points, every).text;
+    EXPECT_NE(text.find("compose point_knee values 1 1\n"), std::string::npos);
+    EXPECT_NE(text.find("compose point_contour values 0 1\n"), std::string::npos);
+    SearchScope ends;
+    ends.knee = false;
+    ends.knee_at_every_point = true;
+    ends.contours = false;
+    text = search_deck(standin_race(), standin_corner(), grid, options, points, ends).text;
+    EXPECT_NE(text.find("compose point_knee values 0 0\n"), std::string::npos);
+
+    auto outcome = run("knee_every", search_deck(standin_race(), standin_corner(), grid, options, points, every).text);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    auto results = read_search(outcome, grid, points, options.criteria.contour_points, every);
+    ASSERT_EQ(results.size(), 2u);
+    for (const auto& r : results) {
+        ASSERT_TRUE(r.ok) << r.problem;
+        EXPECT_TRUE(r.has_knee);
+        // on the 45 degree ray from the ends
+        EXPECT_GT(r.knee_setup, r.setup_end);
+        EXPECT_NEAR(r.knee_setup - r.setup_end, r.knee_hold - r.hold_end, 1e-15);
+        EXPECT_EQ(r.search_trials.count(4), 1u);
+    }
+    EXPECT_TRUE(results[0].contour.empty());
+    EXPECT_EQ(results[1].contour.size(), 2u);
+
+    // read as the conventional library's run, the same output lacks nothing at 0,1
+    auto narrow = read_search(outcome, grid, points, options.criteria.contour_points);
+    ASSERT_TRUE(narrow[0].ok) << narrow[0].problem;
+    EXPECT_FALSE(narrow[0].has_knee);
+    // read as the knee's run, output without the knee at 0,1 fails that point
+    auto conventional = run("knee_contour", search_deck(standin_race(), standin_corner(), grid, options, points).text);
+    ASSERT_TRUE(conventional.ok) << conventional.error;
+    auto wide = read_search(conventional, grid, points, options.criteria.contour_points, every);
+    EXPECT_FALSE(wide[0].ok);
+    EXPECT_NE(wide[0].problem.find("knee_setup@0_1"), std::string::npos) << wide[0].problem;
+    EXPECT_TRUE(wide[1].ok) << wide[1].problem;
 }
 
 // Ends known before the deck are not simulated again and seed the points beside them.
