@@ -95,6 +95,12 @@ let cell_count = row_count * col_count
 let point_count = {point_count}
 let plan_count = {plan_count}
 
+* A flop's t_ref trial has D at its new level from the operating point and no return, so it
+* depends on the clock slew alone and is simulated once a row. The latch's is the open D-to-Q,
+* which depends on the data slew. One more than row_count, for a single row.
+let row_tref = vector(row_count + 1) * 0
+let row_tref_ok = vector(row_count + 1) * 0
+
 * results of every search at every point, for the neighbours' seeds
 let result_x = vector(plan_count * cell_count) * 0
 let result_ok = vector(plan_count * cell_count) * 0
@@ -231,6 +237,11 @@ while p < point_count
     * bracket: one trial for t_ref and replay, else seeded from a neighbour
     if search = 1 or search = 7
       let phase = 6
+      if search = 1 and latch = 0 and row_tref_ok[row] = 1
+        let phase = 0
+        let pass = 1
+        let delay = row_tref[row]
+      end
     else
       let phase = 1
       * seed: the parallelogram of the three finished neighbours, else a straight line
@@ -572,6 +583,10 @@ while p < point_count
         if pass = 1
           let t_ref = delay
           let step_size = (t_ref + (clock_slew + data_slew + abs(clock_slew - data_slew)) / 2) / 6
+          if latch = 0
+            let row_tref[row] = t_ref
+            let row_tref_ok[row] = 1
+          end
         else
           let status = 11
         end

@@ -446,6 +446,41 @@ TEST(StandIn, ExcursionReplayJustInsideAndJustPastEachLimit) {
 
 // the behavioural latch
 
+// A flop's t_ref trial depends on the clock slew alone, so the first point of each row simulates
+// it and the rest of the row takes its value without a trial.
+TEST(StandIn, FlopReferenceOnceAClockSlew) {
+    BenchOptions options = standin_options();
+    options.criteria.contour_points = 0;
+    Grid grid;
+    grid.clock_slews = {1e-5, 2e-2};
+    grid.data_slews = {1e-5, 3e-5, 2e-2};
+    auto outcome = run("tref_rows", search_deck(standin_race(), standin_corner(), grid, options).text);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    auto results = read_search(outcome, grid, {}, 0);
+    ASSERT_EQ(results.size(), 6u);
+    for (const auto& r : results) {
+        ASSERT_TRUE(r.ok) << r.problem;
+        EXPECT_EQ(r.search_trials.at(1), r.point.col == 0 ? 1 : 0) << r.point.row << "," << r.point.col;
+        EXPECT_EQ(r.t_ref, results[3 * r.point.row].t_ref);
+        EXPECT_GT(r.t_ref, 0);
+    }
+    EXPECT_NE(results[0].t_ref, results[3].t_ref);
+    EXPECT_EQ(search_trials_text(results, 0).rfind("t_ref 0.3 (6 points)", 0), 0u) << search_trials_text(results, 0);
+
+    // a subset in another order: each row's first point in the deck simulates it
+    std::vector<Point> points = {{1, 2}, {0, 1}, {1, 0}};
+    auto subset = run("tref_subset", search_deck(standin_race(), standin_corner(), grid, options, points).text);
+    ASSERT_TRUE(subset.ok) << subset.error;
+    auto some = read_search(subset, grid, points, 0);
+    ASSERT_EQ(some.size(), 3u);
+    for (const auto& r : some) ASSERT_TRUE(r.ok) << r.problem;
+    EXPECT_EQ(some[0].search_trials.at(1), 1);
+    EXPECT_EQ(some[1].search_trials.at(1), 1);
+    EXPECT_EQ(some[2].search_trials.at(1), 0);
+    EXPECT_EQ(some[2].t_ref, some[0].t_ref);
+    EXPECT_EQ(some[0].t_ref, results[5].t_ref);
+}
+
 namespace {
 
 CellConfig standin_latch_cell() {
@@ -507,6 +542,26 @@ TEST(StandInLatch, ReferenceTrialIsTheOpenDelayAndTheEndsAreKnown) {
     EXPECT_NEAR(r.hold_end, -99.875e-12, 0.2e-12);
     EXPECT_NEAR(r.knee_setup, 100.125e-12, 0.2e-12);
     EXPECT_NEAR(r.knee_hold, -99.875e-12, 0.2e-12);
+}
+
+// The latch's t_ref is the open D-to-Q, which depends on the data slew, so every point of a row
+// simulates its own.
+TEST(StandInLatch, ReferenceAtEveryPoint) {
+    Race race = races_of(standin_latch_cell()).at(0);
+    BenchOptions options = standin_latch_options();
+    options.criteria.contour_points = 0;
+    Grid grid;
+    grid.clock_slews = {1e-5};
+    grid.data_slews = {1e-5, 2e-2};
+    auto outcome = run("latch_tref_row", search_deck(race, standin_corner(), grid, options).text);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    auto results = read_search(outcome, grid, {}, 0);
+    ASSERT_EQ(results.size(), 2u);
+    for (const auto& r : results) {
+        ASSERT_TRUE(r.ok) << r.problem;
+        EXPECT_EQ(r.search_trials.at(1), 1);
+    }
+    EXPECT_NE(results[0].t_ref, results[1].t_ref);
 }
 
 // with hold ample the latch's replay gives D-to-Q and its push-out
