@@ -87,6 +87,8 @@ let seed_half = {seed_half}
 * a latch (1) closes on the clock edge and is judged on D-to-Q and Q's excursion, a flop (0)
 * on clock-to-Q
 let latch = {latch}
+* 1 for a flop whose output switches, whose end searches stop sooner (see the window)
+let switching_flop = {switching_flop}
 
 * sizes
 let row_count = {clock_count}
@@ -189,6 +191,7 @@ let return_settle = 0
 let return_start = 0
 let later_end = 0
 let t_stop = 0
+let end_stop = 0
 let trial_end = 0
 let aborted = 0
 let delay_limit = 0
@@ -472,6 +475,20 @@ while p < point_count
           let return_corners[5] = data_return
           alter @vreturn[pwl] = return_corners
           let t_stop = (t_stop + return_end + return_settle + abs(t_stop - return_end - return_settle)) / 2
+        end
+
+        * A switching flop's end searches stop at the clock edge plus (1 + pushout + 0.5) t_ref, or
+        * past the return ramp and its settling where that is later. A passing Q has crossed by
+        * (1 + pushout) t_ref and settles well within the half t_ref after it. The window above
+        * stays the cap, so a wrong criterion cannot stretch the trial.
+        if switching_flop = 1 and (search = 2 or search = 3)
+          let end_stop = t_clock + (1.5 + pushout) * t_ref
+          if hold_ample = 0
+            let end_stop = (end_stop + return_end + return_settle + abs(end_stop - return_end - return_settle)) / 2
+          end
+          if end_stop < t_stop
+            let t_stop = end_stop
+          end
         end
         let clock_end = clock_start + clock_ramp
         let clock_corners[1] = clock_old

@@ -94,8 +94,9 @@ std::string judge_switches(const std::string& title, const std::string& referenc
     std::string before = edge == Edge::rise ? " < " : " > ";
     std::string after = edge == Edge::rise ? " > " : " < ";
     // The output must end within glitch of the swing from its new rail, not merely past the
-    // threshold. The window runs at least 1.9 t_ref past an accepted crossing, far longer than
-    // the output's own transition, so an output still short of that band has not resolved.
+    // threshold. The window runs at least half a t_ref past an accepted crossing (a flop's end
+    // searches) and otherwise 1.9 t_ref, far longer than the output's own transition, so an
+    // output still short of that band has not resolved.
     double settled = edge == Edge::rise ? vdd * (1 - glitch) : vdd * glitch;
     return indented({
                         "* " + title,
@@ -462,6 +463,7 @@ std::map<std::string, std::string> deck_fields(const Race& race, const Corner& c
     fields["abort_slack"] = number(options.abort_slack);
     fields["judge"] = judge_of(race, vdd, t, criteria.glitch, "          ");
     fields["latch"] = latch ? "1" : "0";
+    fields["switching_flop"] = race.outcome == Outcome::flop_switches ? "1" : "0";
     fields["abort_check"] = abort_check("        ");
     fields["replay_setup"] = "0";
     fields["replay_hold"] = "0";

@@ -483,6 +483,106 @@ TEST(StandIn, FlopReferenceOnceAClockSlew) {
 
 namespace {
 
+// Each trial's search, window end and clock edge, echoed as window_N, search_N and clock_N.
+std::string with_window_probes(std::string text) {
+    std::string probes =
+        "        echo window_$&trials = $&t_stop\n"
+        "        echo search_$&trials = $&search\n"
+        "        echo clock_$&trials = $&t_clock\n";
+    size_t at = text.find("        if have_older = 1\n");
+    if (at == std::string::npos) throw std::runtime_error("no place for the window probes");
+    text.insert(at, probes);
+    return text;
+}
+
+// the same deck with every trial in the general window
+std::string general_window(const std::string& text) {
+    std::string from = "let switching_flop = 1\n";
+    size_t at = text.find(from);
+    if (at == std::string::npos) throw std::runtime_error("no switching_flop line");
+    return text.substr(0, at) + "let switching_flop = 0\n" + text.substr(at + from.size());
+}
+
+int trial_count(const spice::RunOutcome& outcome) {
+    int n = 0;
+    while (outcome.has("window_" + std::to_string(n + 1))) ++n;
+    return n;
+}
+
+}  // namespace
+
+TEST(SearchDeck, OnlyASwitchingFlopCutsItsEndWindow) {
+    Grid grid;
+    grid.clock_slews = {1e-5};
+    grid.data_slews = {1e-5};
+    BenchOptions options = standin_options();
+    EXPECT_NE(search_deck(standin_race(), standin_corner(), grid, options).text.find("let switching_flop = 1\n"),
+              std::string::npos);
+    Race holds = standin_race();
+    holds.outcome = Outcome::output_holds;
+    EXPECT_NE(search_deck(holds, standin_corner(), grid, options).text.find("let switching_flop = 0\n"),
+              std::string::npos);
+    BenchOptions latch = options;
+    latch.netlist = source + "/tests/cases/setuphold/standin_latch.spice";
+    CellConfig cell;
+    cell.name = "standin_latch";
+    cell.storage = "latch";
+    cell.clocked_on = "!GATE_N";
+    cell.next_state = "D";
+    cell.constrained = {"D"};
+    cell.functions = {{"Q", "IQ"}};
+    EXPECT_NE(search_deck(races_of(cell).at(0), standin_corner(), grid, latch).text.find("let switching_flop = 0\n"),
+              std::string::npos);
+}
+
+// The end searches of a switching flop stop at the clock edge plus (1 + pushout + 0.5) t_ref, never
+// later than the general window, and the other searches keep the general window. Every trial is
+// compared with the same deck run in the general window throughout, which makes the same trials.
+TEST(StandIn, EndWindowIsCutAndCappedByTheGeneralWindow) {
+    Grid grid;
+    grid.clock_slews = {1e-5};
+    grid.data_slews = {1e-5};
+    for (double pushout : {0.1, 100.0}) {
+        BenchOptions options = standin_options();
+        options.criteria.pushout = pushout;
+        options.criteria.contour_points = 1;
+        std::string text = with_window_probes(search_deck(standin_race(), standin_corner(), grid, options).text);
+        std::string name = pushout < 1 ? "window_cut" : "window_capped";
+        auto cut = run(name, text);
+        auto general = run(name + "_general", general_window(text));
+        ASSERT_TRUE(cut.ok) << cut.error;
+        ASSERT_TRUE(general.ok) << general.error;
+        int trials = trial_count(cut);
+        ASSERT_GT(trials, 10);
+        ASSERT_EQ(trials, trial_count(general));
+        auto r = read_search(cut, grid, {}, 1).at(0);
+        auto g = read_search(general, grid, {}, 1).at(0);
+        ASSERT_TRUE(r.ok) << r.problem;
+        ASSERT_TRUE(g.ok) << g.problem;
+        EXPECT_EQ(r.setup_end, g.setup_end);
+        EXPECT_EQ(r.hold_end, g.hold_end);
+        EXPECT_EQ(r.knee_setup, g.knee_setup);
+
+        int shorter = 0;
+        for (int n = 1; n <= trials; ++n) {
+            std::string at = std::to_string(n);
+            int search = (int)cut.get("search_" + at);
+            ASSERT_EQ(search, (int)general.get("search_" + at));
+            double window = cut.get("window_" + at), today = general.get("window_" + at);
+            if ((search == 2 || search == 3) && pushout < 1) {
+                EXPECT_LE(window, today) << "trial " << n;
+                EXPECT_GE(window, cut.get("clock_" + at) + (1.5 + pushout) * r.t_ref - 1e-15) << "trial " << n;
+                shorter += window < today - 1e-12 ? 1 : 0;
+            } else {
+                EXPECT_EQ(window, today) << "pushout " << pushout << ", trial " << n << ", search " << search;
+            }
+        }
+        if (pushout < 1) EXPECT_GT(shorter, 4);
+    }
+}
+
+namespace {
+
 CellConfig standin_latch_cell() {
     CellConfig cell;
     cell.name = "standin_latch";
