@@ -167,6 +167,8 @@ let lo_pass = 0
 let x = 0
 let seed = 0
 let seed_known = 0
+let cold_retry = 0
+let lever = 0
 let base = 0
 let near = 0
 let far = 0
@@ -232,6 +234,7 @@ while p < point_count
     let search = plan_search[slot]
     let k = plan_k[slot]
     let doublings = 0
+    let cold_retry = 0
     let wanted = 1
     if search = 4 and point_knee[p] = 0
       let wanted = 0
@@ -248,7 +251,9 @@ while p < point_count
     else
       let phase = 1
       * seed: the parallelogram of the three finished neighbours, else a straight line
-      * through the two before this point in its row or column, else the one before it
+      * through the two before this point in its row or column, else the one before it. The
+      * line goes no further than the interval it spans: refined axes have unequal intervals,
+      * and a lever of 41 once put a seed beyond the reach of the doublings.
       let seed_known = 0
       let base = slot * cell_count + row * col_count + col
       if row >= 1 and col >= 1
@@ -265,7 +270,11 @@ while p < point_count
           if col >= 2
             let far = near - 1
             if result_ok[far] = 1
-              let seed = result_x[near] + (result_x[near] - result_x[far]) * (data_slews[col] - data_slews[col - 1]) / (data_slews[col - 1] - data_slews[col - 2])
+              let lever = (data_slews[col] - data_slews[col - 1]) / (data_slews[col - 1] - data_slews[col - 2])
+              if lever > 1
+                let lever = 1
+              end
+              let seed = result_x[near] + (result_x[near] - result_x[far]) * lever
             end
           end
         end
@@ -278,7 +287,11 @@ while p < point_count
           if row >= 2
             let far = near - col_count
             if result_ok[far] = 1
-              let seed = result_x[near] + (result_x[near] - result_x[far]) * (clock_slews[row] - clock_slews[row - 1]) / (clock_slews[row - 1] - clock_slews[row - 2])
+              let lever = (clock_slews[row] - clock_slews[row - 1]) / (clock_slews[row - 1] - clock_slews[row - 2])
+              if lever > 1
+                let lever = 1
+              end
+              let seed = result_x[near] + (result_x[near] - result_x[far]) * lever
             end
           end
         end
@@ -585,8 +598,18 @@ while p < point_count
             let hi = lo + bracket_width
           end
         else
-          let status = search * 10 + 1
-          let phase = 0
+          * a seeded bracket out of reach is tried once more from the cold bracket
+          if seed_known = 1 and cold_retry = 0
+            let cold_retry = 1
+            let doublings = 0
+            let lo = default_low[search - 1]
+            let hi = default_high[search - 1]
+            let bracket_width = hi - lo
+            let phase = 1
+          else
+            let status = search * 10 + 1
+            let phase = 0
+          end
         end
       end
       if phase = 5 and hi - lo <= resolution

@@ -1736,6 +1736,81 @@ TEST(StandIn, KnownEndsSeedTheirNeighboursAndAreNotSimulated) {
     EXPECT_THROW(search_deck(standin_race(), standin_corner(), grid, options, points, ends, known), std::runtime_error);
 }
 
+// An axis whose neighbouring intervals differ 41 to 1, as refined axes can: a straight line
+// through the two known points before the third, 15 ps apart, would put its seed 615 ps off,
+// beyond the 510 ps that eight doublings of a 1 ps bracket reach. The line goes no further than
+// the interval it spans, so the seed lands 15 ps off and the bracket is made without a cold retry
+// (which would take at least 24 trials). Both axes, and seeds off on both sides.
+TEST(StandIn, SeedGoesNoFurtherThanTheIntervalItSpans) {
+    BenchOptions options = standin_options();
+    ASSERT_EQ(options.criteria.max_doublings, 8);
+    SearchScope ends;
+    ends.knee = false;
+    ends.contours = false;
+    std::vector<double> axis = {1e-6, 2e-6, 43e-6};
+    for (bool along_row : {true, false})
+        for (double off : {15e-12, -15e-12}) {
+            Grid grid;
+            grid.clock_slews = along_row ? std::vector<double>{1e-5} : axis;
+            grid.data_slews = along_row ? axis : std::vector<double>{1e-5};
+            Point far{0, 0}, near = along_row ? Point{0, 1} : Point{1, 0};
+            Point point = along_row ? Point{0, 2} : Point{2, 0};
+            std::vector<KnownEnds> known = {{far, 100.125e-12 + off, -99.875e-12 - off},
+                                            {near, 100.125e-12, -99.875e-12}};
+            auto outcome = run("lever", search_deck(standin_race(), standin_corner(), grid, options, {point}, ends, known).text);
+            ASSERT_TRUE(outcome.ok) << outcome.error;
+            auto r = read_search(outcome, grid, {point}, 0, ends).at(0);
+            ASSERT_TRUE(r.ok) << r.problem << (along_row ? " along the row" : " along the column") << ", " << off;
+            EXPECT_NEAR(r.setup_end, 100.125e-12, 0.2e-12);
+            EXPECT_NEAR(r.hold_end, -99.875e-12, 0.2e-12);
+            EXPECT_LE(r.search_trials.at(2), 14) << (along_row ? "row " : "column ") << off;
+            EXPECT_LE(r.search_trials.at(3), 14) << (along_row ? "row " : "column ") << off;
+        }
+}
+
+// A seed out of reach of the doublings is tried once more from the cold bracket, and a cold
+// bracket out of reach too fails the point.
+TEST(StandIn, SeededBracketOutOfReachRetriesFromTheColdBracket) {
+    BenchOptions options = standin_options();
+    SearchScope ends;
+    ends.knee = false;
+    ends.contours = false;
+    Grid grid;
+    grid.clock_slews = {1e-5};
+    grid.data_slews = {1e-5, 2e-5, 3e-5};
+    std::vector<Point> points = {{0, 2}};
+    // equal intervals, so the seed lies 600 ps below the answers
+    std::vector<KnownEnds> known = {{{0, 0}, 700.125e-12, 500.125e-12}, {{0, 1}, 100.125e-12, -99.875e-12}};
+    auto outcome = run("cold_retry", search_deck(standin_race(), standin_corner(), grid, options, points, ends, known).text);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    auto r = read_search(outcome, grid, points, 0, ends).at(0);
+    ASSERT_TRUE(r.ok) << r.problem;
+    EXPECT_NEAR(r.setup_end, 100.125e-12, 0.2e-12);
+    EXPECT_NEAR(r.hold_end, -99.875e-12, 0.2e-12);
+    // both seeded ends, eight doublings, then the cold bracket's ends at least
+    EXPECT_GE(r.search_trials.at(2), 2 + 8 + 2);
+    EXPECT_GE(r.search_trials.at(3), 2 + 8 + 2);
+
+    // the cold bracket 1 ns to 900 ps below the answer, out of reach of two doublings
+    options.criteria.max_doublings = 2;
+    options.setup_default = {-1e-9, -0.9e-9};
+    auto failed = run("cold_retry_fails", search_deck(standin_race(), standin_corner(), grid, options, points, ends, known).text);
+    ASSERT_TRUE(failed.ok) << failed.error;
+    auto f = read_search(failed, grid, points, 0, ends).at(0);
+    EXPECT_FALSE(f.ok);
+    EXPECT_EQ(f.status, 21);
+    EXPECT_EQ(f.search_trials.at(2), 2 + 2 + 2 + 2);
+    EXPECT_NE(f.problem.find("setup_end: no bracket within the allowed doublings"), std::string::npos) << f.problem;
+
+    // within reach from the cold bracket, the same two doublings find it
+    options.setup_default = {-0.3e-9, 0.3e-9};
+    auto found = run("cold_retry_found", search_deck(standin_race(), standin_corner(), grid, options, points, ends, known).text);
+    ASSERT_TRUE(found.ok) << found.error;
+    auto g = read_search(found, grid, points, 0, ends).at(0);
+    ASSERT_TRUE(g.ok) << g.problem;
+    EXPECT_NEAR(g.setup_end, 100.125e-12, 0.2e-12);
+}
+
 // A study round of 12 by 12 axes has 23 by 23 points with middles, nearly all known, and its
 // lists of rows, columns and known values run to thousands of characters a line.
 TEST(StandIn, LongKnownListsAreRead) {
