@@ -35,7 +35,8 @@ struct BenchOptions {
     double seed_half = 0.5e-12;       // s, half width of a bracket seeded from a neighbour
     // a trial whose last time point is this far short of its end stopped early
     double abort_slack = 0.1e-12;     // s
-    // brackets of a point with no finished neighbour; knee and contour are offsets from the ends
+    // brackets of a point with no finished neighbour, and of a retry where a seeded bracket was
+    // out of reach; knee and contour are offsets from the ends
     Bracket setup_default{-1e-9, 1e-9};
     Bracket hold_default{-1e-9, 1e-9};
     Bracket knee_default{0, 0.2e-9};
