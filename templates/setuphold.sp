@@ -39,6 +39,8 @@ compose point_rows values {point_rows}
 compose point_cols values {point_cols}
 * 1 where the point is a contour point of the table and runs the contour searches
 compose point_contour values {point_contour}
+* 1 where the point runs the knee
+compose point_knee values {point_knee}
 
 * searches in order: 1 t_ref, 2 setup_end, 3 hold_end, 4 knee, 5 contour with hold fixed,
 * 6 contour with setup fixed, 7 replay of one pair
@@ -85,6 +87,8 @@ let seed_half = {seed_half}
 * a latch (1) closes on the clock edge and is judged on D-to-Q and Q's excursion, a flop (0)
 * on clock-to-Q
 let latch = {latch}
+* 1 for a flop whose output switches, whose end searches stop sooner (see the window)
+let switching_flop = {switching_flop}
 
 * sizes
 let row_count = {clock_count}
@@ -92,6 +96,12 @@ let col_count = {data_count}
 let cell_count = row_count * col_count
 let point_count = {point_count}
 let plan_count = {plan_count}
+
+* A flop's t_ref trial has D at its new level from the operating point and no return, so it
+* depends on the clock slew alone and is simulated once a row. The latch's is the open D-to-Q,
+* which depends on the data slew. One more than row_count, for a single row.
+let row_tref = vector(row_count + 1) * 0
+let row_tref_ok = vector(row_count + 1) * 0
 
 * results of every search at every point, for the neighbours' seeds
 let result_x = vector(plan_count * cell_count) * 0
@@ -157,6 +167,8 @@ let lo_pass = 0
 let x = 0
 let seed = 0
 let seed_known = 0
+let cold_retry = 0
+let lever = 0
 let base = 0
 let near = 0
 let far = 0
@@ -181,6 +193,7 @@ let return_settle = 0
 let return_start = 0
 let later_end = 0
 let t_stop = 0
+let end_stop = 0
 let trial_end = 0
 let aborted = 0
 let delay_limit = 0
@@ -199,6 +212,7 @@ let previous_x = 0
 let before_x = 0
 let before_y = 0
 let previous_search = 0
+let wanted = 0
 
 while p < point_count
   let row = point_rows[p]
@@ -220,14 +234,26 @@ while p < point_count
     let search = plan_search[slot]
     let k = plan_k[slot]
     let doublings = 0
+    let cold_retry = 0
+    let wanted = 1
+    if search = 4 and point_knee[p] = 0
+      let wanted = 0
+    end
 
     * bracket: one trial for t_ref and replay, else seeded from a neighbour
     if search = 1 or search = 7
       let phase = 6
+      if search = 1 and latch = 0 and row_tref_ok[row] = 1
+        let phase = 0
+        let pass = 1
+        let delay = row_tref[row]
+      end
     else
       let phase = 1
       * seed: the parallelogram of the three finished neighbours, else a straight line
-      * through the two before this point in its row or column, else the one before it
+      * through the two before this point in its row or column, else the one before it. The
+      * line goes no further than the interval it spans: refined axes have unequal intervals,
+      * and a lever of 41 once put a seed beyond the reach of the doublings.
       let seed_known = 0
       let base = slot * cell_count + row * col_count + col
       if row >= 1 and col >= 1
@@ -244,7 +270,11 @@ while p < point_count
           if col >= 2
             let far = near - 1
             if result_ok[far] = 1
-              let seed = result_x[near] + (result_x[near] - result_x[far]) * (data_slews[col] - data_slews[col - 1]) / (data_slews[col - 1] - data_slews[col - 2])
+              let lever = (data_slews[col] - data_slews[col - 1]) / (data_slews[col - 1] - data_slews[col - 2])
+              if lever > 1
+                let lever = 1
+              end
+              let seed = result_x[near] + (result_x[near] - result_x[far]) * lever
             end
           end
         end
@@ -257,7 +287,11 @@ while p < point_count
           if row >= 2
             let far = near - col_count
             if result_ok[far] = 1
-              let seed = result_x[near] + (result_x[near] - result_x[far]) * (clock_slews[row] - clock_slews[row - 1]) / (clock_slews[row - 1] - clock_slews[row - 2])
+              let lever = (clock_slews[row] - clock_slews[row - 1]) / (clock_slews[row - 1] - clock_slews[row - 2])
+              if lever > 1
+                let lever = 1
+              end
+              let seed = result_x[near] + (result_x[near] - result_x[far]) * lever
             end
           end
         end
@@ -312,6 +346,9 @@ while p < point_count
         let hi = default_high[search - 1]
       end
       let bracket_width = hi - lo
+    end
+    if wanted = 0
+      let phase = 0
     end
 
     while phase > 0
@@ -452,6 +489,20 @@ while p < point_count
           alter @vreturn[pwl] = return_corners
           let t_stop = (t_stop + return_end + return_settle + abs(t_stop - return_end - return_settle)) / 2
         end
+
+        * A switching flop's end searches stop at the clock edge plus (1 + pushout + 0.5) t_ref, or
+        * past the return ramp and its settling where that is later. A passing Q has crossed by
+        * (1 + pushout) t_ref and settles well within the half t_ref after it. The window above
+        * stays the cap, so a wrong criterion cannot stretch the trial.
+        if switching_flop = 1 and (search = 2 or search = 3)
+          let end_stop = t_clock + (1.5 + pushout) * t_ref
+          if hold_ample = 0
+            let end_stop = (end_stop + return_end + return_settle + abs(end_stop - return_end - return_settle)) / 2
+          end
+          if end_stop < t_stop
+            let t_stop = end_stop
+          end
+        end
         let clock_end = clock_start + clock_ramp
         let clock_corners[1] = clock_old
         let clock_corners[2] = clock_start
@@ -547,8 +598,18 @@ while p < point_count
             let hi = lo + bracket_width
           end
         else
-          let status = search * 10 + 1
-          let phase = 0
+          * a seeded bracket out of reach is tried once more from the cold bracket
+          if seed_known = 1 and cold_retry = 0
+            let cold_retry = 1
+            let doublings = 0
+            let lo = default_low[search - 1]
+            let hi = default_high[search - 1]
+            let bracket_width = hi - lo
+            let phase = 1
+          else
+            let status = search * 10 + 1
+            let phase = 0
+          end
         end
       end
       if phase = 5 and hi - lo <= resolution
@@ -557,11 +618,15 @@ while p < point_count
     end
 
     * results of the search
-    if status = 0
+    if status = 0 and wanted = 1
       if search = 1
         if pass = 1
           let t_ref = delay
           let step_size = (t_ref + (clock_slew + data_slew + abs(clock_slew - data_slew)) / 2) / 6
+          if latch = 0
+            let row_tref[row] = t_ref
+            let row_tref_ok[row] = 1
+          end
         else
           let status = 11
         end
@@ -608,7 +673,11 @@ while p < point_count
   let previous_search = 0
   while slot < slot_count
     let search = plan_search[slot]
-    if search <> previous_search
+    let wanted = 1
+    if search = 4 and point_knee[p] = 0
+      let wanted = 0
+    end
+    if search <> previous_search and wanted = 1
       let value = search_trials[search]
       echo trials_search@$&row$us$&col$us$&search = $&value
       let search_trials[search] = 0
@@ -630,7 +699,7 @@ while p < point_count
       if search = 3
         echo hold_end@$&row$us$&col = $&hold_end
       end
-      if search = 4
+      if search = 4 and point_knee[p] = 1
         let value_setup = setup_end + result_x[index]
         let value_hold = hold_end + result_x[index]
         echo knee_setup@$&row$us$&col = $&value_setup

@@ -446,6 +446,141 @@ TEST(StandIn, ExcursionReplayJustInsideAndJustPastEachLimit) {
 
 // the behavioural latch
 
+// A flop's t_ref trial depends on the clock slew alone, so the first point of each row simulates
+// it and the rest of the row takes its value without a trial.
+TEST(StandIn, FlopReferenceOnceAClockSlew) {
+    BenchOptions options = standin_options();
+    options.criteria.contour_points = 0;
+    Grid grid;
+    grid.clock_slews = {1e-5, 2e-2};
+    grid.data_slews = {1e-5, 3e-5, 2e-2};
+    auto outcome = run("tref_rows", search_deck(standin_race(), standin_corner(), grid, options).text);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    auto results = read_search(outcome, grid, {}, 0);
+    ASSERT_EQ(results.size(), 6u);
+    for (const auto& r : results) {
+        ASSERT_TRUE(r.ok) << r.problem;
+        EXPECT_EQ(r.search_trials.at(1), r.point.col == 0 ? 1 : 0) << r.point.row << "," << r.point.col;
+        EXPECT_EQ(r.t_ref, results[3 * r.point.row].t_ref);
+        EXPECT_GT(r.t_ref, 0);
+    }
+    EXPECT_NE(results[0].t_ref, results[3].t_ref);
+    EXPECT_EQ(search_trials_text(results, 0).rfind("t_ref 0.3 (6 points)", 0), 0u) << search_trials_text(results, 0);
+
+    // a subset in another order: each row's first point in the deck simulates it
+    std::vector<Point> points = {{1, 2}, {0, 1}, {1, 0}};
+    auto subset = run("tref_subset", search_deck(standin_race(), standin_corner(), grid, options, points).text);
+    ASSERT_TRUE(subset.ok) << subset.error;
+    auto some = read_search(subset, grid, points, 0);
+    ASSERT_EQ(some.size(), 3u);
+    for (const auto& r : some) ASSERT_TRUE(r.ok) << r.problem;
+    EXPECT_EQ(some[0].search_trials.at(1), 1);
+    EXPECT_EQ(some[1].search_trials.at(1), 1);
+    EXPECT_EQ(some[2].search_trials.at(1), 0);
+    EXPECT_EQ(some[2].t_ref, some[0].t_ref);
+    EXPECT_EQ(some[0].t_ref, results[5].t_ref);
+}
+
+namespace {
+
+// Each trial's search, window end and clock edge, echoed as window_N, search_N and clock_N.
+std::string with_window_probes(std::string text) {
+    std::string probes =
+        "        echo window_$&trials = $&t_stop\n"
+        "        echo search_$&trials = $&search\n"
+        "        echo clock_$&trials = $&t_clock\n";
+    size_t at = text.find("        if have_older = 1\n");
+    if (at == std::string::npos) throw std::runtime_error("no place for the window probes");
+    text.insert(at, probes);
+    return text;
+}
+
+// the same deck with every trial in the general window
+std::string general_window(const std::string& text) {
+    std::string from = "let switching_flop = 1\n";
+    size_t at = text.find(from);
+    if (at == std::string::npos) throw std::runtime_error("no switching_flop line");
+    return text.substr(0, at) + "let switching_flop = 0\n" + text.substr(at + from.size());
+}
+
+int trial_count(const spice::RunOutcome& outcome) {
+    int n = 0;
+    while (outcome.has("window_" + std::to_string(n + 1))) ++n;
+    return n;
+}
+
+}  // namespace
+
+TEST(SearchDeck, OnlyASwitchingFlopCutsItsEndWindow) {
+    Grid grid;
+    grid.clock_slews = {1e-5};
+    grid.data_slews = {1e-5};
+    BenchOptions options = standin_options();
+    EXPECT_NE(search_deck(standin_race(), standin_corner(), grid, options).text.find("let switching_flop = 1\n"),
+              std::string::npos);
+    Race holds = standin_race();
+    holds.outcome = Outcome::output_holds;
+    EXPECT_NE(search_deck(holds, standin_corner(), grid, options).text.find("let switching_flop = 0\n"),
+              std::string::npos);
+    BenchOptions latch = options;
+    latch.netlist = source + "/tests/cases/setuphold/standin_latch.spice";
+    CellConfig cell;
+    cell.name = "standin_latch";
+    cell.storage = "latch";
+    cell.clocked_on = "!GATE_N";
+    cell.next_state = "D";
+    cell.constrained = {"D"};
+    cell.functions = {{"Q", "IQ"}};
+    EXPECT_NE(search_deck(races_of(cell).at(0), standin_corner(), grid, latch).text.find("let switching_flop = 0\n"),
+              std::string::npos);
+}
+
+// The end searches of a switching flop stop at the clock edge plus (1 + pushout + 0.5) t_ref, never
+// later than the general window, and the other searches keep the general window. Every trial is
+// compared with the same deck run in the general window throughout, which makes the same trials.
+TEST(StandIn, EndWindowIsCutAndCappedByTheGeneralWindow) {
+    Grid grid;
+    grid.clock_slews = {1e-5};
+    grid.data_slews = {1e-5};
+    for (double pushout : {0.1, 100.0}) {
+        BenchOptions options = standin_options();
+        options.criteria.pushout = pushout;
+        options.criteria.contour_points = 1;
+        std::string text = with_window_probes(search_deck(standin_race(), standin_corner(), grid, options).text);
+        std::string name = pushout < 1 ? "window_cut" : "window_capped";
+        auto cut = run(name, text);
+        auto general = run(name + "_general", general_window(text));
+        ASSERT_TRUE(cut.ok) << cut.error;
+        ASSERT_TRUE(general.ok) << general.error;
+        int trials = trial_count(cut);
+        ASSERT_GT(trials, 10);
+        ASSERT_EQ(trials, trial_count(general));
+        auto r = read_search(cut, grid, {}, 1).at(0);
+        auto g = read_search(general, grid, {}, 1).at(0);
+        ASSERT_TRUE(r.ok) << r.problem;
+        ASSERT_TRUE(g.ok) << g.problem;
+        EXPECT_EQ(r.setup_end, g.setup_end);
+        EXPECT_EQ(r.hold_end, g.hold_end);
+        EXPECT_EQ(r.knee_setup, g.knee_setup);
+
+        int shorter = 0;
+        for (int n = 1; n <= trials; ++n) {
+            std::string at = std::to_string(n);
+            int search = (int)cut.get("search_" + at);
+            ASSERT_EQ(search, (int)general.get("search_" + at));
+            double window = cut.get("window_" + at), today = general.get("window_" + at);
+            if ((search == 2 || search == 3) && pushout < 1) {
+                EXPECT_LE(window, today) << "trial " << n;
+                EXPECT_GE(window, cut.get("clock_" + at) + (1.5 + pushout) * r.t_ref - 1e-15) << "trial " << n;
+                shorter += window < today - 1e-12 ? 1 : 0;
+            } else {
+                EXPECT_EQ(window, today) << "pushout " << pushout << ", trial " << n << ", search " << search;
+            }
+        }
+        if (pushout < 1) EXPECT_GT(shorter, 4);
+    }
+}
+
 namespace {
 
 CellConfig standin_latch_cell() {
@@ -507,6 +642,26 @@ TEST(StandInLatch, ReferenceTrialIsTheOpenDelayAndTheEndsAreKnown) {
     EXPECT_NEAR(r.hold_end, -99.875e-12, 0.2e-12);
     EXPECT_NEAR(r.knee_setup, 100.125e-12, 0.2e-12);
     EXPECT_NEAR(r.knee_hold, -99.875e-12, 0.2e-12);
+}
+
+// The latch's t_ref is the open D-to-Q, which depends on the data slew, so every point of a row
+// simulates its own.
+TEST(StandInLatch, ReferenceAtEveryPoint) {
+    Race race = races_of(standin_latch_cell()).at(0);
+    BenchOptions options = standin_latch_options();
+    options.criteria.contour_points = 0;
+    Grid grid;
+    grid.clock_slews = {1e-5};
+    grid.data_slews = {1e-5, 2e-2};
+    auto outcome = run("latch_tref_row", search_deck(race, standin_corner(), grid, options).text);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    auto results = read_search(outcome, grid, {}, 0);
+    ASSERT_EQ(results.size(), 2u);
+    for (const auto& r : results) {
+        ASSERT_TRUE(r.ok) << r.problem;
+        EXPECT_EQ(r.search_trials.at(1), 1);
+    }
+    EXPECT_NE(results[0].t_ref, results[1].t_ref);
 }
 
 // with hold ample the latch's replay gives D-to-Q and its push-out
@@ -1341,6 +1496,7 @@ TEST(ConstraintArcs, EachRaceLandsUnderItsEdges) {
                 r.hold_end = (hold + row * 10 + col) * 1e-12;
                 r.knee_setup = r.setup_end + 30e-12;
                 r.knee_hold = r.hold_end + 30e-12;
+                r.has_knee = true;
                 results.push_back(r);
             }
         return results;
@@ -1369,6 +1525,11 @@ TEST(ConstraintArcs, EachRaceLandsUnderItsEdges) {
     auto knee = race_tables(results_of(100, -200), grid, Library::knee);
     EXPECT_DOUBLE_EQ(knee.setup[0][0], 0.13);
     EXPECT_DOUBLE_EQ(knee.hold[0][0], -0.17);
+    // a point whose knee was not searched has none to write
+    auto kneeless = results_of(100, -200);
+    kneeless[4].has_knee = false;
+    EXPECT_THROW(race_tables(kneeless, grid, Library::knee), std::runtime_error);
+    EXPECT_NO_THROW(race_tables(kneeless, grid, Library::conventional));
 
     // the races must come in the order rising, falling
     EXPECT_THROW(constraint_arcs(races[1], falling, races[0], rising, grid), std::runtime_error);
@@ -1441,8 +1602,9 @@ TEST(SearchDeck, ContourFlagsFollowTheFullGrid) {
     EXPECT_THROW(search_deck(standin_race(), standin_corner(), grid, options, {{1, 1}}, unseeded), std::runtime_error);
 }
 
-// On the behavioural flop, a non-contour point of a 3 by 3 table runs no contour search and a
-// contour point runs both branches, contour_points bisections each.
+// On the behavioural flop, a non-contour point of a 3 by 3 table runs neither the knee nor a
+// contour search and a contour point runs the knee and both branches, contour_points
+// bisections each.
 TEST(StandIn, ContourSearchesRunOnlyAtContourPoints) {
     BenchOptions options = standin_options();
     options.criteria.contour_points = 2;
@@ -1454,17 +1616,22 @@ TEST(StandIn, ContourSearchesRunOnlyAtContourPoints) {
     ASSERT_EQ(results.size(), 2u);
     for (const auto& r : results) ASSERT_TRUE(r.ok) << r.problem;
 
-    // 0,1: the ends and the knee only
+    // 0,1: the ends only
     EXPECT_TRUE(results[0].contour.empty());
     EXPECT_FALSE(outcome.has("contour_setup@0_1_1"));
+    EXPECT_FALSE(outcome.has("knee_setup@0_1"));
+    EXPECT_FALSE(outcome.has("trials_search@0_1_4"));
     EXPECT_FALSE(outcome.has("trials_search@0_1_5"));
     EXPECT_FALSE(outcome.has("trials_search@0_1_6"));
-    EXPECT_EQ(results[0].search_trials.size(), 4u);
+    EXPECT_EQ(results[0].search_trials.size(), 3u);
+    EXPECT_FALSE(results[0].has_knee);
     int sum = 0;
     for (const auto& [search, trials] : results[0].search_trials) sum += trials;
     EXPECT_EQ(sum, results[0].trials);
 
-    // 1,1: four contour values, two a branch, each its own bisection
+    // 1,1: the knee and four contour values, two a branch, each its own bisection
+    EXPECT_TRUE(results[1].has_knee);
+    EXPECT_GT(results[1].knee_setup, results[1].setup_end);
     EXPECT_EQ(results[1].contour.size(), 4u);
     EXPECT_TRUE(outcome.has("contour_setup@1_1_4"));
     EXPECT_FALSE(outcome.has("contour_setup@1_1_5"));
@@ -1475,6 +1642,55 @@ TEST(StandIn, ContourSearchesRunOnlyAtContourPoints) {
     sum = 0;
     for (const auto& [search, trials] : results[1].search_trials) sum += trials;
     EXPECT_EQ(sum, results[1].trials);
+}
+
+// The jointly safe library writes the knee, so its run searches the knee at every point, and the
+// contours still only at the contour points.
+TEST(StandIn, KneeAtEveryPointWhenTheScopeAsks) {
+    BenchOptions options = standin_options();
+    options.criteria.contour_points = 1;
+    Grid grid = grid_of(3, 3);
+    std::vector<Point> points = {{0, 1}, {1, 1}};
+    std::string text = search_deck(standin_race(), standin_corner(), grid, options, points).text;
+    EXPECT_NE(text.find("compose point_knee values 0 1\n"), std::string::npos);
+    SearchScope every;
+    every.knee_at_every_point = true;
+    text = search_deck(standin_race(), standin_corner(), grid, options, points, every).text;
+    EXPECT_NE(text.find("compose point_knee values 1 1\n"), std::string::npos);
+    EXPECT_NE(text.find("compose point_contour values 0 1\n"), std::string::npos);
+    SearchScope ends;
+    ends.knee = false;
+    ends.knee_at_every_point = true;
+    ends.contours = false;
+    text = search_deck(standin_race(), standin_corner(), grid, options, points, ends).text;
+    EXPECT_NE(text.find("compose point_knee values 0 0\n"), std::string::npos);
+
+    auto outcome = run("knee_every", search_deck(standin_race(), standin_corner(), grid, options, points, every).text);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    auto results = read_search(outcome, grid, points, options.criteria.contour_points, every);
+    ASSERT_EQ(results.size(), 2u);
+    for (const auto& r : results) {
+        ASSERT_TRUE(r.ok) << r.problem;
+        EXPECT_TRUE(r.has_knee);
+        // on the 45 degree ray from the ends
+        EXPECT_GT(r.knee_setup, r.setup_end);
+        EXPECT_NEAR(r.knee_setup - r.setup_end, r.knee_hold - r.hold_end, 1e-15);
+        EXPECT_EQ(r.search_trials.count(4), 1u);
+    }
+    EXPECT_TRUE(results[0].contour.empty());
+    EXPECT_EQ(results[1].contour.size(), 2u);
+
+    // read as the conventional library's run, the same output lacks nothing at 0,1
+    auto narrow = read_search(outcome, grid, points, options.criteria.contour_points);
+    ASSERT_TRUE(narrow[0].ok) << narrow[0].problem;
+    EXPECT_FALSE(narrow[0].has_knee);
+    // read as the knee's run, output without the knee at 0,1 fails that point
+    auto conventional = run("knee_contour", search_deck(standin_race(), standin_corner(), grid, options, points).text);
+    ASSERT_TRUE(conventional.ok) << conventional.error;
+    auto wide = read_search(conventional, grid, points, options.criteria.contour_points, every);
+    EXPECT_FALSE(wide[0].ok);
+    EXPECT_NE(wide[0].problem.find("knee_setup@0_1"), std::string::npos) << wide[0].problem;
+    EXPECT_TRUE(wide[1].ok) << wide[1].problem;
 }
 
 // Ends known before the deck are not simulated again and seed the points beside them.
@@ -1518,6 +1734,81 @@ TEST(StandIn, KnownEndsSeedTheirNeighboursAndAreNotSimulated) {
     EXPECT_THROW(search_deck(standin_race(), standin_corner(), grid, options, points, ends, known), std::runtime_error);
     known = {{{1, 0}, 100e-12, -100e-12}};
     EXPECT_THROW(search_deck(standin_race(), standin_corner(), grid, options, points, ends, known), std::runtime_error);
+}
+
+// An axis whose neighbouring intervals differ 41 to 1, as refined axes can: a straight line
+// through the two known points before the third, 15 ps apart, would put its seed 615 ps off,
+// beyond the 510 ps that eight doublings of a 1 ps bracket reach. The line goes no further than
+// the interval it spans, so the seed lands 15 ps off and the bracket is made without a cold retry
+// (which would take at least 24 trials). Both axes, and seeds off on both sides.
+TEST(StandIn, SeedGoesNoFurtherThanTheIntervalItSpans) {
+    BenchOptions options = standin_options();
+    ASSERT_EQ(options.criteria.max_doublings, 8);
+    SearchScope ends;
+    ends.knee = false;
+    ends.contours = false;
+    std::vector<double> axis = {1e-6, 2e-6, 43e-6};
+    for (bool along_row : {true, false})
+        for (double off : {15e-12, -15e-12}) {
+            Grid grid;
+            grid.clock_slews = along_row ? std::vector<double>{1e-5} : axis;
+            grid.data_slews = along_row ? axis : std::vector<double>{1e-5};
+            Point far{0, 0}, near = along_row ? Point{0, 1} : Point{1, 0};
+            Point point = along_row ? Point{0, 2} : Point{2, 0};
+            std::vector<KnownEnds> known = {{far, 100.125e-12 + off, -99.875e-12 - off},
+                                            {near, 100.125e-12, -99.875e-12}};
+            auto outcome = run("lever", search_deck(standin_race(), standin_corner(), grid, options, {point}, ends, known).text);
+            ASSERT_TRUE(outcome.ok) << outcome.error;
+            auto r = read_search(outcome, grid, {point}, 0, ends).at(0);
+            ASSERT_TRUE(r.ok) << r.problem << (along_row ? " along the row" : " along the column") << ", " << off;
+            EXPECT_NEAR(r.setup_end, 100.125e-12, 0.2e-12);
+            EXPECT_NEAR(r.hold_end, -99.875e-12, 0.2e-12);
+            EXPECT_LE(r.search_trials.at(2), 14) << (along_row ? "row " : "column ") << off;
+            EXPECT_LE(r.search_trials.at(3), 14) << (along_row ? "row " : "column ") << off;
+        }
+}
+
+// A seed out of reach of the doublings is tried once more from the cold bracket, and a cold
+// bracket out of reach too fails the point.
+TEST(StandIn, SeededBracketOutOfReachRetriesFromTheColdBracket) {
+    BenchOptions options = standin_options();
+    SearchScope ends;
+    ends.knee = false;
+    ends.contours = false;
+    Grid grid;
+    grid.clock_slews = {1e-5};
+    grid.data_slews = {1e-5, 2e-5, 3e-5};
+    std::vector<Point> points = {{0, 2}};
+    // equal intervals, so the seed lies 600 ps below the answers
+    std::vector<KnownEnds> known = {{{0, 0}, 700.125e-12, 500.125e-12}, {{0, 1}, 100.125e-12, -99.875e-12}};
+    auto outcome = run("cold_retry", search_deck(standin_race(), standin_corner(), grid, options, points, ends, known).text);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    auto r = read_search(outcome, grid, points, 0, ends).at(0);
+    ASSERT_TRUE(r.ok) << r.problem;
+    EXPECT_NEAR(r.setup_end, 100.125e-12, 0.2e-12);
+    EXPECT_NEAR(r.hold_end, -99.875e-12, 0.2e-12);
+    // both seeded ends, eight doublings, then the cold bracket's ends at least
+    EXPECT_GE(r.search_trials.at(2), 2 + 8 + 2);
+    EXPECT_GE(r.search_trials.at(3), 2 + 8 + 2);
+
+    // the cold bracket 1 ns to 900 ps below the answer, out of reach of two doublings
+    options.criteria.max_doublings = 2;
+    options.setup_default = {-1e-9, -0.9e-9};
+    auto failed = run("cold_retry_fails", search_deck(standin_race(), standin_corner(), grid, options, points, ends, known).text);
+    ASSERT_TRUE(failed.ok) << failed.error;
+    auto f = read_search(failed, grid, points, 0, ends).at(0);
+    EXPECT_FALSE(f.ok);
+    EXPECT_EQ(f.status, 21);
+    EXPECT_EQ(f.search_trials.at(2), 2 + 2 + 2 + 2);
+    EXPECT_NE(f.problem.find("setup_end: no bracket within the allowed doublings"), std::string::npos) << f.problem;
+
+    // within reach from the cold bracket, the same two doublings find it
+    options.setup_default = {-0.3e-9, 0.3e-9};
+    auto found = run("cold_retry_found", search_deck(standin_race(), standin_corner(), grid, options, points, ends, known).text);
+    ASSERT_TRUE(found.ok) << found.error;
+    auto g = read_search(found, grid, points, 0, ends).at(0);
+    ASSERT_TRUE(g.ok) << g.problem;
+    EXPECT_NEAR(g.setup_end, 100.125e-12, 0.2e-12);
 }
 
 // A study round of 12 by 12 axes has 23 by 23 points with middles, nearly all known, and its
