@@ -61,9 +61,10 @@ int main(int argc, char** argv) {
         if (roundtrip->parsed()) return liberty::liberty_roundtrip_main(in_path, out_path);
         otsh::Config config = otsh::load_config(config_path);
         if (check->parsed()) {
-            std::set<std::string> configured;
-            for (const auto& cell : config.cells) configured.insert(cell.name);
-            return otsh::pending_check(pending_path, configured, std::cout);
+            otsh::PlanParts parts;
+            for (const auto& cell : config.cells) parts.configured_cells.insert(cell.name);
+            for (const auto& corner : config.corners) parts.corners.insert(corner.name);
+            return otsh::pending_check(pending_path, parts, std::cout);
         }
         if (characterize->parsed()) return otsh::characterize(config, selection);
         if (offgrid->parsed()) return otsh::verify_offgrid(config, selection);

@@ -18,10 +18,15 @@ namespace otsh {
 std::vector<OffgridPoint> offgrid_points(const Grid& grid) {
     const auto& c = grid.clock_slews;
     const auto& d = grid.data_slews;
-    if (c.size() < 3 || d.size() < 3) throw std::runtime_error("off-grid points need axes of three or more points");
+    if (c.size() < 4 || d.size() < 4)
+        throw std::runtime_error("off-grid points need axes of four or more points, so that the first, an interior and "
+                                 "the last interval differ");
     auto third = [](const std::vector<double>& axis, size_t k) { return axis[k] + (axis[k + 1] - axis[k]) / 3; };
-    size_t mc = c.size() / 2 - 1, md = d.size() / 2 - 1;
+    size_t mc = std::max<size_t>(1, c.size() / 2 - 1), md = std::max<size_t>(1, d.size() / 2 - 1);
     return {
+        {third(c, 0), d[0], "clock slew in the first interval"},
+        {c[0], third(d, 0), "data slew in the first interval"},
+        {third(c, 0), third(d, 0), "both in the first interval"},
         {third(c, mc), d[md], "clock slew off the grid"},
         {c[mc], third(d, md), "data slew off the grid"},
         {third(c, mc), third(d, md), "both off the grid"},

@@ -16,8 +16,9 @@ struct OffgridPoint {
     std::string what;
 };
 
-// One third into an interior interval of each axis alone, of both together, and of the last
-// interval of both. The interior interval is the one that starts at the middle index.
+// One third into the first interval of each axis alone and of both together, into an interior
+// interval likewise, and into the last interval of both. The interior interval is the one that
+// starts at the middle index, and never the first. Axes of fewer than four points throw.
 std::vector<OffgridPoint> offgrid_points(const Grid& grid);
 
 // Liberty names of the tables that hold a race's setup and hold: the data-rising race's

@@ -14,69 +14,114 @@ std::string cases(const std::string& name) { return std::string(OTSH_SOURCE_DIR)
 // the cells that the tests take as configured
 const std::set<std::string> configured = {"sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dlxtn_1",
                                           "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfsbp_1"};
+
+otsh::PlanParts plan() {
+    otsh::PlanParts parts;
+    parts.configured_cells = configured;
+    parts.corners = {"ff_n40C_1v95", "tt_025C_1v80", "ss_100C_1v60"};
+    return parts;
 }
 
-TEST(Pending, UnbuiltPartsPass) {
+int check(const std::string& name, std::string* printed = nullptr) {
     std::ostringstream out;
-    EXPECT_EQ(otsh::pending_check(cases("unbuilt"), configured, out), 0) << out.str();
+    int result = otsh::pending_check(cases(name), plan(), out);
+    if (printed) *printed = out.str();
+    return result;
+}
+}  // namespace
+
+TEST(Pending, UnbuiltPartsPass) {
+    std::string printed;
+    EXPECT_EQ(check("unbuilt", &printed), 0) << printed;
     auto rows = otsh::read_pending(cases("unbuilt"));
-    ASSERT_EQ(rows.size(), 3u);
+    ASSERT_EQ(rows.size(), 4u);
     EXPECT_EQ(rows[0].check, "cell");
     EXPECT_EQ(rows[2].name, "setuphold");
     EXPECT_EQ(rows[2].item, "sky130_fd_sc_hd__dfxtp_4/ss_100C_1v60/present");
 }
 
-TEST(Pending, CellsArcsUsesCornersAndFaultsPass) {
-    std::ostringstream out;
-    EXPECT_EQ(otsh::pending_check(cases("not_accuracy"), configured, out), 0) << out.str();
-    auto rows = otsh::read_pending(cases("not_accuracy"));
-    ASSERT_EQ(rows.size(), 14u);
-    for (const auto& row : rows) EXPECT_FALSE(otsh::is_accuracy(row)) << row.key;
+// one row of each part of the plan that may stand
+TEST(Pending, EachPartPasses) {
+    std::string printed;
+    EXPECT_EQ(check("parts", &printed), 0) << printed;
+    auto rows = otsh::read_pending(cases("parts"));
+    ASSERT_EQ(rows.size(), 12u);
+    for (const auto& row : rows) EXPECT_NE(otsh::part_of(row, rows, plan()), "") << row.key;
+    EXPECT_EQ(otsh::part_of(rows[0], rows, plan()), "cell sky130_fd_sc_hd__dfrtp_1 at ss_100C_1v60");
+    EXPECT_EQ(otsh::part_of(rows[1], rows, plan()), "cell sky130_fd_sc_hd__sdfxtp_2, not configured yet");
+    EXPECT_EQ(otsh::part_of(rows[10], rows, plan()),
+              "cell sky130_fd_sc_hd__dfrtp_1 missing at ss_100C_1v60, beside "
+              "ot-setuphold:cell:sky130_fd_sc_hd__dfrtp_1/ss_100C_1v60");
 }
 
-// one case file a name: the file's only row is an accuracy check
-class PendingAccuracy : public ::testing::TestWithParam<const char*> {};
+// A key that names no part of the plan is an accuracy check, whatever its words.
+class PendingNoPart : public ::testing::TestWithParam<const char*> {};
 
 std::string case_name(const ::testing::TestParamInfo<const char*>& info) { return info.param; }
 
-TEST_P(PendingAccuracy, RowFails) {
-    std::string name = std::string("accuracy_") + GetParam();
+TEST_P(PendingNoPart, RowFails) {
+    std::string name = GetParam();
     auto rows = otsh::read_pending(cases(name));
-    ASSERT_EQ(rows.size(), 1u) << name;
-    EXPECT_TRUE(otsh::is_accuracy(rows[0])) << rows[0].key;
-    std::ostringstream out;
-    EXPECT_EQ(otsh::pending_check(cases(name), configured, out), 1) << out.str();
-    EXPECT_NE(out.str().find("accuracy check stands on the pending list: " + rows[0].key), std::string::npos) << out.str();
+    ASSERT_GE(rows.size(), 1u) << name;
+    EXPECT_EQ(otsh::part_of(rows[0], rows, plan()), "") << rows[0].key;
+    std::string printed;
+    EXPECT_EQ(check(name, &printed), 1) << printed;
+    EXPECT_NE(printed.find("accuracy check stands on the pending list: " + rows[0].key + " (its key names no part"),
+              std::string::npos)
+        << printed;
 }
 
 INSTANTIATE_TEST_SUITE_P(
-    Signoff, PendingAccuracy,
-    ::testing::Values("reference", "goal", "arcs", "spec", "logic", "rebuilt", "record"),
+    Signoff, PendingNoPart,
+    ::testing::Values("accuracy_reference", "accuracy_goal", "accuracy_arcs", "accuracy_spec", "accuracy_logic",
+                      "accuracy_rebuilt", "accuracy_record", "signoff_unpaired", "signoff_paired_other_corner"),
     case_name);
 
 INSTANTIATE_TEST_SUITE_P(
-    OwnCheckPart, PendingAccuracy,
-    ::testing::Values("offgrid", "check_replay", "check_kit", "check_written_capacitance", "check_timed_path",
-                      "check_new", "verify", "accuracy", "upper_case"),
+    OwnCheck, PendingNoPart,
+    ::testing::Values("accuracy_offgrid", "accuracy_check_replay", "accuracy_check_kit",
+                      "accuracy_check_written_capacitance", "accuracy_check_timed_path", "accuracy_check_new",
+                      "accuracy_verify", "accuracy_accuracy", "accuracy_upper_case"),
     case_name);
 
 INSTANTIATE_TEST_SUITE_P(
-    OwnWord, PendingAccuracy,
-    ::testing::Values("word_offgrid", "word_off_grid", "word_replay", "word_kit", "word_median", "word_unseen",
-                      "timed", "word_timedpath", "word_capacitance", "word_pincap", "word_kits"),
+    NamedLikeAPart, PendingNoPart,
+    ::testing::Values("accuracy_word_offgrid", "accuracy_word_off_grid", "accuracy_word_replay", "accuracy_word_kit",
+                      "accuracy_word_median", "accuracy_word_unseen", "accuracy_timed", "accuracy_word_timedpath",
+                      "accuracy_word_capacitance", "accuracy_word_pincap", "accuracy_word_kits", "unknown_part",
+                      "unknown_corner", "unknown_cell", "unknown_arc", "unknown_fault", "unknown_miss"),
     case_name);
+
+TEST(Pending, SignoffRowBesideItsCellRowPasses) {
+    std::string printed;
+    EXPECT_EQ(check("signoff_paired", &printed), 0) << printed;
+    EXPECT_EQ(check("signoff_unpaired", &printed), 1) << printed;
+}
+
+// each study row that the list held before the study's axes were committed
+TEST(Pending, EveryStudyRowIsAnAccuracyCheck) {
+    auto rows = otsh::read_pending(cases("study_rows"));
+    ASSERT_EQ(rows.size(), 10u);
+    for (const auto& row : rows) {
+        EXPECT_EQ(row.check, "study");
+        EXPECT_EQ(otsh::part_of(row, rows, plan()), "") << row.key;
+    }
+    std::string printed;
+    EXPECT_EQ(check("study_rows", &printed), 1);
+    EXPECT_NE(printed.find("10 rows, 10 accuracy checks"), std::string::npos) << printed;
+}
 
 TEST(Pending, OneAccuracyRowAmongOthersFails) {
     std::ostringstream out;
-    EXPECT_EQ(otsh::pending_check(cases("mixed"), configured, out), 1) << out.str();
+    EXPECT_EQ(otsh::pending_check(cases("mixed"), plan(), out), 1) << out.str();
     EXPECT_NE(out.str().find("4 rows, 1 accuracy checks and 0 cell rows without a corner among them"), std::string::npos) << out.str();
 }
 
 TEST(Pending, GarbledOrMissingFails) {
     std::ostringstream out;
-    EXPECT_EQ(otsh::pending_check(cases("no_reason"), configured, out), 1);
-    EXPECT_EQ(otsh::pending_check(cases("no_check"), configured, out), 1);
-    EXPECT_EQ(otsh::pending_check(cases("absent"), configured, out), 1);
+    EXPECT_EQ(otsh::pending_check(cases("no_reason"), plan(), out), 1);
+    EXPECT_EQ(otsh::pending_check(cases("no_check"), plan(), out), 1);
+    EXPECT_EQ(otsh::pending_check(cases("absent"), plan(), out), 1);
     EXPECT_THROW(otsh::read_pending(cases("no_reason")), std::runtime_error);
 }
 
@@ -85,7 +130,7 @@ TEST(Pending, GarbledOrMissingFails) {
 TEST(Pending, BareRowOfAConfiguredCellFails) {
     for (const char* name : {"bare_configured_cell", "bare_configured_short"}) {
         std::ostringstream out;
-        EXPECT_EQ(otsh::pending_check(cases(name), configured, out), 1) << out.str();
+        EXPECT_EQ(otsh::pending_check(cases(name), plan(), out), 1) << out.str();
         EXPECT_NE(out.str().find("names the configured cell sky130_fd_sc_hd__dfrtp_1 without a corner"), std::string::npos)
             << out.str();
         EXPECT_NE(out.str().find("1 rows, 0 accuracy checks and 1 cell rows without a corner"), std::string::npos) << out.str();
@@ -94,7 +139,7 @@ TEST(Pending, BareRowOfAConfiguredCellFails) {
 
 TEST(Pending, CellRowWithItsCornerPasses) {
     std::ostringstream out;
-    EXPECT_EQ(otsh::pending_check(cases("cell_with_corner"), configured, out), 0) << out.str();
+    EXPECT_EQ(otsh::pending_check(cases("cell_with_corner"), plan(), out), 0) << out.str();
     auto rows = otsh::read_pending(cases("cell_with_corner"));
     ASSERT_EQ(rows.size(), 1u);
     EXPECT_EQ(otsh::bare_cell(rows[0], configured), "");
@@ -107,8 +152,10 @@ TEST(Pending, BareRowOfACellNotConfiguredPasses) {
     std::set<std::string> with_scan = configured;
     with_scan.insert("sky130_fd_sc_hd__sdfxtp_2");
     EXPECT_EQ(otsh::bare_cell(rows[0], with_scan), "sky130_fd_sc_hd__sdfxtp_2");
+    otsh::PlanParts parts = plan();
+    parts.configured_cells = with_scan;
     std::ostringstream out;
-    EXPECT_EQ(otsh::pending_check(cases("unbuilt"), with_scan, out), 1) << out.str();
+    EXPECT_EQ(otsh::pending_check(cases("unbuilt"), parts, out), 1) << out.str();
 }
 
 // Listed misses pair with the tests under the label miss, one to one.

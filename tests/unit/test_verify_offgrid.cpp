@@ -19,21 +19,59 @@ TEST(Offgrid, PointsSitOneThirdIntoTheirIntervals) {
     grid.clock_slews = {0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 1.0, 1.5};
     grid.data_slews = {0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 1.0, 1.6};
     auto points = otsh::offgrid_points(grid);
-    ASSERT_EQ(points.size(), 4u);
-    EXPECT_NEAR(points[0].clock_slew, 0.40, 1e-12);  // 0.35 + 0.15/3
-    EXPECT_DOUBLE_EQ(points[0].data_slew, 0.35);
-    EXPECT_DOUBLE_EQ(points[1].clock_slew, 0.35);
-    EXPECT_NEAR(points[1].data_slew, 0.40, 1e-12);
-    EXPECT_NEAR(points[2].clock_slew, 0.40, 1e-12);
-    EXPECT_NEAR(points[2].data_slew, 0.40, 1e-12);
-    EXPECT_NEAR(points[3].clock_slew, 1.0 + 0.5 / 3, 1e-12);
-    EXPECT_NEAR(points[3].data_slew, 1.2, 1e-12);
+    ASSERT_EQ(points.size(), 7u);
+    // the first interval of each axis alone and of both
+    EXPECT_NEAR(points[0].clock_slew, 0.04, 1e-12);  // 0.01 + 0.09/3
+    EXPECT_DOUBLE_EQ(points[0].data_slew, 0.01);
+    EXPECT_DOUBLE_EQ(points[1].clock_slew, 0.01);
+    EXPECT_NEAR(points[1].data_slew, 0.04, 1e-12);
+    EXPECT_NEAR(points[2].clock_slew, 0.04, 1e-12);
+    EXPECT_NEAR(points[2].data_slew, 0.04, 1e-12);
+    // the interior interval that starts at the middle index
+    EXPECT_NEAR(points[3].clock_slew, 0.40, 1e-12);  // 0.35 + 0.15/3
+    EXPECT_DOUBLE_EQ(points[3].data_slew, 0.35);
+    EXPECT_DOUBLE_EQ(points[4].clock_slew, 0.35);
+    EXPECT_NEAR(points[4].data_slew, 0.40, 1e-12);
+    EXPECT_NEAR(points[5].clock_slew, 0.40, 1e-12);
+    EXPECT_NEAR(points[5].data_slew, 0.40, 1e-12);
+    // the last interval of both, whose data axis ends apart from the clock axis
+    EXPECT_NEAR(points[6].clock_slew, 1.0 + 0.5 / 3, 1e-12);
+    EXPECT_NEAR(points[6].data_slew, 1.2, 1e-12);
+}
+
+// On the study's unequal axes the first interval is short, and the points still fall inside it.
+TEST(Offgrid, FirstIntervalOfUnequalAxes) {
+    otsh::Grid grid;
+    grid.clock_slews = {0.01, 0.0409375, 0.07125, 0.1325, 0.255, 0.5, 0.75, 1.0, 1.25, 1.5};
+    grid.data_slews = {0.01, 0.07125, 0.1325, 0.255, 0.5, 1.0, 1.5};
+    auto points = otsh::offgrid_points(grid);
+    ASSERT_EQ(points.size(), 7u);
+    for (size_t k = 0; k < 3; ++k) {
+        EXPECT_LT(points[k].clock_slew, 0.0409375) << points[k].what;
+        EXPECT_LT(points[k].data_slew, 0.07125) << points[k].what;
+    }
+    EXPECT_NEAR(points[0].clock_slew, 0.01 + 0.0309375 / 3, 1e-12);
+    EXPECT_NEAR(points[1].data_slew, 0.01 + 0.06125 / 3, 1e-12);
+    EXPECT_NEAR(points[3].clock_slew, 0.255 + 0.245 / 3, 1e-12);  // interval from index 10 / 2 - 1 = 4
+    EXPECT_NEAR(points[4].data_slew, 0.1325 + 0.1225 / 3, 1e-12);  // interval from index 7 / 2 - 1 = 2
+}
+
+// four points an axis: the interior interval is the second, never the first again
+TEST(Offgrid, InteriorIntervalIsNeverTheFirst) {
+    otsh::Grid grid;
+    grid.clock_slews = {0.01, 0.5, 1.0, 1.5};
+    grid.data_slews = {0.01, 0.5, 1.0, 1.5};
+    auto points = otsh::offgrid_points(grid);
+    EXPECT_NEAR(points[3].clock_slew, 0.5 + 0.5 / 3, 1e-12);
+    EXPECT_NEAR(points[6].clock_slew, 1.0 + 0.5 / 3, 1e-12);
 }
 
 TEST(Offgrid, ShortAxisFails) {
     otsh::Grid grid;
-    grid.clock_slews = {0.01, 0.1};
-    grid.data_slews = {0.01, 0.1, 0.2};
+    grid.clock_slews = {0.01, 0.1, 0.2};
+    grid.data_slews = {0.01, 0.1, 0.2, 0.3};
+    EXPECT_THROW(otsh::offgrid_points(grid), std::runtime_error);
+    std::swap(grid.clock_slews, grid.data_slews);
     EXPECT_THROW(otsh::offgrid_points(grid), std::runtime_error);
 }
 
