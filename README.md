@@ -58,7 +58,7 @@ is signed off.
 | `ot-setuphold verify replay` | simulates each written end at one point a table and judges it by the quantity that bound its search |
 | `ot-setuphold verify kit` | median error against the kit's tables at ff and ss, per arc class pooled over the library, with each cell's own class median printed beside it |
 | `ot-setuphold lib roundtrip IN OUT` | parses a Liberty file (plain or gzip) and writes it |
-| `ot-setuphold pending check signoff/pending` | fails when an accuracy check stands on the pending list, or a row `ot-setuphold:cell:CELL` without a corner names a configured cell |
+| `ot-setuphold pending check signoff/pending` | fails on every row whose key names no part of the plan (an accuracy check), and on a row `ot-setuphold:cell:CELL` without a corner that names a configured cell |
 
 Long runs print progress: table points done out of all, decks done, and decks taken from the
 cache.
@@ -68,7 +68,7 @@ cache.
 | check | what it does | where |
 |---|---|---|
 | sign-off | OpenSTA and Yosys read every corner, fresh ngspice delays and slews within 5% or 2 ps, the tt kit medians, constraints roughly, and the planted faults | `signoff run signoff/setuphold.toml` (the CI sample), `signoff run signoff/library.toml` (every built cell, main job) |
-| off-grid constraints | the setup and hold ends searched again at fixed slews one third into an interval (each axis alone, both, and the last interval of both), each bisected from a bracket about the written table's interpolated value with no knee or contour, against bilinear interpolation of the written table, within min(5 ps, max(5%, 2 ps)); the written tables must lie on the configured axes | `ot-setuphold verify offgrid` |
+| off-grid constraints | the setup and hold ends searched again at seven fixed slew pairs a table, one third into an interval (the first interval of each axis alone and of both, an interior interval likewise, and the last interval of both), each bisected from a bracket about the written table's interpolated value with no knee or contour, against bilinear interpolation of the written table, within min(5 ps, max(5%, 2 ps)); the written tables must lie on the configured axes | `ot-setuphold verify offgrid` |
 | replay | the written setup and the written hold at the table point nearest the middle whose clock and data slews differ, each simulated by a second deck with the other skew ample; a push-out-bound end (a flop's ends, the latch's setup) must give the criterion within 1% of `t_ref`, and an excursion-bound end (the latch's hold) must pass at the written value and fail two resolution steps (0.5 ps) past it; a written table whose `index_1` or `index_2` is not the configured axis fails, rather than being read by index | `ot-setuphold verify replay` |
 | kit medians at ff and ss | median error against the kit's tables at our points, per corner and arc class (delay, slew, clear and preset delay, clear and preset slew, and each constraint `timing_type`) pooled over the library, 20% for delays and slews, 25% for constraints; a kit table of a type we write with no counterpart in ours fails; each cell's own class median is printed beside the pooled one, and a cell over the bound is named (shown, not gated) | `ot-setuphold verify kit` |
 | timed path | at tt, a kit clock buffer driving eight dfxtp_4 CLK pins, ngspice against OpenSTA with our library: port to Q within 10% of the ngspice value (no floor), and each stage's error (port to CLK pin, CLK to Q, rise and fall) reported | `tests/output/timed_path.sh` |
