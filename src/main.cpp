@@ -26,6 +26,10 @@ int main(int argc, char** argv) {
 
     auto* characterize = app.add_subcommand("characterize", "simulate and write build/lib/CORNER.lib");
     add_selection(characterize);
+    std::string contours = "all";
+    characterize->add_option("--contours", contours,
+                             "where to trace the whole contour: 'all' five contour points (the main job) or 'middle' alone (CI)")
+        ->check(CLI::IsMember({"all", "middle"}));
     characterize->add_option("--only", selection.only, "CELL/CORNER/PART[/EDGE][/i,j] or CELL/CORNER/PIN/capacitance: re-run one part, take the rest from the results");
 
     auto* verify = app.add_subcommand("verify", "the project's own accuracy checks");
@@ -66,7 +70,10 @@ int main(int argc, char** argv) {
             for (const auto& corner : config.corners) parts.corners.insert(corner.name);
             return otsh::pending_check(pending_path, parts, std::cout);
         }
-        if (characterize->parsed()) return otsh::characterize(config, selection);
+        if (characterize->parsed()) {
+            selection.contours_at_middle_only = contours == "middle";
+            return otsh::characterize(config, selection);
+        }
         if (offgrid->parsed()) return otsh::verify_offgrid(config, selection);
         if (replay->parsed()) return otsh::verify_replay(config, selection);
         if (kit->parsed()) return otsh::verify_kit(config, selection);

@@ -186,6 +186,7 @@ int characterize(const Config& config, const Selection& selection) {
         for (const Corner* corner : corners) {
             liberty::Header header = liberty::read_header(*kits[corner->name]);
             PartContext context{config, *cell, *corner, header, netlist};
+            context.scope.contours_at_middle_only = selection.contours_at_middle_only;
             for (auto& job : make_jobs(context, only)) jobs.push_back(std::move(job));
         }
     }

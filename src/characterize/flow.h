@@ -16,6 +16,7 @@ struct Selection {
     std::vector<std::string> corners;  // empty: all
     std::string only;                  // CELL/CORNER/PART[/EDGE][/i,j]
     int workers = 0;                   // 0: the configuration's
+    bool contours_at_middle_only = false;  // trace the contour at the middle point alone (CI's run)
 };
 
 int characterize(const Config& config, const Selection& selection);

@@ -58,14 +58,14 @@ std::vector<Job> make_jobs(const PartContext& context, const OnlySpec& only) {
         if (only.capacitance || !selected(only, race.pin, edge_name(race.data_edge))) continue;
         std::vector<Point> points = only_points(only, grid);
         Job job;
-        job.deck = search_deck(race, context.corner, grid, options, points);
+        job.deck = search_deck(race, context.corner, grid, options, points, context.scope);
         job.deck.label = corner + "/" + race.label();
         job.points = (int)(points.empty() ? grid.clock_slews.size() * grid.data_slews.size() : points.size());
         job.weight = 100.0 * job.points;
         std::string path = result_path(build, cell, corner, search_part(race));
         Grid grid_copy = grid;
-        job.store = [path, grid_copy, points, contour_points](const spice::RunOutcome& outcome) {
-            std::vector<PointResult> results = read_search(outcome, grid_copy, points, contour_points);
+        job.store = [path, grid_copy, points, contour_points, scope = context.scope](const spice::RunOutcome& outcome) {
+            std::vector<PointResult> results = read_search(outcome, grid_copy, points, contour_points, scope);
             char seconds[64];
             std::snprintf(seconds, sizeof seconds, "%.1f s", outcome.seconds);
             std::string summary = summary_of(results) + ", " + (outcome.from_cache ? "from the cache" : seconds) +

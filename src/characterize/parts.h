@@ -30,6 +30,7 @@ struct PartContext {
     const Corner& corner;
     const liberty::Header& header;
     std::string netlist;
+    SearchScope scope = {};  // the searches of the setup and hold decks
 };
 
 // one deck and what to do with its results

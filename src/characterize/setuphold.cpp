@@ -149,8 +149,18 @@ bool is_contour_point(const Grid& grid, const Point& point) {
     return false;
 }
 
+bool traces_contour(const Grid& grid, const Point& point, const SearchScope& scope) {
+    if (!scope.contours) return false;
+    if (scope.contours_at_middle_only)
+        return point.row == (int)grid.clock_slews.size() / 2 && point.col == (int)grid.data_slews.size() / 2;
+    return is_contour_point(grid, point);
+}
+
 bool runs_knee(const Grid& grid, const Point& point, const SearchScope& scope) {
-    return scope.knee && (scope.knee_at_every_point || is_contour_point(grid, point));
+    if (!scope.knee) return false;
+    if (scope.knee_at_every_point) return true;
+    // without contours the knee keeps to the table's contour points
+    return scope.contours ? traces_contour(grid, point, scope) : is_contour_point(grid, point);
 }
 
 std::string status_text(int status) {
@@ -536,7 +546,7 @@ spice::Deck search_deck(const Race& race, const Corner& corner, const Grid& grid
 
     std::vector<int> contour_flags, knee_flags;
     for (const auto& point : chosen) {
-        contour_flags.push_back(scope.contours && is_contour_point(grid, point) ? 1 : 0);
+        contour_flags.push_back(traces_contour(grid, point, scope) ? 1 : 0);
         knee_flags.push_back(runs_knee(grid, point, scope) ? 1 : 0);
     }
     fields["point_contour"] = join(contour_flags);
@@ -667,7 +677,7 @@ std::vector<PointResult> read_search(const spice::RunOutcome& outcome, const Gri
             value("hold_end", result.hold_end);
             bool knee = runs_knee(grid, point, scope);
             if (knee) result.has_knee = value("knee_setup", result.knee_setup) && value("knee_hold", result.knee_hold);
-            int contour_count = scope.contours && is_contour_point(grid, point) ? 2 * contour_points : 0;
+            int contour_count = traces_contour(grid, point, scope) ? 2 * contour_points : 0;
             std::vector<int> ran = {1, 2, 3};
             if (knee) ran.push_back(4);
             if (contour_count > 0) ran.insert(ran.end(), {5, 6});

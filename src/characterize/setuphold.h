@@ -63,9 +63,16 @@ struct SearchScope {
     bool knee = true;
     bool knee_at_every_point = false;
     bool contours = true;
+    // CI's run traces the contour at the middle point (n1/2, n2/2) alone, and the main job at
+    // all five contour points
+    bool contours_at_middle_only = false;
 };
 
-// whether the scope's knee runs at a point of the grid
+// whether the scope traces the whole contour at a point of the grid
+bool traces_contour(const Grid& grid, const Point& point, const SearchScope& scope);
+
+// whether the scope's knee runs at a point of the grid: at every point where the scope asks
+// for that, else where a contour is traced, which the knee seeds
 bool runs_knee(const Grid& grid, const Point& point, const SearchScope& scope);
 
 // Ends found before the deck at a point of its grid. The deck does not simulate the point, and

@@ -1644,6 +1644,54 @@ TEST(StandIn, ContourSearchesRunOnlyAtContourPoints) {
     EXPECT_EQ(sum, results[1].trials);
 }
 
+// CI's run traces the contour, and searches the knee that seeds it, at the middle point alone;
+// the main job at all five contour points.
+TEST(ContourPoints, MiddleOnlyForCIAndAllFiveForTheMainJob) {
+    Grid grid = grid_of(12, 11);
+    SearchScope all, middle;
+    middle.contours_at_middle_only = true;
+    std::vector<Point> traced_all, traced_middle, knee_middle;
+    for (int row = 0; row < 12; ++row)
+        for (int col = 0; col < 11; ++col) {
+            if (traces_contour(grid, {row, col}, all)) traced_all.push_back({row, col});
+            if (traces_contour(grid, {row, col}, middle)) traced_middle.push_back({row, col});
+            if (runs_knee(grid, {row, col}, middle)) knee_middle.push_back({row, col});
+            EXPECT_EQ(runs_knee(grid, {row, col}, all), traces_contour(grid, {row, col}, all));
+        }
+    EXPECT_EQ(traced_all.size(), 5u);
+    ASSERT_EQ(traced_middle.size(), 1u);
+    EXPECT_EQ(traced_middle[0].row, 6);
+    EXPECT_EQ(traced_middle[0].col, 5);
+    ASSERT_EQ(knee_middle.size(), 1u);
+    EXPECT_EQ(knee_middle[0].row, 6);
+    // without contours the knee keeps to the five contour points, and only where asked
+    SearchScope knee_only;
+    knee_only.contours = false;
+    knee_only.contours_at_middle_only = true;
+    EXPECT_TRUE(runs_knee(grid, {0, 0}, knee_only));
+    EXPECT_FALSE(traces_contour(grid, {6, 5}, knee_only));
+}
+
+TEST(StandIn, ContourAtTheMiddlePointAlone) {
+    BenchOptions options = standin_options();
+    options.criteria.contour_points = 1;
+    Grid grid = grid_of(3, 3);
+    std::vector<Point> points = {{0, 0}, {1, 1}};
+    SearchScope middle;
+    middle.contours_at_middle_only = true;
+    auto outcome = run("contour_middle", search_deck(standin_race(), standin_corner(), grid, options, points, middle).text);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    auto results = read_search(outcome, grid, points, options.criteria.contour_points, middle);
+    ASSERT_EQ(results.size(), 2u);
+    for (const auto& r : results) ASSERT_TRUE(r.ok) << r.problem;
+    // 0,0 is a contour point of the table, but CI's run gives it the ends only
+    EXPECT_FALSE(results[0].has_knee);
+    EXPECT_TRUE(results[0].contour.empty());
+    EXPECT_FALSE(outcome.has("knee_setup@0_0"));
+    EXPECT_TRUE(results[1].has_knee);
+    EXPECT_EQ(results[1].contour.size(), 2u);
+}
+
 // The jointly safe library writes the knee, so its run searches the knee at every point, and the
 // contours still only at the contour points.
 TEST(StandIn, KneeAtEveryPointWhenTheScopeAsks) {

@@ -51,6 +51,7 @@ is signed off.
 |---|---|
 | `ot-setuphold characterize -c config/sky130_fd_sc_hd.toml` | simulates the sample cells (`--cells all` for every configured cell) at every corner and writes `build/lib/CORNER.lib` |
 | `ot-setuphold characterize --only CELL/CORNER/PIN[/EDGE][/i,j]` | re-runs one part (a constrained pin's races or one point of them, or an output's delay tables) and takes the rest from the stored results |
+| `ot-setuphold characterize --contours middle` | traces the whole contour, and the knee that seeds it, at each table's middle point alone instead of all five contour points; CI's run uses it, because the conventional library writes neither |
 | `ot-setuphold characterize --only CELL/CORNER/PIN/EDGE/replay` | re-runs the table point that `verify replay` simulates on the configured axes |
 | `ot-setuphold characterize --only CELL/CORNER/PIN/capacitance` | re-runs one input's capacitance deck |
 | `ot-setuphold study grid -c config/sky130_fd_sc_hd.toml --cells CELL --corners CORNER` | the refinement study of a cell's constraint axes: starts from 0.01, 0.5 and 1.5 ns, inserts each interval's middle where interpolation misses by more than half the off-grid bound, and prints the axes as `config/grids.toml` lines; its report goes to `build/study/` |
