@@ -416,9 +416,8 @@ Third round: the plan after four cells
 --------------------------------------
 
 These rows come from a clean-clone CI run, a probe of every own gate, a random draw of off-grid
-slews and a study of the trial's cost on the four built cells. The repairs of the gates that let
-a measured miss through (rows 21 to 23) and the fault's point (row 29) are built; the accuracy and
-budget work (rows 19, 20, 24 to 26 and 28) belongs to the next issue, and row 27 to the corner SDF.
+slews and a study of the trial's cost on the four built cells. Every row is built but row 27,
+which comes with the corner SDF.
 
 .. list-table::
    :header-rows: 1
@@ -435,15 +434,19 @@ budget work (rows 19, 20, 24 to 26 and 28) belongs to the next issue, and row 27
      - high
      - The fixed list covers the first interval of each axis alone and both together, an interior
        interval likewise, and the last interval of both.
-     - Next issue (``Offgrid.PointsSitOneThirdIntoTheirIntervals`` extended, and ``verify offgrid``
-       in CI). Today's points are those of row 7.
+     - ``Offgrid.PointsSitOneThirdIntoTheirIntervals`` (seven points a table),
+       ``Offgrid.FirstIntervalOfUnequalAxes``, ``Offgrid.InteriorIntervalIsNeverTheFirst``,
+       ``Offgrid.ShortAxisFails``, and ``verify offgrid`` in CI on the study's axes (results
+       document, section Constraints off the grid, with the interval of each table's worst error).
    * - 20
      - ``pending check`` finds accuracy rows by a list of words, so the ``study:`` rows and
        made-up keys stand with CI green.
      - high
      - The list's project keys name a part; every other key is an accuracy check.
-     - Next issue. This issue adds one rule of it, that a configured cell stands only as
-       ``cell:CELL/CORNER`` (row 23).
+     - ``Pending.EachPartPasses`` (one row of each part), ``PendingNoPart.*`` (signoff's accuracy
+       checks, our own checks by any name, keys that borrow a part's word, an unknown part, corner,
+       cell, arc, fault or miss name), ``Pending.EveryStudyRowIsAnAccuracyCheck`` (the ten
+       ``study:`` rows that the list held), and ``pending check`` in CI.
    * - 21
      - ``verify kit`` pools every cell into one median a class, so one cell far from the kit goes
        unseen (dfrtp_1 alone 23.06% in the ff slew class, which passes pooled at 17.00%).
@@ -480,18 +483,25 @@ budget work (rows 19, 20, 24 to 26 and 28) belongs to the next issue, and row 27
      - medium
      - A seed's extrapolation is limited to the interval it spans, and a seeded bracket that
        can't be made is tried once from the cold bracket.
-     - Next issue (a unit test on a grid whose intervals differ 41 to 1).
+     - ``StandIn.SeedGoesNoFurtherThanTheIntervalItSpans`` (intervals that differ 41 to 1, on both
+       axes and in both directions) and ``StandIn.SeededBracketOutOfReachRetriesFromTheColdBracket``
+       (the retry, and a point that fails when the cold bracket fails too).
    * - 25
      - The study's axes at the cap of 12 need about an hour of characterisation for the CI cells.
      - high
      - The knee only at the contour points, ``t_ref`` once a clock slew, and the end searches'
        shorter window.
-     - Next issue (trials a point before and after each saving, CI step times).
+     - Trials a point by search before and after each saving on dfxtp_4's and dlxtn_1's D-rising
+       tables at tt (results document, section Cost), ``StandIn.KneeAtEveryPointWhenTheScopeAsks``,
+       ``StandIn.FlopReferenceOnceAClockSlew``, ``StandInLatch.ReferenceAtEveryPoint``,
+       ``SearchDeck.OnlyASwitchingFlopCutsItsEndWindow``, and the simulation test
+       ``EndWindow.EndsOfDfxtp4StayWithinTheResolution``.
    * - 26
      - signoff's ``NAME:liberty:CELL/CORNER/present`` rows name no part of the project's list.
      - high
      - They stand only beside the project's ``cell:CELL/CORNER`` row with its error.
-     - Next issue (``pending check`` cases with a paired and an unpaired row).
+     - ``Pending.SignoffRowBesideItsCellRowPasses``, and the cases ``signoff_unpaired`` and
+       ``signoff_paired_other_corner`` of ``PendingNoPart.*``.
    * - 27
      - With dlxtn_1 out of one corner, the latch's SDF fault fails on a missing library, or the
        kit's tables go into one slot of our SDF.
@@ -504,8 +514,10 @@ budget work (rows 19, 20, 24 to 26 and 28) belongs to the next issue, and row 27
      - high
      - CI must end within 45 minutes on a quiet machine, saving where both CI cells keep all
        three corners.
-     - Next issue (CI step times in two quiet runs, and a unit test of the window cap under a
-       criterion of 100).
+     - ``StandIn.EndWindowIsCutAndCappedByTheGeneralWindow`` (a criterion of 100 leaves every
+       trial's window at the general one), ``ContourPoints.MiddleOnlyForCIAndAllFiveForTheMainJob``
+       and ``StandIn.ContourAtTheMiddlePointAlone`` for CI's contour at the middle point alone, and
+       the CI step times of two quiet runs (results document, section CI run).
    * - 29
      - The push-out fault re-runs the fixed point (3,4), which is not ``verify replay``'s point
        on the 12 by 11 axes.
