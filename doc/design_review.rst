@@ -83,14 +83,12 @@ First review
      - A 5 by 5 grid can't meet the off-grid bound.
      - high
      - Dense starting axes (0.01 to 1.5 ns, 8 points) refined by a study.
-     - ``verify offgrid`` in CI on the committed axes, whose held-out points today lie one third
-       into an interior interval of each axis alone and of both, and into the last interval of
-       both. None lies in the first interval (0.01 to about 0.13 ns), where the tables bend most
-       and the study's middles miss the whole bound (row 19), so the gate does not yet cover a
-       grid that misses there; the next issue moves points into the first interval. The
-       refinement study's runs on dfxtp_4 and dlxtn_1 at tt and ss are in the results document
-       (section Refinement study), and the study's own rule and cap are unit-tested on stand-in
-       surfaces (``GridStudy.*``).
+     - ``verify offgrid`` in CI on the committed axes, at seven held-out points a table: one third
+       into the first interval of each axis alone and of both, into an interior interval likewise,
+       and into the last interval of both (row 19). The refinement study's runs on dfxtp_4 and
+       dlxtn_1 at ff, tt and ss at the cap of 12 set the committed axes (results document, section
+       Refinement study), and the study's own rule and cap are unit-tested on stand-in surfaces
+       (``GridStudy.*``).
    * - 8
      - The kit's ss constraint axes reach 5 ns, and a table point there costs up to a minute.
      - high
@@ -190,9 +188,8 @@ Second round: the plan after the first cell
        CI keeps 10 minutes of its hour free.
      - CI step times (``.ci/run``, recorded in the results document), the trials a point per
        search before and after the contour points and the tighter seeds, and the refinement
-       study's runs. At its cap of 12 points the study gave axes of 11 or 12 points on each axis,
-       which the CI hour can't hold for two cells; the committed axes come from the study capped
-       at 7 points (pending row ``ot-setuphold:study:cap``).
+       study's runs. The committed axes of the CI cells come from the study at the plan's cap of
+       12 points, each corner its own, and CI pays for them by the savings of rows 25 and 28.
 
 Cases from a second review of the plan
 --------------------------------------
