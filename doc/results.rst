@@ -509,26 +509,49 @@ therefore meet the off-grid bound at the pairs that CI checks, and not at every 
 Cost
 ----
 
-Trials a table point, by search, on dfxtp_4's D-rising race at tt on one worker. The first two
-columns are on 8 by 8 axes with seeded brackets of plus and minus 2 ps. Before is the plan of
-commit ``c009621``, with one contour bisection a branch at every point. After is that of commit
-``c868ae4``, with the ends and the knee at every point and four contour points a branch at five of
-the points, which took 33.6 trials a contour point with hold fixed and 37.2 with setup fixed. The
-last two columns are on the study's 12 by 11 axes, from commit ``9fea10e`` and from a copy of it
-with the seeded bracket narrowed to plus and minus 0.5 ps. They ran side by side, in 632.7 s and
-518.1 s.
+Trials a table point, by search, before and after each saving of the search, on the committed
+7 by 7 axes of commit ``e88ce35`` at tt_025C_1v80, one worker, from
+``ot-setuphold characterize -c config/sky130_fd_sc_hd.toml --cells CELL --corners tt_025C_1v80
+--only CELL/tt_025C_1v80/D/rise -j 1`` built at each commit in turn, each in a build folder of its
+own. Before is commit ``e88ce35``. Each later row adds one saving: the knee only at the table's
+contour points (``782336d``), a flop's ``t_ref`` once a clock slew (``0e60f9c``), the end searches'
+window cut to the clock edge plus ``(1.5 + pushout) * t_ref`` (``d776eea``), and seeds that go no
+further than their interval with a retry from the cold bracket (``17d58cf``). A figure in brackets
+is the number of points that ran that search, where it is not all 49.
 
-==============================  ==================  ==================  ==================  ==========================
-search                          before              after               12 by 11            12 by 11, narrower bracket
-==============================  ==================  ==================  ==================  ==========================
-t_ref                           1.0                 1.0
-setup_end                       7.0                 7.0                 6.5                 5.4
-hold_end                        7.2                 7.2                 6.6                 5.4
-knee                            6.7                 6.7                 6.3                 5.2
-contour bisection, hold fixed   8.7                 8.4                 8.2                 7.7
-contour bisection, setup fixed  8.7                 9.3                 9.0                 9.4
-all, a point                    39.2 (2510 trials)  27.4 (1755 trials)  23.1 (3043 trials)  19.5 (2580 trials)
-==============================  ==================  ==================  ==================  ==========================
+dfxtp_4, D rising:
+
+==============  =====  =========  ========  ========  ===========  ===========  =======  =======
+saving          t_ref  setup_end  hold_end  knee      contour,     contour,     a point  deck, s
+                                                      hold fixed   setup fixed
+==============  =====  =========  ========  ========  ===========  ===========  =======  =======
+before          1.0    7.5        7.0       6.6       32.6 (5)     39.6 (5)     29.4     232.6
+knee            1.0    7.5        7.0       13.4 (5)  33.0 (5)     39.0 (5)     24.2     213.1
+t_ref           0.1    7.5        7.0       13.4 (5)  33.0 (5)     39.0 (5)     23.3     201.4
+window          0.1    7.5        7.0       13.4 (5)  33.0 (5)     39.0 (5)     23.3     170.1
+seeds           0.1    7.2        6.9       13.4 (5)  33.4 (5)     39.4 (5)     23.1     173.4
+==============  =====  =========  ========  ========  ===========  ===========  =======  =======
+
+dlxtn_1, D rising (the latch's ``t_ref`` depends on the data slew and stays at every point, and
+its end searches keep the general window):
+
+==========================  =====  =========  ========  ========  ===========  ===========  =======
+saving                      t_ref  setup_end  hold_end  knee      contour,     contour,     a point
+                                                                  hold fixed   setup fixed
+==========================  =====  =========  ========  ========  ===========  ===========  =======
+before                      1.0    6.1        6.0       5.7       21.8 (5)     26.0 (5)     23.6
+knee, t_ref and window      1.0    6.1        6.0       13.2 (5)  22.4 (5)     27.0 (5)     19.5
+seeds                       1.0    5.7        6.2       13.2 (5)  22.2 (5)     25.0 (5)     19.0
+==========================  =====  =========  ========  ========  ===========  ===========  =======
+
+The contour columns are trials of a whole branch of four bisections. A knee at a contour point
+now starts from the cold bracket, because its neighbours have no knee to seed it, and takes about
+13 trials. The knee, ``t_ref`` and window savings left every written end of both tables equal to
+the last digit. The seed change moved 33 of the 49 ends of each table, by at most 0.196 ps
+(dfxtp_4) and 0.245 ps (dlxtn_1), within the 0.25 ps resolution, because the committed axes have
+intervals whose lever exceeds 1. A repeat of the "before" deck gave equal values. The deck seconds
+come from a machine that a CI run shared, and the same "before" deck took 232.6 s in one run and
+294.7 s in another, so they show the direction only.
 
 A table is a race's 49 points with contours at five of them. On the committed 7-point axes the
 neighbours lie further apart, and the same searches took 5.9 to 7.5 trials each in the CI run.
