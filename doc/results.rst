@@ -68,17 +68,17 @@ with the same decks, so its characterisation took every deck from the cache. Two
 runs shared the machine. ``characterize`` wrote ff and tt with all four cells and ss with dfxtp_4
 and dlxtn_1, and named the two cells left out of ss with their pending rows.
 
-=====================  =======  ========================================================
-step                   seconds  result
-=====================  =======  ========================================================
-characterize           10       every deck from the cache
-verify offgrid         236      160 values compared, worst error 0.78 of its bound, PASS
-verify replay          103      40 pairs replayed, PASS
-verify kit             1        PASS (section Kit median error)
-tests of written files 390      4 of 4 passed (written capacitance 363 s)
-signoff                44       ``SIGNOFF OPEN``
-total                  853
-=====================  =======  ========================================================
+======================  =======  ========================================================
+step                    seconds  result
+======================  =======  ========================================================
+characterize            10       every deck from the cache
+verify offgrid          236      160 values compared, worst error 0.78 of its bound, PASS
+verify replay           103      40 pairs replayed, PASS
+verify kit              1        PASS (section Kit median error)
+tests of written files  390      4 of 4 passed (written capacitance 363 s)
+signoff                 44       ``SIGNOFF OPEN``
+total                   853
+======================  =======  ========================================================
 
 ``signoff run signoff/library.toml`` passed arcs with 208 of 208 items, logic with 12 of 12, and
 its reference and goal checks. Its liberty check passed 42 of 44 items. The two open items are
