@@ -68,29 +68,40 @@ dlxtn_1's D-rising hold at tt with 0.1 ns slews, Q's excursion is 3.4% of the sw
 Search at each table point
 --------------------------
 
-1. ``t_ref``, one trial.
+1. ``t_ref``, one trial. A flop's ``t_ref`` has D at its new level from the operating point and no
+   return ramp, so it depends on the clock slew alone and is simulated once a clock slew and
+   shared along that row. The latch's ``t_ref`` is the open latch's D-to-Q and runs at every point.
 2. ``setup_end``, setup bisected with hold ample, and ``hold_end``, hold bisected with setup ample.
-   These are the contour's two ends.
-3. The knee, bisected along the 45 degree ray from (``setup_end``, ``hold_end``).
-4. At the table's contour points only, ``contour_points`` (4) points on each branch: hold fixed at
+   These are the contour's two ends. A switching flop's end trials stop at the clock edge plus
+   ``(1.5 + pushout) * t_ref``, or past the return ramp and its settling time where that is later,
+   and never later than the general window (above), so a wrong criterion can't stretch them. The
+   push-out is measured well before that end.
+3. At the table's contour points only, the knee, bisected along the 45 degree ray from
+   (``setup_end``, ``hold_end``), and ``contour_points`` (4) points on each branch: hold fixed at
    ``hold_end + k * step`` with setup bisected, then setup fixed at ``setup_end + k * step`` with
    hold bisected, with step one sixth of ``t_ref`` plus the larger slew.
 
 The contour points are the table's four corner points and the point at index n/2 of each axis,
-each once (a 1 by 1 grid has one, a 3 by 3 grid five). Two more bisections at every point would
-cost a third of the run, and only the contour plots and the knee penalty use them. A deck that runs
-some of the points (``--only`` with a point, the held-out points of ``verify offgrid``) traces
-contours only where the full grid has a contour point.
+each once (a 1 by 1 grid has one, a 3 by 3 grid five). The conventional library writes neither
+the knee nor the contour, so the knee runs only where it seeds a contour; the jointly safe
+library's run will ask for the knee at every point. CI's run (``characterize --contours middle``)
+traces the contour, and its knee, at the point (n1/2, n2/2) alone, and the main job at all five. A
+deck that runs some of the points (``--only`` with a point, the held-out points of
+``verify offgrid``) traces contours only where the full grid has a contour point.
 
 Every bisection of the ends and the knee starts from a bracket of plus and minus 0.5 ps around a
 seed from the finished neighbouring points (the parallelogram of three neighbours, else a line
-through two, else the nearest one). A contour bisection is seeded from its own point: for k = 1
+through two, else the nearest one). A line's seed goes no further than the interval that the line
+spans: on refined axes whose neighbouring intervals differ 41 to 1, a free extrapolation landed
+about 600 ps short of a knee, beyond the reach of eight doublings. A contour bisection is seeded from its own point: for k = 1
 from the lesser of the hyperbola through the knee (an offset of ``x_knee^2 / step``) and the line
 through the knee at right angles to the ray (``2 x_knee - step``), and after that from the secant
 through the branch's two previous points, kept between 0 and the previous offset. Every bisection
 simulates both ends of its bracket first and widens by doubling, at most eight times, until one
-end passes and one fails. It then halves to 0.25 ps. A bracket that can't be made fails the
-point, which is reported by name and never given a value. Each point echoes its trials per
+end passes and one fails. It then halves to 0.25 ps. A seeded bracket that can't be made is tried
+once more from the cold bracket (plus and minus 1 ns for the ends, 0 to 0.2 ns past the ends for
+the knee and a contour), and a bracket that still can't be made fails the point, which is reported
+by name and never given a value. Each point echoes its trials per
 search, and ``characterize`` prints each deck's trials a point per search and its seconds.
 
 A trial that ngspice stops before its end (``Timestep too small``, for example) fails its own point
@@ -134,9 +145,11 @@ jointly safe library is not built yet. The report goes to ``build/study/grid.CEL
 and the final axes are printed as ``config/grids.toml`` lines, which are committed with the run
 named beside them.
 
-The held-out points of ``verify offgrid`` sit at one third of an interval of the final axes, and
-no study point lies there: a middle that was not inserted is the middle of a final interval, and
-one that was is a grid point (``GridStudy.HeldOutPointsAreNeverSimulated``).
+The held-out points of ``verify offgrid`` sit at one third of an interval of the final axes, seven
+a table: in the first interval of each axis alone and of both together, where the study finds the
+tables bend most, in the interior interval that starts at the middle index likewise, and in the
+last interval of both. No study point lies there: a middle that was not inserted is the middle of
+a final interval, and one that was is a grid point (``GridStudy.HeldOutPointsAreNeverSimulated``).
 
 Liberty tables
 --------------
