@@ -26,9 +26,9 @@ edge's 50% point to the clock's, hold from the clock's 50% point to the return's
 A trial of a switching flop passes when Q reaches its new level, its clock-to-Q (clock 50% to Q
 50%) is at most ``t_ref * (1 + pushout)``, and it keeps the new level to the end of the window.
 ``t_ref`` is the clock-to-Q with both skews ample: D is at its new level from the operating point
-and never returns. ``pushout`` is 0.10, the kit's ``violation_delay_degrade_pct``. Every trial
-window ends at the later of the clock and data ramps plus three ``t_ref``, and past the return
-ramp plus its settling time.
+and never returns. ``pushout`` is 0.10, the kit's ``violation_delay_degrade_pct``. The general
+trial window ends at the later of the clock and data ramps plus three ``t_ref``, and past the
+return ramp plus its settling time. A switching flop's end searches use a shorter one (below).
 
 The negative latch dlxtn_1 (``latch`` group, ``enable : "!GATE_N"``, ``data_in : "D"``) is open
 while GATE_N is low and stores D when GATE_N rises, so its races are D rising and D falling
