@@ -577,7 +577,9 @@ TEST(StandIn, EndWindowIsCutAndCappedByTheGeneralWindow) {
                 EXPECT_EQ(window, today) << "pushout " << pushout << ", trial " << n << ", search " << search;
             }
         }
-        if (pushout < 1) EXPECT_GT(shorter, 4);
+        if (pushout < 1) {
+            EXPECT_GT(shorter, 4);
+        }
     }
 }
 
