@@ -85,9 +85,11 @@ roundtrip` and every library operation write the parsed tree in one fixed layout
 equals the input as a tree, not as text.
 
 The constraint axes of dfxtp_4 and dlxtn_1 (`config/grids.toml`) come from the refinement study
-capped at 7 points an axis, so that CI characterises both cells at three corners within 50
-minutes; at the plan's cap of 12 the study gave 10 to 12 points an axis. The cap and the misses it
-leaves stand on `signoff/pending`.
+at the plan's cap of 12 points an axis, each corner its own: 12 by 11 points for dfxtp_4, and 12 by
+7 (ff), 12 by 10 (tt) and 12 by 11 (ss) for dlxtn_1. No middle of the final axes misses the whole
+off-grid bound. CI pays for the extra points with a cheaper search (the knee and the contour at
+the middle point alone, a flop's `t_ref` once a clock slew, a shorter window for a flop's end
+searches); the main job traces the contour at all five contour points.
 
 The figures of the last full run are in `doc/results.rst`, each with the command that made it.
 `doc/method.rst` describes the method, and `doc/design_review.rst` maps each row of the design
