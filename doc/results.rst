@@ -441,70 +441,31 @@ Refinement study
 ----------------
 
 ``ot-setuphold study grid`` (the method document, section "Refinement study of the axes") set the
-constraint axes of dfxtp_4 and dlxtn_1 at tt_025C_1v80 and ss_100C_1v60. Its reports are in
-``doc/study/``. ff has no study of its own and takes, axis by axis, the denser of its tt and ss
-axes. Both hold 7 points, and ff takes tt's, whose values lie nearer its own.
+constraint axes of dfxtp_4 and dlxtn_1 at each of the three corners, at the plan's cap of 12
+points an axis. Each study was built from commit ``d474697`` (the search with the savings of the
+section Cost) and ran as ``ot-setuphold study grid -c config/sky130_fd_sc_hd.toml --cells CELL
+--corners CORNER -j 1`` in a clone of its own, six at once on an 8-core machine beside a CI run, so
+the seconds are those of a loaded machine. The reports are in ``doc/study/``, and
+``config/grids.toml`` holds the final axes.
 
-At the plan's cap of 12 points an axis, dfxtp_4 ran from commit ``9a87719`` and dlxtn_1 at tt from
-``9fea10e``, with seeded brackets of plus and minus 2 ps. dlxtn_1 at ss ran from ``a2f0b46``, with
-plus and minus 0.5 ps. Other studies and runs shared the machine, so the seconds are those of a
-loaded machine.
+============  ======  ==================  =======================  ===============================================================
+cell, corner  rounds  axes, clock x data  points, trials, seconds  worst middle of the final axes, share of the whole bound
+============  ======  ==================  =======================  ===============================================================
+dfxtp_4, ff   4       12 x 11             483, 9178, 1237          D rising setup_end 1.88 ps at (0.040625, 0.01) ns, 0.94 of 2 ps
+dfxtp_4, tt   4       12 x 11             483, 9265, 1267          D rising hold_end 1.19 ps at (0.040625, 0.040625) ns, 0.56 of 2.10 ps
+dfxtp_4, ss   4       12 x 11             483, 9468, 1674          D rising setup_end 1.75 ps at (0.19375, 0.01) ns, 0.50 of 3.50 ps
+dlxtn_1, ff   5       12 x 7              299, 6360, 967           D falling setup_end 2.44 ps at (0.01, 0.75) ns, 0.48 of 5 ps
+dlxtn_1, tt   4       12 x 10             437, 8999, 1326          D falling setup_end 3.12 ps at (0.040625, 0.040625) ns, 0.62 of 5 ps
+dlxtn_1, ss   5       12 x 11             483, 10241, 1976         D rising setup_end 1.00 ps at (0.875, 0.01) ns, 0.50 of 2 ps
+============  ======  ==================  =======================  ===============================================================
 
-============  ======  ==========================  ===============================  ========================================================================================
-cell, corner  rounds  final axes (clock by data)  points, trials, seconds          still missing half the bound
-============  ======  ==========================  ===============================  ========================================================================================
-dfxtp_4, tt   4       12 by 11                    483, 13731, 761 (four workers)   D falling setup_end 1.02 ps, D rising hold_end 1.12 ps (1.02 and 1.07 of the half bound)
-dfxtp_4, ss   4       12 by 11                    483, 13837, 970 (four workers)   D falling hold_end 1.06 ps (1.06 of the half bound)
-dlxtn_1, tt   5       12 by 10                    437, 12079, 927 (three workers)  none
-dlxtn_1, ss   5       12 by 10                    437, 9288, 999 (two workers)     none
-============  ======  ==========================  ===============================  ========================================================================================
-
-The remaining misses at 12 points lie within 0.07 ps of the half bound. Each value can sit up to
-one resolution step (0.25 ps) above its true value, so part of them is the bisection's own step. A
-variant with geometric middles (dfxtp_4 at tt, from a scratch build whose change was not kept; its
-report is in ``doc/study/``) ended at 12 by 10 with three race ends still missing, so the
-arithmetic middle was kept.
-
-Axes of 12 points double a table against an 8 by 8 one, and two cells at three corners on two
-workers would then need about an hour of characterisation alone (about 520 s a table of 132 points
-on one worker at tt). The committed axes therefore come from the same study capped at 7 points an
-axis, from commit ``a2f0b46`` with seeded brackets of plus and minus 0.5 ps. Each capped run took
-three rounds and 169 points. Every clock axis, and the data axis at tt, came out as 0.01, 0.1325,
-0.255, 0.5, 0.75, 1 and 1.5 ns. The data axis at ss came out as 0.01, 0.1325, 0.255, 0.3775, 0.5,
-1 and 1.5 ns. The four capped runs ran at once with two workers each, so their seconds are those of
-a loaded machine.
-
-============  ======  =======
-cell, corner  trials  seconds
-============  ======  =======
-dfxtp_4, tt   4161    419
-dfxtp_4, ss   4211    546
-dlxtn_1, tt   3963    349
-dlxtn_1, ss   4025    447
-============  ======  =======
-
-At the cap every race still misses half the bound at some middles. The worst middle of each race
-and end, with its half bound, stands on ``signoff/pending`` as
-``ot-setuphold:study:CELL/CORNER/PIN/EDGE``:
-
-======================  ================================================  ===============================================
-cell, corner, race      setup_end: error at (clock, data) ns, half bound  hold_end: error at (clock, data) ns, half bound
-======================  ================================================  ===============================================
-dfxtp_4, tt, D rising   4.25 ps at (0.07125, 0.01), 1.19 ps               2.81 ps at (0.07125, 0.07125), 1.16 ps
-dfxtp_4, tt, D falling  2.88 ps at (0.3775, 0.07125), 1.14 ps             3.38 ps at (0.07125, 0.01), 1.00 ps
-dfxtp_4, ss, D rising   2.62 ps at (0.3775, 0.01), 1.00 ps                6.08 ps at (0.01, 0.75), 2.50 ps
-dfxtp_4, ss, D falling  2.36 ps at (1.25, 0.255), 1.00 ps                 3.00 ps at (0.07125, 0.01), 1.19 ps
-dlxtn_1, tt, D rising   3.00 ps at (1.5, 0.07125), 1.00 ps                5.19 ps at (0.07125, 0.07125), 2.50 ps
-dlxtn_1, tt, D falling  6.31 ps at (0.07125, 0.07125), 2.50 ps            2.88 ps at (1, 0.07125), 1.00 ps
-dlxtn_1, ss, D rising   2.76 ps at (1.25, 0.1325), 1.00 ps                6.38 ps at (0.07125, 0.07125), 2.50 ps
-dlxtn_1, ss, D falling  6.88 ps at (0.07125, 0.07125), 2.50 ps            2.75 ps at (1.25, 0.255), 1.00 ps
-======================  ================================================  ===============================================
-
-Several of these exceed the whole off-grid bound as well, which is twice the half bound: 6.88 ps
-where the bound is 5 ps, and 3.38 ps where it is 2 ps. Most lie in the first interval of an axis,
-0.01 to 0.1325 ns, which the pairs of ``verify offgrid`` do not reach. The tables of this release
-therefore meet the off-grid bound at the pairs that CI checks, and not at every slew below
-0.13 ns. The cap stands on the pending list (``ot-setuphold:study:cap``).
+No middle of the final axes misses the whole off-grid bound, so every table of both cells stays
+in its corner's library. At the cap, middles of four studies still miss half the bound: dfxtp_4
+at ff (three ends, worst 1.88 of the half bound), at tt (two, worst 1.13) and at ss (one, 1.00),
+and dlxtn_1 at tt (one, 1.25). The half bound leaves room for the 0.25 ps resolution of the
+search, so these middles lie within the bound that ``verify offgrid`` applies. dlxtn_1 at ff and
+ss ended below the cap with no middle missing. The worst middle lies in the first clock interval
+(0.01 to 0.07125 ns) in three of the six studies (dfxtp_4 at ff and tt, dlxtn_1 at tt).
 
 Cost
 ----
