@@ -462,8 +462,9 @@ dlxtn_1, ss   5       12 x 11             483, 10241, 1976         D rising setu
 No middle of the final axes misses the whole off-grid bound, so every table of both cells stays
 in its corner's library. At the cap, middles of four studies still miss half the bound: dfxtp_4
 at ff (three ends, worst 1.88 of the half bound), at tt (two, worst 1.13) and at ss (one, 1.00),
-and dlxtn_1 at tt (one, 1.25). The half bound leaves room for the 0.25 ps resolution of the
-search, so these middles lie within the bound that ``verify offgrid`` applies. dlxtn_1 at ff and
+and dlxtn_1 at tt (one, 1.25). They lie within the whole bound that ``verify offgrid`` applies,
+at most 0.94 of it; the half bound is the study's target, which leaves room for the 0.25 ps
+resolution of the fresh runs that check a table. dlxtn_1 at ff and
 ss ended below the cap with no middle missing. The worst middle lies in the first clock interval
 (0.01 to 0.07125 ns) in three of the six studies (dfxtp_4 at ff and tt, dlxtn_1 at tt).
 
