@@ -2,6 +2,8 @@
 // Shared set-up of the simulation tests: the extracted netlists and a search bench of one cell.
 #include <gtest/gtest.h>
 
+#include <unistd.h>
+
 #include <cstdlib>
 #include <filesystem>
 #include <string>
@@ -11,6 +13,7 @@
 #include "common/config.h"
 #include "liberty/header.h"
 #include "liberty/reader.h"
+#include "spice/runner.h"
 
 namespace otsh::sim {
 
@@ -31,6 +34,20 @@ inline BenchOptions bench_options(const Config& config, const CellConfig& cell, 
     options.thresholds = thresholds_of(liberty::read_header(liberty::parse_file(corner.kit_lib)));
     options.criteria = config.criteria;
     return options;
+}
+
+// One deck on one worker, never from the cache, in a scratch folder that stays when the run fails.
+inline spice::RunOutcome run_deck(const std::string& prefix, const std::string& name, const std::string& text) {
+    namespace fs = std::filesystem;
+    spice::RunOptions options;
+    fs::path dir = fs::temp_directory_path() / ("otsh-" + prefix + "-" + name + "-" + std::to_string(::getpid()));
+    fs::remove_all(dir);
+    options.build_dir = dir.string();
+    options.workers = 1;
+    options.use_cache = false;
+    auto outcome = spice::run_decks({{name, text}}, options).at(0);
+    if (outcome.ok) fs::remove_all(dir);
+    return outcome;
 }
 
 }  // namespace otsh::sim

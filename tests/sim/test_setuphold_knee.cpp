@@ -20,17 +20,7 @@ using otsh::sim::source;
 
 namespace {
 
-spice::RunOutcome run(const std::string& name, const std::string& text) {
-    spice::RunOptions options;
-    fs::path dir = fs::temp_directory_path() / ("otsh-knee-" + name + "-" + std::to_string(::getpid()));
-    fs::remove_all(dir);
-    options.build_dir = dir.string();
-    options.workers = 1;
-    options.use_cache = false;
-    auto outcome = spice::run_decks({{name, text}}, options).at(0);
-    if (outcome.ok) fs::remove_all(dir);
-    return outcome;
-}
+spice::RunOutcome run(const std::string& name, const std::string& text) { return sim::run_deck("knee", name, text); }
 
 }  // namespace
 
