@@ -13,7 +13,7 @@ Runs
 ==========================  =====================================  ======================================================================================
 run                         commit                                 command
 ==========================  =====================================  ======================================================================================
-CI run                      ``4b2f08d``                            ``.ci/run`` on a clean clone with an empty ``HOME``
+CI run                      ``cd7a83c``                            ``.ci/run`` on a clean clone with an empty ``HOME``
 main job                    ``87ceaf9``                            ``bash scripts/run.sh --all -j 6``
 main job, first run         ``2670b8d``                            ``bash scripts/run.sh --all -j 6``
 study at the cap of 12      ``9a87719``, ``9fea10e``, ``a2f0b46``  ``ot-setuphold study grid`` (each report in ``doc/study/`` names its own)
@@ -34,30 +34,45 @@ leave both cells out.
 CI run
 ------
 
-The CI run characterised dfxtp_4 and dlxtn_1 at ff_n40C_1v95, tt_025C_1v80 and ss_100C_1v60 on the
-axes of the refinement study, on 2026-12-20. It ran on an 8-core machine with the configuration's
-two ngspice workers, and for its first 16 minutes a study ran beside it on two more workers.
-``signoff run signoff/setuphold.toml``, with both planted faults, ended in ``SIGNOFF PASS``. Its
-liberty check passed 30 items and its arcs check 72, and the reference and goal checks passed.
+The CI run, at commit ``cd7a83c``, characterised dfxtp_4 and dlxtn_1 at ff_n40C_1v95, tt_025C_1v80
+and ss_100C_1v60. The constraint axes come from the refinement study at the cap of 12 (clock by
+data, 12 by 11 for dfxtp_4 at every corner, and 12 by 7, 12 by 10 and 12 by 11 for dlxtn_1 at ff, tt
+and ss). CI traces the knee and the contours at each table's middle point alone (``characterize
+--contours middle``). The run used the configuration's two ngspice workers on an 8-core machine that
+nothing else loaded. ``signoff run signoff/setuphold.toml``, with both planted faults, ended in
+``SIGNOFF PASS``, and its spec and rebuilt checks do not apply:
 
-===============================================  =======
-step                                             seconds
-===============================================  =======
-setup (apt check and build, eight compile jobs)  103
-unit tests                                       25
-extract                                          2
-simulation tests                                 192
-characterize (42 decks)                          1572
-tests of written files                           120
-verify offgrid                                   99
-verify replay                                    128
-verify kit                                       1
-signoff (with both faults)                       93
-pending check                                    0
-total                                            2335
-===============================================  =======
+=========  ============
+check      items passed
+=========  ============
+lock       2 of 2
+liberty    30 of 30
+reference  1 of 1
+logic      6 of 6
+arcs       108 of 108
+goals      1 of 1
+faults     2 of 2
+=========  ============
 
-The listed misses ran after the pending check, in 0.3 s.
+===============================  =======
+step                             seconds
+===============================  =======
+setup (apt check and build)      117
+unit tests                       30
+extract                          3
+simulation tests                 172
+characterize (42 decks)          1230
+tests of written files           132
+verify offgrid                   98
+verify replay                    107
+verify kit                       0
+signoff (with both faults)       106
+pending check                    0
+total                            1995
+===============================  =======
+
+The listed misses ran after the pending check, in 0.31 s, and failed as recorded on the pending
+list.
 
 Main job
 --------
@@ -108,7 +123,10 @@ Pooled classes
 
 From the main job at commit ``87ceaf9`` (``bash scripts/run.sh --all -j 6``), whose ff and tt
 libraries hold all four cells and whose ss library holds dfxtp_4 and dlxtn_1 (dfrtp_1 and dfsbp_1
-are left out of ss, below). Each figure is the median of the class's entries over the library.
+are left out of ss, below). Each figure is the median of the class's entries over the library. In
+this run the constraint tables of dfxtp_4 and dlxtn_1 still lay on the earlier 7-point axes. They
+have since moved to the axes of the refinement study, and the CI run's figures on those axes follow
+the tables of the main job (below, "CI run on the study's axes").
 
 ==========================  ============  ============  ============
 class                       ff_n40C_1v95  tt_025C_1v80  ss_100C_1v60
@@ -125,8 +143,8 @@ all constraints             14.97%        15.93%        19.34%
 
 Every class passed at ff and ss, where it is gated (20% for delays and slews, 25% for
 constraints). At tt the figures are printed only; signoff's ``reference`` and ``goals`` checks
-judge that corner. The ss column equals the CI run's, whose libraries hold the same two cells
-there.
+judge that corner. At ss the delay and slew figures equal the CI run's, whose libraries hold the
+same two cells there, while the constraint figures differ because of the new axes.
 
 Per cell
 ~~~~~~~~
@@ -169,6 +187,37 @@ Four medians lie over their bound at ff, all in the delay and slew classes:
   points run. At tt the kit's Q_N tables fit our CLK-high state best, so which state the kit
   wrote can only be inferred from those points.
 
+CI run on the study's axes
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the CI run at commit ``cd7a83c`` (``.ci/run``), whose libraries hold dfxtp_4 and dlxtn_1 at
+every corner with their constraint tables on the study's axes. The pooled classes:
+
+======  ======  ======  ============  ===========  ====================  ===============
+corner  delay   slew    setup_rising  hold_rising  all delays and slews  all constraints
+======  ======  ======  ============  ===========  ====================  ===============
+ff      18.37%  17.00%  13.83%        15.92%       17.82%                14.82%
+tt      6.18%   5.42%   13.83%        15.54%       5.99%                 14.73%
+ss      12.01%  15.64%  15.80%        19.95%       13.85%                17.95%
+======  ======  ======  ============  ===========  ====================  ===============
+
+Every class passed at ff and ss. Each cell's own medians, with **bold** over the class bound:
+
+======  =======  ======  ==========  ============  ===========
+corner  cell     delay   slew        setup_rising  hold_rising
+======  =======  ======  ==========  ============  ===========
+ff      dfxtp_4  15.13%  13.84%      11.55%        14.92%
+ff      dlxtn_1  19.50%  **22.32%**  17.77%        17.78%
+tt      dfxtp_4  2.38%   3.80%       11.24%        14.62%
+tt      dlxtn_1  7.67%   7.63%       17.22%        16.96%
+ss      dfxtp_4  17.97%  17.70%      12.58%        17.46%
+ss      dlxtn_1  9.07%   10.89%      17.91%        22.34%
+======  =======  ======  ==========  ============  ===========
+
+The delay and slew medians of both cells equal the main job's, because their delay tables lie on
+the same axes. dlxtn_1's ff slew class is the only cell median over its bound, with the cause given
+above.
+
 Left out of ss
 ~~~~~~~~~~~~~~
 
@@ -188,22 +237,24 @@ ss tables passed in that run.
 Tables past their class bound
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the CI run's libraries:
+In the CI run's libraries (commit ``cd7a83c``), from the median of each table that ``verify kit``
+prints:
 
 ======  ==================================================================  ==============
 corner  table                                                               median
 ======  ==================================================================  ==============
-ff      dfxtp_4 D hold_rising ``rise_constraint`` (D-falling race's hold)   28.08%
-ff      dlxtn_1 D setup_rising ``rise_constraint`` (D-rising race's setup)  28.49%
+ff      dfxtp_4 D hold_rising ``rise_constraint`` (D-falling race's hold)   28.40%
+ff      dlxtn_1 D setup_rising ``rise_constraint`` (D-rising race's setup)  30.21%
 ff      dlxtn_1 Q from D ``cell_rise`` and ``rise_transition``              28.30%, 39.70%
 ff      dlxtn_1 Q from GATE_N ``cell_rise`` and ``rise_transition``         22.52%, 39.76%
-ss      dlxtn_1 D hold_rising and setup_rising ``rise_constraint``          34.29%, 27.36%
+ss      dlxtn_1 D hold_rising and setup_rising ``rise_constraint``          30.64%, 25.16%
 ss      dlxtn_1 Q from D and from GATE_N ``fall_transition``                20.71%, 20.72%
 ======  ==================================================================  ==============
 
-At tt, where signoff's bound for delays and slews is 10%, dlxtn_1's two ``rise_transition`` tables
-lie past it (14.87% from D, 14.91% from GATE_N). signoff's ``reference`` check judges the median of
-the corner, which passed.
+Just inside their bounds lie dlxtn_1's ff hold_rising ``rise_constraint`` (24.60%) and dfxtp_4's ss
+``cell_rise`` (19.82%). At tt, where signoff's bound for delays and slews is 10%, dlxtn_1's two
+``rise_transition`` tables lie past it (14.87% from D, 14.91% from GATE_N). signoff's
+``reference`` check judges the median of the corner, 5.99%, which passed.
 
 Of the clear and preset flops, the largest table medians are dfrtp_1's D-rising setup and D-falling
 hold (``rise_constraint``), 36.35% and 35.19% at ff and 27.13% and 24.59% at tt. At tt the clock
@@ -216,47 +267,70 @@ They belong to the next release and stand on the pending list (``ot-setuphold:ar
 Delays against fresh ngspice
 ----------------------------
 
-In the CI run, signoff's ``arcs`` check re-simulated each delay and slew table at one grid point
-and one point between grid points (``table_ps`` and ``ngspice_ps`` in
-``build/signoff/setuphold/report.json``). The bound is 5% or 2 ps. The largest differences:
-
-=======================================  ================================  ==========  ============  ======
-table                                    point                             table (ps)  ngspice (ps)  error
-=======================================  ================================  ==========  ============  ======
-dlxtn_1 ff, D to Q rise transition       between, slew 202.4 ps, 53.58 fF  531.2       517.4         +2.67%
-dfxtp_4 ss, CLK to Q fall                between, slew 3387 ps, 1.16 fF    1177        1209          -2.65%
-dlxtn_1 ff, GATE_N to Q rise transition  slew 650.7 ps, 10.39 fF           113.5       110.7         +2.59%
-dfxtp_4 ff, CLK to Q rise transition     slew 53.13 ps, 725.1 fF           1765        1722          +2.49%
-=======================================  ================================  ==========  ============  ======
-
-The same check found each cell storing at its written setup and hold at one grid point and
-disturbed 30% short of it.
+In the CI run at commit ``cd7a83c``, signoff's ``arcs`` check passed 108 of 108 items. Its report
+(``build/signoff/setuphold/report.json``) holds 72 items of delay and slew tables, each table
+re-simulated at one grid point and at one point between grid points, with ``table_ps`` and
+``ngspice_ps`` for each. The other 36 are 12 items of pin capacitance and 24 of setup and hold,
+each giving the table's value at one point with a value at which the cell works and one at which it
+is disturbed. The report gives no worst error of the delay and slew items, so none is quoted here.
+The log notes that setup, hold and capacitance are compared only roughly, so a tighter bound is the
+project's to prove (sections Constraints off the grid, Replay and Pin capacitance).
 
 Constraints off the grid
 ------------------------
 
-``ot-setuphold verify offgrid`` re-runs the search at four fixed pairs of slews a race and compares
-``setup_end`` and ``hold_end`` with bilinear interpolation of the written table. The pairs lie one
-third into the middle interval of each axis alone, of both, and into the last interval of both.
+``ot-setuphold verify offgrid`` re-runs the search at seven fixed pairs of slews a race and compares
+``setup_end`` and ``hold_end`` with bilinear interpolation of the written table. The pairs lie in
+the first interval of the clock axis alone, of the data axis alone and of both, in an interior
+interval of each axis alone and of both, and in the last interval of both.
 
-In the CI run, on the 7-point axes, these are 0.3367 and 1.167 ns (0.2958 ns on ss's data axis).
-96 values were compared, and the worst was 0.78 of its bound. Worst error of each table, in ps,
-with its bound:
+In the CI run at commit ``cd7a83c``, 168 values were compared, and the worst error was 0.94 of its
+bound. Worst error of each table, with its bound, the held-out pair of slews (clock, data) and the
+interval that the log names:
 
-======  =======  ===========================  ===========================
-corner  cell     D rising: setup / hold       D falling: setup / hold
-======  =======  ===========================  ===========================
-ff      dfxtp_4  1.56 of 2.82 / 2.19 of 5.00  2.19 of 5.00 / 1.56 of 2.00
-ff      dlxtn_1  1.72 of 5.00 / 1.72 of 5.00  1.56 of 5.00 / 1.56 of 4.48
-tt      dfxtp_4  1.72 of 3.72 / 2.34 of 5.00  2.03 of 5.00 / 1.41 of 2.38
-tt      dlxtn_1  2.50 of 5.00 / 2.50 of 5.00  2.34 of 5.00 / 2.19 of 5.00
-ss      dfxtp_4  2.19 of 5.00 / 2.03 of 3.60  2.66 of 5.00 / 1.41 of 4.24
-ss      dlxtn_1  2.97 of 5.00 / 1.56 of 5.00  1.56 of 5.00 / 2.97 of 5.00
-======  =======  ===========================  ===========================
+======  =======  ===============  ============  ================  ================================
+corner  cell     end              error (ps)    pair (ns)         interval
+======  =======  ===============  ============  ================  ================================
+ff      dfxtp_4  D rising setup   1.88 of 2.00  0.03042, 0.01     clock slew in the first interval
+ff      dfxtp_4  D rising hold    1.25 of 2.00  0.03042, 0.03042  both in the first interval
+ff      dfxtp_4  D falling setup  1.09 of 3.60  0.03042, 0.03042  both in the first interval
+ff      dfxtp_4  D falling hold   1.09 of 2.00  0.03042, 0.01     clock slew in the first interval
+ff      dlxtn_1  D rising setup   0.94 of 5.00  0.01, 0.03042     data slew in the first interval
+ff      dlxtn_1  D rising hold    1.25 of 3.93  0.02021, 0.03042  both in the first interval
+ff      dlxtn_1  D falling setup  1.41 of 4.24  0.02021, 0.03042  both in the first interval
+ff      dlxtn_1  D falling hold   1.25 of 5.00  0.01, 0.03042     data slew in the first interval
+tt      dfxtp_4  D rising setup   0.78 of 3.15  0.03042, 0.01     clock slew in the first interval
+tt      dfxtp_4  D rising hold    0.94 of 2.06  0.03042, 0.03042  both in the first interval
+tt      dfxtp_4  D falling setup  1.41 of 5.00  0.03042, 0.03042  both in the first interval
+tt      dfxtp_4  D falling hold   0.78 of 2.00  0.03042, 0.01     clock slew in the first interval
+tt      dlxtn_1  D rising setup   0.78 of 5.00  1.333, 1.167      last interval of both
+tt      dlxtn_1  D rising hold    2.50 of 5.00  0.03042, 0.03042  both in the first interval
+tt      dlxtn_1  D falling setup  2.81 of 5.00  0.03042, 0.03042  both in the first interval
+tt      dlxtn_1  D falling hold   0.78 of 4.47  1.333, 1.167      last interval of both
+ss      dfxtp_4  D rising setup   0.47 of 5.00  0.5, 0.4183       data slew off the grid
+ss      dfxtp_4  D rising hold    0.94 of 2.94  0.03042, 0.03042  both in the first interval
+ss      dfxtp_4  D falling setup  0.94 of 5.00  0.03042, 0.03042  both in the first interval
+ss      dfxtp_4  D falling hold   1.25 of 3.10  0.03042, 0.01     clock slew in the first interval
+ss      dlxtn_1  D rising setup   0.63 of 5.00  0.4183, 0.3775    clock slew off the grid
+ss      dlxtn_1  D rising hold    1.56 of 5.00  0.02021, 0.05083  both in the first interval
+ss      dlxtn_1  D falling setup  1.41 of 5.00  0.02021, 0.05083  both in the first interval
+ss      dlxtn_1  D falling hold   0.47 of 5.00  0.4183, 0.3775    clock slew off the grid
+======  =======  ===============  ============  ================  ================================
 
-In the first main job, on the corners' 8-point default axes, the pairs are (0.4, 0.35), (0.35, 0.4)
-and (0.4, 0.4) ns and (1.167, 1.167) ns. It compared 192 values over the four cells, worst 0.78 of
-its bound. Worst error of each table of the clear and preset flops, with its share of the bound:
+In four tables two pairs share the worst error, and the table gives the one with the smaller bound,
+or the first in the log where the bounds are equal. The tied pairs left out are all dlxtn_1's. At ff
+they are both slews in the first interval for the D-rising setup and the D-falling hold, and the
+data slew off the grid at (0.3775, 0.1733) ns, with a bound of 5.00 ps, for the D-rising hold. At ss
+it is the data slew off the grid at (0.3775, 0.4183) ns for the D-falling hold. Most worst errors
+lie in a first interval, as do the worst middles of several refinement studies (section Refinement
+study). The largest, 1.88 of 2.00 ps, is dfxtp_4's D-rising setup at ff, at the same end, corner and
+clock interval as that study's worst middle.
+
+In the first main job (commit ``2670b8d``), ``verify offgrid`` held out four pairs a race, one
+third into the middle interval of each axis alone and of both and into the last interval of both.
+On the corners' 8-point default axes these are (0.4, 0.35), (0.35, 0.4) and (0.4, 0.4) ns and
+(1.167, 1.167) ns. It compared 192 values over the four cells, worst 0.78 of its bound. Worst error
+of each table of the clear and preset flops, with its share of the bound:
 
 ============  ==============  ==============  ===============  ==============
 cell, corner  D rising setup  D rising hold   D falling setup  D falling hold
@@ -269,8 +343,8 @@ dfsbp_1, tt   0.47 ps (0.15)  0.62 ps (0.25)  0.63 ps (0.13)   0.47 ps (0.17)
 dfsbp_1, ss   0.62 ps (0.12)  0.78 ps (0.33)  0.78 ps (0.16)   0.62 ps (0.12)
 ============  ==============  ==============  ===============  ==============
 
-None of these pairs lies in the first interval of an axis, where the refinement study found larger
-errors (section Refinement study).
+None of those four pairs lies in the first interval of an axis, where the CI run above and the
+refinement study found the larger errors.
 
 Replay
 ------
@@ -279,20 +353,41 @@ Replay
 deck. A push-out-bound end must give the criterion, 0.10, within 0.01. The latch's hold is
 excursion bound, so it must pass at the written value and fail 0.5 ps past it (less hold).
 
-In the CI run the replayed point is the one nearest the middle whose two slews differ: 3,4 (clock
-0.5 ns, data 0.75 ns) at ff and tt, and 3,2 (0.5 and 0.255 ns) at ss, whose data axis holds 0.5 ns
-at index 4. In the first main job ``verify replay`` passed all 48 values of the four cells, and
-the clear and preset flops were replayed at (0.5, 0.75) ns. Push-out of each push-out-bound end:
+In the CI run at commit ``cd7a83c``, ``verify replay`` passed all 24 pairs. Each table was replayed
+at the point that the log names (clock and data index, then the two slews). Push-out of each
+push-out-bound end:
+
+======  =======  =======================  ======================  =======================
+corner  cell     point, slews (ns)        D rising: setup / hold  D falling: setup / hold
+======  =======  =======================  ======================  =======================
+ff      dfxtp_4  6,5 (0.5, 0.3775)        0.0994 / 0.0995         0.0988 / 0.0925
+ff      dlxtn_1  6,3 (0.5, 0.255)         0.0971 / excursion      0.0995 / excursion
+tt      dfxtp_4  6,5 (0.5, 0.3775)        0.0995 / 0.0995         0.0991 / 0.0947
+tt      dlxtn_1  6,5 (0.625, 0.3775)      0.0988 / excursion      0.0997 / excursion
+ss      dfxtp_4  6,5 (0.625, 0.5)         0.0999 / 0.0997         0.0998 / 0.0988
+ss      dlxtn_1  6,4 (0.5, 0.3775)        0.0995 / excursion      0.0993 / excursion
+======  =======  =======================  ======================  =======================
+
+The latch's holds, with Q's largest excursion after the storing edge as a share of the supply at
+the written value and 0.5 ps past it:
+
+======  =============================  ==============================
+corner  D rising hold (ps): at / past  D falling hold (ps): at / past
+======  =============================  ==============================
+ff      -159.48: 0.0814 / 1.0000       -84.793: 0.0872 / 1.0000
+tt      -213.643: 0.0837 / 1.0000      -101.988: 0.0959 / 1.0000
+ss      -276.164: 0.0448 / 1.0000      -186.855: 0.0599 / 1.0000
+======  =============================  ==============================
+
+Every excursion-bound value passes with at most 0.0959 of the supply, and Q flips fully 0.5 ps
+later, as the plan expects of that quantity.
+
+In the first main job ``verify replay`` passed all 48 values of the four cells. The clear and
+preset flops were replayed at (0.5, 0.75) ns, with these push-outs:
 
 ======  =======  ======================  =======================
 corner  cell     D rising: setup / hold  D falling: setup / hold
 ======  =======  ======================  =======================
-ff      dfxtp_4  0.0990 / 0.1000         0.0986 / 0.0940
-ff      dlxtn_1  0.0977 / excursion      0.0993 / excursion
-tt      dfxtp_4  0.0990 / 0.0998         0.1000 / 0.0960
-tt      dlxtn_1  0.0990 / excursion      0.0995 / excursion
-ss      dfxtp_4  0.0999 / 0.0999         0.0988 / 0.0988
-ss      dlxtn_1  0.0994 / excursion      0.0993 / excursion
 ff      dfrtp_1  0.0988 / 0.0997         0.0991 / 0.0918
 tt      dfrtp_1  0.0984 / 0.0998         0.0998 / 0.0992
 ss      dfrtp_1  0.0996 / 0.0998         0.0997 / 0.0997
@@ -300,20 +395,6 @@ ff      dfsbp_1  0.0987 / 0.1000         0.0992 / 0.0999
 tt      dfsbp_1  0.0992 / 0.1000         0.0988 / 0.0993
 ss      dfsbp_1  0.0993 / 0.0998         0.1000 / 0.0990
 ======  =======  ======================  =======================
-
-The latch's holds, with Q's largest excursion after the closing edge as a share of the supply at
-the written value and 0.5 ps past it:
-
-======  =============================  ==============================
-corner  D rising hold (ps): at / past  D falling hold (ps): at / past
-======  =============================  ==============================
-ff      -263.66: 0.052 / 1.000         -73.25: 0.071 / 1.000
-tt      -307.02: 0.041 / 1.000         -133.16: 0.062 / 1.000
-ss      -224.04: 0.067 / 1.000         -155.98: 0.062 / 1.000
-======  =============================  ==============================
-
-Every excursion-bound value passes with a few percent, and Q flips fully 0.5 ps later, as the plan
-expects of that quantity.
 
 Side states of the clear and preset arcs
 ----------------------------------------
@@ -343,12 +424,12 @@ Pin capacitance
 ---------------
 
 The written value is the charge drawn up to the input threshold under a 100 ps ramp (the method
-document, section "Pin capacitance"). ``WrittenCapacitance.WithinDriverEquivalentsAtEveryCorner``,
-a test of written files, drives eight copies of each input from a kit clkbuf_2 in ngspice and
-finds the ideal capacitors that give the driver the same 50% delay and the same slew. The written
-value must lie between the two, or within 5% of the nearer. The CI cells' rows come from the CI
-run, and RESET_B's and SET_B's from the latest main job. Values are in fF, rise / fall, and
-"outside" is how far the written value lies outside the two.
+document, section "Pin capacitance"). ``WrittenCapacitance.WithinDriverEquivalentsAtEveryCorner``, a
+test of written files, drives eight copies of each input from a kit clkbuf_2 in ngspice and finds
+the ideal capacitors that give the driver the same 50% delay and the same slew. The written value
+must lie between the two, or within 5% of the nearer. The CI cells' rows come from the CI run at
+commit ``cd7a83c``, and RESET_B's and SET_B's from the latest main job. Values are in fF, rise /
+fall, and "outside" is how far the written value lies outside the two.
 
 ======  ===============  ===============  ================  ===============  ===============  =============
 corner  cell, pin        written          delay-equivalent  slew-equivalent  kit              outside
@@ -409,9 +490,10 @@ on all 30 pin benches, which moved the differences by at most 0.19 (delay) and 0
 Timed path
 ----------
 
-In the CI run, ``tests/output/timed_path.sh`` drove eight dfxtp_4 CLK pins from a kit clkbuf_2 at
-tt with a 0.1 ns input slew and 10 fF on Q, and compared ngspice with OpenSTA on our library. The
-whole path is gated at 10%, and each stage is reported. The timed path runs on dfxtp_4 only.
+In the CI run at commit ``cd7a83c``, ``tests/output/timed_path.sh`` drove eight dfxtp_4 CLK pins
+from a kit clkbuf_2 at tt with a 0.1 ns input slew and 10 fF on Q, and compared ngspice with OpenSTA
+on our library. The whole path is gated at 10%, and each stage is reported. The timed path runs on
+dfxtp_4 only.
 
 =============================  ============  ============  ======
 figure                         ngspice (ps)  OpenSTA (ps)  error
@@ -431,11 +513,12 @@ to Q stage, timed from OpenSTA's faster clock edge, is then fast as well.
 Other checks of written files
 -----------------------------
 
-In the CI run, Yosys mapped the eight registers of the small design onto dfxtp_4, and the four
-negative-enable latches of the latch design onto dlxtn_1, with each library, and proved each result
-equal to its source. OpenSTA met a 1.4 ns input slew on D and CLK of dfxtp_4 and on D and GATE_N of
-dlxtn_1, and flagged 1.6 ns against the written ``max_transition`` of 1.5 ns, at all three corners.
-signoff's ``liberty`` check read every corner in OpenSTA and Yosys with no warning.
+In the CI run at commit ``cd7a83c``, Yosys mapped the eight registers of the small design onto
+dfxtp_4, and the four negative-enable latches of the latch design onto dlxtn_1, with each library,
+and proved each result equal to its source (8 and 4 points proven, none unproven). OpenSTA met a 1.4
+ns input slew on D and CLK of dfxtp_4 and on D and GATE_N of dlxtn_1, and flagged 1.6 ns against the
+written ``max_transition`` of 1.5 ns, at all three corners. signoff's ``liberty`` check read every
+corner in OpenSTA, with no complaint, and in Yosys.
 
 Refinement study
 ----------------
@@ -515,24 +598,27 @@ intervals whose lever exceeds 1. A repeat of the "before" deck gave equal values
 come from a machine that a CI run shared, and the same "before" deck took 232.6 s in one run and
 294.7 s in another, so they show the direction only.
 
-A table is a race's 49 points with contours at five of them. On the committed 7-point axes the
-neighbours lie further apart, and the same searches took 5.9 to 7.5 trials each in the CI run.
-Trials a point and seconds a table on one worker, in the CI run:
+A table is a race's 49 points with contours at five of them.
 
-============  ==================================  ===========================
-cell, corner  trials a point: D rising / falling  seconds: D rising / falling
-============  ==================================  ===========================
-dfxtp_4, ff   27.9 / 27.1                         258.0 / 265.5
-dfxtp_4, tt   29.4 / 28.3                         318.6 / 320.7
-dfxtp_4, ss   29.5 / 29.8                         361.9 / 369.4
-dlxtn_1, ff   22.9 / 24.3                         141.4 / 149.9
-dlxtn_1, tt   23.6 / 25.3                         115.0 / 122.5
-dlxtn_1, ss   25.5 / 26.7                         151.2 / 151.7
-============  ==================================  ===========================
+The CI run at commit ``cd7a83c`` ran on the study's axes and traced the knee and both contours at
+each table's middle point alone, so nearly all of a table's trials are ``t_ref`` and the two end
+searches. A flop's ``t_ref`` took 0.1 trials a point and the latch's 1.0, and the end searches took
+4.8 to 6.3 trials each. Points, trials a point and seconds of each table, each deck on one of the
+two workers of a machine that nothing else loaded:
 
-The dfxtp_4 decks ran first, while the dlxtn_1 study of ss at the cap of 12 still ran beside them
-on two workers, and dlxtn_1's ran after it had ended. The seconds a trial (0.19 to 0.25 s for
-dfxtp_4, 0.10 to 0.13 s for dlxtn_1) therefore mix each cell's cost with the machine's load.
+============  ================  ==================================  ===========================
+cell, corner  points a table    trials a point: D rising / falling  seconds: D rising / falling
+============  ================  ==================================  ===========================
+dfxtp_4, ff   132 (12 by 11)    11.2 / 10.6                         138.5 / 146.3
+dfxtp_4, tt   132 (12 by 11)    11.5 / 10.9                         144.0 / 140.7
+dfxtp_4, ss   132 (12 by 11)    11.8 / 11.5                         208.9 / 209.9
+dlxtn_1, ff   84 (12 by 7)      11.7 / 12.9                         99.7 / 110.4
+dlxtn_1, tt   120 (12 by 10)    11.2 / 12.0                         147.1 / 152.1
+dlxtn_1, ss   132 (12 by 11)    11.6 / 12.1                         233.0 / 228.7
+============  ================  ==================================  ===========================
+
+No point failed. At the middle point the knee took 11 to 14 trials, and the contours 4.5 to 12.0
+trials a bisection.
 
 The clear and preset flops, in the first main job on the corners' 8 by 8 default axes (trials a
 point and seconds a table, on one of six workers):
