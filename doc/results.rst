@@ -39,7 +39,7 @@ and ss_100C_1v60. The constraint axes come from the refinement study at the cap 
 data, 12 by 11 for dfxtp_4 at every corner, and 12 by 7, 12 by 10 and 12 by 11 for dlxtn_1 at ff, tt
 and ss). CI traces the knee and the contours at each table's middle point alone (``characterize
 --contours middle``). The run used the configuration's two ngspice workers on an 8-core machine that
-nothing else loaded. ``signoff run signoff/setuphold.toml``, with both planted faults, ended in
+nothing else loaded, apart from a compile on two jobs during its setup step. ``signoff run signoff/setuphold.toml``, with both planted faults, ended in
 ``SIGNOFF PASS``, and its spec and rebuilt checks do not apply:
 
 =========  ============
