@@ -326,25 +326,28 @@ lie in a first interval, as do the worst middles of several refinement studies (
 study). The largest, 1.88 of 2.00 ps, is dfxtp_4's D-rising setup at ff, at the same end, corner and
 clock interval as that study's worst middle.
 
-In the first main job (commit ``2670b8d``), ``verify offgrid`` held out four pairs a race, one
-third into the middle interval of each axis alone and of both and into the last interval of both.
-On the corners' 8-point default axes these are (0.4, 0.35), (0.35, 0.4) and (0.4, 0.4) ns and
-(1.167, 1.167) ns. It compared 192 values over the four cells, worst 0.78 of its bound. Worst error
-of each table of the clear and preset flops, with its share of the bound:
+The main job at commit ``f43f8ae`` (``bash scripts/run.sh --all -j 6`` in a clean clone) ran the
+same seven pairs on the clear and preset flops, whose constraint axes are still the corners'
+8-point default axes (0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 1.0 and 1.5 ns), at ff and tt (both cells
+were already left out of ss). It compared 280 values over the four cells, worst 1.33 of its bound,
+and failed on six values of these two cells, every one with the clock slew, or both slews, at
+0.04 ns in the first interval. Worst error of each table, with its bound:
 
-============  ==============  ==============  ===============  ==============
-cell, corner  D rising setup  D rising hold   D falling setup  D falling hold
-============  ==============  ==============  ===============  ==============
-dfrtp_1, ff   0.47 ps (0.15)  0.63 ps (0.13)  0.62 ps (0.12)   0.47 ps (0.21)
-dfrtp_1, tt   0.63 ps (0.13)  0.78 ps (0.16)  0.78 ps (0.16)   0.63 ps (0.17)
-dfrtp_1, ss   0.63 ps (0.13)  0.78 ps (0.18)  0.78 ps (0.16)   0.78 ps (0.16)
-dfsbp_1, ff   0.47 ps (0.23)  0.63 ps (0.14)  0.47 ps (0.09)   0.47 ps (0.23)
-dfsbp_1, tt   0.47 ps (0.15)  0.62 ps (0.25)  0.63 ps (0.13)   0.47 ps (0.17)
-dfsbp_1, ss   0.62 ps (0.12)  0.78 ps (0.33)  0.78 ps (0.16)   0.62 ps (0.12)
-============  ==============  ==============  ===============  ==============
+============  ==============  =============  ===============  ==============
+cell, corner  D rising setup  D rising hold  D falling setup  D falling hold
+============  ==============  =============  ===============  ==============
+dfrtp_1, ff   **2.66 of 2**   **2.03 of 2**  2.03 of 3.43     **2.19 of 2**
+dfrtp_1, tt   1.88 of 3.09    1.56 of 2      1.72 of 4.83     1.72 of 2
+dfsbp_1, ff   **2.34 of 2**   1.25 of 2      2.03 of 2.59     **2.03 of 2**
+dfsbp_1, tt   **2.03 of 2**   0.63 of 2      2.19 of 3.25     1.72 of 2
+============  ==============  =============  ===============  ==============
 
-None of those four pairs lies in the first interval of an axis, where the CI run above and the
-refinement study found the larger errors.
+Errors in ps; **bold** marks a miss. The earlier pairs, none in a first interval, had found these
+tables within 0.33 of the bound. A cell whose table misses leaves that corner's library, so
+``config/cells.toml`` now leaves dfrtp_1 out of ff and dfsbp_1 out of ff and tt, and
+``signoff/pending`` lists each with these errors. The refinement study has not run on either cell
+yet, and the main job stopped after this step; its later steps ran again with the cells left out
+(section Main job).
 
 Replay
 ------
