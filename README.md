@@ -14,11 +14,13 @@ dfxtp_4 and the negative latch dlxtn_1) at all three corners into `build/lib/COR
 `bash scripts/run.sh --all` is the main job before a release: it characterises every configured
 cell (dfxtp_4, dlxtn_1, the clear flop dfrtp_1 and the preset flop dfsbp_1) at the three corners,
 runs `verify offgrid`, `verify replay` and `verify kit` on all of them, and signs the library off
-with `signoff run signoff/library.toml`. Its first run took 40 minutes on six workers (`-j 6`; Results,
-section "Main job"), so CI does not run it. A cell whose measured model misses at a corner is
+with `signoff run signoff/library.toml`. Its characterisation of the four cells took 21 minutes on
+six workers (`-j 6`; Results, section "Main job"), so CI does not run it. A cell whose measured model misses at a corner is
 left out of that corner's library by `left_out` in `config/cells.toml` and stands on
 `signoff/pending` with its error: dfrtp_1 and dfsbp_1 are out of the ss library for their kit
-medians.
+medians, and dfrtp_1 out of ff and dfsbp_1 out of ff and tt because their constraint tables, on the
+corners' 8-point default axes, miss the off-grid bound in the first interval (their refinement
+study has not run yet).
 `scripts/test.sh` runs the unit tests, then the simulation tests (which need the extracted
 netlists), then the tests of the written files, which fail when `build/lib/` has not been
 written, and last the listed misses (`bash scripts/test.sh miss`). A listed miss is a test case
