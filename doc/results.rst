@@ -10,25 +10,25 @@ dfsbp_1. Each section names its run, and the table below gives the commit and co
 Runs
 ----
 
-==========================  =====================================  ======================================================================================
-run                         commit                                 command
-==========================  =====================================  ======================================================================================
-CI run                      ``cd7a83c``                            ``.ci/run`` on a clean clone with an empty ``HOME``
-main job                    ``87ceaf9``                            ``bash scripts/run.sh --all -j 6``
-main job, first run         ``2670b8d``                            ``bash scripts/run.sh --all -j 6``
-study at the cap of 12      ``9a87719``, ``9fea10e``, ``a2f0b46``  ``ot-setuphold study grid`` (each report in ``doc/study/`` names its own)
-study at the cap of 7       ``a2f0b46``                            ``ot-setuphold study grid`` with ``[study] max_points`` at 7
-trials a search             ``c009621``, ``c868ae4``, ``9fea10e``  ``ot-setuphold characterize --only sky130_fd_sc_hd__dfxtp_4/tt_025C_1v80/D/rise -j 1``
-stopped trials              ``0447d57``                            ``build/cmake/sim_tests --gtest_filter='OffgridAbort.*'``
-stopped trials, before      ``692572b``                            ``ot-setuphold characterize --only sky130_fd_sc_hd__dfxtp_4/tt_025C_1v80/D/rise``
-Liberty round trip          ``0447d57``                            ``build/cmake/unit_tests --gtest_filter='LibertyKitRoundTrip.*'``
-Liberty round trip, before  ``692572b``                            the same test
-Liberty bench               not recorded                           ``bash tests/bench/liberty_bench.sh``
-clear and preset decks      not recorded                           the simulation tests ``ClearArc.*``
-==========================  =====================================  ======================================================================================
+============================  =============================  =================================================================================
+run                           commit                         command
+============================  =============================  =================================================================================
+CI run                        ``cd7a83c``, ``3e77507``       ``.ci/run`` on a clean clone with an empty ``HOME``
+CI run of issue 17's repairs  ``d15d85b``                    the same, on a loaded machine
+main job                      ``f43f8ae``, then ``55c847c``  ``bash scripts/run.sh --all -j 6`` in a clean clone
+main job, old axes            ``87ceaf9``                    ``bash scripts/run.sh --all -j 6``
+main job, first run           ``2670b8d``                    ``bash scripts/run.sh --all -j 6``
+study at the cap of 12        ``d474697``                    ``ot-setuphold study grid`` (each report in ``doc/study/`` names its own)
+trials a search               ``e88ce35`` to ``17d58cf``     ``ot-setuphold characterize --only CELL/tt_025C_1v80/D/rise -j 1``
+stopped trials                ``0447d57``                    ``build/cmake/sim_tests --gtest_filter='OffgridAbort.*'``
+stopped trials, before        ``692572b``                    ``ot-setuphold characterize --only sky130_fd_sc_hd__dfxtp_4/tt_025C_1v80/D/rise``
+Liberty round trip            ``0447d57``                    ``build/cmake/unit_tests --gtest_filter='LibertyKitRoundTrip.*'``
+Liberty round trip, before    ``692572b``                    the same test
+Liberty bench                 not recorded                   ``bash tests/bench/liberty_bench.sh``
+clear and preset decks        not recorded                   the simulation tests ``ClearArc.*``
+============================  =============================  =================================================================================
 
-The latest main job took every deck from the cache of a characterisation just before it. The
-figures of dfrtp_1 and dfsbp_1 at ss come from the first main job, because later ss libraries
+The figures of dfrtp_1 and dfsbp_1 at ss come from the first main job, because later ss libraries
 leave both cells out.
 
 CI run
@@ -54,22 +54,31 @@ goals      1 of 1
 faults     2 of 2
 =========  ============
 
-===============================  =======
-step                             seconds
-===============================  =======
-setup (apt check and build)      117
-unit tests                       30
-extract                          3
-simulation tests                 172
-characterize (42 decks)          1230
-tests of written files           132
-verify offgrid                   98
-verify replay                    107
-verify kit                       0
-signoff (with both faults)       106
-pending check                    0
-total                            1995
-===============================  =======
+The second quiet run, of commit ``3e77507``, which differs in the two clear and preset flops
+left out of ff and tt (not in the CI sample), in a shared helper of two simulation tests, and in
+documents, also passed with ``SIGNOFF PASS``, the same item counts and the same off-grid (168
+values, worst 0.94 of its bound) and replay (24 pairs) verdicts. Nothing else ran beside it.
+
+===========================  ==============  ==============
+step                         ``cd7a83c``, s  ``3e77507``, s
+===========================  ==============  ==============
+setup (apt check and build)  117             90
+unit tests                   30              27
+extract                      3               2
+simulation tests             172             177
+characterize (42 decks)      1230            1284
+tests of written files       132             147
+verify offgrid               98              114
+verify replay                107             117
+verify kit                   0               1
+signoff (with both faults)   106             97
+pending check                0               0
+total                        1995            2056
+===========================  ==============  ==============
+
+Both runs end well within the 45 minutes that the plan sets for a quiet machine, whose speed
+varies by a third. The CI run on the earlier 7-point axes and the earlier search, at commit
+``d15d85b`` on a loaded machine, took 2784 s, 1830 s of it characterisation.
 
 The listed misses ran after the pending check, in 0.31 s, and failed as recorded on the pending
 list.
