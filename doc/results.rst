@@ -86,35 +86,31 @@ list.
 Main job
 --------
 
-The latest main job ran at commit ``87ceaf9`` (``bash scripts/run.sh --all -j 6``) on an 8-core
-machine, after ``ot-setuphold characterize --cells all -j 6`` at ``86460e8`` had filled the cache
-with the same decks, so its characterisation took every deck from the cache. Two helpers' ngspice
-runs shared the machine. ``characterize`` wrote ff and tt with all four cells and ss with dfxtp_4
-and dlxtn_1, and named the two cells left out of ss with their pending rows.
+The latest main job ran in a clean clone with ``bash scripts/run.sh --all -j 6`` on an 8-core
+machine. Its first run, at commit ``f43f8ae``, characterised all four cells at the three corners
+(126 decks) in 1286 s on six workers, with the CI cells' constraint tables on the study's axes and
+the search of section Cost. ``verify offgrid`` then failed on six values of dfrtp_1 and dfsbp_1
+in the first interval (section Constraints off the grid), and the run was stopped there. The
+configuration now leaves dfrtp_1 out of ff and dfsbp_1 out of ff and tt, and the job ran again at
+commit ``55c847c``, taking every deck of its first run from the cache, in 3 minutes:
 
 ======================  =======  ========================================================
 step                    seconds  result
 ======================  =======  ========================================================
-characterize            10       every deck from the cache
-verify offgrid          236      160 values compared, worst error 0.78 of its bound, PASS
-verify replay           103      40 pairs replayed, PASS
-verify kit              1        PASS (section Kit median error)
-tests of written files  390      4 of 4 passed (written capacitance 363 s)
-signoff                 44       ``SIGNOFF OPEN``
-total                   853
+characterize            6        every deck from the cache; the left-out cells named
+verify offgrid          3        196 values compared, worst error 0.94 of its bound, PASS
+verify replay           3        28 pairs replayed, PASS
+verify kit              0        PASS (section Kit median error)
+tests of written files  155      4 of 4 passed (written capacitance 137 s)
+signoff                 11       ``SIGNOFF OPEN``
 ======================  =======  ========================================================
 
-``signoff run signoff/library.toml`` passed arcs with 208 of 208 items, logic with 12 of 12, and
-its reference and goal checks. Its liberty check passed 42 of 44 items. The two open items are
-the two cells missing from the ss library, which stand on the pending list as
-``library:liberty:CELL/ss_100C_1v60/present`` beside the project's
-``ot-setuphold:cell:CELL/ss_100C_1v60`` rows.
-
-The characterisation itself was last timed in the first main job, at commit ``2670b8d`` in a
-separate worktree, which characterised all four cells at all three corners on six workers in
-1902 s (the whole job 39 minutes 51 seconds, with a clean-clone CI run on two more workers from
-its 16th minute). The characterisation of the same four cells at ``86460e8`` above took 24
-minutes on six workers beside two helpers' runs.
+``signoff run signoff/library.toml`` passed arcs with 127 of 127 items, logic with 7 of 7, and
+its reference and goal checks. Its liberty check passed 33 of 38 items. The five open items are
+the cells missing from a corner's library (dfrtp_1 at ff and ss, dfsbp_1 at ff, tt and ss), each
+on the pending list as ``library:liberty:CELL/CORNER/present`` beside the project's
+``ot-setuphold:cell:CELL/CORNER`` row with its error. dfsbp_1 is therefore in no corner's library
+until its refinement study runs. The seconds of the two runs shared the machine with no other job.
 
 Kit median error
 ----------------
@@ -130,30 +126,28 @@ class's bound is a miss of this release.
 Pooled classes
 ~~~~~~~~~~~~~~
 
-From the main job at commit ``87ceaf9`` (``bash scripts/run.sh --all -j 6``), whose ff and tt
-libraries hold all four cells and whose ss library holds dfxtp_4 and dlxtn_1 (dfrtp_1 and dfsbp_1
-are left out of ss, below). Each figure is the median of the class's entries over the library. In
-this run the constraint tables of dfxtp_4 and dlxtn_1 still lay on the earlier 7-point axes. They
-have since moved to the axes of the refinement study, and the CI run's figures on those axes follow
-the tables of the main job (below, "CI run on the study's axes").
+From the latest main job (``bash scripts/run.sh --all -j 6`` at commit ``55c847c``, its decks from
+the cache of the run at ``f43f8ae``), with the constraint tables of dfxtp_4 and dlxtn_1 on the
+study's axes. The ff and ss libraries hold dfxtp_4 and dlxtn_1, and the tt library dfrtp_1 as
+well (the clear and preset flops are left out elsewhere, section Constraints off the grid and
+below). Each figure is the median of the class's entries over the library.
 
 ==========================  ============  ============  ============
 class                       ff_n40C_1v95  tt_025C_1v80  ss_100C_1v60
 ==========================  ============  ============  ============
-clock to output delay       16.51%        5.33%         12.01%
-clock to output slew        17.00%        7.18%         15.64%
-clear and preset delay      17.04%        2.53%         not written
-clear and preset slew       8.78%         5.17%         not written
-setup_rising                14.65%        15.03%        18.24%
-hold_rising                 15.38%        16.78%        21.82%
-all delays and slews        16.57%        5.55%         13.85%
-all constraints             14.97%        15.93%        19.34%
+clock to output delay       18.37%        6.17%         12.01%
+clock to output slew        17.00%        6.78%         15.64%
+clear and preset delay      not written   0.53%         not written
+clear and preset slew       not written   3.72%         not written
+setup_rising                13.83%        13.76%        15.80%
+hold_rising                 15.92%        15.54%        19.95%
+all delays and slews        17.82%        5.68%         13.85%
+all constraints             14.82%        14.56%        17.95%
 ==========================  ============  ============  ============
 
 Every class passed at ff and ss, where it is gated (20% for delays and slews, 25% for
 constraints). At tt the figures are printed only; signoff's ``reference`` and ``goals`` checks
-judge that corner. At ss the delay and slew figures equal the CI run's, whose libraries hold the
-same two cells there, while the constraint figures differ because of the new axes.
+judge that corner.
 
 Per cell
 ~~~~~~~~
@@ -161,22 +155,25 @@ Per cell
 ``verify kit`` prints each cell's own median of each class beside the pooled one and names a cell
 over the class bound. The gate stays the pooled class, as the plan defines it, so a cell's own
 median fails nothing, and each cell over a bound is named here with its figure and its measured
-cause. Same run as above; **bold** marks a median over its class bound.
+cause. The rows of the latest main job come first. The rows marked ``87ceaf9`` come from the main
+job at that commit, on the earlier 7-point axes of the CI cells, and are the last figures of the
+clear and preset flops at the corners that now leave them out. **Bold** marks a median over its
+class bound.
 
-======  =======  ======  ==========  ======================  =====================  ============  ===========
-corner  cell     delay   slew        clear and preset delay  clear and preset slew  setup_rising  hold_rising
-======  =======  ======  ==========  ======================  =====================  ============  ===========
-ff      dfxtp_4  15.13%  13.84%      -                       -                      13.03%        14.87%
-ff      dlxtn_1  19.50%  **22.32%**  -                       -                      16.05%        17.15%
-ff      dfrtp_1  15.47%  **23.06%**  7.03%                   2.88%                  16.62%        18.81%
-ff      dfsbp_1  13.96%  19.57%      **26.74%**              **23.28%**             13.78%        13.82%
-tt      dfxtp_4  2.38%   3.80%       -                       -                      12.35%        15.50%
-tt      dlxtn_1  7.67%   7.63%       -                       -                      13.54%        14.72%
-tt      dfrtp_1  6.11%   12.22%      0.53%                   3.72%                  13.46%        15.12%
-tt      dfsbp_1  3.79%   7.81%       3.57%                   10.22%                 20.17%        21.08%
-ss      dfxtp_4  17.97%  17.70%      -                       -                      15.24%        19.15%
-ss      dlxtn_1  9.07%   10.89%      -                       -                      18.75%        23.65%
-======  =======  ======  ==========  ======================  =====================  ============  ===========
+======  ====================  ======  ==========  ======================  =====================  ============  ===========
+corner  cell                  delay   slew        clear and preset delay  clear and preset slew  setup_rising  hold_rising
+======  ====================  ======  ==========  ======================  =====================  ============  ===========
+ff      dfxtp_4               15.13%  13.84%      -                       -                      11.55%        14.92%
+ff      dlxtn_1               19.50%  **22.32%**  -                       -                      17.77%        17.78%
+ff      dfrtp_1, ``87ceaf9``  15.47%  **23.06%**  7.03%                   2.88%                  16.62%        18.81%
+ff      dfsbp_1, ``87ceaf9``  13.96%  19.57%      **26.74%**              **23.28%**             13.78%        13.82%
+tt      dfxtp_4               2.38%   3.80%       -                       -                      11.24%        14.62%
+tt      dlxtn_1               7.67%   7.63%       -                       -                      17.22%        16.96%
+tt      dfrtp_1               6.11%   12.22%      0.53%                   3.72%                  13.38%        15.13%
+tt      dfsbp_1, ``87ceaf9``  3.79%   7.81%       3.57%                   10.22%                 20.17%        21.08%
+ss      dfxtp_4               17.97%  17.70%      -                       -                      12.58%        17.46%
+ss      dlxtn_1               9.07%   10.89%      -                       -                      17.91%        22.34%
+======  ====================  ======  ==========  ======================  =====================  ============  ===========
 
 Four medians lie over their bound at ff, all in the delay and slew classes:
 
@@ -223,9 +220,9 @@ ss      dfxtp_4  17.97%  17.70%      12.58%        17.46%
 ss      dlxtn_1  9.07%   10.89%      17.91%        22.34%
 ======  =======  ======  ==========  ============  ===========
 
-The delay and slew medians of both cells equal the main job's, because their delay tables lie on
-the same axes. dlxtn_1's ff slew class is the only cell median over its bound, with the cause given
-above.
+Every figure of the CI cells equals the latest main job's at ff and ss, where the libraries hold
+the same two cells, and each cell's own median equals its main job row. dlxtn_1's ff slew class is
+the only CI cell's median over its bound, with the cause given above.
 
 Left out of ss
 ~~~~~~~~~~~~~~
