@@ -295,9 +295,9 @@ code's left-out rule was read instead.
        ``verify kit`` in CI.
    * - R6
      - ``verify replay`` simulated (0.5, 0.5) ns, where a transposed table reads the same value.
-     - The replayed point is the one nearest the middle whose two slews differ (3,4, that is 0.5
-       and 0.75 ns, on the 7-point axes at ff and tt, and 3,2 at ss); a grid with no such point
-       fails. The planted push-out fault re-runs that point of dfxtp_4 at tt.
+     - The replayed point is the one nearest the middle whose two slews differ; a grid with no
+       such point fails. The planted push-out fault re-runs that point of dfxtp_4 at tt, asked of
+       the tool on the committed axes (row 29).
      - ``Replay.*`` (configured grids, 8 by 8 with equal and unequal axes, 4 by 4, 3 by 3, 2 by
        2, 1 by 2, and 1 by 1, which fails).
    * - R7
