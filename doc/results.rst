@@ -13,7 +13,7 @@ Runs
 ============================  =============================  =================================================================================
 run                           commit                         command
 ============================  =============================  =================================================================================
-CI run                        ``cd7a83c``, ``3e77507``       ``.ci/run`` on a clean clone with an empty ``HOME``
+CI run                        ``cd7a83c`` to ``5db966e``     ``.ci/run`` on a clean clone with an empty ``HOME``
 CI run of issue 17's repairs  ``d15d85b``                    the same, on a loaded machine
 main job                      ``f43f8ae``, then ``55c847c``  ``bash scripts/run.sh --all -j 6`` in a clean clone
 main job, old axes            ``87ceaf9``                    ``bash scripts/run.sh --all -j 6``
@@ -57,26 +57,27 @@ faults     2 of 2
 The second quiet run, of commit ``3e77507``, which differs in the two clear and preset flops
 left out of ff and tt (not in the CI sample), in a shared helper of two simulation tests, and in
 documents, also passed with ``SIGNOFF PASS``, the same item counts and the same off-grid (168
-values, worst 0.94 of its bound) and replay (24 pairs) verdicts. Nothing else ran beside it.
+values, worst 0.94 of its bound) and replay (24 pairs) verdicts. So did a third, of commit
+``5db966e``, which differs from the second in documents only. Nothing else ran beside either.
 
-===========================  ==============  ==============
-step                         ``cd7a83c``, s  ``3e77507``, s
-===========================  ==============  ==============
-setup (apt check and build)  117             90
-unit tests                   30              27
-extract                      3               2
-simulation tests             172             177
-characterize (42 decks)      1230            1284
-tests of written files       132             147
-verify offgrid               98              114
-verify replay                107             117
-verify kit                   0               1
-signoff (with both faults)   106             97
-pending check                0               0
-total                        1995            2056
-===========================  ==============  ==============
+===========================  ==============  ==============  ==============
+step                         ``cd7a83c``, s  ``3e77507``, s  ``5db966e``, s
+===========================  ==============  ==============  ==============
+setup (apt check and build)  117             90              81
+unit tests                   30              27              24
+extract                      3               2               2
+simulation tests             172             177             159
+characterize (42 decks)      1230            1284            1100
+tests of written files       132             147             124
+verify offgrid               98              114             96
+verify replay                107             117             92
+verify kit                   0               1               1
+signoff (with both faults)   106             97              102
+pending check                0               0               0
+total                        1995            2056            1782
+===========================  ==============  ==============  ==============
 
-Both runs end well within the 45 minutes that the plan sets for a quiet machine, whose speed
+All three runs end well within the 45 minutes that the plan sets for a quiet machine, whose speed
 varies by a third. The CI run on the earlier 7-point axes and the earlier search, at commit
 ``d15d85b`` on a loaded machine, took 2784 s, 1830 s of it characterisation.
 
