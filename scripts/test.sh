@@ -18,7 +18,9 @@ if [ "$group" = all ] || [ "$group" = output ]; then
 fi
 if [ "$group" = all ] || [ "$group" = miss ]; then
     # each listed miss stands on signoff/pending; its result is printed and does not fail the run
-    if ctest --test-dir build/cmake -L miss --output-on-failure; then
+    if ! grep -q '^ot-setuphold:miss:' signoff/pending; then
+        echo "listed misses: signoff/pending lists none"
+    elif ctest --test-dir build/cmake -L miss --output-on-failure; then
         echo "listed misses: every one passed now; take its row off signoff/pending"
     else
         echo "listed misses: failing as recorded on signoff/pending"

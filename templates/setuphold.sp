@@ -89,6 +89,9 @@ let seed_half = {seed_half}
 let latch = {latch}
 * 1 for a flop whose output switches, whose end searches stop sooner (see the window)
 let switching_flop = {switching_flop}
+* 1 for a race whose output holds. It has no switch of its own, so its t_ref is the
+* clock-to-Q of the switch that a lost race makes: the pin stays at its old level throughout.
+let output_holds = {output_holds}
 
 * sizes
 let row_count = {clock_count}
@@ -448,7 +451,11 @@ while p < point_count
 
         if setup_ample = 1 and latch = 0
           let t_lead = 0
-          alter @vlead[pwl] = [ 0 $&data_new 1e-12 $&data_new 2e-12 $&data_new ]
+          if search = 1 and output_holds = 1
+            alter @vlead[pwl] = [ 0 $&data_old 1e-12 $&data_old 2e-12 $&data_old ]
+          else
+            alter @vlead[pwl] = [ 0 $&data_new 1e-12 $&data_new 2e-12 $&data_new ]
+          end
         else
           let t_lead = t_clock - setup
           let lead_start = t_lead - lead_fraction * lead_ramp

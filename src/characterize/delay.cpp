@@ -92,10 +92,6 @@ std::string DelayArc::label() const {
 
 std::vector<DelayArc> clock_arcs(const CellConfig& cell, const std::map<std::string, bool>& side_levels) {
     auto [clock, active_high] = clock_pin(cell.clocked_on);
-    std::string data = trim(cell.next_state);
-    if (!is_pin_name(data))
-        throw std::runtime_error(cell.name + ": next_state '" + cell.next_state +
-                                 "' is not one pin, so the arc's side states must be given");
     if (cell.functions.empty()) throw std::runtime_error(cell.name + ": no output function");
 
     std::vector<DelayArc> arcs;
@@ -109,9 +105,11 @@ std::vector<DelayArc> clock_arcs(const CellConfig& cell, const std::map<std::str
             arc.output_edge = edge;
             bool iq_after = (edge == Edge::rise) == follows;
             arc.iq_before = !iq_after;
+            // the pins of the next state at levels that store iq_after, from the function
+            std::map<std::string, bool> storing = storing_state(cell, iq_after);
             for (const auto& [pin, level] : side_levels)
-                if (pin != clock && pin != data) arc.holds[pin] = level;
-            arc.holds[data] = iq_after;
+                if (pin != clock && !storing.count(pin)) arc.holds[pin] = level;
+            for (const auto& [pin, level] : storing) arc.holds[pin] = level;
             arc.timing_type = active_high ? "rising_edge" : "falling_edge";
             arc.timing_sense = "non_unate";
             arcs.push_back(arc);

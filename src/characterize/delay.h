@@ -26,9 +26,10 @@ struct DelayArc {
     std::string label() const;  // CLK/Q/rise, or CLK/Q/rise/CLK1_D0
 };
 
-// The storing (flop) or opening (latch) edge to every output, rising and falling.
-// next_state must be one pin, which is held at the new value. side_levels gives the
-// level of every other input that is neither the clock nor that pin.
+// The storing (flop) or opening (latch) edge to every output, rising and falling. The pins of
+// the next state are held at levels that store the new value whatever is stored
+// (storing_state: for "D" D at the new value, for "(D&!SCE) | (SCD&SCE)" D at it, SCE low and
+// SCD at the old value). side_levels gives the level of every other input but the clock.
 std::vector<DelayArc> clock_arcs(const CellConfig& cell, const std::map<std::string, bool>& side_levels = {});
 
 // A latch's data pin to every output, rising and falling, with the enable held at its

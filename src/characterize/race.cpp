@@ -1,5 +1,7 @@
 #include "characterize/race.h"
 
+#include "characterize/function.h"
+
 #include <algorithm>
 #include <cctype>
 #include <stdexcept>
@@ -81,10 +83,122 @@ std::string side_name(Side side) { return side == Side::setup ? "setup" : "hold"
 std::string bound_name(Bound bound) { return bound == Bound::pushout ? "push-out" : "excursion"; }
 
 std::string Race::label() const {
-    std::string text = cell + "/" + pin + "/" + edge_name(data_edge);
-    if (!when.empty()) text += "/" + when;
+    std::string text = table_label();
+    if (!state.empty()) text += "/" + state;
     return text;
 }
+
+std::string Race::table_label() const { return cell + "/" + pin + "/" + edge_name(data_edge); }
+
+Sensitization sensitize(const std::string& text, const std::string& pin, const std::string& cell) {
+    Function function(text);
+    std::string who = (cell.empty() ? "" : cell + ": ") + "function \"" + text + "\"";
+    const auto& names = function.names();
+    if (std::find(names.begin(), names.end(), pin) == names.end())
+        throw std::runtime_error(who + " does not name " + pin);
+    std::vector<std::string> others;
+    for (const auto& name : names)
+        if (name != pin) others.push_back(name);
+    if (others.size() > 12) throw std::runtime_error(who + " names more than 13 pins");
+
+    // whether the pin decides the value, at each assignment of the others (bit k is others[k])
+    size_t count = size_t(1) << others.size();
+    auto assignment = [&](size_t bits) {
+        std::map<std::string, bool> values;
+        for (size_t k = 0; k < others.size(); ++k) values[others[k]] = (bits >> k) & 1;
+        return values;
+    };
+    std::vector<bool> decides(count);
+    for (size_t bits = 0; bits < count; ++bits) {
+        auto values = assignment(bits);
+        values[pin] = false;
+        bool low = function(values);
+        values[pin] = true;
+        decides[bits] = function(values) != low;
+    }
+    Sensitization result;
+    std::vector<size_t> support_bits;
+    for (size_t k = 0; k < others.size(); ++k) {
+        bool matters = false;
+        for (size_t bits = 0; bits < count && !matters; ++bits) matters = decides[bits] != decides[bits ^ (size_t(1) << k)];
+        if (matters) {
+            result.support.push_back(others[k]);
+            support_bits.push_back(k);
+        }
+    }
+    // each state of the support once, the first name high before low
+    size_t states = size_t(1) << support_bits.size();
+    for (size_t s = 0; s < states; ++s) {
+        size_t bits = 0;
+        std::map<std::string, bool> state;
+        for (size_t m = 0; m < support_bits.size(); ++m) {
+            bool high = !((s >> (support_bits.size() - 1 - m)) & 1);
+            state[others[support_bits[m]]] = high;
+            if (high) bits |= size_t(1) << support_bits[m];
+        }
+        if (decides[bits]) result.states.push_back(state);
+    }
+    if (result.states.empty()) throw std::runtime_error(who + ": " + pin + " never decides its value");
+    return result;
+}
+
+std::string state_label(const std::vector<std::string>& support, const std::map<std::string, bool>& state) {
+    std::string text;
+    for (const auto& name : support) {
+        auto it = state.find(name);
+        if (it == state.end()) throw std::runtime_error("side state names no level for " + name);
+        text += (text.empty() ? "" : "_") + name + (it->second ? "1" : "0");
+    }
+    return text;
+}
+
+std::string condition_text(const Sensitization& sensitization, const std::string& iq, const std::string& iq_output) {
+    if (sensitization.support.empty()) return "";
+    std::string text;
+    for (const auto& state : sensitization.states) {
+        std::string term;
+        for (const auto& name : sensitization.support) {
+            std::string written = name == iq ? iq_output : name;
+            if (written.empty()) throw std::runtime_error("the condition names " + iq + ", which no output follows");
+            term += (term.empty() ? "" : "&") + std::string(state.at(name) ? "" : "!") + written;
+        }
+        text += (text.empty() ? "" : "|") + term;
+    }
+    return text;
+}
+
+namespace {
+
+// the output that follows IQ and whether it is inverted, and every output pin
+struct Observed {
+    std::string output, follower;  // observed output; the output that is IQ itself, else ""
+    bool inverted = false;
+    std::vector<std::string> outputs;
+};
+
+Observed observed_output(const CellConfig& cell) {
+    Observed seen;
+    for (const auto& [pin, function] : cell.functions) {
+        seen.outputs.push_back(pin);
+        std::string f;
+        for (char c : function)
+            if (!std::isspace((unsigned char)c)) f += c;
+        if (f == cell.iq) {
+            if (seen.follower.empty()) seen.follower = pin;
+            if (seen.output.empty() || seen.inverted) {
+                seen.output = pin;
+                seen.inverted = false;
+            }
+        } else if ((f == cell.iqn || f == "!" + cell.iq) && seen.output.empty()) {
+            seen.output = pin;
+            seen.inverted = true;
+        }
+    }
+    if (seen.output.empty()) throw std::runtime_error(cell.name + ": no output follows " + cell.iq);
+    return seen;
+}
+
+}  // namespace
 
 std::vector<Race> races_of(const CellConfig& cell) {
     if (cell.storage != "ff" && cell.storage != "latch")
@@ -99,66 +213,122 @@ std::vector<Race> races_of(const CellConfig& cell) {
     else
         clock_edge = inverted ? Edge::rise : Edge::fall;
 
-    auto [data, data_inverted] = single_pin(cell.name, cell.storage == "ff" ? "next_state" : "data_in",
-                                            cell.next_state);
-    if (data_inverted)
-        throw std::runtime_error(cell.name + ": no race rule yet for next state \"" + cell.next_state + "\"");
-
-    // observed output: the first that follows IQ, else the first that follows IQ_N
-    std::string output;
-    bool output_inverted = false;
-    std::vector<std::string> outputs;
-    for (const auto& [pin, function] : cell.functions) {
-        outputs.push_back(pin);
-        std::string f;
-        for (char c : function)
-            if (!std::isspace((unsigned char)c)) f += c;
-        if (f == cell.iq && (output.empty() || output_inverted)) {
-            output = pin;
-            output_inverted = false;
-        } else if ((f == cell.iqn || f == "!" + cell.iq) && output.empty()) {
-            output = pin;
-            output_inverted = true;
-        }
+    Function function(cell.next_state);
+    const std::vector<std::string>& names = function.names();
+    bool names_iq = std::find(names.begin(), names.end(), cell.iq) != names.end();
+    if (cell.storage == "latch") {
+        auto [data, data_inverted] = single_pin(cell.name, "data_in", cell.next_state);
+        if (data_inverted) throw std::runtime_error(cell.name + ": no race rule yet for data_in \"" + cell.next_state + "\"");
     }
-    if (output.empty()) throw std::runtime_error(cell.name + ": no output follows " + cell.iq);
+    if (std::find(names.begin(), names.end(), cell.iqn) != names.end())
+        throw std::runtime_error(cell.name + ": next state \"" + cell.next_state + "\" names " + cell.iqn +
+                                 "; write it with !" + cell.iq);
 
-    std::map<std::string, int> sides;
-    for (const auto& [pin, level] : side_levels(cell)) sides[pin] = level ? 1 : 0;
+    Observed seen = observed_output(cell);
+    std::map<std::string, int> clear_preset;
+    for (const auto& [pin, level] : side_levels(cell)) clear_preset[pin] = level ? 1 : 0;
 
     std::vector<Race> races;
     for (const auto& pin : cell.constrained) {
-        if (pin != data)
-            throw std::runtime_error(cell.name + ": no race rule yet for constrained pin " + pin +
-                                     " of next state \"" + cell.next_state + "\"");
+        if (pin == cell.iq || std::find(names.begin(), names.end(), pin) == names.end())
+            throw std::runtime_error(cell.name + ": constrained pin " + pin + " is not named by next state \"" +
+                                     cell.next_state + "\"");
+        Sensitization sensitization = sensitize(cell.next_state, pin, cell.name);
+        bool iq_in_state = std::find(sensitization.support.begin(), sensitization.support.end(), cell.iq) !=
+                           sensitization.support.end();
+        std::string when = condition_text(sensitization, cell.iq, seen.follower);
         for (Edge edge : {Edge::rise, Edge::fall}) {
-            Race race;
-            race.cell = cell.name;
-            race.clock = clock;
-            race.clock_edge = clock_edge;
-            race.pin = pin;
-            race.data_edge = edge;
-            race.output = output;
-            race.outputs = outputs;
-            race.side = sides;
-            race.outcome = cell.storage == "ff" ? Outcome::flop_switches : Outcome::latch_switches;
-            race.stored_old = edge == Edge::rise ? 0 : 1;
-            race.stored_new = 1 - race.stored_old;
-            race.output_old = output_inverted ? 1 - race.stored_old : race.stored_old;
-            race.output_new = 1 - race.output_old;
-            for (const auto& [node, state] : cell.state_nodes) {
-                if (state == cell.iq)
-                    race.state_nodes[node] = race.stored_old;
-                else if (state == "!" + cell.iq || state == cell.iqn)
-                    race.state_nodes[node] = 1 - race.stored_old;
+            bool old_level = edge == Edge::fall;
+            for (const auto& state : sensitization.states) {
+                // the function's inputs: the side state, the others at the pin's old level
+                std::map<std::string, bool> values;
+                for (const auto& name : names)
+                    if (name != cell.iq) values[name] = old_level;
+                for (const auto& [name, level] : state) values[name] = level;
+
+                // the stored value before the race
+                bool stored_old;
+                if (iq_in_state) {
+                    stored_old = state.at(cell.iq);
+                } else if (names_iq) {
+                    std::vector<bool> steady;
+                    for (bool v : {old_level, !old_level}) {
+                        values[pin] = old_level;
+                        values[cell.iq] = v;
+                        if (function(values) == v) steady.push_back(v);
+                    }
+                    if (steady.empty())
+                        throw std::runtime_error(cell.name + ": next state \"" + cell.next_state + "\" gives " + cell.iq +
+                                                 " no steady value before the race of " + pin);
+                    stored_old = steady.front();
+                } else {
+                    values[pin] = old_level;
+                    stored_old = function(values);
+                }
+                if (names_iq) values[cell.iq] = stored_old;
+                values[pin] = !old_level;
+                bool stored_new = function(values);
+
+                Race race;
+                race.cell = cell.name;
+                race.clock = clock;
+                race.clock_edge = clock_edge;
+                race.pin = pin;
+                race.data_edge = edge;
+                race.output = seen.output;
+                race.outputs = seen.outputs;
+                race.side = clear_preset;
+                for (const auto& [name, level] : values)
+                    if (name != pin && name != cell.iq) race.side[name] = level ? 1 : 0;
+                race.when = when;
+                race.sdf_cond = when;
+                race.state = sensitization.support.empty() ? "" : state_label(sensitization.support, state);
+                if (cell.storage == "latch")
+                    race.outcome = Outcome::latch_switches;
                 else
-                    throw std::runtime_error(cell.name + ": state node " + node + " follows \"" + state +
-                                             "\", not " + cell.iq + " or !" + cell.iq);
+                    race.outcome = stored_new != stored_old ? Outcome::flop_switches : Outcome::output_holds;
+                race.stored_old = stored_old ? 1 : 0;
+                race.stored_new = stored_new ? 1 : 0;
+                race.output_old = seen.inverted ? 1 - race.stored_old : race.stored_old;
+                race.output_new = seen.inverted ? 1 - race.stored_new : race.stored_new;
+                for (const auto& [node, meaning] : cell.state_nodes) {
+                    if (meaning == cell.iq)
+                        race.state_nodes[node] = race.stored_old;
+                    else if (meaning == "!" + cell.iq || meaning == cell.iqn)
+                        race.state_nodes[node] = 1 - race.stored_old;
+                    else
+                        throw std::runtime_error(cell.name + ": state node " + node + " follows \"" + meaning +
+                                                 "\", not " + cell.iq + " or !" + cell.iq);
+                }
+                races.push_back(race);
             }
-            races.push_back(race);
         }
     }
     return races;
+}
+
+std::map<std::string, bool> storing_state(const CellConfig& cell, bool iq_after) {
+    Function function(cell.next_state);
+    std::vector<std::string> pins = expression_pins(cell, cell.next_state);
+    if (pins.empty()) throw std::runtime_error(cell.name + ": next state \"" + cell.next_state + "\" names no pin");
+    const std::string& data = pins.front();
+    Sensitization sensitization = sensitize(cell.next_state, data, cell.name);
+    std::map<std::string, bool> levels;
+    for (const auto& pin : pins) levels[pin] = !iq_after;
+    for (const auto& [name, level] : sensitization.states.front()) {
+        if (name == cell.iq) continue;
+        levels[name] = level;
+    }
+    levels[data] = iq_after;
+    // the levels must store iq_after whatever is stored
+    for (bool stored : {false, true}) {
+        std::map<std::string, bool> values(levels.begin(), levels.end());
+        values[cell.iq] = stored;
+        if (function(values) != iq_after)
+            throw std::runtime_error(cell.name + ": no levels of " + data + "'s side state store " +
+                                     std::string(iq_after ? "1" : "0") + " whatever is stored");
+    }
+    return levels;
 }
 
 }  // namespace otsh

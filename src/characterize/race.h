@@ -26,7 +26,8 @@ struct Race {
     std::string pin;         // constrained pin
     Edge data_edge = Edge::rise;   // leading edge of the data pulse
     std::map<std::string, int> side;  // other inputs held at 0 or 1
-    std::string when, sdf_cond;       // side state as Liberty writes it; empty when none
+    std::string when, sdf_cond;       // the pin's whole condition as Liberty writes it; empty when none
+    std::string state;                // this race's side state of that condition ("D1_SCD0"), else ""
     std::string output;      // observed output pin
     std::vector<std::string> outputs;  // every output pin, each gets the load
     Outcome outcome = Outcome::flop_switches;
@@ -36,8 +37,12 @@ struct Race {
     int output_new = 1;
     std::map<std::string, int> state_nodes;  // netlist node -> level from the old state
 
-    // CELL/PIN/EDGE, with the side state when there is one
+    // CELL/PIN/EDGE, with the side state when there is one: CELL/SCE/rise/D1_SCD0
     std::string label() const;
+
+    // the table that the race fills, which the races of one pin, edge and condition share:
+    // CELL/PIN/EDGE
+    std::string table_label() const;
 };
 
 std::string edge_name(Edge edge);   // "rise" or "fall"
@@ -62,9 +67,40 @@ std::vector<std::string> expression_pins(const CellConfig& cell, const std::stri
 // neither. Throws when a clear or preset is not one pin or its inverse.
 std::map<std::string, bool> side_levels(const CellConfig& cell);
 
-// Races of a cell whose next state (ff) or data input (latch) is one of its pins, such as
-// next_state "D" with clocked_on "CLK": D rising stores 0 then 1, D falling 1 then 0.
-// Other functions throw, naming the cell and the function.
+// The states of the other names of a function in which a pin decides its value: those where
+// the function with the pin low differs from the function with the pin high. `support` holds
+// the names that decide whether the pin matters, in the function's order, and `states` every
+// assignment of them in which it does, with the first name high before low. For
+// "(D&!SCE) | (SCD&SCE)" and SCE the support is D and SCD, the states D1_SCD0 and D0_SCD1.
+struct Sensitization {
+    std::vector<std::string> support;
+    std::vector<std::map<std::string, bool>> states;
+};
+Sensitization sensitize(const std::string& function, const std::string& pin, const std::string& cell = "");
+
+// "D1_SCD0" for one state of the support
+std::string state_label(const std::vector<std::string>& support, const std::map<std::string, bool>& state);
+
+// The condition under which the pin matters, as Liberty's `when` writes it: the states joined
+// by |, each the support's names joined by &, a low name with !, and the storage variable
+// written as the output that follows it ("D&!Q|!D&Q"). "" when the pin matters in every state.
+std::string condition_text(const Sensitization& sensitization, const std::string& iq, const std::string& iq_output);
+
+// Races of a cell from its next state (ff) or data input (latch), for each constrained pin, data
+// edge and side state in which the pin decides the stored value. The pins that the function
+// names outside the side state are held at the constrained pin's old level. The stored value
+// before the race is the side state's where the storage variable is part of it ("DE when D
+// and Q differ"), else the value that the function gives with the pin at its old level, as the
+// clock edge before the race would have stored it. The race's outcome follows: the output
+// switches when the function with the pin at its new level gives a new stored value, and holds
+// when it gives the old one. Throws naming the cell for a function that the pin never decides,
+// a storage variable with no steady value, or a side state that names the storage variable in
+// a cell with no output that follows it.
 std::vector<Race> races_of(const CellConfig& cell);
+
+// A flop's clock arc needs the inputs at levels that store iq_after whatever is stored: the
+// state of the function's first name in which that name decides it, the name at iq_after and
+// the function's other names at the opposite level. For next_state "D" it is D at iq_after.
+std::map<std::string, bool> storing_state(const CellConfig& cell, bool iq_after);
 
 }  // namespace otsh

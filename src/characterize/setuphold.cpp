@@ -78,6 +78,11 @@ double output_threshold(const Thresholds& t, Edge edge) {
     return pct / 100;
 }
 
+// ", side state D1_SCD0 of D&!SCD|!D&SCD" for a race under a condition, else ""
+std::string side_state_text(const Race& race) {
+    return race.state.empty() ? "" : ", side state " + race.state + " of " + race.when;
+}
+
 std::string indented(const std::vector<std::string>& lines, const std::string& indent) {
     std::string text;
     for (const auto& line : lines) text += indent + line + "\n";
@@ -288,8 +293,14 @@ std::string judge_of(const Race& race, double vdd, const Thresholds& thresholds,
             return judge_flop_switches(vdd, race.output_old, thresholds, glitch, indent);
         case Outcome::latch_switches:
             return judge_latch(vdd, race.output_old, thresholds, glitch, indent);
-        case Outcome::output_holds:
-            return judge_output_holds(vdd, race.output_old, thresholds, glitch, indent);
+        case Outcome::output_holds: {
+            // the reference trial times the switch of a lost race, every other trial is judged
+            // on the output holding
+            std::string lost = judge_switches("reference of an output that holds: the switch of a lost race", "t_clock",
+                                              vdd, race.output_old, thresholds, glitch, indent + "  ");
+            return indent + "if search = 1\n" + lost + indent + "else\n" +
+                   judge_output_holds(vdd, race.output_old, thresholds, glitch, indent + "  ") + indent + "end\n";
+        }
     }
     throw std::logic_error("unknown outcome");
 }
@@ -474,6 +485,7 @@ std::map<std::string, std::string> deck_fields(const Race& race, const Corner& c
     fields["judge"] = judge_of(race, vdd, t, criteria.glitch, "          ");
     fields["latch"] = latch ? "1" : "0";
     fields["switching_flop"] = race.outcome == Outcome::flop_switches ? "1" : "0";
+    fields["output_holds"] = race.outcome == Outcome::output_holds ? "1" : "0";
     fields["abort_check"] = abort_check("        ");
     fields["replay_setup"] = "0";
     fields["replay_hold"] = "0";
@@ -541,7 +553,7 @@ spice::Deck search_deck(const Race& race, const Corner& corner, const Grid& grid
             for (int col = 0; col < (int)grid.data_slews.size(); ++col) chosen.push_back({row, col});
     Plan plan = search_plan(options.criteria.contour_points, scope);
     std::string title = "* setup and hold search: " + race.cell + " at " + corner.name + ", " + race.pin + " " +
-                        edge_name(race.data_edge) + (race.when.empty() ? "" : " when " + race.when);
+                        edge_name(race.data_edge) + side_state_text(race);
     auto fields = deck_fields(race, corner, options, grid.clock_slews, grid.data_slews, chosen, plan, title);
 
     std::vector<int> contour_flags, knee_flags;
@@ -594,7 +606,7 @@ spice::Deck search_deck(const Race& race, const Corner& corner, const Grid& grid
     }
     spice::Deck deck;
     deck.label = race.cell + "/" + corner.name + "/" + race.pin + "/" + edge_name(race.data_edge);
-    if (!race.when.empty()) deck.label += "/" + race.when;
+    if (!race.state.empty()) deck.label += "/" + race.state;
     deck.text = spice::render(template_text(options), fields);
     deck.abort_marker = abort_marker;
     return deck;
@@ -605,7 +617,7 @@ spice::Deck replay_deck(const Race& race, const Corner& corner, const Replay& re
     plan.search = {1, 7};
     plan.k = {0, 0};
     std::string title = "* setup and hold replay: " + race.cell + " at " + corner.name + ", " + race.pin + " " +
-                        edge_name(race.data_edge) + (race.when.empty() ? "" : " when " + race.when);
+                        edge_name(race.data_edge) + side_state_text(race);
     auto fields = deck_fields(race, corner, options, {replay.clock_slew}, {replay.data_slew}, {{0, 0}}, plan, title);
     fields["replay_setup"] = number(replay.setup);
     fields["replay_hold"] = number(replay.hold);
@@ -613,7 +625,8 @@ spice::Deck replay_deck(const Race& race, const Corner& corner, const Replay& re
     fields["replay_hold_ample"] = replay.hold_ample ? "1" : "0";
     fields["replay_by_pushout"] = replay.bound == Bound::pushout ? "1" : "0";
     spice::Deck deck;
-    deck.label = race.cell + "/" + corner.name + "/" + race.pin + "/" + edge_name(race.data_edge) + "/replay";
+    deck.label = race.cell + "/" + corner.name + "/" + race.pin + "/" + edge_name(race.data_edge) +
+                 (race.state.empty() ? "" : "/" + race.state) + "/replay";
     deck.text = spice::render(template_text(options), fields);
     deck.abort_marker = abort_marker;
     return deck;

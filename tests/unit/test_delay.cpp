@@ -214,9 +214,33 @@ TEST(ClockArcs, FlopLatchAndInvertedOutput) {
     EXPECT_TRUE(arcs[0].iq_before);
     EXPECT_TRUE(arcs[0].holds.at("RESET_B"));
 
+    // a scan flop stores D with SCE low, and SCD stays at the old value
     CellConfig scan = standin_cell();
     scan.next_state = "(D&!SCE) | (SCD&SCE)";
-    EXPECT_THROW(clock_arcs(scan), std::runtime_error);
+    arcs = clock_arcs(scan);
+    ASSERT_EQ(arcs.size(), 2u);
+    for (const auto& arc : arcs) {
+        bool rises = arc.output_edge == Edge::rise;
+        EXPECT_EQ(arc.holds.at("D"), rises) << arc.label();
+        EXPECT_FALSE(arc.holds.at("SCE")) << arc.label();
+        EXPECT_EQ(arc.holds.at("SCD"), !rises) << arc.label();
+        EXPECT_EQ(arc.iq_before, !rises) << arc.label();
+    }
+    // an enable flop stores D with DE high
+    CellConfig enable = standin_cell();
+    enable.next_state = "(D&DE) | (IQ&!DE)";
+    arcs = clock_arcs(enable);
+    ASSERT_EQ(arcs.size(), 2u);
+    for (const auto& arc : arcs) {
+        bool rises = arc.output_edge == Edge::rise;
+        EXPECT_EQ(arc.holds.at("D"), rises) << arc.label();
+        EXPECT_TRUE(arc.holds.at("DE")) << arc.label();
+        EXPECT_EQ(arc.holds.count("IQ"), 0u) << arc.label();
+    }
+    // a next state that no level of its first pin's side state can store throws
+    CellConfig toggle = standin_cell();
+    toggle.next_state = "D ^ IQ";
+    EXPECT_THROW(clock_arcs(toggle), std::runtime_error);
 }
 
 TEST(CellPorts, ReadsContinuedSubcktLine) {

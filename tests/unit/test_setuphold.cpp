@@ -186,9 +186,134 @@ TEST(Races, EachEndIsBoundByItsOutcomesQuantity) {
     EXPECT_EQ(bound_name(Bound::excursion), "excursion");
 }
 
+namespace {
+
+CellConfig scan_flop() {
+    CellConfig cell = dfxtp();
+    cell.name = "sky130_fd_sc_hd__sdfxtp_2";
+    cell.next_state = "(D&!SCE) | (SCD&SCE)";
+    cell.constrained = {"D", "SCD", "SCE"};
+    return cell;
+}
+
+CellConfig enable_flop() {
+    CellConfig cell = dfxtp();
+    cell.name = "sky130_fd_sc_hd__edfxtp_1";
+    cell.next_state = "(D&DE) | (IQ&!DE)";
+    cell.constrained = {"D", "DE"};
+    return cell;
+}
+
+// one race as the list below writes it
+struct Expected {
+    std::string label, when, side;  // side: the held pins as PIN=LEVEL, in name order
+    int stored_old, stored_new;
+    Outcome outcome;
+};
+
+std::string side_text(const Race& race) {
+    std::string text;
+    for (const auto& [pin, level] : race.side) text += (text.empty() ? "" : " ") + pin + "=" + std::to_string(level);
+    return text;
+}
+
+void expect_races(const CellConfig& cell, const std::vector<Expected>& expected) {
+    std::vector<Race> races = races_of(cell);
+    ASSERT_EQ(races.size(), expected.size()) << cell.name;
+    for (size_t k = 0; k < races.size(); ++k) {
+        const Race& r = races[k];
+        const Expected& e = expected[k];
+        EXPECT_EQ(r.label(), cell.name + "/" + e.label);
+        EXPECT_EQ(r.when, e.when) << e.label;
+        EXPECT_EQ(r.sdf_cond, e.when) << e.label;
+        EXPECT_EQ(side_text(r), e.side) << e.label;
+        EXPECT_EQ(r.stored_old, e.stored_old) << e.label;
+        EXPECT_EQ(r.stored_new, e.stored_new) << e.label;
+        EXPECT_EQ(r.output_old, e.stored_old) << e.label;
+        EXPECT_EQ(r.output_new, e.stored_new) << e.label;
+        EXPECT_EQ((int)r.outcome, (int)e.outcome) << e.label;
+        // the storage nodes start from the old stored value
+        EXPECT_EQ(r.state_nodes.at("a_891_413"), e.stored_old) << e.label;
+        EXPECT_EQ(r.state_nodes.at("a_1062_300"), 1 - e.stored_old) << e.label;
+        EXPECT_EQ(r.table_label(), cell.name + "/" + r.pin + "/" + edge_name(r.data_edge));
+    }
+}
+
+}  // namespace
+
+// The races of the two functions, written out from the architecture's cell table: D when !SCE,
+// SCD when SCE, SCE when D and SCD differ (both orders); D when DE, DE when D and Q differ (both
+// orders). Pins outside the side state sit at the constrained pin's old level, and DE falling
+// with D and Q differing keeps Q.
+TEST(Races, ScanAndEnableFlopsFromTheirFunctions) {
+    const Outcome sw = Outcome::flop_switches, holds = Outcome::output_holds;
+    expect_races(scan_flop(), {
+                                  {"D/rise/SCE0", "!SCE", "SCD=0 SCE=0", 0, 1, sw},
+                                  {"D/fall/SCE0", "!SCE", "SCD=1 SCE=0", 1, 0, sw},
+                                  {"SCD/rise/SCE1", "SCE", "D=0 SCE=1", 0, 1, sw},
+                                  {"SCD/fall/SCE1", "SCE", "D=1 SCE=1", 1, 0, sw},
+                                  {"SCE/rise/D1_SCD0", "D&!SCD|!D&SCD", "D=1 SCD=0", 1, 0, sw},
+                                  {"SCE/rise/D0_SCD1", "D&!SCD|!D&SCD", "D=0 SCD=1", 0, 1, sw},
+                                  {"SCE/fall/D1_SCD0", "D&!SCD|!D&SCD", "D=1 SCD=0", 0, 1, sw},
+                                  {"SCE/fall/D0_SCD1", "D&!SCD|!D&SCD", "D=0 SCD=1", 1, 0, sw},
+                              });
+    expect_races(enable_flop(), {
+                                    {"D/rise/DE1", "DE", "DE=1", 0, 1, sw},
+                                    {"D/fall/DE1", "DE", "DE=1", 1, 0, sw},
+                                    {"DE/rise/D1_IQ0", "D&!Q|!D&Q", "D=1", 0, 1, sw},
+                                    {"DE/rise/D0_IQ1", "D&!Q|!D&Q", "D=0", 1, 0, sw},
+                                    {"DE/fall/D1_IQ0", "D&!Q|!D&Q", "D=1", 0, 0, holds},
+                                    {"DE/fall/D0_IQ1", "D&!Q|!D&Q", "D=0", 1, 1, holds},
+                                });
+    // a clear's level stays beside the side state
+    CellConfig cleared = enable_flop();
+    cleared.clear = "!RESET_B";
+    for (const auto& race : races_of(cleared)) EXPECT_EQ(race.side.at("RESET_B"), 1) << race.label();
+    // the plain flop keeps its labels and has no condition
+    for (const auto& race : races_of(dfxtp())) {
+        EXPECT_EQ(race.state, "");
+        EXPECT_EQ(race.when, "");
+        EXPECT_EQ(race.label(), race.table_label());
+    }
+}
+
+TEST(Races, SensitizationOfEachPin) {
+    Sensitization d = sensitize("(D&!SCE) | (SCD&SCE)", "D");
+    EXPECT_EQ(d.support, std::vector<std::string>({"SCE"}));
+    ASSERT_EQ(d.states.size(), 1u);
+    EXPECT_EQ(state_label(d.support, d.states[0]), "SCE0");
+    Sensitization sce = sensitize("(D&!SCE) | (SCD&SCE)", "SCE");
+    EXPECT_EQ(sce.support, std::vector<std::string>({"D", "SCD"}));
+    ASSERT_EQ(sce.states.size(), 2u);
+    EXPECT_EQ(state_label(sce.support, sce.states[0]), "D1_SCD0");
+    EXPECT_EQ(state_label(sce.support, sce.states[1]), "D0_SCD1");
+    EXPECT_EQ(condition_text(sce, "IQ", "Q"), "D&!SCD|!D&SCD");
+    Sensitization de = sensitize("(D&DE) | (IQ&!DE)", "DE");
+    EXPECT_EQ(condition_text(de, "IQ", "Q"), "D&!Q|!D&Q");
+    // the storage variable with no output to name it
+    EXPECT_THROW(condition_text(de, "IQ", ""), std::runtime_error);
+    // a pin with no condition
+    EXPECT_EQ(condition_text(sensitize("D", "D"), "IQ", "Q"), "");
+    // a pin the function does not name, and one it never decides
+    EXPECT_THROW(sensitize("D&DE", "SCE"), std::runtime_error);
+    EXPECT_THROW(sensitize("D | !D", "D"), std::runtime_error);
+}
+
 TEST(Races, FunctionWithoutARuleThrows) {
     CellConfig cell = dfxtp();
+    // D never decides the stored value
+    cell.next_state = "D | !D";
+    EXPECT_THROW(races_of(cell), std::runtime_error);
+    // a toggle has no steady stored value before D's rising race
+    cell.next_state = "D ^ IQ";
+    EXPECT_THROW(races_of(cell), std::runtime_error);
+    // a constrained pin that the next state does not name
     cell.next_state = "(D&!SCE) | (SCD&SCE)";
+    cell.constrained = {"D", "SE"};
+    EXPECT_THROW(races_of(cell), std::runtime_error);
+    // a garbled next state
+    cell.constrained = {"D"};
+    cell.next_state = "(D&!SCE | (SCD&SCE)";
     EXPECT_THROW(races_of(cell), std::runtime_error);
     cell = dfxtp();
     cell.state_nodes["a_1"] = "IQX";
@@ -1144,7 +1269,9 @@ TEST(SearchDeck, SourceCornersAreVectors) {
                                  "$&return_end"})
             EXPECT_EQ(line.find(name), std::string::npos) << line;
     }
-    EXPECT_EQ(alters, 6);
+    // the clock, the leading ramp (in a trial, held new, or held old in an output-holds race's
+    // reference trial), and the return (in a trial, or held)
+    EXPECT_EQ(alters, 7);
     for (const char* line : {"alter @vclock[pwl] = clock_corners", "alter @vlead[pwl] = lead_corners",
                              "alter @vreturn[pwl] = return_corners"})
         EXPECT_NE(text.find(line), std::string::npos) << line;
@@ -1360,11 +1487,11 @@ TEST(ReadReplay, AbortedTrialFailsWithItsTimeAndReason) {
 }
 
 // An output-holds stand-in: standin_dff with D falling, Q at 0 before and after, flipping to 1
-// when D is still high at the clock 100 ps later (setup under 100 ps, hold under -100 ps).
-// Listed miss: the output-holds judge gives a delay of 0, so t_ref is 0 and a trial stops at
-// the end of its later ramp, before the output moves 20 ps after the clock. Every trial then
-// passes with no excursion, 50 ps short of the flip as well.
-TEST(MissOutputHolds, TrialSeesTheOutputAfterTheClock) {
+// when D is still high at the clock 100 ps later (setup under 100 ps, hold under -100 ps). The
+// race's t_ref is the clock-to-Q of that flip (20 ps), so each trial runs long enough to see it.
+// This was a listed miss while the output-holds judge gave a delay of 0: t_ref was 0, every
+// trial stopped before the output moved, and 50 ps short of the flip passed as well.
+TEST(OutputHolds, TrialSeesTheOutputAfterTheClock) {
     BenchOptions options = standin_options();
     Race race = standin_race();
     race.data_edge = Edge::fall;
@@ -1383,6 +1510,31 @@ TEST(MissOutputHolds, TrialSeesTheOutputAfterTheClock) {
         ASSERT_TRUE(result.ok) << name << ": " << result.problem;
         EXPECT_EQ(result.pass, c.pass) << name << ", t_ref " << result.t_ref << " s, excursion " << result.excursion;
         EXPECT_NEAR(result.excursion, c.pass ? 0 : 1, 0.01) << name;
+    }
+}
+
+// The search of an output-holds race finds the flip on both ends within one resolution step,
+// and its t_ref is the lost race's clock-to-Q.
+TEST(OutputHolds, SearchFindsBothEndsJustShortOfTheFlip) {
+    BenchOptions options = standin_options();
+    Race race = standin_race();
+    race.data_edge = Edge::fall;
+    race.outcome = Outcome::output_holds;
+    race.output_old = race.output_new = 0;
+    Grid grid = standin_grid();
+    SearchScope scope;
+    scope.knee = false;
+    scope.contours = false;
+    auto outcome = run("holds-search", search_deck(race, standin_corner(), grid, options, {}, scope).text);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    auto results = read_search(outcome, grid, {}, options.criteria.contour_points, scope);
+    ASSERT_EQ(results.size(), 4u);
+    for (const auto& r : results) {
+        ASSERT_TRUE(r.ok) << r.problem;
+        EXPECT_NEAR(r.setup_end, 100.125e-12, 0.2e-12) << r.point.row << "," << r.point.col;
+        EXPECT_NEAR(r.hold_end, -99.875e-12, 0.2e-12) << r.point.row << "," << r.point.col;
+        // the flop's 20 ps, the two 1 ps bridges, and half the 10 ps output ramp
+        EXPECT_NEAR(r.t_ref, 27e-12, 0.5e-12) << r.point.row << "," << r.point.col;
     }
 }
 
