@@ -2,6 +2,8 @@
 
 #include <cstdio>
 #include <filesystem>
+#include <iostream>
+#include <map>
 #include <stdexcept>
 
 #include "characterize/grid_points.h"
@@ -108,23 +110,35 @@ CellModel assemble_cell(const PartContext& context) {
     // pins in port order: inputs, then outputs, with their arcs
     add_delay_parts(context, model);
 
+    // each table from its races: one, or one a side state, of which it takes the worse value
     std::vector<Race> races = races_of(cell);
     for (const auto& pin_name : cell.constrained) {
-        const Race* rising = nullptr;
-        const Race* falling = nullptr;
-        for (const auto& race : races)
-            if (race.pin == pin_name) (race.data_edge == Edge::rise ? rising : falling) = &race;
-        if (!rising || !falling) throw std::runtime_error(pin_name + ": a race edge is missing");
-        auto rising_results = load_search(result_path(context.config.build, cell.name, context.corner.name, search_part(*rising)), grid);
-        auto falling_results = load_search(result_path(context.config.build, cell.name, context.corner.name, search_part(*falling)), grid);
-        require_all(rising_results, rising->label());
-        require_all(falling_results, falling->label());
-        RaceTables rise_tables = race_tables(rising_results, grid, Library::conventional);
-        RaceTables fall_tables = race_tables(falling_results, grid, Library::conventional);
+        std::map<Edge, RaceTables> tables;
+        std::map<Edge, const Race*> first;
+        for (Edge edge : {Edge::rise, Edge::fall}) {
+            std::vector<std::string> labels;
+            std::vector<std::vector<PointResult>> states;
+            for (const auto& race : races) {
+                if (race.pin != pin_name || race.data_edge != edge) continue;
+                if (!first.count(edge)) first[edge] = &race;
+                auto results = load_search(result_path(context.config.build, cell.name, context.corner.name, search_part(race)), grid);
+                require_all(results, race.label());
+                labels.push_back(race.state.empty() ? race.label() : race.state);
+                states.push_back(results);
+            }
+            if (states.empty()) throw std::runtime_error(pin_name + ": a race edge is missing");
+            if (states.size() > 1)
+                std::cout << "characterize: " << cell.name << "/" << context.corner.name << "/" << first[edge]->table_label()
+                          << ": the worse of " << states.size() << " side states: " << worse_state_summary(labels, states)
+                          << "\n";
+            tables[edge] = race_tables(worse_of_states(labels, states), grid, Library::conventional);
+        }
         bool found = false;
         for (auto& pin : model.pins)
             if (pin.name == pin_name) {
-                for (auto& arc : constraint_arcs(*rising, rise_tables, *falling, fall_tables, grid)) pin.timing.push_back(arc);
+                for (auto& arc : constraint_arcs(*first[Edge::rise], tables[Edge::rise], *first[Edge::fall],
+                                                 tables[Edge::fall], grid))
+                    pin.timing.push_back(arc);
                 found = true;
             }
         if (!found) throw std::runtime_error("constrained pin " + pin_name + " has no pin model");

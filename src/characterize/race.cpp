@@ -307,6 +307,28 @@ std::vector<Race> races_of(const CellConfig& cell) {
     return races;
 }
 
+std::vector<std::vector<Race>> races_by_table(const std::vector<Race>& races) {
+    std::vector<std::vector<Race>> tables;
+    for (const auto& race : races) {
+        auto it = std::find_if(tables.begin(), tables.end(),
+                               [&](const std::vector<Race>& t) { return t.front().table_label() == race.table_label(); });
+        if (it == tables.end()) {
+            tables.push_back({race});
+            continue;
+        }
+        const Race& first = it->front();
+        for (Side side : {Side::setup, Side::hold})
+            if (bound_of(first.outcome, side) != bound_of(race.outcome, side))
+                throw std::runtime_error(race.label() + " and " + first.label() + " fill one table, but their " +
+                                         side_name(side) + " is bound by " + bound_name(bound_of(race.outcome, side)) +
+                                         " and " + bound_name(bound_of(first.outcome, side)));
+        if (first.when != race.when)
+            throw std::runtime_error(race.label() + " and " + first.label() + " fill one table under different conditions");
+        it->push_back(race);
+    }
+    return tables;
+}
+
 std::map<std::string, bool> storing_state(const CellConfig& cell, bool iq_after) {
     Function function(cell.next_state);
     std::vector<std::string> pins = expression_pins(cell, cell.next_state);

@@ -98,6 +98,11 @@ std::string condition_text(const Sensitization& sensitization, const std::string
 // a cell with no output that follows it.
 std::vector<Race> races_of(const CellConfig& cell);
 
+// The races grouped by the table that they fill (one pin and data edge), in order of first
+// appearance: one race, or one a side state. Throws when a table's races differ in when or in
+// the quantity that binds either end, since their values could not be merged.
+std::vector<std::vector<Race>> races_by_table(const std::vector<Race>& races);
+
 // A flop's clock arc needs the inputs at levels that store iq_after whatever is stored: the
 // state of the function's first name in which that name decides it, the name at iq_after and
 // the function's other names at the opposite level. For next_state "D" it is D at iq_after.

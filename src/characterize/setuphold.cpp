@@ -817,6 +817,93 @@ ReplayResult read_replay(const spice::RunOutcome& outcome, Bound bound) {
     return result;
 }
 
+namespace {
+
+void check_states(const std::vector<std::string>& labels, const std::vector<std::vector<PointResult>>& states) {
+    if (states.empty()) throw std::runtime_error("no side state to choose from");
+    if (labels.size() != states.size())
+        throw std::runtime_error(std::to_string(labels.size()) + " side state names for " +
+                                 std::to_string(states.size()) + " states");
+    for (size_t s = 1; s < states.size(); ++s) {
+        if (states[s].size() != states[0].size())
+            throw std::runtime_error("side state " + labels[s] + " has " + std::to_string(states[s].size()) +
+                                     " points and " + labels[0] + " " + std::to_string(states[0].size()));
+        for (size_t k = 0; k < states[0].size(); ++k)
+            if (states[s][k].point.row != states[0][k].point.row || states[s][k].point.col != states[0][k].point.col)
+                throw std::runtime_error("side states " + labels[0] + " and " + labels[s] + " differ in their points");
+    }
+}
+
+}  // namespace
+
+std::vector<PointResult> worse_of_states(const std::vector<std::string>& labels,
+                                         const std::vector<std::vector<PointResult>>& states) {
+    check_states(labels, states);
+    if (states.size() == 1) return states[0];
+    std::vector<PointResult> merged;
+    for (size_t k = 0; k < states[0].size(); ++k) {
+        PointResult point;
+        point.point = states[0][k].point;
+        point.ok = true;
+        point.status = 0;
+        bool first = true;
+        for (size_t s = 0; s < states.size(); ++s) {
+            const PointResult& r = states[s][k];
+            point.trials += r.trials;
+            for (const auto& [search, trials] : r.search_trials) point.search_trials[search] += trials;
+            if (!r.ok) {
+                point.ok = false;
+                point.status = r.status;
+                point.problem += (point.problem.empty() ? "" : "; ") + labels[s] + ": " + r.problem;
+                continue;
+            }
+            if (first || r.setup_end > point.setup_end) point.setup_end = r.setup_end;
+            if (first || r.hold_end > point.hold_end) point.hold_end = r.hold_end;
+            if (first || r.t_ref > point.t_ref) point.t_ref = r.t_ref;
+            first = false;
+        }
+        merged.push_back(point);
+    }
+    return merged;
+}
+
+std::string worse_state_summary(const std::vector<std::string>& labels,
+                                const std::vector<std::vector<PointResult>>& states) {
+    check_states(labels, states);
+    std::string text;
+    for (int side = 0; side < 2; ++side) {
+        std::vector<int> count(states.size(), 0);
+        double gap = 0;  // how far below the written value another state's end lay at most
+        for (size_t k = 0; k < states[0].size(); ++k) {
+            size_t worst = states.size();
+            double top = 0;
+            bool whole = true;
+            for (size_t s = 0; s < states.size(); ++s) {
+                if (!states[s][k].ok) whole = false;
+                double value = side == 0 ? states[s][k].setup_end : states[s][k].hold_end;
+                if (worst == states.size() || value > top) {
+                    worst = s;
+                    top = value;
+                }
+            }
+            if (!whole) continue;
+            ++count[worst];
+            for (size_t s = 0; s < states.size(); ++s) {
+                double value = side == 0 ? states[s][k].setup_end : states[s][k].hold_end;
+                gap = std::max(gap, top - value);
+            }
+        }
+        text += side == 0 ? "setup from " : "; hold from ";
+        for (size_t s = 0; s < states.size(); ++s)
+            text += (s == 0 ? "" : (s + 1 == states.size() ? " and " : ", ")) + labels[s] + " at " +
+                    std::to_string(count[s]) + (s == 0 ? " points" : "");
+        char figure[64];
+        std::snprintf(figure, sizeof figure, " (another state up to %.2f ps less)", gap * 1e12);
+        text += figure;
+    }
+    return text;
+}
+
 RaceTables race_tables(const std::vector<PointResult>& results, const Grid& grid, Library library) {
     size_t rows = grid.clock_slews.size(), cols = grid.data_slews.size();
     RaceTables tables;

@@ -153,6 +153,21 @@ std::vector<PointResult> read_search(const spice::RunOutcome& outcome, const Gri
 // given a bisection: "t_ref 1.0 (64 points), setup_end 7.2 (64 points), ...".
 std::string search_trials_text(const std::vector<PointResult>& results, int contour_points);
 
+// The results of one table whose pin has several side states (SCE of the scan flop with D and
+// SCD differing, both orders): at each point the greater setup_end and the greater hold_end,
+// each from the state that gave it, since a written value must hold in every state. A point
+// that failed in any state fails, naming the state. One state comes back unchanged. The knee
+// and the contour are not merged: a merged point has none. Throws when the states differ in
+// count, in their points or in the number of labels.
+std::vector<PointResult> worse_of_states(const std::vector<std::string>& labels,
+                                         const std::vector<std::vector<PointResult>>& states);
+
+// How often each state gave the written value, and how far the other states' ends lay below
+// it at most: "setup from D1_SCD0 at 40 points and D0_SCD1 at 24 (the other up to 3.10 ps
+// less); hold from ...". Throws like worse_of_states.
+std::string worse_state_summary(const std::vector<std::string>& labels,
+                                const std::vector<std::vector<PointResult>>& states);
+
 // Throws naming every point that failed.
 void require_all(const std::vector<PointResult>& results, const std::string& label);
 

@@ -185,17 +185,24 @@ int verify_offgrid(const Config& config, const Selection& selection) {
 
             PartContext context{config, *cell, *corner, libraries->header, netlist_path(config, cell->name)};
             BenchOptions options = bench_options(context);
-            std::vector<Race> races;
-            for (const Race& race : races_of(*cell)) {
-                try {
-                    written_tables(ours, cell->name, race, grid);
-                    races.push_back(race);
-                } catch (const std::exception& e) {
-                    std::cout << corner->name << " " << race.label() << ": FAIL, " << e.what() << "\n";
-                    ++failures;
+            // each table's races: one, or one a side state, whose worse end the table must meet
+            std::vector<std::vector<Race>> tables;
+            try {
+                for (const auto& group : races_by_table(races_of(*cell))) {
+                    try {
+                        written_tables(ours, cell->name, group.front(), grid);
+                        tables.push_back(group);
+                    } catch (const std::exception& e) {
+                        std::cout << corner->name << " " << group.front().table_label() << ": FAIL, " << e.what() << "\n";
+                        ++failures;
+                    }
                 }
+            } catch (const std::exception& e) {
+                std::cout << corner->name << " " << cell->name << ": FAIL, " << e.what() << "\n";
+                ++failures;
+                continue;
             }
-            if (races.empty()) continue;
+            if (tables.empty()) continue;
             std::vector<spice::Deck> decks;
             // Only the ends are compared, so neither the knee nor a contour is searched. Each end is
             // bisected from a bracket of plus and minus the largest bound about the written
@@ -203,17 +210,15 @@ int verify_offgrid(const Config& config, const Selection& selection) {
             SearchScope scope;
             scope.knee = false;
             scope.contours = false;
-            for (const auto& race : races) {
-                WrittenTables written = written_tables(ours, cell->name, race, grid);
-                const liberty::Table2& setup = written.setup;
-                const liberty::Table2& hold = written.hold;
+            for (const auto& group : tables) {
+                WrittenTables written = written_tables(ours, cell->name, group.front(), grid);
                 GivenSeeds given;
                 given.half = config.verify.offgrid_ps * 1e-12;
                 for (const auto& p : held) {
-                    given.setup.push_back(1e-9 * liberty::bilinear(setup, p.clock_slew, p.data_slew));
-                    given.hold.push_back(1e-9 * liberty::bilinear(hold, p.clock_slew, p.data_slew));
+                    given.setup.push_back(1e-9 * liberty::bilinear(written.setup, p.clock_slew, p.data_slew));
+                    given.hold.push_back(1e-9 * liberty::bilinear(written.hold, p.clock_slew, p.data_slew));
                 }
-                decks.push_back(search_deck(race, *corner, offgrid, options, points, scope, {}, given));
+                for (const auto& race : group) decks.push_back(search_deck(race, *corner, offgrid, options, points, scope, {}, given));
             }
             spice::RunOptions run;
             run.build_dir = config.build;
@@ -223,22 +228,36 @@ int verify_offgrid(const Config& config, const Selection& selection) {
                             corner->name.c_str(), done, total, cached);
                 std::fflush(stdout);
             });
-            for (size_t r = 0; r < races.size(); ++r) {
-                const Race& race = races[r];
-                std::vector<PointResult> results;
-                try {
-                    results = read_search(outcomes[r], offgrid, points, config.criteria.contour_points, scope);
-                } catch (const std::exception& e) {
-                    std::cout << corner->name << " " << race.label() << ": FAIL, " << e.what() << "\n";
-                    ++failures;
-                    continue;
+            size_t next = 0;
+            for (const auto& group : tables) {
+                // the table's label, without a side state
+                Race table = group.front();
+                table.state.clear();
+                std::vector<std::string> labels;
+                std::vector<std::vector<PointResult>> states;
+                bool read = true;
+                for (const auto& race : group) {
+                    const spice::RunOutcome& outcome = outcomes[next++];
+                    try {
+                        states.push_back(read_search(outcome, offgrid, points, config.criteria.contour_points, scope));
+                        labels.push_back(race.state.empty() ? race.label() : race.state);
+                    } catch (const std::exception& e) {
+                        std::cout << corner->name << " " << race.label() << ": FAIL, " << e.what() << "\n";
+                        ++failures;
+                        read = false;
+                    }
                 }
-                OffgridVerdict verdict = judge_offgrid(ours, cell->name, race, grid, held, results, config.verify);
+                if (!read) continue;
+                std::vector<PointResult> results = worse_of_states(labels, states);
+                if (group.size() > 1)
+                    std::cout << corner->name << " " << table.label() << " when " << table.when << ": the worse of "
+                              << group.size() << " side states: " << worse_state_summary(labels, states) << "\n";
+                OffgridVerdict verdict = judge_offgrid(ours, cell->name, table, grid, held, results, config.verify);
                 for (const auto& problem : verdict.problems) std::cout << corner->name << ": FAIL, " << problem << "\n";
                 for (const OffgridValue& value : verdict.values) {
                     const OffgridPoint& p = held[value.point];
                     std::printf("%s %s %s at (%.4g, %.4g) ns, %s: table %.2f ps, ngspice %.2f ps, error %.2f ps, bound %.2f ps: %s\n",
-                                corner->name.c_str(), race.label().c_str(), value.side.c_str(), p.clock_slew,
+                                corner->name.c_str(), table.label().c_str(), value.side.c_str(), p.clock_slew,
                                 p.data_slew, p.what.c_str(), value.table_ps, value.simulated_ps, value.error_ps,
                                 value.bound_ps, value.pass ? "pass" : "FAIL");
                 }

@@ -2106,3 +2106,75 @@ TEST(SearchDeck, GivenSeedsMustMatchThePointsAndBeNumbers) {
     EXPECT_NE(search_deck(standin_race(), standin_corner(), grid, options, points, {}, {}, given).text.find("let given_half = 4e-12"),
               std::string::npos);
 }
+
+// the worse of two side states
+
+namespace {
+
+PointResult found(int row, int col, double setup_ps, double hold_ps) {
+    PointResult r;
+    r.point = {row, col};
+    r.ok = true;
+    r.status = 0;
+    r.trials = 10;
+    r.t_ref = 300e-12;
+    r.setup_end = setup_ps * 1e-12;
+    r.hold_end = hold_ps * 1e-12;
+    return r;
+}
+
+}  // namespace
+
+// At each point the greater setup and the greater hold, whichever state gives each, with the
+// two values in both orders.
+TEST(WorseOfStates, GreaterSetupAndHoldInBothOrders) {
+    std::vector<PointResult> a = {found(0, 0, 80, -30), found(0, 1, 60, -20)};
+    std::vector<PointResult> b = {found(0, 0, 70, -25), found(0, 1, 65, -40)};
+    for (bool swapped : {false, true}) {
+        auto merged = swapped ? worse_of_states({"D0_SCD1", "D1_SCD0"}, {b, a})
+                              : worse_of_states({"D1_SCD0", "D0_SCD1"}, {a, b});
+        ASSERT_EQ(merged.size(), 2u);
+        EXPECT_TRUE(merged[0].ok);
+        EXPECT_DOUBLE_EQ(merged[0].setup_end, 80e-12) << swapped;
+        EXPECT_DOUBLE_EQ(merged[0].hold_end, -25e-12) << swapped;
+        EXPECT_DOUBLE_EQ(merged[1].setup_end, 65e-12) << swapped;
+        EXPECT_DOUBLE_EQ(merged[1].hold_end, -20e-12) << swapped;
+        EXPECT_EQ(merged[1].trials, 20);
+        EXPECT_FALSE(merged[1].has_knee);
+    }
+    EXPECT_EQ(worse_state_summary({"D1_SCD0", "D0_SCD1"}, {a, b}),
+              "setup from D1_SCD0 at 1 points and D0_SCD1 at 1 (another state up to 10.00 ps less); "
+              "hold from D1_SCD0 at 1 points and D0_SCD1 at 1 (another state up to 20.00 ps less)");
+}
+
+// Negative values: the greater is the one nearer zero from below, not the larger magnitude.
+TEST(WorseOfStates, NegativeHoldsAndASingleState) {
+    std::vector<PointResult> a = {found(0, 0, -5, -90)};
+    std::vector<PointResult> b = {found(0, 0, -6, -89.75)};
+    for (bool swapped : {false, true}) {
+        auto merged = swapped ? worse_of_states({"b", "a"}, {b, a}) : worse_of_states({"a", "b"}, {a, b});
+        EXPECT_DOUBLE_EQ(merged[0].setup_end, -5e-12);
+        EXPECT_DOUBLE_EQ(merged[0].hold_end, -89.75e-12);
+    }
+    std::vector<PointResult> knee = a;
+    knee[0].has_knee = true;
+    auto single = worse_of_states({"a"}, {knee});
+    EXPECT_TRUE(single[0].has_knee);
+}
+
+TEST(WorseOfStates, AFailedStateFailsThePointAndMismatchesThrow) {
+    std::vector<PointResult> a = {found(0, 0, 80, -30)};
+    std::vector<PointResult> b = a;
+    b[0].ok = false;
+    b[0].problem = "setup_end: no bracket within the allowed doublings";
+    for (bool swapped : {false, true}) {
+        auto merged = swapped ? worse_of_states({"D0_IQ1", "D1_IQ0"}, {b, a}) : worse_of_states({"D1_IQ0", "D0_IQ1"}, {a, b});
+        EXPECT_FALSE(merged[0].ok);
+        EXPECT_NE(merged[0].problem.find("D0_IQ1: setup_end: no bracket"), std::string::npos) << merged[0].problem;
+    }
+    std::vector<PointResult> elsewhere = {found(0, 1, 80, -30)};
+    EXPECT_THROW(worse_of_states({"a", "b"}, {a, elsewhere}), std::runtime_error);
+    EXPECT_THROW(worse_of_states({"a", "b"}, {a, {}}), std::runtime_error);
+    EXPECT_THROW(worse_of_states({"a"}, {a, a}), std::runtime_error);
+    EXPECT_THROW(worse_of_states({}, {}), std::runtime_error);
+}
