@@ -242,6 +242,7 @@ KitComparison compare_with_kit(const liberty::Group& ours, const liberty::Group&
                 std::vector<double>& own = result.by_cell[cell_name][arc];
                 own.insert(own.end(), errors.begin(), errors.end());
                 result.by_table[name] = errors;
+                if (match->site.when != site.when) result.other_condition.push_back({name, site.when, match->site.when});
             } catch (const std::exception& e) {
                 result.problems.push_back(name + ": " + e.what());
             }
@@ -283,6 +284,9 @@ int report_kit(const std::string& corner, bool gated, const KitComparison& compa
         out << corner << ": FAIL, " << problem << "\n";
         ++failures;
     }
+    for (const auto& table : comparison.other_condition)
+        out << corner << ": " << table.table << ": compared with the kit's table "
+            << (table.kit_when.empty() ? "without a condition" : "when " + table.kit_when) << "\n";
     for (const auto& [table, errors] : comparison.by_table)
         out << format("%s: %-60s median %6.2f%% of %zu entries\n", corner.c_str(), table.c_str(),
                       100 * median(errors), errors.size());

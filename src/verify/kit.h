@@ -27,6 +27,13 @@ struct NotCompared {
     std::string pending_key;
 };
 
+// a table of ours compared with a kit table of another `when`, most often a conditioned table of
+// ours with the kit's only table of its key, which has none
+struct OtherCondition {
+    std::string table;           // TableKey::text(), and " when WHEN" for ours
+    std::string when, kit_when;  // "" for none
+};
+
 // errors of our tables against the kit's
 struct KitComparison {
     std::map<std::string, std::vector<double>> errors;    // arc class -> |ours - kit| / |kit|, per entry
@@ -34,6 +41,7 @@ struct KitComparison {
     std::map<std::string, std::map<std::string, std::vector<double>>> by_cell;  // cell -> arc class -> errors
     std::vector<std::string> problems;                    // each fails the check
     std::vector<NotCompared> not_compared;                // kit tables of the next release
+    std::vector<OtherCondition> other_condition;          // printed, never a failure
 };
 
 // class of a table group: "delay" (cell_rise, cell_fall), "slew" (rise_transition, fall_transition),
@@ -62,12 +70,13 @@ KitComparison compare_with_kit(const liberty::Group& ours, const liberty::Group&
 
 double median(std::vector<double> values);  // throws on an empty list
 
-// Prints the corner's not-compared tables, problems, per-table medians and the medians of each arc
-// class (and of all delays and slews, and all constraints) with their bounds; returns the number of
-// failures. A not-compared table fails when its key is not among the pending keys. A class fails
-// when it has no entries, or, at a gated corner, when its median is past its bound. Under each
-// class, each cell's own median of that class is printed, and a cell past the bound is named in
-// a closing line. The gate is the pooled class, so a cell's own median fails nothing.
+// Prints the corner's not-compared tables, problems, tables compared under another condition,
+// per-table medians and the medians of each arc class (and of all delays and slews, and all
+// constraints) with their bounds; returns the number of failures. A not-compared table fails when
+// its key is not among the pending keys. A class fails when it has no entries, or, at a gated
+// corner, when its median is past its bound. Under each class, each cell's own median of that
+// class is printed, and a cell past the bound is named in a closing line. The gate is the pooled
+// class, so a cell's own median fails nothing.
 int report_kit(const std::string& corner, bool gated, const KitComparison& comparison,
                const VerifyLimits& limits, const std::set<std::string>& pending_keys, std::ostream& out);
 

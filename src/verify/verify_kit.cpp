@@ -25,11 +25,14 @@ std::vector<std::string> kit_cells(const Config& config, const Selection& select
     return names;
 }
 
+std::string count_of(size_t n, const std::string& noun) { return std::to_string(n) + " " + noun + (n == 1 ? "" : "s"); }
+
 }  // namespace
 
 int verify_kit(const Config& config, const Selection& selection, const std::string& pending_path,
                std::ostream& out) {
     int failures = 0;
+    size_t without_condition = 0, other_condition = 0;  // tables compared with a kit table of another when
     std::vector<std::string> cells = kit_cells(config, selection);
 
     // the kit tables that we leave to the next release must stand on the pending list
@@ -67,12 +70,20 @@ int verify_kit(const Config& config, const Selection& selection, const std::stri
             liberty::Group kit = liberty::parse_file(corner->kit_lib);
             KitComparison comparison = compare_with_kit(ours, kit, corner_cells);
             failures += report_kit(corner->name, gated, comparison, config.verify, pending_keys, out);
+            for (const auto& table : comparison.other_condition)
+                ++(!table.when.empty() && table.kit_when.empty() ? without_condition : other_condition);
         } catch (const std::exception& e) {
             out << corner->name << ": FAIL, " << e.what() << "\n";
             ++failures;
         }
     }
-    out << (failures ? "verify kit: FAIL" : "verify kit: PASS") << "\n";
+    out << (failures ? "verify kit: FAIL" : "verify kit: PASS");
+    if (without_condition)
+        out << ", " << count_of(without_condition, "conditioned table")
+            << " compared with the kit's table without a condition";
+    if (other_condition)
+        out << ", " << count_of(other_condition, "table") << " compared with the kit's table of another condition";
+    out << "\n";
     return failures ? 1 : 0;
 }
 

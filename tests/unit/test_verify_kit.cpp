@@ -9,6 +9,7 @@
 #include <sstream>
 
 #include "liberty/reader.h"
+#include "liberty/writer.h"
 #include "verify/kit.h"
 
 namespace fs = std::filesystem;
@@ -753,4 +754,137 @@ TEST(VerifyKit, ComparisonKeepsEachCellsEntries) {
     for (const auto& [name, errors] : comparison.by_cell["c"]) own += errors.size();
     EXPECT_GT(own, 0u);
     EXPECT_EQ(own, pooled);
+}
+
+namespace {
+
+// every timing group of a pin of cell c under one when
+void condition(liberty::Group& library, const std::string& pin, const std::string& when) {
+    for (auto* timing : timings_of(library, pin))
+        timing->children.push_back(liberty::make_simple("when", liberty::Value(when, true)));
+}
+
+// a library written to a scratch file for the command, removed with it
+struct ScratchFile {
+    fs::path path;
+    ScratchFile(const liberty::Group& library, const std::string& name) {
+        path = fs::temp_directory_path() / ("otsh-kit-" + name + "-" + std::to_string(::getpid()) + ".lib");
+        liberty::write_file(library, path.string());
+    }
+    ~ScratchFile() { fs::remove(path); }
+};
+
+const std::string scan_condition = "D&!SCD|!D&SCD";
+
+}  // namespace
+
+// The kit writes the scan flop's constraints without a when, so each conditioned table of ours
+// meets the kit's only table of its key. Each such comparison is named, and the summary counts them.
+TEST(VerifyKit, ConditionedTableAgainstTheKitsUnconditionedIsNamed) {
+    liberty::Group ours = read("ours_full.lib");
+    condition(ours, "D", scan_condition);
+    auto comparison = compare(ours, read("kit_full.lib"));
+    EXPECT_TRUE(comparison.problems.empty());
+    ASSERT_EQ(comparison.other_condition.size(), 4u);
+    for (const auto& table : comparison.other_condition) {
+        EXPECT_EQ(table.when, scan_condition);
+        EXPECT_EQ(table.kit_when, "");
+    }
+
+    ScratchFile file(ours, "conditioned");
+    Scratch scratch("conditioned", file.path.string());
+    std::string printed;
+    EXPECT_EQ(scratch.run(printed), 0) << printed;
+    for (const char* table : {"setup_rising/rise_constraint", "setup_rising/fall_constraint",
+                              "hold_rising/rise_constraint", "hold_rising/fall_constraint"})
+        EXPECT_NE(printed.find("nokit_ff: c/D/CLK/" + std::string(table) + " when " + scan_condition +
+                               ": compared with the kit's table without a condition\n"),
+                  std::string::npos)
+            << table << "\n" << printed;
+    EXPECT_NE(printed.find("nokit_ff: setup_rising median error 10.00% of 8 entries, bound 25%: PASS\n"), std::string::npos)
+        << printed;
+    EXPECT_NE(printed.find("verify kit: PASS, 4 conditioned tables compared with the kit's table without a condition\n"),
+              std::string::npos)
+        << printed;
+}
+
+// Two kit tables of the key without a when give a conditioned table of ours no counterpart: ours
+// fails as unmatched, and each kit table as having no counterpart.
+TEST(VerifyKit, KitWithTwoUnconditionedTablesOfTheKeyMatchesNone) {
+    liberty::Group kit = read("kit_full.lib");
+    liberty::Node twin = *timings_of(kit, "D").front();
+    ASSERT_EQ(twin.simple_value("timing_type")->text, "setup_rising");
+    pin_of(kit, "D").children.push_back(twin);
+    liberty::Group ours = read("ours_full.lib");
+    condition(ours, "D", "SCE");
+
+    auto comparison = compare(ours, kit);
+    ASSERT_EQ(comparison.problems.size(), 6u);
+    for (const char* table : {"rise_constraint", "fall_constraint"}) {
+        std::string key = std::string("c/D/CLK/setup_rising/") + table;
+        EXPECT_TRUE(mentions(comparison.problems, key + " when SCE: the kit has 2 such tables and not exactly one with this when"));
+        EXPECT_EQ(std::count(comparison.problems.begin(), comparison.problems.end(),
+                             key + ": kit table with no counterpart in our library"),
+                  2);
+    }
+    // the hold tables, one of a key in the kit, still meet theirs
+    ASSERT_EQ(comparison.other_condition.size(), 2u);
+    for (const auto& table : comparison.other_condition)
+        EXPECT_NE(table.table.find("/hold_rising/"), std::string::npos) << table.table;
+    std::string printed;
+    EXPECT_EQ(failures_of(comparison, true, &printed), 6 + 1);  // and a setup_rising class with no entries
+    EXPECT_NE(printed.find("nokit_ff: FAIL, no setup_rising entries to compare"), std::string::npos) << printed;
+
+    ScratchFile ours_file(ours, "twin-ours");
+    ScratchFile kit_file(kit, "twin-kit");
+    Scratch scratch("twin", ours_file.path.string(), kit_file.path.string());
+    EXPECT_EQ(scratch.run(printed), 1) << printed;
+    EXPECT_NE(printed.find("verify kit: FAIL, 2 conditioned tables compared with the kit's table without a condition\n"),
+              std::string::npos)
+        << printed;
+
+    // ours without a when meets neither either
+    auto unconditioned = compare(read("ours_full.lib"), kit);
+    EXPECT_TRUE(mentions(unconditioned.problems,
+                         "c/D/CLK/setup_rising/rise_constraint: the kit has 2 such tables and not exactly one with this when"));
+    EXPECT_EQ(unconditioned.problems.size(), 6u);
+}
+
+TEST(VerifyKit, SameWhenOnBothSidesIsNotNamed) {
+    liberty::Group ours = read("ours_full.lib");
+    liberty::Group kit = read("kit_full.lib");
+    condition(ours, "D", scan_condition);
+    condition(kit, "D", scan_condition);
+    auto comparison = compare(ours, kit);
+    EXPECT_TRUE(comparison.problems.empty());
+    EXPECT_TRUE(comparison.other_condition.empty());
+    EXPECT_EQ(comparison.by_table.count("c/D/CLK/hold_rising/fall_constraint when " + scan_condition), 1u);
+
+    ScratchFile ours_file(ours, "same-ours");
+    ScratchFile kit_file(kit, "same-kit");
+    Scratch scratch("same", ours_file.path.string(), kit_file.path.string());
+    std::string printed;
+    EXPECT_EQ(scratch.run(printed), 0) << printed;
+    EXPECT_EQ(printed.find("compared with the kit's table"), std::string::npos) << printed;
+    EXPECT_NE(printed.find("verify kit: PASS\n"), std::string::npos) << printed;
+}
+
+// the kit's only table of a key under another when is compared, and named with the kit's when
+TEST(VerifyKit, KitTableOfAnotherWhenIsNamedWithIt) {
+    liberty::Group ours = read("ours_full.lib");
+    liberty::Group kit = read("kit_full.lib");
+    condition(ours, "D", "SCE");
+    condition(kit, "D", "!SCE");
+    ScratchFile ours_file(ours, "other-ours");
+    ScratchFile kit_file(kit, "other-kit");
+    Scratch scratch("other", ours_file.path.string(), kit_file.path.string());
+    std::string printed;
+    EXPECT_EQ(scratch.run(printed), 0) << printed;
+    EXPECT_NE(printed.find("nokit_ff: c/D/CLK/setup_rising/rise_constraint when SCE: compared with the kit's table when "
+                           "!SCE\n"),
+              std::string::npos)
+        << printed;
+    EXPECT_NE(printed.find("verify kit: PASS, 4 tables compared with the kit's table of another condition\n"),
+              std::string::npos)
+        << printed;
 }
