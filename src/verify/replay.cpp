@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <cstdio>
@@ -50,6 +51,26 @@ bool replay_two_sided(const ReplayResult& at_value, const ReplayResult& past) {
     return at_value.ok && past.ok && at_value.pass && !past.pass;
 }
 
+bool replay_states_within(const std::vector<double>& pushouts, double criterion, double share) {
+    if (pushouts.empty()) throw std::runtime_error("no side state was replayed");
+    double greatest = pushouts.front();
+    for (double p : pushouts) {
+        if (!(p <= criterion + share)) return false;
+        greatest = std::max(greatest, p);
+    }
+    return replay_within(greatest, criterion, share);
+}
+
+bool replay_states_two_sided(const std::vector<std::pair<ReplayResult, ReplayResult>>& states) {
+    if (states.empty()) throw std::runtime_error("no side state was replayed");
+    bool one_fails_past = false;
+    for (const auto& [at_value, past] : states) {
+        if (!at_value.ok || !past.ok || !at_value.pass) return false;
+        if (!past.pass) one_fails_past = true;
+    }
+    return one_fails_past;
+}
+
 int verify_replay(const Config& config, const Selection& selection) {
     int failures = 0, compared = 0;
     for (const Corner* corner : selected_corners(config, selection)) {
@@ -80,18 +101,30 @@ int verify_replay(const Config& config, const Selection& selection) {
 
             PartContext context{config, *cell, *corner, libraries->header, netlist_path(config, cell->name)};
             BenchOptions options = bench_options(context);
-            std::vector<Race> races = races_of(*cell);
+            std::vector<std::vector<Race>> tables;
+            try {
+                tables = races_by_table(races_of(*cell));
+            } catch (const std::exception& e) {
+                std::cout << corner->name << " " << cell->name << ": FAIL, " << e.what() << "\n";
+                ++failures;
+                continue;
+            }
             std::vector<spice::Deck> decks;
 
-            // each written end with its trials, whose decks follow one another
+            // each written end with its trials, one set a side state, whose decks follow one another
+            struct State {
+                std::string name;  // the side state, or "" for a pin with one
+                size_t first = 0, count = 0;
+            };
             struct End {
                 std::string label;
                 Bound bound;
                 double past = 0;  // s, the value past an excursion-bound end
-                size_t first = 0, count = 0;
+                std::vector<State> states;
             };
             std::vector<End> ends;
-            for (const auto& race : races) {
+            for (const auto& group : tables) {
+                const Race& race = group.front();
                 // the written values, read back from the file on the configured axes
                 WrittenTables written;
                 try {
@@ -107,14 +140,20 @@ int verify_replay(const Config& config, const Selection& selection) {
                     double written = side == Side::setup ? setup : hold;
                     End end;
                     end.bound = bound_of(race.outcome, side);
-                    end.label = race.label() + " " + side_name(side) + " " + std::to_string(written * 1e12) + " ps with " +
+                    end.label = race.table_label() + (race.when.empty() ? "" : " when " + race.when) + " " +
+                                side_name(side) + " " + std::to_string(written * 1e12) + " ps with " +
                                 (side == Side::setup ? "hold" : "setup") + " ample";
                     if (end.bound == Bound::excursion) end.past = past_value(written, config.criteria.resolution);
-                    end.first = decks.size();
-                    for (const Replay& replay : replay_trials(end.bound, side, clock_slew, data_slew, written,
-                                                              config.criteria.resolution))
-                        decks.push_back(replay_deck(race, *corner, replay, options));
-                    end.count = decks.size() - end.first;
+                    for (const auto& state_race : group) {
+                        State state;
+                        state.name = state_race.state;
+                        state.first = decks.size();
+                        for (const Replay& replay : replay_trials(end.bound, side, clock_slew, data_slew, written,
+                                                                  config.criteria.resolution))
+                            decks.push_back(replay_deck(state_race, *corner, replay, options));
+                        state.count = decks.size() - state.first;
+                        end.states.push_back(state);
+                    }
                     ends.push_back(end);
                 }
             }
@@ -123,47 +162,69 @@ int verify_replay(const Config& config, const Selection& selection) {
             run.workers = selection.workers > 0 ? selection.workers : config.workers;
             auto outcomes = spice::run_decks(decks, run);
             for (const End& end : ends) {
-                std::vector<ReplayResult> results;
-                for (size_t k = end.first; k < end.first + end.count; ++k)
-                    results.push_back(read_replay(outcomes[k], end.bound));
-
+                bool several = end.states.size() > 1;
                 if (end.bound == Bound::pushout) {
-                    const ReplayResult& result = results.at(0);
-                    if (!result.ok) {
-                        std::cout << corner->name << " " << end.label << ": FAIL, " << result.problem << "\n";
+                    std::vector<double> pushouts;
+                    std::string problem;
+                    for (const State& state : end.states) {
+                        ReplayResult result = read_replay(outcomes[state.first], end.bound);
+                        if (!result.ok) {
+                            problem += (problem.empty() ? "" : "; ") + (several ? state.name + ": " : "") + result.problem;
+                            continue;
+                        }
+                        pushouts.push_back(result.pushout);
+                        std::printf("%s %s at (%g, %g) ns%s: t_ref %.2f ps, clock-to-output %.2f ps, push-out %.4f\n",
+                                    corner->name.c_str(), end.label.c_str(), clock_slew, data_slew,
+                                    several ? (", side state " + state.name).c_str() : "", result.t_ref * 1e12,
+                                    result.tcq * 1e12, result.pushout);
+                    }
+                    if (!problem.empty()) {
+                        std::cout << corner->name << " " << end.label << ": FAIL, " << problem << "\n";
                         ++failures;
                         continue;
                     }
-                    bool pass = replay_within(result.pushout, config.criteria.pushout, config.verify.replay_share);
+                    bool pass = replay_states_within(pushouts, config.criteria.pushout, config.verify.replay_share);
                     ++compared;
-                    std::printf("%s %s at (%g, %g) ns: t_ref %.2f ps, clock-to-output %.2f ps, push-out %.4f, criterion %.4f +- %.4f: %s\n",
-                                corner->name.c_str(), end.label.c_str(), clock_slew, data_slew,
-                                result.t_ref * 1e12, result.tcq * 1e12, result.pushout, config.criteria.pushout,
+                    std::printf("%s %s: %s push-out %.4f, criterion %.4f +- %.4f: %s\n", corner->name.c_str(),
+                                end.label.c_str(), several ? "greatest" : "its",
+                                *std::max_element(pushouts.begin(), pushouts.end()), config.criteria.pushout,
                                 config.verify.replay_share, pass ? "pass" : "FAIL");
                     if (!pass) ++failures;
                     continue;
                 }
 
-                // excursion-bound: the written value and the value past it
-                const ReplayResult& at_value = results.at(0);
-                const ReplayResult& past = results.at(1);
+                // excursion-bound: the written value and the value past it, in each side state
+                std::vector<std::pair<ReplayResult, ReplayResult>> runs;
                 std::string problem;
-                if (!at_value.ok)
-                    problem = "at the written value, " + at_value.problem;
-                else if (!past.ok)
-                    problem = "at " + std::to_string(end.past * 1e12) + " ps, " + past.problem;
+                for (const State& state : end.states) {
+                    ReplayResult at_value = read_replay(outcomes[state.first], end.bound);
+                    ReplayResult past = read_replay(outcomes[state.first + 1], end.bound);
+                    std::string who = several ? state.name + ": " : "";
+                    if (!at_value.ok)
+                        problem += (problem.empty() ? "" : "; ") + who + "at the written value, " + at_value.problem;
+                    else if (!past.ok)
+                        problem += (problem.empty() ? "" : "; ") + who + "at " + std::to_string(end.past * 1e12) +
+                                   " ps, " + past.problem;
+                    else
+                        std::printf("%s %s at (%g, %g) ns%s: t_ref %.2f ps, the trial %s with excursion %.4f, and at "
+                                    "%.2f ps %s with excursion %.4f (shares of the supply after the storing edge)\n",
+                                    corner->name.c_str(), end.label.c_str(), clock_slew, data_slew,
+                                    several ? (", side state " + state.name).c_str() : "", at_value.t_ref * 1e12,
+                                    at_value.pass ? "passes" : "fails", at_value.excursion, end.past * 1e12,
+                                    past.pass ? "passes" : "fails", past.excursion);
+                    runs.push_back({at_value, past});
+                }
                 if (!problem.empty()) {
                     std::cout << corner->name << " " << end.label << ": FAIL, " << problem << "\n";
                     ++failures;
                     continue;
                 }
-                bool pass = replay_two_sided(at_value, past);
+                bool pass = replay_states_two_sided(runs);
                 ++compared;
-                std::printf("%s %s at (%g, %g) ns: t_ref %.2f ps, the trial %s with excursion %.4f, and at %.2f ps "
-                            "%s with excursion %.4f (shares of the supply after the storing edge): %s\n",
-                            corner->name.c_str(), end.label.c_str(), clock_slew, data_slew, at_value.t_ref * 1e12,
-                            at_value.pass ? "passes" : "fails", at_value.excursion, end.past * 1e12,
-                            past.pass ? "passes" : "fails", past.excursion, pass ? "pass" : "FAIL");
+                std::printf("%s %s: %s: %s\n", corner->name.c_str(), end.label.c_str(),
+                            several ? "passes in every side state at the written value and fails past it in one"
+                                    : "passes at the written value and fails past it",
+                            pass ? "pass" : "FAIL");
                 if (!pass) ++failures;
             }
         }

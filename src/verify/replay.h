@@ -21,4 +21,14 @@ std::vector<Replay> replay_trials(Bound bound, Side side, double clock_slew, dou
 // been read.
 bool replay_two_sided(const ReplayResult& at_value, const ReplayResult& past);
 
+// A push-out-bound end of a table whose pin has several side states: the written value is the
+// greatest of the states' ends, so every state's push-out must be at most criterion + share (the
+// value is safe in each), and the greatest push-out must be within share of the criterion (the
+// state that set the value meets it). One state is replay_within. Throws on an empty list.
+bool replay_states_within(const std::vector<double>& pushouts, double criterion, double share);
+
+// An excursion-bound end of several side states: each state passes at the written value, and at
+// least one fails past it. One state is replay_two_sided. Throws on an empty list.
+bool replay_states_two_sided(const std::vector<std::pair<ReplayResult, ReplayResult>>& states);
+
 }  // namespace otsh

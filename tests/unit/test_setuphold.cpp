@@ -2178,3 +2178,23 @@ TEST(WorseOfStates, AFailedStateFailsThePointAndMismatchesThrow) {
     EXPECT_THROW(worse_of_states({"a"}, {a, a}), std::runtime_error);
     EXPECT_THROW(worse_of_states({}, {}), std::runtime_error);
 }
+
+TEST(Races, GroupedByTheTableTheyFill) {
+    auto tables = races_by_table(races_of(scan_flop()));
+    ASSERT_EQ(tables.size(), 6u);
+    std::vector<size_t> sizes;
+    for (const auto& t : tables) sizes.push_back(t.size());
+    EXPECT_EQ(sizes, std::vector<size_t>({1, 1, 1, 1, 2, 2}));
+    EXPECT_EQ(tables[4][0].table_label(), "sky130_fd_sc_hd__sdfxtp_2/SCE/rise");
+    EXPECT_EQ(tables[4][1].state, "D0_SCD1");
+    auto enable = races_by_table(races_of(enable_flop()));
+    ASSERT_EQ(enable.size(), 4u);
+    EXPECT_EQ((int)enable[3][1].outcome, (int)Outcome::output_holds);
+    // states whose ends are bound by different quantities, or that differ in condition, cannot merge
+    std::vector<Race> races = races_of(enable_flop());
+    races[5].outcome = Outcome::flop_switches;
+    EXPECT_THROW(races_by_table(races), std::runtime_error);
+    races = races_of(enable_flop());
+    races[5].when = "D";
+    EXPECT_THROW(races_by_table(races), std::runtime_error);
+}

@@ -109,6 +109,51 @@ TEST(Replay, PushoutWithinOnePercentOfTref) {
     EXPECT_FALSE(otsh::replay_within(100.0, 0.10, 0.01));
 }
 
+// Two side states replay the written value, the greater of their ends: the state that set it
+// meets the criterion, and the other, whose own end lies lower, pushes out less. Both orders.
+TEST(Replay, SideStatesEachSafeAndOneAtTheCriterion) {
+    for (bool swapped : {false, true}) {
+        auto both = [&](double a, double b) {
+            return swapped ? std::vector<double>{b, a} : std::vector<double>{a, b};
+        };
+        EXPECT_TRUE(otsh::replay_states_within(both(0.1005, 0.02), 0.10, 0.01)) << swapped;
+        // the greatest just inside and just past the share
+        EXPECT_TRUE(otsh::replay_states_within(both(0.1099, 0.05), 0.10, 0.01)) << swapped;
+        EXPECT_FALSE(otsh::replay_states_within(both(0.1101, 0.05), 0.10, 0.01)) << swapped;
+        // neither at the criterion: the value is looser than either state needs
+        EXPECT_FALSE(otsh::replay_states_within(both(0.0899, 0.05), 0.10, 0.01)) << swapped;
+        // one at the criterion and the other past it: the value is unsafe in that state
+        EXPECT_FALSE(otsh::replay_states_within(both(0.10, 0.1101), 0.10, 0.01)) << swapped;
+    }
+    EXPECT_TRUE(otsh::replay_states_within({0.1}, 0.10, 0.01));
+    EXPECT_FALSE(otsh::replay_states_within({0.0899}, 0.10, 0.01));
+    EXPECT_THROW(otsh::replay_states_within({}, 0.10, 0.01), std::runtime_error);
+}
+
+TEST(Replay, SideStatesEachPassAtTheValueAndOneFailsPast) {
+    auto trial = [](bool ok, bool pass) {
+        otsh::ReplayResult r;
+        r.ok = ok;
+        r.pass = pass;
+        return r;
+    };
+    using Pair = std::pair<otsh::ReplayResult, otsh::ReplayResult>;
+    Pair sets = {trial(true, true), trial(true, false)};     // the state that set the value
+    Pair looser = {trial(true, true), trial(true, true)};    // still passes past it
+    Pair unsafe = {trial(true, false), trial(true, false)};  // fails at the written value
+    Pair unread = {trial(false, true), trial(true, false)};
+    for (bool swapped : {false, true}) {
+        auto both = [&](const Pair& a, const Pair& b) { return swapped ? std::vector<Pair>{b, a} : std::vector<Pair>{a, b}; };
+        EXPECT_TRUE(otsh::replay_states_two_sided(both(sets, looser))) << swapped;
+        EXPECT_FALSE(otsh::replay_states_two_sided(both(looser, looser))) << swapped;
+        EXPECT_FALSE(otsh::replay_states_two_sided(both(sets, unsafe))) << swapped;
+        EXPECT_FALSE(otsh::replay_states_two_sided(both(sets, unread))) << swapped;
+    }
+    EXPECT_TRUE(otsh::replay_states_two_sided({sets}));
+    EXPECT_FALSE(otsh::replay_states_two_sided({looser}));
+    EXPECT_THROW(otsh::replay_states_two_sided({}), std::runtime_error);
+}
+
 // The verdict of verify offgrid on written tables whose corners all differ: setup 70 ps and hold
 // -30 ps at (0.01, 0.01) ns, and at (0.255, 0.255) ns the mean of the first interval's corners,
 // setup 82.5 ps and hold -28.75 ps.
