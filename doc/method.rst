@@ -60,8 +60,71 @@ The kit writes D's constraints of both cells without a ``when``, and so do we. d
 nodes are ``a_1108_47`` (the slave) and ``a_1283_21``, which is the NAND of the slave and RESET_B
 and drives Q's inverter. dfsbp_1's are ``a_1028_413``, which SET_B pulls high, and ``a_1178_261``.
 
-Each search is bound by one quantity: the push-out for a flop's two ends and the latch's setup,
-and Q's largest excursion for the latch's hold. The excursion does not grow smoothly. For
+Scan and enable flops
+~~~~~~~~~~~~~~~~~~~~~
+
+sdfxtp_2 (``next_state : "(D&!SCE) | (SCD&SCE)"``) and edfxtp_1
+(``next_state : "(D&DE) | (IQ&!DE)"``) have races that follow from the function alone
+(``races_of`` in ``src/characterize/race.cpp``, on a reader of Liberty's function strings). For a
+constrained pin the side state is every state of the function's other names in which the pin
+decides the next state, that is where the function with the pin low differs from it with the pin
+high. The names that decide whether it does form the condition:
+
+=========  =====  ======================  ==============================================
+cell       pin    ``when``, ``sdf_cond``  side states simulated
+=========  =====  ======================  ==============================================
+sdfxtp_2   D      ``!SCE``                SCE low; SCD at D's old level
+sdfxtp_2   SCD    ``SCE``                 SCE high; D at SCD's old level
+sdfxtp_2   SCE    ``D&!SCD|!D&SCD``       D high and SCD low, and D low and SCD high
+edfxtp_1   D      ``DE``                  DE high
+edfxtp_1   DE     ``D&!Q|!D&Q``           D high and Q low, and D low and Q high
+=========  =====  ======================  ==============================================
+
+A name outside the condition (SCD in D's races, D in SCD's) is held at the constrained pin's old
+level, so a leak through the unselected path would pull toward the old value. The stored value
+before the race is the condition's own where it names the storage variable (DE's races, written
+with Q because ``IQ`` is not a pin), and otherwise the value that the function gives with the pin at
+its old level, which the clock edge before the race would have stored. The race's outcome follows:
+the output switches where the function with the pin at its new level gives a new value, and holds
+where it gives the old one. So every race of sdfxtp_2 and DE rising switch, and DE falling holds: Q
+keeps its level when DE falls in time, and a lost race stores D and flips it. The unit test
+``Races.ScanAndEnableFlopsFromTheirFunctions`` writes out the whole list of both cells and compares
+it with the derived one. The plan's table of outcomes (ot-setuphold architecture, section "Setup
+and hold method") also names "SCE where the selected value equals Q" as an output-holds race. With
+the stored value taken from the previous edge as above, the selected value before an SCE edge is Q
+and the one after it differs, so that form does not arise and is not run.
+
+Where a pin has two side states, both are searched (one deck each) and the table takes at each
+point the greater setup and the greater hold, since a written value must hold in either state
+(``worse_of_states``; ``characterize`` prints how many points each state set). ``verify offgrid``
+re-runs both states at its held-out points and compares the worse end with the table. ``verify
+replay`` replays the written value in each state: a push-out-bound end must meet the criterion in
+the state that set it and push out no more than that in the other, and an excursion-bound end must
+pass in both at the written value and fail in at least one 0.5 ps past it.
+
+An output that holds has no switch of its own to give ``t_ref``, so its ``t_ref`` trial holds the
+pin at its old level and times the switch that a lost race makes: for DE falling, DE stays high and
+the clock stores D. The trial window (three ``t_ref`` past the later ramp) and the contour's step
+take that time. Before this rule the trial of such a race stopped at the end of its ramps, before Q
+could move, and every trial passed (the stand-in case ``OutputHolds.TrialSeesTheOutputAfterTheClock``,
+listed as a miss until then). Both ends of an output-holds race are bound by Q's excursion.
+
+The clock arcs of both cells hold the next state's pins where they store the new value whatever is
+stored: D at the new value with SCE low and SCD at the old value, and D at the new value with DE
+high (``storing_state``). The kit writes the constraint tables of both cells without a condition,
+so ``verify kit`` compares each of our conditioned tables with the kit's table of the same pin,
+``timing_type`` and edge, and prints a line for each such pair. OpenSTA matches an SDF ``COND`` on
+a timing check against ``sdf_cond`` as text (blanks aside), and a group with ``when`` and no
+``sdf_cond`` matches no condition, so both are written (unit tests ``ConditionedSta.*``).
+
+The storage nodes come from the extracted netlists and hand-written decks at tt: sdfxtp_2's slave is
+``a_1355_413`` and ``a_1526_315`` (its master ``a_1098_183`` and ``a_939_413``), edfxtp_1's is
+``a_791_264``, which also feeds IQ back into the DE mux, and ``a_1591_413`` (its master
+``a_1150_159`` and ``a_986_413``). Their constraint axes are dfxtp_4's studied axes of each corner,
+not a study of their own (see the results document).
+
+Each search is bound by one quantity: the push-out for a switching flop's two ends and the latch's
+setup, and Q's largest excursion for the latch's hold and both ends of an output-holds race. The excursion does not grow smoothly. For
 dlxtn_1's D-rising hold at tt with 0.1 ns slews, Q's excursion is 3.4% of the swing at -127.69 ps,
 5.1% at -127.80 ps and a full flip at -127.90 ps, so no hold sits at exactly 10%.
 
