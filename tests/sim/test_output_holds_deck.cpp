@@ -1,0 +1,167 @@
+#include <gtest/gtest.h>
+
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+
+#include "characterize/race.h"
+#include "characterize/setuphold.h"
+#include "characterize/subckt.h"
+#include "common/config.h"
+#include "spice/runner.h"
+#include "sim_bench.h"
+
+namespace fs = std::filesystem;
+using namespace otsh;
+using otsh::sim::source;
+
+namespace {
+
+std::string seconds(double x) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%.12g", x);
+    return text;
+}
+
+std::string read_text(const std::string& path) {
+    std::ifstream in(path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+// Fill the {name} fields of the hand-written deck by plain replacement, apart from the
+// template's renderer. A field never used, or a brace left in the text, fails.
+std::string fill(std::string text, const std::map<std::string, std::string>& fields) {
+    for (const auto& [name, value] : fields) {
+        std::string key = "{" + name + "}";
+        size_t at = text.find(key);
+        EXPECT_NE(at, std::string::npos) << "field " << name << " is not in the deck";
+        for (; at != std::string::npos; at = text.find(key, at + value.size())) text.replace(at, key.size(), value);
+    }
+    EXPECT_EQ(text.find_first_of("{}"), std::string::npos) << "a field is left unfilled";
+    return text;
+}
+
+}  // namespace
+
+// edfxtp_1's race DE/fall/D1_IQ0 expects Q to hold: DE falls before the clock with D high and Q
+// low, so the flop must keep Q low, and a lost race stores D and raises Q. The search deck
+// finds setup_end and hold_end at (0.1, 0.1) ns. A second deck, written apart from the template
+// with its own sources and timing, then simulates each end and the same end two resolution
+// steps short of it. Q must hold at each end and fail the rule (flip, or go past the glitch
+// share) short of it, which a swapped sense in the template's judge or timing would break.
+TEST(OutputHoldsDeck, EndsHoldAndTwoStepsShortFail) {
+    Config config = load_config(source + "/config/sky130_fd_sc_hd.toml");
+    const CellConfig& cell = config.cell("sky130_fd_sc_hd__edfxtp_1");
+    const Corner& corner = config.corner("tt_025C_1v80");
+    BenchOptions options = sim::bench_options(config, cell, corner);
+    const std::string& netlist = options.netlist;
+    ASSERT_TRUE(fs::exists(netlist)) << netlist << " is missing";
+
+    // the race as the search sees it
+    const Race* found = nullptr;
+    std::vector<Race> races = races_of(cell);
+    for (const auto& race : races)
+        if (race.label() == cell.name + "/DE/fall/D1_IQ0") found = &race;
+    ASSERT_NE(found, nullptr) << "no race DE/fall/D1_IQ0";
+    const Race& race = *found;
+    ASSERT_EQ(race.outcome, Outcome::output_holds);
+    ASSERT_EQ(race.output_old, 0);
+    ASSERT_EQ(race.side, (std::map<std::string, int>{{"D", 1}}));
+
+    // what the hand-written deck takes as fixed: port order, storage nodes, load, thresholds
+    ASSERT_EQ(subckt_ports(netlist, cell.name),
+              (std::vector<std::string>{"CLK", "D", "DE", "VGND", "VNB", "VPB", "VPWR", "Q"}));
+    ASSERT_EQ(cell.state_nodes, (std::map<std::string, std::string>{{"a_791_264", "IQ"}, {"a_1591_413", "!IQ"}}));
+    ASSERT_EQ(race.state_nodes, (std::map<std::string, int>{{"a_791_264", 0}, {"a_1591_413", 1}}));
+    ASSERT_DOUBLE_EQ(options.load, 5e-15);
+    const Thresholds& t = options.thresholds;
+    ASSERT_EQ(t.input_rise, 50);
+    ASSERT_EQ(t.input_fall, 50);
+    ASSERT_EQ(t.slew_lower_rise, t.slew_lower_fall);
+    ASSERT_EQ(t.slew_upper_rise, t.slew_upper_fall);
+
+    // search deck at one point, ends only
+    Grid grid;
+    grid.clock_slews = {0.1};
+    grid.data_slews = {0.1};
+    SearchScope scope;
+    scope.knee = false;
+    scope.contours = false;
+    auto search = sim::run_deck("holds", "search", search_deck(race, corner, grid, options, {}, scope).text);
+    ASSERT_TRUE(search.ok) << search.error;
+    auto results = read_search(search, grid, {}, options.criteria.contour_points, scope);
+    ASSERT_EQ(results.size(), 1u);
+    ASSERT_TRUE(results[0].ok) << results[0].problem;
+    double setup_end = results[0].setup_end, hold_end = results[0].hold_end;
+    std::cout << "search: t_ref " << results[0].t_ref * 1e12 << " ps, setup_end " << setup_end * 1e12
+              << " ps, hold_end " << hold_end * 1e12 << " ps\n";
+
+    // Ramps of 0.1 ns between the slew thresholds (20 to 80 %), each skew timed between the
+    // 50 % points, which sit mid-ramp. The clock's 50 % point is at 1.5 ns, an ample skew is
+    // 1 ns, and every trial stops 1.5 ns after the clock. DE returns within the trial even
+    // with hold ample, while the master is closed. Note that the search deck's ample setup
+    // differs: there DE is low from the operating point, so the mux nodes that DE's fall
+    // leaves floating start from their DC levels rather than from the charge that the fall
+    // leaves on them.
+    double vdd = corner.vdd;
+    double ramp = 0.1e-9 * t.slew_derate * 100 / (t.slew_upper_rise - t.slew_lower_rise);
+    double t_clock = 1.5e-9, ample = 1e-9, stop = t_clock + 1.5e-9;
+    double step = 2 * options.criteria.resolution, glitch = config.criteria.glitch;
+
+    struct Trial {
+        std::string name;
+        double setup, hold;
+        bool holds;
+    };
+    std::vector<Trial> trials = {
+        {"setup_end", setup_end, ample, true},
+        {"setup_end - 2 steps", setup_end - step, ample, false},
+        {"hold_end", ample, hold_end, true},
+        {"hold_end - 2 steps", ample, hold_end - step, false},
+    };
+    std::string fall_at, return_at;
+    for (const auto& trial : trials) {
+        double fall = t_clock - trial.setup, back = t_clock + trial.hold;
+        ASSERT_GT(fall - ramp / 2, 4e-12) << trial.name << ": DE falls too early";
+        ASSERT_GT(back - fall, ramp) << trial.name << ": DE's pulse is shorter than a ramp";
+        ASSERT_LT(back + ramp / 2, stop) << trial.name << ": DE returns after the end";
+        fall_at += " " + seconds(fall);
+        return_at += " " + seconds(back);
+    }
+
+    std::string deck = fill(read_text(source + "/tests/cases/setuphold/output_holds_edfxtp.spice"),
+                            {{"models", config.models},
+                             {"process", corner.process},
+                             {"netlist", netlist},
+                             {"temp", seconds(corner.temp)},
+                             {"vdd", seconds(vdd)},
+                             {"clock_start", seconds(t_clock - ramp / 2)},
+                             {"clock_end", seconds(t_clock + ramp / 2)},
+                             {"ramp", seconds(ramp)},
+                             {"fall_at", fall_at},
+                             {"return_at", return_at},
+                             {"stop", seconds(stop)}});
+    ASSERT_FALSE(HasFailure()) << "the check deck's fields do not match its text";
+    auto check = sim::run_deck("holds", "check", deck);
+    ASSERT_TRUE(check.ok) << check.error;
+
+    // Q holds when its excursion from 0 V is within the glitch share and it ends below 50 %.
+    // Each end must hold and each end less two steps must not.
+    for (size_t k = 0; k < trials.size(); ++k) {
+        std::string at = "@" + std::to_string(k);
+        ASSERT_TRUE(check.has("excursion" + at) && check.has("q_end" + at) && check.has("t_end" + at))
+            << trials[k].name << ": a value is missing";
+        double excursion = check.get("excursion" + at), q_end = check.get("q_end" + at);
+        EXPECT_GT(check.get("t_end" + at), stop - 0.1e-12) << trials[k].name << ": the trial stopped early";
+        bool holds = excursion <= glitch && q_end < vdd / 2;
+        EXPECT_EQ(holds, trials[k].holds) << trials[k].name << ": excursion " << excursion << ", Q at the end "
+                                          << q_end << " V";
+        std::cout << trials[k].name << " (setup " << trials[k].setup * 1e12 << " ps, hold " << trials[k].hold * 1e12
+                  << " ps): excursion " << excursion << " of " << vdd << " V, Q at the end " << q_end << " V\n";
+    }
+}
