@@ -46,19 +46,27 @@ std::string fill(std::string text, const std::map<std::string, std::string>& fie
     return text;
 }
 
-}  // namespace
-
 // edfxtp_1's race DE/fall/D1_IQ0 expects Q to hold: DE falls before the clock with D high and Q
 // low, so the flop must keep Q low, and a lost race stores D and raises Q. The search deck
 // finds setup_end and hold_end at (0.1, 0.1) ns. A second deck, written apart from the template
 // with its own sources and timing, then simulates each end and the same end two resolution
-// steps short of it. Q must hold at each end and fail the rule (flip, or go past the glitch
-// share) short of it, which a swapped sense in the template's judge or timing would break.
-TEST(OutputHoldsDeck, EndsHoldAndTwoStepsShortFail) {
-    Config config = load_config(source + "/config/sky130_fd_sc_hd.toml");
-    const CellConfig& cell = config.cell("sky130_fd_sc_hd__edfxtp_1");
-    const Corner& corner = config.corner("tt_025C_1v80");
-    BenchOptions options = sim::bench_options(config, cell, corner);
+// steps short of it.
+struct HoldsBench {
+    Config config;
+    CellConfig cell;
+    Corner corner;
+    BenchOptions options;
+    double setup_end = 0, hold_end = 0;
+};
+
+// the race and its search at (0.1, 0.1) ns, ends only; fails the test on any problem
+void search_ends(HoldsBench& bench) {
+    bench.config = load_config(source + "/config/sky130_fd_sc_hd.toml");
+    bench.cell = bench.config.cell("sky130_fd_sc_hd__edfxtp_1");
+    bench.corner = bench.config.corner("tt_025C_1v80");
+    bench.options = sim::bench_options(bench.config, bench.cell, bench.corner);
+    const CellConfig& cell = bench.cell;
+    const BenchOptions& options = bench.options;
     const std::string& netlist = options.netlist;
     ASSERT_TRUE(fs::exists(netlist)) << netlist << " is missing";
 
@@ -85,73 +93,79 @@ TEST(OutputHoldsDeck, EndsHoldAndTwoStepsShortFail) {
     ASSERT_EQ(t.slew_lower_rise, t.slew_lower_fall);
     ASSERT_EQ(t.slew_upper_rise, t.slew_upper_fall);
 
-    // search deck at one point, ends only
     Grid grid;
     grid.clock_slews = {0.1};
     grid.data_slews = {0.1};
     SearchScope scope;
     scope.knee = false;
     scope.contours = false;
-    auto search = sim::run_deck("holds", "search", search_deck(race, corner, grid, options, {}, scope).text);
+    auto search = sim::run_deck("holds", "search", search_deck(race, bench.corner, grid, options, {}, scope).text);
     ASSERT_TRUE(search.ok) << search.error;
     auto results = read_search(search, grid, {}, options.criteria.contour_points, scope);
     ASSERT_EQ(results.size(), 1u);
     ASSERT_TRUE(results[0].ok) << results[0].problem;
-    double setup_end = results[0].setup_end, hold_end = results[0].hold_end;
-    std::cout << "search: t_ref " << results[0].t_ref * 1e12 << " ps, setup_end " << setup_end * 1e12
-              << " ps, hold_end " << hold_end * 1e12 << " ps\n";
+    bench.setup_end = results[0].setup_end;
+    bench.hold_end = results[0].hold_end;
+    std::cout << "search: t_ref " << results[0].t_ref * 1e12 << " ps, setup_end " << bench.setup_end * 1e12
+              << " ps, hold_end " << bench.hold_end * 1e12 << " ps\n";
+}
 
+// One trial of the second deck: DE falls `setup` before the clock and returns `hold` after it.
+// A setup of `from_start` means DE is low from the operating point, and a hold of `never` that
+// it does not return within the trial: the search deck's meaning of an ample skew.
+struct Trial {
+    std::string name;
+    double setup, hold;
+    bool holds;  // expected
+};
+constexpr double from_start = 1.0, never = 1.0;
+
+// runs the trials and checks each verdict against its expectation
+void check_trials(const HoldsBench& bench, const std::vector<Trial>& trials, double t_clock) {
+    const Thresholds& t = bench.options.thresholds;
+    double vdd = bench.corner.vdd;
     // Ramps of 0.1 ns between the slew thresholds (20 to 80 %), each skew timed between the
-    // 50 % points, which sit mid-ramp. The clock's 50 % point is at 1.5 ns, an ample skew is
-    // 1 ns, and every trial stops 1.5 ns after the clock. DE returns within the trial even
-    // with hold ample, while the master is closed. Note that the search deck's ample setup
-    // differs: there DE is low from the operating point, so the mux nodes that DE's fall
-    // leaves floating start from their DC levels rather than from the charge that the fall
-    // leaves on them.
-    double vdd = corner.vdd;
+    // 50 % points, which sit mid-ramp. Every trial stops 1.5 ns after the clock's 50 % point.
     double ramp = 0.1e-9 * t.slew_derate * 100 / (t.slew_upper_rise - t.slew_lower_rise);
-    double t_clock = 1.5e-9, ample = 1e-9, stop = t_clock + 1.5e-9;
-    double step = 2 * options.criteria.resolution, glitch = config.criteria.glitch;
-
-    struct Trial {
-        std::string name;
-        double setup, hold;
-        bool holds;
-    };
-    std::vector<Trial> trials = {
-        {"setup_end", setup_end, ample, true},
-        {"setup_end - 2 steps", setup_end - step, ample, false},
-        {"hold_end", ample, hold_end, true},
-        {"hold_end - 2 steps", ample, hold_end - step, false},
-    };
-    std::string fall_at, return_at;
+    double stop = t_clock + 1.5e-9;
+    double glitch = bench.config.criteria.glitch;
+    std::string fall_at, return_at, start_level;
     for (const auto& trial : trials) {
-        double fall = t_clock - trial.setup, back = t_clock + trial.hold;
+        bool low_from_start = trial.setup == from_start;
+        double fall = low_from_start ? 10e-12 + ramp / 2 : t_clock - trial.setup;
+        double back = trial.hold == never ? stop + 1e-9 : t_clock + trial.hold;
         ASSERT_GT(fall - ramp / 2, 4e-12) << trial.name << ": DE falls too early";
         ASSERT_GT(back - fall, ramp) << trial.name << ": DE's pulse is shorter than a ramp";
-        ASSERT_LT(back + ramp / 2, stop) << trial.name << ": DE returns after the end";
+        if (trial.hold != never) ASSERT_LT(back + ramp / 2, stop) << trial.name << ": DE returns after the end";
         fall_at += " " + seconds(fall);
         return_at += " " + seconds(back);
+        start_level += " " + seconds(low_from_start ? 0 : vdd);
     }
-
+    // compose needs two values or more
+    if (trials.size() == 1) {
+        fall_at += fall_at;
+        return_at += return_at;
+        start_level += start_level;
+    }
+    const BenchOptions& options = bench.options;
     std::string deck = fill(read_text(source + "/tests/cases/setuphold/output_holds_edfxtp.spice"),
-                            {{"models", config.models},
-                             {"process", corner.process},
-                             {"netlist", netlist},
-                             {"temp", seconds(corner.temp)},
+                            {{"models", bench.config.models},
+                             {"process", bench.corner.process},
+                             {"netlist", options.netlist},
+                             {"temp", seconds(bench.corner.temp)},
                              {"vdd", seconds(vdd)},
                              {"clock_start", seconds(t_clock - ramp / 2)},
                              {"clock_end", seconds(t_clock + ramp / 2)},
                              {"ramp", seconds(ramp)},
                              {"fall_at", fall_at},
                              {"return_at", return_at},
+                             {"start_level", start_level},
                              {"stop", seconds(stop)}});
-    ASSERT_FALSE(HasFailure()) << "the check deck's fields do not match its text";
+    ASSERT_FALSE(::testing::Test::HasFailure()) << "the check deck's fields do not match its text";
     auto check = sim::run_deck("holds", "check", deck);
     ASSERT_TRUE(check.ok) << check.error;
 
     // Q holds when its excursion from 0 V is within the glitch share and it ends below 50 %.
-    // Each end must hold and each end less two steps must not.
     for (size_t k = 0; k < trials.size(); ++k) {
         std::string at = "@" + std::to_string(k);
         ASSERT_TRUE(check.has("excursion" + at) && check.has("q_end" + at) && check.has("t_end" + at))
@@ -161,7 +175,46 @@ TEST(OutputHoldsDeck, EndsHoldAndTwoStepsShortFail) {
         bool holds = excursion <= glitch && q_end < vdd / 2;
         EXPECT_EQ(holds, trials[k].holds) << trials[k].name << ": excursion " << excursion << ", Q at the end "
                                           << q_end << " V";
-        std::cout << trials[k].name << " (setup " << trials[k].setup * 1e12 << " ps, hold " << trials[k].hold * 1e12
-                  << " ps): excursion " << excursion << " of " << vdd << " V, Q at the end " << q_end << " V\n";
+        std::cout << trials[k].name << ": excursion " << excursion << " of " << vdd << " V, Q at the end " << q_end
+                  << " V\n";
     }
+}
+
+}  // namespace
+
+// With each ample skew as the search deck takes it (DE low from the operating point, or never
+// returning), Q must hold at each end and fail the rule (flip, or pass the glitch share) two
+// resolution steps short of it, which a swapped sense in the template's judge or timing would
+// break.
+TEST(OutputHoldsDeck, EndsHoldAndTwoStepsShortFail) {
+    HoldsBench bench;
+    search_ends(bench);
+    ASSERT_FALSE(HasFailure());
+    double step = 2 * bench.options.criteria.resolution;
+    check_trials(bench,
+                 {
+                     {"setup_end, hold ample", bench.setup_end, never, true},
+                     {"setup_end - 2 steps, hold ample", bench.setup_end - step, never, false},
+                     {"hold_end, setup ample", from_start, bench.hold_end, true},
+                     {"hold_end - 2 steps, setup ample", from_start, bench.hold_end - step, false},
+                 },
+                 1.5e-9);
+}
+
+// Listed miss: the written hold_end, found with DE low from the operating point, must also hold
+// when DE fell by an edge 3 or 8 ns before the clock. It does not at (0.1, 0.1) ns at tt: DE's fall
+// leaves charge on the mux's branch that DE low isolates (a_381_369 above the supply), which the
+// operating point does not have and which leaks away over microseconds. In hand runs of this deck
+// the least hold that holds was -116.0 ps with DE falling 1 ns before the clock, -118.25 ps at
+// 2 ns, and -118.5 ps at 3, 5 and 8 ns, against -119.25 ps with DE low from the start.
+TEST(OutputHoldsDeck, HoldEndHoldsWhenDEFellLongBefore) {
+    HoldsBench bench;
+    search_ends(bench);
+    ASSERT_FALSE(HasFailure());
+    check_trials(bench,
+                 {
+                     {"hold_end, DE falling 8 ns before the clock", 8e-9, bench.hold_end, true},
+                     {"hold_end, DE falling 3 ns before the clock", 3e-9, bench.hold_end, true},
+                 },
+                 8.5e-9);
 }
