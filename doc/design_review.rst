@@ -63,9 +63,15 @@ First review
        ``Judge.LatchExcursionJustInsideAndJustPastTheGlitch``,
        ``Judge.LatchPassesOnlyWhenBothRulesPass``), and its reference trial on a stand-in latch
        (``StandInLatch.ReferenceTrialIsTheOpenDelayAndTheEndsAreKnown``). dlxtn_1 is
-       characterised at every corner in CI. The edfxtp_1 points are not built yet (pending row
-       ``ot-setuphold:cell:sky130_fd_sc_hd__edfxtp_1``), and the output-holds trial window is a
-       listed miss (``ot-setuphold:miss:MissOutputHolds.TrialSeesTheOutputAfterTheClock``).
+       characterised at every corner in CI. The output-holds race takes its ``t_ref`` from the
+       switch of a lost race, so its trials see the output after the clock (stand-in cases
+       ``OutputHolds.TrialSeesTheOutputAfterTheClock``, a listed miss until then, and
+       ``OutputHolds.SearchFindsBothEndsJustShortOfTheFlip``). edfxtp_1's DE-falling races are
+       judged by it in the main job, and the simulation test
+       ``OutputHoldsDeck.EndsHoldAndTwoStepsShortFail`` compares both ends of DE/fall/D1_IQ0 at
+       tt with a hand-written deck: each end holds and two resolution steps short flips. With DE
+       falling by a real edge 3 or 8 ns before the clock the written hold flips (listed miss
+       ``ot-setuphold:miss:OutputHoldsDeck.HoldEndHoldsWhenDEFellLongBefore``).
    * - 5
      - A posedge GATE_N IOPATH is read by OpenSTA with no warning and left unannotated.
      - high

@@ -422,18 +422,7 @@ while p < point_count
           let t_clock = start_margin + (t_clock - start_margin + return_fraction * return_ramp - hold + abs(t_clock - start_margin - return_fraction * return_ramp + hold)) / 2
         end
 
-        * A latch with setup ample is open from the start, and D's leading ramp starts at
-        * start_margin. The closing and return ramps wait three t_ref after that ramp ends. Q
-        * crosses its threshold within t_ref of D's threshold and its own edge into the bench
-        * load is far shorter than t_ref, so Q is at its new level before either ramp starts.
-        if latch = 1 and setup_ample = 1
-          let quiet_start = start_margin + lead_ramp + 3 * t_ref
-          let t_clock = quiet_start + (clock_fraction * clock_ramp + return_fraction * return_ramp - hold + abs(clock_fraction * clock_ramp - return_fraction * return_ramp + hold)) / 2
-          if hold_ample = 1
-            let t_clock = quiet_start + clock_fraction * clock_ramp
-          end
-          let setup = t_clock - start_margin - lead_fraction * lead_ramp
-        end
+{ample_lead}
 
         * latch rules: D-to-Q push-out except in the hold search, Q's excursion unless hold is ample
         let check_delay = 1
@@ -449,7 +438,7 @@ while p < point_count
           let return_settle = t_ref
         end
 
-        if setup_ample = 1 and latch = 0
+        if setup_ample = 1 and {lead_from_start}
           let t_lead = 0
           if search = 1 and output_holds = 1
             alter @vlead[pwl] = [ 0 $&data_old 1e-12 $&data_old 2e-12 $&data_old ]

@@ -142,6 +142,35 @@ Sensitization sensitize(const std::string& text, const std::string& pin, const s
     return result;
 }
 
+bool selects_input(const std::string& text, const std::string& pin) {
+    Function function(text);
+    const auto& names = function.names();
+    if (std::find(names.begin(), names.end(), pin) == names.end())
+        throw std::runtime_error("function \"" + text + "\" does not name " + pin);
+    std::vector<std::string> others;
+    for (const auto& name : names)
+        if (name != pin) others.push_back(name);
+    if (others.size() > 12) throw std::runtime_error("function \"" + text + "\" names more than 13 pins");
+    // whether the function with the pin at `level` depends on others[k]
+    auto depends = [&](bool level, size_t k) {
+        size_t count = size_t(1) << others.size();
+        for (size_t bits = 0; bits < count; ++bits) {
+            if ((bits >> k) & 1) continue;
+            std::map<std::string, bool> values;
+            for (size_t m = 0; m < others.size(); ++m) values[others[m]] = (bits >> m) & 1;
+            values[pin] = level;
+            bool low = function(values);
+            values[others[k]] = true;
+            if (function(values) != low) return true;
+        }
+        return false;
+    };
+    for (size_t a = 0; a < others.size(); ++a)
+        for (size_t b = 0; b < others.size(); ++b)
+            if (a != b && depends(false, a) && !depends(false, b) && depends(true, b) && !depends(true, a)) return true;
+    return false;
+}
+
 std::string state_label(const std::vector<std::string>& support, const std::map<std::string, bool>& state) {
     std::string text;
     for (const auto& name : support) {
@@ -283,6 +312,7 @@ std::vector<Race> races_of(const CellConfig& cell) {
                 race.when = when;
                 race.sdf_cond = when;
                 race.state = sensitization.support.empty() ? "" : state_label(sensitization.support, state);
+                race.select = cell.storage == "ff" && selects_input(cell.next_state, pin);
                 if (cell.storage == "latch")
                     race.outcome = Outcome::latch_switches;
                 else

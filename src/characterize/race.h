@@ -28,6 +28,7 @@ struct Race {
     std::map<std::string, int> side;  // other inputs held at 0 or 1
     std::string when, sdf_cond;       // the pin's whole condition as Liberty writes it; empty when none
     std::string state;                // this race's side state of that condition ("D1_SCD0"), else ""
+    bool select = false;     // the pin picks the input that is stored (SCE, DE); see selects_input
     std::string output;      // observed output pin
     std::vector<std::string> outputs;  // every output pin, each gets the load
     Outcome outcome = Outcome::flop_switches;
@@ -77,6 +78,13 @@ struct Sensitization {
     std::vector<std::map<std::string, bool>> states;
 };
 Sensitization sensitize(const std::string& function, const std::string& pin, const std::string& cell = "");
+
+// Whether the pin picks which of two other names the function follows: with the pin low the
+// function does not depend on one of them and does on the other, and with it high the other
+// way round. SCE of "(D&!SCE) | (SCD&SCE)" and DE of "(D&DE) | (IQ&!DE)" do; D of either does
+// not. A select pin's edge leaves charge on the branch that it cuts off, so its races take an
+// ample setup as a real edge before the clock (Criteria::select_lead), not the operating point.
+bool selects_input(const std::string& function, const std::string& pin);
 
 // "D1_SCD0" for one state of the support
 std::string state_label(const std::vector<std::string>& support, const std::map<std::string, bool>& state);

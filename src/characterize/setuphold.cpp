@@ -271,6 +271,49 @@ std::string judge_output_holds(double vdd, int old_level, const Thresholds& thre
                     indent);
 }
 
+std::string ample_lead(const Race& race, const Criteria& criteria, const std::string& indent) {
+    bool latch = race.outcome == Outcome::latch_switches;
+    if (latch && race.select) throw std::runtime_error(race.label() + ": a latch's pin cannot be a select pin");
+    std::vector<std::string> lines;
+    std::string when, wait;
+    if (race.select) {
+        if (!(criteria.select_lead > 0)) throw std::runtime_error("select_lead must be positive");
+        lines = {
+            "* A select pin with setup ample switches by a real edge: its leading ramp starts at",
+            "* start_margin, and the clock and return ramps wait select_lead after it ends. The",
+            "* operating point would leave the branch that the pin cuts off at its DC levels, while",
+            "* the edge leaves charge there that moves the hold (edfxtp_1's DE rising at tt by",
+            "* 7.2 ps with the edge 8 ns before the clock). An output-holds race's reference trial",
+            "* keeps the pin at its old level and has no edge.",
+        };
+        when = "(search <> 1 or output_holds = 0)";
+        wait = number(criteria.select_lead);
+    } else {
+        lines = {
+            "* A latch with setup ample is open from the start, and D's leading ramp starts at",
+            "* start_margin. The closing and return ramps wait three t_ref after that ramp ends. Q",
+            "* crosses its threshold within t_ref of D's threshold and its own edge into the bench",
+            "* load is far shorter than t_ref, so Q is at its new level before either ramp starts.",
+        };
+        when = "latch = 1";
+        wait = "3 * t_ref";
+    }
+    std::vector<std::string> code = {
+        "if " + when + " and setup_ample = 1",
+        "  let quiet_start = start_margin + lead_ramp + " + wait,
+        "  let t_clock = quiet_start + (clock_fraction * clock_ramp + return_fraction * return_ramp - hold + "
+        "abs(clock_fraction * clock_ramp - return_fraction * return_ramp + hold)) / 2",
+        "  if hold_ample = 1",
+        "    let t_clock = quiet_start + clock_fraction * clock_ramp",
+        "  end",
+        "  let setup = t_clock - start_margin - lead_fraction * lead_ramp",
+        "end",
+    };
+    lines.insert(lines.end(), code.begin(), code.end());
+    std::string text = indented(lines, indent);
+    return text.substr(0, text.size() - 1);  // the template's line ends it
+}
+
 std::string abort_check(const std::string& indent) {
     return indented({
                         "* stopped early: ngspice's own status, or a last time point short of the end",
@@ -486,6 +529,10 @@ std::map<std::string, std::string> deck_fields(const Race& race, const Corner& c
     fields["latch"] = latch ? "1" : "0";
     fields["switching_flop"] = race.outcome == Outcome::flop_switches ? "1" : "0";
     fields["output_holds"] = race.outcome == Outcome::output_holds ? "1" : "0";
+    // With setup ample the leading edge is at the operating point, except for a latch and a
+    // select pin, whose leading ramp runs at the start of the trial (ample_lead)
+    fields["ample_lead"] = ample_lead(race, criteria, "        ");
+    fields["lead_from_start"] = race.select ? "search = 1 and output_holds = 1" : "latch = 0";
     fields["abort_check"] = abort_check("        ");
     fields["replay_setup"] = "0";
     fields["replay_hold"] = "0";

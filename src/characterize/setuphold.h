@@ -134,6 +134,10 @@ std::string judge_latch(double vdd, int old_level, const Thresholds& thresholds,
                         const std::string& indent = "");
 std::string judge_output_holds(double vdd, int old_level, const Thresholds& thresholds, double glitch,
                                const std::string& indent = "");
+// Control-language code that times a trial with setup ample where the leading edge is simulated:
+// a latch's (three t_ref after D's ramp) and a select pin's (select_lead after its ramp). It sets
+// t_clock and setup. Other races take the leading edge at the operating point and skip it.
+std::string ample_lead(const Race& race, const Criteria& criteria, const std::string& indent = "");
 std::string judge_of(const Race& race, double vdd, const Thresholds& thresholds, double glitch,
                      const std::string& indent = "");
 

@@ -21,6 +21,7 @@ struct Criteria {
     double resolution = 0.25e-12;  // s, bisection stops here
     int max_doublings = 8;
     double settle = 0.0;        // s, extra time after the later event; 0 means t_ref
+    double select_lead = 3e-9;  // s, a select pin's ample setup: its ramp ends this long before the clock's starts
 };
 
 struct Grid {

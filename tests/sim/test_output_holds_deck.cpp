@@ -111,14 +111,14 @@ void search_ends(HoldsBench& bench) {
 }
 
 // One trial of the second deck: DE falls `setup` before the clock and returns `hold` after it.
-// A setup of `from_start` means DE is low from the operating point, and a hold of `never` that
-// it does not return within the trial: the search deck's meaning of an ample skew.
+// A hold of `never` means that it does not return within the trial, the search deck's meaning
+// of an ample hold.
 struct Trial {
     std::string name;
     double setup, hold;
     bool holds;  // expected
 };
-constexpr double from_start = 1.0, never = 1.0;
+constexpr double never = 1.0;
 
 // runs the trials and checks each verdict against its expectation
 void check_trials(const HoldsBench& bench, const std::vector<Trial>& trials, double t_clock) {
@@ -129,23 +129,20 @@ void check_trials(const HoldsBench& bench, const std::vector<Trial>& trials, dou
     double ramp = 0.1e-9 * t.slew_derate * 100 / (t.slew_upper_rise - t.slew_lower_rise);
     double stop = t_clock + 1.5e-9;
     double glitch = bench.config.criteria.glitch;
-    std::string fall_at, return_at, start_level;
+    std::string fall_at, return_at;
     for (const auto& trial : trials) {
-        bool low_from_start = trial.setup == from_start;
-        double fall = low_from_start ? 10e-12 + ramp / 2 : t_clock - trial.setup;
+        double fall = t_clock - trial.setup;
         double back = trial.hold == never ? stop + 1e-9 : t_clock + trial.hold;
         ASSERT_GT(fall - ramp / 2, 4e-12) << trial.name << ": DE falls too early";
         ASSERT_GT(back - fall, ramp) << trial.name << ": DE's pulse is shorter than a ramp";
         if (trial.hold != never) ASSERT_LT(back + ramp / 2, stop) << trial.name << ": DE returns after the end";
         fall_at += " " + seconds(fall);
         return_at += " " + seconds(back);
-        start_level += " " + seconds(low_from_start ? 0 : vdd);
     }
     // compose needs two values or more
     if (trials.size() == 1) {
         fall_at += fall_at;
         return_at += return_at;
-        start_level += start_level;
     }
     const BenchOptions& options = bench.options;
     std::string deck = fill(read_text(source + "/tests/cases/setuphold/output_holds_edfxtp.spice"),
@@ -159,7 +156,6 @@ void check_trials(const HoldsBench& bench, const std::vector<Trial>& trials, dou
                              {"ramp", seconds(ramp)},
                              {"fall_at", fall_at},
                              {"return_at", return_at},
-                             {"start_level", start_level},
                              {"stop", seconds(stop)}});
     ASSERT_FALSE(::testing::Test::HasFailure()) << "the check deck's fields do not match its text";
     auto check = sim::run_deck("holds", "check", deck);
@@ -182,39 +178,39 @@ void check_trials(const HoldsBench& bench, const std::vector<Trial>& trials, dou
 
 }  // namespace
 
-// With each ample skew as the search deck takes it (DE low from the operating point, or never
-// returning), Q must hold at each end and fail the rule (flip, or pass the glitch share) two
-// resolution steps short of it, which a swapped sense in the template's judge or timing would
-// break.
+// With each ample skew as the search deck takes it (DE falling by a real edge whose ramp ends
+// select_lead before the clock's ramp starts, or DE never returning), Q must hold at each end and
+// fail the rule (flip, or pass the glitch share) two resolution steps short of it, which a
+// swapped sense in the template's judge or timing would break.
 TEST(OutputHoldsDeck, EndsHoldAndTwoStepsShortFail) {
     HoldsBench bench;
     search_ends(bench);
     ASSERT_FALSE(HasFailure());
+    const Thresholds& t = bench.options.thresholds;
+    double ramp = 0.1e-9 * t.slew_derate * 100 / (t.slew_upper_rise - t.slew_lower_rise);
+    // from DE's 50 % point to the clock's: half a ramp, select_lead, half a ramp
+    double ample = bench.config.criteria.select_lead + ramp;
     double step = 2 * bench.options.criteria.resolution;
     check_trials(bench,
                  {
                      {"setup_end, hold ample", bench.setup_end, never, true},
                      {"setup_end - 2 steps, hold ample", bench.setup_end - step, never, false},
-                     {"hold_end, setup ample", from_start, bench.hold_end, true},
-                     {"hold_end - 2 steps, setup ample", from_start, bench.hold_end - step, false},
+                     {"hold_end, setup ample", ample, bench.hold_end, true},
+                     {"hold_end - 2 steps, setup ample", ample, bench.hold_end - step, false},
                  },
-                 1.5e-9);
+                 4e-9);
 }
 
-// Listed miss: the written hold_end, found with DE low from the operating point, must also hold
-// when DE fell by an edge 3 or 8 ns before the clock. It does not at (0.1, 0.1) ns at tt: DE's fall
-// leaves charge on the mux's branch that DE low isolates (a_381_369 above the supply), which the
-// operating point does not have and which leaks away over microseconds. In hand runs of this deck
-// the least hold that holds was -116.0 ps with DE falling 1 ns before the clock, -118.25 ps at
-// 2 ns, and -118.5 ps at 3, 5 and 8 ns, against -119.25 ps with DE low from the start.
+// The written hold_end must also hold when DE fell by an edge 8 ns before the clock. It was a
+// listed miss while the search took an ample setup as DE low from the operating point: DE's fall
+// leaves charge on the mux's branch that DE low cuts off (a_381_369 above the supply), which the
+// operating point does not have and which leaks away over microseconds. In hand runs of this
+// deck the least hold that holds was -116.0 ps with DE falling 1 ns before the clock, -118.25 ps
+// at 2 ns, and -118.5 ps at 3, 5 and 8 ns, against -119.25 ps with DE low from the start, where
+// the search then wrote -119.385 ps.
 TEST(OutputHoldsDeck, HoldEndHoldsWhenDEFellLongBefore) {
     HoldsBench bench;
     search_ends(bench);
     ASSERT_FALSE(HasFailure());
-    check_trials(bench,
-                 {
-                     {"hold_end, DE falling 8 ns before the clock", 8e-9, bench.hold_end, true},
-                     {"hold_end, DE falling 3 ns before the clock", 3e-9, bench.hold_end, true},
-                 },
-                 8.5e-9);
+    check_trials(bench, {{"hold_end, DE falling 8 ns before the clock", 8e-9, bench.hold_end, true}}, 8.5e-9);
 }

@@ -2198,3 +2198,77 @@ TEST(Races, GroupedByTheTableTheyFill) {
     races[5].when = "D";
     EXPECT_THROW(races_by_table(races), std::runtime_error);
 }
+
+// select pins and the ample lead
+
+TEST(Races, SelectPinsPickTheStoredInput) {
+    EXPECT_TRUE(selects_input("(D&!SCE) | (SCD&SCE)", "SCE"));
+    EXPECT_FALSE(selects_input("(D&!SCE) | (SCD&SCE)", "D"));
+    EXPECT_FALSE(selects_input("(D&!SCE) | (SCD&SCE)", "SCD"));
+    EXPECT_TRUE(selects_input("(D&DE) | (IQ&!DE)", "DE"));
+    EXPECT_FALSE(selects_input("(D&DE) | (IQ&!DE)", "D"));
+    EXPECT_FALSE(selects_input("D", "D"));
+    // a gate is no select: with the pin low the function depends on nothing
+    EXPECT_FALSE(selects_input("D&EN", "EN"));
+    EXPECT_THROW(selects_input("D&EN", "SCE"), std::runtime_error);
+    std::vector<std::string> selects;
+    for (const auto& race : races_of(scan_flop()))
+        if (race.select) selects.push_back(race.label());
+    for (const auto& race : races_of(enable_flop()))
+        if (race.select) selects.push_back(race.label());
+    EXPECT_EQ(selects.size(), 8u);
+    for (const auto& label : selects)
+        EXPECT_TRUE(label.find("/SCE/") != std::string::npos || label.find("/DE/") != std::string::npos) << label;
+    for (const auto& race : races_of(dfxtp())) EXPECT_FALSE(race.select);
+}
+
+// A select pin's trial with setup ample has its leading ramp end select_lead before the earlier
+// of the clock's and the return's ramps starts (the return comes first at a negative hold);
+// other flops keep the pin at its new level from the operating point, and the latch's block is
+// unchanged.
+TEST(StandIn, SelectPinsAmpleSetupIsARealEdgeSelectLeadBeforeTheClock) {
+    BenchOptions options = standin_options();
+    options.criteria.select_lead = 0.4e-9;
+    Race race = standin_race();
+    race.select = true;
+    Grid grid;
+    grid.clock_slews = {1e-5};
+    grid.data_slews = {1e-5};
+    SearchScope scope;
+    scope.knee = false;
+    scope.contours = false;
+    std::string text = search_deck(race, standin_corner(), grid, options, {}, scope).text;
+    const std::string probes =
+        "        if search = 3\n"
+        "          let probe_gap = (clock_start + return_start - abs(clock_start - return_start)) / 2 - lead_end\n"
+        "          echo probe_gap = $&probe_gap\n"
+        "          let probe_peak = v(data)[length(v(data)) - 1]\n"
+        "          echo probe_data_end = $&probe_peak\n"
+        "        end\n";
+    size_t at = text.find("        if have_older = 1\n");
+    ASSERT_NE(at, std::string::npos);
+    text.insert(at, probes);
+    auto outcome = run("select-lead", text);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    EXPECT_NEAR(outcome.get("probe_gap"), 0.4e-9, 1e-15);
+    auto results = read_search(outcome, grid, {}, options.criteria.contour_points, scope);
+    ASSERT_EQ(results.size(), 1u);
+    ASSERT_TRUE(results[0].ok) << results[0].problem;
+    // the stand-in has no charge to keep, so the ends are its own
+    EXPECT_NEAR(results[0].setup_end, 100.125e-12, 0.2e-12);
+    EXPECT_NEAR(results[0].hold_end, -99.875e-12, 0.2e-12);
+
+    // the rendered block: a select pin's wait, the latch's three t_ref, and none for a plain flop
+    Criteria criteria;
+    criteria.select_lead = 3e-9;
+    EXPECT_NE(ample_lead(race, criteria).find("let quiet_start = start_margin + lead_ramp + 3e-09"), std::string::npos);
+    race.select = false;
+    EXPECT_NE(ample_lead(race, criteria).find("if latch = 1 and setup_ample = 1"), std::string::npos);
+    EXPECT_NE(ample_lead(race, criteria).find("+ 3 * t_ref"), std::string::npos);
+    race.select = true;
+    race.outcome = Outcome::latch_switches;
+    EXPECT_THROW(ample_lead(race, criteria), std::runtime_error);
+    race.outcome = Outcome::flop_switches;
+    criteria.select_lead = 0;
+    EXPECT_THROW(ample_lead(race, criteria), std::runtime_error);
+}

@@ -20,13 +20,13 @@ set num_threads=1
 option noinit
 save clk de q
 
-* 50 % times of DE's fall and return, one pair a trial, and DE's level from the operating
-* point: high for a fall within the trial, low where DE is low from the start
+* 50 % times of DE's fall and return, one pair a trial
 compose fall_at values {fall_at}
 compose return_at values {return_at}
-compose start_level values {start_level}
 let ramp = {ramp}
 let corners = vector(10) * 0
+let corners[1] = {vdd}
+let corners[3] = {vdd}
 let corners[9] = {vdd}
 let trial = 0
 let trial_count = length(fall_at)
@@ -35,8 +35,6 @@ let q_end = 0
 let t_end = 0
 
 while trial < trial_count
-  let corners[1] = start_level[trial]
-  let corners[3] = start_level[trial]
   let corners[2] = fall_at[trial] - ramp / 2
   let corners[4] = fall_at[trial] + ramp / 2
   let corners[6] = return_at[trial] - ramp / 2

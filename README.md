@@ -12,15 +12,15 @@ bash scripts/test.sh
 `signoff extract` and characterises the configuration's sample cells (the CI sample, the flop
 dfxtp_4 and the negative latch dlxtn_1) at all three corners into `build/lib/CORNER.lib`.
 `bash scripts/run.sh --all` is the main job before a release: it characterises every configured
-cell (dfxtp_4, dlxtn_1, the clear flop dfrtp_1 and the preset flop dfsbp_1) at the three corners,
-runs `verify offgrid`, `verify replay` and `verify kit` on all of them, and signs the library off
-with `signoff run signoff/library.toml`. Its characterisation of the four cells took 21 minutes on
-six workers (`-j 6`; Results, section "Main job"), so CI does not run it. A cell whose measured model misses at a corner is
-left out of that corner's library by `left_out` in `config/cells.toml` and stands on
-`signoff/pending` with its error: dfrtp_1 and dfsbp_1 are out of the ss library for their kit
-medians, and dfrtp_1 out of ff and dfsbp_1 out of ff and tt because their constraint tables, on the
-corners' 8-point default axes, miss the off-grid bound in the first interval (their refinement
-study has not run yet).
+cell (dfxtp_4, dlxtn_1, the clear flop dfrtp_1, the preset flop dfsbp_1, the scan flop sdfxtp_2
+and the enable flop edfxtp_1) at the three corners, runs `verify offgrid`, `verify replay` and
+`verify kit` on all of them, and signs the library off with `signoff run signoff/library.toml`.
+Its characterisation of the six cells took MAINJOB_CHAR on five workers (`-j 5`; Results, section
+"Main job"), so CI does not run it. A cell whose measured model misses at a corner is left out of
+that corner's library by `left_out` in `config/cells.toml` and stands on `signoff/pending` with
+its error: dfrtp_1 and dfsbp_1 are out of the ss library for their kit medians, and dfrtp_1 out of
+ff and dfsbp_1 out of ff and tt because their constraint tables, on the corners' 8-point default
+axes, miss the off-grid bound in the first interval (their refinement study has not run yet).
 `scripts/test.sh` runs the unit tests, then the simulation tests (which need the extracted
 netlists), then the tests of the written files, which fail when `build/lib/` has not been
 written, and last the listed misses (`bash scripts/test.sh miss`). A listed miss is a test case
@@ -71,12 +71,13 @@ cache.
 | check | what it does | where |
 |---|---|---|
 | sign-off | OpenSTA and Yosys read every corner, fresh ngspice delays and slews within 5% or 2 ps, the tt kit medians, constraints roughly, and the planted faults | `signoff run signoff/setuphold.toml` (the CI sample), `signoff run signoff/library.toml` (every built cell, main job) |
-| off-grid constraints | the setup and hold ends searched again at seven fixed slew pairs a table, one third into an interval (the first interval of each axis alone and of both, an interior interval likewise, and the last interval of both), each bisected from a bracket about the written table's interpolated value with no knee or contour, against bilinear interpolation of the written table, within min(5 ps, max(5%, 2 ps)); the written tables must lie on the configured axes | `ot-setuphold verify offgrid` |
-| replay | the written setup and the written hold at the table point nearest the middle whose clock and data slews differ, each simulated by a second deck with the other skew ample; a push-out-bound end (a flop's ends, the latch's setup) must give the criterion within 1% of `t_ref`, and an excursion-bound end (the latch's hold) must pass at the written value and fail two resolution steps (0.5 ps) past it; a written table whose `index_1` or `index_2` is not the configured axis fails, rather than being read by index | `ot-setuphold verify replay` |
-| kit medians at ff and ss | median error against the kit's tables at our points, per corner and arc class (delay, slew, clear and preset delay, clear and preset slew, and each constraint `timing_type`) pooled over the library, 20% for delays and slews, 25% for constraints; a kit table of a type we write with no counterpart in ours fails; each cell's own class median is printed beside the pooled one, and a cell over the bound is named (shown, not gated) | `ot-setuphold verify kit` |
+| off-grid constraints | the setup and hold ends searched again at seven fixed slew pairs a table, one third into an interval (the first interval of each axis alone and of both, an interior interval likewise, and the last interval of both), each bisected from a bracket about the written table's interpolated value with no knee or contour, against bilinear interpolation of the written table, within min(5 ps, max(5%, 2 ps)); a table of several side states (sdfxtp_2's SCE, edfxtp_1's DE) re-runs each and compares the worse end; the written tables must lie on the configured axes | `ot-setuphold verify offgrid` |
+| replay | the written setup and the written hold at the table point nearest the middle whose clock and data slews differ, each simulated by a second deck with the other skew ample; a push-out-bound end (a flop's ends, the latch's setup) must give the criterion within 1% of `t_ref`, and an excursion-bound end (the latch's hold, both ends of edfxtp_1's DE falling) must pass at the written value and fail two resolution steps (0.5 ps) past it; a table of several side states replays each, where every state must be safe at the written value and the state that set it must meet the criterion (or fail past it); a written table whose `index_1` or `index_2` is not the configured axis fails, rather than being read by index | `ot-setuphold verify replay` |
+| kit medians at ff and ss | median error against the kit's tables at our points, per corner and arc class (delay, slew, clear and preset delay, clear and preset slew, and each constraint `timing_type`) pooled over the library, 20% for delays and slews, 25% for constraints; a kit table of a type we write with no counterpart in ours fails; each cell's own class median is printed beside the pooled one, and a cell over the bound is named (shown, not gated); the kit writes sdfxtp_2's and edfxtp_1's constraints without a condition, so each of our conditioned tables is compared with the kit's table of the same pin, type and edge, and a line says so | `ot-setuphold verify kit` |
 | timed path | at tt, a kit clock buffer driving eight dfxtp_4 CLK pins, ngspice against OpenSTA with our library: port to Q within 10% of the ngspice value (no floor), and each stage's error (port to CLK pin, CLK to Q, rise and fall) reported | `tests/output/timed_path.sh` |
 | written capacitance | at every corner, a kit clkbuf_2 drives eight copies of each input in ngspice; each written `rise_capacitance` and `fall_capacitance` must lie between the ideal capacitors that give the same 50% delay and the same slew, or within 5% of the nearer; and where the delay-equivalent and slew-equivalent differences (rise - fall) agree in sign beyond their search resolution, the written difference must not lie on the other side of zero, so that rise and fall written swapped fail | `tests/output/test_written_capacitance.cpp` |
-| mapping | Yosys maps a small design's registers onto our dfxtp_4, and a small design of negative-enable latches onto our dlxtn_1, with each written library, and proves each result equal; on a library of our writer it maps active-low reset and set registers onto dfrtp_1 and dfsbp_1 and proves them, and a clear written with the wrong sense fails the proof | `tests/output/yosys_mapping.sh`, `tests/unit/test_async_mapping.cpp` |
+| mapping | Yosys maps a small design's registers onto our dfxtp_4, and a small design of negative-enable latches onto our dlxtn_1, with each written library, and proves each result equal; on a library of our writer it maps active-low reset and set registers onto dfrtp_1 and dfsbp_1 and proves them, and a clear written with the wrong sense fails the proof; it maps enable registers (high and low active) onto edfxtp_1 and proves them, and an enable written with the wrong sense fails the proof; Yosys 0.69 maps nothing onto the scan flop sdfxtp_2 | `tests/output/yosys_mapping.sh`, `tests/unit/test_async_mapping.cpp` |
+| conditioned constraints | OpenSTA reads the `when` and `sdf_cond` of every conditioned setup and hold of sdfxtp_2 and edfxtp_1 from our writer with no warning, annotates each from an SDF `SETUPHOLD` with the same `COND`, and leaves a check with a wrong `COND` unannotated with its warning | `tests/unit/test_conditioned_sta.cpp` |
 | clear_preset_var | OpenSTA reads dfsbp_1's `clear_preset_var1` and `clear_preset_var2` from our writer with no warning, and flags a value it does not take; OpenSTA 3.1.0 gives Tcl no way to read the values back | `tests/unit/test_clear_preset_sta.cpp` |
 | max_transition | OpenSTA meets an input slew just under the written `max_transition` and flags one just over it, on the pins of dfxtp_4 and dlxtn_1 | `tests/output/max_transition.sh` |
 | read back | every written library is parsed again and must equal the tree that was written | `ot-setuphold characterize` |
@@ -89,7 +90,8 @@ equals the input as a tree, not as text.
 The constraint axes of dfxtp_4 and dlxtn_1 (`config/grids.toml`) come from the refinement study
 at the plan's cap of 12 points an axis, each corner its own: 12 by 11 points for dfxtp_4, and 12 by
 7 (ff), 12 by 10 (tt) and 12 by 11 (ss) for dlxtn_1. No middle of the final axes misses the whole
-off-grid bound. CI pays for the extra points with a cheaper search (the knee and the contour at
+off-grid bound. sdfxtp_2 and edfxtp_1 use dfxtp_4's axes of each corner until their own study
+runs; `verify offgrid` checks their tables as it checks every other. CI pays for the extra points with a cheaper search (the knee and the contour at
 the middle point alone, a flop's `t_ref` once a clock slew, a shorter window for a flop's end
 searches); the main job traces the contour at all five contour points.
 
