@@ -109,6 +109,35 @@ take that time. Before this rule the trial of such a race stopped at the end of 
 could move, and every trial passed (the stand-in case ``OutputHolds.TrialSeesTheOutputAfterTheClock``,
 listed as a miss until then). Both ends of an output-holds race are bound by Q's excursion.
 
+SCE and DE are select pins: each picks which input the storage takes, and its edge cuts the
+other input's branch of the mux off (``selects_input`` finds them from the function: with the pin
+low the function does not depend on one name and does on another, and with it high the other way
+round). A search that takes an ample setup as the pin at its new level from the operating point
+starts that branch at its DC levels, while a real edge leaves charge there that leaks away only
+over microseconds. Hand-written decks at tt with 0.1 ns slews (of commit ``621d7d1``'s search
+decks) gave the least passing hold with the pin switched by a real edge 3 ns and 8 ns before the
+clock, against the operating point:
+
+============================  ====================  ===========  ===========
+race                          operating point (ps)  3 ns (ps)    8 ns (ps)
+============================  ====================  ===========  ===========
+sdfxtp_2 SCE rising, D1_SCD0  -171.875              -170.313     -170.508
+edfxtp_1 DE rising, D1_IQ0    -235.352              -227.539     -228.125
+edfxtp_1 DE falling, D1_IQ0   -119.25               -118.5       -118.5
+============================  ====================  ===========  ===========
+
+So the operating point wrote holds up to 7.8 ps optimistic. A select pin's trial with setup ample
+therefore runs the pin's leading ramp at the start of the trial, and the clock and return ramps
+wait ``select_lead`` (3 ns, ``config/sky130_fd_sc_hd.toml``) after it ends, as the latch's do after
+three ``t_ref``. Its ``t_ref`` trial does the same (an output-holds race's keeps the pin at its old
+level, with no edge). With this rule the search gives -170.41, -227.78 and -118.41 ps for the three
+races, within one resolution step of the 3 ns column. 3 ns gave holds 0.2 to 0.6 ps above 8 ns, and
+1 ns runs into the contour (-116.0 ps for DE falling). The plain D races keep the operating point.
+The simulation tests ``OutputHoldsDeck.EndsHoldAndTwoStepsShortFail`` and
+``OutputHoldsDeck.HoldEndHoldsWhenDEFellLongBefore`` hold the DE-falling ends to a hand-written deck
+with DE falling ``select_lead`` and 8 ns before the clock. The other side states, SCE falling and
+the other corners were not probed by hand.
+
 The clock arcs of both cells hold the next state's pins where they store the new value whatever is
 stored: D at the new value with SCE low and SCD at the old value, and D at the new value with DE
 high (``storing_state``). The kit writes the constraint tables of both cells without a condition,
