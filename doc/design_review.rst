@@ -94,7 +94,9 @@ First review
        and into the last interval of both (row 19). The refinement study's runs on dfxtp_4 and
        dlxtn_1 at ff, tt and ss at the cap of 12 set the committed axes (results document, section
        Refinement study), and the study's own rule and cap are unit-tested on stand-in surfaces
-       (``GridStudy.*``).
+       (``GridStudy.*``). sdfxtp_2 and edfxtp_1 use dfxtp_4's studied axes of each corner until
+       their own study runs, and ``verify offgrid`` in the main job checks their tables at the
+       same seven points, taking the worse of a pin's side states.
    * - 8
      - The kit's ss constraint axes reach 5 ns, and a table point there costs up to a minute.
      - high
@@ -166,8 +168,13 @@ Second round: the plan after the first cell
        push-out bound, holds excursion bound and replayed on both sides). Unit tests
        ``Races.EachEndIsBoundByItsOutcomesQuantity``,
        ``StandIn.ExcursionReplayJustInsideAndJustPastEachLimit`` (flip 0.4 ps and 0.6 ps past the
-       written value on each side) and ``Replay.*``. The knee pair's joint replay comes with the
-       jointly safe library (pending row ``ot-setuphold:use:jointly_safe_library``).
+       written value on each side) and ``Replay.*``. A table of two side states replays each:
+       every state must be safe at the written value and the state that set it must meet the
+       criterion, or fail past it (``Replay.SideStatesEachSafeAndOneAtTheCriterion``,
+       ``Replay.SideStatesEachPassAtTheValueAndOneFailsPast``, and ``verify replay`` on sdfxtp_2
+       and edfxtp_1 in the main job, whose DE-falling ends are excursion bound). The knee pair's
+       joint replay comes with the jointly safe library (pending row
+       ``ot-setuphold:use:jointly_safe_library``).
    * - 16
      - With two cells in the CI sample, failing ``characterize`` for any configured cell left out
        would fail CI for the four cells it does not run.

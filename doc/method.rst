@@ -136,7 +136,7 @@ races, within one resolution step of the 3 ns column. 3 ns gave holds 0.2 to 0.6
 The simulation tests ``OutputHoldsDeck.EndsHoldAndTwoStepsShortFail`` and
 ``OutputHoldsDeck.HoldEndHoldsWhenDEFellLongBefore`` hold the DE-falling ends to a hand-written deck
 with DE falling ``select_lead`` and 8 ns before the clock. The other side states, SCE falling and
-the other corners were not probed by hand.
+the other corners were not run in those decks.
 
 The clock arcs of both cells hold the next state's pins where they store the new value whatever is
 stored: D at the new value with SCE low and SCD at the old value, and D at the new value with DE

@@ -204,7 +204,7 @@ TEST(OutputHoldsDeck, EndsHoldAndTwoStepsShortFail) {
 // The written hold_end must also hold when DE fell by an edge 8 ns before the clock. It was a
 // listed miss while the search took an ample setup as DE low from the operating point: DE's fall
 // leaves charge on the mux's branch that DE low cuts off (a_381_369 above the supply), which the
-// operating point does not have and which leaks away over microseconds. In hand runs of this
+// operating point does not have and which leaks away over microseconds. In runs of this
 // deck the least hold that holds was -116.0 ps with DE falling 1 ns before the clock, -118.25 ps
 // at 2 ns, and -118.5 ps at 3, 5 and 8 ns, against -119.25 ps with DE low from the start, where
 // the search then wrote -119.385 ps.
