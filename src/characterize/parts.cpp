@@ -128,7 +128,7 @@ CellModel assemble_cell(const PartContext& context) {
             }
             if (states.empty()) throw std::runtime_error(pin_name + ": a race edge is missing");
             if (states.size() > 1)
-                std::cout << "characterize: " << cell.name << "/" << context.corner.name << "/" << first[edge]->table_label()
+                std::cout << "characterize: " << context.corner.name << "/" << first[edge]->table_label()
                           << ": the worse of " << states.size() << " side states: " << worse_state_summary(labels, states)
                           << "\n";
             tables[edge] = race_tables(worse_of_states(labels, states), grid, Library::conventional);

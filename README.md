@@ -15,8 +15,9 @@ dfxtp_4 and the negative latch dlxtn_1) at all three corners into `build/lib/COR
 cell (dfxtp_4, dlxtn_1, the clear flop dfrtp_1, the preset flop dfsbp_1, the scan flop sdfxtp_2
 and the enable flop edfxtp_1) at the three corners, runs `verify offgrid`, `verify replay` and
 `verify kit` on all of them, and signs the library off with `signoff run signoff/library.toml`.
-Its characterisation of the six cells took MAINJOB_CHAR on five workers (`-j 5`; Results, section
-"Main job"), so CI does not run it. A cell whose measured model misses at a corner is left out of
+Its characterisation of the six cells took 98 minutes of wall time on an 8-core machine, on five
+workers and then seven (`-j 7`), with two restarts that took the finished decks from the cache
+(Results, section "Main job"), so CI does not run it. A cell whose measured model misses at a corner is left out of
 that corner's library by `left_out` in `config/cells.toml` and stands on `signoff/pending` with
 its error: dfrtp_1 and dfsbp_1 are out of the ss library for their kit medians, and dfrtp_1 out of
 ff and dfsbp_1 out of ff and tt because their constraint tables, on the corners' 8-point default
