@@ -4,8 +4,9 @@ Results
 This document keeps the figures of the latest run of each kind, each beside the run that made it.
 Earlier runs and their figures are in the git history of this file. Most figures come from two
 runs. The CI run characterises the CI sample, the flop dfxtp_4 and the negative latch dlxtn_1. The
-main job characterises every configured cell, which adds the clear flop dfrtp_1 and the preset flop
-dfsbp_1. Each section names its run, and the table below gives the commit and command of each.
+main job characterises every configured cell, which adds the clear flop dfrtp_1, the preset flop
+dfsbp_1, the scan flop sdfxtp_2 and the enable flop edfxtp_1. Each section names its run, and the
+table below gives the commit and command of each.
 
 Runs
 ----
@@ -15,7 +16,8 @@ run                           commit                         command
 ============================  =============================  =================================================================================
 CI run                        ``cd7a83c`` to ``5db966e``     ``.ci/run`` on a clean clone with an empty ``HOME``
 CI run of issue 17's repairs  ``d15d85b``                    the same, on a loaded machine
-main job                      ``f43f8ae``, then ``55c847c``  ``bash scripts/run.sh --all -j 6`` in a clean clone
+main job                      ``2968b77``, then ``9eaae58``  ``ot-setuphold characterize --cells all -j 7``, then ``bash scripts/run.sh --all -j 7``
+main job of four cells        ``f43f8ae``, then ``55c847c``  ``bash scripts/run.sh --all -j 6`` in a clean clone
 main job, old axes            ``87ceaf9``                    ``bash scripts/run.sh --all -j 6``
 main job, first run           ``2670b8d``                    ``bash scripts/run.sh --all -j 6``
 study at the cap of 12        ``d474697``                    ``ot-setuphold study grid`` (each report in ``doc/study/`` names its own)
@@ -87,31 +89,196 @@ list.
 Main job
 --------
 
-The latest main job ran in a clean clone with ``bash scripts/run.sh --all -j 6`` on an 8-core
-machine. Its first run, at commit ``f43f8ae``, characterised all four cells at the three corners
-(126 decks) in 1286 s on six workers, with the CI cells' constraint tables on the study's axes and
-the search of section Cost. ``verify offgrid`` then failed on six values of dfrtp_1 and dfsbp_1
-in the first interval (section Constraints off the grid), and the run was stopped there. The
-configuration now leaves dfrtp_1 out of ff and dfsbp_1 out of ff and tt, and the job ran again at
-commit ``55c847c``, taking every deck of its first run from the cache, in 3 minutes:
+The latest main job characterised all six cells at the three corners (201 decks) in the working
+checkout of an 8-core machine, with ``ot-setuphold characterize --cells all``. It ran three times
+from 00:48 to 02:26, 98 minutes of wall time: the first run (five workers) was stopped after 35
+decks when the select pins' ample setup changed (Method, section "Scan and enable flops"), which
+changed the text of 24 decks, and the second after 16 more to move from five workers to seven.
+Each later run took the finished decks from the cache. The decks simulated in the last run took
+19,339 s of deck time on seven workers. Then ``bash scripts/run.sh --all -j 7`` ran at commit
+``2968b77``, taking every deck from the cache:
 
 ======================  =======  ========================================================
 step                    seconds  result
 ======================  =======  ========================================================
-characterize            6        every deck from the cache; the left-out cells named
-verify offgrid          3        196 values compared, worst error 0.94 of its bound, PASS
-verify replay           3        28 pairs replayed, PASS
-verify kit              0        PASS (section Kit median error)
-tests of written files  155      4 of 4 passed (written capacitance 137 s)
-signoff                 11       ``SIGNOFF OPEN``
+characterize            10       every deck from the cache; the left-out cells named
+verify offgrid          422      616 values compared, worst error 0.94 of its bound, PASS
+verify replay           193      88 pairs replayed, FAIL: two holds of sdfxtp_2 at ff
+verify kit              1        PASS
 ======================  =======  ========================================================
 
-``signoff run signoff/library.toml`` passed arcs with 127 of 127 items, logic with 7 of 7, and
-its reference and goal checks. Its liberty check passed 33 of 38 items. The five open items are
-the cells missing from a corner's library (dfrtp_1 at ff and ss, dfsbp_1 at ff, tt and ss), each
-on the pending list as ``library:liberty:CELL/CORNER/present`` beside the project's
-``ot-setuphold:cell:CELL/CORNER`` row with its error. dfsbp_1 is therefore in no corner's library
-until its refinement study runs. The seconds of the two runs shared the machine with no other job.
+The two replay misses (section Scan and enable flops) took sdfxtp_2 out of the ff library, and the
+job ran again at commit ``9eaae58`` with every deck from the cache:
+
+======================  =======  ========================================================
+step                    seconds  result
+======================  =======  ========================================================
+characterize            10       every deck from the cache; the left-out cells named
+verify offgrid          6        532 values compared, worst error 0.94 of its bound, PASS
+verify replay           7        76 pairs replayed, PASS
+verify kit              1        PASS, 48 conditioned tables compared with the kit's
+                                 table without a condition
+tests of written files  432      4 of 4 passed (written capacitance 411 s)
+signoff                 36       ``SIGNOFF OPEN``
+======================  =======  ========================================================
+
+``signoff run signoff/library.toml`` on all six cells passed arcs with 232 of 232 items, logic with
+12 of 12, and its reference and goal checks. Its liberty check passed 48 of 54 items. The six open
+items are the cells missing from a corner's library (dfrtp_1 at ff and ss, dfsbp_1 at ff, tt and
+ss, sdfxtp_2 at ff), each on the pending list as ``library:liberty:CELL/CORNER/present`` beside the
+project's ``ot-setuphold:cell:CELL/CORNER`` row with its error. The job's seconds shared the machine
+with no other run.
+
+Trials a point, over all decks of a cell and corner (``characterize``'s summary of each deck, whose
+trials count where the deck first ran):
+
+==========  ======  ======  ======
+cell        ff      tt      ss
+==========  ======  ======  ======
+dfxtp_4     13.3    13.8    14.5
+dlxtn_1     15.1    13.6    14.0
+dfrtp_1     18.9    19.7    21.0
+dfsbp_1     18.3    18.8    20.0
+sdfxtp_2    13.2    13.8    14.3
+edfxtp_1    13.0    13.5    14.1
+==========  ======  ======  ======
+
+dfrtp_1 and dfsbp_1 take more trials a point on their 8-point axes, where neighbours lie further
+apart.
+
+Scan and enable flops
+---------------------
+
+sdfxtp_2 and edfxtp_1 on dfxtp_4's studied axes of each corner (12 by 11), from the main job
+above. Their constraint tables carry ``when`` and ``sdf_cond`` (Method, section "Scan and enable
+flops"). sdfxtp_2 is in the tt and ss libraries and edfxtp_1 in all three.
+
+Kit median per class
+~~~~~~~~~~~~~~~~~~~~
+
+Each cell's own median of each class from ``verify kit`` (the gate is the class pooled over the
+library, section Kit median error). sdfxtp_2's ff row comes from the run at ``2968b77``, before it
+left the ff library. Each conditioned table of ours is compared with the kit's table of the same
+pin, ``timing_type`` and edge, which the kit writes without a condition. **Bold** marks a median over
+its class bound.
+
+======  ========  ======  ======  ============  ===========
+corner  cell      delay   slew    setup_rising  hold_rising
+======  ========  ======  ======  ============  ===========
+ff      sdfxtp_2  16.35%  19.75%  15.55%        8.83%
+ff      edfxtp_1  15.44%  19.21%  **25.65%**    13.99%
+tt      sdfxtp_2  2.94%   3.79%   7.12%         10.34%
+tt      edfxtp_1  3.49%   7.91%   15.43%        12.38%
+ss      sdfxtp_2  14.84%  13.80%  15.23%        16.40%
+ss      edfxtp_1  17.53%  8.76%   13.01%        10.73%
+======  ========  ======  ======  ============  ===========
+
+edfxtp_1's setup_rising at ff lies 0.65 points over the 25% bound, shown and not gated. Its largest
+table is DE's ``rise_constraint`` (58.18%), whose value we take as the worse of DE's two side
+states at each point (D low and Q high sets it at 121 of 132 points); the kit's single table does
+not say which state it holds. The cause was not measured further. sdfxtp_2's SCE ``rise_constraint``
+lies at 57.47% at ff for the same reason.
+
+Off-grid error
+~~~~~~~~~~~~~~
+
+The worst error of each table and end at the seven held-out points, against its bound, from
+``verify offgrid`` at ``2968b77`` (the ends of a race: the D-rising race's hold is written under
+``fall_constraint``). A pin with two side states is compared on the worse end of its states.
+
+======================  =====  ================  ================  ================
+table                   end    ff                tt                ss
+======================  =====  ================  ================  ================
+edfxtp_1/D/fall         hold   1.25 of 2.82 ps   1.25 of 4.88 ps   1.09 of 5.00 ps
+edfxtp_1/D/fall         setup  1.88 of 5.00 ps   0.78 of 5.00 ps   0.63 of 5.00 ps
+edfxtp_1/D/rise         hold   1.56 of 5.00 ps   1.87 of 5.00 ps   1.09 of 5.00 ps
+edfxtp_1/D/rise         setup  1.56 of 3.24 ps   1.25 of 5.00 ps   1.09 of 5.00 ps
+edfxtp_1/DE/fall        hold   1.41 of 3.16 ps   1.25 of 5.00 ps   1.09 of 5.00 ps
+edfxtp_1/DE/fall        setup  0.63 of 5.00 ps   2.81 of 5.00 ps   0.78 of 5.00 ps
+edfxtp_1/DE/rise        hold   1.88 of 5.00 ps   1.87 of 5.00 ps   1.72 of 5.00 ps
+edfxtp_1/DE/rise        setup  1.09 of 5.00 ps   0.47 of 5.00 ps   2.81 of 5.00 ps
+sdfxtp_2/D/fall         hold   1.09 of 2.06 ps   1.25 of 3.57 ps   1.25 of 5.00 ps
+sdfxtp_2/D/fall         setup  1.41 of 5.00 ps   1.56 of 5.00 ps   0.63 of 5.00 ps
+sdfxtp_2/D/rise         hold   1.56 of 3.97 ps   1.25 of 4.99 ps   0.94 of 5.00 ps
+sdfxtp_2/D/rise         setup  0.63 of 3.72 ps   0.78 of 5.00 ps   0.47 of 5.00 ps
+sdfxtp_2/SCD/fall       hold   1.25 of 2.80 ps   1.25 of 4.73 ps   1.25 of 5.00 ps
+sdfxtp_2/SCD/fall       setup  0.62 of 5.00 ps   1.09 of 5.00 ps   0.47 of 5.00 ps
+sdfxtp_2/SCD/rise       hold   1.09 of 5.00 ps   0.78 of 5.00 ps   0.78 of 5.00 ps
+sdfxtp_2/SCD/rise       setup  0.63 of 4.64 ps   0.47 of 5.00 ps   0.47 of 5.00 ps
+sdfxtp_2/SCE/fall       hold   1.41 of 2.64 ps   1.41 of 4.35 ps   1.56 of 5.00 ps
+sdfxtp_2/SCE/fall       setup  0.62 of 5.00 ps   0.94 of 5.00 ps   0.78 of 5.00 ps
+sdfxtp_2/SCE/rise       hold   0.78 of 3.82 ps   0.47 of 4.88 ps   0.47 of 5.00 ps
+sdfxtp_2/SCE/rise       setup  0.94 of 5.00 ps   0.94 of 5.00 ps   0.63 of 5.00 ps
+======================  =====  ================  ================  ================
+
+Every value passed; the worst is 0.56 of its bound (edfxtp_1 DE falling setup at tt, 2.81 of
+5.00 ps at (0.4183, 0.255) ns, and DE rising setup at ss, 2.81 ps at (1.333, 1.333) ns).
+
+Replay
+~~~~~~
+
+``verify replay`` at ``2968b77``, at table point (0.5, 0.3775) ns (ff and tt) and (0.625, 0.5) ns
+(ss). A push-out-bound end gives the written value and the push-out, which must lie within 0.01
+of the criterion 0.10 (for two side states, the greater push-out, with the other at most that). An
+excursion-bound end (DE falling) must pass at the written value and fail 0.5 ps past it, in each
+side state for the first and in one for the second ("two-sided"). **Bold** marks a miss.
+
+==================  =====  ============================  ============================  ============================
+table               end    ff                            tt                            ss
+==================  =====  ============================  ============================  ============================
+edfxtp_1/D/fall     hold   -120.27 ps, 0.0996            -162.74 ps, 0.0962            -289.32 ps, 0.0982
+edfxtp_1/D/fall     setup  288.64 ps, 0.0993             335.65 ps, 0.0995             479.41 ps, 0.1000
+edfxtp_1/D/rise     hold   -240.44 ps, 0.0995            -261.70 ps, 0.0979            -356.50 ps, 0.0986
+edfxtp_1/D/rise     setup  130.31 ps, 0.0941             176.78 ps, 0.0953             313.41 ps, 0.0992
+edfxtp_1/DE/fall    hold   -117.10 ps, two-sided         -157.50 ps, two-sided         -288.40 ps, two-sided
+edfxtp_1/DE/fall    setup  236.10 ps, two-sided          270.59 ps, two-sided          438.02 ps, two-sided
+edfxtp_1/DE/rise    hold   -214.39 ps, 0.0995            -252.73 ps, 0.0984            -343.95 ps, 0.0988
+edfxtp_1/DE/rise    setup  197.24 ps, 0.0997             290.52 ps, 0.0995             480.52 ps, 0.0996
+sdfxtp_2/D/fall     hold   **-95.89 ps, 0.0881**         -128.88 ps, 0.0927            -231.00 ps, 0.0956
+sdfxtp_2/D/fall     setup  224.68 ps, 0.0993             241.84 ps, 0.0983             324.06 ps, 0.0997
+sdfxtp_2/D/rise     hold   -174.35 ps, 0.0993            -162.10 ps, 0.0996            -181.24 ps, 0.0999
+sdfxtp_2/D/rise     setup  115.78 ps, 0.0990             159.32 ps, 0.0997             288.44 ps, 0.0998
+sdfxtp_2/SCD/fall   hold   **-111.53 ps, 0.0870**        -147.57 ps, 0.0988            -266.56 ps, 0.0995
+sdfxtp_2/SCD/fall   setup  256.17 ps, 0.0995             295.98 ps, 0.0992             414.14 ps, 0.0998
+sdfxtp_2/SCD/rise   hold   -198.67 ps, 0.0993            -205.15 ps, 0.0999            -258.27 ps, 0.0998
+sdfxtp_2/SCD/rise   setup  132.34 ps, 0.0995             179.39 ps, 0.0996             327.44 ps, 0.0998
+sdfxtp_2/SCE/fall   hold   -107.50 ps, 0.0993            -143.66 ps, 0.0968            -225.75 ps, 0.0998
+sdfxtp_2/SCE/fall   setup  225.96 ps, 0.0989             277.98 ps, 0.0992             444.69 ps, 0.0997
+sdfxtp_2/SCE/rise   hold   -155.28 ps, 0.0999            -148.74 ps, 0.1000            -171.71 ps, 0.0997
+sdfxtp_2/SCE/rise   setup  161.19 ps, 0.0978             233.83 ps, 0.0994             383.08 ps, 0.0998
+==================  =====  ============================  ============================  ============================
+
+At ff the D-falling and SCD-falling holds of sdfxtp_2 give 0.0881 and 0.0870. The push-out there
+rises steeply: one resolution step (0.25 ps) past the written D-falling hold it is 0.1014, and at
+0.5 ps 0.1183 (replay decks of that race at -96.14 and -96.39 ps), so the search's 0.25 ps cannot
+place it within 0.01. The written hold is conservative by less than 0.25 ps, but the replay's
+bound is the specification's, and sdfxtp_2 leaves the ff library until a finer search resolution
+or another remedy meets it (pending row ``ot-setuphold:cell:sky130_fd_sc_hd__sdfxtp_2/ff_n40C_1v95``).
+
+Side states
+~~~~~~~~~~~
+
+``characterize`` prints, for each table of two side states, how many points each state set and how
+far below the other state's end lay at most. The states differ widely, so neither alone would do:
+
+=========  ==================  ==================================  ==================================
+corner     table               setup set by                        hold set by
+=========  ==================  ==================================  ==================================
+ff         sdfxtp_2 SCE rise   D1_SCD0 87, D0_SCD1 45 (96.1 ps)    D0_SCD1 132 (101.8 ps)
+ff         sdfxtp_2 SCE fall   D1_SCD0 68, D0_SCD1 64 (62.9 ps)    D1_SCD0 71, D0_SCD1 61 (99.7 ps)
+ff         edfxtp_1 DE rise    D1_IQ0 11, D0_IQ1 121 (143.6 ps)    D1_IQ0 33, D0_IQ1 99 (126.1 ps)
+ff         edfxtp_1 DE fall    D1_IQ0 105, D0_IQ1 27 (132.6 ps)    D1_IQ0 96, D0_IQ1 36 (111.8 ps)
+tt         sdfxtp_2 SCE rise   D1_SCD0 94, D0_SCD1 38 (126.8 ps)   D0_SCD1 132 (159.2 ps)
+tt         sdfxtp_2 SCE fall   D1_SCD0 98, D0_SCD1 34 (105.0 ps)   D1_SCD0 75, D0_SCD1 57 (132.0 ps)
+tt         edfxtp_1 DE rise    D1_IQ0 6, D0_IQ1 126 (222.2 ps)    D1_IQ0 51, D0_IQ1 81 (138.1 ps)
+tt         edfxtp_1 DE fall    D1_IQ0 89, D0_IQ1 43 (150.4 ps)    D1_IQ0 105, D0_IQ1 27 (151.4 ps)
+ss         sdfxtp_2 SCE rise   D1_SCD0 100, D0_SCD1 32 (164.7 ps)  D0_SCD1 132 (286.2 ps)
+ss         sdfxtp_2 SCE fall   D1_SCD0 129, D0_SCD1 3 (206.1 ps)   D1_SCD0 96, D0_SCD1 36 (183.5 ps)
+ss         edfxtp_1 DE rise    D1_IQ0 3, D0_IQ1 129 (339.5 ps)    D1_IQ0 94, D0_IQ1 38 (173.3 ps)
+ss         edfxtp_1 DE fall    D1_IQ0 48, D0_IQ1 84 (160.6 ps)    D1_IQ0 108, D0_IQ1 24 (199.7 ps)
+=========  ==================  ==================================  ==================================
+
+The figure in parentheses is how far below the written value the other state's end lay at most.
 
 Kit median error
 ----------------
@@ -127,23 +294,23 @@ class's bound is a miss of this release.
 Pooled classes
 ~~~~~~~~~~~~~~
 
-From the latest main job (``bash scripts/run.sh --all -j 6`` at commit ``55c847c``, its decks from
-the cache of the run at ``f43f8ae``), with the constraint tables of dfxtp_4 and dlxtn_1 on the
-study's axes. The ff and ss libraries hold dfxtp_4 and dlxtn_1, and the tt library dfrtp_1 as
-well (the clear and preset flops are left out elsewhere, section Constraints off the grid and
-below). Each figure is the median of the class's entries over the library.
+From the latest main job (``bash scripts/run.sh --all -j 7`` at commit ``9eaae58``, its decks from
+the cache of ``characterize --cells all`` at ``2968b77``). The ff library holds dfxtp_4, dlxtn_1
+and edfxtp_1, the tt library those with dfrtp_1 and sdfxtp_2, and the ss library dfxtp_4,
+dlxtn_1, sdfxtp_2 and edfxtp_1 (the cells left out elsewhere stand on the pending list with their
+errors). Each figure is the median of the class's entries over the library.
 
 ==========================  ============  ============  ============
 class                       ff_n40C_1v95  tt_025C_1v80  ss_100C_1v60
 ==========================  ============  ============  ============
-clock to output delay       18.37%        6.17%         12.01%
-clock to output slew        17.00%        6.78%         15.64%
+clock to output delay       17.71%        5.39%         13.77%
+clock to output slew        17.00%        6.62%         14.34%
 clear and preset delay      not written   0.53%         not written
 clear and preset slew       not written   3.72%         not written
-setup_rising                13.83%        13.76%        15.80%
-hold_rising                 15.92%        15.54%        19.95%
-all delays and slews        17.82%        5.68%         13.85%
-all constraints             14.82%        14.56%        17.95%
+setup_rising                21.11%        10.94%        14.63%
+hold_rising                 14.79%        12.22%        16.24%
+all delays and slews        17.42%        5.48%         14.01%
+all constraints             16.94%        11.74%        15.47%
 ==========================  ============  ============  ============
 
 Every class passed at ff and ss, where it is gated (20% for delays and slews, 25% for
@@ -161,22 +328,29 @@ job at that commit, on the earlier 7-point axes of the CI cells, and are the las
 clear and preset flops at the corners that now leave them out. **Bold** marks a median over its
 class bound.
 
-======  ====================  ======  ==========  ======================  =====================  ============  ===========
-corner  cell                  delay   slew        clear and preset delay  clear and preset slew  setup_rising  hold_rising
-======  ====================  ======  ==========  ======================  =====================  ============  ===========
-ff      dfxtp_4               15.13%  13.84%      -                       -                      11.55%        14.92%
-ff      dlxtn_1               19.50%  **22.32%**  -                       -                      17.77%        17.78%
-ff      dfrtp_1, ``87ceaf9``  15.47%  **23.06%**  7.03%                   2.88%                  16.62%        18.81%
-ff      dfsbp_1, ``87ceaf9``  13.96%  19.57%      **26.74%**              **23.28%**             13.78%        13.82%
-tt      dfxtp_4               2.38%   3.80%       -                       -                      11.24%        14.62%
-tt      dlxtn_1               7.67%   7.63%       -                       -                      17.22%        16.96%
-tt      dfrtp_1               6.11%   12.22%      0.53%                   3.72%                  13.38%        15.13%
-tt      dfsbp_1, ``87ceaf9``  3.79%   7.81%       3.57%                   10.22%                 20.17%        21.08%
-ss      dfxtp_4               17.97%  17.70%      -                       -                      12.58%        17.46%
-ss      dlxtn_1               9.07%   10.89%      -                       -                      17.91%        22.34%
-======  ====================  ======  ==========  ======================  =====================  ============  ===========
+======  ======================  ======  ==========  ======================  =====================  ============  ===========
+corner  cell                    delay   slew        clear and preset delay  clear and preset slew  setup_rising  hold_rising
+======  ======================  ======  ==========  ======================  =====================  ============  ===========
+ff      dfxtp_4                 15.13%  13.84%      -                       -                      11.55%        14.92%
+ff      dlxtn_1                 19.50%  **22.32%**  -                       -                      17.77%        17.78%
+ff      dfrtp_1, ``87ceaf9``    15.47%  **23.06%**  7.03%                   2.88%                  16.62%        18.81%
+ff      dfsbp_1, ``87ceaf9``    13.96%  19.57%      **26.74%**              **23.28%**             13.78%        13.82%
+ff      sdfxtp_2, ``2968b77``   16.35%  19.75%      -                       -                      15.55%        8.83%
+ff      edfxtp_1                15.44%  19.21%      -                       -                      **25.65%**    13.99%
+tt      dfxtp_4                 2.38%   3.80%       -                       -                      11.24%        14.62%
+tt      dlxtn_1                 7.67%   7.63%       -                       -                      17.22%        16.96%
+tt      dfrtp_1                 6.11%   12.22%      0.53%                   3.72%                  13.38%        15.13%
+tt      dfsbp_1, ``87ceaf9``    3.79%   7.81%       3.57%                   10.22%                 20.17%        21.08%
+tt      sdfxtp_2                2.94%   3.79%       -                       -                      7.12%         10.34%
+tt      edfxtp_1                3.49%   7.91%       -                       -                      15.43%        12.38%
+ss      dfxtp_4                 17.97%  17.70%      -                       -                      12.58%        17.46%
+ss      dlxtn_1                 9.07%   10.89%      -                       -                      17.91%        22.34%
+ss      sdfxtp_2                14.84%  13.80%      -                       -                      15.23%        16.40%
+ss      edfxtp_1                17.53%  8.76%       -                       -                      13.01%        10.73%
+======  ======================  ======  ==========  ======================  =====================  ============  ===========
 
-Four medians lie over their bound at ff, all in the delay and slew classes:
+Five medians lie over their bound at ff, four in the delay and slew classes, and edfxtp_1's
+setup_rising (25.65%, section Scan and enable flops, cause not measured):
 
 - dlxtn_1's slew class (22.32%) and dfrtp_1's (23.06%) come from Q's rise transition on the clock
   arc, 40% to 48% slower than the kit's at ff and 15% to 22% at tt. The device models make the
@@ -221,8 +395,8 @@ ss      dfxtp_4  17.97%  17.70%      12.58%        17.46%
 ss      dlxtn_1  9.07%   10.89%      17.91%        22.34%
 ======  =======  ======  ==========  ============  ===========
 
-Every figure of the CI cells equals the latest main job's at ff and ss, where the libraries hold
-the same two cells, and each cell's own median equals its main job row. dlxtn_1's ff slew class is
+Each CI cell's own median equals its row from the latest main job. The pooled figures differ,
+because the main job's libraries hold more cells. dlxtn_1's ff slew class is
 the only CI cell's median over its bound, with the cause given above.
 
 Left out of ss

@@ -19,9 +19,11 @@ Its characterisation of the six cells took 98 minutes of wall time on an 8-core 
 workers and then seven (`-j 7`), with two restarts that took the finished decks from the cache
 (Results, section "Main job"), so CI does not run it. A cell whose measured model misses at a corner is left out of
 that corner's library by `left_out` in `config/cells.toml` and stands on `signoff/pending` with
-its error: dfrtp_1 and dfsbp_1 are out of the ss library for their kit medians, and dfrtp_1 out of
+its error: dfrtp_1 and dfsbp_1 are out of the ss library for their kit medians, dfrtp_1 out of
 ff and dfsbp_1 out of ff and tt because their constraint tables, on the corners' 8-point default
-axes, miss the off-grid bound in the first interval (their refinement study has not run yet).
+axes, miss the off-grid bound in the first interval (their refinement study has not run yet), and
+sdfxtp_2 out of ff because `verify replay` gives two of its holds there a push-out of 0.0881 and
+0.0870 against 0.10 ± 0.01.
 `scripts/test.sh` runs the unit tests, then the simulation tests (which need the extracted
 netlists), then the tests of the written files, which fail when `build/lib/` has not been
 written, and last the listed misses (`bash scripts/test.sh miss`). A listed miss is a test case
