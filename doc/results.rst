@@ -16,7 +16,8 @@ run                           commit                         command
 ============================  =============================  =================================================================================
 CI run                        ``cd7a83c`` to ``5db966e``     ``.ci/run`` on a clean clone with an empty ``HOME``
 CI run of issue 17's repairs  ``d15d85b``                    the same, on a loaded machine
-main job                      ``2968b77``, then ``9eaae58``  ``ot-setuphold characterize --cells all -j 7``, then ``bash scripts/run.sh --all -j 7``
+main job                      ``ace8069``, ``2968b77``,      ``ot-setuphold characterize --cells all -j 7``, then ``bash scripts/run.sh --all -j 7``
+                              then ``9eaae58``
 main job of four cells        ``f43f8ae``, then ``55c847c``  ``bash scripts/run.sh --all -j 6`` in a clean clone
 main job, old axes            ``87ceaf9``                    ``bash scripts/run.sh --all -j 6``
 main job, first run           ``2670b8d``                    ``bash scripts/run.sh --all -j 6``
@@ -90,12 +91,14 @@ Main job
 --------
 
 The latest main job characterised all six cells at the three corners (201 decks) in the working
-checkout of an 8-core machine, with ``ot-setuphold characterize --cells all``. It ran three times
+checkout of an 8-core machine, with ``ot-setuphold characterize --cells all`` built at commit
+``ace8069`` (whose sources differ from ``2968b77`` only in documents and a test comment). It ran three times
 from 00:48 to 02:26, 98 minutes of wall time: the first run (five workers) was stopped after 35
 decks when the select pins' ample setup changed (Method, section "Scan and enable flops"), which
-changed the text of 24 decks, and the second after 16 more to move from five workers to seven.
-Each later run took the finished decks from the cache. The decks simulated in the last run took
-19,339 s of deck time on seven workers. Then ``bash scripts/run.sh --all -j 7`` ran at commit
+changed the text of 24 decks, and the second after four minutes, to move from five workers to
+seven. Each run took from the cache every deck whose text it had seen before, including the delay
+decks of the four earlier cells from the previous main job (124 of 201 decks in the last run). The
+decks simulated in the last run took 19,339 s of deck time on seven workers. Then ``bash scripts/run.sh --all -j 7`` ran at commit
 ``2968b77``, taking every deck from the cache:
 
 ======================  =======  ========================================================
@@ -261,22 +264,22 @@ Side states
 ``characterize`` prints, for each table of two side states, how many points each state set and how
 far below the other state's end lay at most. The states differ widely, so neither alone would do:
 
-=========  ==================  ==================================  ==================================
-corner     table               setup set by                        hold set by
-=========  ==================  ==================================  ==================================
-ff         sdfxtp_2 SCE rise   D1_SCD0 87, D0_SCD1 45 (96.1 ps)    D0_SCD1 132 (101.8 ps)
-ff         sdfxtp_2 SCE fall   D1_SCD0 68, D0_SCD1 64 (62.9 ps)    D1_SCD0 71, D0_SCD1 61 (99.7 ps)
-ff         edfxtp_1 DE rise    D1_IQ0 11, D0_IQ1 121 (143.6 ps)    D1_IQ0 33, D0_IQ1 99 (126.1 ps)
-ff         edfxtp_1 DE fall    D1_IQ0 105, D0_IQ1 27 (132.6 ps)    D1_IQ0 96, D0_IQ1 36 (111.8 ps)
-tt         sdfxtp_2 SCE rise   D1_SCD0 94, D0_SCD1 38 (126.8 ps)   D0_SCD1 132 (159.2 ps)
-tt         sdfxtp_2 SCE fall   D1_SCD0 98, D0_SCD1 34 (105.0 ps)   D1_SCD0 75, D0_SCD1 57 (132.0 ps)
-tt         edfxtp_1 DE rise    D1_IQ0 6, D0_IQ1 126 (222.2 ps)    D1_IQ0 51, D0_IQ1 81 (138.1 ps)
-tt         edfxtp_1 DE fall    D1_IQ0 89, D0_IQ1 43 (150.4 ps)    D1_IQ0 105, D0_IQ1 27 (151.4 ps)
-ss         sdfxtp_2 SCE rise   D1_SCD0 100, D0_SCD1 32 (164.7 ps)  D0_SCD1 132 (286.2 ps)
-ss         sdfxtp_2 SCE fall   D1_SCD0 129, D0_SCD1 3 (206.1 ps)   D1_SCD0 96, D0_SCD1 36 (183.5 ps)
-ss         edfxtp_1 DE rise    D1_IQ0 3, D0_IQ1 129 (339.5 ps)    D1_IQ0 94, D0_IQ1 38 (173.3 ps)
-ss         edfxtp_1 DE fall    D1_IQ0 48, D0_IQ1 84 (160.6 ps)    D1_IQ0 108, D0_IQ1 24 (199.7 ps)
-=========  ==================  ==================================  ==================================
+======  =================  ==================================  =================================
+corner  table              setup set by                        hold set by
+======  =================  ==================================  =================================
+ff      edfxtp_1 DE fall   D1_IQ0 105, D0_IQ1 27 (132.6 ps)    D1_IQ0 96, D0_IQ1 36 (111.8 ps)
+ff      edfxtp_1 DE rise   D1_IQ0 11, D0_IQ1 121 (143.6 ps)    D1_IQ0 33, D0_IQ1 99 (126.1 ps)
+ff      sdfxtp_2 SCE fall  D1_SCD0 68, D0_SCD1 64 (62.9 ps)    D1_SCD0 71, D0_SCD1 61 (99.7 ps)
+ff      sdfxtp_2 SCE rise  D1_SCD0 87, D0_SCD1 45 (96.1 ps)    D0_SCD1 132 (101.8 ps)
+tt      edfxtp_1 DE fall   D1_IQ0 89, D0_IQ1 43 (150.4 ps)     D1_IQ0 105, D0_IQ1 27 (151.4 ps)
+tt      edfxtp_1 DE rise   D1_IQ0 6, D0_IQ1 126 (222.2 ps)     D1_IQ0 51, D0_IQ1 81 (138.1 ps)
+tt      sdfxtp_2 SCE fall  D1_SCD0 98, D0_SCD1 34 (105.0 ps)   D1_SCD0 75, D0_SCD1 57 (132.0 ps)
+tt      sdfxtp_2 SCE rise  D1_SCD0 94, D0_SCD1 38 (126.8 ps)   D0_SCD1 132 (159.2 ps)
+ss      edfxtp_1 DE fall   D1_IQ0 48, D0_IQ1 84 (160.6 ps)     D1_IQ0 108, D0_IQ1 24 (199.7 ps)
+ss      edfxtp_1 DE rise   D1_IQ0 3, D0_IQ1 129 (339.5 ps)     D1_IQ0 94, D0_IQ1 38 (173.3 ps)
+ss      sdfxtp_2 SCE fall  D1_SCD0 129, D0_SCD1 3 (206.1 ps)   D1_SCD0 96, D0_SCD1 36 (183.5 ps)
+ss      sdfxtp_2 SCE rise  D1_SCD0 100, D0_SCD1 32 (164.7 ps)  D0_SCD1 132 (286.2 ps)
+======  =================  ==================================  =================================
 
 The figure in parentheses is how far below the written value the other state's end lay at most.
 
