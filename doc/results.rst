@@ -57,35 +57,40 @@ goals      1 of 1
 faults     2 of 2
 =========  ============
 
-The second quiet run, of commit ``3e77507``, which differs in the two clear and preset flops
-left out of ff and tt (not in the CI sample), in a shared helper of two simulation tests, and in
-documents, also passed with ``SIGNOFF PASS``, the same item counts and the same off-grid (168
-values, worst 0.94 of its bound) and replay (24 pairs) verdicts. So did a third, of commit
-``5db966e``, which differs from the second in documents only. Nothing else ran beside either.
+Two later quiet runs before the scan and enable flops, of commits ``3e77507`` and ``5db966e``,
+which differ from ``cd7a83c`` in cells outside the CI sample, a shared helper of two simulation
+tests and documents, passed with ``SIGNOFF PASS``, the same item counts and the same off-grid (168
+values, worst 0.94 of its bound) and replay (24 pairs) verdicts. The latest run, of commit
+``fac375f`` (the scan and enable flops), did the same with nothing else running. Its CI sample's
+decks differ from the earlier runs' only in the output-holds and select-pin code that these cells
+do not use; it adds two simulation tests (``OutputHoldsDeck.*``, about 60 s).
 
-===========================  ==============  ==============  ==============
-step                         ``cd7a83c``, s  ``3e77507``, s  ``5db966e``, s
-===========================  ==============  ==============  ==============
-setup (apt check and build)  117             90              81
-unit tests                   30              27              24
-extract                      3               2               2
-simulation tests             172             177             159
-characterize (42 decks)      1230            1284            1100
-tests of written files       132             147             124
-verify offgrid               98              114             96
-verify replay                107             117             92
-verify kit                   0               1               1
-signoff (with both faults)   106             97              102
-pending check                0               0               0
-total                        1995            2056            1782
-===========================  ==============  ==============  ==============
+===========================  ==============  ==============  ==============  ==============
+step                         ``cd7a83c``, s  ``3e77507``, s  ``5db966e``, s  ``fac375f``, s
+===========================  ==============  ==============  ==============  ==============
+setup (apt check and build)  117             90              81              100
+unit tests                   30              27              24              31
+extract                      3               2               2               4
+simulation tests             172             177             159             225
+characterize (42 decks)      1230            1284            1100            1749
+tests of written files       132             147             124             183
+verify offgrid               98              114             96              157
+verify replay                107             117             92              146
+verify kit                   0               1               1               1
+signoff (with both faults)   106             97              102             113
+pending check                0               0               0               0
+total                        1995            2056            1782            2709
+===========================  ==============  ==============  ==============  ==============
 
-All three runs end well within the 45 minutes that the plan sets for a quiet machine, whose speed
-varies by a third. The CI run on the earlier 7-point axes and the earlier search, at commit
+The first three runs end well within the 45 minutes that the plan sets for a quiet machine, whose
+speed varies by a third. The run of ``fac375f`` took 2709 s, 9 s over those 45 minutes and within
+the CI hour. Its characterisation of the same 42 decks took 1749 s against 1100 to 1284 s, and
+every simulating step took 1.3 to 1.6 times as long as in the run of ``5db966e``, so the machine ran
+slower than in those runs. The CI run on the earlier 7-point axes and the earlier search, at commit
 ``d15d85b`` on a loaded machine, took 2784 s, 1830 s of it characterisation.
 
-The listed misses ran after the pending check, in 0.31 s, and failed as recorded on the pending
-list.
+The listed misses of the earlier runs ran after the pending check, in 0.31 s, and failed as
+recorded on the pending list. The pending list of ``fac375f`` lists none.
 
 Main job
 --------
