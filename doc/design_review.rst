@@ -70,8 +70,10 @@ First review
        judged by it in the main job, and the simulation test
        ``OutputHoldsDeck.EndsHoldAndTwoStepsShortFail`` compares both ends of DE/fall/D1_IQ0 at
        tt with a hand-written deck: each end holds and two resolution steps short flips. With DE
-       falling by a real edge 3 or 8 ns before the clock the written hold flips (listed miss
-       ``ot-setuphold:miss:OutputHoldsDeck.HoldEndHoldsWhenDEFellLongBefore``).
+       falling by a real edge 8 ns before the clock the written hold holds
+       (``OutputHoldsDeck.HoldEndHoldsWhenDEFellLongBefore``), which failed while the search took
+       an ample setup from the operating point; a select pin's ample setup is now a real edge
+       (method document, section "Scan and enable flops").
    * - 5
      - A posedge GATE_N IOPATH is read by OpenSTA with no warning and left unannotated.
      - high

@@ -61,30 +61,31 @@ Two later quiet runs before the scan and enable flops, of commits ``3e77507`` an
 which differ from ``cd7a83c`` in cells outside the CI sample, a shared helper of two simulation
 tests and documents, passed with ``SIGNOFF PASS``, the same item counts and the same off-grid (168
 values, worst 0.94 of its bound) and replay (24 pairs) verdicts. The latest run, of commit
-``fac375f`` (the scan and enable flops), did the same with nothing else running. Its CI sample's
+``fac375f`` (the scan and enable flops), did the same with nothing else running, and so did a run
+of ``4cab27a``, which adds documents and a configuration comment. Its CI sample's
 decks differ from the earlier runs' only in the output-holds and select-pin code that these cells
 do not use; it adds two simulation tests (``OutputHoldsDeck.*``, about 60 s).
 
-===========================  ==============  ==============  ==============  ==============
-step                         ``cd7a83c``, s  ``3e77507``, s  ``5db966e``, s  ``fac375f``, s
-===========================  ==============  ==============  ==============  ==============
-setup (apt check and build)  117             90              81              100
-unit tests                   30              27              24              31
-extract                      3               2               2               4
-simulation tests             172             177             159             225
-characterize (42 decks)      1230            1284            1100            1749
-tests of written files       132             147             124             183
-verify offgrid               98              114             96              157
-verify replay                107             117             92              146
-verify kit                   0               1               1               1
-signoff (with both faults)   106             97              102             113
-pending check                0               0               0               0
-total                        1995            2056            1782            2709
-===========================  ==============  ==============  ==============  ==============
+===========================  ==============  ==============  ==============  ==============  ==============
+step                         ``cd7a83c``, s  ``3e77507``, s  ``5db966e``, s  ``fac375f``, s  ``4cab27a``, s
+===========================  ==============  ==============  ==============  ==============  ==============
+setup (apt check and build)  117             90              81              100             98
+unit tests                   30              27              24              31              31
+extract                      3               2               2               4               3
+simulation tests             172             177             159             225             216
+characterize (42 decks)      1230            1284            1100            1749            1581
+tests of written files       132             147             124             183             139
+verify offgrid               98              114             96              157             130
+verify replay                107             117             92              146             138
+verify kit                   0               1               1               1               1
+signoff (with both faults)   106             97              102             113             117
+pending check                0               0               0               0               0
+total                        1995            2056            1782            2709            2454
+===========================  ==============  ==============  ==============  ==============  ==============
 
 The first three runs end well within the 45 minutes that the plan sets for a quiet machine, whose
-speed varies by a third. The run of ``fac375f`` took 2709 s, 9 s over those 45 minutes and within
-the CI hour. Its characterisation of the same 42 decks took 1749 s against 1100 to 1284 s, and
+speed varies by a third, and the run of ``4cab27a`` within it at 2454 s. The run of ``fac375f`` took
+2709 s, 9 s over those 45 minutes and within the CI hour. Its characterisation of the same 42 decks took 1749 s against 1100 to 1284 s, and
 every simulating step took 1.3 to 1.6 times as long as in the run of ``5db966e``, so the machine ran
 slower than in those runs. The CI run on the earlier 7-point axes and the earlier search, at commit
 ``d15d85b`` on a loaded machine, took 2784 s, 1830 s of it characterisation.
