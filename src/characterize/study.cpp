@@ -240,7 +240,9 @@ std::string study_report(const StudyResult& result, const std::string& cell, con
     text += "Made by: " + command + "\n\n";
     text += "Each point runs t_ref, setup_end and hold_end. The knee is not studied, because the knee\n"
             "library is not built yet. A middle misses when its simulated value and the bilinear\n"
-            "interpolation of the grid differ by more than half the off-grid bound of the simulated value.\n\n";
+            "interpolation of the grid differ by more than half the off-grid bound of the simulated value.\n"
+            "A table that two side states fill is written as the greater of the two at each point, and is\n"
+            "compared as such too, under the name CELL/PIN/EDGE without a state.\n\n";
     int trials = 0, points = 0;
     double seconds = 0;
     for (size_t r = 0; r < result.rounds.size(); ++r) {
@@ -307,6 +309,25 @@ std::string study_report(const StudyResult& result, const std::string& cell, con
     return text;
 }
 
+void add_worse_of_states(StudyBatch& batch, const std::vector<StateTable>& tables) {
+    for (auto& [slews, values] : batch.values)
+        for (const auto& table : tables) {
+            if (table.states.size() < 2) continue;
+            for (const char* quantity : {"setup_end", "hold_end"}) {
+                double worst = 0;
+                for (size_t k = 0; k < table.states.size(); ++k) {
+                    auto found = values.find(table.states[k] + " " + quantity);
+                    if (found == values.end() || !std::isfinite(found->second))
+                        throw std::runtime_error("the study has no " + std::string(quantity) + " of " +
+                                                 table.states[k] + " at (" + format("%.10g", slews.first) + ", " +
+                                                 format("%.10g", slews.second) + ") ns");
+                    worst = k == 0 ? found->second : std::max(worst, found->second);
+                }
+                values[table.table + " " + quantity] = worst;
+            }
+        }
+}
+
 int study_grid(const Config& config, const Selection& selection, const std::string& command) {
     std::vector<const CellConfig*> cells = selected_cells(config, selection);
     std::vector<const Corner*> corners = selected_corners(config, selection);
@@ -333,6 +354,16 @@ int study_grid(const Config& config, const Selection& selection, const std::stri
             options.limits = config.verify;
             for (const auto& race : races)
                 for (const char* quantity : {"setup_end", "hold_end"}) options.quantities.push_back(race.label() + " " + quantity);
+            // a table of two side states is written as their worse, and is studied as such too
+            std::vector<StateTable> state_tables;
+            for (const auto& group : races_by_table(races)) {
+                if (group.size() < 2) continue;
+                StateTable table{group.front().table_label(), {}};
+                for (const auto& race : group) table.states.push_back(race.label());
+                state_tables.push_back(table);
+                for (const char* quantity : {"setup_end", "hold_end"})
+                    options.quantities.push_back(table.table + " " + quantity);
+            }
             options.progress = [&](const std::string& text) { std::cout << "study grid: " << label << ": " << text << "\n"; };
 
             int round = 0;
@@ -396,6 +427,7 @@ int study_grid(const Config& config, const Selection& selection, const std::stri
                         batch.trials += r.trials;
                     }
                 }
+                add_worse_of_states(batch, state_tables);
                 std::printf("study grid: %s: round %d: %d race points, %d trials\n", label.c_str(), round, total,
                             batch.trials);
                 return batch;

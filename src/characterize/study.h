@@ -103,6 +103,16 @@ std::string study_report(const StudyResult& result, const std::string& cell, con
 std::string study_toml(const StudyResult& result, const std::string& cell, const std::string& corner,
                        const std::string& command);
 
+// A table filled by two or more side states holds the greater setup_end and the greater hold_end
+// of its states at each point (worse_of_states), so the study compares that table as well as
+// each state. Adds "TABLE setup_end" and "TABLE hold_end" for each table of two or more states to
+// every point of the batch; throws naming the point and state when a state's value is missing.
+struct StateTable {
+    std::string table;                // CELL/PIN/EDGE
+    std::vector<std::string> states;  // the race labels that fill it
+};
+void add_worse_of_states(StudyBatch& batch, const std::vector<StateTable>& tables);
+
 struct Selection;
 int study_grid(const Config& config, const Selection& selection, const std::string& command);
 

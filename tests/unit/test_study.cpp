@@ -269,3 +269,43 @@ TEST(GridStudy, WorstMissIsTheLargerShareInBothOrders) {
         EXPECT_EQ(worst[0].i, 3u);
     }
 }
+
+// a table of two side states: the greater setup_end and hold_end of its states, in both orders
+TEST(GridStudy, TableOfTwoStatesTakesTheGreaterInBothOrders) {
+    std::vector<StateTable> tables{{"X/SCE/rise", {"X/SCE/rise/D1_SCD0", "X/SCE/rise/D0_SCD1"}},
+                                   {"X/D/rise", {"X/D/rise"}}};
+    for (bool swap : {false, true}) {
+        StudyBatch batch;
+        auto& at = batch.values[{0.01, 0.5}];
+        at["X/SCE/rise/D1_SCD0 setup_end"] = swap ? 41.0 : 37.5;
+        at["X/SCE/rise/D0_SCD1 setup_end"] = swap ? 37.5 : 41.0;
+        at["X/SCE/rise/D1_SCD0 hold_end"] = swap ? -12.0 : -20.25;
+        at["X/SCE/rise/D0_SCD1 hold_end"] = swap ? -20.25 : -12.0;
+        at["X/D/rise setup_end"] = 5;
+        at["X/D/rise hold_end"] = 6;
+        add_worse_of_states(batch, tables);
+        EXPECT_DOUBLE_EQ(at.at("X/SCE/rise setup_end"), 41.0);
+        EXPECT_DOUBLE_EQ(at.at("X/SCE/rise hold_end"), -12.0);
+        EXPECT_EQ(at.count("X/D/rise setup_end"), 1u);  // a one-state table keeps its own value
+        EXPECT_DOUBLE_EQ(at.at("X/D/rise setup_end"), 5.0);
+        EXPECT_EQ(at.size(), 8u);
+    }
+}
+
+TEST(GridStudy, TableOfTwoStatesWithAMissingOrGarbledValueFails) {
+    std::vector<StateTable> tables{{"X/DE/rise", {"X/DE/rise/D1_Q0", "X/DE/rise/D0_Q1"}}};
+    StudyBatch missing;
+    missing.values[{0.01, 0.5}]["X/DE/rise/D1_Q0 setup_end"] = 3;
+    missing.values[{0.01, 0.5}]["X/DE/rise/D0_Q1 setup_end"] = 4;
+    missing.values[{0.01, 0.5}]["X/DE/rise/D1_Q0 hold_end"] = 3;
+    try {
+        add_worse_of_states(missing, tables);
+        FAIL() << "a missing state passed";
+    } catch (const std::runtime_error& e) {
+        EXPECT_NE(std::string(e.what()).find("no hold_end of X/DE/rise/D0_Q1 at (0.01, 0.5) ns"), std::string::npos)
+            << e.what();
+    }
+    StudyBatch garbled = missing;
+    garbled.values[{0.01, 0.5}]["X/DE/rise/D0_Q1 hold_end"] = std::nan("");
+    EXPECT_THROW(add_worse_of_states(garbled, tables), std::runtime_error);
+}
