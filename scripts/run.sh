@@ -29,7 +29,13 @@ run() {
     "$@" || failed="$failed $name"
     echo "=== $name: $((SECONDS - start)) s"
 }
+# the command and commit that wrote build/lib, for the samples (scripts/samples.sh)
+commit=$(git rev-parse HEAD)
+[ -z "$(git status --porcelain --untracked-files=no)" ] || commit="$commit with uncommitted changes"
 run characterize $bin characterize -c $config --cells all "$@"
+if [[ " $failed " != *" characterize "* ]]; then
+    printf 'command: scripts/run.sh --all%s\ncommit: %s\n' "${*:+ $*}" "$commit" > build/lib/main_job.txt
+fi
 run verify-offgrid $bin verify offgrid -c $config --cells all "$@"
 run verify-replay $bin verify replay -c $config --cells all "$@"
 run verify-kit $bin verify kit -c $config --cells all
