@@ -242,6 +242,7 @@ KitComparison compare_with_kit(const liberty::Group& ours, const liberty::Group&
                 std::vector<double>& own = result.by_cell[cell_name][arc];
                 own.insert(own.end(), errors.begin(), errors.end());
                 result.by_table[name] = errors;
+                result.keys[name] = site.key;
                 if (match->site.when != site.when) result.other_condition.push_back({name, site.when, match->site.when});
             } catch (const std::exception& e) {
                 result.problems.push_back(name + ": " + e.what());

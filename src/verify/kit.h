@@ -38,6 +38,7 @@ struct OtherCondition {
 struct KitComparison {
     std::map<std::string, std::vector<double>> errors;    // arc class -> |ours - kit| / |kit|, per entry
     std::map<std::string, std::vector<double>> by_table;  // TableKey::text() -> errors
+    std::map<std::string, TableKey> keys;                 // by_table's name -> its key
     std::map<std::string, std::map<std::string, std::vector<double>>> by_cell;  // cell -> arc class -> errors
     std::vector<std::string> problems;                    // each fails the check
     std::vector<NotCompared> not_compared;                // kit tables of the next release
@@ -79,6 +80,14 @@ double median(std::vector<double> values);  // throws on an empty list
 // class, so a cell's own median fails nothing.
 int report_kit(const std::string& corner, bool gated, const KitComparison& comparison,
                const VerifyLimits& limits, const std::set<std::string>& pending_keys, std::ostream& out);
+
+// The cells that verify kit compares: those named, else the configuration's sample, or every
+// configured cell for "all".
+std::vector<std::string> kit_cells(const Config& config, const Selection& selection);
+
+// the cells less those that the configuration leaves out of the corner, each printed with its reason
+std::vector<std::string> corner_kit_cells(const Config& config, const std::vector<std::string>& cells,
+                                          const std::string& corner, std::ostream& out);
 
 // verify kit over the selected corners and cells, printed to out; 0 on a pass, else 1
 int verify_kit(const Config& config, const Selection& selection, const std::string& pending_path,

@@ -11,8 +11,11 @@ namespace otsh {
 
 namespace {
 
-// The comparison needs no cell configuration, so a named cell need not be configured; without
-// names it is the configuration's sample, and "all" its every cell.
+std::string count_of(size_t n, const std::string& noun) { return std::to_string(n) + " " + noun + (n == 1 ? "" : "s"); }
+
+}  // namespace
+
+// The comparison needs no cell configuration, so a named cell need not be configured.
 std::vector<std::string> kit_cells(const Config& config, const Selection& selection) {
     std::vector<std::string> names;
     bool all = selection.cells.size() == 1 && selection.cells[0] == "all";
@@ -25,9 +28,21 @@ std::vector<std::string> kit_cells(const Config& config, const Selection& select
     return names;
 }
 
-std::string count_of(size_t n, const std::string& noun) { return std::to_string(n) + " " + noun + (n == 1 ? "" : "s"); }
-
-}  // namespace
+std::vector<std::string> corner_kit_cells(const Config& config, const std::vector<std::string>& cells,
+                                          const std::string& corner, std::ostream& out) {
+    std::vector<std::string> kept;
+    for (const auto& name : cells) {
+        std::string reason;
+        for (const auto& cell : config.cells)
+            if (cell.name == name) reason = cell.left_out_at(corner);
+        if (reason.empty()) {
+            kept.push_back(name);
+            continue;
+        }
+        out << corner << ": " << name << " is left out of this corner by the configuration: " << reason << "\n";
+    }
+    return kept;
+}
 
 int verify_kit(const Config& config, const Selection& selection, const std::string& pending_path,
                std::ostream& out) {
@@ -54,17 +69,7 @@ int verify_kit(const Config& config, const Selection& selection, const std::stri
             continue;
         }
         // a cell that the configuration leaves out of this corner is not compared here
-        std::vector<std::string> corner_cells;
-        for (const auto& name : cells) {
-            std::string reason;
-            for (const auto& cell : config.cells)
-                if (cell.name == name) reason = cell.left_out_at(corner->name);
-            if (reason.empty()) {
-                corner_cells.push_back(name);
-                continue;
-            }
-            out << corner->name << ": " << name << " is left out of this corner by the configuration: " << reason << "\n";
-        }
+        std::vector<std::string> corner_cells = corner_kit_cells(config, cells, corner->name, out);
         try {
             liberty::Group ours = liberty::parse_file(ours_path);
             liberty::Group kit = liberty::parse_file(corner->kit_lib);
