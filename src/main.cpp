@@ -8,6 +8,7 @@
 #include "characterize/study.h"
 #include "common/config.h"
 #include "liberty/cli.h"
+#include "report/report.h"
 #include "verify/pending.h"
 #include "verify/verify.h"
 
@@ -38,6 +39,14 @@ int main(int argc, char** argv) {
     auto* replay = verify->add_subcommand("replay", "simulate each written end at one point a table and judge it by its search's bound quantity");
     auto* kit = verify->add_subcommand("kit", "median error against the kit's tables at the unlike_kit corners");
     for (auto* command : {offgrid, replay, kit}) add_selection(command);
+
+    auto* report = app.add_subcommand("report", "figures of the results");
+    report->require_subcommand(1);
+    auto* histograms = report->add_subcommand("kit", "histograms of the relative error against the kit's tables, a corner and arc class, drawn with gnuplot");
+    std::string figures = "doc/figures";
+    histograms->add_option("-c,--config", config_path, "main configuration file")->check(CLI::ExistingFile);
+    histograms->add_option("--corners", selection.corners, "corners (default: all)");
+    histograms->add_option("-o,--output", figures, "folder of the SVG figures (default: doc/figures)");
 
     auto* study = app.add_subcommand("study", "refinement studies");
     study->require_subcommand(1);
@@ -77,6 +86,7 @@ int main(int argc, char** argv) {
         if (offgrid->parsed()) return otsh::verify_offgrid(config, selection);
         if (replay->parsed()) return otsh::verify_replay(config, selection);
         if (kit->parsed()) return otsh::verify_kit(config, selection);
+        if (histograms->parsed()) return otsh::report_kit_histograms(config, selection, figures, std::cout);
         if (study_grid->parsed()) {
             std::string command = "ot-setuphold";
             for (int k = 1; k < argc; ++k) command += std::string(" ") + argv[k];
