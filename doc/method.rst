@@ -496,6 +496,88 @@ The written values are checked at every corner by the written-capacitance test, 
 clkbuf_2 bench for every input of every written cell and requires each written value to lie
 between the delay-equivalent and the slew-equivalent load, or within 5% of the nearer one.
 
+Kit-error histograms
+--------------------
+
+``ot-setuphold report kit`` draws, for each corner, a histogram of the relative error of our
+tables against the kit's for each arc class. The errors are those of ``verify kit``: each entry of
+each of our delay, slew and constraint tables against bilinear interpolation of the kit's table at
+our point, as ``|ours - kit| / |kit|``. The Verification section of the architecture names
+signoff's reference CSV as the source of the histograms, but signoff writes that file at tt only,
+because the lock marks ff and ss ``unlike_kit``. The report therefore runs verify kit's comparison
+at every corner, on ``build/lib/CORNER.lib`` and the kit's Liberty of the corner, and reads no
+signoff output.
+
+============= =================================== ===========================
+option        default                             meaning
+============= =================================== ===========================
+``-c``        ``config/sky130_fd_sc_hd.toml``     main configuration
+``--corners`` all                                 corners to draw
+``-o``        ``doc/figures``                     folder of the SVG figures
+============= =================================== ===========================
+
+Each histogram pools every cell that the configuration keeps at the corner (every configured cell
+less those whose ``left_out`` names the corner), and our library must hold exactly those cells. A
+corner whose comparison has a problem, such as a table of ours with no kit counterpart or a
+template that can't be read, fails and gets no figures, because its histograms would lack the
+tables named in the problems. The kit's ``min_pulse_width``, ``recovery`` and ``removal`` tables
+have no counterpart in this release and are not drawn.
+
+Every compared table is put in one class, which is read from our Liberty, not from the cell's name.
+
+================ ==================================================================================
+class            tables
+================ ==================================================================================
+clock to output  ``cell_rise`` and ``cell_fall`` of an arc whose related pin has ``clock : true``
+                 and whose ``timing_type`` is ``rising_edge`` or ``falling_edge`` (CLK to Q, and
+                 dlxtn_1's GATE_N to Q)
+transition       ``rise_transition`` and ``fall_transition`` of those clock arcs and of the latch D
+                 arcs
+clear and preset every table of ``timing_type : clear`` or ``preset``, delay and slew
+latch D to Q     ``cell_rise`` and ``cell_fall`` of a ``combinational`` arc whose related pin is the
+                 ``latch`` group's ``data_in`` (dlxtn_1's D to Q)
+setup            constraints of ``setup_rising`` and ``setup_falling``
+hold             constraints of ``hold_rising`` and ``hold_falling``
+================ ==================================================================================
+
+A table that fits no class fails the corner, so no table is left out of the figures. A class that
+the corner's library has no table of gets no figure, and a line says so. This is the case for
+clear and preset at a corner whose library holds no cell with a clear or preset pin.
+
+The errors of each corner are first written to ``build/report/kit.CORNER.csv``, one line an entry
+with its class, cell, table key and relative error, and the figures are drawn from that list as it
+reads back. The reader fails, naming the file and the line, on a missing file, a garbled line, an
+error that is not a number, NaN or negative, and a class of the library's tables that has no
+entries.
+
+The bins are 2.5% wide and start at 0. Each bin is half open, [low, high), so an error exactly on
+an edge is counted once, in the bin above the edge. Errors of 100% or more are counted together in
+one bar drawn just past 100%, and the key gives their number and the largest. These come from
+constraint entries where the kit's value is close to zero, for example a hold of a few picoseconds.
+Drawn at their own value, a few such entries would stretch the axis and leave the rest of the
+histogram in its first bins. The median is verify kit's median (the middle value, or the mean of
+the two middle values) of every entry of the class, those of 100% or more included.
+
+Each figure marks the median and the bound of the class in verify kit. Neither the configuration
+nor verify kit has a bound for these six classes as such, so the key names the one drawn:
+``verify.kit_delay_slew_pct`` (20%) for the four delay and slew classes and
+``verify.kit_constraint_pct`` (25%) for setup and hold. The key also says whether the corner is
+gated there (``verify.kit_corners``, which holds ff and ss). At tt the same bounds are drawn and
+marked as not gated. Signoff's own tt bounds are not drawn. Note that verify kit gates other pools
+(all delays, all slews, the clear and preset delays and slews, and each constraint
+``timing_type``), so the median of a figure need not equal a gated median. For example, the clock
+to output and latch D to Q figures split verify kit's delay class.
+
+The title line says "Generated by ot-setuphold report kit" with the commit of the working tree
+(``git rev-parse HEAD``, which does not mark uncommitted changes), the corner and the class. The
+second line names the cells pooled and the number of entries. The figure is
+``doc/figures/kit.CORNER.CLASS.svg``, with the class in lower case and underscores
+(``kit.tt_025C_1v80.clock_to_output.svg``). The gnuplot script and its bins are written next to
+the list (``build/report/kit.CORNER.CLASS.gp`` and ``.dat``), and gnuplot runs on the script
+without a shell. The command fails when gnuplot exits with an error, prints anything, or leaves no
+SVG. Every figure in ``doc/figures/`` is made by this command and is regenerated by running it
+again.
+
 Results, cache and re-runs
 --------------------------
 
