@@ -16,12 +16,15 @@ run                           commit                         command
 ============================  =============================  =================================================================================
 CI run                        ``cd7a83c`` to ``5db966e``     ``.ci/run`` on a clean clone with an empty ``HOME``
 CI run of issue 17's repairs  ``d15d85b``                    the same, on a loaded machine
-main job                      ``ace8069``, ``2968b77``,      ``ot-setuphold characterize --cells all -j 7``, then ``bash scripts/run.sh --all -j 7``
+main job                      ``61709d6``                    ``bash scripts/run.sh --all -j 7``, its decks from ``characterize`` runs of ``12c3dd3`` and earlier
+main job with dfsbp_1 at ss   ``11ffbbf``                    ``bash scripts/run.sh --all -j 6``
+main job before the studies   ``ace8069``, ``2968b77``,      ``ot-setuphold characterize --cells all -j 7``, then ``bash scripts/run.sh --all -j 7``
                               then ``9eaae58``
 main job of four cells        ``f43f8ae``, then ``55c847c``  ``bash scripts/run.sh --all -j 6`` in a clean clone
 main job, old axes            ``87ceaf9``                    ``bash scripts/run.sh --all -j 6``
 main job, first run           ``2670b8d``                    ``bash scripts/run.sh --all -j 6``
-study at the cap of 12        ``d474697``                    ``ot-setuphold study grid`` (each report in ``doc/study/`` names its own)
+studies at the cap of 12      ``d474697``, ``14a6147``,      ``ot-setuphold study grid`` (each report in ``doc/study/`` names its own)
+                              ``203fb70``
 trials a search               ``e88ce35`` to ``17d58cf``     ``ot-setuphold characterize --only CELL/tt_025C_1v80/D/rise -j 1``
 stopped trials                ``0447d57``                    ``build/cmake/sim_tests --gtest_filter='OffgridAbort.*'``
 stopped trials, before        ``692572b``                    ``ot-setuphold characterize --only sky130_fd_sc_hd__dfxtp_4/tt_025C_1v80/D/rise``
@@ -29,10 +32,10 @@ Liberty round trip            ``0447d57``                    ``build/cmake/unit_
 Liberty round trip, before    ``692572b``                    the same test
 Liberty bench                 not recorded                   ``bash tests/bench/liberty_bench.sh``
 clear and preset decks        not recorded                   the simulation tests ``ClearArc.*``
+kit-error histograms          the commit that adds them      ``ot-setuphold report kit -c config/sky130_fd_sc_hd.toml`` on the main job's libraries
 ============================  =============================  =================================================================================
 
-The figures of dfrtp_1 and dfsbp_1 at ss come from the first main job, because later ss libraries
-leave both cells out.
+The ss figures of dfrtp_1 come from the first main job, because later ss libraries leave it out.
 
 CI run
 ------
@@ -96,193 +99,150 @@ recorded on the pending list. The pending list of ``fac375f`` lists none.
 Main job
 --------
 
-The latest main job characterised all six cells at the three corners (201 decks) in the working
-checkout of an 8-core machine, with ``ot-setuphold characterize --cells all`` built at commit
-``ace8069`` (whose sources differ from ``2968b77`` only in documents and a test comment). It ran three times
-from 00:48 to 02:26, 98 minutes of wall time: the first run (five workers) was stopped after 35
-decks when the select pins' ample setup changed (Method, section "Scan and enable flops"), which
-changed the text of 24 decks, and the second after four minutes, to move from five workers to
-seven. Each run took from the cache every deck whose text it had seen before, including the delay
-decks of the four earlier cells from the previous main job (124 of 201 decks in the last run). The
-decks simulated in the last run took 19,339 s of deck time on seven workers. Then ``bash scripts/run.sh --all -j 7`` ran at commit
-``2968b77``, taking every deck from the cache:
+The full library: all six cells at the three corners, each on the constraint axes of its own
+refinement study (section Refinement study), except sdfxtp_2 at ss, which keeps dfxtp_4's studied
+ss axes because its study was stopped in its second round. The decks were simulated in the
+working checkout of an 8-core machine by ``characterize`` runs built from the commits that set
+each cell's axes (``12c3dd3`` and earlier, ``ot-setuphold characterize`` with ``--cells`` of the
+new cells and ``-j 2`` to ``-j 7``), beside the refinement studies, so their seconds are those of a
+loaded machine. Then ``bash scripts/run.sh --all -j 7`` ran at commit ``61709d6`` (with
+uncommitted changes to the README and this document only), which took 195 of its 201 decks from
+the cache and simulated edfxtp_1's six ss decks (622 s):
 
-======================  =======  ========================================================
+======================  =======  ================================================================
 step                    seconds  result
-======================  =======  ========================================================
-characterize            10       every deck from the cache; the left-out cells named
-verify offgrid          422      616 values compared, worst error 0.94 of its bound, PASS
-verify replay           193      88 pairs replayed, FAIL: two holds of sdfxtp_2 at ff
-verify kit              1        PASS
-======================  =======  ========================================================
+======================  =======  ================================================================
+characterize            622      201 decks, 195 from the cache; the left-out cells named
+verify offgrid          105      644 values compared, worst error 0.94 of its bound, PASS
+verify replay           49       92 pairs replayed, PASS
+verify kit              0        PASS, 52 conditioned tables compared with the kit's table
+                                 without a condition
+tests of written files  436      4 of 4 passed (written capacitance 409 s)
+signoff                 41       ``SIGNOFF OPEN``
+======================  =======  ================================================================
 
-The two replay misses (section Scan and enable flops) took sdfxtp_2 out of the ff library, and the
-job ran again at commit ``9eaae58`` with every deck from the cache:
+The job took 1255 s in all and ended with "main job passed". ``signoff run
+signoff/library.toml`` passed arcs with 318 of 318 items, logic with 17 of 17, lock, and its
+reference and goal checks. Its liberty check passed 57 of 60 items. The three open items are the
+cells missing from the ss library (dfrtp_1, dfsbp_1 and edfxtp_1), each on the pending list as
+``library:liberty:CELL/CORNER/present`` beside the project's ``ot-setuphold:cell:CELL/CORNER`` row
+with its error, so the library's sign-off ends in ``SIGNOFF OPEN`` and is not a sign-off.
 
-======================  =======  ========================================================
-step                    seconds  result
-======================  =======  ========================================================
-characterize            10       every deck from the cache; the left-out cells named
-verify offgrid          6        532 values compared, worst error 0.94 of its bound, PASS
-verify replay           7        76 pairs replayed, PASS
-verify kit              1        PASS, 48 conditioned tables compared with the kit's
-                                 table without a condition
-tests of written files  432      4 of 4 passed (written capacitance 411 s)
-signoff                 36       ``SIGNOFF OPEN``
-======================  =======  ========================================================
+The libraries hold:
 
-``signoff run signoff/library.toml`` on all six cells passed arcs with 232 of 232 items, logic with
-12 of 12, and its reference and goal checks. Its liberty check passed 48 of 54 items. The six open
-items are the cells missing from a corner's library (dfrtp_1 at ff and ss, dfsbp_1 at ff, tt and
-ss, sdfxtp_2 at ff), each on the pending list as ``library:liberty:CELL/CORNER/present`` beside the
-project's ``ot-setuphold:cell:CELL/CORNER`` row with its error. The job's seconds shared the machine
-with no other run.
+=============  ===============================================================================
+corner         cells
+=============  ===============================================================================
+ff_n40C_1v95   dfxtp_4, dlxtn_1, dfrtp_1, dfsbp_1, sdfxtp_2, edfxtp_1
+tt_025C_1v80   dfxtp_4, dlxtn_1, dfrtp_1, dfsbp_1, sdfxtp_2, edfxtp_1
+ss_100C_1v60   dfxtp_4, dlxtn_1, sdfxtp_2
+=============  ===============================================================================
 
-Trials a point, over all decks of a cell and corner (``characterize``'s summary of each deck, whose
-trials count where the deck first ran):
+Three cells are left out of ss, each on the pending list with its measured error:
+
+- edfxtp_1, because its refinement study at ss ends at the cap with middles of the final axes
+  over the whole off-grid bound: DE falling hold_end 7.08 ps against 5.00 ps at (0.6875, 1.125)
+  ns, DE rising hold_end 6.47 ps, DE rising setup_end 5.81 ps, DE falling setup_end 5.21 ps, and
+  two single side states at 5.28 and 5.16 ps. These are the tables of two side states, where the
+  state that sets the worse end changes between grid points; on dfxtp_4's ss axes, which it used
+  before, its seven held-out points a table passed (worst 2.81 of 5.00 ps, main job at
+  ``2968b77``), but the study's middles show that those points do not see the misses.
+- dfsbp_1, because the test of written capacitance fails at SET_B at ss. The written
+  ``rise_capacitance`` (3.4029 fF) lies below the written ``fall_capacitance`` (3.4103 fF), by
+  0.0074 fF, while a kit clkbuf_2 driver makes rise the heavier: the delay-equivalent difference
+  is +0.0084 fF and the slew-equivalent +0.3444 fF, both beyond the 0.0069 fF resolution of their
+  search. Each value lies within 1.1% of its delay-equivalent, so only the sign rule fails. This
+  is the first main job that kept dfsbp_1 in the ss library (it was out for its kit median before),
+  so the test had not run on it there. The same job's ``verify offgrid``, ``verify replay`` and
+  ``verify kit`` passed dfsbp_1 at ss on its studied axes (run at ``11ffbbf``, whose ss library
+  held it).
+- dfrtp_1, because without dfsbp_1 the ss clear and preset slew class holds its RESET_B to Q
+  ``fall_transition`` alone, at 22.41% against 20% (section Kit median error).
+
+dfrtp_1 and dfsbp_1 came back into the ff library, and dfsbp_1 into tt, on their studied axes:
+the 8-point default axes that they used before missed the off-grid bound in the first interval.
+sdfxtp_2 came back into ff. On its studied ff axes ``verify replay`` chooses the table point (0.5,
+0.75) ns, where every end passed; its D-falling and SCD-falling holds give push-outs of 0.0912 and
+0.0954. The steep push-out that failed at (0.5, 0.3775) ns on the earlier axes (a rise of about
+0.013 a 0.25 ps step there) was not replayed, so the search's 0.25 ps resolution against the 0.01
+band stands as a weakness of the search, not as a measured miss of this library.
+
+Trials a point, over all constraint decks of a cell and corner (``characterize``'s summary of each
+deck, whose trials count where the deck first ran):
 
 ==========  ======  ======  ======
 cell        ff      tt      ss
 ==========  ======  ======  ======
 dfxtp_4     13.3    13.8    14.5
 dlxtn_1     15.1    13.6    14.0
-dfrtp_1     18.9    19.7    21.0
-dfsbp_1     18.3    18.8    20.0
-sdfxtp_2    13.2    13.8    14.3
-edfxtp_1    13.0    13.5    14.1
+dfrtp_1     13.1    13.9    14.7
+dfsbp_1     12.9    13.9    14.1
+sdfxtp_2    13.8    13.5    14.3
+edfxtp_1    13.1    13.1    13.5
 ==========  ======  ======  ======
 
-dfrtp_1 and dfsbp_1 take more trials a point on their 8-point axes, where neighbours lie further
-apart.
+On their studied axes dfrtp_1 and dfsbp_1 take 12.9 to 14.7 trials a point, against 18.3 to 21.0
+on the 8-point default axes, because the seeds of a point come from nearer neighbours.
+
+The wall time of the whole job is not one figure: its decks were simulated by several
+``characterize`` runs from 06:17 to 08:41, beside the refinement studies on the same 8 cores, and
+``scripts/run.sh --all -j 7`` took 1255 s with nearly every deck from the cache. The
+constraint decks that ran on the four cells' new axes took 24,386 s of deck time, as
+``characterize`` printed it for each deck where it ran, on that loaded machine:
+
+==========  ======  ======  ======
+cell        ff, s   tt, s   ss, s
+==========  ======  ======  ======
+dfrtp_1     495     707     1000
+dfsbp_1     766     966     1366
+sdfxtp_2    6512    3329    not run
+edfxtp_1    3669    2514    3062
+==========  ======  ======  ======
+
+sdfxtp_2 at ss kept its earlier axes, so its decks came from the cache. On two workers at that
+pace these decks alone take about 3.4 hours; the earlier main job's decks of dfxtp_4 and dlxtn_1,
+and the delay decks, came from the cache and are not counted.
+
+The kit median, the worst off-grid error and the replay figure of every table at every corner,
+with each class's pooled and per-cell medians, are in the generated document Main job by table
+(``doc/main_job.rst``, made by ``python3 scripts/summarize_main_job.py build/main_job.log
+--command 'bash scripts/run.sh --all -j 7' --commit 61709d6`` from this job's log). Its worst
+off-grid error is dfxtp_4's D-rising setup at ff, 1.88 of 2.00 ps at (0.03042, 0.01) ns, as in
+the CI run.
 
 Scan and enable flops
 ---------------------
 
-sdfxtp_2 and edfxtp_1 on dfxtp_4's studied axes of each corner (12 by 11), from the main job
-above. Their constraint tables carry ``when`` and ``sdf_cond`` (Method, section "Scan and enable
-flops"). sdfxtp_2 is in the tt and ss libraries and edfxtp_1 in all three.
+sdfxtp_2 and edfxtp_1 on their own studied axes, from the main job above (sdfxtp_2 at ss on
+dfxtp_4's studied ss axes). Their constraint tables carry ``when`` and ``sdf_cond`` (Method,
+section "Scan and enable flops"). sdfxtp_2 is in all three libraries and edfxtp_1 in ff and tt.
+Each table's kit median, worst off-grid error and replay figure are in Main job by table.
 
-Kit median per class
-~~~~~~~~~~~~~~~~~~~~
-
-Each cell's own median of each class from ``verify kit`` (the gate is the class pooled over the
-library, section Kit median error). sdfxtp_2's ff row comes from the run at ``2968b77``, before it
-left the ff library. Each conditioned table of ours is compared with the kit's table of the same
-pin, ``timing_type`` and edge, which the kit writes without a condition. **Bold** marks a median over
-its class bound.
-
-======  ========  ======  ======  ============  ===========
-corner  cell      delay   slew    setup_rising  hold_rising
-======  ========  ======  ======  ============  ===========
-ff      sdfxtp_2  16.35%  19.75%  15.55%        8.83%
-ff      edfxtp_1  15.44%  19.21%  **25.65%**    13.99%
-tt      sdfxtp_2  2.94%   3.79%   7.12%         10.34%
-tt      edfxtp_1  3.49%   7.91%   15.43%        12.38%
-ss      sdfxtp_2  14.84%  13.80%  15.23%        16.40%
-ss      edfxtp_1  17.53%  8.76%   13.01%        10.73%
-======  ========  ======  ======  ============  ===========
-
-edfxtp_1's setup_rising at ff lies 0.65 points over the 25% bound, shown and not gated. Its largest
-table is DE's ``rise_constraint`` (58.18%), whose value we take as the worse of DE's two side
-states at each point (D low and Q high sets it at 121 of 132 points); the kit's single table does
-not say which state it holds. The cause was not measured further. sdfxtp_2's SCE ``rise_constraint``
-lies at 57.47% at ff for the same reason.
-
-Off-grid error
-~~~~~~~~~~~~~~
-
-The worst error of each table and end at the seven held-out points, against its bound, from
-``verify offgrid`` at ``2968b77`` (the ends of a race: the D-rising race's hold is written under
-``fall_constraint``). A pin with two side states is compared on the worse end of its states.
-
-======================  =====  ================  ================  ================
-table                   end    ff                tt                ss
-======================  =====  ================  ================  ================
-edfxtp_1/D/fall         hold   1.25 of 2.82 ps   1.25 of 4.88 ps   1.09 of 5.00 ps
-edfxtp_1/D/fall         setup  1.88 of 5.00 ps   0.78 of 5.00 ps   0.63 of 5.00 ps
-edfxtp_1/D/rise         hold   1.56 of 5.00 ps   1.87 of 5.00 ps   1.09 of 5.00 ps
-edfxtp_1/D/rise         setup  1.56 of 3.24 ps   1.25 of 5.00 ps   1.09 of 5.00 ps
-edfxtp_1/DE/fall        hold   1.41 of 3.16 ps   1.25 of 5.00 ps   1.09 of 5.00 ps
-edfxtp_1/DE/fall        setup  0.63 of 5.00 ps   2.81 of 5.00 ps   0.78 of 5.00 ps
-edfxtp_1/DE/rise        hold   1.88 of 5.00 ps   1.87 of 5.00 ps   1.72 of 5.00 ps
-edfxtp_1/DE/rise        setup  1.09 of 5.00 ps   0.47 of 5.00 ps   2.81 of 5.00 ps
-sdfxtp_2/D/fall         hold   1.09 of 2.06 ps   1.25 of 3.57 ps   1.25 of 5.00 ps
-sdfxtp_2/D/fall         setup  1.41 of 5.00 ps   1.56 of 5.00 ps   0.63 of 5.00 ps
-sdfxtp_2/D/rise         hold   1.56 of 3.97 ps   1.25 of 4.99 ps   0.94 of 5.00 ps
-sdfxtp_2/D/rise         setup  0.63 of 3.72 ps   0.78 of 5.00 ps   0.47 of 5.00 ps
-sdfxtp_2/SCD/fall       hold   1.25 of 2.80 ps   1.25 of 4.73 ps   1.25 of 5.00 ps
-sdfxtp_2/SCD/fall       setup  0.62 of 5.00 ps   1.09 of 5.00 ps   0.47 of 5.00 ps
-sdfxtp_2/SCD/rise       hold   1.09 of 5.00 ps   0.78 of 5.00 ps   0.78 of 5.00 ps
-sdfxtp_2/SCD/rise       setup  0.63 of 4.64 ps   0.47 of 5.00 ps   0.47 of 5.00 ps
-sdfxtp_2/SCE/fall       hold   1.41 of 2.64 ps   1.41 of 4.35 ps   1.56 of 5.00 ps
-sdfxtp_2/SCE/fall       setup  0.62 of 5.00 ps   0.94 of 5.00 ps   0.78 of 5.00 ps
-sdfxtp_2/SCE/rise       hold   0.78 of 3.82 ps   0.47 of 4.88 ps   0.47 of 5.00 ps
-sdfxtp_2/SCE/rise       setup  0.94 of 5.00 ps   0.94 of 5.00 ps   0.63 of 5.00 ps
-======================  =====  ================  ================  ================
-
-Every value passed; the worst is 0.56 of its bound (edfxtp_1 DE falling setup at tt, 2.81 of
-5.00 ps at (0.4183, 0.255) ns, and DE rising setup at ss, 2.81 ps at (1.333, 1.333) ns).
-
-Replay
-~~~~~~
-
-``verify replay`` at ``2968b77``, at table point (0.5, 0.3775) ns (ff and tt) and (0.625, 0.5) ns
-(ss). A push-out-bound end gives the written value and the push-out, which must lie within 0.01
-of the criterion 0.10 (for two side states, the greater push-out, with the other at most that). An
-excursion-bound end (DE falling) must pass at the written value and fail 0.5 ps past it, in each
-side state for the first and in one for the second ("two-sided"). **Bold** marks a miss.
-
-==================  =====  ============================  ============================  ============================
-table               end    ff                            tt                            ss
-==================  =====  ============================  ============================  ============================
-edfxtp_1/D/fall     hold   -120.27 ps, 0.0996            -162.74 ps, 0.0962            -289.32 ps, 0.0982
-edfxtp_1/D/fall     setup  288.64 ps, 0.0993             335.65 ps, 0.0995             479.41 ps, 0.1000
-edfxtp_1/D/rise     hold   -240.44 ps, 0.0995            -261.70 ps, 0.0979            -356.50 ps, 0.0986
-edfxtp_1/D/rise     setup  130.31 ps, 0.0941             176.78 ps, 0.0953             313.41 ps, 0.0992
-edfxtp_1/DE/fall    hold   -117.10 ps, two-sided         -157.50 ps, two-sided         -288.40 ps, two-sided
-edfxtp_1/DE/fall    setup  236.10 ps, two-sided          270.59 ps, two-sided          438.02 ps, two-sided
-edfxtp_1/DE/rise    hold   -214.39 ps, 0.0995            -252.73 ps, 0.0984            -343.95 ps, 0.0988
-edfxtp_1/DE/rise    setup  197.24 ps, 0.0997             290.52 ps, 0.0995             480.52 ps, 0.0996
-sdfxtp_2/D/fall     hold   **-95.89 ps, 0.0881**         -128.88 ps, 0.0927            -231.00 ps, 0.0956
-sdfxtp_2/D/fall     setup  224.68 ps, 0.0993             241.84 ps, 0.0983             324.06 ps, 0.0997
-sdfxtp_2/D/rise     hold   -174.35 ps, 0.0993            -162.10 ps, 0.0996            -181.24 ps, 0.0999
-sdfxtp_2/D/rise     setup  115.78 ps, 0.0990             159.32 ps, 0.0997             288.44 ps, 0.0998
-sdfxtp_2/SCD/fall   hold   **-111.53 ps, 0.0870**        -147.57 ps, 0.0988            -266.56 ps, 0.0995
-sdfxtp_2/SCD/fall   setup  256.17 ps, 0.0995             295.98 ps, 0.0992             414.14 ps, 0.0998
-sdfxtp_2/SCD/rise   hold   -198.67 ps, 0.0993            -205.15 ps, 0.0999            -258.27 ps, 0.0998
-sdfxtp_2/SCD/rise   setup  132.34 ps, 0.0995             179.39 ps, 0.0996             327.44 ps, 0.0998
-sdfxtp_2/SCE/fall   hold   -107.50 ps, 0.0993            -143.66 ps, 0.0968            -225.75 ps, 0.0998
-sdfxtp_2/SCE/fall   setup  225.96 ps, 0.0989             277.98 ps, 0.0992             444.69 ps, 0.0997
-sdfxtp_2/SCE/rise   hold   -155.28 ps, 0.0999            -148.74 ps, 0.1000            -171.71 ps, 0.0997
-sdfxtp_2/SCE/rise   setup  161.19 ps, 0.0978             233.83 ps, 0.0994             383.08 ps, 0.0998
-==================  =====  ============================  ============================  ============================
-
-At ff the D-falling and SCD-falling holds of sdfxtp_2 give 0.0881 and 0.0870. The push-out there
-rises steeply: one resolution step (0.25 ps) past the written D-falling hold it is 0.1014, and at
-0.5 ps 0.1183 (replay decks of that race at -96.14 and -96.39 ps), so the search's 0.25 ps cannot
-place it within 0.01. The written hold is conservative by less than 0.25 ps, but the replay's
-bound is the specification's, and sdfxtp_2 leaves the ff library until a finer search resolution
-or another remedy meets it (pending row ``ot-setuphold:cell:sky130_fd_sc_hd__sdfxtp_2/ff_n40C_1v95``).
+Each conditioned table of ours is compared with the kit's table of the same pin,
+``timing_type`` and edge, which the kit writes without a condition. The largest table medians are
+those of the select pins' setups, whose value we take as the worse of two side states at each
+point (for DE rising, D low and Q high sets it at most points); the kit's single table does not
+say which state it holds, and the cause of the gap was not measured further.
 
 Side states
 ~~~~~~~~~~~
 
 ``characterize`` prints, for each table of two side states, how many points each state set and how
-far below the other state's end lay at most. The states differ widely, so neither alone would do:
+far below the other state's end lay at most. The states differ widely, so neither alone would do.
+From the main job at ``61709d6``; edfxtp_1 is not in the ss library, so its ss tables were not
+assembled:
 
 ======  =================  ==================================  =================================
 corner  table              setup set by                        hold set by
 ======  =================  ==================================  =================================
-ff      edfxtp_1 DE fall   D1_IQ0 105, D0_IQ1 27 (132.6 ps)    D1_IQ0 96, D0_IQ1 36 (111.8 ps)
-ff      edfxtp_1 DE rise   D1_IQ0 11, D0_IQ1 121 (143.6 ps)    D1_IQ0 33, D0_IQ1 99 (126.1 ps)
-ff      sdfxtp_2 SCE fall  D1_SCD0 68, D0_SCD1 64 (62.9 ps)    D1_SCD0 71, D0_SCD1 61 (99.7 ps)
-ff      sdfxtp_2 SCE rise  D1_SCD0 87, D0_SCD1 45 (96.1 ps)    D0_SCD1 132 (101.8 ps)
-tt      edfxtp_1 DE fall   D1_IQ0 89, D0_IQ1 43 (150.4 ps)     D1_IQ0 105, D0_IQ1 27 (151.4 ps)
-tt      edfxtp_1 DE rise   D1_IQ0 6, D0_IQ1 126 (222.2 ps)     D1_IQ0 51, D0_IQ1 81 (138.1 ps)
-tt      sdfxtp_2 SCE fall  D1_SCD0 98, D0_SCD1 34 (105.0 ps)   D1_SCD0 75, D0_SCD1 57 (132.0 ps)
-tt      sdfxtp_2 SCE rise  D1_SCD0 94, D0_SCD1 38 (126.8 ps)   D0_SCD1 132 (159.2 ps)
-ss      edfxtp_1 DE fall   D1_IQ0 48, D0_IQ1 84 (160.6 ps)     D1_IQ0 108, D0_IQ1 24 (199.7 ps)
-ss      edfxtp_1 DE rise   D1_IQ0 3, D0_IQ1 129 (339.5 ps)     D1_IQ0 94, D0_IQ1 38 (173.3 ps)
+ff      edfxtp_1 DE fall   D1_IQ0 110, D0_IQ1 22 (132.6 ps)    D1_IQ0 89, D0_IQ1 43 (111.8 ps)
+ff      edfxtp_1 DE rise   D1_IQ0 11, D0_IQ1 121 (143.6 ps)    D1_IQ0 28, D0_IQ1 104 (126.1 ps)
+ff      sdfxtp_2 SCE fall  D1_SCD0 61, D0_SCD1 59 (62.8 ps)    D1_SCD0 71, D0_SCD1 49 (99.7 ps)
+ff      sdfxtp_2 SCE rise  D1_SCD0 73, D0_SCD1 47 (96.1 ps)    D0_SCD1 120 (101.8 ps)
+tt      edfxtp_1 DE fall   D1_IQ0 100, D0_IQ1 44 (150.4 ps)    D1_IQ0 100, D0_IQ1 44 (149.4 ps)
+tt      edfxtp_1 DE rise   D1_IQ0 9, D0_IQ1 135 (220.5 ps)     D1_IQ0 54, D0_IQ1 90 (138.0 ps)
+tt      sdfxtp_2 SCE fall  D1_SCD0 99, D0_SCD1 45 (105.2 ps)   D1_SCD0 92, D0_SCD1 52 (132.3 ps)
+tt      sdfxtp_2 SCE rise  D1_SCD0 91, D0_SCD1 53 (126.8 ps)   D0_SCD1 144 (159.2 ps)
 ss      sdfxtp_2 SCE fall  D1_SCD0 129, D0_SCD1 3 (206.1 ps)   D1_SCD0 96, D0_SCD1 36 (183.5 ps)
 ss      sdfxtp_2 SCE rise  D1_SCD0 100, D0_SCD1 32 (164.7 ps)  D0_SCD1 132 (286.2 ps)
 ======  =================  ==================================  =================================
@@ -303,28 +263,27 @@ class's bound is a miss of this release.
 Pooled classes
 ~~~~~~~~~~~~~~
 
-From the latest main job (``bash scripts/run.sh --all -j 7`` at commit ``9eaae58``, its decks from
-the cache of ``characterize --cells all`` at ``2968b77``). The ff library holds dfxtp_4, dlxtn_1
-and edfxtp_1, the tt library those with dfrtp_1 and sdfxtp_2, and the ss library dfxtp_4,
-dlxtn_1, sdfxtp_2 and edfxtp_1 (the cells left out elsewhere stand on the pending list with their
-errors). Each figure is the median of the class's entries over the library.
+From the main job at ``61709d6`` (section Main job). The ff and tt libraries hold all six cells,
+and the ss library dfxtp_4, dlxtn_1 and sdfxtp_2 (the cells left out stand on the pending list
+with their errors). Each figure is the median of the class's entries over the library.
 
 ==========================  ============  ============  ============
 class                       ff_n40C_1v95  tt_025C_1v80  ss_100C_1v60
 ==========================  ============  ============  ============
-clock to output delay       17.71%        5.39%         13.77%
-clock to output slew        17.00%        6.62%         14.34%
-clear and preset delay      not written   0.53%         not written
-clear and preset slew       not written   3.72%         not written
-setup_rising                21.11%        10.94%        14.63%
-hold_rising                 14.79%        12.22%        16.24%
-all delays and slews        17.42%        5.48%         14.01%
-all constraints             16.94%        11.74%        15.47%
+clock to output delay       16.13%        4.81%         13.14%
+clock to output slew        17.30%        7.00%         14.81%
+clear and preset delay      17.04%        2.53%         not written
+clear and preset slew       8.78%         5.17%         not written
+setup_rising                17.28%        11.18%        15.41%
+hold_rising                 12.87%        12.60%        17.79%
+all delays and slews        16.48%        5.44%         13.92%
+all constraints             14.70%        12.02%        16.71%
 ==========================  ============  ============  ============
 
 Every class passed at ff and ss, where it is gated (20% for delays and slews, 25% for
 constraints). At tt the figures are printed only; signoff's ``reference`` and ``goals`` checks
-judge that corner.
+judge that corner. The delay class of ``verify kit`` pools the clock arcs and the latch's D to Q
+arc; the histograms (section Kit-error histograms) split them.
 
 Per cell
 ~~~~~~~~
@@ -332,34 +291,33 @@ Per cell
 ``verify kit`` prints each cell's own median of each class beside the pooled one and names a cell
 over the class bound. The gate stays the pooled class, as the plan defines it, so a cell's own
 median fails nothing, and each cell over a bound is named here with its figure and its measured
-cause. The rows of the latest main job come first. The rows marked ``87ceaf9`` come from the main
-job at that commit, on the earlier 7-point axes of the CI cells, and are the last figures of the
-clear and preset flops at the corners that now leave them out. **Bold** marks a median over its
-class bound.
+cause. From the main job at ``61709d6``; **bold** marks a median over its class bound at a gated
+corner.
 
-======  ======================  ======  ==========  ======================  =====================  ============  ===========
-corner  cell                    delay   slew        clear and preset delay  clear and preset slew  setup_rising  hold_rising
-======  ======================  ======  ==========  ======================  =====================  ============  ===========
-ff      dfxtp_4                 15.13%  13.84%      -                       -                      11.55%        14.92%
-ff      dlxtn_1                 19.50%  **22.32%**  -                       -                      17.77%        17.78%
-ff      dfrtp_1, ``87ceaf9``    15.47%  **23.06%**  7.03%                   2.88%                  16.62%        18.81%
-ff      dfsbp_1, ``87ceaf9``    13.96%  19.57%      **26.74%**              **23.28%**             13.78%        13.82%
-ff      sdfxtp_2, ``2968b77``   16.35%  19.75%      -                       -                      15.55%        8.83%
-ff      edfxtp_1                15.44%  19.21%      -                       -                      **25.65%**    13.99%
-tt      dfxtp_4                 2.38%   3.80%       -                       -                      11.24%        14.62%
-tt      dlxtn_1                 7.67%   7.63%       -                       -                      17.22%        16.96%
-tt      dfrtp_1                 6.11%   12.22%      0.53%                   3.72%                  13.38%        15.13%
-tt      dfsbp_1, ``87ceaf9``    3.79%   7.81%       3.57%                   10.22%                 20.17%        21.08%
-tt      sdfxtp_2                2.94%   3.79%       -                       -                      7.12%         10.34%
-tt      edfxtp_1                3.49%   7.91%       -                       -                      15.43%        12.38%
-ss      dfxtp_4                 17.97%  17.70%      -                       -                      12.58%        17.46%
-ss      dlxtn_1                 9.07%   10.89%      -                       -                      17.91%        22.34%
-ss      sdfxtp_2                14.84%  13.80%      -                       -                      15.23%        16.40%
-ss      edfxtp_1                17.53%  8.76%       -                       -                      13.01%        10.73%
-======  ======================  ======  ==========  ======================  =====================  ============  ===========
+======  ========  ======  ==========  ======================  =====================  ============  ===========
+corner  cell      delay   slew        clear and preset delay  clear and preset slew  setup_rising  hold_rising
+======  ========  ======  ==========  ======================  =====================  ============  ===========
+ff      dfxtp_4   15.13%  13.84%      -                       -                      11.55%        14.92%
+ff      dlxtn_1   19.50%  **22.32%**  -                       -                      17.77%        17.78%
+ff      dfrtp_1   15.47%  **23.06%**  7.03%                   2.88%                  17.03%        16.67%
+ff      dfsbp_1   13.96%  19.57%      **26.74%**              **23.28%**             14.15%        13.14%
+ff      sdfxtp_2  16.35%  19.75%      -                       -                      15.88%        8.71%
+ff      edfxtp_1  15.44%  19.21%      -                       -                      **25.61%**    13.78%
+tt      dfxtp_4   2.38%   3.80%       -                       -                      11.24%        14.62%
+tt      dlxtn_1   7.67%   7.63%       -                       -                      17.22%        16.96%
+tt      dfrtp_1   6.11%   12.22%      0.53%                   3.72%                  12.76%        15.93%
+tt      dfsbp_1   3.79%   7.81%       3.57%                   10.22%                 21.11%        21.79%
+tt      sdfxtp_2  2.94%   3.79%       -                       -                      6.63%         9.17%
+tt      edfxtp_1  3.49%   7.91%       -                       -                      14.79%        12.46%
+ss      dfxtp_4   17.97%  17.70%      -                       -                      12.58%        17.46%
+ss      dlxtn_1   9.07%   10.89%      -                       -                      17.91%        22.34%
+ss      sdfxtp_2  14.84%  13.80%      -                       -                      15.23%        16.40%
+======  ========  ======  ==========  ======================  =====================  ============  ===========
 
 Five medians lie over their bound at ff, four in the delay and slew classes, and edfxtp_1's
-setup_rising (25.65%, section Scan and enable flops, cause not measured):
+setup_rising (25.61%, section Scan and enable flops, cause not measured). The delay and slew
+medians of dfrtp_1 and dfsbp_1 equal those of the main job at ``87ceaf9``, because their delay
+decks have not changed; their constraint medians moved with the studied axes.
 
 - dlxtn_1's slew class (22.32%) and dfrtp_1's (23.06%) come from Q's rise transition on the clock
   arc, 40% to 48% slower than the kit's at ff and 15% to 22% at tt. The device models make the
@@ -411,18 +369,25 @@ the only CI cell's median over its bound, with the cause given above.
 Left out of ss
 ~~~~~~~~~~~~~~
 
-dfrtp_1 and dfsbp_1 are left out of the ss library (``left_out`` in ``config/cells.toml``) and
-stand on ``signoff/pending`` as ``ot-setuphold:cell:CELL/ss_100C_1v60`` with these errors, from the
-first main job at commit ``2670b8d`` (``bash scripts/run.sh --all -j 6``), whose ss library still
-held them. Because the classes are pooled, whether a corner passes depends on which cells are in
-its library. At ss, with all four cells, hold_rising was 25.07% against the 25% bound. The cause
-is dfsbp_1's D-rising hold (``fall_constraint``), with a median of 53.27%. The kit's ss table of it
-has three points an axis (0.01, 2.5 and 5 ns), and its values cross zero inside our range, so small
-differences in ps become large relative ones (at 0.01 by 0.01 ns ours is -6.1 ps and the kit's
--16.3 ps). Without dfsbp_1, the ss clear and preset slew class is dfrtp_1's RESET_B to Q
-``fall_transition`` alone, at 22.41% against 20%. Either cell alone with the CI cells therefore
-fails a class at ss (hold_rising 25.45% with dfsbp_1). signoff's own re-simulation of both cells'
-ss tables passed in that run.
+dfrtp_1, dfsbp_1 and edfxtp_1 are left out of the ss library (``left_out`` in
+``config/cells.toml``) and stand on ``signoff/pending`` as ``ot-setuphold:cell:CELL/ss_100C_1v60``
+with their errors (section Main job gives edfxtp_1's and dfsbp_1's). Because the classes are
+pooled, whether a corner passes depends on which cells are in its library.
+
+The main job at ``11ffbbf`` kept dfsbp_1 in the ss library on its studied axes. There ``verify kit``
+passed every ss class (hold_rising 17.21% pooled over five cells), with dfsbp_1's own hold_rising
+at 38.01%, over the bound and shown, not gated. Its D-rising hold (``fall_constraint``) has a
+median of 56.08% (53.27% on the earlier 8-point axes). The kit's ss table of it has three points an axis
+(0.01, 2.5 and 5 ns), and its values cross zero inside our range, so small differences in ps
+become large relative ones (at 0.01 by 0.01 ns ours was -6.1 ps and the kit's -16.3 ps in the
+first main job at ``2670b8d``). That job's test of written capacitance then took dfsbp_1 out, for
+its SET_B capacitance sign.
+
+Without dfsbp_1, the ss clear and preset slew class is dfrtp_1's RESET_B to Q
+``fall_transition`` alone, at 22.41% against 20% (first main job at ``2670b8d``; its delay decks
+have not changed since, and their medians at ff and tt equal those of this job), so dfrtp_1 stays
+out too. With dfsbp_1 in the library, that class pooled 11.58% at ss in the job at ``11ffbbf``,
+which did not include dfrtp_1.
 
 Tables past their class bound
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -453,6 +418,101 @@ arcs' rise transitions lie 16 to 22% from the kit's (dfrtp_1 Q 21.54%, dfsbp_1 Q
 
 The kit's ``min_pulse_width`` tables of CLK and GATE_N are printed as not compared at each corner.
 They belong to the next release and stand on the pending list (``ot-setuphold:arc:min_pulse_width``).
+
+Kit-error histograms
+--------------------
+
+``ot-setuphold report kit -c config/sky130_fd_sc_hd.toml`` (Method, section "Kit-error
+histograms") drew these figures from the libraries of the main job at ``61709d6``, with the
+binary of the commit that adds this section. Each pools the cells that the corner's library holds
+(ff and tt: all six; ss: dfxtp_4, dlxtn_1 and sdfxtp_2) and marks the median and the bound. The
+ss library holds no clear or preset cell, so ss has no such figure. Entries of 100% or more, most
+of them constraint entries where the kit's value lies near zero, are counted in one bar at the
+right, whose key gives their number and the largest. Medians of each figure:
+
+====================== ============= ============= =============
+class                  ff_n40C_1v95  tt_025C_1v80  ss_100C_1v60
+====================== ============= ============= =============
+clock to output delay  15.63%        4.15%         13.85%
+transition             17.30%        7.00%         14.81%
+clear and preset       15.99%        3.66%         no tables
+latch D to Q           19.31%        6.58%         10.94%
+setup                  17.28%        11.18%        15.41%
+hold                   12.87%        12.60%        17.79%
+====================== ============= ============= =============
+
+The setup and hold figures equal ``verify kit``'s setup_rising and hold_rising classes, since every
+constraint we write is of those types, and the transition figure its slew class. The clock to
+output and latch D to Q figures split its delay class, and the clear and preset figure joins its
+two clear and preset classes.
+
+.. figure:: figures/kit.ff_n40C_1v95.clock_to_output.svg
+
+   ff_n40C_1v95, clock to output delay.
+
+.. figure:: figures/kit.ff_n40C_1v95.transition.svg
+
+   ff_n40C_1v95, transition.
+
+.. figure:: figures/kit.ff_n40C_1v95.clear_and_preset.svg
+
+   ff_n40C_1v95, clear and preset.
+
+.. figure:: figures/kit.ff_n40C_1v95.latch_d_to_q.svg
+
+   ff_n40C_1v95, latch D to Q.
+
+.. figure:: figures/kit.ff_n40C_1v95.setup.svg
+
+   ff_n40C_1v95, setup.
+
+.. figure:: figures/kit.ff_n40C_1v95.hold.svg
+
+   ff_n40C_1v95, hold.
+
+.. figure:: figures/kit.tt_025C_1v80.clock_to_output.svg
+
+   tt_025C_1v80, clock to output delay.
+
+.. figure:: figures/kit.tt_025C_1v80.transition.svg
+
+   tt_025C_1v80, transition.
+
+.. figure:: figures/kit.tt_025C_1v80.clear_and_preset.svg
+
+   tt_025C_1v80, clear and preset.
+
+.. figure:: figures/kit.tt_025C_1v80.latch_d_to_q.svg
+
+   tt_025C_1v80, latch D to Q.
+
+.. figure:: figures/kit.tt_025C_1v80.setup.svg
+
+   tt_025C_1v80, setup.
+
+.. figure:: figures/kit.tt_025C_1v80.hold.svg
+
+   tt_025C_1v80, hold.
+
+.. figure:: figures/kit.ss_100C_1v60.clock_to_output.svg
+
+   ss_100C_1v60, clock to output delay.
+
+.. figure:: figures/kit.ss_100C_1v60.transition.svg
+
+   ss_100C_1v60, transition.
+
+.. figure:: figures/kit.ss_100C_1v60.latch_d_to_q.svg
+
+   ss_100C_1v60, latch D to Q.
+
+.. figure:: figures/kit.ss_100C_1v60.setup.svg
+
+   ss_100C_1v60, setup.
+
+.. figure:: figures/kit.ss_100C_1v60.hold.svg
+
+   ss_100C_1v60, hold.
 
 Delays against fresh ngspice
 ----------------------------
@@ -717,32 +777,60 @@ Refinement study
 ----------------
 
 ``ot-setuphold study grid`` (the method document, section "Refinement study of the axes") set the
-constraint axes of dfxtp_4 and dlxtn_1 at each of the three corners, at the plan's cap of 12
-points an axis. Each study was built from commit ``d474697`` (the search with the savings of the
-section Cost) and ran as ``ot-setuphold study grid -c config/sky130_fd_sc_hd.toml --cells CELL
---corners CORNER -j 1`` in a clone of its own, six at once on an 8-core machine beside a CI run, so
-the seconds are those of a loaded machine. The reports are in ``doc/study/``, and
-``config/grids.toml`` holds the final axes.
+constraint axes of every cell at each of the three corners, at the plan's cap of 12 points an axis,
+each corner its own. Each study ran as ``ot-setuphold study grid -c config/sky130_fd_sc_hd.toml
+--cells CELL --corners CORNER -j N`` in a clone of its own, several at once on an 8-core machine,
+so the seconds are those of a loaded machine (up to 18 ngspice runs on 8 cores) and show the
+direction only. dfxtp_4 and dlxtn_1 ran from commit ``d474697`` with one worker each, dfrtp_1 and
+dfsbp_1 from ``14a6147`` with one worker each, and sdfxtp_2 and edfxtp_1 from ``203fb70``, which
+also compares the worse of a table's two side states (the table as written), with two workers and
+then four. The reports are in ``doc/study/``, and ``config/grids.toml`` holds the final axes.
+A race with a side state is named with it (``SCE0``, ``D1_IQ0``); a table of two states without.
 
-============  ======  ==================  =======================  ===============================================================
-cell, corner  rounds  axes, clock x data  points, trials, seconds  worst middle of the final axes, share of the whole bound
-============  ======  ==================  =======================  ===============================================================
-dfxtp_4, ff   4       12 x 11             483, 9178, 1237          D rising setup_end 1.88 ps at (0.040625, 0.01) ns, 0.94 of 2 ps
-dfxtp_4, tt   4       12 x 11             483, 9265, 1267          D rising hold_end 1.19 ps at (0.040625, 0.040625) ns, 0.56 of 2.10 ps
-dfxtp_4, ss   4       12 x 11             483, 9468, 1674          D rising setup_end 1.75 ps at (0.19375, 0.01) ns, 0.50 of 3.50 ps
-dlxtn_1, ff   5       12 x 7              299, 6360, 967           D falling setup_end 2.44 ps at (0.01, 0.75) ns, 0.48 of 5 ps
-dlxtn_1, tt   4       12 x 10             437, 8999, 1326          D falling setup_end 3.12 ps at (0.040625, 0.040625) ns, 0.62 of 5 ps
-dlxtn_1, ss   5       12 x 11             483, 10241, 1976         D rising setup_end 1.00 ps at (0.875, 0.01) ns, 0.50 of 2 ps
-============  ======  ==================  =======================  ===============================================================
+============  ======  ==================  =========================  ====================================================================
+cell, corner  rounds  axes, clock x data  points, trials, seconds    worst middle of the final axes, share of the whole bound
+============  ======  ==================  =========================  ====================================================================
+dfxtp_4, ff   4       12 x 11             483, 9178, 1237            D rising setup_end 1.88 ps at (0.040625, 0.01) ns, 0.94 of 2 ps
+dfxtp_4, tt   4       12 x 11             483, 9265, 1267            D rising hold_end 1.19 ps at (0.040625, 0.040625) ns, 0.56 of 2.10 ps
+dfxtp_4, ss   4       12 x 11             483, 9468, 1674            D rising setup_end 1.75 ps at (0.19375, 0.01) ns, 0.50 of 3.50 ps
+dlxtn_1, ff   5       12 x 7              299, 6360, 967             D falling setup_end 2.44 ps at (0.01, 0.75) ns, 0.48 of 5 ps
+dlxtn_1, tt   4       12 x 10             437, 8999, 1326            D falling setup_end 3.12 ps at (0.040625, 0.040625) ns, 0.62 of 5 ps
+dlxtn_1, ss   5       12 x 11             483, 10241, 1976           D rising setup_end 1.00 ps at (0.875, 0.01) ns, 0.50 of 2 ps
+dfrtp_1, ff   4       12 x 11             483, 9113, 1730            D rising setup_end 1.50 ps at (0.040625, 0.01) ns, 0.75 of 2 ps
+dfrtp_1, tt   4       12 x 11             483, 9306, 1805            D falling setup_end 1.31 ps at (0.875, 0.040625) ns, 0.66 of 2 ps
+dfrtp_1, ss   4       12 x 11             483, 9521, 2209            D rising hold_end 1.06 ps at (0.31625, 0.040625) ns, 0.53 of 2 ps
+dfsbp_1, ff   4       12 x 11             483, 9083, 2167            D rising setup_end 1.31 ps at (0.040625, 0.01) ns, 0.66 of 2 ps
+dfsbp_1, tt   4       12 x 10             437, 8356, 2105            D rising setup_end 1.12 ps at (0.040625, 0.01) ns, 0.56 of 2 ps
+dfsbp_1, ss   4       12 x 11             483, 9313, 2805            D falling setup_end 1.00 ps at (0.31625, 0.040625) ns, 0.50 of 2 ps
+sdfxtp_2, ff  4       10 x 12             437, 33064, 3946           SCE rising setup_end 3.67 ps at (0.75, 0.625) ns and SCE falling
+                                                                     hold_end 3.67 ps at (0.19375, 0.625) ns, 0.73 of 5 ps
+edfxtp_1, ff  4       11 x 12             483, 26804, 3403           DE falling hold_end 3.09 ps at (1.5, 0.31625) ns, 0.62 of 5 ps
+sdfxtp_2, tt  4       12 x 12             529, 40332, 8232           SCE rising setup_end 4.40 ps at (0.5625, 0.875) ns, 0.88 of 5 ps
+sdfxtp_2, ss  1       not reached         25, 3433, 3268             stopped in round 2; dfxtp_4's studied ss axes stay
+edfxtp_1, tt  4       12 x 12             529, 29791, 7342           DE falling hold_end 4.34 ps at (0.255, 1.375) ns, 0.87 of 5 ps
+edfxtp_1, ss  4       12 x 12             529, 30470, 9292           **DE falling hold_end 7.08 ps at (0.6875, 1.125) ns, 1.42 of 5 ps**
+============  ======  ==================  =========================  ====================================================================
 
-No middle of the final axes misses the whole off-grid bound, so every table of both cells stays
-in its corner's library. At the cap, middles of four studies still miss half the bound: dfxtp_4
-at ff (three ends, worst 1.88 of the half bound), at tt (two, worst 1.13) and at ss (one, 1.00),
-and dlxtn_1 at tt (one, 1.25). They lie within the whole bound that ``verify offgrid`` applies,
-at most 0.94 of it; the half bound is the study's target, which leaves room for the 0.25 ps
-resolution of the fresh runs that check a table. dlxtn_1 at ff and
-ss ended below the cap with no middle missing. The worst middle lies in the first clock interval
-(0.01 to 0.07125 ns) in three of the six studies (dfxtp_4 at ff and tt, dlxtn_1 at tt).
+One study's final axes have middles that miss the whole off-grid bound: edfxtp_1 at ss, whose
+DE tables of two side states miss it at four middles (DE falling hold_end 7.08 ps, DE rising
+hold_end 6.47 ps, DE rising setup_end 5.81 ps, DE falling setup_end 5.21 ps, against 5.00 ps) and
+two single states just over (5.28 and 5.16 ps). edfxtp_1 leaves the ss library for it and stands
+on the pending list with those errors, until more points pass. Every other study reached the cap
+with middles still over half the bound, but within the whole bound that ``verify offgrid``
+applies, at most 0.94 of it; the half bound is the study's target, which leaves room for the 0.25
+ps resolution of the fresh runs that check a table. The study of sdfxtp_2 at ss was stopped in its
+second round to leave the machine to the main job and has not run again, so sdfxtp_2 keeps
+dfxtp_4's studied ss axes there, as the pending row ``ot-setuphold:use:full_library_signoff``
+says. **Bold** marks the miss.
+The worst middle lies in the first clock interval (0.01 to 0.07125 ns) in five of the nine
+studies of the flops without side states. In sdfxtp_2 and edfxtp_1 the worst middles are those of the tables of
+two side states, where the state that sets the worse end changes between grid points. On
+edfxtp_1's final ff axes, each state alone misses by at most 1.04 of the half bound (D rising
+setup_end), and the DE tables of two states by up to 1.24 (DE falling hold_end), so a study of
+the states alone would not have seen the largest misses of the written tables. The studies of
+sdfxtp_2 and edfxtp_1 take three to four times the trials of the others, for their eight and six
+races a point. sdfxtp_2's and edfxtp_1's seconds add those of the rounds that ran before the
+restart with four workers, which the README of the study reports gives.
 
 Cost
 ----

@@ -15,15 +15,21 @@ dfxtp_4 and the negative latch dlxtn_1) at all three corners into `build/lib/COR
 cell (dfxtp_4, dlxtn_1, the clear flop dfrtp_1, the preset flop dfsbp_1, the scan flop sdfxtp_2
 and the enable flop edfxtp_1) at the three corners, runs `verify offgrid`, `verify replay` and
 `verify kit` on all of them, and signs the library off with `signoff run signoff/library.toml`.
-Its characterisation of the six cells took 98 minutes of wall time on an 8-core machine, on five
-workers and then seven (`-j 7`), with two restarts that took the finished decks from the cache
-(Results, section "Main job"), so CI does not run it. A cell whose measured model misses at a corner is left out of
-that corner's library by `left_out` in `config/cells.toml` and stands on `signoff/pending` with
-its error: dfrtp_1 and dfsbp_1 are out of the ss library for their kit medians, dfrtp_1 out of
-ff and dfsbp_1 out of ff and tt because their constraint tables, on the corners' 8-point default
-axes, miss the off-grid bound in the first interval (their refinement study has not run yet), and
-sdfxtp_2 out of ff because `verify replay` gives two of its holds there a push-out of 0.0881 and
-0.0870 against 0.10 ± 0.01.
+On two workers (the configuration's default) its characterisation is a job of several hours: the
+constraint decks of the four cells outside the CI sample alone took 24,386 s of deck time on their
+studied axes. On an 8-core machine, with `-j 7`, the latest main job's decks ran in several
+`characterize` runs beside the refinement studies, and `bash scripts/run.sh --all -j 7` then took
+21 minutes with nearly every deck from the cache (Results, section "Main job"), so CI does not run
+it. `mkdir -p build && bash scripts/run.sh --all 2>&1 | tee build/main_job.log` keeps the log from which
+`scripts/summarize_main_job.py` writes `doc/main_job.rst`; then `ot-setuphold report kit` draws the
+histograms and `bash scripts/samples.sh` copies the three libraries into `samples/`.
+A cell whose measured model misses at a corner is left out of that corner's library by `left_out`
+in `config/cells.toml` and stands on `signoff/pending` with its error. The ff and tt libraries hold
+all six cells. The ss library holds dfxtp_4, dlxtn_1 and sdfxtp_2: edfxtp_1 is out because middles
+of its studied ss axes miss the off-grid bound, dfsbp_1 because its written SET_B rise and fall
+capacitances lie in the opposite order to a kit driver's equivalents, and dfrtp_1 because without
+dfsbp_1 its RESET_B to Q transition alone makes the ss clear and preset slew class 22.41% against
+20%. `signoff run signoff/library.toml` therefore ends in `SIGNOFF OPEN`, which is not a sign-off.
 `scripts/test.sh` runs the unit tests, then the simulation tests (which need the extracted
 netlists), then the tests of the written files, which fail when `build/lib/` has not been
 written, and last the listed misses (`bash scripts/test.sh miss`). A listed miss is a test case
@@ -63,6 +69,9 @@ is signed off.
 | `ot-setuphold verify offgrid` | searches the setup and hold ends again at fixed off-grid slews, each bisected about the written table's interpolated value, and compares them with that interpolation |
 | `ot-setuphold verify replay` | simulates each written end at one point a table and judges it by the quantity that bound its search |
 | `ot-setuphold verify kit` | median error against the kit's tables at ff and ss, per arc class pooled over the library, with each cell's own class median printed beside it |
+| `ot-setuphold report kit -c config/sky130_fd_sc_hd.toml` | draws, with gnuplot, a histogram of the relative error against the kit per corner and arc class (clock to output delay, transition, clear and preset, latch D to Q, setup, hold) of the cells that each library holds, with the median and the bound marked, into `doc/figures/kit.CORNER.CLASS.svg`; its error lists go to `build/report/` |
+| `bash scripts/samples.sh` | copies the main job's three libraries into `samples/`, each with a header comment naming the command and commit that wrote it |
+| `python3 scripts/summarize_main_job.py LOG --command C --commit X` | prints the main job's kit median, worst off-grid error and replay figure of every table as reStructuredText (`doc/main_job.rst`) |
 | `ot-setuphold lib roundtrip IN OUT` | parses a Liberty file (plain or gzip) and writes it |
 | `ot-setuphold pending check signoff/pending` | fails on every row whose key names no part of the plan (an accuracy check), and on a row `ot-setuphold:cell:CELL` without a corner that names a configured cell |
 
@@ -90,11 +99,12 @@ The Liberty reader keeps every value as written, but not the comments: `ot-setup
 roundtrip` and every library operation write the parsed tree in one fixed layout, so the output
 equals the input as a tree, not as text.
 
-The constraint axes of dfxtp_4 and dlxtn_1 (`config/grids.toml`) come from the refinement study
-at the plan's cap of 12 points an axis, each corner its own: 12 by 11 points for dfxtp_4, and 12 by
-7 (ff), 12 by 10 (tt) and 12 by 11 (ss) for dlxtn_1. No middle of the final axes misses the whole
-off-grid bound. sdfxtp_2 and edfxtp_1 use dfxtp_4's axes of each corner until their own study
-runs; `verify offgrid` checks their tables as it checks every other. CI pays for the extra points with a cheaper search (the knee and the contour at
+The constraint axes of every cell (`config/grids.toml`) come from the refinement study at the
+plan's cap of 12 points an axis, each corner its own, except sdfxtp_2 at ss, whose study was
+stopped in its second round and which keeps dfxtp_4's studied ss axes there. The study of a cell
+with side states (sdfxtp_2, edfxtp_1) also compares each table as written, the worse of its two
+states. Only edfxtp_1 at ss ends with middles over the whole off-grid bound; `verify offgrid`
+checks every table on its final axes. CI pays for the extra points with a cheaper search (the knee and the contour at
 the middle point alone, a flop's `t_ref` once a clock slew, a shorter window for a flop's end
 searches); the main job traces the contour at all five contour points.
 
@@ -111,6 +121,7 @@ review to its test or run. Parts of the plan that are not built yet stand on `si
 | `sta/`, `synth/` | OpenSTA and Yosys scripts of the output checks |
 | `tests/unit/`, `tests/sim/`, `tests/output/` | unit tests, simulation tests that need the extracted netlists, and tests of written files |
 | `tests/cases/`, `tests/faults/` | inputs we write, and the planted faults with their build steps |
-| `src/` | the C++ sources (`liberty`, `spice`, `characterize`, `verify`) |
+| `src/` | the C++ sources (`liberty`, `spice`, `characterize`, `verify`, `report`) |
+| `samples/` | the main job's conventional Liberty files of the three corners, each with a header comment naming the command and commit that wrote it |
 | `signoff/` | `setuphold.toml` (the CI sample), `library.toml` (every built cell, for the main job), the locked `setuphold.limits.toml`, `pending` |
-| `doc/` | method, results with the run that made each figure, `design_review.rst` |
+| `doc/` | method, results with the run that made each figure, the main job's figures by table (`main_job.rst`, generated), the kit-error histograms (`figures/`, generated by `report kit`), the study reports (`study/`), `design_review.rst` |
