@@ -12,13 +12,14 @@ vgnd vgnd 0 0
 {side_sources}
 {loads}
 
-* clock ramp, and the data pulse as a leading ramp in series with a return ramp
+* The clock: the storing edge before the race, its return, and the race's edge. The data pulse
+* is a leading ramp in series with a return ramp, and with the pin's own edge from its level at
+* the storing edge to its old level, where those differ. No node is set by .ic: the stored
+* value comes from the storing edge.
 vclock clock 0 pwl(0 {clock_old} 1p {clock_old} 2p {clock_old})
 vlead data data_mid pwl(0 {data_old} 1p {data_old} 2p {data_old})
-vreturn data_mid 0 pwl(0 0 1p 0 2p 0)
-
-* stored value before the race
-{initial_condition}
+vreturn data_mid data_base pwl(0 0 1p 0 2p 0)
+vhistory data_base 0 pwl(0 0 1p 0 2p 0)
 
 .control
 set num_threads=1
@@ -59,6 +60,7 @@ let replay_hold_ample = {replay_hold_ample}
 
 * ramps: full ramp = slew * scale, reference crossing at fraction * ramp
 let clock_scale = {clock_scale}
+let back_scale = {back_scale}
 let lead_scale = {lead_scale}
 let return_scale = {return_scale}
 let clock_fraction = {clock_fraction}
@@ -77,6 +79,8 @@ let pushout = {pushout}
 let settle_time = {settle}
 let reference_window = {reference_window}
 let start_margin = {start_margin}
+let store_time = {store_time}
+let open_time = {open_time}
 let tran_step = {tran_step}
 let tran_max = {tran_max}
 let resolution = {resolution}
@@ -99,12 +103,6 @@ let col_count = {data_count}
 let cell_count = row_count * col_count
 let point_count = {point_count}
 let plan_count = {plan_count}
-
-* A flop's t_ref trial has D at its new level from the operating point and no return, so it
-* depends on the clock slew alone and is simulated once a row. The latch's is the open D-to-Q,
-* which depends on the data slew. One more than row_count, for a single row.
-let row_tref = vector(row_count + 1) * 0
-let row_tref_ok = vector(row_count + 1) * 0
 
 * results of every search at every point, for the neighbours' seeds
 let result_x = vector(plan_count * cell_count) * 0
@@ -141,7 +139,8 @@ let search_trials = vector(8) * 0
 * keep full precision. Through $& they would be rounded to 6 digits, and ngspice's 5 ps steps
 * after the last corner could then meet the end time on that grid, stop 5e-23 s short of it
 * and abort with a step of 0.
-let clock_corners = vector(6) * 0
+let clock_corners = vector(14) * 0
+let history_corners = vector(6) * 0
 let lead_corners = vector(6) * 0
 let return_corners = vector(6) * 0
 
@@ -225,6 +224,24 @@ while p < point_count
   let clock_ramp = clock_slew * clock_scale
   let lead_ramp = data_slew * lead_scale
   let return_ramp = data_slew * return_scale
+  let back_ramp = clock_slew * back_scale
+
+  * The history before the race: from the operating point with every input at its level for the
+  * storing edge, the clock's storing edge starts at start_margin and the clock returns
+  * store_time after that edge's threshold crossing, or at the end of its ramp where later. An
+  * input whose race level differs from its storing level switches to it from then on
+  * (edges_from), by a ramp of the data slew, and the race's ramps start no sooner than lead
+  * after that ramp ends (race_start). The clock stays at its old level open_time at least
+  * before race_start. A constrained pin with setup ample takes its leading edge from pin_free.
+  let back_start = start_margin + clock_ramp
+  if start_margin + clock_fraction * clock_ramp + store_time > back_start
+    let back_start = start_margin + clock_fraction * clock_ramp + store_time
+  end
+  let back_end = back_start + back_ramp
+  let edges_from = back_start
+  let pin_free = edges_from
+  let race_start = back_end + open_time
+{history_edges}
   let trials = 0
   let status = 0
   let slot = 0
@@ -246,11 +263,6 @@ while p < point_count
     * bracket: one trial for t_ref and replay, else seeded from a neighbour
     if search = 1 or search = 7
       let phase = 6
-      if search = 1 and latch = 0 and row_tref_ok[row] = 1
-        let phase = 0
-        let pass = 1
-        let delay = row_tref[row]
-      end
     else
       let phase = 1
       * seed: the parallelogram of the three finished neighbours, else a straight line
@@ -413,13 +425,13 @@ while p < point_count
       if skip = 1
         let pass = 0
       else
-        * times: no ramp starts before start_margin
-        let t_clock = start_margin + clock_fraction * clock_ramp
+        * times: no ramp of the race starts before race_start
+        let t_clock = race_start + clock_fraction * clock_ramp
         if setup_ample = 0
-          let t_clock = start_margin + (t_clock - start_margin + setup + lead_fraction * lead_ramp + abs(t_clock - start_margin - setup - lead_fraction * lead_ramp)) / 2
+          let t_clock = race_start + (t_clock - race_start + setup + lead_fraction * lead_ramp + abs(t_clock - race_start - setup - lead_fraction * lead_ramp)) / 2
         end
         if hold_ample = 0
-          let t_clock = start_margin + (t_clock - start_margin + return_fraction * return_ramp - hold + abs(t_clock - start_margin - return_fraction * return_ramp + hold)) / 2
+          let t_clock = race_start + (t_clock - race_start + return_fraction * return_ramp - hold + abs(t_clock - race_start - return_fraction * return_ramp + hold)) / 2
         end
 
 {ample_lead}
@@ -438,13 +450,10 @@ while p < point_count
           let return_settle = t_ref
         end
 
-        if setup_ample = 1 and {lead_from_start}
+        if search = 1 and output_holds = 1
+          * the reference of an output that holds: the pin stays at its old level
           let t_lead = 0
-          if search = 1 and output_holds = 1
-            alter @vlead[pwl] = [ 0 $&data_old 1e-12 $&data_old 2e-12 $&data_old ]
-          else
-            alter @vlead[pwl] = [ 0 $&data_new 1e-12 $&data_new 2e-12 $&data_new ]
-          end
+          alter @vlead[pwl] = [ 0 $&data_old 1e-12 $&data_old 2e-12 $&data_old ]
         else
           let t_lead = t_clock - setup
           let lead_start = t_lead - lead_fraction * lead_ramp
@@ -501,16 +510,23 @@ while p < point_count
         end
         let clock_end = clock_start + clock_ramp
         let clock_corners[1] = clock_old
-        let clock_corners[2] = clock_start
+        let clock_corners[2] = start_margin
         let clock_corners[3] = clock_old
-        let clock_corners[4] = clock_end
+        let clock_corners[4] = start_margin + clock_ramp
         let clock_corners[5] = clock_new
+        let clock_corners[6] = back_start
+        let clock_corners[7] = clock_new
+        let clock_corners[8] = back_end
+        let clock_corners[9] = clock_old
+        let clock_corners[10] = clock_start
+        let clock_corners[11] = clock_old
+        let clock_corners[12] = clock_end
+        let clock_corners[13] = clock_new
         if latch = 1 and search = 1
-          * the reference trial keeps the latch open to its end
-          alter @vclock[pwl] = [ 0 $&clock_old 1e-12 $&clock_old 2e-12 $&clock_old ]
-        else
-          alter @vclock[pwl] = clock_corners
+          * the reference trial keeps the latch open after the history to its end
+          let clock_corners[13] = clock_old
         end
+        alter @vclock[pwl] = clock_corners
 
         tran $&tran_step $&t_stop 0 $&tran_max
         let trials = trials + 1
@@ -526,7 +542,13 @@ while p < point_count
           echo abort@$&row$us$&col = $&trial_end
           set sim_status = 0
         else
+{history_check}
+          if history_stored = 1
 {judge}
+          else
+            let pass = 0
+            let status = search * 10 + 4
+          end
         end
 
         * Only the previous trial's plot is destroyed: destroying the current one leaves
@@ -619,10 +641,6 @@ while p < point_count
         if pass = 1
           let t_ref = delay
           let step_size = (t_ref + (clock_slew + data_slew + abs(clock_slew - data_slew)) / 2) / 6
-          if latch = 0
-            let row_tref[row] = t_ref
-            let row_tref_ok[row] = 1
-          end
         else
           let status = 11
         end

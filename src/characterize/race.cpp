@@ -227,6 +227,40 @@ Observed observed_output(const CellConfig& cell) {
     return seen;
 }
 
+// The inputs at the clock edge that stores `stored` before a race whose own levels are `race`
+// (the pin at its old level): those levels where the function gives `stored` whatever is
+// stored, else those with the fewest names changed, in the order of the function's names.
+std::map<std::string, bool> storing_levels(const CellConfig& cell, const Function& function,
+                                           const std::map<std::string, bool>& race, bool stored,
+                                           const std::string& pin) {
+    std::vector<std::string> inputs;
+    for (const auto& name : function.names())
+        if (name != cell.iq) inputs.push_back(name);
+    bool names_iq = inputs.size() != function.names().size();
+    auto stores = [&](const std::map<std::string, bool>& levels) {
+        for (bool iq : {false, true}) {
+            std::map<std::string, bool> values = levels;
+            if (names_iq) values[cell.iq] = iq;
+            if (function(values) != stored) return false;
+            if (!names_iq) break;
+        }
+        return true;
+    };
+    size_t n = inputs.size();
+    for (size_t changed = 0; changed <= n; ++changed) {
+        // every choice of `changed` names, in order: a bit mask walked from the lowest
+        std::vector<bool> pick(n, false);
+        std::fill(pick.begin(), pick.begin() + changed, true);
+        do {
+            std::map<std::string, bool> levels;
+            for (size_t k = 0; k < n; ++k) levels[inputs[k]] = pick[k] ? !race.at(inputs[k]) : race.at(inputs[k]);
+            if (stores(levels)) return levels;
+        } while (std::prev_permutation(pick.begin(), pick.end()));
+    }
+    throw std::runtime_error(cell.name + ": no levels of the inputs store " + std::string(stored ? "1" : "0") +
+                             " before the race of " + pin + " whatever is stored");
+}
+
 }  // namespace
 
 std::vector<Race> races_of(const CellConfig& cell) {
@@ -294,6 +328,8 @@ std::vector<Race> races_of(const CellConfig& cell) {
                     values[pin] = old_level;
                     stored_old = function(values);
                 }
+                values[pin] = old_level;
+                std::map<std::string, bool> storing = storing_levels(cell, function, values, stored_old, pin);
                 if (names_iq) values[cell.iq] = stored_old;
                 values[pin] = !old_level;
                 bool stored_new = function(values);
@@ -321,15 +357,10 @@ std::vector<Race> races_of(const CellConfig& cell) {
                 race.stored_new = stored_new ? 1 : 0;
                 race.output_old = seen.inverted ? 1 - race.stored_old : race.stored_old;
                 race.output_new = seen.inverted ? 1 - race.stored_new : race.stored_new;
-                for (const auto& [node, meaning] : cell.state_nodes) {
-                    if (meaning == cell.iq)
-                        race.state_nodes[node] = race.stored_old;
-                    else if (meaning == "!" + cell.iq || meaning == cell.iqn)
-                        race.state_nodes[node] = 1 - race.stored_old;
-                    else
-                        throw std::runtime_error(cell.name + ": state node " + node + " follows \"" + meaning +
-                                                 "\", not " + cell.iq + " or !" + cell.iq);
-                }
+                for (const auto& [name, level] : storing) race.storing[name] = level ? 1 : 0;
+                if (cell.storage == "ff")
+                    for (const auto& name : names)
+                        if (name != cell.iq && selects_input(cell.next_state, name)) race.selects.insert(name);
                 races.push_back(race);
             }
         }

@@ -1,5 +1,6 @@
 #pragma once
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -9,7 +10,8 @@ namespace otsh {
 
 // A race is one constrained pin's data edge against the clock's storing edge, under one side
 // state of the other inputs. It states the outcome that the cell's function expects, so that
-// a trial can be judged, and the stored value before the race, which every trial sets with .ic.
+// a trial can be judged, the stored value before the race, and the levels of the inputs at the
+// clock edge that stores that value before every trial (storing).
 
 enum class Edge { rise, fall };
 
@@ -36,7 +38,12 @@ struct Race {
     int stored_new = 1;      // IQ the function expects after it
     int output_old = 0;      // observed output before and after
     int output_new = 1;
-    std::map<std::string, int> state_nodes;  // netlist node -> level from the old state
+    // The function's inputs, the pin among them, at the storing edge before the race: the race's
+    // own levels (the pin at its old level) where they store stored_old whatever is stored, else
+    // those levels with the fewest names changed. A name whose level here differs from its level
+    // in the race switches to it by a real edge after the storing edge.
+    std::map<std::string, int> storing;
+    std::set<std::string> selects;  // the function's names that pick the input that is stored
 
     // CELL/PIN/EDGE, with the side state when there is one: CELL/SCE/rise/D1_SCD0
     std::string label() const;
@@ -99,7 +106,10 @@ std::string condition_text(const Sensitization& sensitization, const std::string
 // names outside the side state are held at the constrained pin's old level. The stored value
 // before the race is the side state's where the storage variable is part of it ("DE when D
 // and Q differ"), else the value that the function gives with the pin at its old level, as the
-// clock edge before the race would have stored it. The race's outcome follows: the output
+// clock edge before the race would have stored it. The levels at that storing edge (storing)
+// are the race's own where they store that value whatever is stored, else the race's own with
+// the fewest names changed, earlier names of the function first: for DE falling with D high and
+// Q low, D low and DE high. The race's outcome follows: the output
 // switches when the function with the pin at its new level gives a new stored value, and holds
 // when it gives the old one. Throws naming the cell for a function that the pin never decides,
 // a storage variable with no steady value, or a side state that names the storage variable in

@@ -107,13 +107,13 @@ std::string judge_switches(const std::string& title, const std::string& referenc
                         "* " + title,
                         "let pass = 0",
                         "let delay = 0",
-                        "let judge_start = v(output)[0]",
+                        "meas tran judge_start find v(output) at=$&race_start > /dev/null",
                         "let judge_end = v(output)[length(v(output)) - 1]",
                         "if judge_start" + before + number(threshold) + " and judge_end" + after + number(settled),
                         "  meas tran judge_first when v(output)=" + number(threshold) + " " + crossing +
-                            "=1 > /dev/null",
+                            "=1 td=$&race_start > /dev/null",
                         "  meas tran judge_last when v(output)=" + number(threshold) + " " + crossing +
-                            "=last > /dev/null",
+                            "=last td=$&race_start > /dev/null",
                         "  let delay = judge_first - " + reference,
                         "  if judge_last = judge_first and delay <= delay_limit",
                         "    let pass = 1",
@@ -187,6 +187,8 @@ std::string status_text(int status) {
             return search->second + ": the low end passes and the high end fails";
         case 3:
             return search->second + ": the simulation stopped before its end";
+        case 4:
+            return search->second + ": the history before the race did not store the old value";
         default:
             return "unknown status " + std::to_string(status);
     }
@@ -208,8 +210,8 @@ std::string judge_latch(double vdd, int old_level, const Thresholds& thresholds,
     double new_volts = old_level ? 0 : vdd;
     double threshold = output_threshold(thresholds, old_level ? Edge::fall : Edge::rise) * vdd;
     std::string right_side = old_level ? " < " : " > ";
-    // Q's arrival is its first time point within glitch of the new level; where it never
-    // arrives the sum is time plus 1 s, past any trial's end. The window opens at the later of
+    // Q's arrival is its first time point from race_start on within glitch of the new level;
+    // where it never arrives the sum is time plus 1 s, past any trial's end. The window opens at the later of
     // the arrival and the closing ramp's start, so Q's own switching is never counted. An
     // output that never arrives fails, and its excursion is taken from the closing ramp on.
     std::vector<std::string> lines = {
@@ -228,7 +230,7 @@ std::string judge_latch(double vdd, int old_level, const Thresholds& thresholds,
         "if check_excursion = 1",
         "  let pass_excursion = 0",
         "  let judge_distance = abs(v(output) - " + number(new_volts) + ") / " + number(vdd),
-        "  let judge_arrival = vecmin(time + (judge_distance gt " + number(glitch) + "))",
+        "  let judge_arrival = vecmin(time + (judge_distance gt " + number(glitch) + ") + (time lt race_start))",
         "  let judge_from = clock_start",
         "  if judge_arrival < 1",
         "    let judge_from = (clock_start + judge_arrival + abs(clock_start - judge_arrival)) / 2",
@@ -261,7 +263,7 @@ std::string judge_output_holds(double vdd, int old_level, const Thresholds& thre
                         "* output holds",
                         "let pass = 0",
                         "let delay = 0",
-                        "let judge_excursion = vecmax(abs(v(output) - " + number(old_volts) + "))",
+                        "let judge_excursion = vecmax(abs(v(output) - " + number(old_volts) + ") * (time ge race_start))",
                         "let judge_end = v(output)[length(v(output)) - 1]",
                         "if judge_excursion <= " + number(glitch * vdd) + " and judge_end" + right_side +
                             number(threshold),
@@ -275,43 +277,85 @@ std::string ample_lead(const Race& race, const Criteria& criteria, const std::st
     bool latch = race.outcome == Outcome::latch_switches;
     if (latch && race.select) throw std::runtime_error(race.label() + ": a latch's pin cannot be a select pin");
     std::vector<std::string> lines;
-    std::string when, wait;
-    if (race.select) {
-        if (!(criteria.select_lead > 0)) throw std::runtime_error("select_lead must be positive");
+    std::string from, wait;
+    if (latch) {
         lines = {
-            "* A select pin with setup ample switches by a real edge: its leading ramp starts at",
-            "* start_margin, and the clock and return ramps wait select_lead after it ends. The",
-            "* operating point would leave the branch that the pin cuts off at its DC levels, while",
-            "* the edge leaves charge there that moves the hold (edfxtp_1's DE rising at tt by",
-            "* 7.2 ps with the edge 8 ns before the clock). An output-holds race's reference trial",
-            "* keeps the pin at its old level and has no edge.",
+            "* A latch with setup ample is open from race_start, and D's leading ramp starts there. The",
+            "* closing and return ramps wait three t_ref after that ramp ends. Q crosses its threshold",
+            "* within t_ref of D's threshold and its own edge into the bench load is far shorter than",
+            "* t_ref, so Q is at its new level before either ramp starts.",
         };
-        when = "(search <> 1 or output_holds = 0)";
-        wait = number(criteria.select_lead);
-    } else {
-        lines = {
-            "* A latch with setup ample is open from the start, and D's leading ramp starts at",
-            "* start_margin. The closing and return ramps wait three t_ref after that ramp ends. Q",
-            "* crosses its threshold within t_ref of D's threshold and its own edge into the bench",
-            "* load is far shorter than t_ref, so Q is at its new level before either ramp starts.",
-        };
-        when = "latch = 1";
+        from = "race_start";
         wait = "3 * t_ref";
+    } else {
+        double lead = race.select ? criteria.select_lead : criteria.input_lead;
+        if (!(lead > 0)) throw std::runtime_error(std::string(race.select ? "select_lead" : "input_lead") + " must be positive");
+        lines = {
+            "* A flop's pin with setup ample switches by a real edge after the storing edge: its",
+            "* leading ramp starts at pin_free at the earliest and ends " +
+                std::string(race.select ? "select_lead" : "input_lead") + " (" + number(lead * 1e9) +
+                " ns) before the clock's",
+            "* ramp starts, or earlier where race_start is later. An output-holds race's reference",
+            "* trial keeps the pin at its old level and has no edge.",
+        };
+        from = "pin_free";
+        wait = number(lead);
     }
     std::vector<std::string> code = {
-        "if " + when + " and setup_ample = 1",
-        "  let quiet_start = start_margin + lead_ramp + " + wait,
+        "if setup_ample = 1 and (search <> 1 or output_holds = 0)",
+        "  let quiet_start = " + from + " + lead_ramp + " + wait,
+        "  if quiet_start < race_start",
+        "    let quiet_start = race_start",
+        "  end",
         "  let t_clock = quiet_start + (clock_fraction * clock_ramp + return_fraction * return_ramp - hold + "
         "abs(clock_fraction * clock_ramp - return_fraction * return_ramp + hold)) / 2",
         "  if hold_ample = 1",
         "    let t_clock = quiet_start + clock_fraction * clock_ramp",
         "  end",
-        "  let setup = t_clock - start_margin - lead_fraction * lead_ramp",
+        "  let setup = t_clock - quiet_start + " + wait + " + lead_ramp - lead_fraction * lead_ramp",
         "end",
     };
     lines.insert(lines.end(), code.begin(), code.end());
     std::string text = indented(lines, indent);
     return text.substr(0, text.size() - 1);  // the template's line ends it
+}
+
+std::vector<HistoryEdge> history_edges(const Race& race, const Criteria& criteria) {
+    std::vector<HistoryEdge> edges;
+    auto lead_of = [&](const std::string& name) {
+        double lead = race.selects.count(name) ? criteria.select_lead : criteria.input_lead;
+        if (!(lead > 0)) throw std::runtime_error(race.label() + ": the lead of " + name + " must be positive");
+        return lead;
+    };
+    for (const auto& [name, level] : race.storing) {
+        int race_level;
+        if (name == race.pin)
+            race_level = race.data_edge == Edge::fall ? 1 : 0;
+        else if (race.side.count(name))
+            race_level = race.side.at(name);
+        else
+            throw std::runtime_error(race.label() + ": " + name + " has a storing level but no level in the race");
+        if (level != 0 && level != 1) throw std::runtime_error(race.label() + ": storing level of " + name + " is not 0 or 1");
+        if (level == race_level) continue;
+        edges.push_back({name, level, race_level, lead_of(name)});
+    }
+    return edges;
+}
+
+std::string history_check(double vdd, int old_level, double glitch, const std::string& indent) {
+    if (!(glitch > 0 && glitch < 0.5)) throw std::runtime_error("glitch share " + number(glitch) + " is out of range");
+    double old_volts = old_level ? vdd : 0;
+    return indented({
+                        "* the history stored the old value: from the clock's return to race_start the",
+                        "* output stays within glitch of its old level",
+                        "let history_distance = vecmax(abs(v(output) - " + number(old_volts) +
+                            ") * (time ge back_end) * (time le race_start))",
+                        "let history_stored = 0",
+                        "if history_distance <= " + number(glitch * vdd),
+                        "  let history_stored = 1",
+                        "end",
+                    },
+                    indent);
 }
 
 std::string abort_check(const std::string& indent) {
@@ -402,6 +446,15 @@ std::map<std::string, std::string> deck_fields(const Race& race, const Corner& c
                                  ", which is not a port of the cell's netlist (ports:" + list + ")");
     }
     std::set<std::string> outputs(race.outputs.begin(), race.outputs.end());
+    std::vector<HistoryEdge> edges = history_edges(race, criteria);
+    std::map<std::string, const HistoryEdge*> side_edges;
+    const HistoryEdge* own_edge = nullptr;
+    for (const auto& edge : edges) {
+        if (edge.pin == race.pin)
+            own_edge = &edge;
+        else
+            side_edges[edge.pin] = &edge;
+    }
     std::string instance = "xdut";
     std::string side_sources, loads;
     std::set<std::string> connected;
@@ -421,7 +474,12 @@ std::map<std::string, std::string> deck_fields(const Race& race, const Corner& c
             node = "load_" + lower(port);
         else if (race.side.count(port)) {
             node = "side_" + lower(port);
-            side_sources += "vside_" + lower(port) + " " + node + " 0 " + number(race.side.at(port) ? vdd : 0) + "\n";
+            if (side_edges.count(port)) {
+                // a history edge: the level at the storing edge, given its ramp for each point
+                std::string from = number(side_edges.at(port)->from ? vdd : 0);
+                side_sources += "vside_" + lower(port) + " " + node + " 0 pwl(0 " + from + " 1p " + from + " 2p " + from + ")\n";
+            } else
+                side_sources += "vside_" + lower(port) + " " + node + " 0 " + number(race.side.at(port) ? vdd : 0) + "\n";
         } else
             throw std::runtime_error(race.cell + ": port " + port + " is neither a supply, the clock, " + race.pin +
                                      ", an output nor a side pin with a level");
@@ -437,12 +495,37 @@ std::map<std::string, std::string> deck_fields(const Race& race, const Corner& c
     for (const auto& [pin, level] : race.side)
         if (!connected.count(pin)) throw std::runtime_error(race.cell + ": side pin " + pin + " is not a port");
 
-    std::string initial = "* no storage nodes";
-    if (!race.state_nodes.empty()) {
-        initial = ".ic";
-        for (const auto& [node, level] : race.state_nodes)
-            initial += " v(xdut." + lower(node) + ")=" + number(level ? vdd : 0);
+    for (const auto& [pin, edge] : side_edges)
+        if (!connected.count(pin)) throw std::runtime_error(race.cell + ": history edge of " + pin + ", which is not a port");
+
+    // The history edges of each point: each ramp of the data slew starts at edges_from, and
+    // race_start comes lead after its end at the earliest. The pin's own edge runs in vhistory,
+    // in series with the race's ramps, from the difference of its storing and old levels to 0.
+    const Thresholds& th = options.thresholds;
+    std::vector<std::string> history;
+    for (const auto& edge : edges) {
+        bool own = &edge == own_edge;
+        double scale = ramp_scale(th, edge.to ? Edge::rise : Edge::fall);
+        double from = own ? (edge.from - edge.to) * vdd : edge.from * vdd;
+        double to = own ? 0 : edge.to * vdd;
+        std::string source = own ? "vhistory" : "vside_" + lower(edge.pin);
+        history.push_back("* " + edge.pin + " from " + std::to_string(edge.from) + " to " + std::to_string(edge.to) +
+                          (own ? ", the constrained pin's own edge" : ""));
+        history.push_back("let history_ramp = data_slew * " + number(scale));
+        history.push_back("let history_corners[1] = " + number(from));
+        history.push_back("let history_corners[2] = edges_from");
+        history.push_back("let history_corners[3] = " + number(from));
+        history.push_back("let history_corners[4] = edges_from + history_ramp");
+        history.push_back("let history_corners[5] = " + number(to));
+        history.push_back("alter @" + source + "[pwl] = history_corners");
+        history.push_back("if race_start < edges_from + history_ramp + " + number(edge.lead));
+        history.push_back("  let race_start = edges_from + history_ramp + " + number(edge.lead));
+        history.push_back("end");
+        if (own) history.push_back("let pin_free = edges_from + history_ramp + " + number(edge.lead));
     }
+    std::string history_text = history.empty() ? "  * no input changes level after the storing edge\n"
+                                                : indented(history, "  ");
+    history_text.pop_back();  // the template's line ends it
 
     std::vector<int> rows, cols;
     for (const auto& point : points) {
@@ -491,7 +574,13 @@ std::map<std::string, std::string> deck_fields(const Race& race, const Corner& c
     fields["instance"] = instance;
     fields["side_sources"] = side_sources.empty() ? "* no side pins" : side_sources.substr(0, side_sources.size() - 1);
     fields["loads"] = loads.substr(0, loads.size() - 1);
-    fields["initial_condition"] = initial;
+    fields["history_edges"] = history_text;
+    fields["history_check"] = history_check(vdd, race.output_old, criteria.glitch, "          ");
+    if (!(criteria.store_time > 0) || !(criteria.open_time > 0))
+        throw std::runtime_error("store_time and open_time must be positive");
+    fields["store_time"] = number(criteria.store_time);
+    fields["open_time"] = number(criteria.open_time);
+    fields["back_scale"] = number(ramp_scale(t, opposite(clock_edge)));
     fields["clock_old"] = number(clock_edge == Edge::rise ? 0 : vdd);
     fields["clock_new"] = number(clock_edge == Edge::rise ? vdd : 0);
     fields["data_old"] = number(lead_edge == Edge::rise ? 0 : vdd);
@@ -529,10 +618,8 @@ std::map<std::string, std::string> deck_fields(const Race& race, const Corner& c
     fields["latch"] = latch ? "1" : "0";
     fields["switching_flop"] = race.outcome == Outcome::flop_switches ? "1" : "0";
     fields["output_holds"] = race.outcome == Outcome::output_holds ? "1" : "0";
-    // With setup ample the leading edge is at the operating point, except for a latch and a
-    // select pin, whose leading ramp runs at the start of the trial (ample_lead)
+    // with setup ample the leading edge is a real edge after the storing edge (ample_lead)
     fields["ample_lead"] = ample_lead(race, criteria, "        ");
-    fields["lead_from_start"] = race.select ? "search = 1 and output_holds = 1" : "latch = 0";
     fields["abort_check"] = abort_check("        ");
     fields["replay_setup"] = "0";
     fields["replay_hold"] = "0";

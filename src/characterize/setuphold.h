@@ -109,7 +109,8 @@ struct PointResult {
 // failed (1 t_ref, 2 setup_end, 3 hold_end, 4 knee, 5 contour with hold fixed, 6 contour with
 // setup fixed, 7 replay) plus the reason (1 no bracket within the doublings, or for t_ref and
 // replay an output that did not switch and settle; 2 a low end that passes with a high end that
-// fails; 3 a trial that ngspice stopped before its end).
+// fails; 3 a trial that ngspice stopped before its end; 4 a trial whose history did not store
+// the old value).
 std::string status_text(int status);
 
 // Control-language code run after each trial's tran. It sets aborted to 1 when ngspice stopped
@@ -138,6 +139,24 @@ std::string judge_output_holds(double vdd, int old_level, const Thresholds& thre
 // a latch's (three t_ref after D's ramp) and a select pin's (select_lead after its ramp). It sets
 // t_clock and setup. Other races take the leading edge at the operating point and skip it.
 std::string ample_lead(const Race& race, const Criteria& criteria, const std::string& indent = "");
+
+// An input's edge after the storing edge and before the race: from its storing level to its
+// level in the race, where the two differ. It ends lead before the race may start (select_lead
+// for a pin that picks the stored input, else input_lead).
+struct HistoryEdge {
+    std::string pin;
+    int from = 0, to = 0;
+    double lead = 0;  // s
+};
+// The race's history edges, in the order of the pins' names. Throws for a storing level of a pin
+// that the race does not hold at a level, or a lead that is not positive.
+std::vector<HistoryEdge> history_edges(const Race& race, const Criteria& criteria);
+
+// Control-language code run after each trial that did not stop early. It sets history_stored to
+// 1 when the output stayed within glitch of the swing of its old level from the clock's return
+// after the storing edge (back_end) to race_start, else 0; a trial whose history did not store
+// the old value fails its point.
+std::string history_check(double vdd, int old_level, double glitch, const std::string& indent = "");
 std::string judge_of(const Race& race, double vdd, const Thresholds& thresholds, double glitch,
                      const std::string& indent = "");
 

@@ -156,11 +156,18 @@ Config load_config(const std::string& path) {
     if (!(config.criteria.glitch > 0 && config.criteria.glitch < 0.5)) fail(path, "criteria.glitch must lie between 0 and 0.5");
     if (config.criteria.contour_points < 0) fail(path, "criteria.contour_points must not be negative");
     if (!(config.criteria.resolution > 0)) fail(path, "criteria.resolution_ps must be positive");
-    if (auto lead = criteria["select_lead_ns"]) {
-        auto value = lead.value<double>();
-        if (!value) fail(path, "criteria.select_lead_ns must be a number");
-        if (!(*value > 0 && *value <= 100)) fail(path, "criteria.select_lead_ns must lie above 0 and at most 100 ns");
-        config.criteria.select_lead = *value * 1e-9;
+    // times of the history before each race, each above 0 and at most 100 ns where given
+    for (auto [key, into] : {std::pair<const char*, double*>{"select_lead_ns", &config.criteria.select_lead},
+                             std::pair<const char*, double*>{"input_lead_ns", &config.criteria.input_lead},
+                             std::pair<const char*, double*>{"store_ns", &config.criteria.store_time},
+                             std::pair<const char*, double*>{"open_ns", &config.criteria.open_time}}) {
+        auto given = criteria[key];
+        if (!given) continue;
+        auto value = given.value<double>();
+        std::string name = std::string("criteria.") + key;
+        if (!value) fail(path, name + " must be a number");
+        if (!(*value > 0 && *value <= 100)) fail(path, name + " must lie above 0 and at most 100 ns");
+        *into = *value * 1e-9;
     }
 
     auto verify = main["verify"];

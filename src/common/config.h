@@ -21,7 +21,10 @@ struct Criteria {
     double resolution = 0.25e-12;  // s, bisection stops here
     int max_doublings = 8;
     double settle = 0.0;        // s, extra time after the later event; 0 means t_ref
-    double select_lead = 3e-9;  // s, a select pin's ample setup: its ramp ends this long before the clock's starts
+    double select_lead = 3e-9;  // s, a select pin's ample setup and history edge: its ramp ends this long before the clock's starts
+    double input_lead = 2e-9;   // s, the same for any other input
+    double store_time = 1e-9;   // s, the storing edge's threshold to the clock's return before the race
+    double open_time = 0.2e-9;  // s, the clock at its old level at least this long before the race starts
 };
 
 struct Grid {

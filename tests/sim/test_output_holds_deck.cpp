@@ -85,7 +85,7 @@ void search_ends(HoldsBench& bench) {
     ASSERT_EQ(subckt_ports(netlist, cell.name),
               (std::vector<std::string>{"CLK", "D", "DE", "VGND", "VNB", "VPB", "VPWR", "Q"}));
     ASSERT_EQ(cell.state_nodes, (std::map<std::string, std::string>{{"a_791_264", "IQ"}, {"a_1591_413", "!IQ"}}));
-    ASSERT_EQ(race.state_nodes, (std::map<std::string, int>{{"a_791_264", 0}, {"a_1591_413", 1}}));
+    ASSERT_EQ(race.storing, (std::map<std::string, int>{{"D", 0}, {"DE", 1}}));
     ASSERT_DOUBLE_EQ(options.load, 5e-15);
     const Thresholds& t = options.thresholds;
     ASSERT_EQ(t.input_rise, 50);

@@ -69,7 +69,7 @@ TEST(KneeHandCheck, KneePassesAndOnePicosecondShortFails) {
          << "vd d 0 pwl(0 0 1e-12 0 2e-12 0 3e-12 0 4e-12 0)\n"
          << "cq q 0 5f\n"
          << ".ic";
-    for (const auto& [node, level] : race.state_nodes) deck << " v(xcell." << node << ")=" << (level ? vdd : 0);
+    for (const auto& [node, meaning] : cell.state_nodes) deck << " v(xcell." << node << ")=" << ((meaning == "IQ") == (race.stored_old == 1) ? vdd : 0);
     deck << "\n"
          << ".control\n"
          << "set num_threads=1\n"

@@ -140,14 +140,14 @@ TEST(Races, NextStateDGivesARisingAndAFallingRace) {
     EXPECT_EQ(rising.stored_old, 0);
     EXPECT_EQ(rising.stored_new, 1);
     EXPECT_EQ(rising.output_old, 0);
-    EXPECT_EQ(rising.state_nodes.at("a_891_413"), 0);
-    EXPECT_EQ(rising.state_nodes.at("a_1062_300"), 1);
+    // the storing edge before the race sees D at its old level, and no input changes after it
+    EXPECT_EQ(rising.storing, (std::map<std::string, int>{{"D", 0}}));
+    EXPECT_TRUE(history_edges(rising, Criteria{}).empty());
     EXPECT_EQ(falling.data_edge, Edge::fall);
     EXPECT_EQ(falling.stored_old, 1);
     EXPECT_EQ(falling.stored_new, 0);
     EXPECT_EQ(falling.output_new, 0);
-    EXPECT_EQ(falling.state_nodes.at("a_891_413"), 1);
-    EXPECT_EQ(falling.state_nodes.at("a_1062_300"), 0);
+    EXPECT_EQ(falling.storing, (std::map<std::string, int>{{"D", 1}}));
 }
 
 TEST(Races, InvertedClockAndLatchEnableStoreOnTheirEdges) {
@@ -209,13 +209,16 @@ struct Expected {
     std::string label, when, side;  // side: the held pins as PIN=LEVEL, in name order
     int stored_old, stored_new;
     Outcome outcome;
+    std::string storing;  // the inputs at the storing edge before the race, as side is written
 };
 
-std::string side_text(const Race& race) {
+std::string levels_text(const std::map<std::string, int>& levels) {
     std::string text;
-    for (const auto& [pin, level] : race.side) text += (text.empty() ? "" : " ") + pin + "=" + std::to_string(level);
+    for (const auto& [pin, level] : levels) text += (text.empty() ? "" : " ") + pin + "=" + std::to_string(level);
     return text;
 }
+
+std::string side_text(const Race& race) { return levels_text(race.side); }
 
 void expect_races(const CellConfig& cell, const std::vector<Expected>& expected) {
     std::vector<Race> races = races_of(cell);
@@ -232,9 +235,8 @@ void expect_races(const CellConfig& cell, const std::vector<Expected>& expected)
         EXPECT_EQ(r.output_old, e.stored_old) << e.label;
         EXPECT_EQ(r.output_new, e.stored_new) << e.label;
         EXPECT_EQ((int)r.outcome, (int)e.outcome) << e.label;
-        // the storage nodes start from the old stored value
-        EXPECT_EQ(r.state_nodes.at("a_891_413"), e.stored_old) << e.label;
-        EXPECT_EQ(r.state_nodes.at("a_1062_300"), 1 - e.stored_old) << e.label;
+        // the storing edge before the race stores the old value
+        EXPECT_EQ(levels_text(r.storing), e.storing) << e.label;
         EXPECT_EQ(r.table_label(), cell.name + "/" + r.pin + "/" + edge_name(r.data_edge));
     }
 }
@@ -248,22 +250,22 @@ void expect_races(const CellConfig& cell, const std::vector<Expected>& expected)
 TEST(Races, ScanAndEnableFlopsFromTheirFunctions) {
     const Outcome sw = Outcome::flop_switches, holds = Outcome::output_holds;
     expect_races(scan_flop(), {
-                                  {"D/rise/SCE0", "!SCE", "SCD=0 SCE=0", 0, 1, sw},
-                                  {"D/fall/SCE0", "!SCE", "SCD=1 SCE=0", 1, 0, sw},
-                                  {"SCD/rise/SCE1", "SCE", "D=0 SCE=1", 0, 1, sw},
-                                  {"SCD/fall/SCE1", "SCE", "D=1 SCE=1", 1, 0, sw},
-                                  {"SCE/rise/D1_SCD0", "D&!SCD|!D&SCD", "D=1 SCD=0", 1, 0, sw},
-                                  {"SCE/rise/D0_SCD1", "D&!SCD|!D&SCD", "D=0 SCD=1", 0, 1, sw},
-                                  {"SCE/fall/D1_SCD0", "D&!SCD|!D&SCD", "D=1 SCD=0", 0, 1, sw},
-                                  {"SCE/fall/D0_SCD1", "D&!SCD|!D&SCD", "D=0 SCD=1", 1, 0, sw},
+                                  {"D/rise/SCE0", "!SCE", "SCD=0 SCE=0", 0, 1, sw, "D=0 SCD=0 SCE=0"},
+                                  {"D/fall/SCE0", "!SCE", "SCD=1 SCE=0", 1, 0, sw, "D=1 SCD=1 SCE=0"},
+                                  {"SCD/rise/SCE1", "SCE", "D=0 SCE=1", 0, 1, sw, "D=0 SCD=0 SCE=1"},
+                                  {"SCD/fall/SCE1", "SCE", "D=1 SCE=1", 1, 0, sw, "D=1 SCD=1 SCE=1"},
+                                  {"SCE/rise/D1_SCD0", "D&!SCD|!D&SCD", "D=1 SCD=0", 1, 0, sw, "D=1 SCD=0 SCE=0"},
+                                  {"SCE/rise/D0_SCD1", "D&!SCD|!D&SCD", "D=0 SCD=1", 0, 1, sw, "D=0 SCD=1 SCE=0"},
+                                  {"SCE/fall/D1_SCD0", "D&!SCD|!D&SCD", "D=1 SCD=0", 0, 1, sw, "D=1 SCD=0 SCE=1"},
+                                  {"SCE/fall/D0_SCD1", "D&!SCD|!D&SCD", "D=0 SCD=1", 1, 0, sw, "D=0 SCD=1 SCE=1"},
                               });
     expect_races(enable_flop(), {
-                                    {"D/rise/DE1", "DE", "DE=1", 0, 1, sw},
-                                    {"D/fall/DE1", "DE", "DE=1", 1, 0, sw},
-                                    {"DE/rise/D1_IQ0", "D&!Q|!D&Q", "D=1", 0, 1, sw},
-                                    {"DE/rise/D0_IQ1", "D&!Q|!D&Q", "D=0", 1, 0, sw},
-                                    {"DE/fall/D1_IQ0", "D&!Q|!D&Q", "D=1", 0, 0, holds},
-                                    {"DE/fall/D0_IQ1", "D&!Q|!D&Q", "D=0", 1, 1, holds},
+                                    {"D/rise/DE1", "DE", "DE=1", 0, 1, sw, "D=0 DE=1"},
+                                    {"D/fall/DE1", "DE", "DE=1", 1, 0, sw, "D=1 DE=1"},
+                                    {"DE/rise/D1_IQ0", "D&!Q|!D&Q", "D=1", 0, 1, sw, "D=0 DE=1"},
+                                    {"DE/rise/D0_IQ1", "D&!Q|!D&Q", "D=0", 1, 0, sw, "D=1 DE=1"},
+                                    {"DE/fall/D1_IQ0", "D&!Q|!D&Q", "D=1", 0, 0, holds, "D=0 DE=1"},
+                                    {"DE/fall/D0_IQ1", "D&!Q|!D&Q", "D=0", 1, 1, holds, "D=1 DE=1"},
                                 });
     // a clear's level stays beside the side state
     CellConfig cleared = enable_flop();
@@ -316,16 +318,13 @@ TEST(Races, FunctionWithoutARuleThrows) {
     cell.next_state = "(D&!SCE | (SCD&SCE)";
     EXPECT_THROW(races_of(cell), std::runtime_error);
     cell = dfxtp();
-    cell.state_nodes["a_1"] = "IQX";
-    EXPECT_THROW(races_of(cell), std::runtime_error);
-    cell = dfxtp();
     cell.functions = {{"Q", "D"}};
     EXPECT_THROW(races_of(cell), std::runtime_error);
 }
 
 // rendering
 
-TEST(SearchDeck, RendersTheChosenPointsAndTheStateNodes) {
+TEST(SearchDeck, RendersTheChosenPointsAndTheHistory) {
     Race race = races_of(dfxtp()).at(1);
     BenchOptions options;
     options.templates = source + "/templates";
@@ -343,7 +342,12 @@ TEST(SearchDeck, RendersTheChosenPointsAndTheStateNodes) {
     EXPECT_NE(deck.text.find(".lib \"/nokit/models.lib\" tt\n"), std::string::npos);
     EXPECT_NE(deck.text.find("xdut clock data vgnd vgnd vpwr vpwr output sky130_fd_sc_hd__dfxtp_4\n"),
               std::string::npos);
-    EXPECT_NE(deck.text.find(".ic v(xdut.a_1062_300)=0 v(xdut.a_891_413)=1.8\n"), std::string::npos);
+    // no node is set: the storing edge of the history stores the old value
+    EXPECT_EQ(deck.text.find("\n.ic"), std::string::npos);
+    EXPECT_NE(deck.text.find("let store_time = 1e-09\n"), std::string::npos);
+    EXPECT_NE(deck.text.find("let open_time = 2e-10\n"), std::string::npos);
+    EXPECT_NE(deck.text.find("  * no input changes level after the storing edge\n"), std::string::npos);
+    EXPECT_NE(deck.text.find("vhistory data_base 0 pwl(0 0 1p 0 2p 0)\n"), std::string::npos);
     EXPECT_NE(deck.text.find("compose point_rows values 1 1\n"), std::string::npos);
     EXPECT_NE(deck.text.find("compose point_cols values 2 2\n"), std::string::npos);
     EXPECT_NE(deck.text.find("compose data_slews values 1e-11 5e-10 1.5e-09\n"), std::string::npos);
@@ -427,7 +431,9 @@ TEST(StandIn, BracketOutOfReachFailsThePoint) {
 }
 
 // The trap of standin_abort.spice stops ngspice in the first trial of point 0,1 with a data
-// ramp (the setup_end search), and in no trial of the other points.
+// ramp, which is its t_ref trial (D's edge before the clock is a real ramp after the storing
+// edge), and in no trial of the other points: at clock slew 0.1 ns the history's two clock
+// ramps alone spend more than 50 ps mid-rail.
 TEST(StandIn, AbortedTrialFailsOnlyItsPoint) {
     BenchOptions options = standin_options();
     options.netlist = source + "/tests/cases/setuphold/standin_abort.spice";
@@ -453,8 +459,8 @@ TEST(StandIn, AbortedTrialFailsOnlyItsPoint) {
     for (const auto& r : results) {
         if (r.point.row == 0 && r.point.col == 1) {
             EXPECT_FALSE(r.ok);
-            EXPECT_EQ(r.status, 23);
-            EXPECT_NE(r.problem.find("setup_end: the simulation stopped before its end at "), std::string::npos)
+            EXPECT_EQ(r.status, 13);
+            EXPECT_NE(r.problem.find("t_ref: the simulation stopped before its end at "), std::string::npos)
                 << r.problem;
             EXPECT_NE(r.problem.find("Timestep too small"), std::string::npos) << r.problem;
             EXPECT_FALSE(outcome.has("setup_end@0_1"));
@@ -480,7 +486,7 @@ TEST(StandIn, AbortedTrialFailsOnlyItsPoint) {
     ASSERT_EQ(results.size(), 2u);
     EXPECT_TRUE(results[0].ok) << results[0].problem;
     EXPECT_FALSE(results[1].ok);
-    EXPECT_EQ(results[1].status, 23);
+    EXPECT_EQ(results[1].status, 13);
     fs::remove_all(dir);
 
     // without the marker the same deck fails as a whole
@@ -571,9 +577,9 @@ TEST(StandIn, ExcursionReplayJustInsideAndJustPastEachLimit) {
 
 // the behavioural latch
 
-// A flop's t_ref trial depends on the clock slew alone, so the first point of each row simulates
-// it and the rest of the row takes its value without a trial.
-TEST(StandIn, FlopReferenceOnceAClockSlew) {
+// A flop's t_ref trial has the pin's leading edge as a real ramp of the point's data slew after
+// the storing edge, so every point simulates its own, also in a subset of the grid.
+TEST(StandIn, FlopReferenceAtEveryPoint) {
     BenchOptions options = standin_options();
     options.criteria.contour_points = 0;
     Grid grid;
@@ -585,25 +591,24 @@ TEST(StandIn, FlopReferenceOnceAClockSlew) {
     ASSERT_EQ(results.size(), 6u);
     for (const auto& r : results) {
         ASSERT_TRUE(r.ok) << r.problem;
-        EXPECT_EQ(r.search_trials.at(1), r.point.col == 0 ? 1 : 0) << r.point.row << "," << r.point.col;
-        EXPECT_EQ(r.t_ref, results[3 * r.point.row].t_ref);
+        EXPECT_EQ(r.search_trials.at(1), 1) << r.point.row << "," << r.point.col;
         EXPECT_GT(r.t_ref, 0);
     }
     EXPECT_NE(results[0].t_ref, results[3].t_ref);
-    EXPECT_EQ(search_trials_text(results, 0).rfind("t_ref 0.3 (6 points)", 0), 0u) << search_trials_text(results, 0);
+    EXPECT_EQ(search_trials_text(results, 0).rfind("t_ref 1.0 (6 points)", 0), 0u) << search_trials_text(results, 0);
 
-    // a subset in another order: each row's first point in the deck simulates it
     std::vector<Point> points = {{1, 2}, {0, 1}, {1, 0}};
     auto subset = run("tref_subset", search_deck(standin_race(), standin_corner(), grid, options, points).text);
     ASSERT_TRUE(subset.ok) << subset.error;
     auto some = read_search(subset, grid, points, 0);
     ASSERT_EQ(some.size(), 3u);
-    for (const auto& r : some) ASSERT_TRUE(r.ok) << r.problem;
-    EXPECT_EQ(some[0].search_trials.at(1), 1);
-    EXPECT_EQ(some[1].search_trials.at(1), 1);
-    EXPECT_EQ(some[2].search_trials.at(1), 0);
-    EXPECT_EQ(some[2].t_ref, some[0].t_ref);
+    for (const auto& r : some) {
+        ASSERT_TRUE(r.ok) << r.problem;
+        EXPECT_EQ(r.search_trials.at(1), 1);
+    }
     EXPECT_EQ(some[0].t_ref, results[5].t_ref);
+    EXPECT_EQ(some[1].t_ref, results[1].t_ref);
+    EXPECT_EQ(some[2].t_ref, results[3].t_ref);
 }
 
 namespace {
@@ -696,7 +701,8 @@ TEST(StandIn, EndWindowIsCutAndCappedByTheGeneralWindow) {
             double window = cut.get("window_" + at), today = general.get("window_" + at);
             if ((search == 2 || search == 3) && pushout < 1) {
                 EXPECT_LE(window, today) << "trial " << n;
-                EXPECT_GE(window, cut.get("clock_" + at) + (1.5 + pushout) * r.t_ref - 1e-15) << "trial " << n;
+                // the echoed times and t_ref carry 6 significant digits, 5e-15 s at about 1 ns
+                EXPECT_GE(window, cut.get("clock_" + at) + (1.5 + pushout) * r.t_ref - 2e-14) << "trial " << n;
                 shorter += window < today - 1e-12 ? 1 : 0;
             } else {
                 EXPECT_EQ(window, today) << "pushout " << pushout << ", trial " << n << ", search " << search;
@@ -730,7 +736,7 @@ BenchOptions standin_latch_options() {
 
 }  // namespace
 
-// The reference trial keeps GATE_N low to its end, and its D-to-Q is the stand-in's 150 ps to
+// The reference trial keeps GATE_N low from its reopening after the history to its end, and its D-to-Q is the stand-in's 150 ps to
 // within 0.2 ps (the bridges act at the first time point past a crossing). The ends are the
 // stand-in's 100 and -100 ps within one resolution step above.
 TEST(StandInLatch, ReferenceTrialIsTheOpenDelayAndTheEndsAreKnown) {
@@ -747,9 +753,11 @@ TEST(StandInLatch, ReferenceTrialIsTheOpenDelayAndTheEndsAreKnown) {
               std::string::npos);
     std::string probes =
         "        if search = 1\n"
-        "          let probe_clock_swing = vecmax(abs(v(clock) - clock_old))\n"
+        "          let probe_clock_swing = vecmax(abs(v(clock) - clock_old) * (time ge back_end))\n"
+        "          let probe_history_swing = vecmax(abs(v(clock) - clock_old) * (time lt back_end))\n"
         "          let probe_window = t_stop - lead_end\n"
         "          echo probe_clock_swing = $&probe_clock_swing\n"
+        "          echo probe_history_swing = $&probe_history_swing\n"
         "          echo probe_window = $&probe_window\n"
         "        end\n";
     size_t at = text.find("        if have_older = 1\n");
@@ -757,8 +765,10 @@ TEST(StandInLatch, ReferenceTrialIsTheOpenDelayAndTheEndsAreKnown) {
     text.insert(at, probes);
     auto outcome = run("latch_reference", text);
     ASSERT_TRUE(outcome.ok) << outcome.error;
+    // GATE_N closes once before the race and stays low after it reopens
     EXPECT_EQ(outcome.get("probe_clock_swing"), 0);
-    EXPECT_NEAR(outcome.get("probe_window"), options.reference_window, 1e-15);
+    EXPECT_EQ(outcome.get("probe_history_swing"), 1.8);
+    EXPECT_NEAR(outcome.get("probe_window"), options.reference_window, 1e-14);
 
     auto results = read_search(outcome, grid, {}, 0);
     ASSERT_EQ(results.size(), 1u);
@@ -914,8 +924,10 @@ TEST(DataPulse, ShortPulseIsTheSumOfTwoRampsBelowTheRail) {
     EXPECT_LT(lead_start, return_start);
     EXPECT_LT(return_start, lead_end);
     EXPECT_LT(lead_end, return_end);
-    EXPECT_NEAR(lead_end - lead_start, ramp, 1e-15);
-    EXPECT_NEAR(return_start - lead_start, 220e-12, 1e-15);
+    // each echoed time carries 6 significant digits, 5e-15 s at the 1 to 10 ns that the history
+    // puts before the race
+    EXPECT_NEAR(lead_end - lead_start, ramp, 1e-14);
+    EXPECT_NEAR(return_start - lead_start, 220e-12, 1e-14);
     double peak = outcome.get("probe_peak@7");
     EXPECT_NEAR(peak, 1.8 * 220e-12 / ramp, 1e-3);
     EXPECT_LT(peak, 0.5 * 1.8);
@@ -942,6 +954,8 @@ spice::RunOutcome judge_run(const std::string& name, const std::string& judge, c
          << "save clock data output\n"
          << "let t_clock = 105e-12\n"
          << "let t_lead = 50e-12\n"
+         << "let back_end = 10e-12\n"
+         << "let race_start = 20e-12\n"
          << "let delay_limit = 330e-12\n"
          << "let pass = 0\n"
          << "let delay = 0\n";
@@ -979,6 +993,10 @@ TEST(Judge, FlopPushoutJustInsideAndJustPastTheLimit) {
                                              "1e-9 1.8"},
                                  {"started_high", "0 1.8 1e-9 1.8"},
                                  {"never", "0 0 1e-9 0"},
+                                 // the history ends at race_start (20 ps): a crossing before it is
+                                 // not the race's, and an output high there has not switched
+                                 {"switched_in_history", "0 1.8 5e-12 1.8 15e-12 0 200e-12 0 210e-12 1.8 1e-9 1.8"},
+                                 {"crossed_only_in_history", "0 0 5e-12 0 15e-12 1.8 1e-9 1.8"},
                              });
     ASSERT_TRUE(outcome.ok) << outcome.error;
     EXPECT_EQ(outcome.get("inside"), 1);
@@ -988,6 +1006,41 @@ TEST(Judge, FlopPushoutJustInsideAndJustPastTheLimit) {
     EXPECT_EQ(outcome.get("returns"), 0);
     EXPECT_EQ(outcome.get("started_high"), 0);
     EXPECT_EQ(outcome.get("never"), 0);
+    EXPECT_EQ(outcome.get("switched_in_history"), 1);
+    EXPECT_EQ(outcome.get("crossed_only_in_history"), 0);
+}
+
+// The history stored the old value when the output stays within glitch of it from back_end
+// (10 ps) to race_start (20 ps); what it does before back_end or after race_start is not judged.
+TEST(Judge, HistoryJustInsideAndJustPastTheGlitch) {
+    auto flat = [](double level_from_10_to_20ps) {
+        std::ostringstream text;
+        text.precision(12);
+        text << "0 1.8 8e-12 1.8 9e-12 " << level_from_10_to_20ps << " 21e-12 " << level_from_10_to_20ps
+             << " 22e-12 1.8 1e-9 1.8";
+        return text.str();
+    };
+    std::string judge = history_check(1.8, 0, 0.1) + "let pass = history_stored\n";
+    auto outcome = judge_run("judge_history", judge,
+                             {
+                                 {"inside", flat(0.18 * 0.99)},
+                                 {"past", flat(0.18 * 1.01)},
+                                 {"high", flat(1.8)},
+                             });
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    EXPECT_EQ(outcome.get("inside"), 1);
+    EXPECT_EQ(outcome.get("past"), 0);
+    EXPECT_EQ(outcome.get("high"), 0);
+    // an output whose old level is high, near it and just past the glitch below it
+    outcome = judge_run("judge_history_high", history_check(1.8, 1, 0.1) + "let pass = history_stored\n",
+                        {
+                            {"inside", flat(1.8 - 0.18 * 0.99)},
+                            {"past", flat(1.8 - 0.18 * 1.01)},
+                        });
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    EXPECT_EQ(outcome.get("inside"), 1);
+    EXPECT_EQ(outcome.get("past"), 0);
+    EXPECT_THROW(history_check(1.8, 0, 0.5), std::runtime_error);
 }
 
 TEST(Judge, FallingOutputJustInsideAndJustPastTheLimit) {
@@ -1033,11 +1086,14 @@ TEST(Judge, GlitchJustInsideAndJustPastTheLimit) {
                                  {"inside", glitch(0.18 * 0.99, 0)},
                                  {"past", glitch(0.18 * 1.01, 0)},
                                  {"switched", glitch(1.8, 1.8)},
+                                 // high before race_start (20 ps), in the history, and low after it
+                                 {"high_in_history", "0 1.8 5e-12 1.8 15e-12 0 1e-9 0"},
                              });
     ASSERT_TRUE(outcome.ok) << outcome.error;
     EXPECT_EQ(outcome.get("inside"), 1);
     EXPECT_EQ(outcome.get("past"), 0);
     EXPECT_EQ(outcome.get("switched"), 0);
+    EXPECT_EQ(outcome.get("high_in_history"), 1);
 
     // an output held high dips toward 0
     auto high = [](double dip) {
@@ -1269,9 +1325,9 @@ TEST(SearchDeck, SourceCornersAreVectors) {
                                  "$&return_end"})
             EXPECT_EQ(line.find(name), std::string::npos) << line;
     }
-    // the clock, the leading ramp (in a trial, held new, or held old in an output-holds race's
-    // reference trial), and the return (in a trial, or held)
-    EXPECT_EQ(alters, 7);
+    // the clock, the leading ramp (in a trial, or held old in an output-holds race's reference
+    // trial), and the return (in a trial, or held); the stand-in has no history edge
+    EXPECT_EQ(alters, 5);
     for (const char* line : {"alter @vclock[pwl] = clock_corners", "alter @vlead[pwl] = lead_corners",
                              "alter @vreturn[pwl] = return_corners"})
         EXPECT_NE(text.find(line), std::string::npos) << line;
@@ -2222,15 +2278,16 @@ TEST(Races, SelectPinsPickTheStoredInput) {
     for (const auto& race : races_of(dfxtp())) EXPECT_FALSE(race.select);
 }
 
-// A select pin's trial with setup ample has its leading ramp end select_lead before the earlier
-// of the clock's and the return's ramps starts (the return comes first at a negative hold);
-// other flops keep the pin at its new level from the operating point, and the latch's block is
-// unchanged.
-TEST(StandIn, SelectPinsAmpleSetupIsARealEdgeSelectLeadBeforeTheClock) {
+// A flop's trial with setup ample has its leading ramp end select_lead (a select pin) or
+// input_lead (any other pin) before the earlier of the clock's and the return's ramps starts (the
+// return comes first at a negative hold), and the latch's waits three t_ref after its ramp.
+TEST(StandIn, AmpleSetupIsARealEdgeLeadBeforeTheClock) {
+  for (bool select : {true, false}) {
     BenchOptions options = standin_options();
     options.criteria.select_lead = 0.4e-9;
+    options.criteria.input_lead = 0.3e-9;
     Race race = standin_race();
-    race.select = true;
+    race.select = select;
     Grid grid;
     grid.clock_slews = {1e-5};
     grid.data_slews = {1e-5};
@@ -2248,27 +2305,37 @@ TEST(StandIn, SelectPinsAmpleSetupIsARealEdgeSelectLeadBeforeTheClock) {
     size_t at = text.find("        if have_older = 1\n");
     ASSERT_NE(at, std::string::npos);
     text.insert(at, probes);
-    auto outcome = run("select-lead", text);
+    auto outcome = run(select ? "select-lead" : "input-lead", text);
     ASSERT_TRUE(outcome.ok) << outcome.error;
-    EXPECT_NEAR(outcome.get("probe_gap"), 0.4e-9, 1e-15);
+    EXPECT_NEAR(outcome.get("probe_gap"), select ? 0.4e-9 : 0.3e-9, 1e-14);
     auto results = read_search(outcome, grid, {}, options.criteria.contour_points, scope);
     ASSERT_EQ(results.size(), 1u);
     ASSERT_TRUE(results[0].ok) << results[0].problem;
     // the stand-in has no charge to keep, so the ends are its own
     EXPECT_NEAR(results[0].setup_end, 100.125e-12, 0.2e-12);
     EXPECT_NEAR(results[0].hold_end, -99.875e-12, 0.2e-12);
+  }
 
-    // the rendered block: a select pin's wait, the latch's three t_ref, and none for a plain flop
+    // the rendered block: a select pin's wait, a plain pin's, and the latch's three t_ref
+    Race race = standin_race();
+    race.select = true;
     Criteria criteria;
     criteria.select_lead = 3e-9;
-    EXPECT_NE(ample_lead(race, criteria).find("let quiet_start = start_margin + lead_ramp + 3e-09"), std::string::npos);
+    criteria.input_lead = 2e-9;
+    EXPECT_NE(ample_lead(race, criteria).find("let quiet_start = pin_free + lead_ramp + 3e-09"), std::string::npos);
     race.select = false;
-    EXPECT_NE(ample_lead(race, criteria).find("if latch = 1 and setup_ample = 1"), std::string::npos);
-    EXPECT_NE(ample_lead(race, criteria).find("+ 3 * t_ref"), std::string::npos);
+    EXPECT_NE(ample_lead(race, criteria).find("let quiet_start = pin_free + lead_ramp + 2e-09"), std::string::npos);
+    Race latch = race;
+    latch.outcome = Outcome::latch_switches;
+    EXPECT_NE(ample_lead(latch, criteria).find("let quiet_start = race_start + lead_ramp + 3 * t_ref"),
+              std::string::npos);
     race.select = true;
     race.outcome = Outcome::latch_switches;
     EXPECT_THROW(ample_lead(race, criteria), std::runtime_error);
     race.outcome = Outcome::flop_switches;
     criteria.select_lead = 0;
+    EXPECT_THROW(ample_lead(race, criteria), std::runtime_error);
+    race.select = false;
+    criteria.input_lead = 0;
     EXPECT_THROW(ample_lead(race, criteria), std::runtime_error);
 }
