@@ -1,0 +1,184 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <optional>
+#include <sstream>
+
+#include "common/config.h"
+#include "liberty/reader.h"
+#include "liberty/table.h"
+#include "liberty/tree.h"
+#include "sim_bench.h"
+
+// A cell in a chip has a clock history: its old value was stored by a clock edge, and its inputs
+// reached their levels by edges after that. Two benches written apart from the template search
+// one constraint each from such a start and hold it against the written library of the samples
+// (samples/CORNER.lib, written by the main job) at the off-grid bound of verify offgrid. Each
+// deck bisects to the configuration's resolution inside its own .control block.
+
+namespace fs = std::filesystem;
+using namespace otsh;
+using otsh::sim::source;
+
+namespace {
+
+std::string seconds(double x) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%.12g", x);
+    return text;
+}
+
+std::string read_text(const std::string& path) {
+    std::ifstream in(path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+// Fill the {name} fields of a hand-written deck by plain replacement. A field never used, or a
+// brace left in the text, fails.
+std::string fill(std::string text, const std::map<std::string, std::string>& fields) {
+    for (const auto& [name, value] : fields) {
+        std::string key = "{" + name + "}";
+        size_t at = text.find(key);
+        EXPECT_NE(at, std::string::npos) << "field " << name << " is not in the deck";
+        for (; at != std::string::npos; at = text.find(key, at + value.size())) text.replace(at, key.size(), value);
+    }
+    EXPECT_EQ(text.find_first_of("{}"), std::string::npos) << "a field is left unfilled";
+    return text;
+}
+
+// PWL corners of a clock that starts low and has a rising edge with its 50 % point at each time
+// in `rises`, falling again half a period later, except after the last: full ramps of `ramp`.
+std::string clock_pwl(const std::vector<double>& rises, double half_period, double ramp, double vdd) {
+    std::string text = "0 0";
+    for (size_t k = 0; k < rises.size(); ++k) {
+        double r = rises[k];
+        text += " " + seconds(r - ramp / 2) + " 0 " + seconds(r + ramp / 2) + " " + seconds(vdd);
+        if (k + 1 < rises.size()) {
+            double f = r + half_period;
+            text += " " + seconds(f - ramp / 2) + " " + seconds(vdd) + " " + seconds(f + ramp / 2) + " 0";
+        }
+    }
+    return text;
+}
+
+// the written value (ps) at the slews, and the off-grid bound about it
+struct Written {
+    double value_ps = 0, bound_ps = 0;
+};
+
+Written written_value(const Config& config, const std::string& corner, const std::string& cell,
+                      const std::string& pin, const std::string& timing_type, const std::string& table_type,
+                      const std::optional<std::string>& when, double clock_slew, double data_slew) {
+    std::string path = source + "/samples/" + corner + ".lib";
+    if (!fs::exists(path)) throw std::runtime_error(path + " is missing");
+    liberty::Group library = liberty::parse_file(path);
+    liberty::Table2 table = liberty::lookup_table(library, cell, pin, "CLK", timing_type, table_type, when);
+    Written w;
+    w.value_ps = 1e3 * liberty::bilinear(table, clock_slew, data_slew);
+    w.bound_ps = offgrid_bound_ps(config.verify, w.value_ps);
+    return w;
+}
+
+}  // namespace
+
+// dfxtp_4's D-falling setup at ss_100C_1v60 with 0.040625 ns slews. The clock runs five 4 ns
+// cycles before the race's rising edge, with D high throughout, so the old value 1 is stored by
+// the first edge and kept by the next four. t_ref has D falling 2 ns before the race's edge. A
+// trial passes when Q falls within t_ref * (1 + pushout) of the clock, ends within the glitch
+// share of 0 V and crosses its threshold once after the race's edge.
+TEST(ClockedStart, DfxtpFallingSetupWithARunningClockAtSs) {
+    Config config = load_config(source + "/config/sky130_fd_sc_hd.toml");
+    const CellConfig& cell = config.cell("sky130_fd_sc_hd__dfxtp_4");
+    const Corner& corner = config.corner("ss_100C_1v60");
+    std::string netlist = sim::netlist_folder() + "/" + cell.name + ".spice";
+    ASSERT_TRUE(fs::exists(netlist)) << netlist << " is missing";
+    const double slew = 0.040625e-9, vdd = corner.vdd;
+    const double ramp = slew / 0.6;  // the kit's 20 to 80 % slew thresholds
+    std::vector<double> rises = {2e-9, 6e-9, 10e-9, 14e-9, 18e-9, 22e-9};
+    const double t_race = rises.back();
+    std::string deck = fill(read_text(source + "/tests/cases/setuphold/clocked_start_dfxtp.spice"),
+                            {{"models", config.models},
+                             {"process", corner.process},
+                             {"netlist", netlist},
+                             {"temp", seconds(corner.temp)},
+                             {"vdd", seconds(vdd)},
+                             {"half_vdd", seconds(vdd / 2)},
+                             {"settled", seconds(vdd * config.criteria.glitch)},
+                             {"clock", clock_pwl(rises, 2e-9, ramp, vdd)},
+                             {"ramp", seconds(ramp)},
+                             {"t_race", seconds(t_race)},
+                             {"pushout", seconds(config.criteria.pushout)},
+                             {"resolution", seconds(config.criteria.resolution)},
+                             {"stop", seconds(t_race + 2e-9)}});
+    ASSERT_FALSE(HasFailure()) << "the deck's fields do not match its text";
+    auto run = sim::run_deck("clocked", "dfxtp_ss", deck);
+    ASSERT_TRUE(run.ok) << run.error;
+    ASSERT_TRUE(run.has("t_ref") && run.has("low_passes") && run.has("high_passes") && run.has("setup"))
+        << "a value is missing";
+    ASSERT_EQ(run.get("low_passes"), 0) << "the bracket's low end passes";
+    ASSERT_EQ(run.get("high_passes"), 1) << "the bracket's high end fails";
+    double setup_ps = run.get("setup") * 1e12;
+    Written w = written_value(config, corner.name, cell.name, "D", "setup_rising", "fall_constraint", std::nullopt,
+                              0.040625, 0.040625);
+    std::cout << "t_ref " << run.get("t_ref") * 1e12 << " ps; setup from a running clock " << setup_ps
+              << " ps, written " << w.value_ps << " ps, bound " << w.bound_ps << " ps\n";
+    EXPECT_LE(std::abs(setup_ps - w.value_ps), w.bound_ps)
+        << "setup " << setup_ps << " ps against the written " << w.value_ps << " ps";
+}
+
+// edfxtp_1's DE-falling setup with D high and Q low at tt_025C_1v80, on the grid point (0.255,
+// 1.25) ns of the written table. A clock edge stores 0 with D low and DE high; D then rises by a
+// real edge whose ramp ends 2 ns before the race's clock ramp starts, and DE falls setup before
+// the race's edge and stays low. A trial passes when Q stays within the glitch share of 0 V from
+// the race's clock ramp on and ends below half the supply; a lost race stores D and raises Q.
+TEST(ClockedStart, EdfxtpDEFallingSetupAfterARealEdgeOfD) {
+    Config config = load_config(source + "/config/sky130_fd_sc_hd.toml");
+    const CellConfig& cell = config.cell("sky130_fd_sc_hd__edfxtp_1");
+    const Corner& corner = config.corner("tt_025C_1v80");
+    std::string netlist = sim::netlist_folder() + "/" + cell.name + ".spice";
+    ASSERT_TRUE(fs::exists(netlist)) << netlist << " is missing";
+    const double clock_slew = 0.255e-9, data_slew = 1.25e-9, vdd = corner.vdd;
+    const double clock_ramp = clock_slew / 0.6, data_ramp = data_slew / 0.6;
+    // storing edge at 1 ns, the clock low again at 3 ns, the race's edge at 9 ns
+    std::vector<double> rises = {1e-9, 9e-9};
+    const double t_race = rises.back();
+    double d_end = t_race - clock_ramp / 2 - 2e-9;
+    std::string deck = fill(read_text(source + "/tests/cases/setuphold/clocked_start_edfxtp.spice"),
+                            {{"models", config.models},
+                             {"process", corner.process},
+                             {"netlist", netlist},
+                             {"temp", seconds(corner.temp)},
+                             {"vdd", seconds(vdd)},
+                             {"half_vdd", seconds(vdd / 2)},
+                             {"glitch", seconds(vdd * config.criteria.glitch)},
+                             {"clock", clock_pwl(rises, 2e-9, clock_ramp, vdd)},
+                             {"d_start", seconds(d_end - data_ramp)},
+                             {"d_end", seconds(d_end)},
+                             {"data_ramp", seconds(data_ramp)},
+                             {"t_race", seconds(t_race)},
+                             {"window_from", seconds(t_race - clock_ramp / 2)},
+                             {"resolution", seconds(config.criteria.resolution)},
+                             {"stop", seconds(t_race + 3e-9)}});
+    ASSERT_FALSE(HasFailure()) << "the deck's fields do not match its text";
+    auto run = sim::run_deck("clocked", "edfxtp_tt", deck);
+    ASSERT_TRUE(run.ok) << run.error;
+    ASSERT_TRUE(run.has("stored_low") && run.has("low_passes") && run.has("high_passes") && run.has("setup"))
+        << "a value is missing";
+    ASSERT_EQ(run.get("stored_low"), 1) << "Q was not low before the race";
+    ASSERT_EQ(run.get("low_passes"), 0) << "the bracket's low end passes";
+    ASSERT_EQ(run.get("high_passes"), 1) << "the bracket's high end fails";
+    double setup_ps = run.get("setup") * 1e12;
+    Written w = written_value(config, corner.name, cell.name, "DE", "setup_rising", "fall_constraint",
+                              std::string("D&!Q|!D&Q"), 0.255, 1.25);
+    std::cout << "setup after a real edge of D " << setup_ps << " ps, written " << w.value_ps << " ps, bound "
+              << w.bound_ps << " ps\n";
+    EXPECT_LE(std::abs(setup_ps - w.value_ps), w.bound_ps)
+        << "setup " << setup_ps << " ps against the written " << w.value_ps << " ps";
+}
