@@ -11,7 +11,8 @@ plan, which were found by reading it, and the fourth the findings of the review 
 cell (a clean-clone CI run, a probe of every gate with small faults, a run of the method at
 random off-grid slews, the kit's other Liberty files read with our reader, and a simulation study
 of the CLK pin's load). Each is marked with what was done. The fifth holds the third round of the
-design review (the plan after four cells, rows 19 to 29).
+design review (the plan after four cells, rows 19 to 29), and the sixth a row found after the full
+library (H1).
 
 First review
 ------------
@@ -72,8 +73,9 @@ First review
        tt with a hand-written deck: each end holds and two resolution steps short flips. With DE
        falling by a real edge 8 ns before the clock the written hold holds
        (``OutputHoldsDeck.HoldEndHoldsWhenDEFellLongBefore``), which failed while the search took
-       an ample setup from the operating point; a select pin's ample setup is now a real edge
-       (method document, section "Scan and enable flops").
+       an ample setup from the operating point; every ample setup is now a real edge after a
+       storing clock edge (method document, section "Races", and row H1 below). Both hand-written
+       decks time that history as the search deck does.
    * - 5
      - A posedge GATE_N IOPATH is read by OpenSTA with no warning and left unannotated.
      - high
@@ -84,7 +86,8 @@ First review
      - The CI hour does not close with the first plan's numbers.
      - high
      - Ample trials start at the new level, windows are capped at the clock edge plus three
-       t_ref plus the ramps, ``--only`` re-runs one part, and CI prints step times.
+       t_ref plus the ramps, ``--only`` re-runs one part, and CI prints step times. Ample trials
+       no longer start at the new level: each trial has a clocked history (row H1).
      - CI log with step times (``.ci/run``). The run recorded in the results document (section
        CI run) took 2335 s in all, 1572 s of it characterisation of two cells at three corners.
    * - 7
@@ -505,7 +508,8 @@ which comes with the corner SDF.
        shorter window.
      - Trials a point by search before and after each saving on dfxtp_4's and dlxtn_1's D-rising
        tables at tt (results document, section Cost), ``StandIn.KneeAtEveryPointWhenTheScopeAsks``,
-       ``StandIn.FlopReferenceOnceAClockSlew``, ``StandInLatch.ReferenceAtEveryPoint``,
+       ``StandInLatch.ReferenceAtEveryPoint``. A flop's ``t_ref`` now runs at every point, because
+       its D edge after the storing edge has the point's data slew (``StandIn.FlopReferenceAtEveryPoint``),
        ``SearchDeck.OnlyASwitchingFlopCutsItsEndWindow``, and the simulation test
        ``EndWindow.EndsOfDfxtp4StayWithinTheResolution``.
    * - 26
@@ -540,3 +544,25 @@ which comes with the corner SDF.
        ``PushoutFault.RebuildsReplaysPointOnTheCommittedAxes`` reads the fault from
        ``signoff/setuphold.toml`` and checks that its point is replay's on the committed axes, and
        ``Only.ReplayFormAsksForReplaysPoint`` checks the selection on a grid of its own.
+
+Review after the full library
+-----------------------------
+
+Fresh ngspice runs of an issue, against the committed samples, found the fault below. Our own
+benches showed it first (simulation tests ``ClockedStart.*``), and the characterisation was then
+mended at the cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - H1
+     - Trials started from ``.ic``, inputs at race levels; tables were up to 25 ps optimistic.
+     - high
+     - A real clock edge stores the old value; inputs move by real edges after it.
+     - ``ClockedStart.*``; the main job (results document).

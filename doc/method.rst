@@ -13,9 +13,82 @@ Races
 
 A race is one constrained pin's data edge against the clock's storing edge. For dfxtp_4
 (``next_state : "D"``, ``clocked_on : "CLK"``) there are two: D rising, with the stored value 0
-before the race and 1 after it, and D falling, with 1 then 0. Every trial starts from ``.ic`` on
-the two nodes of the slave loop (``config/cells.toml`` names them), so the stored value at stake is
-set without a preceding clock edge.
+before the race and 1 after it, and D falling, with 1 then 0.
+
+The history before each trial
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every trial starts from the state that a clocked cell has. From the operating point, with the
+clock at its old level and every input at its level for the storing edge, the clock's storing
+edge (CLK rising, or GATE_N rising, which closes dlxtn_1) starts at the start margin with the
+point's clock slew and stores the old value. No node is set by ``.ic``. The clock returns to its
+old level ``store_ns`` (1 ns) after that edge's 50% point, or ``open_ns`` after the end of its
+ramp where that is later, so that the slave has taken the value at ss whatever the operating point left in it.
+An input whose level in the race differs from its level at the storing edge then switches by a
+real edge of the point's data slew, from the clock's return on, and the race's ramps start no
+sooner than ``input_lead_ns`` (2 ns) after that edge ends, or ``select_lead_ns`` (3 ns) for a
+select pin. The clock stays at its old level ``open_ns`` (0.2 ns) at least before the race starts.
+A flop's constrained pin with setup ample also switches by a real edge from the clock's return on,
+whose ramp ends the same lead before the clock's ramp starts (``ample_lead``); the latch's waits
+three ``t_ref`` (below). The four times are in ``config/sky130_fd_sc_hd.toml``.
+
+The levels at the storing edge are the race's own (the constrained pin at its old level) where they
+store the old value whatever is stored, else the race's own with the fewest names changed
+(``storing_levels`` in ``src/characterize/race.cpp``). For every race of dfxtp_4, dfrtp_1, dfsbp_1,
+dlxtn_1 and sdfxtp_2, and for edfxtp_1's D races, they are the race's own, so only the clock moves
+before the race, and the constrained pin where its setup is ample. edfxtp_1's DE races need D at
+the old value and DE high to store it: for DE falling with D high and Q low, D is low at the
+storing edge and rises after it, and for DE rising with D high and Q low, DE also falls after the
+storing edge. The unit test ``Races.ScanAndEnableFlopsFromTheirFunctions`` writes out the storing
+levels of every race of both cells.
+
+After each trial the output must have stayed within ``glitch`` of the swing of its old level from
+the clock's return to the race's start. A trial whose history did not store the old value fails
+its point (status ``10 * search + 4``), and every rule below reads the output from the race's
+start on.
+
+A trial that starts from ``.ic`` on the slave loop instead, with every other input at its race
+level from the operating point, came out optimistic where the master must take a value against
+its previous state. The simulation tests ``ClockedStart.*`` search two such constraints with benches
+written apart from the template, and hold them against the written library at the off-grid
+bound. Against the libraries written from ``.ic`` starts (the samples of commit ``5265dc6``) they
+gave:
+
+=====================================================  ======  =============  ==========  ==========
+constraint (bench)                                     corner  slews (ns)     bench (ps)  table (ps)
+=====================================================  ======  =============  ==========  ==========
+dfxtp_4 D-falling setup (five 4 ns clock cycles)       ss      0.040625 both  208.74      196.02
+edfxtp_1 DE-falling setup, D high and Q low (D edge)   tt      0.255, 1.25    582.42      590.96
+=====================================================  ======  =============  ==========  ==========
+
+In dfxtp_4 at ss the stack node of the master's clocked feedback inverter (``a_568_413``) sat at
+the supply from the operating point, and after a clock pulse it keeps a lower charge that it
+shares with the master node when the clock rises. For edfxtp_1, D at its race level from the
+operating point with the opposite value stored is a state that a clocked cell reaches only by an
+edge of D after the storing edge. The search deck from the history above gives 582.76 ps at that
+point of edfxtp_1.
+
+The history's own clock edges take the point's clock slew. At dfxtp_4's ss point (1.25, 1.25) ns,
+storing and return ramps of 0.01 ns instead moved setup_end and hold_end by 0.24 to 0.49 ps, two
+resolution steps at most (single-point runs of ``characterize --only`` on both D races). The
+distance from the storing edge to the race matters less than a resolution step but is not nil: a
+hand-written deck of the knee (``KneeHandCheck``) with the race's edge 4 ns after the storing
+edge, instead of the search deck's 1.3 ns, gave the knee pair's clock-to-Q 0.11 ps longer, 347.205
+against 347.095 ps at tt and (0.01, 0.01) ns, so that test times its deck as the search deck does.
+
+The storing edge stores the old value whatever the operating point left in the slave: with the
+slave held at the opposite value by ``.ic`` before that edge (added by the test, not by the
+product), every trial of both D races of dfxtp_4 at ss and (0.01, 0.01) ns passed the history
+check (``ClockedStart.HistoryStoresTheOldValueWhateverTheOperatingPointHolds``). The ends do
+depend on that earlier value, though, beyond one resolution step for D rising: setup_end 171.14 ps
+as the deck runs and 168.46 ps from the opposite value, hold_end -53.96 and -53.47 ps, and
+``t_ref`` 520.58 and 519.73 ps (D falling: setup_end 228.76 and 228.27 ps, hold_end equal). That
+case, ``ClockedStart.EndsDoNotDependOnTheValueHeldBeforeTheStoringEdge``, is a listed miss on
+``signoff/pending``. A search deck with several clock cycles before the race was not tried, for
+its cost.
+
+Trials
+~~~~~~
 
 The data pulse is a leading ramp and a return ramp, two single-ramp PWL sources in series. A pulse
 shorter than one ramp is then the sum of two ramps and stays below the rail. Ramps are straight
@@ -25,8 +98,8 @@ edge's 50% point to the clock's, hold from the clock's 50% point to the return's
 
 A trial of a switching flop passes when Q reaches its new level, its clock-to-Q (clock 50% to Q
 50%) is at most ``t_ref * (1 + pushout)``, and it keeps the new level to the end of the window.
-``t_ref`` is the clock-to-Q with both skews ample: D is at its new level from the operating point
-and never returns. ``pushout`` is 0.10, the kit's ``violation_delay_degrade_pct``. The general
+``t_ref`` is the clock-to-Q with both skews ample: D switches by a real edge after the storing edge,
+whose ramp ends ``input_lead_ns`` before the clock's ramp starts, and never returns. ``pushout`` is 0.10, the kit's ``violation_delay_degrade_pct``. The general
 trial window ends at the later of the clock and data ramps plus three ``t_ref``, and past the
 return ramp plus its settling time. A switching flop's end searches use a shorter one (below).
 
@@ -39,12 +112,12 @@ follows D again once GATE_N falls. Its storage nodes are ``a_560_47`` (behind D'
 inverter) and ``a_715_21``, which drives Q's inverter.
 
 The latch's ``t_ref`` is the open latch's D-to-Q (D 50% to Q 50%). In its reference trial D's
-leading ramp starts at the start margin and GATE_N stays low to the end of the window, which is
-the end of D's ramp plus the reference window. The flop's reference trial, with D at its new
-level from the operating point, would find Q already switched. A setup trial (hold ample) passes
+leading ramp starts at the race's start, after GATE_N has closed and reopened in the history, and
+GATE_N stays low to the end of the window, which is the end of D's ramp plus the reference
+window. A setup trial (hold ample) passes
 when Q reaches its new level with a D-to-Q of at most ``t_ref * (1 + pushout)``, crosses its
 threshold once, and ends within ``glitch`` of the rail. With setup ample, D's leading ramp starts
-at the start margin and the closing and return ramps wait three ``t_ref`` after it ends, so Q is
+at the race's start and the closing and return ramps wait three ``t_ref`` after it ends, so Q is
 at its new level before either starts. A hold trial then passes when Q stays within ``glitch`` of
 the swing of its new level from the start of the closing ramp (or from Q's first arrival within
 that band, if later), and ends on its new side of the threshold. Knee and contour trials must
@@ -126,17 +199,18 @@ edfxtp_1 DE rising, D1_IQ0    -235.352              -227.539     -228.125
 edfxtp_1 DE falling, D1_IQ0   -119.25               -118.5       -118.5
 ============================  ====================  ===========  ===========
 
-So the operating point wrote holds up to 7.8 ps optimistic. A select pin's trial with setup ample
-therefore runs the pin's leading ramp at the start of the trial, and the clock and return ramps
-wait ``select_lead`` (3 ns, ``config/sky130_fd_sc_hd.toml``) after it ends, as the latch's do after
-three ``t_ref``. Its ``t_ref`` trial does the same (an output-holds race's keeps the pin at its old
-level, with no edge). With this rule the search gives -170.41, -227.78 and -118.41 ps for the three
-races, within one resolution step of the 3 ns column. 3 ns gave holds 0.2 to 0.6 ps above 8 ns, and
-1 ns runs into the contour (-116.0 ps for DE falling). The plain D races keep the operating point.
-The simulation tests ``OutputHoldsDeck.EndsHoldAndTwoStepsShortFail`` and
-``OutputHoldsDeck.HoldEndHoldsWhenDEFellLongBefore`` hold the DE-falling ends to a hand-written deck
-with DE falling ``select_lead`` and 8 ns before the clock. The other side states, SCE falling and
-the other corners were not run in those decks.
+So the operating point wrote holds up to 7.8 ps optimistic. These decks were run before the
+history above, from ``.ic`` on the slave, and they set ``select_lead_ns``: a select pin's trial with
+setup ample has its leading ramp end ``select_lead`` (3 ns) before the clock's ramp starts, where
+other pins take ``input_lead`` (2 ns). Its ``t_ref`` trial does the same (an output-holds race's
+keeps the pin at its old level, with no edge). With that rule the search from ``.ic`` gave
+-170.41, -227.78 and -118.41 ps for the three races, within one resolution step of the 3 ns
+column. 3 ns gave holds 0.2 to 0.6 ps above 8 ns, and 1 ns runs into the contour (-116.0 ps for DE
+falling). The simulation tests ``OutputHoldsDeck.EndsHoldAndTwoStepsShortFail`` and
+``OutputHoldsDeck.HoldEndHoldsWhenDEFellLongBefore`` hold the DE-falling ends at tt and 0.1 ns
+slews to a hand-written deck with the history timed as above and DE falling ``select_lead`` and
+8 ns before the clock. The other side states, SCE falling and the other corners were not run in
+those decks.
 
 The clock arcs of both cells hold the next state's pins where they store the new value whatever is
 stored: D at the new value with SCE low and SCD at the old value, and D at the new value with DE
@@ -160,9 +234,8 @@ dlxtn_1's D-rising hold at tt with 0.1 ns slews, Q's excursion is 3.4% of the sw
 Search at each table point
 --------------------------
 
-1. ``t_ref``, one trial. A flop's ``t_ref`` has D at its new level from the operating point and no
-   return ramp, so it depends on the clock slew alone and is simulated once a clock slew and
-   shared along that row. The latch's ``t_ref`` is the open latch's D-to-Q and runs at every point.
+1. ``t_ref``, one trial at every point. A flop's ``t_ref`` has D's edge of the point's data slew
+   ``input_lead_ns`` before the clock and no return ramp; the latch's is the open latch's D-to-Q.
 2. ``setup_end``, setup bisected with hold ample, and ``hold_end``, hold bisected with setup ample.
    These are the contour's two ends. A switching flop's end trials stop at the clock edge plus
    ``(1.5 + pushout) * t_ref``, or past the return ramp and its settling time where that is later,

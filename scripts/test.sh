@@ -11,7 +11,7 @@ if [ "$group" = all ] || [ "$group" = unit ]; then
     bash scripts/test_group.sh unit --output-on-failure -j 2
 fi
 if [ "$group" = all ] || [ "$group" = sim ]; then
-    bash scripts/test_group.sh sim --output-on-failure -j 2
+    bash scripts/test_group.sh sim --output-on-failure -j "$(nproc)"
 fi
 if [ "$group" = all ] || [ "$group" = output ]; then
     bash scripts/test_group.sh output --verbose

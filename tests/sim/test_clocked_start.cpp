@@ -9,6 +9,8 @@
 #include <optional>
 #include <sstream>
 
+#include "characterize/race.h"
+#include "characterize/setuphold.h"
 #include "common/config.h"
 #include "liberty/reader.h"
 #include "liberty/table.h"
@@ -181,4 +183,76 @@ TEST(ClockedStart, EdfxtpDEFallingSetupAfterARealEdgeOfD) {
               << w.bound_ps << " ps\n";
     EXPECT_LE(std::abs(setup_ps - w.value_ps), w.bound_ps)
         << "setup " << setup_ps << " ps against the written " << w.value_ps << " ps";
+}
+
+namespace {
+
+// The search deck of one race of dfxtp_4 at ss and (0.01, 0.01) ns, where the clock ramp gives the
+// slave the least time, ends only: once as written and once with .ic holding the slave at the
+// opposite of the old value before the storing edge (added here, never by the product).
+struct FromBothValues {
+    PointResult plain, held;
+};
+
+FromBothValues ends_from_both_values(const Config& config, const std::string& label) {
+    const CellConfig& cell = config.cell("sky130_fd_sc_hd__dfxtp_4");
+    const Corner& corner = config.corner("ss_100C_1v60");
+    BenchOptions options = sim::bench_options(config, cell, corner);
+    if (!fs::exists(options.netlist)) throw std::runtime_error(options.netlist + " is missing");
+    Grid grid;
+    grid.clock_slews = {0.01};
+    grid.data_slews = {0.01};
+    SearchScope scope;
+    scope.knee = false;
+    scope.contours = false;
+    for (const Race& race : races_of(cell)) {
+        if (race.label() != cell.name + "/" + label) continue;
+        std::string text = search_deck(race, corner, grid, options, {}, scope).text;
+        std::string opposite = ".ic";
+        for (const auto& [node, meaning] : cell.state_nodes) {
+            int level = meaning == cell.iq ? 1 - race.stored_old : race.stored_old;
+            opposite += " v(xdut." + node + ")=" + seconds(level ? corner.vdd : 0);
+        }
+        size_t at = text.find("\n.control\n");
+        if (at == std::string::npos) throw std::runtime_error("no .control line in the deck");
+        std::string forced = text.substr(0, at + 1) + opposite + text.substr(at);
+        std::string name = label;
+        for (char& c : name)
+            if (c == '/') c = '_';
+        auto plain = sim::run_deck("opposite", name + "_plain", text);
+        auto held = sim::run_deck("opposite", name + "_held", forced);
+        if (!plain.ok) throw std::runtime_error(plain.error);
+        if (!held.ok) throw std::runtime_error(held.error);
+        FromBothValues both{read_search(plain, grid, {}, 0, scope).at(0), read_search(held, grid, {}, 0, scope).at(0)};
+        std::cout << label << ": setup_end " << both.plain.setup_end * 1e12 << " and " << both.held.setup_end * 1e12
+                  << " ps, hold_end " << both.plain.hold_end * 1e12 << " and " << both.held.hold_end * 1e12
+                  << " ps, t_ref " << both.plain.t_ref * 1e12 << " and " << both.held.t_ref * 1e12 << " ps\n";
+        return both;
+    }
+    throw std::runtime_error("no race " + label);
+}
+
+}  // namespace
+
+// The history must store the old value by its own clock edge, whatever the operating point left in
+// the slave: both decks of each D race find their ends, the history check passing in every trial.
+TEST(ClockedStart, HistoryStoresTheOldValueWhateverTheOperatingPointHolds) {
+    Config config = load_config(source + "/config/sky130_fd_sc_hd.toml");
+    for (const std::string label : {"D/rise", "D/fall"}) {
+        FromBothValues both = ends_from_both_values(config, label);
+        EXPECT_TRUE(both.plain.ok) << label << ": " << both.plain.problem;
+        EXPECT_TRUE(both.held.ok) << label << " from the opposite value: " << both.held.problem;
+    }
+}
+
+// A listed miss (signoff/pending): the ends should not depend on the value that the slave held
+// before the storing edge. For D rising they differ by more than a resolution step: in runs of
+// this test setup_end was 171.14 ps as written and 168.46 ps from the opposite value, and
+// hold_end -53.96 and -53.47 ps (D falling: 228.76 and 228.27 ps, the same hold_end).
+TEST(ClockedStart, EndsDoNotDependOnTheValueHeldBeforeTheStoringEdge) {
+    Config config = load_config(source + "/config/sky130_fd_sc_hd.toml");
+    FromBothValues both = ends_from_both_values(config, "D/rise");
+    ASSERT_TRUE(both.plain.ok && both.held.ok) << both.plain.problem << both.held.problem;
+    EXPECT_NEAR(both.plain.setup_end, both.held.setup_end, config.criteria.resolution);
+    EXPECT_NEAR(both.plain.hold_end, both.held.hold_end, config.criteria.resolution);
 }

@@ -81,10 +81,10 @@ void search_ends(HoldsBench& bench) {
     ASSERT_EQ(race.output_old, 0);
     ASSERT_EQ(race.side, (std::map<std::string, int>{{"D", 1}}));
 
-    // what the hand-written deck takes as fixed: port order, storage nodes, load, thresholds
+    // what the hand-written deck takes as fixed: port order, the levels at the storing edge, load,
+    // thresholds
     ASSERT_EQ(subckt_ports(netlist, cell.name),
               (std::vector<std::string>{"CLK", "D", "DE", "VGND", "VNB", "VPB", "VPWR", "Q"}));
-    ASSERT_EQ(cell.state_nodes, (std::map<std::string, std::string>{{"a_791_264", "IQ"}, {"a_1591_413", "!IQ"}}));
     ASSERT_EQ(race.storing, (std::map<std::string, int>{{"D", 0}, {"DE", 1}}));
     ASSERT_DOUBLE_EQ(options.load, 5e-15);
     const Thresholds& t = options.thresholds;
@@ -145,12 +145,25 @@ void check_trials(const HoldsBench& bench, const std::vector<Trial>& trials, dou
         return_at += return_at;
     }
     const BenchOptions& options = bench.options;
+    // The history, timed apart from the template as the method document's section "Races" gives
+    // it: the storing edge's ramp starts at the start margin and the clock returns store_ns after
+    // its 50 % point; D's ramp starts then.
+    const Criteria& c = bench.config.criteria;
+    double store_start = options.start_margin, back_start = store_start + ramp / 2 + c.store_time;
+    for (const auto& trial : trials)
+        ASSERT_GT(t_clock - trial.setup - ramp / 2, store_start + ramp) << trial.name << ": DE falls before the storing edge";
     std::string deck = fill(read_text(source + "/tests/cases/setuphold/output_holds_edfxtp.spice"),
                             {{"models", bench.config.models},
                              {"process", bench.corner.process},
                              {"netlist", options.netlist},
                              {"temp", seconds(bench.corner.temp)},
                              {"vdd", seconds(vdd)},
+                             {"store_start", seconds(store_start)},
+                             {"store_end", seconds(store_start + ramp)},
+                             {"back_start", seconds(back_start)},
+                             {"back_end", seconds(back_start + ramp)},
+                             {"d_start", seconds(back_start)},
+                             {"d_end", seconds(back_start + ramp)},
                              {"clock_start", seconds(t_clock - ramp / 2)},
                              {"clock_end", seconds(t_clock + ramp / 2)},
                              {"ramp", seconds(ramp)},

@@ -30,6 +30,24 @@ TEST(Config, ReadsTheCorners) {
     EXPECT_THROW(config.cell("nokit_cell"), std::runtime_error);
 }
 
+// The times of the history before each race: defaults where absent, each above 0 and at most
+// 100 ns where given (100 itself is read), and a number
+TEST(Config, HistoryTimesAreReadWithinTheirLimits) {
+    otsh::Config plain = otsh::load_config(cases("good.toml"));
+    EXPECT_DOUBLE_EQ(plain.criteria.store_time, 1e-9);
+    EXPECT_DOUBLE_EQ(plain.criteria.open_time, 0.2e-9);
+    EXPECT_DOUBLE_EQ(plain.criteria.input_lead, 2e-9);
+    EXPECT_DOUBLE_EQ(plain.criteria.select_lead, 3e-9);
+    otsh::Config given = otsh::load_config(cases("history_times.toml"));
+    EXPECT_DOUBLE_EQ(given.criteria.store_time, 0.5e-9);
+    EXPECT_DOUBLE_EQ(given.criteria.open_time, 0.3e-9);
+    EXPECT_DOUBLE_EQ(given.criteria.input_lead, 1.5e-9);
+    EXPECT_DOUBLE_EQ(given.criteria.select_lead, 100e-9);
+    expect_failure("history_zero.toml", "criteria.input_lead_ns must lie above 0 and at most 100 ns");
+    expect_failure("history_over.toml", "criteria.store_ns must lie above 0 and at most 100 ns");
+    expect_failure("history_garbled.toml", "criteria.open_ns must be a number");
+}
+
 TEST(Config, WrongKitProcessFails) { expect_failure("nokit.toml", "nokit"); }
 TEST(Config, NonNumericCriterionFails) { expect_failure("bad_pushout.toml", "criteria.pushout"); }
 TEST(Config, GarbledFileFails) { expect_failure("garbled.toml", "garbled.toml:"); }

@@ -577,6 +577,34 @@ TEST(StandIn, ExcursionReplayJustInsideAndJustPastEachLimit) {
 
 // the behavioural latch
 
+// A clock ramp whose second half outlasts store_time would put the end of the storing ramp and the
+// start of the return at one time, which ngspice refuses as non-increasing PWL time points: the
+// clock stays at its new level open_time at least. The clock's history is probed in each trial.
+TEST(StandIn, SlowClockKeepsItsHistoryCornersApart) {
+    BenchOptions options = standin_options();
+    options.criteria.contour_points = 0;
+    options.criteria.store_time = 0.01e-9;
+    options.criteria.open_time = 0.05e-9;
+    Grid grid;
+    grid.clock_slews = {0.1};
+    grid.data_slews = {0.01};
+    SearchScope scope;
+    scope.knee = false;
+    scope.contours = false;
+    std::string text = search_deck(standin_race(), standin_corner(), grid, options, {}, scope).text;
+    const std::string probes =
+        "        let probe_top = back_start - clock_corners[4]\n"
+        "        echo probe_top = $&probe_top\n";
+    size_t at = text.find("        if have_older = 1\n");
+    ASSERT_NE(at, std::string::npos);
+    text.insert(at, probes);
+    auto outcome = run("slow_clock", text);
+    ASSERT_TRUE(outcome.ok) << outcome.error;
+    EXPECT_NEAR(outcome.get("probe_top"), 0.05e-9, 1e-14);
+    auto results = read_search(outcome, grid, {}, 0, scope);
+    ASSERT_TRUE(results.at(0).ok) << results.at(0).problem;
+}
+
 // A flop's t_ref trial has the pin's leading edge as a real ramp of the point's data slew after
 // the storing edge, so every point simulates its own, also in a subset of the grid.
 TEST(StandIn, FlopReferenceAtEveryPoint) {

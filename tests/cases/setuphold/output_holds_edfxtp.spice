@@ -1,4 +1,6 @@
-* edfxtp_1 with DE falling before the clock, D high and Q low
+* edfxtp_1 with DE falling before the clock, D high and Q low. A storing edge of the clock stores
+* 0 with D low and DE high, the clock falls again, and D then rises by a ramp that ends before
+* the race's clock edge.
 .lib "{models}" {process}
 .include "{netlist}"
 .temp {temp}
@@ -7,13 +9,9 @@ vsupply vdd 0 {vdd}
 xcell clk d de 0 0 vdd vdd q sky130_fd_sc_hd__edfxtp_1
 cq q 0 5f
 
-* D high throughout, CLK one rising ramp
-vd d 0 {vdd}
-vclk clk 0 pwl(0 0 {clock_start} 0 {clock_end} {vdd})
+vd d 0 pwl(0 0 {d_start} 0 {d_end} {vdd})
+vclk clk 0 pwl(0 0 {store_start} 0 {store_end} {vdd} {back_start} {vdd} {back_end} 0 {clock_start} 0 {clock_end} {vdd})
 vde de 0 pwl(0 {vdd} 1p {vdd} 2p {vdd} 3p {vdd} 4p {vdd})
-
-* IQ low
-.ic v(xcell.a_791_264)=0 v(xcell.a_1591_413)={vdd}
 
 .control
 set num_threads=1
@@ -42,8 +40,8 @@ while trial < trial_count
   alter @vde[pwl] = corners
   tran 5p {stop} 0 5p
 
-  * Q's largest distance from 0 V over the whole trial, as a share of the supply
-  let excursion = vecmax(abs(v(q))) / {vdd}
+  * Q's largest distance from 0 V from the D edge's end on, as a share of the supply
+  let excursion = vecmax(abs(v(q)) * (time ge {d_end})) / {vdd}
   let q_end = v(q)[length(v(q)) - 1]
   let t_end = time[length(time) - 1]
   echo excursion@$&trial = $&excursion

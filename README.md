@@ -40,7 +40,10 @@ results are printed and do not fail the run; every other case gates. CI (`.ci/ru
 ot-setuphold measures the interdependent setup and hold of the sky130_fd_sc_hd sequential cells
 with ngspice 45, from cold-fast to hot-slow, and writes Liberty that OpenSTA and Yosys read. Every
 number in a written file comes from our own ngspice runs on the C-only extraction of the kit's
-layout, with the kit's `combined` device models.
+layout, with the kit's `combined` device models. Every constraint trial starts from the state that
+a clocked cell has: a real clock edge stores the old value (the latch closes once), and every
+input that then changes level does so by a real edge before the race; no node is set by `.ic`
+(method document, section "Races").
 
 ## Tools the project needs
 
@@ -105,8 +108,10 @@ stopped in its second round and which keeps dfxtp_4's studied ss axes there. The
 with side states (sdfxtp_2, edfxtp_1) also compares each table as written, the worse of its two
 states. Only edfxtp_1 at ss ends with middles over the whole off-grid bound; `verify offgrid`
 checks every table on its final axes. CI pays for the extra points with a cheaper search (the knee and the contour at
-the middle point alone, a flop's `t_ref` once a clock slew, a shorter window for a flop's end
-searches); the main job traces the contour at all five contour points.
+the middle point alone, a shorter window for a flop's end searches); the main job traces the
+contour at all five contour points. The history before each trial made the constraint decks about
+2.5 times longer (dfxtp_4's D-rising table at tt: 397 s against 142 s on one worker, beside other
+runs), so CI runs one ngspice process a core (`-j "$(nproc)"`), where it used two workers before.
 
 The figures of the last full run are in `doc/results.rst`, each with the command that made it.
 `doc/method.rst` describes the method, and `doc/design_review.rst` maps each row of the design
