@@ -22,12 +22,14 @@ Every trial starts from the state that a clocked cell has. From the operating po
 clock at its old level and every input at its level for the storing edge, the clock's storing
 edge (CLK rising, or GATE_N rising, which closes dlxtn_1) starts at the start margin with the
 point's clock slew and stores the old value. No node is set by ``.ic``. The clock returns to its
-old level ``store_ns`` (1 ns) after that edge's 50% point, or ``open_ns`` after the end of its
-ramp where that is later, so that the slave has taken the value at ss whatever the operating point left in it.
-An input whose level in the race differs from its level at the storing edge then switches by a
+old level ``store_ns`` (1 ns) after that edge's 50% point, or at the end of its ramp where that
+is later, so that the slave has taken the value at ss whatever the operating point left in it. An input whose level in the race differs from its level at the storing edge then switches by a
 real edge of the point's data slew, from the clock's return on, and the race's ramps start no
 sooner than ``input_lead_ns`` (2 ns) after that edge ends, or ``select_lead_ns`` (3 ns) for a
-select pin. The clock stays at its old level ``open_ns`` (0.2 ns) at least before the race starts.
+select pin. The clock stays at its old level ``open_ns`` (1 ns) at least before the race starts,
+because the master needs about that long open: dfxtp_4's D-falling setup_end at ss and 0.040625
+ns slews was 220.95 ps with 0.2 ns, and 207.76, 208.01 and 208.50 ps with 1, 2 and 4 ns
+(single-point decks of ``characterize --only`` on a grid of that point).
 A flop's constrained pin with setup ample also switches by a real edge from the clock's return on,
 whose ramp ends the same lead before the clock's ramp starts (``ample_lead``); the latch's waits
 three ``t_ref`` (below). The four times are in ``config/sky130_fd_sc_hd.toml``.
@@ -47,43 +49,23 @@ the clock's return to the race's start. A trial whose history did not store the 
 its point (status ``10 * search + 4``), and every rule below reads the output from the race's
 start on.
 
-A trial that starts from ``.ic`` on the slave loop instead, with every other input at its race
-level from the operating point, came out optimistic where the master must take a value against
-its previous state. The simulation tests ``ClockedStart.*`` search two such constraints with benches
-written apart from the template, and hold them against the written library at the off-grid
-bound. Against the libraries written from ``.ic`` starts (the samples of commit ``5265dc6``) they
-gave:
-
-=====================================================  ======  =============  ==========  ==========
-constraint (bench)                                     corner  slews (ns)     bench (ps)  table (ps)
-=====================================================  ======  =============  ==========  ==========
-dfxtp_4 D-falling setup (five 4 ns clock cycles)       ss      0.040625 both  208.74      196.02
-edfxtp_1 DE-falling setup, D high and Q low (D edge)   tt      0.255, 1.25    582.42      590.96
-=====================================================  ======  =============  ==========  ==========
-
-In dfxtp_4 at ss the stack node of the master's clocked feedback inverter (``a_568_413``) sat at
-the supply from the operating point, and after a clock pulse it keeps a lower charge that it
-shares with the master node when the clock rises. For edfxtp_1, D at its race level from the
-operating point with the opposite value stored is a state that a clocked cell reaches only by an
-edge of D after the storing edge. The search deck from the history above gives 582.76 ps at that
-point of edfxtp_1.
-
-The history's own clock edges take the point's clock slew. At dfxtp_4's ss point (1.25, 1.25) ns,
-storing and return ramps of 0.01 ns instead moved setup_end and hold_end by 0.24 to 0.49 ps, two
-resolution steps at most (single-point runs of ``characterize --only`` on both D races). The
-distance from the storing edge to the race matters less than a resolution step but is not nil: a
-hand-written deck of the knee (``KneeHandCheck``) with the race's edge 4 ns after the storing
-edge, instead of the search deck's 1.3 ns, gave the knee pair's clock-to-Q 0.11 ps longer, 347.205
-against 347.095 ps at tt and (0.01, 0.01) ns, so that test times its deck as the search deck does.
+The simulation tests ``ClockedStart.DfxtpFallingSetupWithARunningClockAtSs`` and
+``ClockedStart.EdfxtpDEFallingSetupAfterARealEdgeOfD`` search two constraints with benches written
+apart from the template and hold them against the written samples at the off-grid bound: dfxtp_4's
+D-falling setup at ss and 0.040625 ns slews after five 4 ns clock cycles, and edfxtp_1's DE-falling
+setup with D high and Q low at tt and (0.255, 1.25) ns after a real edge of D. The knee hand check
+(``KneeHandCheck``) and the output-holds decks (``OutputHoldsDeck.*``) time their history as the
+search deck does, because the knee pair sits within a fraction of a picosecond of the push-out
+limit.
 
 The storing edge stores the old value whatever the operating point left in the slave: with the
 slave held at the opposite value by ``.ic`` before that edge (added by the test, not by the
-product), every trial of both D races of dfxtp_4 at ss and (0.01, 0.01) ns passed the history
+product), every trial of both D races of dfxtp_4 at ss and (0.01, 0.01) ns passes the history
 check (``ClockedStart.HistoryStoresTheOldValueWhateverTheOperatingPointHolds``). The ends do
-depend on that earlier value, though, beyond one resolution step for D rising: setup_end 171.14 ps
-as the deck runs and 168.46 ps from the opposite value, hold_end -53.96 and -53.47 ps, and
-``t_ref`` 520.58 and 519.73 ps (D falling: setup_end 228.76 and 228.27 ps, hold_end equal). That
-case, ``ClockedStart.EndsDoNotDependOnTheValueHeldBeforeTheStoringEdge``, is a listed miss on
+depend on that earlier value, beyond one resolution step for D rising (runs of both tests at
+commit ``0e43ab8``): setup_end 171.14 ps as the deck runs and 168.46 ps from the opposite value, hold_end -53.96 and -53.47 ps, and ``t_ref``
+520.58 and 519.73 ps (D falling: setup_end 228.76 and 228.27 ps, hold_end equal). That case,
+``ClockedStart.EndsDoNotDependOnTheValueHeldBeforeTheStoringEdge``, is a listed miss on
 ``signoff/pending``. A search deck with several clock cycles before the race was not tried, for
 its cost.
 

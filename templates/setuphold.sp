@@ -228,13 +228,13 @@ while p < point_count
 
   * The history before the race: from the operating point with every input at its level for the
   * storing edge, the clock's storing edge starts at start_margin and the clock returns
-  * store_time after that edge's threshold crossing, or open_time after the end of its ramp where
-  * that is later, so that its PWL corners are never at one time. An
+  * store_time after that edge's threshold crossing, or one tran_step after the end of its ramp
+  * where that is later, so that its PWL corners are never at one time. An
   * input whose race level differs from its storing level switches to it from then on
   * (edges_from), by a ramp of the data slew, and the race's ramps start no sooner than lead
   * after that ramp ends (race_start). The clock stays at its old level open_time at least
   * before race_start. A constrained pin with setup ample takes its leading edge from pin_free.
-  let back_start = start_margin + clock_ramp + open_time
+  let back_start = start_margin + clock_ramp + tran_step
   if start_margin + clock_fraction * clock_ramp + store_time > back_start
     let back_start = start_margin + clock_fraction * clock_ramp + store_time
   end

@@ -24,7 +24,7 @@ struct Criteria {
     double select_lead = 3e-9;  // s, a select pin's ample setup and history edge: its ramp ends this long before the clock's starts
     double input_lead = 2e-9;   // s, the same for any other input
     double store_time = 1e-9;   // s, the storing edge's threshold to the clock's return before the race
-    double open_time = 0.2e-9;  // s, the clock at its old level at least this long before the race starts
+    double open_time = 1e-9;    // s, the clock at its old level at least this long before the race starts
 };
 
 struct Grid {

@@ -4,8 +4,12 @@
 
 #include <unistd.h>
 
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
 #include <string>
 
 #include "characterize/race.h"
@@ -48,6 +52,33 @@ inline spice::RunOutcome run_deck(const std::string& prefix, const std::string& 
     auto outcome = spice::run_decks({{name, text}}, options).at(0);
     if (outcome.ok) fs::remove_all(dir);
     return outcome;
+}
+
+// a time for a hand-written deck, to 12 digits
+inline std::string seconds(double x) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%.12g", x);
+    return text;
+}
+
+inline std::string read_text(const std::string& path) {
+    std::ifstream in(path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+// Fill the {name} fields of a hand-written deck by plain replacement, apart from the template's
+// renderer. A field never used, or a brace left in the text, fails the test.
+inline std::string fill(std::string text, const std::map<std::string, std::string>& fields) {
+    for (const auto& [name, value] : fields) {
+        std::string key = "{" + name + "}";
+        size_t at = text.find(key);
+        EXPECT_NE(at, std::string::npos) << "field " << name << " is not in the deck";
+        for (; at != std::string::npos; at = text.find(key, at + value.size())) text.replace(at, key.size(), value);
+    }
+    EXPECT_EQ(text.find_first_of("{}"), std::string::npos) << "a field is left unfilled";
+    return text;
 }
 
 }  // namespace otsh::sim

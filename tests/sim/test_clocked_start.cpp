@@ -25,35 +25,12 @@
 
 namespace fs = std::filesystem;
 using namespace otsh;
+using otsh::sim::fill;
+using otsh::sim::read_text;
+using otsh::sim::seconds;
 using otsh::sim::source;
 
 namespace {
-
-std::string seconds(double x) {
-    char text[40];
-    std::snprintf(text, sizeof text, "%.12g", x);
-    return text;
-}
-
-std::string read_text(const std::string& path) {
-    std::ifstream in(path);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-// Fill the {name} fields of a hand-written deck by plain replacement. A field never used, or a
-// brace left in the text, fails.
-std::string fill(std::string text, const std::map<std::string, std::string>& fields) {
-    for (const auto& [name, value] : fields) {
-        std::string key = "{" + name + "}";
-        size_t at = text.find(key);
-        EXPECT_NE(at, std::string::npos) << "field " << name << " is not in the deck";
-        for (; at != std::string::npos; at = text.find(key, at + value.size())) text.replace(at, key.size(), value);
-    }
-    EXPECT_EQ(text.find_first_of("{}"), std::string::npos) << "a field is left unfilled";
-    return text;
-}
 
 // PWL corners of a clock that starts low and has a rising edge with its 50 % point at each time
 // in `rises`, falling again half a period later, except after the last: full ramps of `ramp`.

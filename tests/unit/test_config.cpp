@@ -35,7 +35,7 @@ TEST(Config, ReadsTheCorners) {
 TEST(Config, HistoryTimesAreReadWithinTheirLimits) {
     otsh::Config plain = otsh::load_config(cases("good.toml"));
     EXPECT_DOUBLE_EQ(plain.criteria.store_time, 1e-9);
-    EXPECT_DOUBLE_EQ(plain.criteria.open_time, 0.2e-9);
+    EXPECT_DOUBLE_EQ(plain.criteria.open_time, 1e-9);
     EXPECT_DOUBLE_EQ(plain.criteria.input_lead, 2e-9);
     EXPECT_DOUBLE_EQ(plain.criteria.select_lead, 3e-9);
     otsh::Config given = otsh::load_config(cases("history_times.toml"));

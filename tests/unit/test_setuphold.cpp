@@ -345,7 +345,7 @@ TEST(SearchDeck, RendersTheChosenPointsAndTheHistory) {
     // no node is set: the storing edge of the history stores the old value
     EXPECT_EQ(deck.text.find("\n.ic"), std::string::npos);
     EXPECT_NE(deck.text.find("let store_time = 1e-09\n"), std::string::npos);
-    EXPECT_NE(deck.text.find("let open_time = 2e-10\n"), std::string::npos);
+    EXPECT_NE(deck.text.find("let open_time = 1e-09\n"), std::string::npos);
     EXPECT_NE(deck.text.find("  * no input changes level after the storing edge\n"), std::string::npos);
     EXPECT_NE(deck.text.find("vhistory data_base 0 pwl(0 0 1p 0 2p 0)\n"), std::string::npos);
     EXPECT_NE(deck.text.find("compose point_rows values 1 1\n"), std::string::npos);
@@ -579,7 +579,7 @@ TEST(StandIn, ExcursionReplayJustInsideAndJustPastEachLimit) {
 
 // A clock ramp whose second half outlasts store_time would put the end of the storing ramp and the
 // start of the return at one time, which ngspice refuses as non-increasing PWL time points: the
-// clock stays at its new level open_time at least. The clock's history is probed in each trial.
+// clock stays at its new level one tran_step at least. The clock's history is probed in each trial.
 TEST(StandIn, SlowClockKeepsItsHistoryCornersApart) {
     BenchOptions options = standin_options();
     options.criteria.contour_points = 0;
@@ -600,7 +600,7 @@ TEST(StandIn, SlowClockKeepsItsHistoryCornersApart) {
     text.insert(at, probes);
     auto outcome = run("slow_clock", text);
     ASSERT_TRUE(outcome.ok) << outcome.error;
-    EXPECT_NEAR(outcome.get("probe_top"), 0.05e-9, 1e-14);
+    EXPECT_NEAR(outcome.get("probe_top"), options.tran_step, 1e-14);
     auto results = read_search(outcome, grid, {}, 0, scope);
     ASSERT_TRUE(results.at(0).ok) << results.at(0).problem;
 }

@@ -110,8 +110,9 @@ states. Only edfxtp_1 at ss ends with middles over the whole off-grid bound; `ve
 checks every table on its final axes. CI pays for the extra points with a cheaper search (the knee and the contour at
 the middle point alone, a shorter window for a flop's end searches); the main job traces the
 contour at all five contour points. The history before each trial made the constraint decks about
-2.5 times longer (dfxtp_4's D-rising table at tt: 397 s against 142 s on one worker, beside other
-runs), so CI runs one ngspice process a core (`-j "$(nproc)"`), where it used two workers before.
+2.5 times longer (dfxtp_4's D-rising table at tt took 397 s against 142 s on one worker, by
+`characterize --only sky130_fd_sc_hd__dfxtp_4/tt_025C_1v80/D/rise --contours middle -j 1` at
+commits `8cc29bc` and `5265dc6`, side by side beside other runs), so CI runs one ngspice process a core (`-j "$(nproc)"`), where it used two workers before.
 
 The figures of the last full run are in `doc/results.rst`, each with the command that made it.
 `doc/method.rst` describes the method, and `doc/design_review.rst` maps each row of the design
