@@ -62,9 +62,10 @@ The storing edge stores the old value whatever the operating point left in the s
 slave held at the opposite value by ``.ic`` before that edge (added by the test, not by the
 product), every trial of both D races of dfxtp_4 at ss and (0.01, 0.01) ns passes the history
 check (``ClockedStart.HistoryStoresTheOldValueWhateverTheOperatingPointHolds``). The ends do
-depend on that earlier value, beyond one resolution step for D rising (runs of both tests at
-commit ``0e43ab8``): setup_end 171.14 ps as the deck runs and 168.46 ps from the opposite value, hold_end -53.96 and -53.47 ps, and ``t_ref``
-520.58 and 519.73 ps (D falling: setup_end 228.76 and 228.27 ps, hold_end equal). That case,
+depend a little on that earlier value (runs of both tests at commit ``26f3114``): for D rising,
+setup_end 142.09 ps as the deck runs and 141.85 ps from the opposite value, hold_end -53.96 and
+-53.47 ps, two resolution steps apart, and ``t_ref`` 520.58 and 519.73 ps; for D falling both ends
+are equal (209.47 and -70.07 ps). That case,
 ``ClockedStart.EndsDoNotDependOnTheValueHeldBeforeTheStoringEdge``, is a listed miss on
 ``signoff/pending``. A search deck with several clock cycles before the race was not tried, for
 its cost.

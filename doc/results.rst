@@ -8,6 +8,13 @@ main job characterises every configured cell, which adds the clear flop dfrtp_1,
 dfsbp_1, the scan flop sdfxtp_2 and the enable flop edfxtp_1. Each section names its run, and the
 table below gives the commit and command of each.
 
+Since commit ``8cc29bc`` every constraint trial starts from a clocked history (method document,
+section "Races"), and the main job at ``26f3114`` re-characterised the three corners that way.
+Constraint figures of runs before ``8cc29bc`` come from trials that started from ``.ic`` on the
+slave with the inputs at their race levels from the operating point; each section that still
+gives such figures says so. Delay, slew and capacitance figures do not depend on it, because
+those decks did not change.
+
 Runs
 ----
 
@@ -16,7 +23,9 @@ run                           commit                         command
 ============================  =============================  =================================================================================
 CI run                        ``cd7a83c`` to ``5db966e``     ``.ci/run`` on a clean clone with an empty ``HOME``
 CI run of issue 17's repairs  ``d15d85b``                    the same, on a loaded machine
-main job                      ``61709d6``                    ``bash scripts/run.sh --all -j 7``, its decks from ``characterize`` runs of ``12c3dd3`` and earlier
+main job, clocked start       ``26f3114``, then ``da5b6eb``  ``bash scripts/run.sh --all -j 8`` in a clean clone, every deck simulated, then again from the cache
+history times                 ``26f3114``                    ``characterize --only sky130_fd_sc_hd__dfxtp_4/ss_100C_1v60/D/fall/0,0 -j 1`` on a grid of (0.040625, 0.040625) ns
+main job, ``.ic`` starts      ``61709d6``                    ``bash scripts/run.sh --all -j 7``, its decks from ``characterize`` runs of ``12c3dd3`` and earlier
 main job with dfsbp_1 at ss   ``11ffbbf``                    ``bash scripts/run.sh --all -j 6``
 main job before the studies   ``ace8069``, ``2968b77``,      ``ot-setuphold characterize --cells all -j 7``, then ``bash scripts/run.sh --all -j 7``
                               then ``9eaae58``
@@ -40,8 +49,10 @@ The ss figures of dfrtp_1 come from the first main job, because later ss librari
 CI run
 ------
 
-The CI run, at commit ``cd7a83c``, characterised dfxtp_4 and dlxtn_1 at ff_n40C_1v95, tt_025C_1v80
-and ss_100C_1v60. The constraint axes come from the refinement study at the cap of 12 (clock by
+These CI runs started every constraint trial from ``.ic`` and used two ngspice workers; CI now runs
+with the clocked history on one ngspice process a core, and no full CI run of it is recorded in
+this document. The CI run at commit ``cd7a83c`` characterised dfxtp_4 and dlxtn_1 at
+ff_n40C_1v95, tt_025C_1v80 and ss_100C_1v60. The constraint axes come from the refinement study at the cap of 12 (clock by
 data, 12 by 11 for dfxtp_4 at every corner, and 12 by 7, 12 by 10 and 12 by 11 for dlxtn_1 at ff, tt
 and ss). CI traces the knee and the contours at each table's middle point alone (``characterize
 --contours middle``). The run used the configuration's two ngspice workers on an 8-core machine that
@@ -99,32 +110,40 @@ recorded on the pending list. The pending list of ``fac375f`` lists none.
 Main job
 --------
 
-The full library: all six cells at the three corners, each on the constraint axes of its own
-refinement study (section Refinement study), except sdfxtp_2 at ss, which keeps dfxtp_4's studied
-ss axes because its study was stopped in its second round. The decks were simulated in the
-working checkout of an 8-core machine by ``characterize`` runs built from the commits that set
-each cell's axes (``12c3dd3`` and earlier, ``ot-setuphold characterize`` with ``--cells`` of the
-new cells and ``-j 2`` to ``-j 7``), beside the refinement studies, so their seconds are those of a
-loaded machine. Then ``bash scripts/run.sh --all -j 7`` ran at commit ``61709d6`` (with
-uncommitted changes to the README and this document only), which took 195 of its 201 decks from
-the cache and simulated edfxtp_1's six ss decks (622 s):
+The full library with the clocked history: all six cells at the three corners, each on the
+constraint axes of its own refinement study (section Refinement study), except sdfxtp_2 at ss,
+which keeps dfxtp_4's studied ss axes because its study was stopped in its second round. ``bash
+scripts/run.sh --all -j 8`` ran at commit ``26f3114`` in a clean clone on an 8-core machine, from
+an empty cache, with two single-point decks and a few simulation tests beside it for part of the
+time. Its characterisation and ``verify offgrid`` ran in that job. To save time, ``verify replay
+--cells all -j 6``, ``verify kit --cells all`` and the tests of written files ran as separate
+commands on copies of the same checkout and libraries while ``verify offgrid`` ran:
 
 ======================  =======  ================================================================
 step                    seconds  result
 ======================  =======  ================================================================
-characterize            622      201 decks, 195 from the cache; the left-out cells named
-verify offgrid          105      644 values compared, worst error 0.94 of its bound, PASS
-verify replay           49       92 pairs replayed, PASS
-verify kit              0        PASS, 52 conditioned tables compared with the kit's table
+characterize            6443     201 decks from an empty cache, 8,712 constraint points, none failed
+verify offgrid          807      644 values compared, worst error 0.86 of its bound, PASS
+verify replay           224      92 pairs replayed, FAIL: two ends at ff (below)
+verify kit              1        PASS, 52 conditioned tables compared with the kit's table
                                  without a condition
-tests of written files  436      4 of 4 passed (written capacitance 409 s)
-signoff                 41       ``SIGNOFF OPEN``
+tests of written files  563      4 of 4 passed (written capacitance 549 s)
 ======================  =======  ================================================================
 
-The job took 1255 s in all and ended with "main job passed". ``signoff run
-signoff/library.toml`` passed arcs with 318 of 318 items, logic with 17 of 17, lock, and its
-reference and goal checks. Its liberty check passed 57 of 60 items. The three open items are the
-cells missing from the ss library (dfrtp_1, dfsbp_1 and edfxtp_1), each on the pending list as
+``verify replay`` failed on two ends at ff, both at the table point that it chooses, where the
+push-out rises faster than the search's 0.25 ps step can follow: sdfxtp_2's SCD-falling hold
+(when SCE, -131.309 ps at (0.5, 0.75) ns) gives a push-out of 0.0887, and edfxtp_1's D-rising setup
+(when DE, 151.295 ps at (0.5, 0.625) ns) 0.0839, against 0.1000 +- 0.0100. Every other replayed
+end of those cells passed. Both cells therefore leave the ff library (``left_out`` in
+``config/cells.toml``) and stand on the pending list with these figures. ``bash scripts/run.sh
+--all -j 8`` then ran again at commit ``da5b6eb``, which adds those two rows, in the same clone;
+its characterisation took every deck from the cache and wrote the libraries below, which the
+samples and the histograms come from. That job compared 504 values off the grid, those of the
+remaining tables, from the cache (worst 0.86 of its bound, PASS), replayed 72 pairs (101 s, PASS),
+passed ``verify kit`` and 4 of 4 tests of written files (325 s), and ended with "main job passed".
+Its ``signoff run signoff/library.toml`` passed lock, reference, logic with 15 of 15 items, arcs
+with 275 of 275 and goals, and liberty with 51 of 56. The five open items are the cells left out
+(sdfxtp_2 and edfxtp_1 at ff, dfrtp_1, dfsbp_1 and edfxtp_1 at ss), each on the pending list as
 ``library:liberty:CELL/CORNER/present`` beside the project's ``ot-setuphold:cell:CELL/CORNER`` row
 with its error, so the library's sign-off ends in ``SIGNOFF OPEN`` and is not a sign-off.
 
@@ -133,89 +152,106 @@ The libraries hold:
 =============  ===============================================================================
 corner         cells
 =============  ===============================================================================
-ff_n40C_1v95   dfxtp_4, dlxtn_1, dfrtp_1, dfsbp_1, sdfxtp_2, edfxtp_1
+ff_n40C_1v95   dfxtp_4, dlxtn_1, dfrtp_1, dfsbp_1
 tt_025C_1v80   dfxtp_4, dlxtn_1, dfrtp_1, dfsbp_1, sdfxtp_2, edfxtp_1
 ss_100C_1v60   dfxtp_4, dlxtn_1, sdfxtp_2
 =============  ===============================================================================
 
-Three cells are left out of ss, each on the pending list with its measured error:
+sdfxtp_2 and edfxtp_1 are left out of ff for the replay misses above. Three cells are left out of
+ss by ``config/cells.toml``, each on the pending list with its measured error. None of those three
+reasons comes from a constraint table of this job:
 
-- edfxtp_1, because its refinement study at ss ends at the cap with middles of the final axes
-  over the whole off-grid bound: DE falling hold_end 7.08 ps against 5.00 ps at (0.6875, 1.125)
-  ns, DE rising hold_end 6.47 ps, DE rising setup_end 5.81 ps, DE falling setup_end 5.21 ps, and
-  two single side states at 5.28 and 5.16 ps. These are the tables of two side states, where the
-  state that sets the worse end changes between grid points; on dfxtp_4's ss axes, which it used
-  before, its seven held-out points a table passed (worst 2.81 of 5.00 ps, main job at
-  ``2968b77``), but the study's middles show that those points do not see the misses.
+- edfxtp_1, because its refinement study at ss, whose trials started from ``.ic``, ended at the
+  cap with middles of the final axes over the whole off-grid bound: DE falling hold_end 7.08 ps
+  against 5.00 ps at (0.6875, 1.125) ns, DE rising hold_end 6.47 ps, DE rising setup_end 5.81 ps,
+  DE falling setup_end 5.21 ps, and two single side states at 5.28 and 5.16 ps. The study has not
+  run again with the clocked history.
 - dfsbp_1, because the test of written capacitance fails at SET_B at ss. The written
   ``rise_capacitance`` (3.4029 fF) lies below the written ``fall_capacitance`` (3.4103 fF), by
   0.0074 fF, while a kit clkbuf_2 driver makes rise the heavier: the delay-equivalent difference
   is +0.0084 fF and the slew-equivalent +0.3444 fF, both beyond the 0.0069 fF resolution of their
-  search. Each value lies within 1.1% of its delay-equivalent, so only the sign rule fails. This
-  is the first main job that kept dfsbp_1 in the ss library (it was out for its kit median before),
-  so the test had not run on it there. The same job's ``verify offgrid``, ``verify replay`` and
-  ``verify kit`` passed dfsbp_1 at ss on its studied axes (run at ``11ffbbf``, whose ss library
-  held it).
+  search (main job at ``11ffbbf``; the capacitance decks have not changed since).
 - dfrtp_1, because without dfsbp_1 the ss clear and preset slew class holds its RESET_B to Q
-  ``fall_transition`` alone, at 22.41% against 20% (section Kit median error).
+  ``fall_transition`` alone, at 22.41% against 20% (section Kit median error; the delay decks
+  have not changed since the first main job at ``2670b8d``).
 
-dfrtp_1 and dfsbp_1 came back into the ff library, and dfsbp_1 into tt, on their studied axes:
-the 8-point default axes that they used before missed the off-grid bound in the first interval.
-sdfxtp_2 came back into ff. On its studied ff axes ``verify replay`` chooses the table point (0.5,
-0.75) ns, where every end passed; its D-falling and SCD-falling holds give push-outs of 0.0912 and
-0.0954. The steep push-out that failed at (0.5, 0.3775) ns on the earlier axes (a rise of about
-0.013 a 0.25 ps step there) was not replayed, so the search's 0.25 ps resolution against the 0.01
-band stands as a weakness of the search, not as a measured miss of this library.
+No point failed, and no trial's history failed its check. Against the samples of commit
+``5265dc6``, whose trials started from ``.ic``, the written constraints moved most where the master
+must take a value against its previous state: the D-falling setup and the D-rising hold of every
+flop (``setup_rising fall_constraint`` and ``hold_rising fall_constraint``), SCD's and D's races of
+sdfxtp_2, and dlxtn_1's D-rising setup. Median and largest change of the tables that moved most,
+each over all points of the table (ps, new minus old, from the two samples of each corner):
+
+======  ========================================  ==============  ======================
+corner  table                                     median (ps)     range (ps)
+======  ========================================  ==============  ======================
+ff      dfrtp_1 D setup ``fall_constraint``       +12.51          +9.77 to +18.77
+ff      dfrtp_1 D hold ``fall_constraint``        +8.13           +4.00 to +16.63
+ff      edfxtp_1 DE setup ``fall_constraint``     -4.89           -6.40 to -0.48
+tt      dfrtp_1 D setup ``fall_constraint``       +17.84          +16.34 to +25.47
+tt      dfrtp_1 D hold ``fall_constraint``        +9.84           +6.34 to +19.72
+tt      sdfxtp_2 SCD hold ``fall_constraint``     +11.81          +7.81 to +15.69
+tt      edfxtp_1 DE setup ``fall_constraint``     -8.07           -9.82 to -1.22
+tt      edfxtp_1 DE hold ``rise_constraint``      -1.22           -12.58 to -0.72
+ss      sdfxtp_2 SCD hold ``fall_constraint``     +18.09          +11.96 to +23.59
+ss      dlxtn_1 D setup ``rise_constraint``       +11.85          +10.10 to +14.04
+ss      dfxtp_4 D setup ``fall_constraint``       +9.96           +9.08 to +12.71
+======  ========================================  ==============  ======================
+
+Across all three corners the constraints rose by up to 25.47 ps and fell by up to 12.58 ps. The
+flops' D-rising setups and D-falling holds moved by at most 2.23 ps, except edfxtp_1's D-falling
+hold (up to 3.60 ps) and sdfxtp_2's SCD-falling hold (up to 8.25 ps), dlxtn_1's D-falling setup by
+at most 0.99 ps, and its holds by at most one resolution step. edfxtp_1's DE-falling setup fell:
+the older start had written it pessimistic.
 
 Trials a point, over all constraint decks of a cell and corner (``characterize``'s summary of each
-deck, whose trials count where the deck first ran):
+deck):
 
 ==========  ======  ======  ======
 cell        ff      tt      ss
 ==========  ======  ======  ======
-dfxtp_4     13.3    13.8    14.5
-dlxtn_1     15.1    13.6    14.0
-dfrtp_1     13.1    13.9    14.7
-dfsbp_1     12.9    13.9    14.1
-sdfxtp_2    13.8    13.5    14.3
-edfxtp_1    13.1    13.1    13.5
+dfxtp_4     14.2    14.7    15.4
+dlxtn_1     15.0    13.7    14.0
+dfrtp_1     14.2    14.8    15.5
+dfsbp_1     13.8    14.9    14.9
+sdfxtp_2    14.7    14.5    15.2
+edfxtp_1    14.0    14.1    14.4
 ==========  ======  ======  ======
 
-On their studied axes dfrtp_1 and dfsbp_1 take 12.9 to 14.7 trials a point, against 18.3 to 21.0
-on the 8-point default axes, because the seeds of a point come from nearer neighbours.
-
-The wall time of the whole job is not one figure: its decks were simulated by several
-``characterize`` runs from 06:17 to 08:41, beside the refinement studies on the same 8 cores, and
-``scripts/run.sh --all -j 7`` took 1255 s with nearly every deck from the cache. The
-constraint decks that ran on the four cells' new axes took 24,386 s of deck time, as
-``characterize`` printed it for each deck where it ran, on that loaded machine:
+Seconds of the constraint decks of each cell and corner, as ``characterize`` printed them, each
+deck on one of eight workers:
 
 ==========  ======  ======  ======
 cell        ff, s   tt, s   ss, s
 ==========  ======  ======  ======
-dfrtp_1     495     707     1000
-dfsbp_1     766     966     1366
-sdfxtp_2    6512    3329    not run
-edfxtp_1    3669    2514    3062
+dfxtp_4     1221    1314    1593
+dlxtn_1     523     613     1010
+dfrtp_1     1191    1196    1421
+dfsbp_1     1379    1218    1744
+sdfxtp_2    5025    6187    6803
+edfxtp_1    4789    5105    6986
 ==========  ======  ======  ======
 
-sdfxtp_2 at ss kept its earlier axes, so its decks came from the cache. On two workers at that
-pace these decks alone take about 3.4 hours; the earlier main job's decks of dfxtp_4 and dlxtn_1,
-and the delay decks, came from the cache and are not counted.
+The 66 constraint decks took 49,324 s of deck time in all (8,712 points, 126,578 trials, no
+point failed), and the characterisation 6,443 s on eight workers. Every point now runs its own
+``t_ref`` (one trial), and the knee and contours at the five contour points add the rest over the
+end searches' 9.5 to 11.3 trials. The left-out cells' decks ran too, as every selected cell's do.
 
 The kit median, the worst off-grid error and the replay figure of every table at every corner,
 with each class's pooled and per-cell medians, are in the generated document Main job by table
 (``doc/main_job.rst``, made by ``python3 scripts/summarize_main_job.py build/main_job.log
---command 'bash scripts/run.sh --all -j 7' --commit 61709d6`` from this job's log). Its worst
-off-grid error is dfxtp_4's D-rising setup at ff, 1.88 of 2.00 ps at (0.03042, 0.01) ns, as in
-the CI run.
+--command 'bash scripts/run.sh --all -j 8' --commit da5b6eb`` from the log of the job at
+``da5b6eb``). Its worst off-grid error is dfxtp_4's D-rising
+setup at ff, 1.72 of 2.00 ps at (0.03042, 0.01) ns, a clock slew in the first interval, as in the
+earlier runs.
 
 Scan and enable flops
 ---------------------
 
-sdfxtp_2 and edfxtp_1 on their own studied axes, from the main job above (sdfxtp_2 at ss on
-dfxtp_4's studied ss axes). Their constraint tables carry ``when`` and ``sdf_cond`` (Method,
-section "Scan and enable flops"). sdfxtp_2 is in all three libraries and edfxtp_1 in ff and tt.
+sdfxtp_2 and edfxtp_1 on their own studied axes, from the main job at ``26f3114`` (sdfxtp_2 at ss
+on dfxtp_4's studied ss axes). Their constraint tables carry ``when`` and ``sdf_cond`` (Method,
+section "Scan and enable flops"). sdfxtp_2 is in the tt and ss libraries and edfxtp_1 in tt; both
+left ff for the replay misses of section Main job.
 Each table's kit median, worst off-grid error and replay figure are in Main job by table.
 
 Each conditioned table of ours is compared with the kit's table of the same pin,
@@ -229,22 +265,22 @@ Side states
 
 ``characterize`` prints, for each table of two side states, how many points each state set and how
 far below the other state's end lay at most. The states differ widely, so neither alone would do.
-From the main job at ``61709d6``; edfxtp_1 is not in the ss library, so its ss tables were not
+From the main job at ``26f3114``; edfxtp_1 is not in the ss library, so its ss tables were not
 assembled:
 
 ======  =================  ==================================  =================================
 corner  table              setup set by                        hold set by
 ======  =================  ==================================  =================================
-ff      edfxtp_1 DE fall   D1_IQ0 110, D0_IQ1 22 (132.6 ps)    D1_IQ0 89, D0_IQ1 43 (111.8 ps)
-ff      edfxtp_1 DE rise   D1_IQ0 11, D0_IQ1 121 (143.6 ps)    D1_IQ0 28, D0_IQ1 104 (126.1 ps)
-ff      sdfxtp_2 SCE fall  D1_SCD0 61, D0_SCD1 59 (62.8 ps)    D1_SCD0 71, D0_SCD1 49 (99.7 ps)
-ff      sdfxtp_2 SCE rise  D1_SCD0 73, D0_SCD1 47 (96.1 ps)    D0_SCD1 120 (101.8 ps)
-tt      edfxtp_1 DE fall   D1_IQ0 100, D0_IQ1 44 (150.4 ps)    D1_IQ0 100, D0_IQ1 44 (149.4 ps)
-tt      edfxtp_1 DE rise   D1_IQ0 9, D0_IQ1 135 (220.5 ps)     D1_IQ0 54, D0_IQ1 90 (138.0 ps)
-tt      sdfxtp_2 SCE fall  D1_SCD0 99, D0_SCD1 45 (105.2 ps)   D1_SCD0 92, D0_SCD1 52 (132.3 ps)
-tt      sdfxtp_2 SCE rise  D1_SCD0 91, D0_SCD1 53 (126.8 ps)   D0_SCD1 144 (159.2 ps)
-ss      sdfxtp_2 SCE fall  D1_SCD0 129, D0_SCD1 3 (206.1 ps)   D1_SCD0 96, D0_SCD1 36 (183.5 ps)
-ss      sdfxtp_2 SCE rise  D1_SCD0 100, D0_SCD1 32 (164.7 ps)  D0_SCD1 132 (286.2 ps)
+ff      edfxtp_1 DE fall   D1_IQ0 106, D0_IQ1 26 (129.8 ps)    D1_IQ0 93, D0_IQ1 39 (118.4 ps)
+ff      edfxtp_1 DE rise   D1_IQ0 9, D0_IQ1 123 (146.5 ps)     D1_IQ0 28, D0_IQ1 104 (126.2 ps)
+ff      sdfxtp_2 SCE fall  D1_SCD0 55, D0_SCD1 65 (66.0 ps)    D1_SCD0 71, D0_SCD1 49 (100.2 ps)
+ff      sdfxtp_2 SCE rise  D1_SCD0 77, D0_SCD1 43 (98.8 ps)    D0_SCD1 120 (102.0 ps)
+tt      edfxtp_1 DE fall   D1_IQ0 95, D0_IQ1 49 (144.3 ps)     D1_IQ0 107, D0_IQ1 37 (160.7 ps)
+tt      edfxtp_1 DE rise   D1_IQ0 8, D0_IQ1 136 (227.5 ps)     D1_IQ0 54, D0_IQ1 90 (137.8 ps)
+tt      sdfxtp_2 SCE fall  D1_SCD0 86, D0_SCD1 58 (99.3 ps)    D1_SCD0 93, D0_SCD1 51 (132.8 ps)
+tt      sdfxtp_2 SCE rise  D1_SCD0 99, D0_SCD1 45 (132.5 ps)   D0_SCD1 144 (159.7 ps)
+ss      sdfxtp_2 SCE fall  D1_SCD0 125, D0_SCD1 7 (196.0 ps)   D1_SCD0 96, D0_SCD1 36 (183.2 ps)
+ss      sdfxtp_2 SCE rise  D1_SCD0 108, D0_SCD1 24 (177.3 ps)  D0_SCD1 132 (285.8 ps)
 ======  =================  ==================================  =================================
 
 The figure in parentheses is how far below the written value the other state's end lay at most.
@@ -263,21 +299,22 @@ class's bound is a miss of this release.
 Pooled classes
 ~~~~~~~~~~~~~~
 
-From the main job at ``61709d6`` (section Main job). The ff and tt libraries hold all six cells,
-and the ss library dfxtp_4, dlxtn_1 and sdfxtp_2 (the cells left out stand on the pending list
-with their errors). Each figure is the median of the class's entries over the library.
+From ``verify kit`` of the main job at ``da5b6eb`` (section Main job). The ff library holds
+dfxtp_4, dlxtn_1, dfrtp_1 and dfsbp_1, the tt library all six cells, and the ss library dfxtp_4,
+dlxtn_1 and sdfxtp_2 (the cells left out stand on the pending list with their errors). Each figure
+is the median of the class's entries over the library.
 
 ==========================  ============  ============  ============
 class                       ff_n40C_1v95  tt_025C_1v80  ss_100C_1v60
 ==========================  ============  ============  ============
-clock to output delay       16.13%        4.81%         13.14%
-clock to output slew        17.30%        7.00%         14.81%
+clock to output delay       16.51%        4.81%         13.14%
+clock to output slew        17.00%        7.00%         14.81%
 clear and preset delay      17.04%        2.53%         not written
 clear and preset slew       8.78%         5.17%         not written
-setup_rising                17.28%        11.18%        15.41%
-hold_rising                 12.87%        12.60%        17.79%
-all delays and slews        16.48%        5.44%         13.92%
-all constraints             14.70%        12.02%        16.71%
+setup_rising                15.46%        12.87%        14.58%
+hold_rising                 14.88%        11.95%        18.68%
+all delays and slews        16.57%        5.44%         13.92%
+all constraints             15.25%        12.31%        16.71%
 ==========================  ============  ============  ============
 
 Every class passed at ff and ss, where it is gated (20% for delays and slews, 25% for
@@ -291,33 +328,32 @@ Per cell
 ``verify kit`` prints each cell's own median of each class beside the pooled one and names a cell
 over the class bound. The gate stays the pooled class, as the plan defines it, so a cell's own
 median fails nothing, and each cell over a bound is named here with its figure and its measured
-cause. From the main job at ``61709d6``; **bold** marks a median over its class bound at a gated
+cause. From the main job at ``da5b6eb``; **bold** marks a median over its class bound at a gated
 corner.
 
 ======  ========  ======  ==========  ======================  =====================  ============  ===========
 corner  cell      delay   slew        clear and preset delay  clear and preset slew  setup_rising  hold_rising
 ======  ========  ======  ==========  ======================  =====================  ============  ===========
-ff      dfxtp_4   15.13%  13.84%      -                       -                      11.55%        14.92%
-ff      dlxtn_1   19.50%  **22.32%**  -                       -                      17.77%        17.78%
-ff      dfrtp_1   15.47%  **23.06%**  7.03%                   2.88%                  17.03%        16.67%
-ff      dfsbp_1   13.96%  19.57%      **26.74%**              **23.28%**             14.15%        13.14%
-ff      sdfxtp_2  16.35%  19.75%      -                       -                      15.88%        8.71%
-ff      edfxtp_1  15.44%  19.21%      -                       -                      **25.61%**    13.78%
-tt      dfxtp_4   2.38%   3.80%       -                       -                      11.24%        14.62%
-tt      dlxtn_1   7.67%   7.63%       -                       -                      17.22%        16.96%
-tt      dfrtp_1   6.11%   12.22%      0.53%                   3.72%                  12.76%        15.93%
-tt      dfsbp_1   3.79%   7.81%       3.57%                   10.22%                 21.11%        21.79%
-tt      sdfxtp_2  2.94%   3.79%       -                       -                      6.63%         9.17%
-tt      edfxtp_1  3.49%   7.91%       -                       -                      14.79%        12.46%
-ss      dfxtp_4   17.97%  17.70%      -                       -                      12.58%        17.46%
-ss      dlxtn_1   9.07%   10.89%      -                       -                      17.91%        22.34%
-ss      sdfxtp_2  14.84%  13.80%      -                       -                      15.23%        16.40%
+ff      dfxtp_4   15.13%  13.84%      -                       -                      12.66%        14.00%
+ff      dlxtn_1   19.50%  **22.32%**  -                       -                      18.19%        17.78%
+ff      dfrtp_1   15.47%  **23.06%**  7.03%                   2.88%                  15.51%        16.66%
+ff      dfsbp_1   13.96%  19.57%      **26.74%**              **23.28%**             16.03%        13.19%
+tt      dfxtp_4   2.38%   3.80%       -                       -                      11.39%        13.35%
+tt      dlxtn_1   7.67%   7.63%       -                       -                      18.62%        16.96%
+tt      dfrtp_1   6.11%   12.22%      0.53%                   3.72%                  14.65%        13.86%
+tt      dfsbp_1   3.79%   7.81%       3.57%                   10.22%                 22.31%        22.10%
+tt      sdfxtp_2  2.94%   3.79%       -                       -                      7.07%         8.85%
+tt      edfxtp_1  3.49%   7.91%       -                       -                      15.60%        11.33%
+ss      dfxtp_4   17.97%  17.70%      -                       -                      12.42%        18.28%
+ss      dlxtn_1   9.07%   10.89%      -                       -                      16.58%        22.34%
+ss      sdfxtp_2  14.84%  13.80%      -                       -                      14.62%        17.42%
 ======  ========  ======  ==========  ======================  =====================  ============  ===========
 
-Five medians lie over their bound at ff, four in the delay and slew classes, and edfxtp_1's
-setup_rising (25.61%, section Scan and enable flops, cause not measured). The delay and slew
-medians of dfrtp_1 and dfsbp_1 equal those of the main job at ``87ceaf9``, because their delay
-decks have not changed; their constraint medians moved with the studied axes.
+Four medians lie over their bound at ff, all in the delay and slew classes. edfxtp_1's own ff
+setup_rising median, over its bound before (25.61%), was 25.48% in the job at ``26f3114``, whose
+ff library still held it. The delay and slew medians equal those of the earlier main jobs, because
+those decks have not changed; the constraint medians moved with the clocked history by at most
+2.1 points of a percent per cell and class, and no ff or ss class crossed its bound.
 
 - dlxtn_1's slew class (22.32%) and dfrtp_1's (23.06%) come from Q's rise transition on the clock
   arc, 40% to 48% slower than the kit's at ff and 15% to 22% at tt. The device models make the
@@ -338,8 +374,9 @@ decks have not changed; their constraint medians moved with the studied axes.
 CI run on the study's axes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From the CI run at commit ``cd7a83c`` (``.ci/run``), whose libraries hold dfxtp_4 and dlxtn_1 at
-every corner with their constraint tables on the study's axes. The pooled classes:
+From the CI run at commit ``cd7a83c`` (``.ci/run``, constraint trials from ``.ic``), whose libraries
+hold dfxtp_4 and dlxtn_1 at every corner with their constraint tables on the study's axes. The
+pooled classes:
 
 ======  ======  ======  ============  ===========  ====================  ===============
 corner  delay   slew    setup_rising  hold_rising  all delays and slews  all constraints
@@ -392,8 +429,8 @@ which did not include dfrtp_1.
 Tables past their class bound
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the CI run's libraries (commit ``cd7a83c``), from the median of each table that ``verify kit``
-prints:
+In the CI run's libraries (commit ``cd7a83c``, constraint trials from ``.ic``), from the median of
+each table that ``verify kit`` prints:
 
 ======  ==================================================================  ==============
 corner  table                                                               median
@@ -423,9 +460,10 @@ Kit-error histograms
 --------------------
 
 ``ot-setuphold report kit -c config/sky130_fd_sc_hd.toml`` (Method, section "Kit-error
-histograms") drew these figures from the libraries of the main job at ``61709d6``, with the
-binary of the commit that adds this section. Each pools the cells that the corner's library holds
-(ff and tt: all six; ss: dfxtp_4, dlxtn_1 and sdfxtp_2) and marks the median and the bound. The
+histograms") drew these figures from the libraries of the main job at ``da5b6eb``, with the
+binary built at ``26f3114``. Each pools the cells that the corner's library holds (ff: dfxtp_4,
+dlxtn_1, dfrtp_1 and dfsbp_1; tt: all six; ss: dfxtp_4, dlxtn_1 and sdfxtp_2) and marks the median
+and the bound. The
 ss library holds no clear or preset cell, so ss has no such figure. Entries of 100% or more, most
 of them constraint entries where the kit's value lies near zero, are counted in one bar at the
 right, whose key gives their number and the largest. Medians of each figure:
@@ -433,12 +471,12 @@ right, whose key gives their number and the largest. Medians of each figure:
 ====================== ============= ============= =============
 class                  ff_n40C_1v95  tt_025C_1v80  ss_100C_1v60
 ====================== ============= ============= =============
-clock to output delay  15.63%        4.15%         13.85%
-transition             17.30%        7.00%         14.81%
+clock to output delay  15.60%        4.15%         13.85%
+transition             17.00%        7.00%         14.81%
 clear and preset       15.99%        3.66%         no tables
 latch D to Q           19.31%        6.58%         10.94%
-setup                  17.28%        11.18%        15.41%
-hold                   12.87%        12.60%        17.79%
+setup                  15.46%        12.87%        14.58%
+hold                   14.88%        11.95%        18.68%
 ====================== ============= ============= =============
 
 The setup and hold figures equal ``verify kit``'s setup_rising and hold_rising classes, since every
@@ -534,8 +572,11 @@ Constraints off the grid
 the first interval of the clock axis alone, of the data axis alone and of both, in an interior
 interval of each axis alone and of both, and in the last interval of both.
 
-In the CI run at commit ``cd7a83c``, 168 values were compared, and the worst error was 0.94 of its
-bound. Worst error of each table, with its bound, the held-out pair of slews (clock, data) and the
+In the main job at ``26f3114`` (clocked start), 644 values were compared over every table of its
+libraries (with sdfxtp_2 and edfxtp_1 still in ff), and the worst error was 0.86 of its bound,
+dfxtp_4's D-rising setup at ff; each table's worst is in Main job by table. The table below
+comes from the CI run at commit ``cd7a83c``, whose trials started from ``.ic``: 168 values were
+compared, and the worst error was 0.94 of its bound. Worst error of each table, with its bound, the held-out pair of slews (clock, data) and the
 interval that the log names:
 
 ======  =======  ===============  ============  ================  ================================
@@ -606,7 +647,11 @@ Replay
 deck. A push-out-bound end must give the criterion, 0.10, within 0.01. The latch's hold is
 excursion bound, so it must pass at the written value and fail 0.5 ps past it (less hold).
 
-In the CI run at commit ``cd7a83c``, ``verify replay`` passed all 24 pairs. Each table was replayed
+In the main job at ``26f3114`` (clocked start), 92 pairs were replayed, and the two ends at ff
+that section Main job gives failed, which took sdfxtp_2 and edfxtp_1 out of the ff library; each
+pair's figure is in Main job by table. The tables below
+come from runs whose trials started from ``.ic``. In the CI run at commit ``cd7a83c``, ``verify
+replay`` passed all 24 pairs. Each table was replayed
 at the point that the log names (clock and data index, then the two slews). Push-out of each
 push-out-bound end:
 
@@ -777,7 +822,8 @@ Refinement study
 ----------------
 
 ``ot-setuphold study grid`` (the method document, section "Refinement study of the axes") set the
-constraint axes of every cell at each of the three corners, at the plan's cap of 12 points an axis,
+constraint axes of every cell at each of the three corners, with trials from ``.ic`` (the studies
+came before the clocked start and have not run again), at the plan's cap of 12 points an axis,
 each corner its own. Each study ran as ``ot-setuphold study grid -c config/sky130_fd_sc_hd.toml
 --cells CELL --corners CORNER -j N`` in a clone of its own, several at once on an 8-core machine,
 so the seconds are those of a loaded machine (up to 18 ngspice runs on 8 cores) and show the
@@ -835,8 +881,9 @@ restart with four workers, which the README of the study reports gives.
 Cost
 ----
 
-Trials a table point, by search, before and after each saving of the search, on the committed
-7 by 7 axes of commit ``e88ce35`` at tt_025C_1v80, one worker, from
+These runs came before the clocked start, with trials from ``.ic``. Trials a table point, by
+search, before and after each saving of the search, on the committed 7 by 7 axes of commit
+``e88ce35`` at tt_025C_1v80, one worker, from
 ``ot-setuphold characterize -c config/sky130_fd_sc_hd.toml --cells CELL --corners tt_025C_1v80
 --only CELL/tt_025C_1v80/D/rise -j 1`` built at each commit in turn, each in a build folder of its
 own. Before is commit ``e88ce35``. Each later row adds one saving: the knee only at the table's
@@ -921,8 +968,8 @@ Trials that ngspice stopped
 ---------------------------
 
 The off-grid run of the first review (dfxtp_4, D rising, tt) is now the simulation test
-``OffgridAbort.ReviewGridRunsClean``. It took 111 s on one worker and ran with no stopped trial and
-every point found:
+``OffgridAbort.ReviewGridRunsClean``. Before the clocked start (trials from ``.ic``) it took 111 s on
+one worker and ran with no stopped trial and every point found:
 
 ================  ==============  =============  ======
 clock, data (ns)  setup_end (ps)  hold_end (ps)  trials

@@ -90,7 +90,8 @@ Sensitization sensitize(const std::string& function, const std::string& pin, con
 // function does not depend on one of them and does on the other, and with it high the other
 // way round. SCE of "(D&!SCE) | (SCD&SCE)" and DE of "(D&DE) | (IQ&!DE)" do; D of either does
 // not. A select pin's edge leaves charge on the branch that it cuts off, so its races take an
-// ample setup as a real edge before the clock (Criteria::select_lead), not the operating point.
+// ample setup as a real edge select_lead before the clock (Criteria::select_lead), where other pins
+// take input_lead.
 bool selects_input(const std::string& function, const std::string& pin);
 
 // "D1_SCD0" for one state of the support

@@ -135,9 +135,10 @@ std::string judge_latch(double vdd, int old_level, const Thresholds& thresholds,
                         const std::string& indent = "");
 std::string judge_output_holds(double vdd, int old_level, const Thresholds& thresholds, double glitch,
                                const std::string& indent = "");
-// Control-language code that times a trial with setup ample where the leading edge is simulated:
-// a latch's (three t_ref after D's ramp) and a select pin's (select_lead after its ramp). It sets
-// t_clock and setup. Other races take the leading edge at the operating point and skip it.
+// Control-language code that times a trial with setup ample, whose leading edge is a real ramp
+// after the storing edge: a flop's ends input_lead (select_lead for a select pin) before the clock's
+// ramp starts, and a latch's starts at race_start, with the closing three t_ref after it ends. It
+// sets t_clock and setup. An output-holds race's reference trial keeps the pin at its old level.
 std::string ample_lead(const Race& race, const Criteria& criteria, const std::string& indent = "");
 
 // An input's edge after the storing edge and before the race: from its storing level to its

@@ -223,9 +223,9 @@ TEST(ClockedStart, HistoryStoresTheOldValueWhateverTheOperatingPointHolds) {
 }
 
 // A listed miss (signoff/pending): the ends should not depend on the value that the slave held
-// before the storing edge. For D rising they differ by more than a resolution step: in runs of
-// this test setup_end was 171.14 ps as written and 168.46 ps from the opposite value, and
-// hold_end -53.96 and -53.47 ps (D falling: 228.76 and 228.27 ps, the same hold_end).
+// before the storing edge. For D rising the hold_end differs by two resolution steps: in runs of
+// this test at commit 26f3114 it was -53.96 ps as written and -53.47 ps from the opposite value
+// (setup_end 142.09 and 141.85 ps).
 TEST(ClockedStart, EndsDoNotDependOnTheValueHeldBeforeTheStoringEdge) {
     Config config = load_config(source + "/config/sky130_fd_sc_hd.toml");
     FromBothValues both = ends_from_both_values(config, "D/rise");
