@@ -162,6 +162,67 @@ TEST(ClockedStart, EdfxtpDEFallingSetupAfterARealEdgeOfD) {
         << "setup " << setup_ps << " ps against the written " << w.value_ps << " ps";
 }
 
+// edfxtp_1's DE-falling hold with D low and Q high at tt_025C_1v80, on the grid point (0.255,
+// 1.5) ns of the written table. A clock edge stores 1 with D and DE high; the clock's return ramp
+// starts store_time after that edge's 50 % point. D then falls by a real edge of the data slew
+// from the end of the clock's return, DE's leading (falling) ramp starts input_lead after D's
+// ramp ends, and the race's clock ramp starts select_lead after DE's ramp ends, as a chip's data
+// pin settles before its enable moves. DE rises again at the hold. A trial passes when Q stays
+// within the glitch share of the supply from DE's falling edge on and ends above half the supply;
+// a lost race stores D and drops Q.
+TEST(ClockedStart, EdfxtpDEFallingHoldWithDSettledBeforeDE) {
+    Config config = load_config(source + "/config/sky130_fd_sc_hd.toml");
+    const CellConfig& cell = config.cell("sky130_fd_sc_hd__edfxtp_1");
+    const Corner& corner = config.corner("tt_025C_1v80");
+    std::string netlist = sim::netlist_folder() + "/" + cell.name + ".spice";
+    ASSERT_TRUE(fs::exists(netlist)) << netlist << " is missing";
+    const double clock_slew = 0.255e-9, data_slew = 1.5e-9, vdd = corner.vdd;
+    const double clock_ramp = clock_slew / 0.6, data_ramp = data_slew / 0.6;
+    const Criteria& criteria = config.criteria;
+    const double t_store = 1e-9;
+    const double back_end = t_store + criteria.store_time + clock_ramp;
+    const double d_end = back_end + data_ramp;
+    const double de_fall = d_end + criteria.input_lead;
+    const double t_race = de_fall + data_ramp + criteria.select_lead + clock_ramp / 2;
+    const double hold_low = -1.5e-9, hold_high = 0.5e-9;
+    std::vector<double> rises = {t_store, t_race};
+    std::string deck = fill(read_text(source + "/tests/cases/setuphold/clocked_start_edfxtp_hold.spice"),
+                            {{"models", config.models},
+                             {"process", corner.process},
+                             {"netlist", netlist},
+                             {"temp", seconds(corner.temp)},
+                             {"vdd", seconds(vdd)},
+                             {"half_vdd", seconds(vdd / 2)},
+                             {"glitch", seconds(vdd * criteria.glitch)},
+                             {"clock", clock_pwl(rises, criteria.store_time + clock_ramp / 2, clock_ramp, vdd)},
+                             {"back_end", seconds(back_end)},
+                             {"d_start", seconds(back_end)},
+                             {"d_end", seconds(d_end)},
+                             {"de_fall", seconds(de_fall)},
+                             {"watch_from", seconds(de_fall)},
+                             {"data_ramp", seconds(data_ramp)},
+                             {"t_race", seconds(t_race)},
+                             {"hold_low", seconds(hold_low)},
+                             {"hold_high", seconds(hold_high)},
+                             {"resolution", seconds(criteria.resolution)},
+                             {"stop", seconds(t_race + hold_high + data_ramp / 2 + 2e-9)}});
+    ASSERT_FALSE(HasFailure()) << "the deck's fields do not match its text";
+    auto run = sim::run_deck("clocked", "edfxtp_hold_tt", deck);
+    ASSERT_TRUE(run.ok) << run.error;
+    ASSERT_TRUE(run.has("stored_high") && run.has("low_passes") && run.has("high_passes") && run.has("hold"))
+        << "a value is missing";
+    ASSERT_EQ(run.get("stored_high"), 1) << "Q was not high before DE fell";
+    ASSERT_EQ(run.get("low_passes"), 0) << "the bracket's low end passes";
+    ASSERT_EQ(run.get("high_passes"), 1) << "the bracket's high end fails";
+    double hold_ps = run.get("hold") * 1e12;
+    Written w = written_value(config, corner.name, cell.name, "DE", "hold_rising", "rise_constraint",
+                              std::string("D&!Q|!D&Q"), 0.255, 1.5);
+    std::cout << "hold with D settled before DE " << hold_ps << " ps, written " << w.value_ps << " ps, bound "
+              << w.bound_ps << " ps\n";
+    EXPECT_LE(std::abs(hold_ps - w.value_ps), w.bound_ps)
+        << "hold " << hold_ps << " ps against the written " << w.value_ps << " ps";
+}
+
 namespace {
 
 // The search deck of one race of dfxtp_4 at ss and (0.01, 0.01) ns, where the clock ramp gives the
