@@ -339,6 +339,8 @@ std::vector<HistoryEdge> history_edges(const Race& race, const Criteria& criteri
         if (level == race_level) continue;
         edges.push_back({name, level, race_level, lead_of(name)});
     }
+    // the constrained pin's own edge comes last: it starts only after every side pin has settled
+    std::stable_partition(edges.begin(), edges.end(), [&](const HistoryEdge& e) { return e.pin != race.pin; });
     return edges;
 }
 
@@ -498,9 +500,12 @@ std::map<std::string, std::string> deck_fields(const Race& race, const Corner& c
     for (const auto& [pin, edge] : side_edges)
         if (!connected.count(pin)) throw std::runtime_error(race.cell + ": history edge of " + pin + ", which is not a port");
 
-    // The history edges of each point: each ramp of the data slew starts at edges_from, and
-    // race_start comes lead after its end at the earliest. The pin's own edge runs in vhistory,
-    // in series with the race's ramps, from the difference of its storing and old levels to 0.
+    // The history edges of each point, each a ramp of the data slew. A side pin's starts at
+    // edges_from. The constrained pin moves only after every side pin's ramp has ended and that
+    // pin's lead has passed (pin_free): its own edge, which runs in vhistory in series with the
+    // race's ramps from the difference of its storing and old levels to 0, starts there, and so
+    // does an ample leading edge where it has none. race_start comes lead after each ramp's end
+    // at the earliest.
     const Thresholds& th = options.thresholds;
     std::vector<std::string> history;
     for (const auto& edge : edges) {
@@ -509,19 +514,28 @@ std::map<std::string, std::string> deck_fields(const Race& race, const Corner& c
         double from = own ? (edge.from - edge.to) * vdd : edge.from * vdd;
         double to = own ? 0 : edge.to * vdd;
         std::string source = own ? "vhistory" : "vside_" + lower(edge.pin);
+        std::string start = own ? "pin_free" : "edges_from";
+        std::string settled = start + " + history_ramp + " + number(edge.lead);
         history.push_back("* " + edge.pin + " from " + std::to_string(edge.from) + " to " + std::to_string(edge.to) +
-                          (own ? ", the constrained pin's own edge" : ""));
+                          (own ? ", the constrained pin's own edge, after every side pin has settled"
+                               : ", a side pin's edge"));
         history.push_back("let history_ramp = data_slew * " + number(scale));
         history.push_back("let history_corners[1] = " + number(from));
-        history.push_back("let history_corners[2] = edges_from");
+        history.push_back("let history_corners[2] = " + start);
         history.push_back("let history_corners[3] = " + number(from));
-        history.push_back("let history_corners[4] = edges_from + history_ramp");
+        history.push_back("let history_corners[4] = " + start + " + history_ramp");
         history.push_back("let history_corners[5] = " + number(to));
         history.push_back("alter @" + source + "[pwl] = history_corners");
-        history.push_back("if race_start < edges_from + history_ramp + " + number(edge.lead));
-        history.push_back("  let race_start = edges_from + history_ramp + " + number(edge.lead));
+        history.push_back("if race_start < " + settled);
+        history.push_back("  let race_start = " + settled);
         history.push_back("end");
-        if (own) history.push_back("let pin_free = edges_from + history_ramp + " + number(edge.lead));
+        if (own)
+            history.push_back("let pin_free = " + settled);
+        else {
+            history.push_back("if pin_free < " + settled);
+            history.push_back("  let pin_free = " + settled);
+            history.push_back("end");
+        }
     }
     std::string history_text = history.empty() ? "  * no input changes level after the storing edge\n"
                                                 : indented(history, "  ");
