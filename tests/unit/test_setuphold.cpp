@@ -2367,3 +2367,70 @@ TEST(StandIn, AmpleSetupIsARealEdgeLeadBeforeTheClock) {
     criteria.input_lead = 0;
     EXPECT_THROW(ample_lead(race, criteria), std::runtime_error);
 }
+
+// Every side pin's history edge ends its lead before the constrained pin moves: the pin's own
+// history edge and, with setup ample, its leading edge start no sooner. On the behavioural
+// enable flop, DE's falling race with D low has D's edge alone (1 to 0); DE's rising race with D
+// high has D's edge (0 to 1) and DE's own (1 to 0). In every trial the last time that the side
+// node leaves its final level and the first time that the data node leaves its starting level are
+// read from the waveforms, and their gap must be D's lead at least.
+TEST(StandIn, SidePinsSettleTheirLeadBeforeTheConstrainedPinMoves) {
+    CellConfig cell;
+    cell.name = "standin_edff";
+    cell.storage = "ff";
+    cell.clocked_on = "CLK";
+    cell.next_state = "(D&DE) | (IQ&!DE)";
+    cell.constrained = {"D", "DE"};
+    cell.functions = {{"Q", "IQ"}};
+    BenchOptions options = standin_options();
+    options.netlist = source + "/tests/cases/setuphold/standin_edff.spice";
+    options.criteria.contour_points = 0;
+    options.criteria.input_lead = 0.3e-9;
+    options.criteria.select_lead = 0.4e-9;
+    Grid grid;
+    grid.clock_slews = {1e-5};
+    grid.data_slews = {0.1};
+    SearchScope scope;
+    scope.knee = false;
+    scope.contours = false;
+    const std::string probes =
+        "        let probe_side_moving = (abs(v(side_d) - v(side_d)[length(v(side_d)) - 1]) gt 1e-3) * time\n"
+        "        let probe_side_settled = vecmax(probe_side_moving)\n"
+        "        let probe_data_moved = abs(v(data) - v(data)[0]) gt 1e-3\n"
+        "        let probe_first = vecmin(probe_data_moved * time + (1 - probe_data_moved) * 1)\n"
+        "        let probe_gap = probe_first - probe_side_settled\n"
+        "        echo probe_gap_$&trials = $&probe_gap\n";
+    int checked = 0;
+    for (const Race& race : races_of(cell)) {
+        if (race.label() != "standin_edff/DE/fall/D0_IQ1" && race.label() != "standin_edff/DE/rise/D1_IQ0") continue;
+        auto edges = history_edges(race, options.criteria);
+        ASSERT_FALSE(edges.empty()) << race.label();
+        EXPECT_EQ(edges.front().pin, "D") << race.label();
+        bool own = race.data_edge == Edge::rise;
+        EXPECT_EQ(edges.size(), own ? 2u : 1u) << race.label();
+        if (own) EXPECT_EQ(edges.back().pin, "DE") << race.label();
+        std::string text = search_deck(race, standin_corner(), grid, options, {}, scope).text;
+        size_t save = text.find("save clock data output\n");
+        ASSERT_NE(save, std::string::npos);
+        text.replace(save, 22, "save clock data output side_d");
+        size_t at = text.find("        if have_older = 1\n");
+        ASSERT_NE(at, std::string::npos);
+        text.insert(at, probes);
+        std::string name = own ? "side-settles-rise" : "side-settles-fall";
+        auto outcome = run(name, text);
+        ASSERT_TRUE(outcome.ok) << outcome.error;
+        int trials = 0;
+        double least = 1;
+        while (outcome.has("probe_gap_" + std::to_string(trials + 1))) {
+            ++trials;
+            least = std::min(least, outcome.get("probe_gap_" + std::to_string(trials)));
+        }
+        EXPECT_GT(trials, 10) << race.label();
+        EXPECT_GE(least, options.criteria.input_lead - 1e-12) << race.label();
+        auto results = read_search(outcome, grid, {}, 0, scope);
+        ASSERT_EQ(results.size(), 1u);
+        EXPECT_TRUE(results[0].ok) << race.label() << ": " << results[0].problem;
+        ++checked;
+    }
+    EXPECT_EQ(checked, 2);
+}
