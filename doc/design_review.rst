@@ -11,8 +11,8 @@ plan, which were found by reading it, and the fourth the findings of the review 
 cell (a clean-clone CI run, a probe of every gate with small faults, a run of the method at
 random off-grid slews, the kit's other Liberty files read with our reader, and a simulation study
 of the CLK pin's load). Each is marked with what was done. The fifth holds the third round of the
-design review (the plan after four cells, rows 19 to 29), and the sixth a row found after the full
-library (H1).
+design review (the plan after four cells, rows 19 to 29), and the sixth the rows found after the
+full library (H1, H2).
 
 First review
 ------------
@@ -548,8 +548,8 @@ which comes with the corner SDF.
 Review after the full library
 -----------------------------
 
-Fresh ngspice runs of an issue, against the committed samples, found the fault below. Our own
-benches showed it first (simulation tests ``ClockedStart.*``), and the characterisation was then
+Fresh ngspice runs of issues, against the committed samples, found the faults below. Our own
+benches showed each first (simulation tests ``ClockedStart.*``), and the characterisation was then
 mended at the cause.
 
 .. list-table::
@@ -566,3 +566,8 @@ mended at the cause.
      - high
      - A real clock edge stores the old value; inputs move by real edges after it.
      - ``ClockedStart.*``; the main job (results document).
+   * - H2
+     - edfxtp_1's DE-falling hold was 12.6 ps optimistic: D's history edge and DE's leading edge ramped together.
+     - high
+     - Every side pin settles its lead before the constrained pin moves.
+     - ``ClockedStart.EdfxtpDEFallingHoldWithDSettledBeforeDE``; ``StandIn.SidePinsSettleTheirLeadBeforeTheConstrainedPinMoves``.
