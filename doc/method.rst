@@ -164,8 +164,9 @@ point the greater setup and the greater hold, since a written value must hold in
 (``worse_of_states``; ``characterize`` prints how many points each state set). ``verify offgrid``
 re-runs both states at its held-out points and compares the worse end with the table. ``verify
 replay`` replays the written value in each state: a push-out-bound end must meet the criterion in
-the state that set it and push out no more than that in the other, and an excursion-bound end must
-pass in both at the written value and fail in at least one 0.5 ps past it.
+both at the written value, and fail it in at least one (the state that set the value) one
+resolution step (0.25 ps) past it; an excursion-bound end must pass in both at the written value
+and fail in at least one 0.5 ps past it.
 
 An output that holds has no switch of its own to give ``t_ref``, so its ``t_ref`` trial holds the
 pin at its old level and times the switch that a lost race makes: for DE falling, DE stays high and
@@ -485,11 +486,16 @@ Replay
 ------
 
 ``verify replay`` simulates each written end at the table point nearest the middle whose two
-slews differ, with the other skew ample, and judges it by the quantity that bound its search. A
-push-out-bound end (a flop's two ends, the latch's setup) must give the criterion within 1% of
-``t_ref``. An excursion-bound end (the latch's hold) must pass at the written value and fail at
-the value two resolution steps (0.5 ps) past it, on the side of less hold. A replay whose run
-failed, or whose lines are missing or garbled, fails.
+slews differ, with the other skew ample, and judges it by what its search resolves, on the
+quantity that bound it. A push-out-bound end (a flop's two ends, the latch's setup) must meet the
+criterion at the written value (Q switches with a push-out of at most 0.10 of ``t_ref``) and miss
+it one resolution step (0.25 ps) past that value, on the side of less setup or less hold: its
+push-out there is over 0.10, or Q does not switch. The search's last failing trial lies within
+one step of the written end, so where the push-out rises steeply, by more than 0.01 within one
+step, this rule still holds the end to the step that the search resolves. An excursion-bound
+end (the latch's hold) must pass at the written value and fail at the value two resolution steps
+(0.5 ps) past it, on the side of less hold. A replay whose run failed, or whose lines are missing
+or garbled, fails.
 
 After writing, each library file is parsed again and compared with the tree that was written, and
 the file is only renamed into place when the two are equal.

@@ -896,7 +896,7 @@ void require_all(const std::vector<PointResult>& results, const std::string& lab
     if (!failed.empty()) throw std::runtime_error(label + ": setup and hold points failed:" + failed);
 }
 
-ReplayResult read_replay(const spice::RunOutcome& outcome, Bound bound) {
+ReplayResult read_replay(const spice::RunOutcome& outcome, Bound bound, bool lost_is_answer) {
     ReplayResult result;
     if (!outcome.ok) {
         result.problem = "replay run failed: " + outcome.error;
@@ -910,7 +910,9 @@ ReplayResult read_replay(const spice::RunOutcome& outcome, Bound bound) {
         }
     double status = outcome.get("status" + at);
     result.trials = (int)outcome.get("trials" + at);
-    if (!integral(status) || status != 0) {
+    // a push-out replay's trial that Q did not pass (status 71) is an answer where it was asked for
+    bool lost = bound == Bound::pushout && lost_is_answer && status == 71;
+    if (!integral(status) || (status != 0 && !lost)) {
         result.problem = integral(status) ? "status " + std::to_string((int)status) + ": " + status_text((int)status)
                                           : "status" + at + " is not an integer";
         if (integral(status) && (int)status % 10 == 3) {
@@ -921,11 +923,16 @@ ReplayResult read_replay(const spice::RunOutcome& outcome, Bound bound) {
         return result;
     }
     if (outcome.has(abort_marker + "0_0")) {
-        result.problem = "line " + abort_marker + "0_0 beside status 0";
+        result.problem = "line " + abort_marker + "0_0 beside status " + std::to_string((int)status);
+        return result;
+    }
+    // the deck gives t_ref with status 0 only, so a lost trial has none
+    if (lost && outcome.has("tref" + at)) {
+        result.problem = "line tref" + at + " beside status 71";
         return result;
     }
     for (const auto& name : {"tref", "replay_pass", "excursion"})
-        if (!outcome.has(name + at)) {
+        if (!outcome.has(name + at) && !(lost && std::string(name) == "tref")) {
             result.problem = std::string("line ") + name + at + " missing";
             return result;
         }
@@ -935,29 +942,32 @@ ReplayResult read_replay(const spice::RunOutcome& outcome, Bound bound) {
         return result;
     }
     result.pass = pass == 1;
-    result.t_ref = outcome.get("tref" + at);
+    if (!lost) result.t_ref = outcome.get("tref" + at);
     result.excursion = outcome.get("excursion" + at);
     if (!std::isfinite(result.excursion) || result.excursion < 0) {
         result.problem = "excursion" + at + " is not a share of the supply";
         return result;
     }
 
-    // a push-out replay passed its trial and gives its delay, an excursion replay gives none
-    if (bound == Bound::pushout && !result.pass) {
-        result.problem = "a push-out replay whose trial failed beside status 0";
+    // a push-out replay passed its trial and gives its delay, an excursion replay or a lost
+    // push-out trial gives none
+    if (bound == Bound::pushout && result.pass == lost) {
+        result.problem = lost ? "a push-out replay whose trial passed beside status 71"
+                              : "a push-out replay whose trial failed beside status 0";
         return result;
     }
+    bool delay = bound == Bound::pushout && !lost;
     for (const auto& name : {"tcq", "pushout"}) {
-        if (bound == Bound::pushout && !outcome.has(name + at)) {
+        if (delay && !outcome.has(name + at)) {
             result.problem = std::string("line ") + name + at + " missing";
             return result;
         }
-        if (bound == Bound::excursion && outcome.has(name + at)) {
-            result.problem = std::string("line ") + name + at + " in an excursion replay";
+        if (!delay && outcome.has(name + at)) {
+            result.problem = std::string("line ") + name + at + (lost ? " in a lost push-out replay" : " in an excursion replay");
             return result;
         }
     }
-    if (bound == Bound::pushout) {
+    if (delay) {
         result.tcq = outcome.get("tcq" + at);
         result.pushout = outcome.get("pushout" + at);
     }

@@ -220,8 +220,10 @@ struct ReplayResult {
 };
 
 spice::Deck replay_deck(const Race& race, const Corner& corner, const Replay& replay, const BenchOptions& options);
-// bound is the one the deck was rendered for
-ReplayResult read_replay(const spice::RunOutcome& outcome, Bound bound = Bound::pushout);
+// bound is the one the deck was rendered for. A push-out replay whose trial Q did not pass ends
+// with status 71; with lost_is_answer that is read as a failed trial (ok, pass false, no delay),
+// else as a problem.
+ReplayResult read_replay(const spice::RunOutcome& outcome, Bound bound = Bound::pushout, bool lost_is_answer = false);
 
 // The conventional library writes the contour's ends, the jointly safe one the knee.
 enum class Library { conventional, knee };

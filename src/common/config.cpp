@@ -177,7 +177,6 @@ Config load_config(const std::string& path) {
     config.verify.offgrid_ps = required<double>(verify["offgrid_ps"], path, "verify.offgrid_ps");
     config.verify.offgrid_pct = required<double>(verify["offgrid_pct"], path, "verify.offgrid_pct");
     config.verify.offgrid_floor_ps = required<double>(verify["offgrid_floor_ps"], path, "verify.offgrid_floor_ps");
-    config.verify.replay_share = required<double>(verify["replay_share"], path, "verify.replay_share");
 
     const toml::table* study = main["study"].as_table();
     if (!study) fail(path, "no [study] table (start_slews and max_points of the refinement study)");

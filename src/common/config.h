@@ -66,7 +66,6 @@ struct VerifyLimits {
     double offgrid_ps = 0;                 // min(offgrid_ps, max(offgrid_pct, offgrid_floor_ps))
     double offgrid_pct = 0;
     double offgrid_floor_ps = 0;
-    double replay_share = 0;               // push-out within this share of t_ref of the criterion
 };
 
 // min(offgrid_ps, max(offgrid_pct of |reference|, offgrid_floor_ps)), in ps

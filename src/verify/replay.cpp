@@ -17,8 +17,20 @@
 
 namespace otsh {
 
-bool replay_within(double pushout, double criterion, double share) {
-    return std::fabs(pushout - criterion) <= share;
+namespace {
+
+// a slew as the log's other lines print it (%g)
+std::string number_text(double x) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%g", x);
+    return text;
+}
+
+}  // namespace
+
+double pushout_past_value(double written, double resolution) {
+    if (!(resolution > 0)) throw std::runtime_error("the search resolution is not positive");
+    return written - resolution;
 }
 
 double past_value(double written, double resolution) {
@@ -42,23 +54,30 @@ std::vector<Replay> replay_trials(Bound bound, Side side, double clock_slew, dou
         }
         return replay;
     };
-    std::vector<Replay> trials = {trial(written)};
-    if (bound == Bound::excursion) trials.push_back(trial(past_value(written, resolution)));
-    return trials;
+    double past = bound == Bound::pushout ? pushout_past_value(written, resolution) : past_value(written, resolution);
+    return {trial(written), trial(past)};
+}
+
+bool meets_pushout(const ReplayResult& result, double criterion) {
+    return result.ok && result.pass && result.pushout <= criterion;
+}
+
+bool replay_resolved(const ReplayResult& at_value, const ReplayResult& past, double criterion) {
+    return meets_pushout(at_value, criterion) && past.ok && !meets_pushout(past, criterion);
+}
+
+bool replay_states_resolved(const std::vector<std::pair<ReplayResult, ReplayResult>>& states, double criterion) {
+    if (states.empty()) throw std::runtime_error("no side state was replayed");
+    bool one_fails_past = false;
+    for (const auto& [at_value, past] : states) {
+        if (!meets_pushout(at_value, criterion) || !past.ok) return false;
+        if (!meets_pushout(past, criterion)) one_fails_past = true;
+    }
+    return one_fails_past;
 }
 
 bool replay_two_sided(const ReplayResult& at_value, const ReplayResult& past) {
     return at_value.ok && past.ok && at_value.pass && !past.pass;
-}
-
-bool replay_states_within(const std::vector<double>& pushouts, double criterion, double share) {
-    if (pushouts.empty()) throw std::runtime_error("no side state was replayed");
-    double greatest = pushouts.front();
-    for (double p : pushouts) {
-        if (!(p <= criterion + share)) return false;
-        greatest = std::max(greatest, p);
-    }
-    return replay_within(greatest, criterion, share);
 }
 
 bool replay_states_two_sided(const std::vector<std::pair<ReplayResult, ReplayResult>>& states) {
@@ -119,7 +138,7 @@ int verify_replay(const Config& config, const Selection& selection) {
             struct End {
                 std::string label;
                 Bound bound;
-                double past = 0;  // s, the value past an excursion-bound end
+                double past = 0;  // s, the value past the end
                 std::vector<State> states;
             };
             std::vector<End> ends;
@@ -143,7 +162,8 @@ int verify_replay(const Config& config, const Selection& selection) {
                     end.label = race.table_label() + (race.when.empty() ? "" : " when " + race.when) + " " +
                                 side_name(side) + " " + std::to_string(written * 1e12) + " ps with " +
                                 (side == Side::setup ? "hold" : "setup") + " ample";
-                    if (end.bound == Bound::excursion) end.past = past_value(written, config.criteria.resolution);
+                    end.past = end.bound == Bound::pushout ? pushout_past_value(written, config.criteria.resolution)
+                                                           : past_value(written, config.criteria.resolution);
                     for (const auto& state_race : group) {
                         State state;
                         state.name = state_race.state;
@@ -164,31 +184,51 @@ int verify_replay(const Config& config, const Selection& selection) {
             for (const End& end : ends) {
                 bool several = end.states.size() > 1;
                 if (end.bound == Bound::pushout) {
-                    std::vector<double> pushouts;
+                    // the written value meets the criterion in every state, and one step past it
+                    // one state at least does not
+                    std::vector<std::pair<ReplayResult, ReplayResult>> runs;
                     std::string problem;
                     for (const State& state : end.states) {
-                        ReplayResult result = read_replay(outcomes[state.first], end.bound);
-                        if (!result.ok) {
-                            problem += (problem.empty() ? "" : "; ") + (several ? state.name + ": " : "") + result.problem;
-                            continue;
+                        ReplayResult at_value = read_replay(outcomes[state.first], end.bound);
+                        ReplayResult past = read_replay(outcomes[state.first + 1], end.bound, true);
+                        std::string who = several ? state.name + ": " : "";
+                        if (!at_value.ok)
+                            problem += (problem.empty() ? "" : "; ") + who + "at the written value, " + at_value.problem;
+                        else if (!past.ok)
+                            problem += (problem.empty() ? "" : "; ") + who + "at " + std::to_string(end.past * 1e12) +
+                                       " ps, " + past.problem;
+                        else {
+                            std::string where = std::string(" at (") + number_text(clock_slew) + ", " +
+                                                number_text(data_slew) + ") ns" +
+                                                (several ? ", side state " + state.name : "");
+                            std::printf("%s %s%s: t_ref %.2f ps, clock-to-output %.2f ps, push-out %.4f\n",
+                                        corner->name.c_str(), end.label.c_str(), where.c_str(), at_value.t_ref * 1e12,
+                                        at_value.tcq * 1e12, at_value.pushout);
+                            if (past.pass)
+                                std::printf("%s %s%s: one resolution step past, at %.2f ps, push-out %.4f\n",
+                                            corner->name.c_str(), end.label.c_str(), where.c_str(), end.past * 1e12,
+                                            past.pushout);
+                            else
+                                std::printf("%s %s%s: one resolution step past, at %.2f ps, the output did not "
+                                            "switch and settle\n",
+                                            corner->name.c_str(), end.label.c_str(), where.c_str(), end.past * 1e12);
                         }
-                        pushouts.push_back(result.pushout);
-                        std::printf("%s %s at (%g, %g) ns%s: t_ref %.2f ps, clock-to-output %.2f ps, push-out %.4f\n",
-                                    corner->name.c_str(), end.label.c_str(), clock_slew, data_slew,
-                                    several ? (", side state " + state.name).c_str() : "", result.t_ref * 1e12,
-                                    result.tcq * 1e12, result.pushout);
+                        runs.push_back({at_value, past});
                     }
                     if (!problem.empty()) {
                         std::cout << corner->name << " " << end.label << ": FAIL, " << problem << "\n";
                         ++failures;
                         continue;
                     }
-                    bool pass = replay_states_within(pushouts, config.criteria.pushout, config.verify.replay_share);
+                    bool pass = replay_states_resolved(runs, config.criteria.pushout);
                     ++compared;
-                    std::printf("%s %s: %s push-out %.4f, criterion %.4f +- %.4f: %s\n", corner->name.c_str(),
-                                end.label.c_str(), several ? "greatest" : "its",
-                                *std::max_element(pushouts.begin(), pushouts.end()), config.criteria.pushout,
-                                config.verify.replay_share, pass ? "pass" : "FAIL");
+                    double greatest = runs.front().first.pushout;
+                    for (const auto& run_pair : runs) greatest = std::max(greatest, run_pair.first.pushout);
+                    std::printf("%s %s: %s push-out %.4f at the written value, criterion %.4f, and over it or not "
+                                "switched one resolution step past it%s: %s\n",
+                                corner->name.c_str(), end.label.c_str(), several ? "greatest" : "its", greatest,
+                                config.criteria.pushout, several ? " in one side state at least" : "",
+                                pass ? "pass" : "FAIL");
                     if (!pass) ++failures;
                     continue;
                 }

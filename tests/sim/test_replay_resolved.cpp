@@ -62,7 +62,8 @@ TEST(ReplayResolved, FfSampleHoldsTheScanAndEnableFlops) {
     }
 }
 
-// verify replay's verdict on each end, from replay decks of the product at the written value.
+// verify replay's verdict on each end, from replay decks of the product at the written value and
+// one resolution step past it.
 TEST(ReplayResolved, SteepPushoutEndsAtFfAreAccepted) {
     Config config = load_config(source + "/config/sky130_fd_sc_hd.toml");
     const Corner& corner = config.corner("ff_n40C_1v95");
@@ -78,17 +79,22 @@ TEST(ReplayResolved, SteepPushoutEndsAtFfAreAccepted) {
         ASSERT_EQ(bound_of(race->outcome, end.side), Bound::pushout) << end.race;
         std::vector<Replay> trials = replay_trials(Bound::pushout, end.side, end.clock_slew, end.data_slew,
                                                    end.written, config.criteria.resolution);
-        ASSERT_EQ(trials.size(), 1u);
-        std::string name = end.race;
-        for (char& c : name)
-            if (c == '/') c = '_';
-        auto run = sim::run_deck("replay-resolved", name, replay_deck(*race, corner, trials[0], options).text);
-        ASSERT_TRUE(run.ok) << run.error;
-        ReplayResult result = read_replay(run, Bound::pushout);
-        ASSERT_TRUE(result.ok) << end.race << ": " << result.problem;
+        ASSERT_EQ(trials.size(), 2u);
+        std::vector<ReplayResult> results;
+        for (size_t k = 0; k < trials.size(); ++k) {
+            std::string name = end.race + (k ? "_past" : "_at");
+            for (char& c : name)
+                if (c == '/') c = '_';
+            auto run = sim::run_deck("replay-resolved", name, replay_deck(*race, corner, trials[k], options).text);
+            ASSERT_TRUE(run.ok) << run.error;
+            results.push_back(read_replay(run, Bound::pushout, k == 1));
+            ASSERT_TRUE(results.back().ok) << name << ": " << results.back().problem;
+        }
         std::cout << end.cell << " " << end.race << " " << side_name(end.side) << " " << end.written * 1e12
-                  << " ps: push-out " << result.pushout << "\n";
-        EXPECT_TRUE(replay_states_within({result.pushout}, config.criteria.pushout, config.verify.replay_share))
-            << end.cell << " " << end.race << ": push-out " << result.pushout;
+                  << " ps: push-out " << results[0].pushout << "; one step past: "
+                  << (results[1].pass ? "push-out " + std::to_string(results[1].pushout) : std::string("lost"))
+                  << "\n";
+        EXPECT_TRUE(replay_resolved(results[0], results[1], config.criteria.pushout))
+            << end.cell << " " << end.race << ": push-out " << results[0].pushout;
     }
 }

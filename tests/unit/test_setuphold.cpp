@@ -575,6 +575,59 @@ TEST(StandIn, ExcursionReplayJustInsideAndJustPastEachLimit) {
     fs::remove_all(dir);
 }
 
+// The same flip replayed as a push-out-bound end: the trial at the written value must meet the
+// criterion and the one a resolution step past it must not. The stand-in's Q is on time or lost,
+// so the step past passes only where the flip lies more than a step past the written value.
+// A replay two steps past, on the wrong side, or a lost trial read as a problem misses a case.
+TEST(StandIn, PushoutReplayJustInsideAndJustPastEachLimit) {
+    BenchOptions options = standin_options();
+    ASSERT_DOUBLE_EQ(options.criteria.resolution, 0.25e-12);
+    struct Case {
+        Side side;
+        double written;  // ps
+        bool pass;
+    };
+    std::vector<Case> cases = {
+        {Side::setup, 99.9, false}, {Side::setup, 100.1, true}, {Side::setup, 100.2, true},
+        {Side::setup, 100.3, false}, {Side::hold, -100.1, false}, {Side::hold, -99.9, true},
+        {Side::hold, -99.8, true},  {Side::hold, -99.7, false},
+    };
+    std::vector<spice::Deck> decks;
+    for (const auto& c : cases)
+        for (const Replay& replay :
+             replay_trials(Bound::pushout, c.side, 1e-5, 1e-5, c.written * 1e-12, options.criteria.resolution)) {
+            decks.push_back(replay_deck(standin_race(), standin_corner(), replay, options));
+            decks.back().label += "/" + side_name(c.side) + "/" + std::to_string(decks.size());
+        }
+    ASSERT_EQ(decks.size(), 2 * cases.size());
+
+    spice::RunOptions run_options;
+    fs::path dir = scratch("pushout_replay");
+    run_options.build_dir = dir.string();
+    run_options.workers = 1;
+    run_options.use_cache = false;
+    auto outcomes = spice::run_decks(decks, run_options);
+    for (size_t k = 0; k < cases.size(); ++k) {
+        const Case& c = cases[k];
+        ReplayResult at_value = read_replay(outcomes[2 * k], Bound::pushout);
+        ReplayResult past = read_replay(outcomes[2 * k + 1], Bound::pushout, true);
+        std::string name = side_name(c.side) + " " + std::to_string(c.written) + " ps";
+        ASSERT_TRUE(past.ok) << name << ": " << past.problem;
+        // the written value is read only where its trial passed; a lost one is a problem there
+        EXPECT_EQ(at_value.ok, c.written > 0 ? c.written > 100 : c.written > -100) << name << ": " << at_value.problem;
+        EXPECT_EQ(replay_resolved(at_value, past, options.criteria.pushout), c.pass)
+            << name << ": at the written value " << (at_value.ok ? "read" : at_value.problem) << ", one step past "
+            << (past.pass ? "passes" : "lost");
+        // a lost trial is an answer only where it was asked for
+        if (!past.pass) {
+            ReplayResult strict = read_replay(outcomes[2 * k + 1], Bound::pushout);
+            EXPECT_FALSE(strict.ok) << name;
+            EXPECT_NE(strict.problem.find("status 71"), std::string::npos) << strict.problem;
+        }
+    }
+    fs::remove_all(dir);
+}
+
 // the behavioural latch
 
 // A clock ramp whose second half outlasts store_time would put the end of the storing ramp and the

@@ -101,33 +101,71 @@ TEST(Offgrid, HoldIsNamedByItsReturnEdge) {
     EXPECT_EQ(otsh::constraint_names(falling).hold_type, "hold_falling");
 }
 
-TEST(Replay, PushoutWithinOnePercentOfTref) {
-    EXPECT_TRUE(otsh::replay_within(0.1099, 0.10, 0.01));
-    EXPECT_FALSE(otsh::replay_within(0.1101, 0.10, 0.01));
-    EXPECT_TRUE(otsh::replay_within(0.0901, 0.10, 0.01));
-    EXPECT_FALSE(otsh::replay_within(0.0899, 0.10, 0.01));
-    EXPECT_FALSE(otsh::replay_within(100.0, 0.10, 0.01));
+namespace {
+
+// a push-out replay that was read: Q switched with this push-out, or (pushout < 0) did not switch
+otsh::ReplayResult pushout_trial(double pushout) {
+    otsh::ReplayResult r;
+    r.ok = true;
+    r.pass = pushout >= 0;
+    r.pushout = pushout >= 0 ? pushout : 0;
+    return r;
 }
 
-// Two side states replay the written value, the greater of their ends: the state that set it
-// meets the criterion, and the other, whose own end lies lower, pushes out less. Both orders.
-TEST(Replay, SideStatesEachSafeAndOneAtTheCriterion) {
+}  // namespace
+
+// A push-out-bound end passes where its trial meets the criterion and the trial one step past it
+// does not: each just inside and just past the criterion, a lost trial past it, and results that
+// were not read.
+TEST(Replay, PushoutEndMeetsTheCriterionAndOneStepPastDoesNot) {
+    using otsh::replay_resolved;
+    EXPECT_TRUE(otsh::meets_pushout(pushout_trial(0.10), 0.10));
+    EXPECT_FALSE(otsh::meets_pushout(pushout_trial(0.1001), 0.10));
+    EXPECT_FALSE(otsh::meets_pushout(pushout_trial(-1), 0.10));
+    // the two ends that a band of 0.01 about the criterion rejected at ff
+    EXPECT_TRUE(replay_resolved(pushout_trial(0.0887), pushout_trial(0.1040), 0.10));
+    EXPECT_TRUE(replay_resolved(pushout_trial(0.0839), pushout_trial(-1), 0.10));
+    // the written value just inside and just past the criterion
+    EXPECT_TRUE(replay_resolved(pushout_trial(0.0999), pushout_trial(0.1001), 0.10));
+    EXPECT_FALSE(replay_resolved(pushout_trial(0.1001), pushout_trial(0.1200), 0.10));
+    // one step past still meets it: the value is looser than the search resolves
+    EXPECT_FALSE(replay_resolved(pushout_trial(0.0500), pushout_trial(0.1000), 0.10));
+    EXPECT_FALSE(replay_resolved(pushout_trial(0.0500), pushout_trial(0.0600), 0.10));
+    // the written value lost, or far past (the criterion scaled by 1000 in the search)
+    EXPECT_FALSE(replay_resolved(pushout_trial(-1), pushout_trial(-1), 0.10));
+    EXPECT_FALSE(replay_resolved(pushout_trial(12.5), pushout_trial(13.0), 0.10));
+    // a result that could not be read never counts, whatever it holds
+    otsh::ReplayResult unread_at = pushout_trial(0.09), unread_past = pushout_trial(0.2);
+    unread_at.ok = unread_past.ok = false;
+    EXPECT_FALSE(replay_resolved(unread_at, pushout_trial(0.2), 0.10));
+    EXPECT_FALSE(replay_resolved(pushout_trial(0.09), unread_past, 0.10));
+}
+
+// Two side states replay the written value, the greater of their ends: both meet the criterion
+// there, and the state that set it does not one step past it, while the other, whose own end lies
+// lower, still may. Both orders.
+TEST(Replay, PushoutSideStatesEachMeetAndOneFailsPast) {
+    auto pair = [](double at, double past) { return std::make_pair(pushout_trial(at), pushout_trial(past)); };
     for (bool swapped : {false, true}) {
-        auto both = [&](double a, double b) {
-            return swapped ? std::vector<double>{b, a} : std::vector<double>{a, b};
+        auto both = [&](std::pair<otsh::ReplayResult, otsh::ReplayResult> a,
+                        std::pair<otsh::ReplayResult, otsh::ReplayResult> b) {
+            return swapped ? std::vector<std::pair<otsh::ReplayResult, otsh::ReplayResult>>{b, a}
+                           : std::vector<std::pair<otsh::ReplayResult, otsh::ReplayResult>>{a, b};
         };
-        EXPECT_TRUE(otsh::replay_states_within(both(0.1005, 0.02), 0.10, 0.01)) << swapped;
-        // the greatest just inside and just past the share
-        EXPECT_TRUE(otsh::replay_states_within(both(0.1099, 0.05), 0.10, 0.01)) << swapped;
-        EXPECT_FALSE(otsh::replay_states_within(both(0.1101, 0.05), 0.10, 0.01)) << swapped;
-        // neither at the criterion: the value is looser than either state needs
-        EXPECT_FALSE(otsh::replay_states_within(both(0.0899, 0.05), 0.10, 0.01)) << swapped;
-        // one at the criterion and the other past it: the value is unsafe in that state
-        EXPECT_FALSE(otsh::replay_states_within(both(0.10, 0.1101), 0.10, 0.01)) << swapped;
+        EXPECT_TRUE(otsh::replay_states_resolved(both(pair(0.095, 0.105), pair(0.02, 0.03)), 0.10)) << swapped;
+        EXPECT_TRUE(otsh::replay_states_resolved(both(pair(0.095, -1), pair(0.02, 0.03)), 0.10)) << swapped;
+        // neither fails past: the value is looser than either state needs
+        EXPECT_FALSE(otsh::replay_states_resolved(both(pair(0.095, 0.099), pair(0.02, 0.03)), 0.10)) << swapped;
+        // one just past the criterion at the value: unsafe in that state
+        EXPECT_FALSE(otsh::replay_states_resolved(both(pair(0.095, 0.105), pair(0.1001, 0.2)), 0.10)) << swapped;
+        // a state that was not read
+        auto unread = pair(0.02, 0.03);
+        unread.second.ok = false;
+        EXPECT_FALSE(otsh::replay_states_resolved(both(pair(0.095, 0.105), unread), 0.10)) << swapped;
     }
-    EXPECT_TRUE(otsh::replay_states_within({0.1}, 0.10, 0.01));
-    EXPECT_FALSE(otsh::replay_states_within({0.0899}, 0.10, 0.01));
-    EXPECT_THROW(otsh::replay_states_within({}, 0.10, 0.01), std::runtime_error);
+    EXPECT_TRUE(otsh::replay_states_resolved({pair(0.1, 0.11)}, 0.10));
+    EXPECT_FALSE(otsh::replay_states_resolved({pair(0.09, 0.095)}, 0.10));
+    EXPECT_THROW(otsh::replay_states_resolved({}, 0.10), std::runtime_error);
 }
 
 TEST(Replay, SideStatesEachPassAtTheValueAndOneFailsPast) {

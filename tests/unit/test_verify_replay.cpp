@@ -86,15 +86,28 @@ TEST(Replay, OneByOneGridFails) {
     expect_no_point(grid_of({0.5}, {0.7}));
 }
 
-TEST(Replay, PushoutEndHasOneTrialAtItsValue) {
+TEST(Replay, PushoutEndIsTriedAtItsValueAndOneResolutionStepPast) {
+    // setup: less setup is past
     auto trials = otsh::replay_trials(otsh::Bound::pushout, otsh::Side::setup, 0.5, 0.75, 121e-12, 0.25e-12);
-    ASSERT_EQ(trials.size(), 1u);
+    ASSERT_EQ(trials.size(), 2u);
     EXPECT_DOUBLE_EQ(trials[0].setup, 121e-12);
-    EXPECT_TRUE(trials[0].hold_ample);
-    EXPECT_FALSE(trials[0].setup_ample);
-    EXPECT_EQ(trials[0].bound, otsh::Bound::pushout);
-    EXPECT_EQ(trials[0].clock_slew, 0.5);
-    EXPECT_EQ(trials[0].data_slew, 0.75);
+    EXPECT_NEAR(trials[1].setup, 120.75e-12, 1e-18);
+    for (const auto& trial : trials) {
+        EXPECT_TRUE(trial.hold_ample);
+        EXPECT_FALSE(trial.setup_ample);
+        EXPECT_EQ(trial.bound, otsh::Bound::pushout);
+        EXPECT_EQ(trial.clock_slew, 0.5);
+        EXPECT_EQ(trial.data_slew, 0.75);
+    }
+    // hold: less hold is past, and the step follows the configured resolution
+    trials = otsh::replay_trials(otsh::Bound::pushout, otsh::Side::hold, 0.5, 0.75, -131.309e-12, 0.1e-12);
+    ASSERT_EQ(trials.size(), 2u);
+    EXPECT_DOUBLE_EQ(trials[0].hold, -131.309e-12);
+    EXPECT_NEAR(trials[1].hold, -131.409e-12, 1e-18);
+    EXPECT_TRUE(trials[1].setup_ample);
+    EXPECT_FALSE(trials[1].hold_ample);
+    EXPECT_THROW(otsh::pushout_past_value(121e-12, 0), std::runtime_error);
+    EXPECT_THROW(otsh::pushout_past_value(121e-12, -0.25e-12), std::runtime_error);
 }
 
 TEST(Replay, ExcursionEndIsTriedTwoResolutionStepsPastOnItsOwnSide) {

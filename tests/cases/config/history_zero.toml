@@ -32,7 +32,6 @@ kit_constraint_pct = 25
 offgrid_ps = 5
 offgrid_pct = 5
 offgrid_floor_ps = 2
-replay_share = 0.01
 
 # refinement study of the constraint axes: both axes start here (ns), and grow to max_points
 [study]
