@@ -26,6 +26,13 @@ std::string number_text(double x) {
     return text;
 }
 
+// x with places decimals (%.Nf)
+std::string fixed_text(double x, int places) {
+    char text[48];
+    std::snprintf(text, sizeof text, "%.*f", places, x);
+    return text;
+}
+
 }  // namespace
 
 double pushout_past_value(double written, double resolution) {
@@ -183,73 +190,34 @@ int verify_replay(const Config& config, const Selection& selection) {
             auto outcomes = spice::run_decks(decks, run);
             for (const End& end : ends) {
                 bool several = end.states.size() > 1;
-                if (end.bound == Bound::pushout) {
-                    // the written value meets the criterion in every state, and one step past it
-                    // one state at least does not
-                    std::vector<std::pair<ReplayResult, ReplayResult>> runs;
-                    std::string problem;
-                    for (const State& state : end.states) {
-                        ReplayResult at_value = read_replay(outcomes[state.first], end.bound);
-                        ReplayResult past = read_replay(outcomes[state.first + 1], end.bound, true);
-                        std::string who = several ? state.name + ": " : "";
-                        if (!at_value.ok)
-                            problem += (problem.empty() ? "" : "; ") + who + "at the written value, " + at_value.problem;
-                        else if (!past.ok)
-                            problem += (problem.empty() ? "" : "; ") + who + "at " + std::to_string(end.past * 1e12) +
-                                       " ps, " + past.problem;
-                        else {
-                            std::string where = std::string(" at (") + number_text(clock_slew) + ", " +
-                                                number_text(data_slew) + ") ns" +
-                                                (several ? ", side state " + state.name : "");
-                            std::printf("%s %s%s: t_ref %.2f ps, clock-to-output %.2f ps, push-out %.4f\n",
-                                        corner->name.c_str(), end.label.c_str(), where.c_str(), at_value.t_ref * 1e12,
-                                        at_value.tcq * 1e12, at_value.pushout);
-                            if (past.pass)
-                                std::printf("%s %s%s: one resolution step past, at %.2f ps, push-out %.4f\n",
-                                            corner->name.c_str(), end.label.c_str(), where.c_str(), end.past * 1e12,
-                                            past.pushout);
-                            else
-                                std::printf("%s %s%s: one resolution step past, at %.2f ps, the output did not "
-                                            "switch and settle\n",
-                                            corner->name.c_str(), end.label.c_str(), where.c_str(), end.past * 1e12);
-                        }
-                        runs.push_back({at_value, past});
-                    }
-                    if (!problem.empty()) {
-                        std::cout << corner->name << " " << end.label << ": FAIL, " << problem << "\n";
-                        ++failures;
-                        continue;
-                    }
-                    bool pass = replay_states_resolved(runs, config.criteria.pushout);
-                    ++compared;
-                    double greatest = runs.front().first.pushout;
-                    for (const auto& run_pair : runs) greatest = std::max(greatest, run_pair.first.pushout);
-                    std::printf("%s %s: %s push-out %.4f at the written value, criterion %.4f, and over it or not "
-                                "switched one resolution step past it%s: %s\n",
-                                corner->name.c_str(), end.label.c_str(), several ? "greatest" : "its", greatest,
-                                config.criteria.pushout, several ? " in one side state at least" : "",
-                                pass ? "pass" : "FAIL");
-                    if (!pass) ++failures;
-                    continue;
-                }
-
-                // excursion-bound: the written value and the value past it, in each side state
+                bool pushout = end.bound == Bound::pushout;
+                // the written value and the value past it, in each side state
                 std::vector<std::pair<ReplayResult, ReplayResult>> runs;
                 std::string problem;
                 for (const State& state : end.states) {
                     ReplayResult at_value = read_replay(outcomes[state.first], end.bound);
-                    ReplayResult past = read_replay(outcomes[state.first + 1], end.bound);
+                    // a push-out trial past the end may lose the race, which is an answer there
+                    ReplayResult past = read_replay(outcomes[state.first + 1], end.bound, pushout);
                     std::string who = several ? state.name + ": " : "";
+                    std::string where = std::string(" at (") + number_text(clock_slew) + ", " +
+                                        number_text(data_slew) + ") ns" + (several ? ", side state " + state.name : "");
                     if (!at_value.ok)
                         problem += (problem.empty() ? "" : "; ") + who + "at the written value, " + at_value.problem;
                     else if (!past.ok)
                         problem += (problem.empty() ? "" : "; ") + who + "at " + std::to_string(end.past * 1e12) +
                                    " ps, " + past.problem;
-                    else
-                        std::printf("%s %s at (%g, %g) ns%s: t_ref %.2f ps, the trial %s with excursion %.4f, and at "
+                    else if (pushout) {
+                        std::printf("%s %s%s: t_ref %.2f ps, clock-to-output %.2f ps, push-out %.4f\n",
+                                    corner->name.c_str(), end.label.c_str(), where.c_str(), at_value.t_ref * 1e12,
+                                    at_value.tcq * 1e12, at_value.pushout);
+                        std::string past_text = past.pass ? "push-out " + fixed_text(past.pushout, 4)
+                                                          : std::string("the output did not switch and settle");
+                        std::printf("%s %s%s: one resolution step past, at %.2f ps, %s\n", corner->name.c_str(),
+                                    end.label.c_str(), where.c_str(), end.past * 1e12, past_text.c_str());
+                    } else
+                        std::printf("%s %s%s: t_ref %.2f ps, the trial %s with excursion %.4f, and at "
                                     "%.2f ps %s with excursion %.4f (shares of the supply after the storing edge)\n",
-                                    corner->name.c_str(), end.label.c_str(), clock_slew, data_slew,
-                                    several ? (", side state " + state.name).c_str() : "", at_value.t_ref * 1e12,
+                                    corner->name.c_str(), end.label.c_str(), where.c_str(), at_value.t_ref * 1e12,
                                     at_value.pass ? "passes" : "fails", at_value.excursion, end.past * 1e12,
                                     past.pass ? "passes" : "fails", past.excursion);
                     runs.push_back({at_value, past});
@@ -259,12 +227,26 @@ int verify_replay(const Config& config, const Selection& selection) {
                     ++failures;
                     continue;
                 }
-                bool pass = replay_states_two_sided(runs);
                 ++compared;
-                std::printf("%s %s: %s: %s\n", corner->name.c_str(), end.label.c_str(),
-                            several ? "passes in every side state at the written value and fails past it in one"
-                                    : "passes at the written value and fails past it",
-                            pass ? "pass" : "FAIL");
+                bool pass;
+                if (pushout) {
+                    // the written value meets the criterion in every state, and one step past it
+                    // one state at least does not
+                    pass = replay_states_resolved(runs, config.criteria.pushout);
+                    double greatest = runs.front().first.pushout;
+                    for (const auto& run_pair : runs) greatest = std::max(greatest, run_pair.first.pushout);
+                    std::printf("%s %s: %s push-out %.4f at the written value, criterion %.4f, and over it or not "
+                                "switched one resolution step past it%s: %s\n",
+                                corner->name.c_str(), end.label.c_str(), several ? "greatest" : "its", greatest,
+                                config.criteria.pushout, several ? " in one side state at least" : "",
+                                pass ? "pass" : "FAIL");
+                } else {
+                    pass = replay_states_two_sided(runs);
+                    std::printf("%s %s: %s: %s\n", corner->name.c_str(), end.label.c_str(),
+                                several ? "passes in every side state at the written value and fails past it in one"
+                                        : "passes at the written value and fails past it",
+                                pass ? "pass" : "FAIL");
+                }
                 if (!pass) ++failures;
             }
         }

@@ -528,6 +528,38 @@ TEST(StandIn, ReplayMeasuresClockToQAndPushout) {
     EXPECT_GT(result.t_ref, 20e-12);
 }
 
+namespace {
+
+struct ReplayCase {
+    Side side;
+    double written;  // ps
+    bool pass;
+};
+
+// The replay trials of each case on the stand-in, at the written value and past it, two outcomes
+// a case in order.
+std::vector<spice::RunOutcome> run_replay_cases(const std::string& name, Bound bound,
+                                                const std::vector<ReplayCase>& cases, const BenchOptions& options) {
+    std::vector<spice::Deck> decks;
+    for (const auto& c : cases)
+        for (const Replay& replay :
+             replay_trials(bound, c.side, 1e-5, 1e-5, c.written * 1e-12, options.criteria.resolution)) {
+            decks.push_back(replay_deck(standin_race(), standin_corner(), replay, options));
+            decks.back().label += "/" + side_name(c.side) + "/" + std::to_string(decks.size());
+        }
+    EXPECT_EQ(decks.size(), 2 * cases.size());
+    spice::RunOptions run_options;
+    fs::path dir = scratch(name);
+    run_options.build_dir = dir.string();
+    run_options.workers = 1;
+    run_options.use_cache = false;
+    auto outcomes = spice::run_decks(decks, run_options);
+    fs::remove_all(dir);
+    return outcomes;
+}
+
+}  // namespace
+
 // The stand-in's output flips at a setup of 100 ps and a hold of -100 ps. Each written value
 // is replayed as an excursion-bound end, with the flip 0.1 ps inside the written value, 0.1 and
 // 0.4 ps past it (pass) and 0.6 ps past it (the trial 0.5 ps past still passes, so the value
@@ -536,33 +568,15 @@ TEST(StandIn, ReplayMeasuresClockToQAndPushout) {
 TEST(StandIn, ExcursionReplayJustInsideAndJustPastEachLimit) {
     BenchOptions options = standin_options();
     ASSERT_DOUBLE_EQ(options.criteria.resolution, 0.25e-12);
-    struct Case {
-        Side side;
-        double written;  // ps
-        bool pass;
-    };
-    std::vector<Case> cases = {
+    std::vector<ReplayCase> cases = {
         {Side::setup, 99.9, false}, {Side::setup, 100.1, true}, {Side::setup, 100.4, true},
         {Side::setup, 100.6, false}, {Side::hold, -100.1, false}, {Side::hold, -99.9, true},
         {Side::hold, -99.6, true},  {Side::hold, -99.4, false},
     };
-    std::vector<spice::Deck> decks;
-    for (const auto& c : cases)
-        for (const Replay& replay :
-             replay_trials(Bound::excursion, c.side, 1e-5, 1e-5, c.written * 1e-12, options.criteria.resolution)) {
-            decks.push_back(replay_deck(standin_race(), standin_corner(), replay, options));
-            decks.back().label += "/" + side_name(c.side) + "/" + std::to_string(decks.size());
-        }
-    ASSERT_EQ(decks.size(), 2 * cases.size());
-
-    spice::RunOptions run_options;
-    fs::path dir = scratch("excursion_replay");
-    run_options.build_dir = dir.string();
-    run_options.workers = 1;
-    run_options.use_cache = false;
-    auto outcomes = spice::run_decks(decks, run_options);
+    auto outcomes = run_replay_cases("excursion_replay", Bound::excursion, cases, options);
+    ASSERT_EQ(outcomes.size(), 2 * cases.size());
     for (size_t k = 0; k < cases.size(); ++k) {
-        const Case& c = cases[k];
+        const ReplayCase& c = cases[k];
         ReplayResult at_value = read_replay(outcomes[2 * k], Bound::excursion);
         ReplayResult past = read_replay(outcomes[2 * k + 1], Bound::excursion);
         std::string name = side_name(c.side) + " " + std::to_string(c.written) + " ps";
@@ -572,7 +586,6 @@ TEST(StandIn, ExcursionReplayJustInsideAndJustPastEachLimit) {
             << name << ": the written value " << (at_value.pass ? "passes" : "fails") << ", the value past it "
             << (past.pass ? "passes" : "fails");
     }
-    fs::remove_all(dir);
 }
 
 // The same flip replayed as a push-out-bound end: the trial at the written value must meet the
@@ -582,33 +595,15 @@ TEST(StandIn, ExcursionReplayJustInsideAndJustPastEachLimit) {
 TEST(StandIn, PushoutReplayJustInsideAndJustPastEachLimit) {
     BenchOptions options = standin_options();
     ASSERT_DOUBLE_EQ(options.criteria.resolution, 0.25e-12);
-    struct Case {
-        Side side;
-        double written;  // ps
-        bool pass;
-    };
-    std::vector<Case> cases = {
+    std::vector<ReplayCase> cases = {
         {Side::setup, 99.9, false}, {Side::setup, 100.1, true}, {Side::setup, 100.2, true},
         {Side::setup, 100.3, false}, {Side::hold, -100.1, false}, {Side::hold, -99.9, true},
         {Side::hold, -99.8, true},  {Side::hold, -99.7, false},
     };
-    std::vector<spice::Deck> decks;
-    for (const auto& c : cases)
-        for (const Replay& replay :
-             replay_trials(Bound::pushout, c.side, 1e-5, 1e-5, c.written * 1e-12, options.criteria.resolution)) {
-            decks.push_back(replay_deck(standin_race(), standin_corner(), replay, options));
-            decks.back().label += "/" + side_name(c.side) + "/" + std::to_string(decks.size());
-        }
-    ASSERT_EQ(decks.size(), 2 * cases.size());
-
-    spice::RunOptions run_options;
-    fs::path dir = scratch("pushout_replay");
-    run_options.build_dir = dir.string();
-    run_options.workers = 1;
-    run_options.use_cache = false;
-    auto outcomes = spice::run_decks(decks, run_options);
+    auto outcomes = run_replay_cases("pushout_replay", Bound::pushout, cases, options);
+    ASSERT_EQ(outcomes.size(), 2 * cases.size());
     for (size_t k = 0; k < cases.size(); ++k) {
-        const Case& c = cases[k];
+        const ReplayCase& c = cases[k];
         ReplayResult at_value = read_replay(outcomes[2 * k], Bound::pushout);
         ReplayResult past = read_replay(outcomes[2 * k + 1], Bound::pushout, true);
         std::string name = side_name(c.side) + " " + std::to_string(c.written) + " ps";
@@ -625,7 +620,6 @@ TEST(StandIn, PushoutReplayJustInsideAndJustPastEachLimit) {
             EXPECT_NE(strict.problem.find("status 71"), std::string::npos) << strict.problem;
         }
     }
-    fs::remove_all(dir);
 }
 
 // the behavioural latch
