@@ -2,10 +2,13 @@
 """Tables of the main job's verify checks, one row a Liberty table of ours.
 
 The log of `scripts/run.sh --all` is read section by section (verify offgrid, verify replay and
-verify kit). Each line must be one that those commands print, or the summary fails with its line
-number. The sections are joined on the table: an off-grid label such as CELL/D/rise setup names
-the setup_* rise_constraint of CELL's D pin, and its hold names the hold_* fall_constraint,
-because a race's hold end is written under its return edge.
+verify kit), and a line that those commands do not print fails the summary with its line number.
+The sections are joined on the table: an off-grid label such as CELL/D/rise setup names the
+setup_* rise_constraint of CELL's D pin, and its hold names the hold_* fall_constraint, because a
+race's hold end is written under its return edge. Verify replay runs a push-out-bound end at its
+written value and one resolution step past it (less setup or less hold), and the end passes when
+every side state meets the push-out criterion at the written value and, one step past, one state at
+least is over the criterion or does not switch Q.
 """
 
 import argparse
@@ -30,7 +33,9 @@ What the log must hold, else the summary fails:
     reverse, unless the other section reports a failure of the whole cell or corner.
   - Exactly one verify kit line (its median or its failure) for each of those tables, and an
     off-grid check for every setup or hold table in verify kit, with the same exception.
-  - Each replay verdict after its trials, and each cell's own class median after its class.
+  - Each push-out trial of verify replay followed by its line one resolution step past, at a
+    value below the written one, each replay verdict after its trials, and each cell's own
+    class median after its class.
   - The counts of the total lines equal to the lines counted.
 Delay and slew tables stand in verify kit alone.
 """
@@ -76,9 +81,13 @@ REPLAY = {
                             rf"(?P<at_result>passes|fails) with excursion (?P<at>{NUM}), and at (?P<past>{NUM}) "
                             rf"ps (?P<past_result>passes|fails) with excursion (?P<past_excursion>{NUM}) "
                             rf"\(shares of the supply after the storing edge\)$"),
+    "pushout_past": re.compile(rf"^(?P<corner>{CORNER}) {END_LABEL} at \((?P<clock>{NUM}), (?P<data>{NUM})\) "
+                               rf"ns(?:, side state (?P<state>\S+))?: one resolution step past, at (?P<past>{NUM}) "
+                               rf"ps, (?:push-out (?P<past_pushout>{NUM})|the output did not switch and settle)$"),
     "pushout_verdict": re.compile(rf"^(?P<corner>{CORNER}) {END_LABEL}: (?P<which>its|greatest) push-out "
-                                  rf"(?P<pushout>{NUM}), criterion (?P<criterion>{NUM}) \+- (?P<share>{NUM}): "
-                                  rf"(?P<verdict>pass|FAIL)$"),
+                                  rf"(?P<pushout>{NUM}) at the written value, criterion (?P<criterion>{NUM}), and "
+                                  rf"over it or not switched one resolution step past it(?P<several> in one side "
+                                  rf"state at least)?: (?P<verdict>pass|FAIL)$"),
     "excursion_verdict": re.compile(rf"^(?P<corner>{CORNER}) {END_LABEL}: (?P<text>passes at the written value "
                                     rf"and fails past it|passes in every side state at the written value and "
                                     rf"fails past it in one): (?P<verdict>pass|FAIL)$"),
@@ -311,9 +320,18 @@ def check_ample(log, number, match, line):
 
 
 def parse_replay(log, lines):
+    waiting = None  # the push-out trial whose line one resolution step past must come next
     for number, line in lines:
         if section_closed(log, "verify-replay", number):
             continue
+        if (m := REPLAY["pushout_past"].match(line)):
+            take_past(log, number, m, line, waiting)
+            waiting = None
+            continue
+        if waiting is not None:
+            log.error(waiting["line"], f"verify replay: a push-out trial without its line one resolution step "
+                                       f"past right after it: {waiting['text']}")
+            waiting = None
         if (m := REPLAY["total"].match(line)) or REPLAY["nothing"].match(line):
             take_total(log, "verify-replay", number, line, m)
             continue
@@ -345,7 +363,10 @@ def parse_replay(log, lines):
                     log.error(number, f"verify replay: trials of one end that differ in kind or value: {line}")
                     break
                 trial = m.groupdict()
-                trial.update(kind=kind, line=number)
+                trial.update(kind=kind, line=number, text=line)
+                if kind == "pushout":
+                    trial.update(past=None, past_pushout=None)
+                    waiting = trial
                 trials.append(trial)
                 break
         if matched:
@@ -365,6 +386,54 @@ def parse_replay(log, lines):
             take_fail(log, "verify-replay", number, m, line)
             continue
         log.error(number, f"verify replay: cannot parse: {line}")
+    if waiting is not None:
+        log.error(waiting["line"], f"verify replay: a push-out trial without its line one resolution step past "
+                                   f"right after it: {waiting['text']}")
+
+
+PAIRED = ("corner", "cell", "pin", "edge", "when", "side", "written", "ample", "clock", "data", "state")
+
+
+def take_past(log, number, m, line, trial):
+    """The trial one resolution step past a push-out end, which follows the trial at its written value."""
+    if trial is None or any(m[name] != trial[name] for name in PAIRED):
+        log.error(number, f"verify replay: a line one resolution step past that does not follow the trial of its "
+                          f"end, point and side state: {line}")
+        return
+    if Decimal(m["past"]) >= Decimal(m["written"]):
+        log.error(number, f"verify replay: one resolution step past at {m['past']} ps, which is not below the "
+                          f"written {m['written']} ps: {line}")
+        trial["rejected"] = True
+        return
+    others = {t["past"] for t in log.corner(m["corner"]).trials[end_of(m)] if t["past"] is not None}
+    if others and others != {m["past"]}:
+        log.error(number, f"verify replay: one resolution step past at {m['past']} ps, unlike the other side "
+                          f"states of its end: {line}")
+        trial["rejected"] = True
+        return
+    trial.update(past=m["past"], past_pushout=m["past_pushout"])
+
+
+def pushout_resolved(trials, criterion):
+    """Whether the printed push-outs pass the end (every state meets the criterion at the written
+    value, and one state at least does not one step past it), fail it, or leave it open (None)."""
+    criterion = Decimal(criterion)
+
+    # The log prints four places, so a push-out printed equal to the criterion may lie on either
+    # side of it and decides nothing.
+    def meets(pushout):
+        if pushout is None:
+            return False
+        value = Decimal(pushout)
+        return None if value == criterion else value < criterion
+
+    at_value = [meets(t["pushout"]) for t in trials]
+    past = [meets(t["past_pushout"]) for t in trials]
+    if False in at_value or all(p is True for p in past):
+        return False
+    if all(a is True for a in at_value) and False in past:
+        return True
+    return None
 
 
 def take_verdict(log, number, kind, m, line):
@@ -387,13 +456,25 @@ def take_verdict(log, number, kind, m, line):
     verdict = {"line": number, "kind": expected, "when": m["when"] or "", "written": m["written"],
                "verdict": m["verdict"], "trials": trials}
     if expected == "pushout":
-        if (m["which"] == "greatest") != several:
-            log.error(number, f"verify replay: '{m['which']} push-out' after {len(trials)} trials: {line}")
+        if (m["which"] == "greatest") != several or bool(m["several"]) != several:
+            log.error(number, f"verify replay: a verdict of {'several side states' if m['several'] else 'one'} "
+                              f"with '{m['which']} push-out' after {len(trials)} trials: {line}")
+            return
+        if any(t["past"] is None for t in trials):
+            # a step-past line that was read and rejected has its own error
+            if not any(t.get("rejected") for t in trials):
+                log.error(number, f"verify replay: a verdict after a push-out trial without its line one "
+                                  f"resolution step past: {line}")
             return
         if Decimal(m["pushout"]) != max(Decimal(t["pushout"]) for t in trials):
             log.error(number, f"verify replay: the push-out {m['pushout']} is not the greatest of its trials")
             return
-        verdict.update(which=m["which"], pushout=m["pushout"], criterion=m["criterion"], share=m["share"])
+        resolved = pushout_resolved(trials, m["criterion"])
+        if resolved is not None and resolved != (m["verdict"] == "pass"):
+            log.error(number, f"verify replay: the verdict {m['verdict']} does not follow from the push-outs of its "
+                              f"trials: {line}")
+            return
+        verdict.update(which=m["which"], pushout=m["pushout"], criterion=m["criterion"])
     else:
         if ("every side state" in m["text"]) != several:
             log.error(number, f"verify replay: '{m['text']}' after {len(trials)} trials: {line}")
@@ -736,11 +817,14 @@ def replay_cell(corner, end):
     point = f"({trials[0]['clock']}, {trials[0]['data']}) ns"
     written = f"{ps_text(verdict['written'])} ps at {point}"
     if verdict["kind"] == "pushout":
-        states = ""
+        past = f"one step past ({ps_text(trials[0]['past'])} ps)"
         if len(trials) > 1:
-            states = " (" + ", ".join(f"{t['state']} {t['pushout']}" for t in trials) + ")"
-        text = (f"{written}, {verdict['which']} push-out {verdict['pushout']}{states}, criterion "
-                f"{verdict['criterion']} +- {verdict['share']}, {verdict['verdict']}")
+            pairs = ", ".join(f"{t['state']} {t['pushout']} / {t['past_pushout'] or 'lost'}" for t in trials)
+            past += f" by side state ({pairs})"
+        else:
+            past += f" {trials[0]['past_pushout'] or 'lost'}"
+        text = (f"{written}, {verdict['which']} push-out {verdict['pushout']}, {past}, criterion "
+                f"{verdict['criterion']}, {verdict['verdict']}")
     else:
         def excursions(t):
             return (f"{t['at_result']} with {t['at']}, {t['past_result']} with {t['past_excursion']} at "
@@ -835,9 +919,15 @@ def render(log, command, commit):
         "kit's. The off-grid column gives the worst of the table's held-out points, as its error "
         "against its bound in ps, the share of the bound and the verdict, at the point of clock and data "
         "slew in ns that follows. Of equal shares, a FAIL is taken first and then the first in the log. "
-        "The replay column gives the written value at the cell's replay point and its verdict. The class "
-        "table gives the median of each arc class pooled over the corner's library and each cell's own, "
-        "with **bold** over the class bound, which is shown and not gated.",
+        "The replay column gives the written value at the cell's replay point and its verdict. A "
+        "push-out-bound end is replayed at the written value and one resolution step past it (less setup "
+        "or less hold). It passes when Q switches with a push-out at most the criterion at the written "
+        "value in every side state, and one step past it the push-out is over the criterion, or Q does "
+        "not switch and settle (given as lost), in one state at least. The column gives the push-out at "
+        "the written value, the greatest over the side states, and for several side states each state's "
+        "push-out at the written value and one step past (as 0.0995 / 0.1040). The class table gives the "
+        "median of each arc class pooled over the corner's library and each cell's own, with **bold** "
+        "over the class bound, which is shown and not gated.",
         width=100) + [""]
     for corner in log.corners.values():
         out += heading(corner.name, "~")
