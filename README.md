@@ -87,7 +87,7 @@ cache.
 |---|---|---|
 | sign-off | OpenSTA and Yosys read every corner, fresh ngspice delays and slews within 5% or 2 ps, the tt kit medians, constraints roughly, and the planted faults | `signoff run signoff/setuphold.toml` (the CI sample), `signoff run signoff/library.toml` (every built cell, main job) |
 | off-grid constraints | the setup and hold ends searched again at seven fixed slew pairs a table, one third into an interval (the first interval of each axis alone and of both, an interior interval likewise, and the last interval of both), each bisected from a bracket about the written table's interpolated value with no knee or contour, against bilinear interpolation of the written table, within min(5 ps, max(5%, 2 ps)); a table of several side states (sdfxtp_2's SCE, edfxtp_1's DE) re-runs each and compares the worse end; the written tables must lie on the configured axes | `ot-setuphold verify offgrid` |
-| replay | the written setup and the written hold at the table point nearest the middle whose clock and data slews differ, each simulated by a second deck with the other skew ample; a push-out-bound end (a flop's ends, the latch's setup) must give the criterion within 1% of `t_ref`, and an excursion-bound end (the latch's hold, both ends of edfxtp_1's DE falling) must pass at the written value and fail two resolution steps (0.5 ps) past it; a table of several side states replays each, where every state must be safe at the written value and the state that set it must meet the criterion (or fail past it); a written table whose `index_1` or `index_2` is not the configured axis fails, rather than being read by index | `ot-setuphold verify replay` |
+| replay | the written setup and the written hold at the table point nearest the middle whose clock and data slews differ, each simulated by a second deck with the other skew ample; each end is judged by what its search resolves: a push-out-bound end (a flop's ends, the latch's setup) must meet the push-out criterion (0.10 of `t_ref`) at the written value and miss it one resolution step (0.25 ps) past it, on the side of less setup or less hold, and an excursion-bound end (the latch's hold, both ends of edfxtp_1's DE falling) must pass at the written value and fail two resolution steps (0.5 ps) past it; a table of several side states replays each, where every state must pass at the written value and the state that set it must fail past it; a written table whose `index_1` or `index_2` is not the configured axis fails, rather than being read by index | `ot-setuphold verify replay` |
 | kit medians at ff and ss | median error against the kit's tables at our points, per corner and arc class (delay, slew, clear and preset delay, clear and preset slew, and each constraint `timing_type`) pooled over the library, 20% for delays and slews, 25% for constraints; a kit table of a type we write with no counterpart in ours fails; each cell's own class median is printed beside the pooled one, and a cell over the bound is named (shown, not gated); the kit writes sdfxtp_2's and edfxtp_1's constraints without a condition, so each of our conditioned tables is compared with the kit's table of the same pin, type and edge, and a line says so | `ot-setuphold verify kit` |
 | timed path | at tt, a kit clock buffer driving eight dfxtp_4 CLK pins, ngspice against OpenSTA with our library: port to Q within 10% of the ngspice value (no floor), and each stage's error (port to CLK pin, CLK to Q, rise and fall) reported | `tests/output/timed_path.sh` |
 | written capacitance | at every corner, a kit clkbuf_2 drives eight copies of each input in ngspice; each written `rise_capacitance` and `fall_capacitance` must lie between the ideal capacitors that give the same 50% delay and the same slew, or within 5% of the nearer; and where the delay-equivalent and slew-equivalent differences (rise - fall) agree in sign beyond their search resolution, the written difference must not lie on the other side of zero, so that rise and fall written swapped fail | `tests/output/test_written_capacitance.cpp` |
