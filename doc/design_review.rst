@@ -12,7 +12,7 @@ cell (a clean-clone CI run, a probe of every gate with small faults, a run of th
 random off-grid slews, the kit's other Liberty files read with our reader, and a simulation study
 of the CLK pin's load). Each is marked with what was done. The fifth holds the third round of the
 design review (the plan after four cells, rows 19 to 29), and the sixth the rows found after the
-full library (H1, H2).
+full library (H1 to H3).
 
 First review
 ------------
@@ -571,3 +571,8 @@ mended at the cause.
      - high
      - Every side pin settles its lead before the constrained pin moves.
      - ``ClockedStart.EdfxtpDEFallingHoldWithDSettledBeforeDE``; ``StandIn.SidePinsSettleTheirLeadBeforeTheConstrainedPinMoves``.
+   * - H3
+     - Replay's push-out band (0.10 +- 0.01) was narrower than one search step where push-out rises steeply; two cells left ff for it.
+     - medium
+     - A push-out end must pass and fail one resolution step past.
+     - ``ReplayResolved.*``; ``Replay.Pushout*``; ``StandIn.PushoutReplayJustInsideAndJustPastEachLimit``.
