@@ -65,6 +65,25 @@ Written written_value(const Config& config, const std::string& corner, const std
     return w;
 }
 
+// The end (ps) that a hand-written deck bisected, after its bracket check and, where it names
+// one, its check that the storing edge stored the old value; a failure where either is wrong.
+void expect_against_written(const spice::RunOutcome& run, const std::string& stored, const std::string& end,
+                            const Written& written, const std::string& what) {
+    ASSERT_TRUE(run.ok) << run.error;
+    ASSERT_TRUE(run.has("low_passes") && run.has("high_passes") && run.has(end)) << "a value is missing";
+    if (!stored.empty()) {
+        ASSERT_TRUE(run.has(stored)) << stored << " is missing";
+        ASSERT_EQ(run.get(stored), 1) << "the storing edge did not store the old value (" << stored << ")";
+    }
+    ASSERT_EQ(run.get("low_passes"), 0) << "the bracket's low end passes";
+    ASSERT_EQ(run.get("high_passes"), 1) << "the bracket's high end fails";
+    double end_ps = run.get(end) * 1e12;
+    std::cout << what << " " << end_ps << " ps, written " << written.value_ps << " ps, bound " << written.bound_ps
+              << " ps\n";
+    EXPECT_LE(std::abs(end_ps - written.value_ps), written.bound_ps)
+        << end << " " << end_ps << " ps against the written " << written.value_ps << " ps";
+}
+
 }  // namespace
 
 // dfxtp_4's D-falling setup at ss_100C_1v60 with 0.040625 ns slews. The clock runs five 4 ns
@@ -147,19 +166,9 @@ TEST(ClockedStart, EdfxtpDEFallingSetupAfterARealEdgeOfD) {
                              {"stop", seconds(t_race + 3e-9)}});
     ASSERT_FALSE(HasFailure()) << "the deck's fields do not match its text";
     auto run = sim::run_deck("clocked", "edfxtp_tt", deck);
-    ASSERT_TRUE(run.ok) << run.error;
-    ASSERT_TRUE(run.has("stored_low") && run.has("low_passes") && run.has("high_passes") && run.has("setup"))
-        << "a value is missing";
-    ASSERT_EQ(run.get("stored_low"), 1) << "Q was not low before the race";
-    ASSERT_EQ(run.get("low_passes"), 0) << "the bracket's low end passes";
-    ASSERT_EQ(run.get("high_passes"), 1) << "the bracket's high end fails";
-    double setup_ps = run.get("setup") * 1e12;
     Written w = written_value(config, corner.name, cell.name, "DE", "setup_rising", "fall_constraint",
                               std::string("D&!Q|!D&Q"), 0.255, 1.25);
-    std::cout << "setup after a real edge of D " << setup_ps << " ps, written " << w.value_ps << " ps, bound "
-              << w.bound_ps << " ps\n";
-    EXPECT_LE(std::abs(setup_ps - w.value_ps), w.bound_ps)
-        << "setup " << setup_ps << " ps against the written " << w.value_ps << " ps";
+    expect_against_written(run, "stored_low", "setup", w, "setup after a real edge of D");
 }
 
 // edfxtp_1's DE-falling hold with D low and Q high at tt_025C_1v80, on the grid point (0.255,
@@ -208,19 +217,9 @@ TEST(ClockedStart, EdfxtpDEFallingHoldWithDSettledBeforeDE) {
                              {"stop", seconds(t_race + hold_high + data_ramp / 2 + 2e-9)}});
     ASSERT_FALSE(HasFailure()) << "the deck's fields do not match its text";
     auto run = sim::run_deck("clocked", "edfxtp_hold_tt", deck);
-    ASSERT_TRUE(run.ok) << run.error;
-    ASSERT_TRUE(run.has("stored_high") && run.has("low_passes") && run.has("high_passes") && run.has("hold"))
-        << "a value is missing";
-    ASSERT_EQ(run.get("stored_high"), 1) << "Q was not high before DE fell";
-    ASSERT_EQ(run.get("low_passes"), 0) << "the bracket's low end passes";
-    ASSERT_EQ(run.get("high_passes"), 1) << "the bracket's high end fails";
-    double hold_ps = run.get("hold") * 1e12;
     Written w = written_value(config, corner.name, cell.name, "DE", "hold_rising", "rise_constraint",
                               std::string("D&!Q|!D&Q"), 0.255, 1.5);
-    std::cout << "hold with D settled before DE " << hold_ps << " ps, written " << w.value_ps << " ps, bound "
-              << w.bound_ps << " ps\n";
-    EXPECT_LE(std::abs(hold_ps - w.value_ps), w.bound_ps)
-        << "hold " << hold_ps << " ps against the written " << w.value_ps << " ps";
+    expect_against_written(run, "stored_high", "hold", w, "hold with D settled before DE");
 }
 
 namespace {
