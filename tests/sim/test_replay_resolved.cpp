@@ -34,7 +34,7 @@ struct SteepEnd {
 
 const std::vector<SteepEnd>& steep_ends() {
     static const std::vector<SteepEnd> ends = {
-        {"sky130_fd_sc_hd__sdfxtp_2", "SCD/fall/SCE1", "SCD", "hold_rising", "fall_constraint", "SCE", Side::hold,
+        {"sky130_fd_sc_hd__sdfxtp_2", "SCD/fall/SCE1", "SCD", "hold_rising", "rise_constraint", "SCE", Side::hold,
          0.5, 0.75, -131.309e-12},
         {"sky130_fd_sc_hd__edfxtp_1", "D/rise/DE1", "D", "setup_rising", "rise_constraint", "DE", Side::setup, 0.5,
          0.625, 151.295e-12},
