@@ -10,6 +10,8 @@ table below gives the commit and command of each.
 
 Since commit ``8cc29bc`` every constraint trial starts from a clocked history (method document,
 section "Races"), and the main job at ``26f3114`` re-characterised the three corners that way.
+Since commit ``d6828aa`` every side pin's history edge also ends its lead before the constrained
+pin moves, which changed edfxtp_1's DE tables alone (section Main job).
 Constraint figures of runs before ``8cc29bc`` come from trials that started from ``.ic`` on the
 slave with the inputs at their race levels from the operating point; each section that still
 gives such figures says so. Delay, slew and capacitance figures do not depend on it, because
@@ -21,9 +23,11 @@ Runs
 ============================  =============================  =================================================================================
 run                           commit                         command
 ============================  =============================  =================================================================================
-CI run                        ``cd7a83c`` to ``5db966e``     ``.ci/run`` on a clean clone with an empty ``HOME``
+CI run                        ``b163d45``                    ``.ci/run`` on a clean clone with an empty ``HOME``
+CI run, ``.ic`` starts        ``cd7a83c`` to ``4cab27a``     the same, with constraint trials from ``.ic`` on two workers
 CI run of issue 17's repairs  ``d15d85b``                    the same, on a loaded machine
-main job, clocked start       ``26f3114``, then ``da5b6eb``  ``bash scripts/run.sh --all -j 8`` in a clean clone, every deck simulated, then again from the cache
+main job                      ``d6828aa``, then ``0ae585a``  ``bash scripts/run.sh --all -j 8`` in a clean clone, every deck simulated, then again from the cache
+main job, clocked start       ``26f3114``, then ``da5b6eb``  the same, with the side pins' history edges beside the constrained pin's
 history times                 ``26f3114``                    ``characterize --only sky130_fd_sc_hd__dfxtp_4/ss_100C_1v60/D/fall/0,0 -j 1`` on a grid of (0.040625, 0.040625) ns
 main job, ``.ic`` starts      ``61709d6``                    ``bash scripts/run.sh --all -j 7``, its decks from ``characterize`` runs of ``12c3dd3`` and earlier
 main job with dfsbp_1 at ss   ``11ffbbf``                    ``bash scripts/run.sh --all -j 6``
@@ -49,15 +53,14 @@ The ss figures of dfrtp_1 come from the first main job, because later ss librari
 CI run
 ------
 
-These CI runs started every constraint trial from ``.ic`` and used two ngspice workers; CI now runs
-with the clocked history on one ngspice process a core, and no full CI run of it is recorded in
-this document. The CI run at commit ``cd7a83c`` characterised dfxtp_4 and dlxtn_1 at
-ff_n40C_1v95, tt_025C_1v80 and ss_100C_1v60. The constraint axes come from the refinement study at the cap of 12 (clock by
-data, 12 by 11 for dfxtp_4 at every corner, and 12 by 7, 12 by 10 and 12 by 11 for dlxtn_1 at ff, tt
-and ss). CI traces the knee and the contours at each table's middle point alone (``characterize
---contours middle``). The run used the configuration's two ngspice workers on an 8-core machine that
-nothing else loaded, apart from a compile on two jobs during its setup step. ``signoff run signoff/setuphold.toml``, with both planted faults, ended in
-``SIGNOFF PASS``, and its spec and rebuilt checks do not apply:
+The latest recorded CI run is that of commit ``b163d45``: ``.ci/run`` on a clean clone in a
+folder under ``/work`` with an empty ``HOME``, on an 8-core machine with nothing else running. It
+characterised the CI sample, dfxtp_4 and dlxtn_1, at ff_n40C_1v95, tt_025C_1v80 and ss_100C_1v60
+with every constraint trial from its clocked history, on one ngspice process a core, and traced
+the knee and the contours at each table's middle point alone (``characterize --contours
+middle``). The constraint axes come from the refinement study at the cap of 12. It passed in
+1495 s, and ``signoff run signoff/setuphold.toml``, with both planted faults, ended in ``SIGNOFF
+PASS``:
 
 =========  ============
 check      items passed
@@ -71,95 +74,77 @@ goals      1 of 1
 faults     2 of 2
 =========  ============
 
-Two later quiet runs before the scan and enable flops, of commits ``3e77507`` and ``5db966e``,
-which differ from ``cd7a83c`` in cells outside the CI sample, a shared helper of two simulation
-tests and documents, passed with ``SIGNOFF PASS``, the same item counts and the same off-grid (168
-values, worst 0.94 of its bound) and replay (24 pairs) verdicts. The latest run, of commit
-``fac375f`` (the scan and enable flops), did the same with nothing else running, and so did a run
-of ``4cab27a``, which adds documents and a configuration comment. Its CI sample's
-decks differ from the earlier runs' only in the output-holds and select-pin code that these cells
-do not use; it adds two simulation tests (``OutputHoldsDeck.*``, about 60 s).
+``verify offgrid`` compared 168 values (worst error 0.86 of its bound), ``verify replay`` passed
+24 pairs under the rule of that commit (push-out within 0.01 of the criterion), ``verify kit``
+passed, and the pending check found no accuracy check. The listed miss failed as recorded.
 
-===========================  ==============  ==============  ==============  ==============  ==============
-step                         ``cd7a83c``, s  ``3e77507``, s  ``5db966e``, s  ``fac375f``, s  ``4cab27a``, s
-===========================  ==============  ==============  ==============  ==============  ==============
-setup (apt check and build)  117             90              81              100             98
-unit tests                   30              27              24              31              31
-extract                      3               2               2               4               3
-simulation tests             172             177             159             225             216
-characterize (42 decks)      1230            1284            1100            1749            1581
-tests of written files       132             147             124             183             139
-verify offgrid               98              114             96              157             130
-verify replay                107             117             92              146             138
-verify kit                   0               1               1               1               1
-signoff (with both faults)   106             97              102             113             117
-pending check                0               0               0               0               0
-total                        1995            2056            1782            2709            2454
-===========================  ==============  ==============  ==============  ==============  ==============
+===========================  =====
+step                         s
+===========================  =====
+setup (apt check and build)  70
+unit tests                   29
+extract                      1
+simulation tests             238
+characterize (42 decks)      660
+tests of written files       124
+verify offgrid               185
+verify replay                45
+verify kit                   1
+signoff (with both faults)   113
+total                        1495
+===========================  =====
 
-The first three runs end well within the 45 minutes that the plan sets for a quiet machine, whose
-speed varies by a third, and the run of ``4cab27a`` within it at 2454 s. The run of ``fac375f`` took
-2709 s, 9 s over those 45 minutes and within the CI hour. Its characterisation of the same 42 decks took 1749 s against 1100 to 1284 s, and
-every simulating step took 1.3 to 1.6 times as long as in the run of ``5db966e``, so the machine ran
-slower than in those runs. The CI run on the earlier 7-point axes and the earlier search, at commit
-``d15d85b`` on a loaded machine, took 2784 s, 1830 s of it characterisation.
-
-The listed misses of the earlier runs ran after the pending check, in 0.31 s, and failed as
-recorded on the pending list. The pending list of ``fac375f`` lists none.
+The plan asks for CI within an hour on two cores. This run used eight. Its simulating steps took
+1365 s, and on two cores they would take about four times as long, some 90 minutes in all. That is
+an estimate from this run, not a run on two cores, which was not made. The clocked history made
+the constraint decks 2.5 to 3 times as long as with trials from ``.ic``.
 
 Main job
 --------
 
-The full library with the clocked history: all six cells at the three corners, each on the
-constraint axes of its own refinement study (section Refinement study), except sdfxtp_2 at ss,
-which keeps dfxtp_4's studied ss axes because its study was stopped in its second round. ``bash
-scripts/run.sh --all -j 8`` ran at commit ``26f3114`` in a clean clone on an 8-core machine, from
-an empty cache, with two single-point decks and a few simulation tests beside it for part of the
-time. Its characterisation and ``verify offgrid`` ran in that job. To save time, ``verify replay
---cells all -j 6``, ``verify kit --cells all`` and the tests of written files ran as separate
-commands on copies of the same checkout and libraries while ``verify offgrid`` ran:
+The full library with the clocked history, in which every side pin settles before the constrained
+pin moves: all six cells at the three corners, each on the constraint axes of its own refinement
+study (section Refinement study), except sdfxtp_2 at ss, which keeps dfxtp_4's studied ss axes
+because its study was stopped in its second round. ``bash scripts/run.sh --all -j 8`` ran at
+commit ``d6828aa`` in a clean clone on an 8-core machine, from an empty cache, with a few
+simulation tests and single-point decks beside it for part of the time. That job was stopped once
+its characterisation had ended, and the same command ran at commit ``0ae585a`` in the same clone.
+``0ae585a`` changes ``verify replay`` (section Replay) and puts sdfxtp_2 and edfxtp_1 back into
+the ff library, and its characterisation took every deck from the cache and wrote the libraries
+from which the samples and the histograms come:
 
 ======================  =======  ================================================================
 step                    seconds  result
 ======================  =======  ================================================================
-characterize            6443     201 decks from an empty cache, 8,712 constraint points, none failed
-verify offgrid          807      644 values compared, worst error 0.86 of its bound, PASS
-verify replay           224      92 pairs replayed, FAIL: two ends at ff (below)
-verify kit              1        PASS, 52 conditioned tables compared with the kit's table
+characterize            7299     at ``d6828aa``: 201 decks from an empty cache, 8,712 constraint
+                                 points, 126,592 trials, none failed
+characterize            7        at ``0ae585a``: 201 decks from the cache
+verify offgrid          738      644 values compared, worst error 0.86 of its bound, PASS
+verify replay           261      92 pairs replayed, PASS
+verify kit              0        PASS, 52 conditioned tables compared with the kit's table
                                  without a condition
-tests of written files  563      4 of 4 passed (written capacitance 549 s)
+tests of written files  326      4 of 4 passed (written capacitance 314 s)
 ======================  =======  ================================================================
 
-``verify replay`` failed on two ends at ff, both at the table point that it chooses, where the
-push-out rises faster than the search's 0.25 ps step can follow: sdfxtp_2's SCD-falling hold
-(when SCE, -131.309 ps at (0.5, 0.75) ns) gives a push-out of 0.0887, and edfxtp_1's D-rising setup
-(when DE, 151.295 ps at (0.5, 0.625) ns) 0.0839, against 0.1000 +- 0.0100. Every other replayed
-end of those cells passed. Both cells therefore leave the ff library (``left_out`` in
-``config/cells.toml``) and stand on the pending list with these figures. ``bash scripts/run.sh
---all -j 8`` then ran again at commit ``da5b6eb``, which adds those two rows, in the same clone;
-its characterisation took every deck from the cache and wrote the libraries below, which the
-samples and the histograms come from. That job compared 504 values off the grid, those of the
-remaining tables, from the cache (worst 0.86 of its bound, PASS), replayed 72 pairs (101 s, PASS),
-passed ``verify kit`` and 4 of 4 tests of written files (325 s), and ended with "main job passed".
-Its ``signoff run signoff/library.toml`` passed lock, reference, logic with 15 of 15 items, arcs
-with 275 of 275 and goals, and liberty with 51 of 56. The five open items are the cells left out
-(sdfxtp_2 and edfxtp_1 at ff, dfrtp_1, dfsbp_1 and edfxtp_1 at ss), each on the pending list as
-``library:liberty:CELL/CORNER/present`` beside the project's ``ot-setuphold:cell:CELL/CORNER`` row
-with its error, so the library's sign-off ends in ``SIGNOFF OPEN`` and is not a sign-off.
+The job ended with "main job passed". Its ``signoff run signoff/library.toml`` passed lock,
+reference, logic with 17 of 17 items, arcs with 318 of 318 and goals, and liberty with 57 of 60.
+The three open items are the cells left out of ss (dfrtp_1, dfsbp_1 and edfxtp_1), each on the
+pending list as ``library:liberty:CELL/CORNER/present`` beside the project's
+``ot-setuphold:cell:CELL/CORNER`` row with its error, so the library's sign-off ends in
+``SIGNOFF OPEN`` and is not a sign-off.
 
 The libraries hold:
 
 =============  ===============================================================================
 corner         cells
 =============  ===============================================================================
-ff_n40C_1v95   dfxtp_4, dlxtn_1, dfrtp_1, dfsbp_1
+ff_n40C_1v95   dfxtp_4, dlxtn_1, dfrtp_1, dfsbp_1, sdfxtp_2, edfxtp_1
 tt_025C_1v80   dfxtp_4, dlxtn_1, dfrtp_1, dfsbp_1, sdfxtp_2, edfxtp_1
 ss_100C_1v60   dfxtp_4, dlxtn_1, sdfxtp_2
 =============  ===============================================================================
 
-sdfxtp_2 and edfxtp_1 are left out of ff for the replay misses above. Three cells are left out of
-ss by ``config/cells.toml``, each on the pending list with its measured error. None of those three
-reasons comes from a constraint table of this job:
+Three cells are left out of ss by ``config/cells.toml``, each on the pending list with its measured
+error. None of those three reasons comes from a constraint table of this job:
 
 - edfxtp_1, because its refinement study at ss, whose trials started from ``.ic``, ended at the
   cap with middles of the final axes over the whole off-grid bound: DE falling hold_end 7.08 ps
@@ -176,36 +161,32 @@ reasons comes from a constraint table of this job:
   have not changed since the first main job at ``2670b8d``).
 
 No point failed, and no trial's history failed its check. Against the samples of commit
-``5265dc6``, whose trials started from ``.ic``, the written constraints moved most where the master
-must take a value against its previous state: the D-falling setup and the D-rising hold of every
-flop (``setup_rising fall_constraint`` and ``hold_rising fall_constraint``), SCD's and D's races of
-sdfxtp_2, and dlxtn_1's D-rising setup. Median and largest change of the tables that moved most,
-each over all points of the table (ps, new minus old, from the two samples of each corner):
+``b163d45`` (main job at ``da5b6eb``), whose side pins' history edges ramped together with the
+constrained pin's own edge or ample leading edge, only edfxtp_1's DE tables changed: every table of
+the other five cells, and edfxtp_1's D tables, are equal at every point. In the tt library (ps, new
+minus old over each table's 144 points):
 
-======  ========================================  ==============  ======================
-corner  table                                     median (ps)     range (ps)
-======  ========================================  ==============  ======================
-ff      dfrtp_1 D setup ``fall_constraint``       +12.51          +9.77 to +18.77
-ff      dfrtp_1 D hold ``fall_constraint``        +8.13           +4.00 to +16.63
-ff      edfxtp_1 DE setup ``fall_constraint``     -4.89           -6.40 to -0.48
-tt      dfrtp_1 D setup ``fall_constraint``       +17.84          +16.34 to +25.47
-tt      dfrtp_1 D hold ``fall_constraint``        +9.84           +6.34 to +19.72
-tt      sdfxtp_2 SCD hold ``fall_constraint``     +11.81          +7.81 to +15.69
-tt      edfxtp_1 DE setup ``fall_constraint``     -8.07           -9.82 to -1.22
-tt      edfxtp_1 DE hold ``rise_constraint``      -1.22           -12.58 to -0.72
-ss      sdfxtp_2 SCD hold ``fall_constraint``     +18.09          +11.96 to +23.59
-ss      dlxtn_1 D setup ``rise_constraint``       +11.85          +10.10 to +14.04
-ss      dfxtp_4 D setup ``fall_constraint``       +9.96           +9.08 to +12.71
-======  ========================================  ==============  ======================
+============================================  ==============  ======================  =====================
+table (``when : "D&!Q|!D&Q"``)                median (ps)     range (ps)              largest at (ns)
+============================================  ==============  ======================  =====================
+DE hold ``rise_constraint`` (DE falling)      +1.35           +0.97 to +12.70         (1.5, 0.625)
+DE setup ``rise_constraint`` (DE rising)      -15.99          -20.87 to +0.01         (1.5, 0.255)
+DE hold ``fall_constraint`` (DE rising)       0.00            -0.13 to +0.24          (0.875, 0.01)
+DE setup ``fall_constraint`` (DE falling)     0.00            0.00 to 0.00
+============================================  ==============  ======================  =====================
 
-Across all three corners the constraints rose by up to 25.47 ps and fell by up to 12.58 ps. The
-flops' D-rising setups and D-falling holds moved by at most 2.23 ps, except edfxtp_1's D-falling
-hold (up to 3.60 ps) and sdfxtp_2's SCD-falling hold (up to 8.25 ps), dlxtn_1's D-falling setup by
-at most 0.99 ps, and its holds by at most one resolution step. edfxtp_1's DE-falling setup fell:
-the older start had written it pessimistic.
+The DE-falling hold rose to where D settled first needs it, as the simulation test
+``ClockedStart.EdfxtpDEFallingHoldWithDSettledBeforeDE`` finds (section The history before each
+trial of the method document). The DE-rising setup fell by up to 20.87 ps: with D and DE's own
+history edge ramping together, the cell was left in a state that needed the later setup. Both are
+states that a chip can give, and the table now holds for the order in which D settles before DE
+moves. The earlier samples show what the other order needs; no table here covers both.
+
+edfxtp_1 and sdfxtp_2 had no ff sample with the clocked history before this job; their ff tables
+are new in ``samples/ff_n40C_1v95.lib``.
 
 Trials a point, over all constraint decks of a cell and corner (``characterize``'s summary of each
-deck):
+deck at ``d6828aa``):
 
 ==========  ======  ======  ======
 cell        ff      tt      ss
@@ -218,40 +199,40 @@ sdfxtp_2    14.7    14.5    15.2
 edfxtp_1    14.0    14.1    14.4
 ==========  ======  ======  ======
 
-Seconds of the constraint decks of each cell and corner, as ``characterize`` printed them, each
-deck on one of eight workers:
+Seconds of the constraint decks of each cell and corner, as ``characterize`` printed them at
+``d6828aa``, each deck on one of eight workers. Simulation tests ran beside the job for part of
+the time, so the seconds of a deck that has not changed (every deck but edfxtp_1's DE decks)
+differ from run to run by up to a quarter:
 
 ==========  ======  ======  ======
 cell        ff, s   tt, s   ss, s
 ==========  ======  ======  ======
-dfxtp_4     1221    1314    1593
-dlxtn_1     523     613     1010
-dfrtp_1     1191    1196    1421
-dfsbp_1     1379    1218    1744
-sdfxtp_2    5025    6187    6803
-edfxtp_1    4789    5105    6986
+dfxtp_4     1103    1204    1393
+dlxtn_1     505     706     938
+dfrtp_1     1085    1155    1381
+dfsbp_1     1344    1346    1840
+sdfxtp_2    5700    7663    7631
+edfxtp_1    6239    6952    7834
 ==========  ======  ======  ======
 
-The 66 constraint decks took 49,324 s of deck time in all (8,712 points, 126,578 trials, no
-point failed), and the characterisation 6,443 s on eight workers. Every point now runs its own
-``t_ref`` (one trial), and the knee and contours at the five contour points add the rest over the
-end searches' 9.5 to 11.3 trials. The left-out cells' decks ran too, as every selected cell's do.
+The 66 constraint decks took 56,021 s of deck time in all, and the characterisation 7,299 s on
+eight workers. Every point runs its own ``t_ref`` (one trial), and the knee and contours at the
+five contour points add the rest over the end searches' 9.5 to 11.3 trials. The left-out cells'
+decks ran too, as every selected cell's do.
 
 The kit median, the worst off-grid error and the replay figure of every table at every corner,
 with each class's pooled and per-cell medians, are in the generated document Main job by table
 (``doc/main_job.rst``, made by ``python3 scripts/summarize_main_job.py build/main_job.log
---command 'bash scripts/run.sh --all -j 8' --commit da5b6eb`` from the log of the job at
-``da5b6eb``). Its worst off-grid error is dfxtp_4's D-rising
-setup at ff, 1.72 of 2.00 ps at (0.03042, 0.01) ns, a clock slew in the first interval, as in the
-earlier runs.
+--command 'bash scripts/run.sh --all -j 8' --commit 0ae585a`` from the log of the job at
+``0ae585a``). Its worst off-grid error is dfxtp_4's D-rising setup at ff, 1.72 of 2.00 ps at
+(0.03042, 0.01) ns, a clock slew in the first interval, as in the earlier runs.
 
 Scan and enable flops
 ---------------------
 
-sdfxtp_2 and edfxtp_1 on their own studied axes, from the main job at ``26f3114`` (sdfxtp_2 at ss
+sdfxtp_2 and edfxtp_1 on their own studied axes, from the main job at ``0ae585a`` (sdfxtp_2 at ss
 on dfxtp_4's studied ss axes). Their constraint tables carry ``when`` and ``sdf_cond`` (Method,
-section "Scan and enable flops"). sdfxtp_2 is in the tt and ss libraries and edfxtp_1 in tt; both
-left ff for the replay misses of section Main job.
+section "Scan and enable flops"). sdfxtp_2 is in the three libraries and edfxtp_1 in ff and tt.
 Each table's kit median, worst off-grid error and replay figure are in Main job by table.
 
 Each conditioned table of ours is compared with the kit's table of the same pin,
@@ -265,18 +246,18 @@ Side states
 
 ``characterize`` prints, for each table of two side states, how many points each state set and how
 far below the other state's end lay at most. The states differ widely, so neither alone would do.
-From the main job at ``26f3114``; edfxtp_1 is not in the ss library, so its ss tables were not
+From the main job at ``0ae585a``; edfxtp_1 is not in the ss library, so its ss tables were not
 assembled:
 
 ======  =================  ==================================  =================================
 corner  table              setup set by                        hold set by
 ======  =================  ==================================  =================================
-ff      edfxtp_1 DE fall   D1_IQ0 106, D0_IQ1 26 (129.8 ps)    D1_IQ0 93, D0_IQ1 39 (118.4 ps)
-ff      edfxtp_1 DE rise   D1_IQ0 9, D0_IQ1 123 (146.5 ps)     D1_IQ0 28, D0_IQ1 104 (126.2 ps)
+ff      edfxtp_1 DE fall   D1_IQ0 106, D0_IQ1 26 (129.8 ps)    D1_IQ0 89, D0_IQ1 43 (111.8 ps)
+ff      edfxtp_1 DE rise   D1_IQ0 17, D0_IQ1 115 (140.1 ps)    D1_IQ0 28, D0_IQ1 104 (126.1 ps)
 ff      sdfxtp_2 SCE fall  D1_SCD0 55, D0_SCD1 65 (66.0 ps)    D1_SCD0 71, D0_SCD1 49 (100.2 ps)
 ff      sdfxtp_2 SCE rise  D1_SCD0 77, D0_SCD1 43 (98.8 ps)    D0_SCD1 120 (102.0 ps)
-tt      edfxtp_1 DE fall   D1_IQ0 95, D0_IQ1 49 (144.3 ps)     D1_IQ0 107, D0_IQ1 37 (160.7 ps)
-tt      edfxtp_1 DE rise   D1_IQ0 8, D0_IQ1 136 (227.5 ps)     D1_IQ0 54, D0_IQ1 90 (137.8 ps)
+tt      edfxtp_1 DE fall   D1_IQ0 95, D0_IQ1 49 (144.3 ps)     D1_IQ0 100, D0_IQ1 44 (149.4 ps)
+tt      edfxtp_1 DE rise   D1_IQ0 13, D0_IQ1 131 (212.7 ps)    D1_IQ0 54, D0_IQ1 90 (137.8 ps)
 tt      sdfxtp_2 SCE fall  D1_SCD0 86, D0_SCD1 58 (99.3 ps)    D1_SCD0 93, D0_SCD1 51 (132.8 ps)
 tt      sdfxtp_2 SCE rise  D1_SCD0 99, D0_SCD1 45 (132.5 ps)   D0_SCD1 144 (159.7 ps)
 ss      sdfxtp_2 SCE fall  D1_SCD0 125, D0_SCD1 7 (196.0 ps)   D1_SCD0 96, D0_SCD1 36 (183.2 ps)
@@ -299,22 +280,22 @@ class's bound is a miss of this release.
 Pooled classes
 ~~~~~~~~~~~~~~
 
-From ``verify kit`` of the main job at ``da5b6eb`` (section Main job). The ff library holds
-dfxtp_4, dlxtn_1, dfrtp_1 and dfsbp_1, the tt library all six cells, and the ss library dfxtp_4,
-dlxtn_1 and sdfxtp_2 (the cells left out stand on the pending list with their errors). Each figure
-is the median of the class's entries over the library.
+From ``verify kit`` of the main job at ``0ae585a`` (section Main job). The ff and tt libraries
+hold all six cells, and the ss library dfxtp_4, dlxtn_1 and sdfxtp_2 (the cells left out stand on
+the pending list with their errors). Each figure is the median of the class's entries over the
+library.
 
 ==========================  ============  ============  ============
 class                       ff_n40C_1v95  tt_025C_1v80  ss_100C_1v60
 ==========================  ============  ============  ============
-clock to output delay       16.51%        4.81%         13.14%
-clock to output slew        17.00%        7.00%         14.81%
+clock to output delay       16.13%        4.81%         13.14%
+clock to output slew        17.30%        7.00%         14.81%
 clear and preset delay      17.04%        2.53%         not written
 clear and preset slew       8.78%         5.17%         not written
-setup_rising                15.46%        12.87%        14.58%
-hold_rising                 14.88%        11.95%        18.68%
-all delays and slews        16.57%        5.44%         13.92%
-all constraints             15.25%        12.31%        16.71%
+setup_rising                17.74%        12.52%        14.58%
+hold_rising                 12.74%        12.02%        18.68%
+all delays and slews        16.48%        5.44%         13.92%
+all constraints             15.15%        12.18%        16.71%
 ==========================  ============  ============  ============
 
 Every class passed at ff and ss, where it is gated (20% for delays and slews, 25% for
@@ -328,7 +309,7 @@ Per cell
 ``verify kit`` prints each cell's own median of each class beside the pooled one and names a cell
 over the class bound. The gate stays the pooled class, as the plan defines it, so a cell's own
 median fails nothing, and each cell over a bound is named here with its figure and its measured
-cause. From the main job at ``da5b6eb``; **bold** marks a median over its class bound at a gated
+cause. From the main job at ``0ae585a``; **bold** marks a median over its class bound at a gated
 corner.
 
 ======  ========  ======  ==========  ======================  =====================  ============  ===========
@@ -338,22 +319,25 @@ ff      dfxtp_4   15.13%  13.84%      -                       -                 
 ff      dlxtn_1   19.50%  **22.32%**  -                       -                      18.19%        17.78%
 ff      dfrtp_1   15.47%  **23.06%**  7.03%                   2.88%                  15.51%        16.66%
 ff      dfsbp_1   13.96%  19.57%      **26.74%**              **23.28%**             16.03%        13.19%
+ff      sdfxtp_2  16.35%  19.75%      -                       -                      17.17%        8.91%
+ff      edfxtp_1  15.44%  19.21%      -                       -                      **25.00%**    13.09%
 tt      dfxtp_4   2.38%   3.80%       -                       -                      11.39%        13.35%
 tt      dlxtn_1   7.67%   7.63%       -                       -                      18.62%        16.96%
 tt      dfrtp_1   6.11%   12.22%      0.53%                   3.72%                  14.65%        13.86%
 tt      dfsbp_1   3.79%   7.81%       3.57%                   10.22%                 22.31%        22.10%
 tt      sdfxtp_2  2.94%   3.79%       -                       -                      7.07%         8.85%
-tt      edfxtp_1  3.49%   7.91%       -                       -                      15.60%        11.33%
+tt      edfxtp_1  3.49%   7.91%       -                       -                      13.95%        11.78%
 ss      dfxtp_4   17.97%  17.70%      -                       -                      12.42%        18.28%
 ss      dlxtn_1   9.07%   10.89%      -                       -                      16.58%        22.34%
 ss      sdfxtp_2  14.84%  13.80%      -                       -                      14.62%        17.42%
 ======  ========  ======  ==========  ======================  =====================  ============  ===========
 
-Four medians lie over their bound at ff, all in the delay and slew classes. edfxtp_1's own ff
-setup_rising median, over its bound before (25.61%), was 25.48% in the job at ``26f3114``, whose
-ff library still held it. The delay and slew medians equal those of the earlier main jobs, because
-those decks have not changed; the constraint medians moved with the clocked history by at most
-2.1 points of a percent per cell and class, and no ff or ss class crossed its bound.
+Five medians lie over their bound at ff. Four are in the delay and slew classes, and the fifth is
+edfxtp_1's own setup_rising median, 25.00% against 25% (25.48% in the main job at ``26f3114``,
+25.61% with trials from ``.ic``), whose cause was not measured. The delay and slew medians equal
+those of the earlier main jobs, because those decks have not changed. At tt, edfxtp_1's own
+setup_rising median fell from 15.60% to 13.95% and its hold_rising rose from 11.33% to 11.78% with
+the settled side pins, and no ff or ss class crossed its bound.
 
 - dlxtn_1's slew class (22.32%) and dfrtp_1's (23.06%) come from Q's rise transition on the clock
   arc, 40% to 48% slower than the kit's at ff and 15% to 22% at tt. The device models make the
@@ -460,23 +444,22 @@ Kit-error histograms
 --------------------
 
 ``ot-setuphold report kit -c config/sky130_fd_sc_hd.toml`` (Method, section "Kit-error
-histograms") drew these figures from the libraries of the main job at ``da5b6eb``, with the
-binary built at ``26f3114``. Each pools the cells that the corner's library holds (ff: dfxtp_4,
-dlxtn_1, dfrtp_1 and dfsbp_1; tt: all six; ss: dfxtp_4, dlxtn_1 and sdfxtp_2) and marks the median
-and the bound. The
-ss library holds no clear or preset cell, so ss has no such figure. Entries of 100% or more, most
-of them constraint entries where the kit's value lies near zero, are counted in one bar at the
-right, whose key gives their number and the largest. Medians of each figure:
+histograms") drew these figures from the libraries of the main job at ``0ae585a``, with the binary
+of the same commit. Each pools the cells that the corner's library holds (ff and tt: all six; ss:
+dfxtp_4, dlxtn_1 and sdfxtp_2) and marks the median and the bound. The ss library holds no clear
+or preset cell, so ss has no such figure. Entries of 100% or more, most of them constraint entries
+where the kit's value lies near zero, are counted in one bar at the right, whose key gives their
+number and the largest. Medians of each figure:
 
 ====================== ============= ============= =============
 class                  ff_n40C_1v95  tt_025C_1v80  ss_100C_1v60
 ====================== ============= ============= =============
-clock to output delay  15.60%        4.15%         13.85%
-transition             17.00%        7.00%         14.81%
+clock to output delay  15.63%        4.15%         13.85%
+transition             17.30%        7.00%         14.81%
 clear and preset       15.99%        3.66%         no tables
 latch D to Q           19.31%        6.58%         10.94%
-setup                  15.46%        12.87%        14.58%
-hold                   14.88%        11.95%        18.68%
+setup                  17.74%        12.52%        14.58%
+hold                   12.74%        12.02%        18.68%
 ====================== ============= ============= =============
 
 The setup and hold figures equal ``verify kit``'s setup_rising and hold_rising classes, since every
@@ -572,9 +555,11 @@ Constraints off the grid
 the first interval of the clock axis alone, of the data axis alone and of both, in an interior
 interval of each axis alone and of both, and in the last interval of both.
 
-In the main job at ``26f3114`` (clocked start), 644 values were compared over every table of its
-libraries (with sdfxtp_2 and edfxtp_1 still in ff), and the worst error was 0.86 of its bound,
-dfxtp_4's D-rising setup at ff; each table's worst is in Main job by table. The table below
+In the main job at ``0ae585a``, 644 values were compared over every table of its libraries, and
+the worst error was 0.86 of its bound, dfxtp_4's D-rising setup at ff; each table's worst is in
+Main job by table. edfxtp_1's DE tables at tt, which the settled side pins changed, have their
+worst at 2.34 of 5.00 ps (DE-rising hold at (0.03042, 0.05083) ns, both slews in the first
+interval). The table below
 comes from the CI run at commit ``cd7a83c``, whose trials started from ``.ic``: 168 values were
 compared, and the worst error was 0.94 of its bound. Worst error of each table, with its bound, the held-out pair of slews (clock, data) and the
 interval that the log names:
@@ -635,24 +620,36 @@ dfsbp_1, tt   **2.03 of 2**   0.63 of 2      2.19 of 3.25     1.72 of 2
 
 Errors in ps; **bold** marks a miss. The earlier pairs, none in a first interval, had found these
 tables within 0.33 of the bound. A cell whose table misses leaves that corner's library, so
-``config/cells.toml`` now leaves dfrtp_1 out of ff and dfsbp_1 out of ff and tt, and
-``signoff/pending`` lists each with these errors. The refinement study has not run on either cell
-yet, and the main job stopped after this step; its later steps ran again with the cells left out
-(section Main job).
+``config/cells.toml`` then left dfrtp_1 out of ff and dfsbp_1 out of ff and tt. Both cells have
+been back in those libraries since their refinement studies gave them their own axes (section
+Refinement study).
 
 Replay
 ------
 
 ``ot-setuphold verify replay`` simulates each written end with the other skew ample in a second
-deck. A push-out-bound end must give the criterion, 0.10, within 0.01. The latch's hold is
-excursion bound, so it must pass at the written value and fail 0.5 ps past it (less hold).
+deck, and judges it by what its search resolves. A push-out-bound end must meet the criterion,
+0.10, at the written value, and miss it one resolution step (0.25 ps) past that value: its
+push-out there is over 0.10, or Q does not switch. The latch's hold is excursion bound, so it must
+pass at the written value and fail 0.5 ps past it (less hold).
 
-In the main job at ``26f3114`` (clocked start), 92 pairs were replayed, and the two ends at ff
-that section Main job gives failed, which took sdfxtp_2 and edfxtp_1 out of the ff library; each
-pair's figure is in Main job by table. The tables below
-come from runs whose trials started from ``.ic``. In the CI run at commit ``cd7a83c``, ``verify
-replay`` passed all 24 pairs. Each table was replayed
-at the point that the log names (clock and data index, then the two slews). Push-out of each
+In the main job at ``0ae585a``, 92 pairs were replayed and every one passed. Each pair's figures are in Main job by table. The
+two ends that took sdfxtp_2 and edfxtp_1 out of ff in the main job at ``26f3114``, when a
+push-out-bound end had to give the criterion within 0.01, are these (push-out at the written value
+and one step past it):
+
+======  ====================================  ============  ====================  ===================
+corner  end                                   slews (ns)    at the written value  one step past
+======  ====================================  ============  ====================  ===================
+ff      sdfxtp_2 SCD-falling hold (when SCE)  (0.5, 0.75)   -131.309 ps: 0.0887   -131.56 ps: 0.1003
+ff      edfxtp_1 D-rising setup (when DE)     (0.5, 0.625)  151.295 ps: 0.0839    151.05 ps: 0.1023
+======  ====================================  ============  ====================  ===================
+
+The push-out rises by 0.0116 and 0.0184 within that step, more than the old band of 0.01 could hold.
+
+The tables below come from runs whose trials started from ``.ic``, judged by the old band. In the
+CI run at commit ``cd7a83c``, ``verify replay`` passed all 24 pairs. Each table was replayed at
+the point that the log names (clock and data index, then the two slews). Push-out of each
 push-out-bound end:
 
 ======  =======  =======================  ======================  =======================

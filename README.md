@@ -16,16 +16,13 @@ cell (dfxtp_4, dlxtn_1, the clear flop dfrtp_1, the preset flop dfsbp_1, the sca
 and the enable flop edfxtp_1) at the three corners, runs `verify offgrid`, `verify replay` and
 `verify kit` on all of them, and signs the library off with `signoff run signoff/library.toml`.
 Its characterisation is a job of several hours: on an 8-core machine, with `-j 8` and every
-constraint trial from its clocked history, it took 6,443 s from an empty cache (Results, section
+constraint trial from its clocked history, it took 7,299 s from an empty cache (Results, section
 "Main job"), so CI does not run it. `mkdir -p build && bash scripts/run.sh --all 2>&1 | tee build/main_job.log` keeps the log from which
 `scripts/summarize_main_job.py` writes `doc/main_job.rst`; then `ot-setuphold report kit` draws the
 histograms and `bash scripts/samples.sh` copies the three libraries into `samples/`.
 A cell whose measured model misses at a corner is left out of that corner's library by `left_out`
-in `config/cells.toml` and stands on `signoff/pending` with its error. The tt library holds all six
-cells. The ff library holds dfxtp_4, dlxtn_1, dfrtp_1 and dfsbp_1: sdfxtp_2 and edfxtp_1 are out
-because `verify replay` finds one written end of each whose push-out lies outside 0.10 +- 0.01
-(0.0887 and 0.0839), where the push-out rises faster than the search's 0.25 ps step can follow.
-The ss library holds dfxtp_4, dlxtn_1 and sdfxtp_2: edfxtp_1 is out because middles of its
+in `config/cells.toml` and stands on `signoff/pending` with its error. The ff and tt libraries hold
+all six cells. The ss library holds dfxtp_4, dlxtn_1 and sdfxtp_2: edfxtp_1 is out because middles of its
 studied ss axes missed the off-grid bound, dfsbp_1 because its written SET_B rise and fall
 capacitances lie in the opposite order to a kit driver's equivalents, and dfrtp_1 because without
 dfsbp_1 its RESET_B to Q transition alone makes the ss clear and preset slew class 22.41% against
