@@ -168,27 +168,37 @@ void check_trials(const HoldsBench& bench, const std::vector<Trial>& trials, dou
 
 }  // namespace
 
-// With each ample skew as the search deck takes it (DE falling by a real edge whose ramp ends
-// select_lead before the clock's ramp starts, or DE never returning), Q must hold at each end and
-// fail the rule (flip, or pass the glitch share) two resolution steps short of it, which a
-// swapped sense in the template's judge or timing would break.
+// With each ample skew as the search deck takes it (DE falling by a real edge that starts
+// input_lead after D's ramp ends and ends select_lead before the clock's ramp starts, or DE never
+// returning), Q must hold at each end and fail the rule (flip, or pass the glitch share) two
+// resolution steps short of it, which a swapped sense in the template's judge or timing would
+// break.
 TEST(OutputHoldsDeck, EndsHoldAndTwoStepsShortFail) {
     HoldsBench bench;
     search_ends(bench);
     ASSERT_FALSE(HasFailure());
     const Thresholds& t = bench.options.thresholds;
+    const Criteria& c = bench.config.criteria;
     double ramp = 0.1e-9 * t.slew_derate * 100 / (t.slew_upper_rise - t.slew_lower_rise);
     // from DE's 50 % point to the clock's: half a ramp, select_lead, half a ramp
-    double ample = bench.config.criteria.select_lead + ramp;
+    double ample = c.select_lead + ramp;
     double step = 2 * bench.options.criteria.resolution;
+    // D's ramp ends one ramp after the clock's return starts (check_trials), and DE's ramp starts
+    // input_lead after that, as the search deck's race does: at setup_end, and with setup ample
+    double d_end = bench.options.start_margin + ramp / 2 + c.store_time + ramp;
+    double race_start = d_end + c.input_lead;
     check_trials(bench,
                  {
                      {"setup_end, hold ample", bench.setup_end, never, true},
                      {"setup_end - 2 steps, hold ample", bench.setup_end - step, never, false},
+                 },
+                 race_start + ramp / 2 + bench.setup_end);
+    check_trials(bench,
+                 {
                      {"hold_end, setup ample", ample, bench.hold_end, true},
                      {"hold_end - 2 steps, setup ample", ample, bench.hold_end - step, false},
                  },
-                 4e-9);
+                 race_start + ramp / 2 + ample);
 }
 
 // The written hold_end must also hold when DE fell by an edge 8 ns before the clock. It was a
