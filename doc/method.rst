@@ -86,7 +86,8 @@ The data pulse is a leading ramp and a return ramp, two single-ramp PWL sources 
 shorter than one ramp is then the sum of two ramps and stays below the rail. Ramps are straight
 lines whose full length is the slew divided by the share of the swing between the header's slew
 thresholds (20% to 80%, so a full ramp is the slew over 0.6). Setup is timed from the leading
-edge's 50% point to the clock's, hold from the clock's 50% point to the return's.
+edge's 50% point to the clock's, hold from the clock's 50% point to the return's. Every output is
+loaded by 5 fF in every constraint trial, and the setup and hold tables hold for that load.
 
 A trial of a switching flop passes when Q reaches its new level, its clock-to-Q (clock 50% to Q
 50%) is at most ``t_ref * (1 + pushout)``, and it keeps the new level to the end of the window.
