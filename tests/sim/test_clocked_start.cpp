@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -18,7 +19,7 @@
 #include "sim_bench.h"
 
 // A cell in a chip has a clock history: its old value was stored by a clock edge, and its inputs
-// reached their levels by edges after that. Two benches written apart from the template search
+// reached their levels by edges after that. Benches written apart from the template search
 // one constraint each from such a start and hold it against the written library of the samples
 // (samples/CORNER.lib, written by the main job) at the off-grid bound of verify offgrid. Each
 // deck bisects to the configuration's resolution inside its own .control block.
@@ -220,6 +221,73 @@ TEST(ClockedStart, EdfxtpDEFallingHoldWithDSettledBeforeDE) {
     Written w = written_value(config, corner.name, cell.name, "DE", "hold_rising", "rise_constraint",
                               std::string("D&!Q|!D&Q"), 0.255, 1.5);
     expect_against_written(run, "stored_high", "hold", w, "hold with D settled before DE");
+}
+
+// edfxtp_1's DE-rising setup with D low and Q high at tt_025C_1v80, on the grid point (1.5,
+// 0.255) ns of the written table. A clock edge stores 1 with D and DE high. DE's falling ramp,
+// of the data slew, starts at the clock's return, and D's falling ramp starts input_lead after
+// DE's ramp ends, so that DE is low, holding Q, while D changes, as in a chip whose enable is low
+// until it rises before the clock. The race's ramps start no sooner than input_lead after D's
+// ramp ends, select_lead after DE's and open_time after the clock's return. t_ref has DE's
+// rising ramp end select_lead before the clock's ramp starts. A trial passes when Q falls within
+// t_ref * (1 + pushout) of the clock, crosses half the supply once from the race's start on and
+// ends within the glitch share of 0 V.
+TEST(ClockedStart, EdfxtpDERisingSetupWithDEHeldLowWhileDFalls) {
+    Config config = load_config(source + "/config/sky130_fd_sc_hd.toml");
+    const CellConfig& cell = config.cell("sky130_fd_sc_hd__edfxtp_1");
+    const Corner& corner = config.corner("tt_025C_1v80");
+    std::string netlist = sim::netlist_folder() + "/" + cell.name + ".spice";
+    ASSERT_TRUE(fs::exists(netlist)) << netlist << " is missing";
+    const double clock_slew = 1.5e-9, data_slew = 0.255e-9, vdd = corner.vdd;
+    const double clock_ramp = clock_slew / 0.6, data_ramp = data_slew / 0.6;
+    const Criteria& criteria = config.criteria;
+    // the storing edge's ramp starts 0.5 ns in; the clock's return ramp starts store_time after
+    // its 50 % point, or 1 ps after its ramp ends where that is later
+    const double t_store = 0.5e-9 + clock_ramp / 2;
+    const double back_start = std::max(t_store + criteria.store_time, t_store + clock_ramp / 2 + 1e-12);
+    const double back_end = back_start + clock_ramp;
+    const double de_fall = back_start;
+    const double d_start = de_fall + data_ramp + criteria.input_lead;
+    const double d_end = d_start + data_ramp;
+    const double race_start = std::max({d_end + criteria.input_lead, de_fall + data_ramp + criteria.select_lead,
+                                        back_end + criteria.open_time});
+    const double clock_start = race_start + data_ramp + criteria.select_lead;
+    const double t_clock = clock_start + clock_ramp / 2;
+    const double setup_low = 0, setup_high = 0.5e-9;
+    ASSERT_GE(t_clock - setup_high - data_ramp / 2, race_start) << "the bracket's high end starts before race_start";
+    std::string clock = "0 0 " + seconds(t_store - clock_ramp / 2) + " 0 " + seconds(t_store + clock_ramp / 2) + " " +
+                        seconds(vdd) + " " + seconds(back_start) + " " + seconds(vdd) + " " + seconds(back_end) +
+                        " 0 " + seconds(clock_start) + " 0 " + seconds(clock_start + clock_ramp) + " " + seconds(vdd);
+    std::string deck = fill(read_text(source + "/tests/cases/setuphold/clocked_start_edfxtp_de_rise.spice"),
+                            {{"models", config.models},
+                             {"process", corner.process},
+                             {"netlist", netlist},
+                             {"temp", seconds(corner.temp)},
+                             {"vdd", seconds(vdd)},
+                             {"half_vdd", seconds(vdd / 2)},
+                             {"settled", seconds(vdd * criteria.glitch)},
+                             {"clock", clock},
+                             {"back_end", seconds(back_end)},
+                             {"de_fall", seconds(de_fall)},
+                             {"d_start", seconds(d_start)},
+                             {"d_end", seconds(d_end)},
+                             {"data_ramp", seconds(data_ramp)},
+                             {"race_start", seconds(race_start)},
+                             {"t_clock", seconds(t_clock)},
+                             {"t_de_ample", seconds(race_start + data_ramp / 2)},
+                             {"setup_low", seconds(setup_low)},
+                             {"setup_high", seconds(setup_high)},
+                             {"pushout", seconds(criteria.pushout)},
+                             {"resolution", seconds(criteria.resolution)},
+                             {"stop", seconds(t_clock + clock_ramp / 2 + 2e-9)}});
+    ASSERT_FALSE(HasFailure()) << "the deck's fields do not match its text";
+    auto run = sim::run_deck("clocked", "edfxtp_de_rise_tt", deck);
+    ASSERT_TRUE(run.ok) << run.error;
+    ASSERT_TRUE(run.has("t_ref")) << "t_ref is missing";
+    std::cout << "t_ref " << run.get("t_ref") * 1e12 << " ps\n";
+    Written w = written_value(config, corner.name, cell.name, "DE", "setup_rising", "rise_constraint",
+                              std::string("D&!Q|!D&Q"), 1.5, 0.255);
+    expect_against_written(run, "stored_high", "setup", w, "setup with DE held low while D falls");
 }
 
 namespace {
