@@ -230,12 +230,12 @@ while p < point_count
   * storing edge, the clock's storing edge starts at start_margin and the clock returns
   * store_time after that edge's threshold crossing, or one tran_step after the end of its ramp
   * where that is later, so that its PWL corners are never at one time. An input whose race
-  * level differs from its storing level switches to it by a ramp of the data slew: a side pin
-  * from then on (edges_from), the constrained pin only from pin_free, once every side pin's
-  * ramp has ended and that pin's lead has passed. The race's ramps start no sooner than lead
-  * after each of those ramps ends (race_start). The clock stays at its old level open_time at
-  * least before race_start. A constrained pin with setup ample takes its leading edge from
-  * pin_free.
+  * level differs from its storing level switches to it by a ramp of the data slew: the
+  * constrained pin first, from the start of the clock's return (edges_from), and each side pin
+  * once that pin's ramp has ended. The race's ramps start no sooner than lead after each of
+  * those ramps ends (race_start). The clock stays at its old level open_time at least before
+  * race_start. A constrained pin with setup ample takes its leading edge from pin_free, which
+  * also comes lead after each of those ramps ends.
   let back_start = start_margin + clock_ramp + tran_step
   if start_margin + clock_fraction * clock_ramp + store_time > back_start
     let back_start = start_margin + clock_fraction * clock_ramp + store_time

@@ -339,8 +339,8 @@ std::vector<HistoryEdge> history_edges(const Race& race, const Criteria& criteri
         if (level == race_level) continue;
         edges.push_back({name, level, race_level, lead_of(name)});
     }
-    // the constrained pin's own edge comes last: it starts only after every side pin has settled
-    std::stable_partition(edges.begin(), edges.end(), [&](const HistoryEdge& e) { return e.pin != race.pin; });
+    // the constrained pin's own edge comes first: every side pin's edge starts once it has ended
+    std::stable_partition(edges.begin(), edges.end(), [&](const HistoryEdge& e) { return e.pin == race.pin; });
     return edges;
 }
 
@@ -500,25 +500,27 @@ std::map<std::string, std::string> deck_fields(const Race& race, const Corner& c
     for (const auto& [pin, edge] : side_edges)
         if (!connected.count(pin)) throw std::runtime_error(race.cell + ": history edge of " + pin + ", which is not a port");
 
-    // The history edges of each point, each a ramp of the data slew. A side pin's starts at
-    // edges_from. The constrained pin moves only after every side pin's ramp has ended and that
-    // pin's lead has passed (pin_free): its own edge, which runs in vhistory in series with the
-    // race's ramps from the difference of its storing and old levels to 0, starts there, and so
-    // does an ample leading edge where it has none. race_start comes lead after each ramp's end
-    // at the earliest.
+    // The history edges of each point, each a ramp of the data slew. The constrained pin's own
+    // edge, which runs in vhistory in series with the race's ramps from the difference of its
+    // storing and old levels to 0, starts first, at edges_from; each side pin's edge starts once
+    // it has ended (side_from), so that a select pin that holds the stored value is at its race
+    // level while the data pins move. race_start and pin_free, where an ample leading edge starts
+    // at the earliest, come each edge's lead after its ramp ends at the earliest.
     const Thresholds& th = options.thresholds;
     std::vector<std::string> history;
+    if (own_edge) history.push_back("let side_from = edges_from");
     for (const auto& edge : edges) {
         bool own = &edge == own_edge;
         double scale = ramp_scale(th, edge.to ? Edge::rise : Edge::fall);
         double from = own ? (edge.from - edge.to) * vdd : edge.from * vdd;
         double to = own ? 0 : edge.to * vdd;
         std::string source = own ? "vhistory" : "vside_" + lower(edge.pin);
-        std::string start = own ? "pin_free" : "edges_from";
+        std::string start = own ? "edges_from" : own_edge ? "side_from" : "edges_from";
         std::string settled = start + " + history_ramp + " + number(edge.lead);
         history.push_back("* " + edge.pin + " from " + std::to_string(edge.from) + " to " + std::to_string(edge.to) +
-                          (own ? ", the constrained pin's own edge, after every side pin has settled"
-                               : ", a side pin's edge"));
+                          (own ? ", the constrained pin's own edge, first"
+                               : own_edge ? ", a side pin's edge, once the constrained pin's own edge has ended"
+                                          : ", a side pin's edge"));
         history.push_back("let history_ramp = data_slew * " + number(scale));
         history.push_back("let history_corners[1] = " + number(from));
         history.push_back("let history_corners[2] = " + start);
@@ -529,13 +531,10 @@ std::map<std::string, std::string> deck_fields(const Race& race, const Corner& c
         history.push_back("if race_start < " + settled);
         history.push_back("  let race_start = " + settled);
         history.push_back("end");
-        if (own)
-            history.push_back("let pin_free = " + settled);
-        else {
-            history.push_back("if pin_free < " + settled);
-            history.push_back("  let pin_free = " + settled);
-            history.push_back("end");
-        }
+        history.push_back("if pin_free < " + settled);
+        history.push_back("  let pin_free = " + settled);
+        history.push_back("end");
+        if (own) history.push_back("let side_from = edges_from + history_ramp");
     }
     std::string history_text = history.empty() ? "  * no input changes level after the storing edge\n"
                                                 : indented(history, "  ");

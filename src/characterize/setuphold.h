@@ -143,15 +143,16 @@ std::string ample_lead(const Race& race, const Criteria& criteria, const std::st
 
 // An input's edge after the storing edge and before the race: from its storing level to its
 // level in the race, where the two differ. It ends lead before the race may start (select_lead
-// for a pin that picks the stored input, else input_lead). A side pin's edge also ends its lead
-// before the constrained pin's own edge or ample leading edge starts.
+// for a pin that picks the stored input, else input_lead), and before an ample leading edge
+// starts. The constrained pin's own edge comes first, and a side pin's edge starts once it has
+// ended.
 struct HistoryEdge {
     std::string pin;
     int from = 0, to = 0;
     double lead = 0;  // s
 };
-// The race's history edges: the side pins' in the order of their names, then the constrained
-// pin's own. Throws for a storing level of a pin
+// The race's history edges: the constrained pin's own, then the side pins' in the order of their
+// names. Throws for a storing level of a pin
 // that the race does not hold at a level, or a lead that is not positive.
 std::vector<HistoryEdge> history_edges(const Race& race, const Criteria& criteria);
 

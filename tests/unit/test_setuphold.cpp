@@ -2415,13 +2415,16 @@ TEST(StandIn, AmpleSetupIsARealEdgeLeadBeforeTheClock) {
     EXPECT_THROW(ample_lead(race, criteria), std::runtime_error);
 }
 
-// Every side pin's history edge ends its lead before the constrained pin moves: the pin's own
-// history edge and, with setup ample, its leading edge start no sooner. On the behavioural
-// enable flop, DE's falling race with D low has D's edge alone (1 to 0); DE's rising race with D
-// high has D's edge (0 to 1) and DE's own (1 to 0). In every trial the last time that the side
-// node leaves its final level and the first time that the data node leaves its starting level are
-// read from the waveforms, and their gap must be D's lead at least.
-TEST(StandIn, SidePinsSettleTheirLeadBeforeTheConstrainedPinMoves) {
+// The constrained pin's own history edge comes first, from the clock's return, and each side
+// pin's edge starts once it has ended; the race's first ramp, and a leading edge with setup
+// ample, start no sooner than each edge's lead after that edge ends. On the behavioural enable
+// flop, DE's falling race with D low has D's edge alone (1 to 0); DE's rising race with D high
+// has DE's own edge (1 to 0) and D's (0 to 1). In every trial the probes read off the waveforms
+// when D's ramp starts and ends, when DE's own edge ends (the data node first at 0), and when the
+// race's first ramp starts: DE's leading ramp (the data node leaving its level after the own
+// edge) or the clock's race ramp (the clock leaving its old level after its return), whichever is
+// sooner.
+TEST(StandIn, OwnHistoryEdgeFirstThenSidePinsEachALeadBeforeTheRace) {
     CellConfig cell;
     cell.name = "standin_edff";
     cell.storage = "ff";
@@ -2440,22 +2443,34 @@ TEST(StandIn, SidePinsSettleTheirLeadBeforeTheConstrainedPinMoves) {
     SearchScope scope;
     scope.knee = false;
     scope.contours = false;
+    // 1 s stands for "never" in the vecmin sums; every trial ends within 1 s
     const std::string probes =
+        "        let probe_side_off = abs(v(side_d) - v(side_d)[0]) gt 1e-3\n"
+        "        let probe_side_start = vecmin(probe_side_off * time + (1 - probe_side_off) * 1)\n"
         "        let probe_side_moving = (abs(v(side_d) - v(side_d)[length(v(side_d)) - 1]) gt 1e-3) * time\n"
-        "        let probe_side_settled = vecmax(probe_side_moving)\n"
-        "        let probe_data_moved = abs(v(data) - v(data)[0]) gt 1e-3\n"
-        "        let probe_first = vecmin(probe_data_moved * time + (1 - probe_data_moved) * 1)\n"
-        "        let probe_gap = probe_first - probe_side_settled\n"
-        "        echo probe_gap_$&trials = $&probe_gap\n";
+        "        let probe_side_end = vecmax(probe_side_moving)\n"
+        "        let probe_low = v(data) lt 1e-3\n"
+        "        let probe_own_end = vecmin(probe_low * time + (1 - probe_low) * 1)\n"
+        "        let probe_moved = (abs(v(data) - v(data)[0]) gt 1e-3) * (1 - own_probe) + "
+        "(v(data) gt 1e-3) * (time gt probe_own_end) * own_probe\n"
+        "        let probe_lead_start = vecmin(probe_moved * time + (1 - probe_moved) * 1)\n"
+        "        let probe_clock_off = (abs(v(clock) - v(clock)[0]) gt 1e-3) * (time gt back_end + 1e-13)\n"
+        "        let probe_clock_start = vecmin(probe_clock_off * time + (1 - probe_clock_off) * 1)\n"
+        "        let probe_race = (probe_lead_start + probe_clock_start - abs(probe_lead_start - probe_clock_start)) / 2\n"
+        "        let probe_d_gap = probe_race - probe_side_end\n"
+        "        let probe_own_gap = probe_race - probe_own_end\n"
+        "        let probe_order = probe_side_start - probe_own_end\n"
+        "        echo probe_d_gap_$&trials = $&probe_d_gap\n"
+        "        echo probe_own_gap_$&trials = $&probe_own_gap\n"
+        "        echo probe_order_$&trials = $&probe_order\n";
     int checked = 0;
     for (const Race& race : races_of(cell)) {
         if (race.label() != "standin_edff/DE/fall/D0_IQ1" && race.label() != "standin_edff/DE/rise/D1_IQ0") continue;
         auto edges = history_edges(race, options.criteria);
-        ASSERT_FALSE(edges.empty()) << race.label();
-        EXPECT_EQ(edges.front().pin, "D") << race.label();
         bool own = race.data_edge == Edge::rise;
-        EXPECT_EQ(edges.size(), own ? 2u : 1u) << race.label();
-        if (own) EXPECT_EQ(edges.back().pin, "DE") << race.label();
+        ASSERT_EQ(edges.size(), own ? 2u : 1u) << race.label();
+        EXPECT_EQ(edges.front().pin, own ? "DE" : "D") << race.label();
+        EXPECT_EQ(edges.back().pin, "D") << race.label();
         std::string text = search_deck(race, standin_corner(), grid, options, {}, scope).text;
         size_t save = text.find("save clock data output\n");
         ASSERT_NE(save, std::string::npos);
@@ -2463,17 +2478,34 @@ TEST(StandIn, SidePinsSettleTheirLeadBeforeTheConstrainedPinMoves) {
         size_t at = text.find("        if have_older = 1\n");
         ASSERT_NE(at, std::string::npos);
         text.insert(at, probes);
-        std::string name = own ? "side-settles-rise" : "side-settles-fall";
+        // own_probe, made before the first tran so that it outlives the trials, tells the probes
+        // whether the data node has an own edge before its leading edge
+        size_t loop = text.find("\nwhile p < point_count\n");
+        ASSERT_NE(loop, std::string::npos);
+        text.insert(loop + 1, std::string("let own_probe = ") + (own ? "1" : "0") + "\n");
+        std::string name = own ? "own-first-rise" : "own-first-fall";
         auto outcome = run(name, text);
         ASSERT_TRUE(outcome.ok) << outcome.error;
         int trials = 0;
-        double least = 1;
-        while (outcome.has("probe_gap_" + std::to_string(trials + 1))) {
+        double least_d = 1, least_own = 1, least_order = 1;
+        while (outcome.has("probe_d_gap_" + std::to_string(trials + 1))) {
             ++trials;
-            least = std::min(least, outcome.get("probe_gap_" + std::to_string(trials)));
+            std::string n = std::to_string(trials);
+            least_d = std::min(least_d, outcome.get("probe_d_gap_" + n));
+            least_own = std::min(least_own, outcome.get("probe_own_gap_" + n));
+            least_order = std::min(least_order, outcome.get("probe_order_" + n));
         }
         EXPECT_GT(trials, 10) << race.label();
-        EXPECT_GE(least, options.criteria.input_lead - 1e-12) << race.label();
+        std::cout << race.label() << ": " << trials << " trials, least gap after D's ramp " << least_d << " s";
+        if (own)
+            std::cout << ", after DE's own edge " << least_own << " s, from DE's own end to D's start " << least_order
+                      << " s";
+        std::cout << "\n";
+        EXPECT_GE(least_d, options.criteria.input_lead - 1e-12) << race.label();
+        if (own) {
+            EXPECT_GE(least_order, -1e-12) << race.label() << ": D moves before DE's own edge has ended";
+            EXPECT_GE(least_own, options.criteria.select_lead - 1e-12) << race.label();
+        }
         auto results = read_search(outcome, grid, {}, 0, scope);
         ASSERT_EQ(results.size(), 1u);
         EXPECT_TRUE(results[0].ok) << race.label() << ": " << results[0].problem;
