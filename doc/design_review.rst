@@ -567,10 +567,10 @@ mended at the cause.
      - A real clock edge stores the old value; inputs move by real edges after it.
      - ``ClockedStart.*``; the main job (results document).
    * - H2
-     - edfxtp_1's DE-falling hold was 12.6 ps optimistic: D's history edge and DE's leading edge ramped together.
+     - edfxtp_1's DE history was optimistic: DE-falling hold by 12.6 ps (D ramped with DE's edge), DE-rising setup by 21 ps (D fell while DE was high).
      - high
-     - Every side pin settles its lead before the constrained pin moves.
-     - ``ClockedStart.EdfxtpDEFallingHoldWithDSettledBeforeDE``; ``StandIn.SidePinsSettleTheirLeadBeforeTheConstrainedPinMoves``.
+     - Constrained pin's own history edge first, then side pins; each ends its lead before the race.
+     - ``ClockedStart.EdfxtpDEFallingHoldWithDSettledBeforeDE``; ``ClockedStart.EdfxtpDERisingSetupWithDEHeldLowWhileDFalls``; ``StandIn.OwnHistoryEdgeFirstThenSidePinsEachALeadBeforeTheRace``.
    * - H3
      - Replay's push-out band (0.10 +- 0.01) was narrower than one search step where push-out rises steeply; two cells left ff for it.
      - medium

@@ -25,17 +25,17 @@ point's clock slew and stores the old value. No node is set by ``.ic``. The cloc
 old level ``store_ns`` (1 ns) after that edge's 50% point, or at the end of its ramp where that
 is later, so that the slave has taken the value at ss whatever the operating point left in it.
 An input whose level in the race differs from its level at the storing edge then switches by a
-real edge of the point's data slew. A side pin switches from the clock's return on. The
-constrained pin moves only once every side pin's ramp has ended and that pin's lead has passed,
-as a chip's data pin settles before its enable moves: ``input_lead_ns`` (2 ns), or
-``select_lead_ns`` (3 ns) for a select pin. The race's ramps start no sooner than the lead after
-each of these edges ends. The clock stays at its old level ``open_ns`` (1 ns) at least before the race starts,
+real edge of the point's data slew. The constrained pin's own edge comes first, from the clock's
+return, and each side pin's edge starts once it has ended, so that an enable which holds the
+stored value is low while the data pin changes, as in a chip. The race's ramps start no sooner
+than each edge's lead after that edge ends: ``input_lead_ns`` (2 ns), or ``select_lead_ns`` (3 ns)
+for a select pin. The clock stays at its old level ``open_ns`` (1 ns) at least before the race starts,
 because the master needs about that long open: dfxtp_4's D-falling setup_end at ss and 0.040625
 ns slews was 220.95 ps with 0.2 ns, and 207.76, 208.01 and 208.50 ps with 1, 2 and 4 ns
 (single-point decks of ``characterize --only`` on a grid of that point).
-A flop's constrained pin with setup ample also switches by a real edge, no sooner than the
-side pins allow (``pin_free``), whose ramp ends its own lead before the clock's ramp starts
-(``ample_lead``); the latch's waits
+A flop's constrained pin with setup ample also switches by a real edge, no sooner than each
+history edge's lead after it ends (``pin_free``), whose ramp ends its own lead before the clock's
+ramp starts (``ample_lead``); the latch's waits
 three ``t_ref`` (below). The four times are in ``config/sky130_fd_sc_hd.toml``.
 
 The levels at the storing edge are the race's own (the constrained pin at its old level) where they
@@ -44,11 +44,12 @@ store the old value whatever is stored, else the race's own with the fewest name
 dlxtn_1 and sdfxtp_2, and for edfxtp_1's D races, they are the race's own, so only the clock moves
 before the race, and the constrained pin where its setup is ample. edfxtp_1's DE races need D at
 the old value and DE high to store it: for DE falling with D high and Q low, D is low at the
-storing edge and rises after it, and for DE rising with D high and Q low, DE also falls after the
-storing edge. DE's own edge, or its leading edge with setup ample, starts 2 ns at least after D's
-ramp ends. The unit test ``Races.ScanAndEnableFlopsFromTheirFunctions`` writes out the storing
-levels of every race of both cells, and ``StandIn.SidePinsSettleTheirLeadBeforeTheConstrainedPinMoves``
-reads that gap off the waveforms of every trial of two DE races of a behavioural enable flop.
+storing edge and rises after it, and for DE rising with D high and Q low, DE falls after the
+storing edge and D rises once DE's ramp has ended. DE's leading edge starts 2 ns at least after
+D's ramp ends, and in DE's rising race 3 ns at least after DE's own ramp ends. The unit test
+``Races.ScanAndEnableFlopsFromTheirFunctions`` writes out the storing levels of every race of both
+cells, and ``StandIn.OwnHistoryEdgeFirstThenSidePinsEachALeadBeforeTheRace`` reads the order and
+the gaps off the waveforms of every trial of two DE races of a behavioural enable flop.
 
 After each trial the output must have stayed within ``glitch`` of the swing of its old level from
 the clock's return to the race's start. A trial whose history did not store the old value fails
@@ -62,7 +63,9 @@ D-falling setup at ss and 0.040625 ns slews after five 4 ns clock cycles, and ed
 setup with D high and Q low at tt and (0.255, 1.25) ns after a real edge of D.
 ``ClockedStart.EdfxtpDEFallingHoldWithDSettledBeforeDE`` does the same for edfxtp_1's DE-falling
 hold with D low and Q high at tt and (0.255, 1.5) ns, with D's falling ramp ending 2 ns before
-DE's leading ramp starts. The knee hand check
+DE's leading ramp starts. ``ClockedStart.EdfxtpDERisingSetupWithDEHeldLowWhileDFalls`` searches
+edfxtp_1's DE-rising setup with D low and Q high at tt and (1.5, 0.255) ns, with DE's falling
+ramp at the clock's return and D's falling ramp starting 2 ns after DE's ramp ends. The knee hand check
 (``KneeHandCheck``) and the output-holds decks (``OutputHoldsDeck.*``) time their history as the
 search deck does, because the knee pair sits within a fraction of a picosecond of the push-out
 limit.
