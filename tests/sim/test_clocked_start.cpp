@@ -48,6 +48,18 @@ std::string clock_pwl(const std::vector<double>& rises, double half_period, doub
     return text;
 }
 
+// The fields that every bench here fills alike: the models, the corner, the cell's netlist and
+// the supply and its half, with the bench's own fields added.
+std::map<std::string, std::string> bench_fields(const Config& config, const Corner& corner, const std::string& netlist,
+                                                std::map<std::string, std::string> own) {
+    std::map<std::string, std::string> fields = {{"models", config.models},         {"process", corner.process},
+                                                 {"netlist", netlist},              {"temp", seconds(corner.temp)},
+                                                 {"vdd", seconds(corner.vdd)},      {"half_vdd", seconds(corner.vdd / 2)}};
+    for (auto& [name, value] : own)
+        if (!fields.emplace(name, value).second) throw std::logic_error("field " + name + " is filled twice");
+    return fields;
+}
+
 // the written value (ps) at the slews, and the off-grid bound about it
 struct Written {
     double value_ps = 0, bound_ps = 0;
@@ -103,19 +115,14 @@ TEST(ClockedStart, DfxtpFallingSetupWithARunningClockAtSs) {
     std::vector<double> rises = {2e-9, 6e-9, 10e-9, 14e-9, 18e-9, 22e-9};
     const double t_race = rises.back();
     std::string deck = fill(read_text(source + "/tests/cases/setuphold/clocked_start_dfxtp.spice"),
-                            {{"models", config.models},
-                             {"process", corner.process},
-                             {"netlist", netlist},
-                             {"temp", seconds(corner.temp)},
-                             {"vdd", seconds(vdd)},
-                             {"half_vdd", seconds(vdd / 2)},
-                             {"settled", seconds(vdd * config.criteria.glitch)},
-                             {"clock", clock_pwl(rises, 2e-9, ramp, vdd)},
-                             {"ramp", seconds(ramp)},
-                             {"t_race", seconds(t_race)},
-                             {"pushout", seconds(config.criteria.pushout)},
-                             {"resolution", seconds(config.criteria.resolution)},
-                             {"stop", seconds(t_race + 2e-9)}});
+                            bench_fields(config, corner, netlist,
+                                         {{"settled", seconds(vdd * config.criteria.glitch)},
+                                          {"clock", clock_pwl(rises, 2e-9, ramp, vdd)},
+                                          {"ramp", seconds(ramp)},
+                                          {"t_race", seconds(t_race)},
+                                          {"pushout", seconds(config.criteria.pushout)},
+                                          {"resolution", seconds(config.criteria.resolution)},
+                                          {"stop", seconds(t_race + 2e-9)}}));
     ASSERT_FALSE(HasFailure()) << "the deck's fields do not match its text";
     auto run = sim::run_deck("clocked", "dfxtp_ss", deck);
     ASSERT_TRUE(run.ok) << run.error;
@@ -150,21 +157,16 @@ TEST(ClockedStart, EdfxtpDEFallingSetupAfterARealEdgeOfD) {
     const double t_race = rises.back();
     double d_end = t_race - clock_ramp / 2 - 2e-9;
     std::string deck = fill(read_text(source + "/tests/cases/setuphold/clocked_start_edfxtp.spice"),
-                            {{"models", config.models},
-                             {"process", corner.process},
-                             {"netlist", netlist},
-                             {"temp", seconds(corner.temp)},
-                             {"vdd", seconds(vdd)},
-                             {"half_vdd", seconds(vdd / 2)},
-                             {"glitch", seconds(vdd * config.criteria.glitch)},
-                             {"clock", clock_pwl(rises, 2e-9, clock_ramp, vdd)},
-                             {"d_start", seconds(d_end - data_ramp)},
-                             {"d_end", seconds(d_end)},
-                             {"data_ramp", seconds(data_ramp)},
-                             {"t_race", seconds(t_race)},
-                             {"window_from", seconds(t_race - clock_ramp / 2)},
-                             {"resolution", seconds(config.criteria.resolution)},
-                             {"stop", seconds(t_race + 3e-9)}});
+                            bench_fields(config, corner, netlist,
+                                         {{"glitch", seconds(vdd * config.criteria.glitch)},
+                                          {"clock", clock_pwl(rises, 2e-9, clock_ramp, vdd)},
+                                          {"d_start", seconds(d_end - data_ramp)},
+                                          {"d_end", seconds(d_end)},
+                                          {"data_ramp", seconds(data_ramp)},
+                                          {"t_race", seconds(t_race)},
+                                          {"window_from", seconds(t_race - clock_ramp / 2)},
+                                          {"resolution", seconds(config.criteria.resolution)},
+                                          {"stop", seconds(t_race + 3e-9)}}));
     ASSERT_FALSE(HasFailure()) << "the deck's fields do not match its text";
     auto run = sim::run_deck("clocked", "edfxtp_tt", deck);
     Written w = written_value(config, corner.name, cell.name, "DE", "setup_rising", "fall_constraint",
@@ -197,25 +199,20 @@ TEST(ClockedStart, EdfxtpDEFallingHoldWithDSettledBeforeDE) {
     const double hold_low = -1.5e-9, hold_high = 0.5e-9;
     std::vector<double> rises = {t_store, t_race};
     std::string deck = fill(read_text(source + "/tests/cases/setuphold/clocked_start_edfxtp_hold.spice"),
-                            {{"models", config.models},
-                             {"process", corner.process},
-                             {"netlist", netlist},
-                             {"temp", seconds(corner.temp)},
-                             {"vdd", seconds(vdd)},
-                             {"half_vdd", seconds(vdd / 2)},
-                             {"glitch", seconds(vdd * criteria.glitch)},
-                             {"clock", clock_pwl(rises, criteria.store_time + clock_ramp / 2, clock_ramp, vdd)},
-                             {"back_end", seconds(back_end)},
-                             {"d_start", seconds(back_end)},
-                             {"d_end", seconds(d_end)},
-                             {"de_fall", seconds(de_fall)},
-                             {"watch_from", seconds(de_fall)},
-                             {"data_ramp", seconds(data_ramp)},
-                             {"t_race", seconds(t_race)},
-                             {"hold_low", seconds(hold_low)},
-                             {"hold_high", seconds(hold_high)},
-                             {"resolution", seconds(criteria.resolution)},
-                             {"stop", seconds(t_race + hold_high + data_ramp / 2 + 2e-9)}});
+                            bench_fields(config, corner, netlist,
+                                         {{"glitch", seconds(vdd * criteria.glitch)},
+                                          {"clock", clock_pwl(rises, criteria.store_time + clock_ramp / 2, clock_ramp, vdd)},
+                                          {"back_end", seconds(back_end)},
+                                          {"d_start", seconds(back_end)},
+                                          {"d_end", seconds(d_end)},
+                                          {"de_fall", seconds(de_fall)},
+                                          {"watch_from", seconds(de_fall)},
+                                          {"data_ramp", seconds(data_ramp)},
+                                          {"t_race", seconds(t_race)},
+                                          {"hold_low", seconds(hold_low)},
+                                          {"hold_high", seconds(hold_high)},
+                                          {"resolution", seconds(criteria.resolution)},
+                                          {"stop", seconds(t_race + hold_high + data_ramp / 2 + 2e-9)}}));
     ASSERT_FALSE(HasFailure()) << "the deck's fields do not match its text";
     auto run = sim::run_deck("clocked", "edfxtp_hold_tt", deck);
     Written w = written_value(config, corner.name, cell.name, "DE", "hold_rising", "rise_constraint",
@@ -259,27 +256,22 @@ TEST(ClockedStart, EdfxtpDERisingSetupWithDEHeldLowWhileDFalls) {
                         seconds(vdd) + " " + seconds(back_start) + " " + seconds(vdd) + " " + seconds(back_end) +
                         " 0 " + seconds(clock_start) + " 0 " + seconds(clock_start + clock_ramp) + " " + seconds(vdd);
     std::string deck = fill(read_text(source + "/tests/cases/setuphold/clocked_start_edfxtp_de_rise.spice"),
-                            {{"models", config.models},
-                             {"process", corner.process},
-                             {"netlist", netlist},
-                             {"temp", seconds(corner.temp)},
-                             {"vdd", seconds(vdd)},
-                             {"half_vdd", seconds(vdd / 2)},
-                             {"settled", seconds(vdd * criteria.glitch)},
-                             {"clock", clock},
-                             {"back_end", seconds(back_end)},
-                             {"de_fall", seconds(de_fall)},
-                             {"d_start", seconds(d_start)},
-                             {"d_end", seconds(d_end)},
-                             {"data_ramp", seconds(data_ramp)},
-                             {"race_start", seconds(race_start)},
-                             {"t_clock", seconds(t_clock)},
-                             {"t_de_ample", seconds(race_start + data_ramp / 2)},
-                             {"setup_low", seconds(setup_low)},
-                             {"setup_high", seconds(setup_high)},
-                             {"pushout", seconds(criteria.pushout)},
-                             {"resolution", seconds(criteria.resolution)},
-                             {"stop", seconds(t_clock + clock_ramp / 2 + 2e-9)}});
+                            bench_fields(config, corner, netlist,
+                                         {{"settled", seconds(vdd * criteria.glitch)},
+                                          {"clock", clock},
+                                          {"back_end", seconds(back_end)},
+                                          {"de_fall", seconds(de_fall)},
+                                          {"d_start", seconds(d_start)},
+                                          {"d_end", seconds(d_end)},
+                                          {"data_ramp", seconds(data_ramp)},
+                                          {"race_start", seconds(race_start)},
+                                          {"t_clock", seconds(t_clock)},
+                                          {"t_de_ample", seconds(race_start + data_ramp / 2)},
+                                          {"setup_low", seconds(setup_low)},
+                                          {"setup_high", seconds(setup_high)},
+                                          {"pushout", seconds(criteria.pushout)},
+                                          {"resolution", seconds(criteria.resolution)},
+                                          {"stop", seconds(t_clock + clock_ramp / 2 + 2e-9)}}));
     ASSERT_FALSE(HasFailure()) << "the deck's fields do not match its text";
     auto run = sim::run_deck("clocked", "edfxtp_de_rise_tt", deck);
     ASSERT_TRUE(run.ok) << run.error;
