@@ -10,8 +10,10 @@ table below gives the commit and command of each.
 
 Since commit ``8cc29bc`` every constraint trial starts from a clocked history (method document,
 section "Races"), and the main job at ``26f3114`` re-characterised the three corners that way.
-Since commit ``d6828aa`` every side pin's history edge also ends its lead before the constrained
-pin moves, which changed edfxtp_1's DE tables alone (section Main job).
+Since commit ``cd40d02`` the constrained pin's own history edge comes first and each side pin's
+edge follows it, every one ending its lead before the race (method document, section "The history
+before each trial"). Against the samples before it, that changed edfxtp_1's DE-rising tables at
+ff and tt alone (section Main job).
 Constraint figures of runs before ``8cc29bc`` come from trials that started from ``.ic`` on the
 slave with the inputs at their race levels from the operating point; each section that still
 gives such figures says so. Delay, slew and capacitance figures do not depend on it, because
@@ -23,10 +25,10 @@ Runs
 ============================  =============================  =================================================================================
 run                           commit                         command
 ============================  =============================  =================================================================================
-CI run                        ``b163d45``                    ``.ci/run`` on a clean clone with an empty ``HOME``
+CI run                        ``700f558``                    ``.ci/run`` on a clean clone with an empty ``HOME``
 CI run, ``.ic`` starts        ``cd7a83c`` to ``4cab27a``     the same, with constraint trials from ``.ic`` on two workers
 CI run of issue 17's repairs  ``d15d85b``                    the same, on a loaded machine
-main job                      ``d6828aa``, then ``0ae585a``  ``bash scripts/run.sh --all -j 8`` in a clean clone, every deck simulated, then again from the cache
+main job                      ``cd40d02``                    ``bash scripts/run.sh --all -j 8`` in a clean clone, from an empty cache
 main job, clocked start       ``26f3114``, then ``da5b6eb``  the same, with the side pins' history edges beside the constrained pin's
 history times                 ``26f3114``                    ``characterize --only sky130_fd_sc_hd__dfxtp_4/ss_100C_1v60/D/fall/0,0 -j 1`` on a grid of (0.040625, 0.040625) ns
 main job, ``.ic`` starts      ``61709d6``                    ``bash scripts/run.sh --all -j 7``, its decks from ``characterize`` runs of ``12c3dd3`` and earlier
@@ -53,13 +55,13 @@ The ss figures of dfrtp_1 come from the first main job, because later ss librari
 CI run
 ------
 
-The latest recorded CI run is that of commit ``b163d45``: ``.ci/run`` on a clean clone in a
+The latest recorded CI run is that of commit ``700f558``: ``.ci/run`` on a clean clone in a
 folder under ``/work`` with an empty ``HOME``, on an 8-core machine with nothing else running. It
 characterised the CI sample, dfxtp_4 and dlxtn_1, at ff_n40C_1v95, tt_025C_1v80 and ss_100C_1v60
 with every constraint trial from its clocked history, on one ngspice process a core, and traced
 the knee and the contours at each table's middle point alone (``characterize --contours
 middle``). The constraint axes come from the refinement study at the cap of 12. It passed in
-1495 s, and ``signoff run signoff/setuphold.toml``, with both planted faults, ended in ``SIGNOFF
+1808 s, and ``signoff run signoff/setuphold.toml``, with both planted faults, ended in ``SIGNOFF
 PASS``:
 
 =========  ============
@@ -74,56 +76,56 @@ goals      1 of 1
 faults     2 of 2
 =========  ============
 
-``verify offgrid`` compared 168 values (worst error 0.86 of its bound), ``verify replay`` passed
-24 pairs under the rule of that commit (push-out within 0.01 of the criterion), ``verify kit``
-passed, and the pending check found no accuracy check. The listed miss failed as recorded.
+The unit tests passed 425 of 425 and the simulation tests 17 of 17. ``verify offgrid`` compared
+168 values (worst error 0.86 of its bound), ``verify replay`` passed 24 pairs under the rule of
+section Replay, ``verify kit`` passed, and the pending check found no accuracy check. The listed
+miss failed as recorded. Since commit ``cd40d02`` the CI sample's constraint decks differ from
+this run's in a comment of the template alone, because none of their races has a history edge.
 
 ===========================  =====
 step                         s
 ===========================  =====
-setup (apt check and build)  70
-unit tests                   29
-extract                      1
-simulation tests             238
-characterize (42 decks)      660
-tests of written files       124
-verify offgrid               185
-verify replay                45
+setup (apt check and build)  87
+unit tests                   38
+extract                      3
+simulation tests             246
+characterize (42 decks)      867
+tests of written files       139
+verify offgrid               188
+verify replay                69
 verify kit                   1
-signoff (with both faults)   113
-total                        1495
+signoff (with both faults)   145
+total                        1808
 ===========================  =====
 
 The plan asks for CI within an hour on two cores. This run used eight. Its simulating steps took
-1365 s, and on two cores they would take about four times as long, some 90 minutes in all. That is
-an estimate from this run, not a run on two cores, which was not made. The clocked history made
+1654 s, and on two cores they would take about four times as long, some 110 minutes in all. That
+is an estimate from this run, not a run on two cores, which was not made. The same steps took
+1365 s in the run of ``b163d45`` on the same decks but for a template comment, so the machine's
+speed varies from run to run by a fifth or more. The clocked history made
 the constraint decks 2.5 to 3 times as long as with trials from ``.ic``.
 
 Main job
 --------
 
-The full library with the clocked history, in which every side pin settles before the constrained
-pin moves: all six cells at the three corners, each on the constraint axes of its own refinement
-study (section Refinement study), except sdfxtp_2 at ss, which keeps dfxtp_4's studied ss axes
-because its study was stopped in its second round. ``bash scripts/run.sh --all -j 8`` ran at
-commit ``d6828aa`` in a clean clone on an 8-core machine, from an empty cache, with a few
-simulation tests and single-point decks beside it for part of the time. That job was stopped once
-its characterisation had ended, and the same command ran at commit ``0ae585a`` in the same clone.
-``0ae585a`` changes ``verify replay`` (section Replay) and puts sdfxtp_2 and edfxtp_1 back into
-the ff library, and its characterisation took every deck from the cache and wrote the libraries
-from which the samples and the histograms come:
+The full library with the clocked history, in which the constrained pin's own history edge comes
+first and each side pin's edge follows it: all six cells at the three corners, each on the
+constraint axes of its own refinement study (section Refinement study), except sdfxtp_2 at ss,
+which keeps dfxtp_4's studied ss axes because its study was stopped in its second round.
+``bash scripts/run.sh --all -j 8`` ran at commit ``cd40d02`` in a clean clone on an 8-core
+machine, from an empty cache, with four simulation tests run beside it for a minute. The samples,
+the histograms and Main job by table come from its libraries and its log:
 
 ======================  =======  ================================================================
 step                    seconds  result
 ======================  =======  ================================================================
-characterize            7299     at ``d6828aa``: 201 decks from an empty cache, 8,712 constraint
-                                 points, 126,592 trials, none failed
-characterize            7        at ``0ae585a``: 201 decks from the cache
-verify offgrid          738      644 values compared, worst error 0.86 of its bound, PASS
-verify replay           261      92 pairs replayed, PASS
-verify kit              0        PASS, 52 conditioned tables compared with the kit's table
+characterize            4581     201 decks from an empty cache, 8,712 constraint points, 126,492
+                                 trials, none failed
+verify offgrid          492      644 values compared, worst error 0.86 of its bound, PASS
+verify replay           162      92 pairs replayed, PASS
+verify kit              1        PASS, 52 conditioned tables compared with the kit's table
                                  without a condition
-tests of written files  326      4 of 4 passed (written capacitance 314 s)
+tests of written files  319      4 of 4 passed
 ======================  =======  ================================================================
 
 The job ended with "main job passed". Its ``signoff run signoff/library.toml`` passed lock,
@@ -161,32 +163,36 @@ error. None of those three reasons comes from a constraint table of this job:
   have not changed since the first main job at ``2670b8d``).
 
 No point failed, and no trial's history failed its check. Against the samples of commit
-``b163d45`` (main job at ``da5b6eb``), whose side pins' history edges ramped together with the
-constrained pin's own edge or ample leading edge, only edfxtp_1's DE tables changed: every table of
-the other five cells, and edfxtp_1's D tables, are equal at every point. In the tt library (ps, new
-minus old over each table's 144 points):
+``700f558`` (main job at ``0ae585a``), whose DE-rising races moved D while DE was still high,
+only edfxtp_1's DE-rising tables changed: every table of the other five cells, edfxtp_1's D and
+DE-falling tables, and the whole ss library are equal at every point. In ps, new minus old over
+each table's points (144 at tt, 132 at ff), with ``when : "D&!Q|!D&Q"``:
 
-============================================  ==============  ======================  =====================
-table (``when : "D&!Q|!D&Q"``)                median (ps)     range (ps)              largest at (ns)
-============================================  ==============  ======================  =====================
-DE hold ``rise_constraint`` (DE falling)      +1.35           +0.97 to +12.70         (1.5, 0.625)
-DE setup ``rise_constraint`` (DE rising)      -15.99          -20.87 to +0.01         (1.5, 0.255)
-DE hold ``fall_constraint`` (DE rising)       0.00            -0.13 to +0.24          (0.875, 0.01)
-DE setup ``fall_constraint`` (DE falling)     0.00            0.00 to 0.00
-============================================  ==============  ======================  =====================
+======  ===================================  ===========  ================  ============================
+corner  table                                median (ps)  range (ps)        largest at (ns)
+======  ===================================  ===========  ================  ============================
+tt      DE setup ``rise_constraint``         +15.87       -0.01 to +20.74   (1.5, 0.1325), (1.5, 0.255)
+tt      DE hold ``fall_constraint``          0.00         -0.24 to +0.13    one resolution step at most
+ff      DE setup ``rise_constraint``         +9.58        +0.48 to +15.95   (1.5, 0.1325)
+ff      DE hold ``fall_constraint``          0.00         -0.24 to +0.01    one resolution step at most
+======  ===================================  ===========  ================  ============================
 
-The DE-falling hold rose to where D settled first needs it, as the simulation test
-``ClockedStart.EdfxtpDEFallingHoldWithDSettledBeforeDE`` finds (section The history before each
-trial of the method document). The DE-rising setup fell by up to 20.87 ps: with D and DE's own
-history edge ramping together, the cell was left in a state that needed the later setup. Both are
-states that a chip can give, and the table now holds for the order in which D settles before DE
-moves. The earlier samples show what the other order needs; no table here covers both.
-
-edfxtp_1 and sdfxtp_2 had no ff sample with the clocked history before this job; their ff tables
-are new in ``samples/ff_n40C_1v95.lib``.
+The DE-rising setup rose to what a flop whose enable is low while D changes needs, as the
+simulation test ``ClockedStart.EdfxtpDERisingSetupWithDEHeldLowWhileDFalls`` finds (section The
+history before each trial of the method document): 209.96 ps from its bench against 209.59 ps
+now written at tt and (1.5, 0.255) ns, where the samples of ``700f558`` held 188.85 ps. The
+figures of issue 36, from benches of that issue with DE falling first, lie within 2.46 ps of the
+new tables at the six points it gives (tt: +0.11 ps at (1.5, 0.255), +2.46 at (1.375, 0.07125),
++2.40 at (0.040625, 0.07125), -0.51 at (0.31625, 1.375); ff: -0.13 at (1.5, 0.255), -0.29 at
+(0.31625, 1.375) ns; the issue's value minus the bilinear value of the written table). The tt
+DE-rising setup is within -0.38 to +0.13 ps of that of the samples of ``b163d45``, whose history
+ramped D together with DE's own edge, and the DE-falling hold stays as D settled first needs it
+(``ClockedStart.EdfxtpDEFallingHoldWithDSettledBeforeDE``).
 
 Trials a point, over all constraint decks of a cell and corner (``characterize``'s summary of each
-deck at ``d6828aa``):
+deck at ``cd40d02``). The search itself did not change. Against the job at ``d6828aa``, whose
+summary gave 126,592 trials in all, the characterisation took 100 trials fewer, and only
+edfxtp_1's tt figure moved, from 14.1 to 14.0:
 
 ==========  ======  ======  ======
 cell        ff      tt      ss
@@ -196,41 +202,41 @@ dlxtn_1     15.0    13.7    14.0
 dfrtp_1     14.2    14.8    15.5
 dfsbp_1     13.8    14.9    14.9
 sdfxtp_2    14.7    14.5    15.2
-edfxtp_1    14.0    14.1    14.4
+edfxtp_1    14.0    14.0    14.4
 ==========  ======  ======  ======
 
 Seconds of the constraint decks of each cell and corner, as ``characterize`` printed them at
-``d6828aa``, each deck on one of eight workers. Simulation tests ran beside the job for part of
-the time, so the seconds of a deck that has not changed (every deck but edfxtp_1's DE decks)
-differ from run to run by up to a quarter:
+``cd40d02``, each deck on one of eight workers, with nothing else running but for that minute:
 
 ==========  ======  ======  ======
 cell        ff, s   tt, s   ss, s
 ==========  ======  ======  ======
-dfxtp_4     1103    1204    1393
-dlxtn_1     505     706     938
-dfrtp_1     1085    1155    1381
-dfsbp_1     1344    1346    1840
-sdfxtp_2    5700    7663    7631
-edfxtp_1    6239    6952    7834
+dfxtp_4     787     814     974
+dlxtn_1     365     512     601
+dfrtp_1     773     790     949
+dfsbp_1     924     985     1144
+sdfxtp_2    3870    4076    4625
+edfxtp_1    3821    4129    4863
 ==========  ======  ======  ======
 
-The 66 constraint decks took 56,021 s of deck time in all, and the characterisation 7,299 s on
-eight workers. Every point runs its own ``t_ref`` (one trial), and the knee and contours at the
-five contour points add the rest over the end searches' 9.5 to 11.3 trials. The left-out cells'
-decks ran too, as every selected cell's do.
+The 66 constraint decks took 35,002 s of deck time in all, and the characterisation 4,581 s on
+eight workers, against 56,021 s and 7,299 s at ``d6828aa`` on the same decks but for edfxtp_1's
+DE-rising ones, with tests beside that job for part of its time; the machine's speed varies from
+run to run. Every point runs its own ``t_ref`` (one trial), and the knee and contours at the five
+contour points add the rest over the end searches' 9.5 to 11.3 trials. The left-out cells' decks
+ran too, as every selected cell's do.
 
 The kit median, the worst off-grid error and the replay figure of every table at every corner,
 with each class's pooled and per-cell medians, are in the generated document Main job by table
 (``doc/main_job.rst``, made by ``python3 scripts/summarize_main_job.py build/main_job.log
---command 'bash scripts/run.sh --all -j 8' --commit 0ae585a`` from the log of the job at
-``0ae585a``). Its worst off-grid error is dfxtp_4's D-rising setup at ff, 1.72 of 2.00 ps at
+--command 'bash scripts/run.sh --all -j 8' --commit cd40d02`` from the log of the job at
+``cd40d02``). Its worst off-grid error is dfxtp_4's D-rising setup at ff, 1.72 of 2.00 ps at
 (0.03042, 0.01) ns, a clock slew in the first interval, as in the earlier runs.
 
 Scan and enable flops
 ---------------------
 
-sdfxtp_2 and edfxtp_1 on their own studied axes, from the main job at ``0ae585a`` (sdfxtp_2 at ss
+sdfxtp_2 and edfxtp_1 on their own studied axes, from the main job at ``cd40d02`` (sdfxtp_2 at ss
 on dfxtp_4's studied ss axes). Their constraint tables carry ``when`` and ``sdf_cond`` (Method,
 section "Scan and enable flops"). sdfxtp_2 is in the three libraries and edfxtp_1 in ff and tt.
 Each table's kit median, worst off-grid error and replay figure are in Main job by table.
@@ -246,18 +252,18 @@ Side states
 
 ``characterize`` prints, for each table of two side states, how many points each state set and how
 far below the other state's end lay at most. The states differ widely, so neither alone would do.
-From the main job at ``0ae585a``; edfxtp_1 is not in the ss library, so its ss tables were not
+From the main job at ``cd40d02``; edfxtp_1 is not in the ss library, so its ss tables were not
 assembled:
 
 ======  =================  ==================================  =================================
 corner  table              setup set by                        hold set by
 ======  =================  ==================================  =================================
 ff      edfxtp_1 DE fall   D1_IQ0 106, D0_IQ1 26 (129.8 ps)    D1_IQ0 89, D0_IQ1 43 (111.8 ps)
-ff      edfxtp_1 DE rise   D1_IQ0 17, D0_IQ1 115 (140.1 ps)    D1_IQ0 28, D0_IQ1 104 (126.1 ps)
+ff      edfxtp_1 DE rise   D1_IQ0 9, D0_IQ1 123 (146.5 ps)     D1_IQ0 28, D0_IQ1 104 (126.2 ps)
 ff      sdfxtp_2 SCE fall  D1_SCD0 55, D0_SCD1 65 (66.0 ps)    D1_SCD0 71, D0_SCD1 49 (100.2 ps)
 ff      sdfxtp_2 SCE rise  D1_SCD0 77, D0_SCD1 43 (98.8 ps)    D0_SCD1 120 (102.0 ps)
 tt      edfxtp_1 DE fall   D1_IQ0 95, D0_IQ1 49 (144.3 ps)     D1_IQ0 100, D0_IQ1 44 (149.4 ps)
-tt      edfxtp_1 DE rise   D1_IQ0 13, D0_IQ1 131 (212.7 ps)    D1_IQ0 54, D0_IQ1 90 (137.8 ps)
+tt      edfxtp_1 DE rise   D1_IQ0 8, D0_IQ1 136 (227.3 ps)     D1_IQ0 54, D0_IQ1 90 (137.8 ps)
 tt      sdfxtp_2 SCE fall  D1_SCD0 86, D0_SCD1 58 (99.3 ps)    D1_SCD0 93, D0_SCD1 51 (132.8 ps)
 tt      sdfxtp_2 SCE rise  D1_SCD0 99, D0_SCD1 45 (132.5 ps)   D0_SCD1 144 (159.7 ps)
 ss      sdfxtp_2 SCE fall  D1_SCD0 125, D0_SCD1 7 (196.0 ps)   D1_SCD0 96, D0_SCD1 36 (183.2 ps)
@@ -280,7 +286,7 @@ class's bound is a miss of this release.
 Pooled classes
 ~~~~~~~~~~~~~~
 
-From ``verify kit`` of the main job at ``0ae585a`` (section Main job). The ff and tt libraries
+From ``verify kit`` of the main job at ``cd40d02`` (section Main job). The ff and tt libraries
 hold all six cells, and the ss library dfxtp_4, dlxtn_1 and sdfxtp_2 (the cells left out stand on
 the pending list with their errors). Each figure is the median of the class's entries over the
 library.
@@ -292,10 +298,10 @@ clock to output delay       16.13%        4.81%         13.14%
 clock to output slew        17.30%        7.00%         14.81%
 clear and preset delay      17.04%        2.53%         not written
 clear and preset slew       8.78%         5.17%         not written
-setup_rising                17.74%        12.52%        14.58%
+setup_rising                17.90%        12.87%        14.58%
 hold_rising                 12.74%        12.02%        18.68%
 all delays and slews        16.48%        5.44%         13.92%
-all constraints             15.15%        12.18%        16.71%
+all constraints             15.28%        12.35%        16.71%
 ==========================  ============  ============  ============
 
 Every class passed at ff and ss, where it is gated (20% for delays and slews, 25% for
@@ -309,7 +315,7 @@ Per cell
 ``verify kit`` prints each cell's own median of each class beside the pooled one and names a cell
 over the class bound. The gate stays the pooled class, as the plan defines it, so a cell's own
 median fails nothing, and each cell over a bound is named here with its figure and its measured
-cause. From the main job at ``0ae585a``; **bold** marks a median over its class bound at a gated
+cause. From the main job at ``cd40d02``; **bold** marks a median over its class bound at a gated
 corner.
 
 ======  ========  ======  ==========  ======================  =====================  ============  ===========
@@ -320,24 +326,25 @@ ff      dlxtn_1   19.50%  **22.32%**  -                       -                 
 ff      dfrtp_1   15.47%  **23.06%**  7.03%                   2.88%                  15.51%        16.66%
 ff      dfsbp_1   13.96%  19.57%      **26.74%**              **23.28%**             16.03%        13.19%
 ff      sdfxtp_2  16.35%  19.75%      -                       -                      17.17%        8.91%
-ff      edfxtp_1  15.44%  19.21%      -                       -                      **25.00%**    13.09%
+ff      edfxtp_1  15.44%  19.21%      -                       -                      **25.48%**    13.09%
 tt      dfxtp_4   2.38%   3.80%       -                       -                      11.39%        13.35%
 tt      dlxtn_1   7.67%   7.63%       -                       -                      18.62%        16.96%
 tt      dfrtp_1   6.11%   12.22%      0.53%                   3.72%                  14.65%        13.86%
 tt      dfsbp_1   3.79%   7.81%       3.57%                   10.22%                 22.31%        22.10%
 tt      sdfxtp_2  2.94%   3.79%       -                       -                      7.07%         8.85%
-tt      edfxtp_1  3.49%   7.91%       -                       -                      13.95%        11.78%
+tt      edfxtp_1  3.49%   7.91%       -                       -                      15.60%        11.78%
 ss      dfxtp_4   17.97%  17.70%      -                       -                      12.42%        18.28%
 ss      dlxtn_1   9.07%   10.89%      -                       -                      16.58%        22.34%
 ss      sdfxtp_2  14.84%  13.80%      -                       -                      14.62%        17.42%
 ======  ========  ======  ==========  ======================  =====================  ============  ===========
 
 Five medians lie over their bound at ff. Four are in the delay and slew classes, and the fifth is
-edfxtp_1's own setup_rising median, 25.00% against 25% (25.48% in the main job at ``26f3114``,
-25.61% with trials from ``.ic``), whose cause was not measured. The delay and slew medians equal
-those of the earlier main jobs, because those decks have not changed. At tt, edfxtp_1's own
-setup_rising median fell from 15.60% to 13.95% and its hold_rising rose from 11.33% to 11.78% with
-the settled side pins, and no ff or ss class crossed its bound.
+edfxtp_1's own setup_rising median, 25.48% against 25% (25.00% in the main job at ``0ae585a``,
+whose DE-rising setup was lower, and 25.61% with trials from ``.ic``), whose cause was not
+measured. Its DE-rising setup table alone has a median of 48.81% against the kit's at ff and
+25.85% at tt (42.70% and 19.22% at ``0ae585a``), above the kit's. The delay and slew medians equal
+those of the earlier main jobs, because those decks have not changed. No ff or ss class crossed
+its bound.
 
 - dlxtn_1's slew class (22.32%) and dfrtp_1's (23.06%) come from Q's rise transition on the clock
   arc, 40% to 48% slower than the kit's at ff and 15% to 22% at tt. The device models make the
@@ -444,7 +451,7 @@ Kit-error histograms
 --------------------
 
 ``ot-setuphold report kit -c config/sky130_fd_sc_hd.toml`` (Method, section "Kit-error
-histograms") drew these figures from the libraries of the main job at ``0ae585a``, with the binary
+histograms") drew these figures from the libraries of the main job at ``cd40d02``, with the binary
 of the same commit. Each pools the cells that the corner's library holds (ff and tt: all six; ss:
 dfxtp_4, dlxtn_1 and sdfxtp_2) and marks the median and the bound. The ss library holds no clear
 or preset cell, so ss has no such figure. Entries of 100% or more, most of them constraint entries
@@ -458,7 +465,7 @@ clock to output delay  15.63%        4.15%         13.85%
 transition             17.30%        7.00%         14.81%
 clear and preset       15.99%        3.66%         no tables
 latch D to Q           19.31%        6.58%         10.94%
-setup                  17.74%        12.52%        14.58%
+setup                  17.90%        12.87%        14.58%
 hold                   12.74%        12.02%        18.68%
 ====================== ============= ============= =============
 
@@ -555,11 +562,11 @@ Constraints off the grid
 the first interval of the clock axis alone, of the data axis alone and of both, in an interior
 interval of each axis alone and of both, and in the last interval of both.
 
-In the main job at ``0ae585a``, 644 values were compared over every table of its libraries, and
+In the main job at ``cd40d02``, 644 values were compared over every table of its libraries, and
 the worst error was 0.86 of its bound, dfxtp_4's D-rising setup at ff; each table's worst is in
-Main job by table. edfxtp_1's DE tables at tt, which the settled side pins changed, have their
-worst at 2.34 of 5.00 ps (DE-rising hold at (0.03042, 0.05083) ns, both slews in the first
-interval). The table below
+Main job by table. edfxtp_1's DE-rising setup tables, which the history order changed, have
+their worst at 2.19 of 5.00 ps at tt ((0.01, 0.05083) ns, the data slew in the first interval)
+and 1.25 of 5.00 ps at ff ((0.03042, 0.01) ns, the clock slew in the first interval). The table below
 comes from the CI run at commit ``cd7a83c``, whose trials started from ``.ic``: 168 values were
 compared, and the worst error was 0.94 of its bound. Worst error of each table, with its bound, the held-out pair of slews (clock, data) and the
 interval that the log names:
@@ -633,7 +640,7 @@ deck, and judges it by what its search resolves. A push-out-bound end must meet 
 push-out there is over 0.10, or Q does not switch. The latch's hold is excursion bound, so it must
 pass at the written value and fail 0.5 ps past it (less hold).
 
-In the main job at ``0ae585a``, 92 pairs were replayed and every one passed. Each pair's figures are in Main job by table. The
+In the main job at ``cd40d02``, 92 pairs were replayed and every one passed. Each pair's figures are in Main job by table. The
 two ends that took sdfxtp_2 and edfxtp_1 out of ff in the main job at ``26f3114``, when a
 push-out-bound end had to give the criterion within 0.01, are these (push-out at the written value
 and one step past it):

@@ -15,8 +15,8 @@ dfxtp_4 and the negative latch dlxtn_1) at all three corners into `build/lib/COR
 cell (dfxtp_4, dlxtn_1, the clear flop dfrtp_1, the preset flop dfsbp_1, the scan flop sdfxtp_2
 and the enable flop edfxtp_1) at the three corners, runs `verify offgrid`, `verify replay` and
 `verify kit` on all of them, and signs the library off with `signoff run signoff/library.toml`.
-Its characterisation is a job of several hours: on an 8-core machine, with `-j 8` and every
-constraint trial from its clocked history, it took 7,299 s from an empty cache (Results, section
+Its characterisation is a job of more than an hour: on an 8-core machine, with `-j 8` and every
+constraint trial from its clocked history, it took 4,581 s from an empty cache (Results, section
 "Main job"), so CI does not run it. `mkdir -p build && bash scripts/run.sh --all 2>&1 | tee build/main_job.log` keeps the log from which
 `scripts/summarize_main_job.py` writes `doc/main_job.rst`; then `ot-setuphold report kit` draws the
 histograms and `bash scripts/samples.sh` copies the three libraries into `samples/`.
